@@ -3,48 +3,114 @@
 * ----------------------------------------------------------------------------
 
 * Each arm is a group of unit MIM capacitors from rf to a switch drain, and an
-* nMOS switch from that drain to vss. An off arm's drain is left to self-bias
-* through the switch's own clamp. A pull-up to vstore was not used because its
-* resistance dissipates RF power on every off arm.
+* nMOS switch from that drain to vss. An off arm's drain is held near vstore,
+* so that neither the switch's channel nor its junction conducts on the RF
+* trough.
+*
+* Node budget at tt (the bank bench prints the corners):
+*   pad, bond and board terminal     60 fF (bench)
+*   rectifier input                  about 61 fF
+*   sense detector                   about 10 fF
+*   wiring on rf                     18 fF (estimate)
+*   bank at code 0                   off arms and switch drains
+* The coil is 140 nH, so the node tunes at 216 fF, near code 16.
 
-.subckt zarect_bank rf code4 code3 code2 code1 code0 vstore vss
+.subckt zarect_bank rf code4 code3 code2 code1 code0 uvlo_ok vstore vss
 
 * ---------------------------------------------------------------- code buffers
-* The second inverter is long and weak, so each switch gate floats at RF and
-* the overlap capacitance of a wide switch dissipates little in its driver.
-XMbn0a  code0b  code0   vss     vss     sg13_lv_nmos  w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMbp0a  code0b  code0   vstore  vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMbn0b  gate0   code0b  vss     vss     sg13_lv_nmos  w=0.15u l=4u ng=1  ad=0.05p as=0.05p pd=0.98u ps=0.98u  $ weak, gate floats at RF
-XMbp0b  gate0   code0b  vstore  vstore  sg13_lv_pmos  w=0.45u l=4u ng=1  ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XMbn1a  code1b  code1   vss     vss     sg13_lv_nmos  w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMbp1a  code1b  code1   vstore  vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMbn1b  gate1   code1b  vss     vss     sg13_lv_nmos  w=0.15u l=4u ng=1  ad=0.05p as=0.05p pd=0.98u ps=0.98u
-XMbp1b  gate1   code1b  vstore  vstore  sg13_lv_pmos  w=0.45u l=4u ng=1  ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XMbn2a  code2b  code2   vss     vss     sg13_lv_nmos  w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMbp2a  code2b  code2   vstore  vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMbn2b  gate2   code2b  vss     vss     sg13_lv_nmos  w=0.15u l=4u ng=1  ad=0.05p as=0.05p pd=0.98u ps=0.98u
-XMbp2b  gate2   code2b  vstore  vstore  sg13_lv_pmos  w=0.45u l=4u ng=1  ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XMbn3a  code3b  code3   vss     vss     sg13_lv_nmos  w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMbp3a  code3b  code3   vstore  vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMbn3b  gate3   code3b  vss     vss     sg13_lv_nmos  w=0.15u l=4u ng=1  ad=0.05p as=0.05p pd=0.98u ps=0.98u
-XMbp3b  gate3   code3b  vstore  vstore  sg13_lv_pmos  w=0.45u l=4u ng=1  ad=0.15p as=0.15p pd=1.58u ps=1.58u
-XMbn4a  code4b  code4   vss     vss     sg13_lv_nmos  w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMbp4a  code4b  code4   vstore  vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMbn4b  gate4   code4b  vss     vss     sg13_lv_nmos  w=0.15u l=4u ng=1  ad=0.05p as=0.05p pd=0.98u ps=0.98u
-XMbp4b  gate4   code4b  vstore  vstore  sg13_lv_pmos  w=0.45u l=4u ng=1  ad=0.15p as=0.15p pd=1.58u ps=1.58u
+* The second inverter holds an off switch's gate firmly at RF ground. A weak
+* driver left the gate swinging by a tenth of the drain through the overlap
+* capacitance, and its resistance took the off arm's Q to about 50.
+XMbn0a  code0b  code0   vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMbp0a  code0b  code0   vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMbn0b  gate0   code0b  vss     vss     sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds the off gate at RF ground
+XMbp0b  gate0   code0b  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMbn1a  code1b  code1   vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMbp1a  code1b  code1   vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMbn1b  gate1   code1b  vss     vss     sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMbp1b  gate1   code1b  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMbn2a  code2b  code2   vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMbp2a  code2b  code2   vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMbn2b  gate2   code2b  vss     vss     sg13_lv_nmos  w=2u    l=0.13u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMbp2b  gate2   code2b  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMbn3a  code3b  code3   vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMbp3a  code3b  code3   vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMbn3b  gate3   code3b  vss     vss     sg13_lv_nmos  w=4u    l=0.13u ng=2  ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMbp3b  gate3   code3b  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMbn4a  code4b  code4   vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMbp4a  code4b  code4   vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMbn4b  gate4   code4b  vss     vss     sg13_lv_nmos  w=8u    l=0.13u ng=4  ad=1.36p as=2.04p pd=9.36u ps=14.0u  $ scaled with the arm's overlap
+XMbp4b  gate4   code4b  vdrive  vdrive  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ from vdrive, the start-up rail
 
 * ---------------------------------------------------------------- arms
-* Unit: 2.1 um MIM (7 fF) with 4 um of switch, arm Q near 100 at slow_cold.
-XCarm0  drain0  rf  cap_cmim  w=2.1u l=2.1u m=1
-XCarm1  drain1  rf  cap_cmim  w=2.1u l=2.1u m=2
-XCarm2  drain2  rf  cap_cmim  w=2.1u l=2.1u m=4
-XCarm3  drain3  rf  cap_cmim  w=2.1u l=2.1u m=8
-XCarm4  drain4  rf  cap_cmim  w=2.1u l=2.1u m=16
-XMsw0   drain0  gate0  vss  vss  sg13_lv_nmos  w=4u   l=0.13u ng=2   ad=0.68p  as=1.36p  pd=4.68u  ps=9.36u   $ short channel, lowest off leakage
-XMsw1   drain1  gate1  vss  vss  sg13_lv_nmos  w=8u   l=0.13u ng=4   ad=1.36p  as=2.04p  pd=9.36u  ps=14.0u
-XMsw2   drain2  gate2  vss  vss  sg13_lv_nmos  w=16u  l=0.13u ng=8   ad=2.72p  as=3.4p   pd=18.7u  ps=23.4u
-XMsw3   drain3  gate3  vss  vss  sg13_lv_nmos  w=32u  l=0.13u ng=16  ad=5.44p  as=6.12p  pd=37.4u  ps=42.1u
-XMsw4   drain4  gate4  vss  vss  sg13_lv_nmos  w=64u  l=0.13u ng=32  ad=10.9p  as=11.6p  pd=74.8u  ps=79.5u
+* Unit: 1.5 um MIM (3.6 fF) with 2 um of switch, arm Q near 100 at slow_cold.
+XCarm0  drain0  rf  cap_cmim  w=1.5u l=1.5u m=1
+XCarm1  drain1  rf  cap_cmim  w=1.5u l=1.5u m=2
+XCarm2  drain2  rf  cap_cmim  w=1.5u l=1.5u m=4
+XCarm3  drain3  rf  cap_cmim  w=1.5u l=1.5u m=8
+XCarm4  drain4  rf  cap_cmim  w=1.5u l=1.5u m=16
+XMsw0   drain0  gate0  vss  vss  sg13_lv_nmos  w=2u   l=0.13u ng=1   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ short channel, lowest off capacitance
+XMsw1   drain1  gate1  vss  vss  sg13_lv_nmos  w=4u   l=0.13u ng=2   ad=0.68p  as=1.36p  pd=4.68u  ps=9.36u
+XMsw2   drain2  gate2  vss  vss  sg13_lv_nmos  w=8u   l=0.13u ng=4   ad=1.36p  as=2.04p  pd=9.36u  ps=14.0u
+XMsw3   drain3  gate3  vss  vss  sg13_lv_nmos  w=16u  l=0.13u ng=8   ad=2.72p  as=3.4p   pd=18.7u  ps=23.4u
+XMsw4   drain4  gate4  vss  vss  sg13_lv_nmos  w=32u  l=0.13u ng=16  ad=5.44p  as=6.12p  pd=37.4u  ps=42.1u
+
+* ---------------------------------------------------------------- off-drain clamp
+* A diode-connected pMOS from the arm's complementary gate signal clamps the
+* drain's RF trough near code_kb - |Vtp|, so an arm that turns off is pulled
+* up within nanoseconds and its drain then settles at about that level plus
+* the drain's RF swing. Only leakage flows through it once settled, so the
+* off arm keeps a high Q. It draws nothing while the arm is on, because code_kb
+* and the drain are both low. An rhigh hold of several Mohm was not used,
+* because its own substrate capacitance (45 aF per um) on the drain takes
+* the unit arm's switching ratio.
+XMcl0    drain0  drain0  code0b  vstore  sg13_lv_pmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ minimum junction on the drain
+XMcl1    drain1  drain1  code1b  vstore  sg13_lv_pmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XMcl2    drain2  drain2  code2b  vstore  sg13_lv_pmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XMcl3    drain3  drain3  code3b  vstore  sg13_lv_pmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XMcl4    drain4  drain4  code4b  vstore  sg13_lv_pmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+
+* ---------------------------------------------------------------- start-up rail
+* Below the release the storage node cannot drive a switch gate, so every arm
+* would be off and the node would sit far below the start code. A three-stage
+* Dickson chain on rf, which carries no load then, supplies the MSB's gate
+* driver through vdrive, so the start code 16 is in place from the first
+* microwatt. A stack of four diodes limits it to about 1.5 V. From the release
+* on a pMOS joins the chain's output to vstore, so the chain delivers into the
+* storage node like a small fourth rectifier and vdrive follows vstore.
+XMub    uvlo_okb  uvlo_ok   vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMupb   uvlo_okb  uvlo_ok   vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMuo    released  uvlo_okb  vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMupo   released  uvlo_okb  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMjn    join_b    released  vss     vss     sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ overrides the pMOS below 0.4 V of gate drive
+XMjp    join_b    released  vdrive  vdrive  sg13_lv_pmos  w=0.3u  l=0.5u  ng=1  ad=0.1p  as=0.1p  pd=1.28u ps=1.28u  $ on vdrive, so the join stays off
+
+XCaux1  aux1   rf     cap_cmim  w=1.14u l=1.14u                          $ 2 fF, the smallest MIM
+XCaux2  aux2   rf     cap_cmim  w=1.14u l=1.14u
+XCaux3  aux3   rf     cap_cmim  w=1.14u l=1.14u
+XMax1   vss    vss    aux1   vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ small, its junction under a tenth of the pump
+XMax2   aux1   aux1   hold1  vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XMax3   hold1  hold1  aux2   vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XMax4   aux2   aux2   hold2  vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XMax5   hold2  hold2  aux3   vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XMax6   aux3   aux3   vaux   vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XChold1 hold1  vss    cap_cmim  w=3u l=3u                                $ 15 fF stage store
+XChold2 hold2  vss    cap_cmim  w=3u l=3u
+XCaux   vaux   vss    cap_cmim  w=6u l=6u                                $ 60 fF against the gate's charge
+
+* Clamp near 1.5 V, above the highest vstore
+XMcp1   vaux   vaux   clamp1 vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XMcp2   clamp1 clamp1 clamp2 vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XMcp3   clamp2 clamp2 clamp3 vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XMcp4   clamp3 clamp3 vss    vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
+
+* Join to vstore once released
+XMjoin  vstore  join_b  vaux  vdrive  sg13_lv_pmos  w=1u l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* vdrive is the higher of vstore and vaux before the release, vstore after
+XMdrv   vdrive  join_b  vstore  vdrive  sg13_lv_pmos  w=1u l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsel1  vdrive  vaux    vstore  vdrive  sg13_lv_pmos  w=1u l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsel2  vdrive  vstore  vaux    vdrive  sg13_lv_pmos  w=1u l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ---------------------------------------------------------------- wire loads
 * Estimated from the floorplan; removed once the block is drawn.
@@ -52,7 +118,8 @@ Cwire_rf  rf      vss  8f
 Cwire_d0  drain0  vss  0.5f
 Cwire_d1  drain1  vss  1f
 Cwire_d2  drain2  vss  2f
-Cwire_d3  drain3  vss  4f
-Cwire_d4  drain4  vss  8f
+Cwire_d3  drain3  vss  3f
+Cwire_d4  drain4  vss  5f
+Cwire_aux vaux    vss  1f
 
 .ends zarect_bank

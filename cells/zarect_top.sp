@@ -2,11 +2,15 @@
 * zarect_top.sp    zarect front end, five blocks, clock gate and search
 * ----------------------------------------------------------------------------
 
-.subckt zarect_top rf vstore vss clk vref ibias
+* zarect_core is the analog front end alone, with the logic's signals as
+* ports, so that the start-up and code map benches can drive them at
+* vstore's own level.
+.subckt zarect_core rf vstore vss clk vref ibias code4 code3 code2 code1 code0
++                   sense_en track strobe run uvlo_ok clk_g better vsense
 
 * ---------------------------------------------------------------- power path
 Xrect     rf  vstore  vss                                       zarect_rectifier
-Xbank     rf  code4 code3 code2 code1 code0  vstore  vss        zarect_bank
+Xbank     rf  code4 code3 code2 code1 code0  uvlo_ok  vstore  vss  zarect_bank
 Xsense    rf  sense_en  vsense  vstore  vss                     zarect_sense
 
 * ---------------------------------------------------------------- control
@@ -14,12 +18,30 @@ Xuvlo     vstore  vref  ibias  uvlo_ok  vss                     zarect_uvlo
 Xcompare  vsense  track  strobe  better  vstore  vss            zarect_compare
 
 * ---------------------------------------------------------------- clock gate
-* NAND2 of clk and run. run changes on the falling edge of clk, while clk is
-* low, so the gated clock never glitches and stays high once frozen.
-XMgn1   clk_g   clk     gate_mid  vss     sg13_lv_nmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMgn2   gate_mid run    vss     vss     sg13_lv_nmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMgp1   clk_g   clk     vstore  vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMgp2   clk_g   run     vstore  vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* NAND3 of clk, run and uvlo_ok. run changes on the falling edge of clk, while
+* clk is low, so the gated clock never glitches and stays high once frozen.
+* uvlo_ok holds clk_g high below the release, so the logic draws only its
+* leakage while the storage node charges or after a brown-out.
+XMgn1   clk_g    clk      gate_n1  vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ stack of three, 1.5x for the fall edge
+XMgn2   gate_n1  run      gate_n2  vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgn3   gate_n2  uvlo_ok  vss      vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgp1   clk_g    clk      vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMgp2   clk_g    run      vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMgp3   clk_g    uvlo_ok  vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* ---------------------------------------------------------------- wire loads
+* Estimated from the floorplan; removed once the blocks are drawn.
+Cwire_rf      rf      vss  10f
+Cwire_clkg    clk_g   vss  2f
+Cwire_uvlo    uvlo_ok vss  2f
+Cwire_better  better  vss  3f
+Cwire_vsense  vsense  vss  3f
+
+.ends zarect_core
+
+.subckt zarect_top rf vstore vss clk vref ibias
+Xcore     rf vstore vss clk vref ibias code4 code3 code2 code1 code0
++         sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
 
 * ---------------------------------------------------------------- search logic
 * Bridges have no unknown band (in_low equal to in_high), because Icarus would
@@ -30,13 +52,5 @@ Adac      [run_d strobe_d track_d sense_en_d code4_d code3_d code2_d code1_d cod
 .model search_adc    adc_bridge  (in_low=0.4 in_high=0.4)
 .model search_dac    dac_bridge  (out_low=0 out_high=1.0 out_undef=0.5 t_rise=1n t_fall=1n)
 .model search_logic  d_cosim     (simulation="ivlng" sim_args=["$ROOT/build/rtl/zarect_search.vvp"])
-
-* ---------------------------------------------------------------- wire loads
-* Estimated from the floorplan; removed once the blocks are drawn.
-Cwire_rf      rf      vss  10f
-Cwire_clkg    clk_g   vss  2f
-Cwire_uvlo    uvlo_ok vss  2f
-Cwire_better  better  vss  3f
-Cwire_vsense  vsense  vss  3f
 
 .ends zarect_top

@@ -4,7 +4,7 @@
 // ----------------------------------------------------------------------------
 
 module zarect_search #(
-  parameter logic [4:0] START_CODE = 5'd15
+  parameter logic [4:0] START_CODE = 5'd16
 ) (
   input  logic       clk_g,
   input  logic       rst_n,
@@ -42,7 +42,7 @@ module zarect_search #(
 
   // --------------------------------------------------------------- climb state
   phase_t     phase;
-  logic [1:0] step;
+  logic [2:0] step;
   logic [4:0] best;
   logic [4:0] trials;
   logic       direction;
@@ -58,7 +58,7 @@ module zarect_search #(
   always_ff @(posedge clk_g or negedge released) begin
     if (!released) begin
       phase     <= PRIME;
-      step      <= 2'd0;
+      step      <= 3'd0;
       best      <= START_CODE;
       trials    <= 5'd0;
       direction <= FIRST_DIRECTION;
@@ -72,20 +72,24 @@ module zarect_search #(
     end else begin
       case (phase)
 
-        // enable, settle twice, track the start level
+        // Track the start level for five clocks. The hold shares its
+        // power-up charge with vsense while the bleed settles the replica, so
+        // the level is held only at the end of the start phase.
         PRIME: begin
-          step     <= step + 2'd1;
+          step     <= step + 3'd1;
           sense_en <= 1'b1;
-          track    <= (step == 2'd2);
-          if (step == 2'd3) begin
+          track    <= 1'b1;
+          if (step == 3'd5) begin
+            step  <= 3'd0;
+            track <= 1'b0;
             code  <= candidate;
             phase <= TRIAL;
           end
         end
 
         TRIAL: begin
-          step <= step + 2'd1;
-          case (step)
+          step <= {1'b0, step[1:0] + 2'd1};
+          case (step[1:0])
             2'd1: strobe <= 1'b1;
 
             // judge the candidate on the edge that ends strobe

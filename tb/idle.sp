@@ -7,7 +7,7 @@ zarect idle bench, storage draw once frozen with the RF off
 .include cells/zarect_top.sp
 .include tb/bench_bias.sp
 
-.param lcoil=140n
+.param lcoil=136n
 .param rcoil={2*3.14159265*915e6*lcoil/30}
 .param tstop=12u
 .csparam tstop_c={tstop}
@@ -17,13 +17,14 @@ Vant    ant      0        0
 Rant    ant      coil_in  50
 Lcoil   coil_in  coil_mid {lcoil}
 Rcoil   coil_mid rf       {rcoil}
+Cpad    rf       0        60f
 
 * ---------------------------------------------------------------- storage node
 Vstore  supply   0        pwl(0 0 1u {vdd})
 Rstore  supply   vstore   10
 
 * ---------------------------------------------------------------- bench clock, reference, bias
-Vclk    clk_src  0        pulse(0 1.0 50n 2n 2n 48n 100n)
+Vclk    clk_src  0        pulse(0 1.0 50n 2n 2n 48.15n 100.3n)
 Rclk    clk_src  clk      1k
 Vref    vref_src 0        0.5
 Rref    vref_src vref     10k

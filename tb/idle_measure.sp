@@ -4,7 +4,7 @@
 
 .control
 option method=gear reltol=1e-4
-save i(Vstore) v(xdut.uvlo_ok) v(xdut.run)
+save i(Vstore) v(xdut.uvlo_ok) v(xdut.run) v(xdut.clk_g)
 * The run stops 4 us after the freeze, or at tstop when no freeze comes.
 stop when time > 0.5u
 tran 0.1n $&tstop_c 0 1n
@@ -30,6 +30,15 @@ if (t_freeze gt 0) & (t_end gt t_to)
   let istore_na = -isupply*1e9
   let freeze_us = t_freeze*1e6
   echo "istore_na = $&istore_na"
+
+* clk_g rises while uvlo_ok is low
+  let last = length(time) - 1
+  let before = last - 1
+  let high = v(xdut.clk_g) gt 0.5
+  let locked = v(xdut.uvlo_ok) lt 0.5
+  let locked_rises = ((high[1,$&last] - high[0,$&before]) gt 0.5)*locked[1,$&last]
+  let clkg_locked_rises = mean(locked_rises)*length(locked_rises)
+  echo "clkg_locked_rises = $&clkg_locked_rises"
   echo "freeze_us = $&freeze_us"
 else
   echo "idle bench: no freeze, or a freeze too late for the average"

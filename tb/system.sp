@@ -10,7 +10,7 @@ zarect system bench, release, search and delivered current
 .param coil=1.0 pav_dbm=-18
 .param frf=915e6
 .param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
-.param lcoil={140n*coil}
+.param lcoil={136n*coil}
 .param rcoil={2*3.14159265*frf*lcoil/30}
 .param tstop=9u
 .csparam tstop_c={tstop}
@@ -18,11 +18,13 @@ zarect system bench, release, search and delivered current
 .csparam vdd_c={vdd}
 .csparam pav_dbm_c={pav_dbm}
 
-* ---------------------------------------------------------------- antenna and coil
+* ---------------------------------------------------------------- antenna, coil and pad
+* Cpad is the stated 60 fF of bond pad, bond and board terminal on rf.
 Vant    ant      0        sin(0 {vpeak} {frf})
 Rant    ant      coil_in  50
 Lcoil   coil_in  coil_mid {lcoil}
 Rcoil   coil_mid rf       {rcoil}
+Cpad    rf       0        60f
 
 * ---------------------------------------------------------------- storage node
 * The load ramps vstore from 0.75 V through the release at 1 V/us, the rate of
@@ -33,7 +35,9 @@ Vload   load     0        pwl(0 0.75 0.25u {vdd})
 Rload   load     vstore   10
 
 * ---------------------------------------------------------------- bench clock, reference, bias
-Vclk    clk_src  0        pulse(0 1.0 50n 2n 2n 48n 100n)
+* The 100.3 ns period is not locked to the 1.093 ns carrier, so the hold and
+* strobe edges fall at different RF phases.
+Vclk    clk_src  0        pulse(0 1.0 50n 2n 2n 48.15n 100.3n)
 Rclk    clk_src  clk      1k
 Vref    vref_src 0        0.5
 Rref    vref_src vref     10k
@@ -41,7 +45,7 @@ Xbias   vstore   ibias    0   bench_bias
 
 * ---------------------------------------------------------------- device
 Xdut    rf  vstore  0  clk  vref  ibias  zarect_top
-.ic v(xdut.xrect.v1)=0.25 v(xdut.xrect.v2)=0.5
+.ic v(xdut.xcore.xrect.v1)=0.25 v(xdut.xcore.xrect.v2)=0.5
 
 * ---------------------------------------------------------------- measurement
 .include tb/system_measure.sp

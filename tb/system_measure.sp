@@ -6,6 +6,7 @@
 option method=gear reltol=1e-4
 save i(Vload) v(vstore) v(rf) v(xdut.uvlo_ok) v(xdut.run) v(xdut.strobe) v(xdut.clk_g)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.vsense)
++ v(xdut.track) v(xdut.xcore.xcompare.held)
 * The run stops 0.5 us plus 200 RF cycles after the freeze, or at tstop when
 * no freeze comes. Breakpoints are set in turn, because run is low for the
 * first nanoseconds while the bridges start.
@@ -64,6 +65,22 @@ if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start
   let trials = mean(strobe_rises)*length(strobe_rises)
   let logic_clocks = 6 + 4*trials
 
+* clk_g rises while uvlo_ok is low, from the first sample on
+  let locked = v(xdut.uvlo_ok) lt vhalf
+  let locked_rises = ((high[1,$&last] - high[0,$&before]) gt 0.5)*locked[1,$&last]
+  let clkg_locked_rises = mean(locked_rises)*length(locked_rises)
+
+* held start level against vsense 2 ns before track first falls
+  let t_track_fall = -1
+  meas tran t_track_fall when v(xdut.track)=0.5 fall=1
+  if t_track_fall gt t_release
+    let t_held = t_track_fall - 2n
+    meas tran held_start find v(xdut.xcore.xcompare.held) at=$&t_held
+    meas tran vsense_start find v(xdut.vsense) at=$&t_held
+    let start_error_mv = (held_start - vsense_start)*1e3
+    echo "start_error_mv = $&start_error_mv"
+  end
+
   echo "iout_ua = $&iout_ua"
   echo "eff_pct = $&eff_pct"
   echo "cal_us = $&cal_us"
@@ -75,6 +92,7 @@ if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start
   echo "strobe_period_ns = $&strobe_period_ns"
   echo "clkg_rises = $&clkg_rises"
   echo "logic_clocks = $&logic_clocks"
+  echo "clkg_locked_rises = $&clkg_locked_rises"
 else
   echo "system bench: no release, no freeze, or a freeze too late to settle before the average"
 end

@@ -11,9 +11,10 @@ zarect uvlo thresholds on a slow storage ramp
 
 * ---------------------------------------------------------------- storage ramp
 * 0.25 mV/us through each threshold window, 10 mV/us elsewhere, with a
-* 40 us hold at 1.0 V for the draw.
+* 40 us hold at 1.0 V for the draw and another at 1.3 V, the top of the
+* storage range.
 Vsupply  supply  0  pwl(0 0  84u 0.84  564u 0.96  568u 1.0  608u 1.0
-+                      618u 1.1  623u 1.1  644u 0.89  1284u 0.73  1297u 0.6)
++                      638u 1.3  678u 1.3  719u 0.89  1359u 0.73  1372u 0.6)
 Rsupply  supply  vstore  100
 Cstore   vstore  0  100p
 
@@ -30,13 +31,15 @@ Cload    load_out  0  2f
 
 .control
 save v(vstore) v(uvlo_ok) i(Vsupply)
-tran 0.25u 1300u 0 0.25u
+tran 0.25u 1375u 0 0.25u
 
 * Sentinels first, because a failed meas leaves the old value in place.
 let t_rise = -1
 let t_fall = -1
 let t_86   = -1
 let i_hold = 1
+let i_top = 1
+let ok_top = -1
 let ok_margin = v(uvlo_ok) - 0.5*v(vstore)
 
 meas tran t_30 when v(vstore)=0.3 rise=1
@@ -45,10 +48,12 @@ meas tran t_rise when ok_margin=0 rise=1 from=$&t_30
 meas tran t_fall when ok_margin=0 fall=1 from=$&t_rise
 meas tran uvlo_ok_max_v max v(uvlo_ok) from=0 to=$&t_86
 meas tran i_hold avg i(Vsupply) from=598u to=608u
+meas tran i_top avg i(Vsupply) from=668u to=678u
+meas tran ok_top min v(uvlo_ok) from=648u to=678u
 
 * Print nothing from a run that stopped early or lost an edge.
 let t_end = time[length(time)-1]
-if t_end > 1.299e-3
+if t_end > 1.374e-3
   if t_86 > 0
     echo "uvlo_ok_max_v = $&uvlo_ok_max_v"
   end
@@ -64,6 +69,12 @@ if t_end > 1.299e-3
   if t_rise > 0 & t_rise < 568e-6 & i_hold < 0
     let istore_na = -i_hold*1e9
     echo "istore_na = $&istore_na"
+  end
+  if t_rise > 0 & t_rise < 568e-6 & i_top < 0 & ok_top > -0.5
+    let istore_top_na = -i_top*1e9
+    let ok_top_ratio = ok_top/1.3
+    echo "istore_top_na = $&istore_top_na"
+    echo "ok_top_ratio = $&ok_top_ratio"
   end
 end
 .endc

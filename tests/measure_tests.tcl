@@ -10,32 +10,57 @@ set cases [file join $root tests cases]
 # Each case runs one measurement file on stand-in waveforms with a known
 # answer. A case with no expected figures must print none of its names.
 # Figures are given as name, value and tolerance in percent. The Fourier
-# figures integrate over 20 ps steps and carry about 0.4% of their own error.
+# figures integrate over 20 ps steps and carry about 0.4% of their own error,
+# and the bank step case's stand-in capacitor about 1.5% more from its
+# numerical derivative.
 set expected {
     system_measure_freeze {
         iout_ua 1.5 0.2  eff_pct 9.4644 0.2  cal_us 1.36 0.2  release_us 1.001 0.2
         release_delay_us 0.851 0.2
         freeze_us 2.361 0.2  frozen_code 21 0.2  trials 2 0.2  strobe_period_ns 400 0.2
         clkg_rises 14 0.2  logic_clocks 14 0.2
+        clkg_locked_rises 10 0.2  start_error_mv 0.5 0.2
     }
     system_measure_nofreeze  {}
     system_measure_norelease {}
     idle_measure_freeze {
-        istore_na 85 0.2  freeze_us 2.401 0.2
+        istore_na 85 0.2  freeze_us 2.401 0.2  clkg_locked_rises 10 0.2
     }
     idle_measure_nofreeze {}
     rectifier_measure_rc {
         rp_kohm 20 1  cp_ff 60 1  q_rect 6.899 1.5  iout_ua 2 0.2
     }
+    bank_measure_minfirst {
+        c_code0_ff 162 0.2  c_code31_ff 410 0.2  lsb_ff 8 0.2  off_q_min 150 0.5
+        q_off0 150 0.5  q_off4 360 0.5  low_margin_lsb 7.558 0.5  high_margin_lsb 23.44 0.5
+        range_margin_lsb 5.030 0.5
+    }
+    bank_measure_minlast {
+        c_code0_ff 82 0.2  c_code31_ff 330 0.2  off_q_min 150 0.5  q_off0 360 0.5
+        q_off4 150 0.5  range_margin_lsb 10.35 0.5
+    }
+    bank_measure_nodrain {}
+    bank_step_measure_decay {
+        settle_error_lsb 0.1353 3  c_early_ff 200.35 2  c_late_ff 200 2
+    }
+    bank_step_measure_nocurrent {}
+    startup_measure_charging {
+        net_na 33.03 0.5  drift_na 1.963 2  rf_peak_v 0.3 0.5  gate4_v 0.8 0.2
+        uvlo_ok_max_v 0.05 0.2
+    }
+    startup_measure_nogate {}
     sense_measure_switched {
         vsense_mv 250.3 0.2  vsense_drift_mv 0.3 1  c_on_ff 10.6 1  c_off_ff 8 1
         load_change_lsb 0.5 3
     }
 }
 set absent {
-    system_measure_nofreeze  {iout_ua cal_us frozen_code}
-    system_measure_norelease {iout_ua cal_us frozen_code}
-    idle_measure_nofreeze    {istore_na}
+    system_measure_nofreeze  {iout_ua cal_us frozen_code start_error_mv clkg_locked_rises}
+    system_measure_norelease {iout_ua cal_us frozen_code start_error_mv clkg_locked_rises}
+    idle_measure_nofreeze    {istore_na clkg_locked_rises}
+    bank_measure_nodrain     {c_code0_ff lsb_ff off_q_min range_margin_lsb low_margin_lsb}
+    bank_step_measure_nocurrent {settle_error_lsb c_early_ff c_late_ff}
+    startup_measure_nogate   {net_na drift_na}
 }
 
 # ---------------------------------------------------------------- runner

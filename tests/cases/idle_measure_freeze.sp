@@ -9,10 +9,11 @@ idle measurement case, freeze at 2.4 us and 85 nA drawn
 
 * ---------------------------------------------------------------- stand-in front end
 * 85 nA standing draw, with a 2 uA burst at the freeze that the average must
-* leave out.
+* leave out. clk_g rises ten times before uvlo_ok does.
 .subckt fake_top vstore vss
 Vuvlo    uvlo_ok  vss  pwl(0 0 1.0u 0 1.002u 1.0)
 Vrun     run      vss  pwl(0 0 10n 0 12n 1.0 2.400u 1.0 2.402u 0)
+Vclkg    clk_g    vss  pulse(0 1.0 50n 2n 2n 48n 100n)
 Idraw    vstore   vss  85n
 Iburst   vstore   vss  pwl(0 0 2.4u 0 2.41u 2u 2.6u 2u 2.61u 0)
 .ends fake_top

@@ -14,7 +14,16 @@ system measurement case, release at 1 us and freeze after two trials
 * vstore crosses 0.9 V at 0.15 us and the release comes at 1.001 us. clk_g
 * rises at 1.051 us and every 100 ns after, two strobes come 400 ns apart,
 * and the freeze follows the fourteenth clk_g rise, with code 21 and 1.5 uA
-* into the load.
+* into the load. clk_g rises ten times before the release, and the hold sits
+* 0.5 mV above vsense when track first falls at 1.6 us.
+.subckt fake_compare vss
+Vheld    held     vss  0.2505
+.ends fake_compare
+
+.subckt fake_core vss
+Xcompare vss  fake_compare
+.ends fake_core
+
 .subckt fake_top rf vstore vss
 Vuvlo    uvlo_ok  vss  pwl(0 0 1.0u 0 1.002u 1.0)
 Vrun     run      vss  pwl(0 0 10n 0 12n 1.0 2.360u 1.0 2.362u 0)
@@ -26,6 +35,8 @@ Vcode2   code2    vss  1.0
 Vcode1   code1    vss  0
 Vcode0   code0    vss  1.0
 Vsense   vsense   vss  0.25
+Vtrack   track    vss  pwl(0 0 1.100u 0 1.102u 1.0 1.600u 1.0 1.602u 0)
+Xcore    vss      fake_core
 Iout     vss      vstore  1.5u
 Rrf      rf       vss  1k
 .ends fake_top

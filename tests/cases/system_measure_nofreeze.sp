@@ -12,6 +12,14 @@ system measurement case, release but no freeze
 
 * ---------------------------------------------------------------- stand-in front end
 * The same waveforms as the freeze case, but run never falls.
+.subckt fake_compare vss
+Vheld    held     vss  0.2505
+.ends fake_compare
+
+.subckt fake_core vss
+Xcompare vss  fake_compare
+.ends fake_core
+
 .subckt fake_top rf vstore vss
 Vuvlo    uvlo_ok  vss  pwl(0 0 1.0u 0 1.002u 1.0)
 Vrun     run      vss  pwl(0 0 10n 0 12n 1.0)
@@ -23,6 +31,8 @@ Vcode2   code2    vss  1.0
 Vcode1   code1    vss  0
 Vcode0   code0    vss  1.0
 Vsense   vsense   vss  0.25
+Vtrack   track    vss  pwl(0 0 1.100u 0 1.102u 1.0 1.600u 1.0 1.602u 0)
+Xcore    vss      fake_core
 Iout     vss      vstore  1.5u
 Rrf      rf       vss  1k
 .ends fake_top

@@ -12,6 +12,14 @@ system measurement case, freeze with no release
 
 * ---------------------------------------------------------------- stand-in front end
 * The same waveforms as the freeze case, but uvlo_ok never rises.
+.subckt fake_compare vss
+Vheld    held     vss  0.2505
+.ends fake_compare
+
+.subckt fake_core vss
+Xcompare vss  fake_compare
+.ends fake_core
+
 .subckt fake_top rf vstore vss
 Vuvlo    uvlo_ok  vss  0
 Vrun     run      vss  pwl(0 0 10n 0 12n 1.0 2.360u 1.0 2.362u 0)
@@ -23,6 +31,8 @@ Vcode2   code2    vss  1.0
 Vcode1   code1    vss  0
 Vcode0   code0    vss  1.0
 Vsense   vsense   vss  0.25
+Vtrack   track    vss  pwl(0 0 1.100u 0 1.102u 1.0 1.600u 1.0 1.602u 0)
+Xcore    vss      fake_core
 Iout     vss      vstore  1.5u
 Rrf      rf       vss  1k
 .ends fake_top

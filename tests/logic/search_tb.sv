@@ -185,11 +185,19 @@ module search_harness #(
     if (rst_n && $realtime - reset_time > 1.0)
       check($realtime - strobe_rise == PERIOD, "strobe not high for exactly one clock");
 
+  // The start phase tracks for five clocks, every accepted trial for one.
+  int track_pulses = 0;
+
   always @(posedge track) track_rise = $realtime;
 
+  always @(negedge rst_n) track_pulses = 0;
+
   always @(negedge track)
-    if (rst_n && $realtime - reset_time > 1.0)
-      check($realtime - track_rise == PERIOD, "track not high for exactly one clock");
+    if (rst_n && $realtime - reset_time > 1.0) begin
+      check($realtime - track_rise == (track_pulses == 0 ? 5 : 1) * PERIOD,
+            "track not high for five clocks at the start or one clock after a trial");
+      track_pulses++;
+    end
 
   // --------------------------------------------------------------- plants
   function automatic void make_peak(input real center, input real width);
@@ -254,9 +262,8 @@ module search_harness #(
 
     expect_clock(START_CODE, 0, 0, 0, 1, {label, ", synchroniser 1"});
     expect_clock(START_CODE, 0, 0, 0, 1, {label, ", synchroniser 2"});
-    expect_clock(START_CODE, 1, 0, 0, 1, {label, ", start settle 1"});
-    expect_clock(START_CODE, 1, 0, 0, 1, {label, ", start settle 2"});
-    expect_clock(START_CODE, 1, 1, 0, 1, {label, ", start track"});
+    for (int k = 1; k <= 5; k++)
+      expect_clock(START_CODE, 1, 1, 0, 1, $sformatf("%s, start track %0d", label, k));
 
     best      = START_CODE;
     direction = (START_CODE == 31) ? DOWN : UP;
@@ -311,8 +318,8 @@ module search_harness #(
     disable fork;
 
     check(freeze_time >= 0.0, {label, ", run did not fall"});
-    check(freeze_time - first_edge >= (5 + 4 * trials) * PERIOD &&
-          freeze_time - first_edge <= (5 + 4 * trials) * PERIOD + 1.0,
+    check(freeze_time - first_edge >= (7 + 4 * trials) * PERIOD &&
+          freeze_time - first_edge <= (7 + 4 * trials) * PERIOD + 1.0,
           $sformatf("%s, freeze %0.1f ns after the first edge", label, freeze_time - first_edge));
     check(freeze_time - release_time <= FREEZE_LIMIT,
           $sformatf("%s, freeze %0.1f ns after release", label, freeze_time - release_time));

@@ -1,0 +1,60 @@
+zarect start-up bench, net storage current with the logic in reset
+
+* ----------------------------------------------------------------------------
+* startup.sp    net current into a held vstore, reset code, -18 dBm
+* ----------------------------------------------------------------------------
+
+.include cells/zarect_top.sp
+.include tb/bench_bias.sp
+
+.param coil=1.0 pav_dbm=-18 vhold=0.5
+.param frf=915e6
+.param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
+.param lcoil={136n*coil}
+.param rcoil={2*3.14159265*frf*lcoil/30}
+.csparam frf_c={frf}
+.csparam vhold_c={vhold}
+
+* ---------------------------------------------------------------- antenna, coil and pad
+Vant    ant      0        sin(0 {vpeak} {frf})
+Rant    ant      coil_in  50
+Lcoil   coil_in  coil_mid {lcoil}
+Rcoil   coil_mid rf       {rcoil}
+Cpad    rf       0        60f
+
+* ---------------------------------------------------------------- storage node
+* Held at one step of the quasi-static start, so the net current into it is
+* what would charge the storage capacitor there.
+Vhold   hold     0        {vhold}
+Rhold   hold     vstore   10
+
+* ---------------------------------------------------------------- logic in reset
+* The reset state holds the start code 16 and run at vstore's own level, and
+* every other output low, each through the logic's output resistance. The
+* logic's own leakage is not in this figure.
+Rcode4  vstore   code4    1k
+Rcode3  code3    0        1k
+Rcode2  code2    0        1k
+Rcode1  code1    0        1k
+Rcode0  code0    0        1k
+Rrun    vstore   run      1k
+Rsense  sense_en 0        1k
+Rtrack  track    0        1k
+Rstrobe strobe   0        1k
+
+* ---------------------------------------------------------------- bench clock, reference, bias
+Vclk    clk_src  0        pulse(0 1.0 50n 2n 2n 48.15n 100.3n)
+Rclk    clk_src  clk      1k
+Vref    vref_src 0        0.5
+Rref    vref_src vref     10k
+Xbias   vstore   ibias    0   bench_bias
+
+* ---------------------------------------------------------------- front end
+Xdut    rf vstore 0 clk vref ibias code4 code3 code2 code1 code0
++       sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
+.ic v(xdut.xrect.v1)={vhold/3} v(xdut.xrect.v2)={2*vhold/3}
+
+* ---------------------------------------------------------------- measurement
+.include tb/startup_measure.sp
+
+.end
