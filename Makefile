@@ -7,7 +7,7 @@ RTL      := rtl/zarect_search.sv rtl/zarect_search_cosim.sv
 IVERILOG := iverilog -g2012
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim test test-logic test-measure logic-figures signoff pending clean
+.PHONY: all rtl sim test test-logic test-measure logic-figures signoff pending uvlo-slow clean
 
 all: rtl
 
@@ -44,6 +44,15 @@ logic-figures: $(BUILD)/rtl/reset_tb.vvp
 sim: rtl
 	signoff sim signoff/zarect.toml system --corner tt | tee $(BUILD)/sim_system_tt.txt
 	@grep -E 'frozen_code|iout_ua' $(BUILD)/sim_system_tt.txt
+
+# The UVLO at 0.05 mV/us, a fifth of the bench's ramp, which isolates the
+# dynamic part of each threshold. It judges no row, so its results are
+# kept in the design notes.
+uvlo-slow:
+	@mkdir -p $(BUILD)
+	@for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/zarect.toml uvlo --corner $$corner --samples 0 --at slow=5 | grep '^uvlo'; \
+	done | tee $(BUILD)/uvlo_slow.txt
 
 # ---------------------------------------------------------------- sign-off
 signoff: rtl

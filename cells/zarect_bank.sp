@@ -15,7 +15,7 @@
 *   bank at code 0                   off arms and switch drains
 * The coil is 140 nH, so the node tunes at 216 fF, near code 16.
 
-.subckt zarect_bank rf code4 code3 code2 code1 code0 uvlo_ok vstore vss
+.subckt zarect_bank rf code4 code3 code2 code1 code0 vstore vss
 
 * ---------------------------------------------------------------- code buffers
 * The second inverter holds an off switch's gate firmly at RF ground. A weak
@@ -40,7 +40,7 @@ XMbp3b  gate3   code3b  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0
 XMbn4a  code4b  code4   vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMbp4a  code4b  code4   vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMbn4b  gate4   code4b  vss     vss     sg13_lv_nmos  w=8u    l=0.13u ng=4  ad=1.36p as=2.04p pd=9.36u ps=14.0u  $ scaled with the arm's overlap
-XMbp4b  gate4   code4b  vdrive  vdrive  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ from vdrive, the start-up rail
+XMbp4b  gate4   code4b  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ---------------------------------------------------------------- arms
 * Unit: 1.5 um MIM (3.6 fF) with 2 um of switch, arm Q near 100 at slow_cold.
@@ -70,48 +70,6 @@ XMcl2    drain2  drain2  code2b  vstore  sg13_lv_pmos  w=0.3u l=0.13u ng=1  ad=0
 XMcl3    drain3  drain3  code3b  vstore  sg13_lv_pmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XMcl4    drain4  drain4  code4b  vstore  sg13_lv_pmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
-* ---------------------------------------------------------------- start-up rail
-* Below the release the storage node cannot drive a switch gate, so every arm
-* would be off and the node would sit far below the start code. A three-stage
-* Dickson chain on rf, which carries no load then, supplies the MSB's gate
-* driver through vdrive, so the start code 16 is in place from the first
-* microwatt. A stack of four diodes limits it to about 1.5 V. From the release
-* on a pMOS joins the chain's output to vstore, so the chain delivers into the
-* storage node like a small fourth rectifier and vdrive follows vstore.
-XMub    uvlo_okb  uvlo_ok   vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMupb   uvlo_okb  uvlo_ok   vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMuo    released  uvlo_okb  vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMupo   released  uvlo_okb  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMjn    join_b    released  vss     vss     sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ overrides the pMOS below 0.4 V of gate drive
-XMjp    join_b    released  vdrive  vdrive  sg13_lv_pmos  w=0.3u  l=0.5u  ng=1  ad=0.1p  as=0.1p  pd=1.28u ps=1.28u  $ on vdrive, so the join stays off
-
-XCaux1  aux1   rf     cap_cmim  w=1.14u l=1.14u                          $ 2 fF, the smallest MIM
-XCaux2  aux2   rf     cap_cmim  w=1.14u l=1.14u
-XCaux3  aux3   rf     cap_cmim  w=1.14u l=1.14u
-XMax1   vss    vss    aux1   vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ small, its junction under a tenth of the pump
-XMax2   aux1   aux1   hold1  vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XMax3   hold1  hold1  aux2   vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XMax4   aux2   aux2   hold2  vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XMax5   hold2  hold2  aux3   vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XMax6   aux3   aux3   vaux   vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XChold1 hold1  vss    cap_cmim  w=3u l=3u                                $ 15 fF stage store
-XChold2 hold2  vss    cap_cmim  w=3u l=3u
-XCaux   vaux   vss    cap_cmim  w=6u l=6u                                $ 60 fF against the gate's charge
-
-* Clamp near 1.5 V, above the highest vstore
-XMcp1   vaux   vaux   clamp1 vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XMcp2   clamp1 clamp1 clamp2 vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XMcp3   clamp2 clamp2 clamp3 vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XMcp4   clamp3 clamp3 vss    vss  sg13_lv_nmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-
-* Join to vstore once released
-XMjoin  vstore  join_b  vaux  vdrive  sg13_lv_pmos  w=1u l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* vdrive is the higher of vstore and vaux before the release, vstore after
-XMdrv   vdrive  join_b  vstore  vdrive  sg13_lv_pmos  w=1u l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMsel1  vdrive  vaux    vstore  vdrive  sg13_lv_pmos  w=1u l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMsel2  vdrive  vstore  vaux    vdrive  sg13_lv_pmos  w=1u l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
 * ---------------------------------------------------------------- wire loads
 * Estimated from the floorplan; removed once the block is drawn.
 Cwire_rf  rf      vss  8f
@@ -120,6 +78,5 @@ Cwire_d1  drain1  vss  1f
 Cwire_d2  drain2  vss  2f
 Cwire_d3  drain3  vss  3f
 Cwire_d4  drain4  vss  5f
-Cwire_aux vaux    vss  1f
 
 .ends zarect_bank

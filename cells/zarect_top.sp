@@ -10,7 +10,7 @@
 
 * ---------------------------------------------------------------- power path
 Xrect     rf  vstore  vss                                       zarect_rectifier
-Xbank     rf  code4 code3 code2 code1 code0  uvlo_ok  vstore  vss  zarect_bank
+Xbank     rf  code4 code3 code2 code1 code0  vstore  vss        zarect_bank
 Xsense    rf  sense_en  vsense  vstore  vss                     zarect_sense
 
 * ---------------------------------------------------------------- control

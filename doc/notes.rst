@@ -200,3 +200,41 @@ Compare first-cut failures
   through its gate oxide at fast_hot and was removed. A wider held-side input
   device moved the trip the wrong way, so the tie skew is a 0.2% larger boost
   capacitor on the hold side.
+
+Off-drain hold through rhigh
+  The off-drain hold was first drawn as an rhigh resistor from each drain to
+  its arm's complementary gate signal, 12 Mohm on the unit arm and scaled
+  down by the weight. The kit's rhigh model places 45 aF of substrate
+  capacitance per um of length at each terminal, so the unit arm's drain
+  gained about 80 fF, the LSB fell to 1.8 fF and the tuned code to 6 (bank
+  bench, tt). The hold is now a minimum diode-connected pMOS from the
+  complementary gate signal to the drain. It pulls an arm that turns off up
+  within nanoseconds and then clamps the drain's RF trough near
+  vstore - |Vtp|, so only leakage flows in it once settled, and it draws
+  nothing while the arm is on.
+
+Off-arm Q set by the gate drivers
+  With the drains held near vstore, the weak 4 um long second inverter let
+  each off gate swing by about a tenth of its drain through the overlap
+  capacitance, and its resistance took the off arms' Q to 40 to 78 at
+  slow_cold. A 4 um by 0.13 um test driver on the unit arm raised its Q from
+  53 to 1960. The second inverters are now short, with the nMOS scaled with
+  the arm (1 um to 8 um), and the lowest off-arm Q is 276 at slow_cold (bank
+  bench, schematic).
+
+Start-up rail from an unloaded Dickson chain
+  An unloaded three-stage Dickson chain with 2 fF pump capacitors and
+  0.3 um diodes was added to drive the MSB's gate above vstore below the
+  release. In a traced quasi-static run at slow_cold with vstore held at
+  0.4 V its first stage store was still at 0 V after 0.6 us, because diodes
+  that small pass only picoamperes at the 0.3 V swing of their pump nodes,
+  and diodes large enough would load rf with tens of femtofarads. Shorting
+  the chain's pump nodes to vss after the release also took the node's Q at
+  code 31 from 246 to 141 at tt. The chain was removed (see the start-up
+  record in section 3).
+
+Start-up current read with the wrong sign
+  The first start-up measurement printed the current into the bench source
+  with its sign reversed, so a charging front end read negative. It was
+  found while the known-answer cases were written, and those cases, with a
+  stand-in that charges the node, now check the sign.

@@ -13,7 +13,7 @@ zarect bank bench, tuned node bracketed by codes 0 and 31
 * ---------------------------------------------------------------- RF node
 * Everything on rf but the coil: bank, rectifier, the disabled sense detector,
 * the top level's wire estimate and the stated pad, bond and board terminal,
-* with vstore held by the load and the UVLO released.
+* with vstore held by the load.
 Vrf     rf       0   dc 0 ac 1
 Vload   vstore   0   {vdd}
 Ven     en       0   0
@@ -22,7 +22,7 @@ Vcode3  code3    0   0
 Vcode2  code2    0   0
 Vcode1  code1    0   0
 Vcode0  code0    0   0
-Xbank   rf  code4 code3 code2 code1 code0  vstore  vstore  0   zarect_bank
+Xbank   rf  code4 code3 code2 code1 code0  vstore  0   zarect_bank
 Xrect   rf  vstore  0                                  zarect_rectifier
 Xsense  rf  en  vsense  vstore  0                      zarect_sense
 Cpad    rf  0   60f

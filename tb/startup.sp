@@ -7,13 +7,13 @@ zarect start-up bench, net storage current with the logic in reset
 .include cells/zarect_top.sp
 .include tb/bench_bias.sp
 
-.param coil=1.0 pav_dbm=-18 vhold=0.5
+.param coil=1.0 pav_dbm=-18
 .param frf=915e6
 .param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
 .param lcoil={136n*coil}
 .param rcoil={2*3.14159265*frf*lcoil/30}
 .csparam frf_c={frf}
-.csparam vhold_c={vhold}
+.csparam pav_dbm_c={pav_dbm}
 
 * ---------------------------------------------------------------- antenna, coil and pad
 Vant    ant      0        sin(0 {vpeak} {frf})
@@ -23,9 +23,14 @@ Rcoil   coil_mid rf       {rcoil}
 Cpad    rf       0        60f
 
 * ---------------------------------------------------------------- storage node
-* Held at one step of the quasi-static start, so the net current into it is
-* what would charge the storage capacitor there.
-Vhold   hold     0        {vhold}
+* A staircase of the quasi-static start, 0.1 V to 0.9 V in 0.1 V steps with
+* 2 ns edges. The net current into the held node at each step is what would
+* charge the storage capacitor there. The first step is longer, because the
+* whole front end settles from its operating point.
+Vhold   hold     0        pwl(0 0.1  0.8u 0.1  0.802u 0.2  1.4u 0.2  1.402u 0.3
++                            2.0u 0.3  2.002u 0.4  2.6u 0.4  2.602u 0.5  3.2u 0.5
++                            3.202u 0.6  3.8u 0.6  3.802u 0.7  4.4u 0.7  4.402u 0.8
++                            5.0u 0.8  5.002u 0.9  5.6u 0.9)
 Rhold   hold     vstore   10
 
 * ---------------------------------------------------------------- logic in reset
@@ -52,7 +57,7 @@ Xbias   vstore   ibias    0   bench_bias
 * ---------------------------------------------------------------- front end
 Xdut    rf vstore 0 clk vref ibias code4 code3 code2 code1 code0
 +       sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
-.ic v(xdut.xrect.v1)={vhold/3} v(xdut.xrect.v2)={2*vhold/3}
+.ic v(xdut.xrect.v1)=0.033 v(xdut.xrect.v2)=0.067
 
 * ---------------------------------------------------------------- measurement
 .include tb/startup_measure.sp

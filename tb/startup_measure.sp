@@ -1,38 +1,67 @@
 * ----------------------------------------------------------------------------
-* startup_measure.sp    settled net current into the held storage node
+* startup_measure.sp    net current into the held node at each step
 * ----------------------------------------------------------------------------
 
 .control
 option method=gear reltol=1e-4
-save i(Vhold) v(rf) v(xdut.uvlo_ok) v(xdut.xbank.gate4)
-tran 50p 2u 0 50p
+save i(Vhold) v(rf) v(xdut.xbank.gate4)
+tran 50p 5.6u 0 50p
 
-* Two windows of 200 RF cycles. The later one is the figure (current into
-* vstore from the front end, so positive when it charges), and the change
-* between them shows whether the node had settled.
+* Each step ends at 0.8 us + 0.6 us k. Its figure is the current into vstore
+* from the front end (positive when it charges) over the last 200 RF cycles,
+* and the 200 cycles before show whether the step had settled.
 let period = 1/frf_c
-let late_from = 2u - 200*period
-let early_from = 1.5u - 200*period
-let i_late = 1
-let i_early = 1
-let rf_peak = -1
-let ok_max = -1
-let gate4_level = -1
-meas tran i_late avg i(Vhold) from=$&late_from to=2u
-meas tran i_early avg i(Vhold) from=$&early_from to=1.5u
-meas tran rf_peak max v(rf) from=$&late_from to=2u
-meas tran ok_max max v(xdut.uvlo_ok) from=0.5u to=2u
-meas tran gate4_level avg v(xdut.xbank.gate4) from=$&late_from to=2u
+let steps = 9
+let net = vector(steps)
+let drift = vector(steps)
+let rf_level = vector(steps)
+let measured = 0
+let k = 0
+while k lt steps
+  let step_end = 0.8u + 0.6u*k
+  let late_from = step_end - 200*period
+  let early_from = step_end - 400*period
+  let i_late = 1
+  let i_early = 1
+  let rf_peak = -1
+  meas tran i_late avg i(Vhold) from=$&late_from to=$&step_end
+  meas tran i_early avg i(Vhold) from=$&early_from to=$&late_from
+  meas tran rf_peak max v(rf) from=$&late_from to=$&step_end
+  if (i_late lt 0.5) & (i_early lt 0.5) & (rf_peak gt 0)
+    let net[k] = i_late*1e9
+    let drift[k] = (i_early - i_late)*1e9
+    let rf_level[k] = rf_peak
+    let measured = measured + 1
+  end
+  let k = k + 1
+end
+
 let t_end = time[length(time) - 1]
-if (t_end gt 1.99e-6) & (i_late lt 0.5) & (i_early lt 0.5) & (rf_peak gt 0) & (gate4_level gt -0.5)
-  let net_na = i_late*1e9
-  let drift_na = (i_early - i_late)*1e9
+if (t_end gt 5.59e-6) & (measured eq steps)
+  let net_na = vecmin(net)
+  let worst = 0
+  let k = 0
+  while k lt steps
+    if net[k] eq net_na
+      let worst = k
+    end
+    let k = k + 1
+  end
+  let worst_v = 0.1 + 0.1*worst
+  let worst_drift_na = drift[worst]
+  let worst_rf_v = rf_level[worst]
   echo "net_na = $&net_na"
-  echo "drift_na = $&drift_na"
-  echo "rf_peak_v = $&rf_peak"
-  echo "uvlo_ok_max_v = $&ok_max"
-  echo "gate4_v = $&gate4_level"
+  echo "worst_vstore_v = $&worst_v"
+  echo "worst_drift_na = $&worst_drift_na"
+  echo "worst_rf_peak_v = $&worst_rf_v"
+  let k = 0
+  while k lt steps
+    let level_mv = 100 + 100*k
+    let step_net = net[k]
+    echo "step $&level_mv mV: $&step_net nA"
+    let k = k + 1
+  end
 else
-  echo "startup bench: the transient stopped early or a window was not measured"
+  echo "startup bench: the transient stopped early or a step was not measured"
 end
 .endc

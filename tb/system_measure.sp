@@ -63,7 +63,7 @@ if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start
   let strobe_high = v(xdut.strobe) gt 0.5
   let strobe_rises = ((strobe_high[1,$&last] - strobe_high[0,$&before]) gt 0.5)*window
   let trials = mean(strobe_rises)*length(strobe_rises)
-  let logic_clocks = 6 + 4*trials
+  let logic_clocks = 7 + 4*trials
 
 * clk_g rises while uvlo_ok is low, from the first sample on
   let locked = v(xdut.uvlo_ok) lt vhalf

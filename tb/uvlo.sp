@@ -10,11 +10,24 @@ zarect uvlo thresholds on a slow storage ramp
 .option method=gear maxord=1 reltol=1e-4 abstol=1e-13
 
 * ---------------------------------------------------------------- storage ramp
-* 0.25 mV/us through each threshold window, 10 mV/us elsewhere, with a
-* 40 us hold at 1.0 V for the draw and another at 1.3 V, the top of the
-* storage range.
-Vsupply  supply  0  pwl(0 0  84u 0.84  564u 0.96  568u 1.0  608u 1.0
-+                      638u 1.3  678u 1.3  719u 0.89  1359u 0.73  1372u 0.6)
+* 0.25 mV/us through each threshold window (0.05 mV/us with slow=5, the run
+* that isolates the dynamic part), 10 mV/us elsewhere, with a 40 us hold at
+* 1.0 V for the draw and another at 1.3 V, the top of the storage range.
+.param slow=1
+.param t_high={84u + 480u*slow}
+.param t_one={t_high + 4u}
+.param t_hold={t_one + 40u}
+.param t_top={t_hold + 70u}
+.param t_down={t_top + 41u}
+.param t_low={t_down + 640u*slow}
+.param t_stop={t_low + 16u}
+.csparam slow_c={slow}
+.csparam t_one_c={t_one}
+.csparam t_hold_c={t_hold}
+.csparam t_top_c={t_top}
+.csparam t_stop_c={t_stop}
+Vsupply  supply  0  pwl(0 0  84u 0.84  {t_high} 0.96  {t_one} 1.0  {t_hold} 1.0
++                      {t_hold + 30u} 1.3  {t_top} 1.3  {t_down} 0.89  {t_low} 0.73  {t_low + 13u} 0.6)
 Rsupply  supply  vstore  100
 Cstore   vstore  0  100p
 
@@ -31,7 +44,7 @@ Cload    load_out  0  2f
 
 .control
 save v(vstore) v(uvlo_ok) i(Vsupply)
-tran 0.25u 1375u 0 0.25u
+tran 0.25u $&t_stop_c 0 0.25u
 
 * Sentinels first, because a failed meas leaves the old value in place.
 let t_rise = -1
@@ -47,13 +60,16 @@ meas tran t_86 when v(vstore)=0.86 rise=1
 meas tran t_rise when ok_margin=0 rise=1 from=$&t_30
 meas tran t_fall when ok_margin=0 fall=1 from=$&t_rise
 meas tran uvlo_ok_max_v max v(uvlo_ok) from=0 to=$&t_86
-meas tran i_hold avg i(Vsupply) from=598u to=608u
-meas tran i_top avg i(Vsupply) from=668u to=678u
-meas tran ok_top min v(uvlo_ok) from=648u to=678u
+let hold_from = t_hold_c - 10u
+let top_from = t_top_c - 10u
+let ok_from = t_top_c - 30u
+meas tran i_hold avg i(Vsupply) from=$&hold_from to=$&t_hold_c
+meas tran i_top avg i(Vsupply) from=$&top_from to=$&t_top_c
+meas tran ok_top min v(uvlo_ok) from=$&ok_from to=$&t_top_c
 
 * Print nothing from a run that stopped early or lost an edge.
 let t_end = time[length(time)-1]
-if t_end > 1.374e-3
+if t_end > t_stop_c - 1u
   if t_86 > 0
     echo "uvlo_ok_max_v = $&uvlo_ok_max_v"
   end
@@ -66,11 +82,11 @@ if t_end > 1.374e-3
       echo "hyst_mv = $&hyst_mv"
     end
   end
-  if t_rise > 0 & t_rise < 568e-6 & i_hold < 0
+  if t_rise > 0 & t_rise < t_one_c & i_hold < 0
     let istore_na = -i_hold*1e9
     echo "istore_na = $&istore_na"
   end
-  if t_rise > 0 & t_rise < 568e-6 & i_top < 0 & ok_top > -0.5
+  if t_rise > 0 & t_rise < t_one_c & i_top < 0 & ok_top > -0.5
     let istore_top_na = -i_top*1e9
     let ok_top_ratio = ok_top/1.3
     echo "istore_top_na = $&istore_top_na"

@@ -18,7 +18,7 @@ set expected {
         iout_ua 1.5 0.2  eff_pct 9.4644 0.2  cal_us 1.36 0.2  release_us 1.001 0.2
         release_delay_us 0.851 0.2
         freeze_us 2.361 0.2  frozen_code 21 0.2  trials 2 0.2  strobe_period_ns 400 0.2
-        clkg_rises 14 0.2  logic_clocks 14 0.2
+        clkg_rises 14 0.2  logic_clocks 15 0.2
         clkg_locked_rises 10 0.2  start_error_mv 0.5 0.2
     }
     system_measure_nofreeze  {}
@@ -44,11 +44,13 @@ set expected {
         settle_error_lsb 0.1353 3  c_early_ff 200.35 2  c_late_ff 200 2
     }
     bank_step_measure_nocurrent {}
-    startup_measure_charging {
-        net_na 33.03 0.5  drift_na 1.963 2  rf_peak_v 0.3 0.5  gate4_v 0.8 0.2
-        uvlo_ok_max_v 0.05 0.2
+    startup_measure_early {
+        net_na 20 0.2  worst_vstore_v 0.3 0.2  worst_rf_peak_v 0.3 0.5
     }
-    startup_measure_nogate {}
+    startup_measure_late {
+        net_na 10 0.2  worst_vstore_v 0.8 0.2
+    }
+    startup_measure_norf {}
     sense_measure_switched {
         vsense_mv 250.3 0.2  vsense_drift_mv 0.3 1  c_on_ff 10.6 1  c_off_ff 8 1
         load_change_lsb 0.5 3
@@ -60,7 +62,7 @@ set absent {
     idle_measure_nofreeze    {istore_na clkg_locked_rises}
     bank_measure_nodrain     {c_code0_ff lsb_ff off_q_min range_margin_lsb low_margin_lsb}
     bank_step_measure_nocurrent {settle_error_lsb c_early_ff c_late_ff}
-    startup_measure_nogate   {net_na drift_na}
+    startup_measure_norf     {net_na worst_vstore_v}
 }
 
 # ---------------------------------------------------------------- runner
