@@ -125,3 +125,148 @@ what it showed in the run named in section 2 of the README.
        the gate netlist on the kit's cell SPICE.
      - The idle row with d_cosim exists. The gate-netlist run does not exist
        yet.
+
+3. Revision 2
+=============
+
+The first cut was built and run on transistors, and the plan was revised
+for what those runs showed and for five cases from a second reading of the
+plan by an outside reviewer (R16 to R20). The revision was reviewed in the
+same way. R13 to R15 come from the first cut's runs, R21 and R22 from its
+netlists and waveforms, and R23 to R26 from the revision's review. No
+requirement was eased. The table below lists each finding, its fix and the
+row or run that covers it, with the figure from the run named in the README
+where one exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R13
+     - high
+     - The hold starts the search at its power-up level and shares its
+       charge with vsense during a one-clock start track, so the held start
+       level is tens of millivolts off and the first trials read "not
+       better".
+     - track stays high for the five clocks of the start phase, from the
+       clock on which sense_en rises.
+     - System bench, row ``start_hold`` (held level minus vsense at the end
+       of the start phase, within 0.3 mV). 0.118 mV at tt.
+   * - R14
+     - medium
+     - An arm that turns off leaves its drain at 0 V, and the drain
+       self-biases through the switch's junction over microseconds, so the
+       node's capacitance drifts during the search.
+     - Each off drain is clamped near vstore by a diode-connected pMOS
+       returned to the arm's complementary gate signal, which pulls it up
+       within nanoseconds. The planned rhigh hold was dropped because its
+       substrate capacitance took the unit arm's switching ratio (design
+       notes, section 2).
+     - Bench ``bank_step`` turns the MSB arm off (code 16 to 15), row
+       ``bank_settle`` (capacitance 200 ns later within 0.1 LSB) at -18 and
+       -10 dBm. 0.046 LSB at tt, 0.050 and 0.045 LSB at slow_cold.
+   * - R15
+     - high
+     - The compare path's error was 7.6 mV at 3 sigma against 1.5 mV, and a
+       tie read "better" in 11 of 30 samples.
+     - The replica is one Dickson stage, which doubles the code step. The
+       error limit follows from the code map. An offset trim is added where
+       sizing cannot reach it.
+     - Compare bench, 3-sigma row over 30 samples at tt. The code map is not
+       built yet and stands in ``signoff/pending``.
+   * - R16
+     - high
+     - Below release the NAND2 clocks the logic from the bench clock, and
+       about 1.35 uA of switching current stalls the storage node below the
+       release.
+     - The clock gate is a NAND3 of clk, run and uvlo_ok, and the reset stays
+       asynchronous.
+     - Rows ``clock_locked`` (system bench) and ``idle_clock_locked`` count
+       clk_g rises while uvlo_ok is low, 0 at tt. The net storage current
+       below the release with the logic's own current needs the gate netlist,
+       which is not built yet (``signoff/pending``).
+   * - R17
+     - high
+     - The bleed droops vsense by millivolts in each RF cycle, and a bench
+       clock locked to the carrier hides it.
+     - A ripple filter ahead of the track-and-hold, the residual ripple
+       counted in the compare error, and a 100.3 ns bench clock.
+     - Sense bench, row on the ripple at vsense. The system and idle benches
+       run with the 100.3 ns clock.
+   * - R18
+     - medium
+     - d_cosim draws nothing, so the idle and delivered figures omit the
+       logic's current.
+     - The logic's current comes from its gate netlist on the kit's cell
+       SPICE in the same bench run.
+     - Not built yet. The idle and delivered rows say that the logic's
+       current is missing, and the item stands in ``signoff/pending``.
+   * - R19
+     - high
+     - The node budget left out the bond pad and coil terminal, so the tuned
+       point falls below code 0 once they are added.
+     - A stated 60 fF on rf in every bench with the coil. The coil is now
+       136 nH, the unit 3.6 fF and the LSB 2.55 fF at tt, chosen with the pad.
+     - Bank bench, rows ``bank_low_margin``, ``bank_high_margin`` (12 LSB)
+       and ``bank_range`` (coil at 0.9 and 1.1), at every corner.
+   * - R20
+     - medium
+     - No bench runs the sense and compare path at 0.78 V or 1.3 V, and the
+       UVLO ramp ends at 1.1 V.
+     - A compare bench with vstore at vctl at every corner, and the UVLO ramp
+       to 1.3 V.
+     - Compare bench rows at every corner. UVLO bench row ``uvlo_top``
+       (uvlo_ok over vstore at 1.3 V), 1.0 at the three corners.
+   * - R21
+     - medium
+     - A single peak diode from rf needs a DC return through the antenna.
+     - The replica is one Dickson stage with its own pump capacitor.
+     - Sense bench, row on vsense with the source returned through a
+       capacitor.
+   * - R22
+     - high
+     - Once the diodes turn off, the bleed alone discharges the hold, the
+       filter and the compare's sampling capacitor, so a falling level
+       settles with 0.25 to 0.3 us.
+     - The bleed's resistance times every capacitance it discharges is at
+       most 60 ns, and the start phase tracks for five clocks.
+     - Sense bench, rows on the fall time constant and on the error 300 ns
+       after a 50 mV step.
+   * - R23
+     - high
+     - Below about 0.5 V on vstore the bank's gates are not driven, the node
+       sits near code 0 and the front end does not charge its storage node
+       from zero.
+     - The bank's unpowered state, or an auxiliary gate bias from rf, must
+       let the front end reach the release.
+     - Bench ``startup``, rows ``startup`` and ``startup_detuned``. Not met:
+       the attempts and figures are in section 3 of the design notes, and
+       the rows stand in ``signoff/pending``.
+   * - R24
+     - medium
+     - The plan's power chain did not close on its own numbers.
+     - The first cut's schematic figures replace it.
+     - The code map (not built yet) and the drawn rectifier's
+       ``rectifier_match`` row.
+   * - R25
+     - medium
+     - A single-speed off-arm bias gives Q near 40 to 60, so the off arms take
+       about a third of the RF power at slow_cold.
+     - The off drains are clamped with no resistive bias (R14), and the gate
+       drivers hold an off switch's gate at RF ground.
+     - Bank bench, row ``bank_off_q`` (lowest off-arm Q at code 0, at least
+       200 at slow_cold). 284 at slow_cold.
+   * - R26
+     - medium
+     - At vstore 0.78 V the track switch's nMOS and pMOS are both weak near
+       0.3 to 0.45 V, so one clock of tracking cannot reach the accepted
+       level.
+     - The switch, the pair and the vsense range are chosen together at
+       0.78 V, and the range is stated.
+     - Compare bench at slow_cold with vctl 0.78 V, at the bottom, middle and
+       top of the range.

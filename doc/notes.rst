@@ -238,3 +238,85 @@ Start-up current read with the wrong sign
   with its sign reversed, so a charging front end read negative. It was
   found while the known-answer cases were written, and those cases, with a
   stand-in that charges the node, now check the sign.
+
+3. Revision 2 records
+=====================
+
+UVLO at 0.05 mV/us
+  ``make uvlo-slow`` runs the uvlo bench with its threshold ramps five times
+  slower (schematic, nominal devices). The table compares it with the
+  bench's own 0.25 mV/us ramp at each corner, and the difference is the
+  dynamic part of each threshold that the UVLO budget allows 3 mV for.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Rise at 0.25 mV/us
+       - Rise at 0.05 mV/us
+       - Fall at 0.25 mV/us
+       - Fall at 0.05 mV/us
+     * - tt
+       - 0.9032 V
+       - 0.9014 V
+       - 0.8054 V
+       - 0.8072 V
+     * - slow_cold
+       - 0.9032 V
+       - 0.9014 V
+       - 0.8050 V
+       - 0.8069 V
+     * - fast_hot
+       - 0.9038 V
+       - 0.9021 V
+       - 0.8013 V
+       - 0.8030 V
+
+  The dynamic part is 1.7 to 1.9 mV on both thresholds. The draw at 1.3 V
+  is 59 nA at tt, 52 nA at slow_cold and 78 nA at fast_hot, and uvlo_ok
+  stays at vstore there.
+
+Bank
+  The bank bench (schematic, with the 60 fF pad and the top level's wire
+  estimate) gives the figures below. The tuned code is where 1/(omega^2 L)
+  with the 136 nH coil falls between codes 0 and 31 in the small-signal run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Code 0
+       - LSB
+       - Tuned code
+       - Low margin
+       - High margin
+       - Range margin
+       - Lowest off-arm Q
+     * - tt
+       - 181.4 fF
+       - 2.55 fF
+       - 16.1
+       - 16.1 LSB
+       - 14.9 LSB
+       - 5.2 LSB
+       - 298
+     * - slow_cold
+       - 182.9 fF
+       - 2.86 fF
+       - 13.9
+       - 13.9 LSB
+       - 17.2 LSB
+       - 6.8 LSB
+       - 284
+     * - fast_hot
+       - 179.9 fF
+       - 2.25 fF
+       - 18.9
+       - 18.9 LSB
+       - 12.1 LSB
+       - 1.1 LSB
+       - 155
+
+  The bank step bench turns the MSB arm off (code 16 to 15) and reads the
+  bank's capacitance 200 ns later against 1.2 us later: 0.046 LSB at tt and
+  -18 dBm, and 0.050 and 0.045 LSB at slow_cold and -18 and -10 dBm.

@@ -65,9 +65,13 @@ if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start
   let trials = mean(strobe_rises)*length(strobe_rises)
   let logic_clocks = 7 + 4*trials
 
-* clk_g rises while uvlo_ok is low, from the first sample on
-  let locked = v(xdut.uvlo_ok) lt vhalf
-  let locked_rises = ((high[1,$&last] - high[0,$&before]) gt 0.5)*locked[1,$&last]
+* clk_g rises while uvlo_ok is low, from the first sample on. Both are read
+* against half of vstore, so a clk_g that follows a ramping vstore counts no
+* edge. Below 0.2 V on vstore no gate can switch, so those samples are left
+* out.
+  let rel_high = v(xdut.clk_g) gt 0.5*v(vstore)
+  let locked = (v(xdut.uvlo_ok) lt 0.5*v(vstore))*(v(vstore) gt 0.2)
+  let locked_rises = ((rel_high[1,$&last] - rel_high[0,$&before]) gt 0.5)*locked[1,$&last]
   let clkg_locked_rises = mean(locked_rises)*length(locked_rises)
 
 * held start level against vsense 2 ns before track first falls

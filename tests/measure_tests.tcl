@@ -27,6 +27,9 @@ set expected {
         istore_na 85 0.2  freeze_us 2.401 0.2  clkg_locked_rises 10 0.2
     }
     idle_measure_nofreeze {}
+    idle_measure_ramp {
+        istore_na 85 0.2  clkg_locked_rises 0 0
+    }
     rectifier_measure_rc {
         rp_kohm 20 1  cp_ff 60 1  q_rect 6.899 1.5  iout_ua 2 0.2
     }
