@@ -7,7 +7,7 @@ RTL      := rtl/zarect_search.sv rtl/zarect_search_cosim.sv
 IVERILOG := iverilog -g2012
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim test test-logic test-measure logic-figures signoff pending uvlo-slow clean
+.PHONY: all rtl sim test test-logic test-measure logic-figures signoff pending uvlo-slow codemap clean
 
 all: rtl
 
@@ -33,6 +33,7 @@ test-logic: $(BUILD)/rtl/search_tb.vvp $(BUILD)/rtl/reset_tb.vvp
 # ---------------------------------------------------------------- measurements
 test-measure:
 	tclsh tests/measure_tests.tcl
+	tclsh tests/codemap_tests.tcl
 
 # The logic bench of signoff/zarect.toml: the reset test in Icarus, whose
 # unknown_outputs line is the figure.
@@ -53,6 +54,13 @@ uvlo-slow:
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/zarect.toml uvlo --corner $$corner --samples 0 --at slow=5 | grep '^uvlo'; \
 	done | tee $(BUILD)/uvlo_slow.txt
+
+# The whole front end at fixed codes from the expected peak minus 5 to plus 5,
+# coil 0.9, 1.0 and 1.1, every corner, and the compare error limit that
+# follows. Too long for CI, so its results are kept in the design notes.
+codemap: rtl
+	@mkdir -p $(BUILD)
+	tclsh tools/codemap.tcl | tee $(BUILD)/codemap.txt
 
 # ---------------------------------------------------------------- sign-off
 signoff: rtl

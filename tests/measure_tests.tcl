@@ -54,6 +54,10 @@ set expected {
         net_na 10 0.2  worst_vstore_v 0.8 0.2
     }
     startup_measure_norf {}
+    codemap_measure_fixed {
+        iout_ua 1.2 0.2  vsense_mv 310 0.2  rf_peak_v 0.5 0.5  code 13 0.2
+    }
+    codemap_measure_nosense {}
     sense_measure_switched {
         vsense_mv 250.3 0.2  vsense_drift_mv 0.3 1  c_on_ff 10.6 1  c_off_ff 8 1
         load_change_lsb 0.5 3
@@ -66,6 +70,7 @@ set absent {
     bank_measure_nodrain     {c_code0_ff lsb_ff off_q_min range_margin_lsb low_margin_lsb}
     bank_step_measure_nocurrent {settle_error_lsb c_early_ff c_late_ff}
     startup_measure_norf     {net_na worst_vstore_v}
+    codemap_measure_nosense  {iout_ua vsense_mv}
 }
 
 # ---------------------------------------------------------------- runner

@@ -1,0 +1,63 @@
+zarect code map bench, delivered current and vsense at a fixed code
+
+* ----------------------------------------------------------------------------
+* codemap.sp    whole front end frozen at one bank code, -18 dBm
+* ----------------------------------------------------------------------------
+
+.include cells/zarect_top.sp
+.include tb/bench_bias.sp
+
+.param coil=1.0 pav_dbm=-18 code=16
+.param frf=915e6
+.param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
+.param lcoil={136n*coil}
+.param rcoil={2*3.14159265*frf*lcoil/30}
+.csparam frf_c={frf}
+.csparam pav_dbm_c={pav_dbm}
+.csparam code_c={code}
+
+* ---------------------------------------------------------------- antenna, coil and pad
+Vant    ant      0        sin(0 {vpeak} {frf})
+Rant    ant      coil_in  50
+Lcoil   coil_in  coil_mid {lcoil}
+Rcoil   coil_mid rf       {rcoil}
+Cpad    rf       0        60f
+
+* ---------------------------------------------------------------- storage node
+Vload   load     0        {vdd}
+Rload   load     vstore   10
+
+* ---------------------------------------------------------------- logic held at one trial
+* The code's bits, sense_en and run high, track and strobe low, as between
+* two strobes of the climb, each through the logic's output resistance.
+Vbit4   bit4     0        {vdd*(floor(code/16) - 2*floor(code/32))}
+Vbit3   bit3     0        {vdd*(floor(code/8) - 2*floor(code/16))}
+Vbit2   bit2     0        {vdd*(floor(code/4) - 2*floor(code/8))}
+Vbit1   bit1     0        {vdd*(floor(code/2) - 2*floor(code/4))}
+Vbit0   bit0     0        {vdd*(code - 2*floor(code/2))}
+Rcode4  bit4     code4    1k
+Rcode3  bit3     code3    1k
+Rcode2  bit2     code2    1k
+Rcode1  bit1     code1    1k
+Rcode0  bit0     code0    1k
+Rsense  vstore   sense_en 1k
+Rrun    vstore   run      1k
+Rtrack  track    0        1k
+Rstrobe strobe   0        1k
+
+* ---------------------------------------------------------------- bench clock, reference, bias
+Vclk    clk_src  0        pulse(0 1.0 50n 2n 2n 48.15n 100.3n)
+Rclk    clk_src  clk      1k
+Vref    vref_src 0        0.5
+Rref    vref_src vref     10k
+Xbias   vstore   ibias    0   bench_bias
+
+* ---------------------------------------------------------------- front end
+Xdut    rf vstore 0 clk vref ibias code4 code3 code2 code1 code0
++       sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
+.ic v(xdut.xrect.v1)=0.333 v(xdut.xrect.v2)=0.667
+
+* ---------------------------------------------------------------- measurement
+.include tb/codemap_measure.sp
+
+.end

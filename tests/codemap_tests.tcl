@@ -1,0 +1,44 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# codemap_tests.tcl    known-answer cases for the code map's error limit
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. tools codemap.tcl]
+
+# ---------------------------------------------------------------- cases
+# A peak at code 16. Codes 13 and 19 deliver under 1.1 uA, and their steps
+# towards the peak are 4.0 mV and 2.5 mV, so the limit is 2.5 mV from 19.
+set peaked {
+    {13 0.80 300.0} {14 1.20 304.0} {15 1.60 306.0} {16 1.90 307.0}
+    {17 1.70 306.5} {18 1.30 305.0} {19 0.90 302.5}
+}
+test limit-picks-smaller-step-late {smallest step from a code under the floor, late in the table} -body {
+    codemap::limit $peaked 1.1
+} -result {2.5 19}
+
+# The same peak mirrored, so the smaller step now comes first.
+set mirrored {
+    {13 0.90 302.5} {14 1.30 305.0} {15 1.70 306.5} {16 1.90 307.0}
+    {17 1.60 306.0} {18 1.20 304.0} {19 0.80 300.0}
+}
+test limit-picks-smaller-step-early {smallest step from a code under the floor, early in the table} -body {
+    codemap::limit $mirrored 1.1
+} -result {2.5 13}
+
+test limit-keeps-wrong-sign {a replica that falls towards the better code gives a negative limit} -body {
+    codemap::limit {{10 0.5 310.0} {11 1.5 305.0} {12 0.6 300.0}} 1.1
+} -result {-5.0 10}
+
+test limit-rejects-garbled-row {a row with a word for a number fails} -body {
+    codemap::limit {{10 0.5 310.0} {11 high 305.0}} 1.1
+} -returnCodes error -match glob -result {*not a number*}
+
+test limit-rejects-short-row {a row with a missing figure fails} -body {
+    codemap::limit {{10 0.5} {11 1.5 305.0}} 1.1
+} -returnCodes error -match glob -result {*is not*}
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

@@ -1,0 +1,127 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# codemap.tcl    code map runs and the compare error limit
+# ----------------------------------------------------------------------------
+
+namespace eval codemap {}
+
+# ---------------------------------------------------------------- error limit
+# rows: a list of {code iout_ua vsense_mv} for one corner and coil. The climb
+# can stop at a code only where the step of vsense towards its better
+# neighbour is smaller than the compare path's error, so the limit is the
+# smallest such step from any code that delivers under the floor. A step
+# that falls towards the better code is returned as it is (negative), because
+# the replica then points the climb the wrong way.
+proc codemap::limit {rows floor} {
+    set table [dict create]
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "code map row is not {code iout_ua vsense_mv}: $row"
+        }
+        lassign $row code iout vsense
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "code map row has a value that is not a number: $row"
+            }
+        }
+        dict set table [expr {int($code)}] [list $iout $vsense]
+    }
+    if {[dict size $table] < 2} {
+        error "code map has fewer than two codes"
+    }
+    set limit ""
+    set at ""
+    foreach code [lsort -integer [dict keys $table]] {
+        lassign [dict get $table $code] iout vsense
+        if {$iout >= $floor} continue
+        set best ""
+        foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+            if {![dict exists $table $neighbour]} continue
+            lassign [dict get $table $neighbour] other_iout other_vsense
+            if {$other_iout > $iout && ($best eq "" || $other_iout > [lindex $best 1])} {
+                set best [list $neighbour $other_iout $other_vsense]
+            }
+        }
+        if {$best eq ""} continue
+        set step [expr {[lindex $best 2] - $vsense}]
+        if {$limit eq "" || $step < $limit} {
+            set limit $step
+            set at $code
+        }
+    }
+    return [list $limit $at]
+}
+
+# ---------------------------------------------------------------- runs
+# Reads the figures of one run's log; a run that printed no current or level
+# is an error, never a missing row.
+proc codemap::figures {log} {
+    set file [open $log]
+    set text [read $file]
+    close $file
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(iout_ua|vsense_mv) = (\S+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    foreach name {iout_ua vsense_mv} {
+        if {![dict exists $found $name]} {
+            error "$log printed no $name"
+        }
+    }
+    return [list [dict get $found iout_ua] [dict get $found vsense_mv]]
+}
+
+proc codemap::bank_peak {corner coil} {
+    set output [exec signoff sim signoff/zarect.toml bank --corner $corner --samples 0]
+    foreach name {c_code0_ff lsb_ff c_node_ff} {
+        if {![regexp "$name=(\[-0-9.eE+\]+)" $output -> value]} {
+            error "bank bench at $corner printed no $name"
+        }
+        set $name $value
+    }
+    return [expr {round(($c_node_ff/$coil - $c_code0_ff)/$lsb_ff)}]
+}
+
+proc codemap::run {corners coils} {
+    set results {}
+    foreach corner $corners {
+        foreach coil $coils {
+            set peak [codemap::bank_peak $corner $coil]
+            set codes {}
+            for {set code [expr {$peak - 5}]} {$code <= $peak + 5} {incr code} {
+                if {$code >= 0 && $code <= 31} {lappend codes $code}
+            }
+            exec signoff sim signoff/zarect.toml codemap --corner $corner --samples 0 \
+                --at coil=$coil --at code=[join $codes ,] >@ stdout 2>@ stderr
+            set rows {}
+            foreach code $codes {
+                set dir [glob -nocomplain -directory build/signoff/zarect.sim.codemap/spec/codemap \
+                    "${corner}_coil_${coil}_code_${code}*"]
+                if {[llength $dir] != 1} {
+                    error "no single run folder for $corner, coil $coil, code $code"
+                }
+                lappend rows [concat $code [codemap::figures [file join [lindex $dir 0] run.log]]]
+            }
+            set floor [expr {$coil == 1.0 ? 1.1 : 1.0}]
+            lassign [codemap::limit $rows $floor] limit at
+            lappend results [list $corner $coil $rows $limit $at]
+        }
+    }
+    return $results
+}
+
+# ---------------------------------------------------------------- main
+if {[info exists argv0] && [file tail $argv0] eq "codemap.tcl"} {
+    set corners [expr {[llength $argv] > 0 ? [lindex $argv 0] : {tt slow_cold fast_hot}}]
+    set coils   [expr {[llength $argv] > 1 ? [lindex $argv 1] : {0.9 1.0 1.1}}]
+    foreach result [codemap::run $corners $coils] {
+        lassign $result corner coil rows limit at
+        puts "corner $corner coil $coil"
+        foreach row $rows {
+            puts [format "  code %2d  %7.3f uA  %8.2f mV" {*}$row]
+        }
+        puts "  error limit [expr {$limit eq {} ? {none} : [format {%.2f mV from code %d} $limit $at]}]"
+    }
+}
