@@ -5,11 +5,13 @@
 BUILD    := build
 RTL      := rtl/zarect_search.sv rtl/zarect_search_cosim.sv
 IVERILOG := iverilog -g2012
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS  := $(BUILD)/layout/zarect_rectifier.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim test test-logic test-measure logic-figures signoff pending clean
+.PHONY: all rtl layout sim test test-logic test-measure logic-figures signoff pending clean
 
-all: rtl
+all: rtl layout
 
 # ---------------------------------------------------------------- search logic
 rtl: $(BUILD)/rtl/zarect_search.vvp
@@ -30,6 +32,16 @@ test-logic: $(BUILD)/rtl/search_tb.vvp $(BUILD)/rtl/reset_tb.vvp
 	vvp -n $(BUILD)/rtl/search_tb.vvp
 	vvp -n $(BUILD)/rtl/reset_tb.vvp
 
+# ---------------------------------------------------------------- layout
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > $(BUILD)/layout/$*.log 2>&1 || \
+	  { cat $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; cat $(BUILD)/layout/$*.log; exit 1; }
+
 # ---------------------------------------------------------------- measurements
 test-measure:
 	tclsh tests/measure_tests.tcl
@@ -46,7 +58,7 @@ sim: rtl
 	@grep -E 'frozen_code|iout_ua' $(BUILD)/sim_system_tt.txt
 
 # ---------------------------------------------------------------- sign-off
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -54,7 +66,7 @@ signoff: rtl
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: rtl test-logic test-measure
+test: rtl layout test-logic test-measure
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -28,12 +28,4 @@ XCpump3   p3     rf     cap_cmim      w=20u  l=20u
 XMclamp3  v2     v2     p3     vss    sg13_lv_nmos  w=10u  l=0.3u  ng=2  ad=1.7p as=3.4p pd=10.7u ps=21.4u
 XMrect3   p3     p3     vstore vss    sg13_lv_nmos  w=10u  l=0.3u  ng=2  ad=1.7p as=3.4p pd=10.7u ps=21.4u
 
-* ---------------------------------------------------------------- wire loads
-* Estimated from a one-row floorplan; removed once the block is drawn.
-Cwire_p1  p1  vss  3f
-Cwire_p2  p2  vss  3f
-Cwire_p3  p3  vss  3f
-Cwire_v1  v1  vss  2f
-Cwire_v2  v2  vss  2f
-
 .ends zarect_rectifier

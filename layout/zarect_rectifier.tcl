@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------------
+# zarect_rectifier.tcl    Magic layout of the three-stage Dickson rectifier
+# ----------------------------------------------------------------------------
+
+# Run from the project root with the kit's magicrc, in batch mode:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#         layout/zarect_rectifier.tcl
+# Paths stay relative, so that a copy of the project writes its own build.
+
+set out_dir build/layout
+file mkdir $out_dir
+drc off
+units microns
+
+# ---------------------------------------------------------------- helpers
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc place {cell name x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+
+# Via stack centred on (x, y) from metal "from" up to metal "to". The cuts
+# fill 0.62 um squares inside 0.72 um pads, which keeps every endcap rule;
+# TopVia1 needs 1.64 um of TopMetal1 above it.
+proc stack {x y from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        if {$level < 6} {
+            rect m$level [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
+        } else {
+            rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        }
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Wiring of one diode, drawn in the device's own frame and flipped by side.
+# The middle diffusion is the gate-tied node (drain) and the two outer ones
+# the source. side is +1 when the middle node leaves upwards and the source
+# downwards, -1 for a device turned by 180 degrees.
+proc span {side a b} {
+    return [list [expr {min($side*$a, $side*$b)}] [expr {max($side*$a, $side*$b)}]]
+}
+
+proc diode_wiring {cx side reach} {
+    # gate tie to the middle diffusion
+    lassign [span $side 2.40 2.64] y1 y2
+    rect m1 [expr {$cx - 0.13}] $y1 [expr {$cx + 0.13}] $y2
+
+    # middle node out past the guard ring, ending in a pad at reach
+    lassign [span $side 2.80 2.865] y1 y2
+    rect m2 [expr {$cx - 0.44}] $y1 [expr {$cx + 0.44}] $y2
+    lassign [span $side 2.80 $reach] y1 y2
+    rect m2 [expr {$cx - 0.15}] $y1 [expr {$cx + 0.15}] $y2
+    lassign [span $side [expr {$reach - 0.72}] $reach] y1 y2
+    rect m2 [expr {$cx - 0.36}] $y1 [expr {$cx + 0.36}] $y2
+
+    # source pair joined across the middle in metal3, out on the other side
+    rect m3 [expr {$cx - 0.83}] -0.15 [expr {$cx + 0.83}] 0.15
+    foreach dx {-0.68 0.68} {
+        rect via2 [expr {$cx + $dx - 0.10}] -0.10 [expr {$cx + $dx + 0.10}] 0.10
+    }
+    lassign [span $side 0 [expr {-$reach}]] y1 y2
+    rect m3 [expr {$cx - 0.155}] $y1 [expr {$cx + 0.155}] $y2
+
+    # guard ring down to the vss rail
+    foreach x0 [list [expr {$cx - 1.40}] [expr {$cx + 1.11}]] {
+        rect m1 $x0 -7.0 [expr {$x0 + 0.29}] -3.1
+    }
+}
+
+# ---------------------------------------------------------------- devices
+# Each diode is 10 um by 0.3 um in two fingers of 5 um, with its own
+# substrate ring and its gates strapped at both ends.
+set diode [magic::gencell_makecell sg13g2::sg13_lv_nmos \
+    w 5 l 0.3 nf 2 guard 1 conn_gates 1]
+set pump  [magic::gencell_makecell sg13g2::cap_cmim w 20 l 20]
+set store [magic::gencell_makecell sg13g2::cap_cmim w 15 l 15]
+
+load zarect_rectifier
+box values 0 0 0 0
+
+# ---------------------------------------------------------------- floorplan
+# Stage k has its pump capacitor above its two diodes, and the storage
+# capacitor of node vk sits between stage k and stage k+1. The pump node
+# runs along a metal3 bar above the diodes, each stage output along a
+# metal3 bus below them.
+set pump_size  21.2
+set store_size 16.2
+set gap        2.0
+set pitch      [expr {$pump_size + $store_size + 2*$gap}]
+set width      [expr {3*$pump_size + 2*$store_size + 4*$gap}]
+set cap_bottom 10.0
+set via_row    8.3
+set reach      4.52
+set bar        [list [expr {$reach - 0.72}] $reach]
+set bus        [list [expr {-$reach}] [expr {0.72 - $reach}]]
+set rail       {-7.5 -6.5}
+
+for {set k 1} {$k <= 3} {incr k} {
+    set x0 [expr {($k - 1)*$pitch}]
+    set xp [expr {$x0 + $pump_size/2}]
+    set xclamp [expr {$xp - 3.0}]
+    set xrect  [expr {$xp + 3.0}]
+
+    place $diode Mclamp$k $xclamp 0 180
+    place $diode Mrect$k  $xrect  0
+    place $pump  Cpump$k  $xp [expr {$cap_bottom + $pump_size/2}]
+    diode_wiring $xclamp -1 $reach
+    diode_wiring $xrect   1 $reach
+
+    # pump node pk: clamp source, rectifier gate and the pump's top plate
+    rect m3 [expr {$xclamp - 0.36}] [lindex $bar 0] [expr {$xrect + 0.36}] [lindex $bar 1]
+    stack $xrect [expr {$reach - 0.36}] 2 3
+    rect m3 [expr {$xp - 0.36}] [lindex $bar 0] [expr {$xp + 0.36}] $via_row
+    stack $xp $via_row 3 6
+    rect m6 [expr {$xp - 0.82}] $via_row [expr {$xp + 0.82}] [expr {$cap_bottom + 1.5}]
+
+    # bottom plate onto the rf rail
+    rect m5 $x0 [expr {$cap_bottom + $pump_size - 0.5}] [expr {$x0 + $pump_size}] 33.0
+
+    # stage output vk: rectifier source, next clamp and the storage top plate
+    if {$k < 3} {
+        set xs0 [expr {$x0 + $pump_size + $gap}]
+        set xs  [expr {$xs0 + $store_size/2}]
+        set xnext [expr {$xclamp + $pitch}]
+        place $store Cstore$k $xs [expr {$cap_bottom + $store_size/2}]
+        rect m3 [expr {$xrect - 0.36}] [lindex $bus 0] [expr {$xnext + 0.36}] [lindex $bus 1]
+        stack $xnext [expr {0.36 - $reach}] 2 3
+        rect m3 [expr {$xs - 0.36}] [lindex $bus 0] [expr {$xs + 0.36}] $via_row
+        stack $xs $via_row 3 6
+        rect m6 [expr {$xs - 0.82}] $via_row [expr {$xs + 0.82}] [expr {$cap_bottom + 1.5}]
+
+        # storage bottom plate down to the vss rail
+        set xt [expr {$xs0 + 0.6}]
+        rect m5 $xt [lindex $rail 0] [expr {$xt + 2.0}] [expr {$cap_bottom + 0.5}]
+        stack [expr {$xt + 1.0}] -7.0 1 5
+    } else {
+        rect m3 [expr {$xrect - 0.36}] [lindex $bus 0] [expr {$width + 1.0}] [lindex $bus 1]
+    }
+}
+
+# first clamp's gate-tied node on vss
+set xclamp1 [expr {$pump_size/2 - 3.0}]
+rect m2 [expr {$xclamp1 - 0.15}] -7.0 [expr {$xclamp1 + 0.15}] [expr {0.72 - $reach}]
+stack $xclamp1 -7.0 1 2
+
+# ---------------------------------------------------------------- rails and ports
+rect m1 -1.0 [lindex $rail 0] [expr {$width + 1.0}] [lindex $rail 1]
+rect m5 0 33.0 $width 35.0
+
+pin rf     m5 0 33.0 2.0 35.0
+pin vstore m3 $width [lindex $bus 0] [expr {$width + 1.0}] [lindex $bus 1]
+pin vss    m1 -1.0 [lindex $rail 0] 1.0 [lindex $rail 1]
+
+# ---------------------------------------------------------------- output
+select top cell
+gds write $out_dir/zarect_rectifier.gds
+quit -noprompt
