@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl layout sim test test-logic test-measure logic-figures signoff pending clean
 
-all: rtl layout
+all: rtl
 
 # ---------------------------------------------------------------- search logic
 rtl: $(BUILD)/rtl/zarect_search.vvp

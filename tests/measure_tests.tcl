@@ -11,6 +11,7 @@ set cases [file join $root tests cases]
 # answer. A case with no expected figures must print none of its names.
 # Figures are given as name, value and tolerance in percent. The Fourier
 # figures integrate over 20 ps steps and carry about 0.4% of their own error.
+# The shunt search ends within about 1 fF of the peak.
 set expected {
     system_measure_freeze {
         iout_ua 1.5 0.2  eff_pct 9.4644 0.2  cal_us 1.36 0.2  release_us 1.001 0.2
@@ -27,6 +28,12 @@ set expected {
     rectifier_measure_rc {
         rp_kohm 20 1  cp_ff 60 1  q_rect 6.899 1.5  iout_ua 2 0.2
     }
+    rectifier_match_peak {
+        iout_ua 1.9133 0.5  c_tune_ff 39.16 3
+    }
+    rectifier_match_noload {}
+    rectifier_match_edge   {}
+    rectifier_match_drift  {}
     sense_measure_switched {
         vsense_mv 250.3 0.2  vsense_drift_mv 0.3 1  c_on_ff 10.6 1  c_off_ff 8 1
         load_change_lsb 0.5 3
@@ -36,6 +43,9 @@ set absent {
     system_measure_nofreeze  {iout_ua cal_us frozen_code}
     system_measure_norelease {iout_ua cal_us frozen_code}
     idle_measure_nofreeze    {istore_na}
+    rectifier_match_noload   {iout_ua c_tune_ff}
+    rectifier_match_edge     {iout_ua c_tune_ff}
+    rectifier_match_drift    {iout_ua c_tune_ff}
 }
 
 # ---------------------------------------------------------------- runner
