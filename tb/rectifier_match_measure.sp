@@ -23,9 +23,10 @@ let golden = 0.618034
 let valid = 1
 let c = 0
 let t_end = 0
-let t_before = 0
+let t_half = 0
 let iload = -1e3
-let ibefore = -1e3
+let ifirst = -1e3
+let isecond = -1e3
 let low = 0
 let high = 0
 let x1 = 0
@@ -34,7 +35,8 @@ let f1 = -1e3
 let f2 = -1e3
 let pending = 1
 let best_current = -1e3
-let best_before = -1e3
+let best_first = -1e3
+let best_second = -1e3
 let best_c = -1
 let run = 0
 
@@ -82,13 +84,15 @@ while (run lt fine_runs) & (valid gt 0)
   alterparam ctune = $&c
   reset
   let t_end = settle + window
-  let t_before = settle - window
+  let t_half = settle + window/2
   tran 10p $&t_end 0 20p uic
   let iload = -1e3
-  let ibefore = -1e3
+  let ifirst = -1e3
+  let isecond = -1e3
   meas tran iload avg i(Vload) from=$&settle to=$&t_end
-  meas tran ibefore avg i(Vload) from=$&t_before to=$&settle
-  if (iload lt -1) | (ibefore lt -1)
+  meas tran ifirst avg i(Vload) from=$&settle to=$&t_half
+  meas tran isecond avg i(Vload) from=$&t_half to=$&t_end
+  if (iload lt -1) | (ifirst lt -1) | (isecond lt -1)
     let valid = 0
   end
   if pending eq 1
@@ -98,7 +102,8 @@ while (run lt fine_runs) & (valid gt 0)
   end
   if iload gt best_current
     let best_current = iload
-    let best_before = ibefore
+    let best_first = ifirst
+    let best_second = isecond
     let best_c = c
   end
 
@@ -124,10 +129,10 @@ while (run lt fine_runs) & (valid gt 0)
 end
 
 * ---------------------------------------------------------------- result
-* The best run must have settled, its last two windows agreeing within 1%
-* (or 1 nA).
+* The best run must have settled, the two halves of its window agreeing
+* within 0.5% (or 1 nA).
 if valid gt 0
-  if abs(best_current - best_before) gt 0.01*abs(best_current) + 1n
+  if abs(best_second - best_first) gt 0.005*abs(best_current) + 1n
     echo "rectifier_match: the best run has not settled"
     let valid = 0
   end

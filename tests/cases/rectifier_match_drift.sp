@@ -4,9 +4,9 @@ rectifier match case, a current that is still rising
 * rectifier_match_drift.sp    output that never settles, which must not be taken
 * ----------------------------------------------------------------------------
 
-* The peak case with its output current growing by a third in every
-* 0.1 us, so the last two windows of the best run differ by far more than
-* 1% and the search must print no figure.
+* The peak case with its output current growing by a third of its starting
+* value in every 0.1 us, so the two halves of the best run's window differ
+* by far more than 0.5% and the search must print no figure.
 
 .param coil=1.0 pav_dbm=-18
 .param frf=915e6
