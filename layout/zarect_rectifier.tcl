@@ -72,7 +72,10 @@ proc diode_wiring {cx side reach} {
     # source pair joined across the middle in metal3, out on the other side
     rect m3 [expr {$cx - 0.83}] -0.15 [expr {$cx + 0.83}] 0.15
     foreach dx {-0.68 0.68} {
-        rect via2 [expr {$cx + $dx - 0.10}] -0.10 [expr {$cx + $dx + 0.10}] 0.10
+        set x [expr {$cx + $dx}]
+        rect m2 [expr {$x - 0.10}] -0.36 [expr {$x + 0.10}] 0.36
+        rect via1 [expr {$x - 0.10}] -0.10 [expr {$x + 0.10}] 0.10
+        rect via2 [expr {$x - 0.10}] -0.10 [expr {$x + 0.10}] 0.10
     }
     lassign [span $side 0 [expr {-$reach}]] y1 y2
     rect m3 [expr {$cx - 0.155}] $y1 [expr {$cx + 0.155}] $y2
@@ -85,9 +88,10 @@ proc diode_wiring {cx side reach} {
 
 # ---------------------------------------------------------------- devices
 # Each diode is 10 um by 0.3 um in two fingers of 5 um, with its own
-# substrate ring and its gates strapped at both ends.
+# substrate ring and its gates strapped at both ends. Source and drain stay
+# in metal1 alone, which halves their coupling to each other.
 set diode [magic::gencell_makecell sg13g2::sg13_lv_nmos \
-    w 5 l 0.3 nf 2 guard 1 conn_gates 1]
+    w 5 l 0.3 nf 2 guard 1 conn_gates 1 viasrc 0 viadrn 0]
 set pump  [magic::gencell_makecell sg13g2::cap_cmim w 20 l 20]
 set store [magic::gencell_makecell sg13g2::cap_cmim w 15 l 15]
 
@@ -95,25 +99,27 @@ load zarect_rectifier
 box values 0 0 0 0
 
 # ---------------------------------------------------------------- floorplan
-# Stage k has its pump capacitor above its two diodes, and the storage
-# capacitor of node vk sits between stage k and stage k+1. The pump node
-# runs along a metal3 bar above the diodes, each stage output along a
-# metal3 bus below them.
+# The three pump capacitors stand in one row above their diodes and share
+# one metal5 bottom plate, the rf node, so that no rail adds its fringe to
+# the tuned node. The storage capacitor of node vk sits below the diodes,
+# between stage k and stage k+1. The pump node runs along a metal3 bar
+# above the diodes, each stage output along a metal3 bus below them.
 set pump_size  21.2
 set store_size 16.2
-set gap        2.0
-set pitch      [expr {$pump_size + $store_size + 2*$gap}]
-set width      [expr {3*$pump_size + 2*$store_size + 4*$gap}]
+set pitch      22.0
 set cap_bottom 10.0
 set via_row    8.3
 set reach      4.52
 set bar        [list [expr {$reach - 0.72}] $reach]
 set bus        [list [expr {-$reach}] [expr {0.72 - $reach}]]
 set rail       {-7.5 -6.5}
+set store_top  -10.0
+set store_via  -8.8
+set left       0.0
+set right      [expr {2*$pitch + $pump_size}]
 
 for {set k 1} {$k <= 3} {incr k} {
-    set x0 [expr {($k - 1)*$pitch}]
-    set xp [expr {$x0 + $pump_size/2}]
+    set xp [expr {$pump_size/2 + ($k - 1)*$pitch}]
     set xclamp [expr {$xp - 3.0}]
     set xrect  [expr {$xp + 3.0}]
 
@@ -130,29 +136,29 @@ for {set k 1} {$k <= 3} {incr k} {
     stack $xp $via_row 3 6
     rect m6 [expr {$xp - 0.82}] $via_row [expr {$xp + 0.82}] [expr {$cap_bottom + 1.5}]
 
-    # bottom plate onto the rf rail
-    rect m5 $x0 [expr {$cap_bottom + $pump_size - 0.5}] [expr {$x0 + $pump_size}] 33.0
-
     # stage output vk: rectifier source, next clamp and the storage top plate
     if {$k < 3} {
-        set xs0 [expr {$x0 + $pump_size + $gap}]
-        set xs  [expr {$xs0 + $store_size/2}]
+        set xs [expr {$xp + $pitch/2}]
+        set xs0 [expr {$xs - $store_size/2}]
         set xnext [expr {$xclamp + $pitch}]
-        place $store Cstore$k $xs [expr {$cap_bottom + $store_size/2}]
+        place $store Cstore$k $xs [expr {$store_top - $store_size/2}]
         rect m3 [expr {$xrect - 0.36}] [lindex $bus 0] [expr {$xnext + 0.36}] [lindex $bus 1]
         stack $xnext [expr {0.36 - $reach}] 2 3
-        rect m3 [expr {$xs - 0.36}] [lindex $bus 0] [expr {$xs + 0.36}] $via_row
-        stack $xs $via_row 3 6
-        rect m6 [expr {$xs - 0.82}] $via_row [expr {$xs + 0.82}] [expr {$cap_bottom + 1.5}]
+        rect m3 [expr {$xs - 0.36}] $store_via [expr {$xs + 0.36}] [lindex $bus 1]
+        stack $xs $store_via 3 6
+        rect m6 [expr {$xs - 0.82}] [expr {$store_top - 1.5}] [expr {$xs + 0.82}] $store_via
 
-        # storage bottom plate down to the vss rail
+        # storage bottom plate up to the vss rail
         set xt [expr {$xs0 + 0.6}]
-        rect m5 $xt [lindex $rail 0] [expr {$xt + 2.0}] [expr {$cap_bottom + 0.5}]
+        rect m5 $xt [expr {$store_top - 0.5}] [expr {$xt + 2.0}] [lindex $rail 1]
         stack [expr {$xt + 1.0}] -7.0 1 5
     } else {
-        rect m3 [expr {$xrect - 0.36}] [lindex $bus 0] [expr {$width + 1.0}] [lindex $bus 1]
+        rect m3 [expr {$xrect - 0.36}] [lindex $bus 0] [expr {$right + 1.0}] [lindex $bus 1]
     }
 }
+
+# pump bottom plates joined across the gaps between them
+rect m5 $left $cap_bottom $right [expr {$cap_bottom + $pump_size}]
 
 # first clamp's gate-tied node on vss
 set xclamp1 [expr {$pump_size/2 - 3.0}]
@@ -160,12 +166,11 @@ rect m2 [expr {$xclamp1 - 0.15}] -7.0 [expr {$xclamp1 + 0.15}] [expr {0.72 - $re
 stack $xclamp1 -7.0 1 2
 
 # ---------------------------------------------------------------- rails and ports
-rect m1 -1.0 [lindex $rail 0] [expr {$width + 1.0}] [lindex $rail 1]
-rect m5 0 33.0 $width 35.0
+rect m1 [expr {$left - 1.0}] [lindex $rail 0] [expr {$right + 1.0}] [lindex $rail 1]
 
-pin rf     m5 0 33.0 2.0 35.0
-pin vstore m3 $width [lindex $bus 0] [expr {$width + 1.0}] [lindex $bus 1]
-pin vss    m1 -1.0 [lindex $rail 0] 1.0 [lindex $rail 1]
+pin rf     m5 $left [expr {$cap_bottom + $pump_size - 2.0}] [expr {$left + 2.0}] [expr {$cap_bottom + $pump_size}]
+pin vstore m3 $right [lindex $bus 0] [expr {$right + 1.0}] [lindex $bus 1]
+pin vss    m1 [expr {$left - 1.0}] [lindex $rail 0] [expr {$left + 1.0}] [lindex $rail 1]
 
 # ---------------------------------------------------------------- output
 select top cell
