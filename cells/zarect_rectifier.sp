@@ -4,10 +4,11 @@
 
 * Stage k clamps the pump node pk to the previous stage's output through
 * Mclampk and rectifies it onto the next through Mrectk. Bulks are tied to
-* vss, so the upper stages carry body effect. An isolated p-well would recover
-* about 9% at tt in schematic runs, and is left until the layout shows that it
-* extracts cleanly. Pump bottom plates sit on rf, where their substrate
-* capacitance joins the tuned node.
+* vss, so the upper stages carry body effect. Bulk to source in isolated
+* p-wells is not used: on the extracted layout it gains 8% at tt but puts
+* 12 fF more on rf, and Magic does not extract the wells' own junctions.
+* Pump bottom plates sit on rf, where their substrate capacitance joins the
+* tuned node. Junction areas are the drawn ones, with the drain in the middle.
 
 .subckt zarect_rectifier rf vstore vss
 
