@@ -51,7 +51,8 @@ proc pin {name layer x1 y1 x2 y2} {
 # Wiring of one diode, drawn in the device's own frame and flipped by side.
 # The middle diffusion is the gate-tied node (drain) and the two outer ones
 # the source. side is +1 when the middle node leaves upwards and the source
-# downwards, -1 for a device turned by 180 degrees.
+# downwards, -1 for a device turned by 180 degrees. The offsets are those of
+# the kit's generator at this size, so a new diode size needs them redrawn.
 proc span {side a b} {
     return [list [expr {min($side*$a, $side*$b)}] [expr {max($side*$a, $side*$b)}]]
 }
@@ -104,6 +105,8 @@ box values 0 0 0 0
 # the tuned node. The storage capacitor of node vk sits below the diodes,
 # between stage k and stage k+1. The pump node runs along a metal3 bar
 # above the diodes, each stage output along a metal3 bus below them.
+# A 22 um pitch leaves the TopMetal1 plates 2.4 um apart, over their 1.64 um
+# spacing rule, while the metal5 plates nearly touch and are joined.
 set pump_size  21.2
 set store_size 16.2
 set pitch      22.0

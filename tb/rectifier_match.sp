@@ -29,9 +29,8 @@ Vload   load     0        {vdd}
 Rload   load     vstore   10
 
 * ---------------------------------------------------------------- device
-* Each run starts from the inner nodes' settled mean levels, which lie
-* within 3 mV of these at every corner on the tuned node. It saves most of a
-* microsecond of RF in every run of the search.
+* Each run starts near the inner nodes' settled mean levels on the tuned
+* node, which saves most of a microsecond of RF in every run of the search.
 Xrect   rf  vstore  0   zarect_rectifier
 .ic v(xrect.v1)=0.405 v(xrect.v2)=0.717 v(xrect.p1)=0.253 v(xrect.p2)=0.592 v(xrect.p3)=0.873
 

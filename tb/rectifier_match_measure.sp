@@ -11,41 +11,44 @@
 option method=gear reltol=1e-4
 save i(Vload)
 
-let period = 1/frf_c
-let window = 200*period
-let settle = 0.6u
+* ---------------------------------------------------------------- search settings
+let period        = 1/frf_c
+let window        = 200*period
+let settle        = 0.6u
 let coarse_settle = 0.1u
-let coarse_step = 10f
-let coarse_count = 11
-let fine_span = 10f
-let fine_runs = 7
-let golden = 0.618034
-let valid = 1
-let c = 0
-let t_end = 0
-let t_half = 0
-let iload = -1e3
-let ifirst = -1e3
-let isecond = -1e3
-let low = 0
-let high = 0
-let x1 = 0
-let x2 = 0
-let f1 = -1e3
-let f2 = -1e3
-let pending = 1
+let coarse_step   = 10f
+let coarse_count  = 11
+let fine_span     = 10f
+let fine_runs     = 7
+let golden        = 0.618034
+
+* ---------------------------------------------------------------- presets
+let valid        = 1
+let c            = 0
+let t_end        = 0
+let t_half       = 0
+let iload        = -1e3
+let ifirst       = -1e3
+let isecond      = -1e3
+let low          = 0
+let high         = 0
+let x1           = 0
+let x2           = 0
+let f1           = -1e3
+let f2           = -1e3
+let pending      = 1
 let best_current = -1e3
-let best_first = -1e3
-let best_second = -1e3
-let best_c = -1
-let run = 0
+let best_first   = -1e3
+let best_second  = -1e3
+let best_c       = -1
+let run          = 0
+let k            = 0
+let best_k       = -1
+let best_coarse  = -1e3
 
 * ---------------------------------------------------------------- coarse scan
 * Short runs from 10 fF to 110 fF pick the neighbourhood of the peak.
-let k = 0
-let best_k = -1
-let best_coarse = -1e3
-while k < coarse_count
+while k lt coarse_count
   let c = coarse_step*(k + 1)
   alterparam ctune = $&c
   reset
