@@ -5,9 +5,11 @@
 BUILD    := build
 RTL      := rtl/zarect_search.sv rtl/zarect_search_cosim.sv
 IVERILOG := iverilog -g2012
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS  := $(BUILD)/layout/zarect_rectifier.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim test test-logic test-measure logic-figures signoff pending uvlo-slow codemap clean
+.PHONY: all rtl layout sim test test-logic test-measure logic-figures signoff pending uvlo-slow codemap clean
 
 all: rtl
 
@@ -29,6 +31,16 @@ $(BUILD)/rtl/reset_tb.vvp: $(RTL) tests/logic/reset_tb.sv
 test-logic: $(BUILD)/rtl/search_tb.vvp $(BUILD)/rtl/reset_tb.vvp
 	vvp -n $(BUILD)/rtl/search_tb.vvp
 	vvp -n $(BUILD)/rtl/reset_tb.vvp
+
+# ---------------------------------------------------------------- layout
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > $(BUILD)/layout/$*.log 2>&1 || \
+	  { cat $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; cat $(BUILD)/layout/$*.log; exit 1; }
 
 # ---------------------------------------------------------------- measurements
 test-measure:
@@ -63,7 +75,7 @@ codemap: rtl
 	tclsh tools/codemap.tcl | tee $(BUILD)/codemap.txt
 
 # ---------------------------------------------------------------- sign-off
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -71,7 +83,7 @@ signoff: rtl
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: rtl test-logic test-measure
+test: rtl layout test-logic test-measure
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

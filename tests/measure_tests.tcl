@@ -12,7 +12,7 @@ set cases [file join $root tests cases]
 # Figures are given as name, value and tolerance in percent. The Fourier
 # figures integrate over 20 ps steps and carry about 0.4% of their own error,
 # and the bank step case's stand-in capacitor about 1.5% more from its
-# numerical derivative.
+# numerical derivative. The shunt search ends within about 1 fF of the peak.
 set expected {
     system_measure_freeze {
         iout_ua 1.5 0.2  eff_pct 9.4644 0.2  cal_us 1.36 0.2  release_us 1.001 0.2
@@ -58,6 +58,12 @@ set expected {
         iout_ua 1.2 0.2  vsense_mv 310 0.2  rf_peak_v 0.5 0.5  code 13 0.2
     }
     codemap_measure_nosense {}
+    rectifier_match_peak {
+        iout_ua 1.9133 0.5  c_tune_ff 39.16 3
+    }
+    rectifier_match_noload {}
+    rectifier_match_edge   {}
+    rectifier_match_drift  {}
     sense_measure_switched {
         vsense_mv 250.3 0.2  vsense_drift_mv 0.3 1  c_on_ff 10.6 1  c_off_ff 8 1
         load_change_lsb 0.5 3
@@ -71,6 +77,9 @@ set absent {
     bank_step_measure_nocurrent {settle_error_lsb c_early_ff c_late_ff}
     startup_measure_norf     {net_na worst_vstore_v}
     codemap_measure_nosense  {iout_ua vsense_mv}
+    rectifier_match_noload   {iout_ua c_tune_ff}
+    rectifier_match_edge     {iout_ua c_tune_ff}
+    rectifier_match_drift    {iout_ua c_tune_ff}
 }
 
 # ---------------------------------------------------------------- runner
