@@ -7,13 +7,14 @@
 * so that neither the switch's channel nor its junction conducts on the RF
 * trough.
 *
-* Node budget at tt (the bank bench prints the corners):
+* Node budget at tt, small signal (the bank bench prints the corners):
 *   pad, bond and board terminal     60 fF (bench)
-*   rectifier input                  about 61 fF
+*   rectifier input, extracted       about 89 fF
 *   sense detector                   about 10 fF
 *   wiring on rf                     18 fF (estimate)
-*   bank at code 0                   off arms and switch drains
-* The coil is 140 nH, so the node tunes at 216 fF, near code 16.
+*   bank at code 0                   off arms, switch drains and clamps
+* Code 0 is 210 fF in all. The coil is 118 nH, so the node tunes at 256 fF,
+* near code 16.
 
 .subckt zarect_bank rf code4 code3 code2 code1 code0 vstore vss
 
@@ -43,12 +44,12 @@ XMbn4b  gate4   code4b  vss     vss     sg13_lv_nmos  w=8u    l=0.13u ng=4  ad=1
 XMbp4b  gate4   code4b  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ---------------------------------------------------------------- arms
-* Unit: 1.5 um MIM (3.6 fF) with 2 um of switch, arm Q near 100 at slow_cold.
-XCarm0  drain0  rf  cap_cmim  w=1.5u l=1.5u m=1
-XCarm1  drain1  rf  cap_cmim  w=1.5u l=1.5u m=2
-XCarm2  drain2  rf  cap_cmim  w=1.5u l=1.5u m=4
-XCarm3  drain3  rf  cap_cmim  w=1.5u l=1.5u m=8
-XCarm4  drain4  rf  cap_cmim  w=1.5u l=1.5u m=16
+* Unit: 1.6 um MIM (4.1 fF) with 2 um of switch, arm Q near 100 at slow_cold.
+XCarm0  drain0  rf  cap_cmim  w=1.6u l=1.6u m=1
+XCarm1  drain1  rf  cap_cmim  w=1.6u l=1.6u m=2
+XCarm2  drain2  rf  cap_cmim  w=1.6u l=1.6u m=4
+XCarm3  drain3  rf  cap_cmim  w=1.6u l=1.6u m=8
+XCarm4  drain4  rf  cap_cmim  w=1.6u l=1.6u m=16
 XMsw0   drain0  gate0  vss  vss  sg13_lv_nmos  w=2u   l=0.13u ng=1   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ short channel, lowest off capacitance
 XMsw1   drain1  gate1  vss  vss  sg13_lv_nmos  w=4u   l=0.13u ng=2   ad=0.68p  as=1.36p  pd=4.68u  ps=9.36u
 XMsw2   drain2  gate2  vss  vss  sg13_lv_nmos  w=8u   l=0.13u ng=4   ad=1.36p  as=2.04p  pd=9.36u  ps=14.0u
