@@ -27,10 +27,10 @@ Cpad    rf       0        60f
 * 2 ns edges. The net current into the held node at each step is what would
 * charge the storage capacitor there. The first step is longer, because the
 * whole front end settles from its operating point.
-Vhold   hold     0        pwl(0 0.1  0.8u 0.1  0.802u 0.2  1.4u 0.2  1.402u 0.3
-+                            2.0u 0.3  2.002u 0.4  2.6u 0.4  2.602u 0.5  3.2u 0.5
-+                            3.202u 0.6  3.8u 0.6  3.802u 0.7  4.4u 0.7  4.402u 0.8
-+                            5.0u 0.8  5.002u 0.9  5.6u 0.9)
+Vhold   hold     0        pwl(0 0.1  0.8u 0.1  0.802u 0.2  1.25u 0.2  1.252u 0.3
++                            1.7u 0.3  1.702u 0.4  2.15u 0.4  2.152u 0.5  2.6u 0.5
++                            2.602u 0.6  3.05u 0.6  3.052u 0.7  3.5u 0.7
++                            3.502u 0.8  3.95u 0.8  3.952u 0.9  4.4u 0.9)
 Rhold   hold     vstore   10
 
 * ---------------------------------------------------------------- logic in reset

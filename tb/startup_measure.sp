@@ -5,9 +5,9 @@
 .control
 option method=gear reltol=1e-4
 save i(Vhold) v(rf) v(xdut.xbank.gate4)
-tran 50p 5.6u 0 50p
+tran 50p 4.4u 0 50p
 
-* Each step ends at 0.8 us + 0.6 us k. Its figure is the current into vstore
+* Each step ends at 0.8 us + 0.45 us k. Its figure is the current into vstore
 * from the front end (positive when it charges) over the last 200 RF cycles,
 * and the 200 cycles before show whether the step had settled.
 let period = 1/frf_c
@@ -18,7 +18,7 @@ let rf_level = vector(steps)
 let measured = 0
 let k = 0
 while k lt steps
-  let step_end = 0.8u + 0.6u*k
+  let step_end = 0.8u + 0.45u*k
   let late_from = step_end - 200*period
   let early_from = step_end - 400*period
   let i_late = 1
@@ -37,7 +37,7 @@ while k lt steps
 end
 
 let t_end = time[length(time) - 1]
-if (t_end gt 5.59e-6) & (measured eq steps)
+if (t_end gt 4.39e-6) & (measured eq steps)
   let net_na = vecmin(net)
   let worst = 0
   let k = 0

@@ -14,7 +14,7 @@ Vgate4   gate4    vss  0.8
 .ends fake_bank
 
 .subckt fake_core rf vstore vss
-Icharge  vss      vstore  pwl(0 100n 0.8u 100n 0.802u 90n 1.4u 90n 1.402u 20n 2u 20n 2.002u 80n 2.6u 80n 2.602u 70n 3.2u 70n 3.202u 60n 3.8u 60n 3.802u 50n 4.4u 50n 4.402u 40n 5u 40n 5.002u 30n 5.6u 30n)
+Icharge  vss      vstore  pwl(0 100n 0.8u 100n 0.802u 90n 1.25u 90n 1.252u 20n 1.7u 20n 1.702u 80n 2.15u 80n 2.152u 70n 2.6u 70n 2.602u 60n 3.05u 60n 3.052u 50n 3.5u 50n 3.502u 40n 3.95u 40n 3.952u 30n 4.4u 30n)
 Vrf      rf       vss  sin(0 0.3 {frf})
 Xbank    vss      fake_bank
 .ends fake_core

@@ -14,7 +14,7 @@ Vgate4   gate4    vss  0.8
 .ends fake_bank
 
 .subckt fake_core rf vstore vss
-Icharge  vss      vstore  pwl(0 30n 0.8u 30n 0.802u 40n 1.4u 40n 1.402u 50n 2u 50n 2.002u 60n 2.6u 60n 2.602u 70n 3.2u 70n 3.202u 80n 3.8u 80n 3.802u 90n 4.4u 90n 4.402u 10n 5u 10n 5.002u 100n 5.6u 100n)
+Icharge  vss      vstore  pwl(0 30n 0.8u 30n 0.802u 40n 1.25u 40n 1.252u 50n 1.7u 50n 1.702u 60n 2.15u 60n 2.152u 70n 2.6u 70n 2.602u 80n 3.05u 80n 3.052u 90n 3.5u 90n 3.502u 10n 3.95u 10n 3.952u 100n 4.4u 100n)
 Vrf      rf       vss  sin(0 0.3 {frf})
 Xbank    vss      fake_bank
 .ends fake_core
