@@ -239,6 +239,42 @@ Start-up current read with the wrong sign
   found while the known-answer cases were written, and those cases, with a
   stand-in that charges the node, now check the sign.
 
+Rectifier layout, generator and rule faults
+  Leaving off the diode's bottom gate contact made the kit's generator place
+  the substrate ring's pSD too close to the gate at that end (pSD.j in 12
+  places), so the generator's default is kept and the source pair leaves
+  through metal3 over the device. Via stacks drawn as bare 0.62 um squares
+  left 0.01 um of metal past the cuts and broke the endcap rules, so each
+  pad is 0.72 um around the cut field. A metal2 tie from drain to gate bar
+  sat 0.14 um from the gate via pads (M2.b) and is now metal1 only.
+
+Rectifier layout, load on rf
+  The first drawn rectifier loaded rf with 104.7 fF against the schematic's
+  60.8 fF, from the pump plates' substrate capacitance, a 104 um metal5 rf
+  rail and metal2 source and drain strips that coupled each pump node to its
+  stage outputs. The three pump bottom plates now share one metal5 plate and
+  the diode contacts stay in metal1, which brings it to 89 to 90 fF
+  (rectifier bench, extracted). The 28 fF that remain over the schematic
+  moved the bank's tuned code from 16 to 5, so the coil was lowered from
+  136 nH to 118 nH and the bank's unit raised from 1.5 um to 1.6 um, which
+  restores the 12 LSB margins at every corner. Turning the pump capacitors
+  over, with their bottom plates on the pump nodes, would take most of that
+  capacitance off rf and let the coil rise again. It is not drawn yet.
+
+Rectifier match bench settling
+  The first settling check compared the last window with the one before it,
+  which started at 0.38 us and was still 1.7% low at slow_cold although the
+  last window itself had settled to 0.01%. The check now compares the two
+  halves of the last window, and the runs start near the settled node
+  levels.
+
+Isolated p-well for the rectifier
+  A hand edit of the extracted netlist with each diode's bulk on its source
+  gave 2.92 uA against 2.70 uA at tt (+8%), but moved the tuned shunt from
+  64.6 fF to 52.8 fF, about 12 fF more on rf, and Magic's IHP extraction
+  leaves out the wells' own junctions, so a drawn isolated version would not
+  simulate cleanly. The bulks stay on vss and the 8% is the recorded loss.
+
 3. Revision 2 records
 =====================
 
@@ -317,6 +353,22 @@ Bank
        - 1.1 LSB
        - 155
 
+  These figures are from the 1.5 um unit with the schematic rectifier and a
+  136 nH coil. With the extracted rectifier, the 1.6 um unit and 118 nH the
+  tuned code is 15.3 at tt, 13.2 at slow_cold and 18.1 at fast_hot, the low
+  margins 15.3, 13.2 and 18.1 LSB, the high margins 15.7, 17.8 and 12.9 LSB,
+  the range margins 6.1, 6.2 and 2.1 LSB, and the lowest off-arm Q 286, 273
+  and 150 (bank bench, extracted rectifier, schematic bank).
+
   The bank step bench turns the MSB arm off (code 16 to 15) and reads the
   bank's capacitance 200 ns later against 1.2 us later: 0.046 LSB at tt and
-  -18 dBm, and 0.050 and 0.045 LSB at slow_cold and -18 and -10 dBm.
+  -18 dBm, and 0.050 and 0.045 LSB at slow_cold and -18 and -10 dBm (1.5 um
+  unit), and 0.048 and 0.045 LSB at slow_cold with the 1.6 um unit.
+
+Drawn rectifier
+  The drawn rectifier alone behind the source, coil and pad, with the bench
+  shunt tuned at each corner, delivers 2.70 uA at tt (tuned shunt 64.6 fF),
+  2.08 uA at slow_cold (64.2 fF) and 3.43 uA at fast_hot (64.9 fF) into
+  1.0 V (rectifier_match, extracted, signoff run of its configuration with a
+  140 nH coil). The block is 3857 um2 with 67 fF of extracted wiring. make
+  layout takes 0.9 s, and the configuration's signoff run 6 to 10 minutes.

@@ -5,7 +5,11 @@
 .control
 option method=gear reltol=1e-4
 save i(Vhold) v(rf) v(xdut.xbank.gate4)
-tran 50p 4.4u 0 50p
+* A 100 ps step, twice the system bench's, halves the run. Gear damps the
+* match more at the longer step, so the net current is expected to read
+* lower than at 50 ps, not higher (a rectifier run at 50 ps read 10% below
+* one at 10 ps).
+tran 100p 4.4u 0 100p
 
 * Each step ends at 0.8 us + 0.45 us k. Its figure is the current into vstore
 * from the front end (positive when it charges) over the last 200 RF cycles,

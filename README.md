@@ -2,8 +2,8 @@
 
 zarect is a 915 MHz batteryless RF power front end for IHP SG13G2, built at
 transistor level for a body-worn sensor patch. A three-stage Dickson
-rectifier charges the storage node through an L-match whose shunt arm is a
-5-bit MIM capacitor bank. On a body the coil and antenna drift by about 10%,
+rectifier, drawn and extracted, charges the storage node through an L-match
+whose shunt arm is a 5-bit MIM capacitor bank. On a body the coil and antenna drift by about 10%,
 so the bank is retuned at every start-up. When the storage node passes
 0.90 V the UVLO releases a hill-climb, written in SystemVerilog, that compares
 the level of a small replica detector at each code with the held level of
@@ -11,7 +11,7 @@ the last. It stops when neither neighbouring code is better, then freezes the
 code and gates its own clock and sense path.
 
 ```
- antenna 50R   coil 140 nH, Q 30            rf
+ antenna 50R   coil 118 nH, Q 30   pad 60 fF   rf
   (bench) --------/\/\/\-------------+--------------------+---------------+
                                      |                    |               |
                               zarect_bank         zarect_rectifier   zarect_sense
@@ -21,22 +21,26 @@ code and gates its own clock and sense path.
                                      |                  |                 v
                               zarect_search (SV, d_cosim)          zarect_compare
                                 ^ clk_g   ^ rst_n   ^ better ------ track-and-hold + StrongARM
-          clk 10 MHz --NAND--+            |
-          (bench)     run                 zarect_uvlo <--- vstore, vref, ibias
+          clk 10 MHz --NAND3-+            |
+          (bench)  run, uvlo_ok           zarect_uvlo <--- vstore, vref, ibias
 ```
 
 ## 1. Key features
 
 - Three-stage Dickson rectifier of 10 um by 0.3 um diode-connected nMOS, with
-  bulk to vss and no isolation well.
-- 5-bit binary-weighted bank of 7 fF MIM units with nMOS switches, LSB near
-  5.2 fF, tuned code 15 at tt.
+  bulk to vss and no isolation well, drawn in Magic from the kit's device
+  generators and simulated from its extraction.
+- 5-bit binary-weighted bank of 1.6 um MIM units (4.1 fF) with nMOS switches,
+  LSB near 3.0 fF, tuned code 15 to 16 at tt with the stated 60 fF pad. Each
+  off drain is clamped near vstore by a diode-connected pMOS, so no arm's
+  capacitance drifts after a code change.
 - Replica detector with a 50 ns bleed and a 20 ns ripple filter, enabled only
   during the search.
 - Track-and-hold with a StrongARM comparator and SR latch, no static current.
 - UVLO with a compensated 43 Mohm rhigh divider and a switched tap, untrimmed.
 - Start-up hill-climb in SystemVerilog, run in ngspice through d_cosim with
-  Icarus, that freezes and gates its clock.
+  Icarus, that tracks the start level for five clocks, freezes and gates its
+  clock. A NAND3 with uvlo_ok keeps the logic unclocked below the release.
 
 ## 2. Results
 
@@ -79,14 +83,14 @@ supply from vstore.
 
 | Port | Direction | Description |
 |---|---|---|
-| rf | in | RF node after the off-chip coil, DC-grounded through it |
+| rf | in | RF node after the off-chip coil, on a bond pad (60 fF stated for pad, bond and board terminal) |
 | vstore | inout | rectifier output, supply of every control block |
 | vss | - | ground and substrate |
 | clk | in | 10 MHz clock, 0 to 1.0 V, 2 ns edges |
 | vref | in | 0.50 V reference through 10 kohm |
 | ibias | in | 10 nA bias current, drawn from vstore |
 
-The start code is the parameter START_CODE of `rtl/zarect_search.sv` (15).
+The start code is the parameter START_CODE of `rtl/zarect_search.sv` (16).
 
 ## 4. Use
 
