@@ -75,9 +75,17 @@ codemap: rtl
 	tclsh tools/codemap.tcl | tee $(BUILD)/codemap.txt
 
 # ---------------------------------------------------------------- sign-off
+# The configurations run side by side, each into its own log, which is
+# printed whole once all have ended.
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p $(BUILD)/logs
+	@for config in $(CONFIGS); do \
+	  ( signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1; \
+	    echo $$? > $(BUILD)/logs/$$(basename $$config .toml).status ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat $(BUILD)/logs/$$name.log; \
+	  test "$$(cat $(BUILD)/logs/$$name.status)" = 0 || status=1; \
 	done; exit $$status
 
 pending:
