@@ -1,36 +1,47 @@
 * ----------------------------------------------------------------------------
-* zarect_sense.sp    replica peak detector on the RF node
+* zarect_sense.sp    one-stage Dickson replica detector on the RF node
 * ----------------------------------------------------------------------------
 
-* rf is DC-grounded through the off-chip coil, which returns the diode's mean
-* current. With en low the bleed opens and vsense rests near the RF peak, so
-* the diode is held off and its capacitance on rf hardly changes.
+* The stage couples to rf only through its pump capacitor, so rf needs no DC
+* return. The bleed discharges the hold, the filter and the compare's sampling
+* capacitors together (about 0.8 pF with both compare sides tracking), which
+* sets its current near 5 uA for a 60 ns fall.
+* The bleed and the filter are rppd rather than rhigh. rhigh moves by a factor
+* of two between slow_cold and fast_hot, and the fall time and the ripple
+* cannot both hold across that spread.
 
 .subckt zarect_sense rf en vsense vstore vss
 
 * ---------------------------------------------------------------- enable buffer
-XMen1n  enb     en      vss     vss     sg13_lv_nmos  w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMen1p  enb     en      vstore  vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMen2n  engate  enb     vss     vss     sg13_lv_nmos  w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMen2p  engate  enb     vstore  vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMen1n   enb     en      vss     vss     sg13_lv_nmos  w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u  ps=1.68u
+XMen1p   enb     en      vstore  vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u  ps=2.68u
+XMen2n   engate  enb     vss     vss     sg13_lv_nmos  w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u  ps=1.68u
+XMen2p   engate  enb     vstore  vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u  ps=2.68u
 
-* ---------------------------------------------------------------- detector
-XMdet   rf      rf      vpeak   vss     sg13_lv_nmos  w=4u   l=0.3u  ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 8 fF of gate, vsense near 0.25 V at -18 dBm
-XChold  vpeak   vss     cap_cmim      w=5.6u l=5.6u                         $ 49 fF, 50 ns with the bleed
-XRbleed vpeak   bleed   vss    rhigh  w=0.5u l=368u                         $ 1 Mohm, 0.25 uA taken from rf
-XMbleed bleed   engate  vss     vss     sg13_lv_nmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ off leakage under 25 pA
+* ---------------------------------------------------------------- pump stage
+XCpump   pump    rf      cap_cmim      w=18u  l=18u                                               $ 0.49 pF, keeps 98% of the swing on pump
+XMclamp  vss     vss     pump    vss     sg13_lv_nmos  w=5u   l=0.3u  ng=1  ad=1.7p  as=1.7p  pd=10.68u ps=10.68u  $ drop sets vsense near 0.22 V at 5 uA
+XMrect   pump    pump    hold    vss     sg13_lv_nmos  w=2.5u l=0.3u  ng=1  ad=0.85p as=0.85p pd=5.68u  ps=5.68u   $ half width, its channel charge is most of the load change
+
+* ---------------------------------------------------------------- hold and bleed
+XChold   hold    vss     cap_cmim      w=10.6u l=10.6u                                            $ 170 fF, carries the bleed over each RF cycle
+XRbleed  hold    bleed   vss     rppd    w=0.5u l=80u                                             $ 41 kohm, fall near 50 ns with both compare sides
+XMbleed  bleed   engate  vss     vss     sg13_lv_nmos  w=2u   l=0.13u ng=1  ad=0.68p as=0.68p pd=4.68u  ps=4.68u   $ about 1.5 kohm on at 0.78 V
 
 * ---------------------------------------------------------------- ripple filter
-* The diode and the bleed leave about 36 mV of 915 MHz ripple on vpeak, far
-* over the comparator's error budget, so a 20 ns RC follows to bring it to
-* about 0.3 mV.
-XRfilter vpeak  vsense  vss    rhigh  w=0.5u l=37u                          $ 100 kohm, recovers the track charge in 30 ns
-XCfilter vsense vss     cap_cmim      w=8.1u l=8.1u                         $ 100 fF, with the live sampling cap 20 ns
+* Two sections, because the compare's capacitors sit behind its track
+* switches and filter little at 915 MHz. The last capacitor is the block's own.
+XRfilt1  hold    mid     vss     rppd    w=0.5u l=27u                                             $ 14 kohm
+XCmid    mid     vss     cap_cmim      w=9.6u l=9.6u                                              $ 140 fF, 2 ns section
+XRfilt2  mid     vsense  vss     rppd    w=0.5u l=35u                                             $ 18 kohm
+XCfilt   vsense  vss     cap_cmim      w=8.1u l=8.1u                                              $ 100 fF, 2 ns section
 
 * ---------------------------------------------------------------- wire loads
 * Estimated from the floorplan; removed once the block is drawn.
 Cwire_rf      rf      vss  2f
-Cwire_vpeak   vpeak   vss  2f
+Cwire_pump    pump    vss  2f
+Cwire_hold    hold    vss  2f
+Cwire_mid     mid     vss  1f
 Cwire_vsense  vsense  vss  3f
 
 .ends zarect_sense
