@@ -1,28 +1,30 @@
-zarect sense bench, hold over a search and load on rf
+zarect sense bench, level held over a search
 
 * ----------------------------------------------------------------------------
-* sense.sp    vsense over 12 us enabled, rf load enabled and disabled
+* sense.sp    vsense over 12 us with en high
 * ----------------------------------------------------------------------------
 
 .param frf=915e6
 .param vrf=0.57
-.param lsb=5.2e-15
-.csparam frf_c={frf}
-.csparam vrf_c={vrf}
-.csparam lsb_c={lsb}
 
 * ---------------------------------------------------------------- RF drive
-* The tuned rf amplitude at -18 dBm, from a low impedance so that the
-* detector's own current can be read from the source.
-Vrf     rf_src   0        sin(0 {vrf} {frf})
-Rrf     rf_src   rf       10
-Vstore  vstore   0        {vdd}
-Ven     en_src   0        pwl(0 {vdd} 12u {vdd} 12.002u 0)
-Ren     en_src   en       1k
+Vrf      rf_src   0        sin(0 {vrf} {frf})
+Rrf      rf_src   rf       10
+
+* ---------------------------------------------------------------- control
+* vstore at the corner's control level. track is high for the first 0.5 us,
+* as in the start phase, and strobe stays low, so the live side tracks.
+Vstore   vstore   0        {vctl}
+Ven      en_src   0        pwl(0 0 10n 0 12n {vctl})
+Ren      en_src   en       1k
+Vtrack   track_src  0      pwl(0 {vctl} 0.5u {vctl} 0.502u 0)
+Rtrack   track_src  track  1k
+Vstrobe  strobe_src 0      0
+Rstrobe  strobe_src strobe 1k
 
 * ---------------------------------------------------------------- device and load
-Xsense  rf  en  vsense  vstore  0   zarect_sense
-Cload   vsense  0   5f
+Xsense    rf      en     vsense  vstore  0   zarect_sense
+Xcompare  vsense  track  strobe  better  vstore  0  zarect_compare
 
 * ---------------------------------------------------------------- measurement
 .include tb/sense_measure.sp

@@ -1,34 +1,26 @@
 * ----------------------------------------------------------------------------
-* sense_measure.sp    vsense hold and the detector load on rf
+* sense_measure.sp    vsense level and drift over a search
 * ----------------------------------------------------------------------------
 
 .control
 option method=gear reltol=1e-4
-save i(Vrf) v(vsense)
-tran 10p 13u 0 20p
+save v(vsense)
+* A 50 ps step keeps the 12 us run short. It moves the mean level by about
+* 0.2% against 20 ps, the same in both windows, so the drift is unaffected.
+tran 10p 12u 0 50p
 
-* hold over a search: mean level early and late in the 12 us with en high
+* mean level early and late in the 12 us with en high; a failed or missing
+* measurement keeps the preset and prints nothing
+let unset = -1e3
+let vs_early = unset
+let vs_late = unset
+let t_last = time[length(time) - 1]
 meas tran vs_early avg v(vsense) from=1u to=2u
 meas tran vs_late avg v(vsense) from=11u to=12u
-let vsense_mv = vs_late*1e3
-let vsense_drift_mv = abs(vs_late - vs_early)*1e3
-
-* rf load: the quadrature part of the fundamental current over exactly
-* 100 RF cycles (109.29 ns) with en high and with en low
-let omega = 2*3.14159265*frf_c
-let quadrature = -i(Vrf)*cos(omega*time)
-let period = 1/frf_c
-meas tran q_on integ quadrature from=11.5e-6 to=11.609290e-6
-meas tran q_off integ quadrature from=12.8e-6 to=12.909290e-6
-let c_on = 2*q_on/(100*period)/(omega*vrf_c)
-let c_off = 2*q_off/(100*period)/(omega*vrf_c)
-let c_on_ff = c_on*1e15
-let c_off_ff = c_off*1e15
-let load_change_lsb = abs(c_on - c_off)/lsb_c
-
-echo "vsense_mv = $&vsense_mv"
-echo "vsense_drift_mv = $&vsense_drift_mv"
-echo "c_on_ff = $&c_on_ff"
-echo "c_off_ff = $&c_off_ff"
-echo "load_change_lsb = $&load_change_lsb"
+if (t_last ge 11.999e-6) & (vs_early gt unset) & (vs_late gt unset)
+  let vsense_mv = vs_late*1e3
+  let vsense_drift_mv = abs(vs_late - vs_early)*1e3
+  echo "vsense_mv = $&vsense_mv"
+  echo "vsense_drift_mv = $&vsense_drift_mv"
+end
 .endc

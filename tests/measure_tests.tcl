@@ -27,15 +27,31 @@ set expected {
     rectifier_measure_rc {
         rp_kohm 20 1  cp_ff 60 1  q_rect 6.899 1.5  iout_ua 2 0.2
     }
-    sense_measure_switched {
-        vsense_mv 250.3 0.2  vsense_drift_mv 0.3 1  c_on_ff 10.6 1  c_off_ff 8 1
-        load_change_lsb 0.5 3
+    sense_measure_rising {
+        vsense_mv 250.3 0.2  vsense_drift_mv 0.3 1
     }
+    sense_measure_falling {
+        vsense_mv 299.6 0.2  vsense_drift_mv 0.4 1
+    }
+    sense_measure_missing {}
+    sense_step_known {
+        tau_ns 50 0.5  c_compare_ff 300 0.5  vsense_mv 250 0.2  step_mv 50 0.5
+        settle_error_mv 0.2 1  ripple_mv 0.2 1  dc_return_mv 0.4 1
+        c_on_ff 12.6 1  c_off_ff 10 1  load_change_lsb 0.5 1  rf_power_uw 1.6245 0.5
+    }
+    sense_step_reversed {
+        tau_ns 25 0.5  c_compare_ff 150 0.5  vsense_mv 300 0.2  step_mv 40 0.5
+        settle_error_mv 0.3 1  ripple_mv 0.5 1  dc_return_mv -0.6 1
+        c_on_ff 10 1  c_off_ff 11.3 1  load_change_lsb 0.25 1  rf_power_uw 0.81225 0.5
+    }
+    sense_step_missing {}
 }
 set absent {
     system_measure_nofreeze  {iout_ua cal_us frozen_code}
     system_measure_norelease {iout_ua cal_us frozen_code}
     idle_measure_nofreeze    {istore_na}
+    sense_measure_missing    {vsense_mv vsense_drift_mv}
+    sense_step_missing       {tau_ns c_compare_ff dc_return_mv c_on_ff c_off_ff load_change_lsb rf_power_uw}
 }
 
 # ---------------------------------------------------------------- runner
