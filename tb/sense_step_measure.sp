@@ -7,9 +7,9 @@ option method=gear reltol=1e-4
 save v(vsense) v(vsense_ac) v(rf) v(rf_src) i(Vprobe)
 tran 10p 2.41u 0 20p
 
-* ---------------------------------------------------------------- timeline
-* Failed or missing measurements keep these presets, which no waveform of
-* the bench can give, and the figures that depend on them are not printed.
+* ---------------------------------------------------------------- setup
+* A failed or missing measurement keeps the preset unset, which no waveform
+* of the bench can give, and the figures that depend on it are not printed.
 let period = 1/frf_c
 let omega = 2*3.14159265*frf_c
 let unset = -1e3
@@ -75,8 +75,10 @@ let load_found = complete & (q_on gt unset) & (q_off gt unset) & (p_on gt unset)
 * ---------------------------------------------------------------- figures
 if fall_found
   let tau_ns = (t_lower - t_upper)/ln(v_upper/v_lower)*1e9
-  let c_compare_ff = q_compare/(v_lower - v_upper)*1e15
   echo "tau_ns = $&tau_ns"
+end
+if fall_found & (q_compare gt unset)
+  let c_compare_ff = q_compare/(v_lower - v_upper)*1e15
   echo "c_compare_ff = $&c_compare_ff"
 end
 if levels_found

@@ -44,6 +44,9 @@ set expected {
         settle_error_mv 0.3 1  ripple_mv 0.5 1  dc_return_mv -0.6 1
         c_on_ff 10 1  c_off_ff 11.3 1  load_change_lsb 0.25 1  rf_power_uw 0.81225 0.5
     }
+    sense_step_noprobe {
+        tau_ns 50 0.5  vsense_mv 250 0.2  settle_error_mv 0.2 1  ripple_mv 0.2 1
+    }
     sense_step_missing {}
 }
 set absent {
@@ -51,6 +54,7 @@ set absent {
     system_measure_norelease {iout_ua cal_us frozen_code}
     idle_measure_nofreeze    {istore_na}
     sense_measure_missing    {vsense_mv vsense_drift_mv}
+    sense_step_noprobe       {c_compare_ff dc_return_mv}
     sense_step_missing       {tau_ns c_compare_ff dc_return_mv c_on_ff c_off_ff load_change_lsb rf_power_uw}
 }
 
