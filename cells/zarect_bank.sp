@@ -10,11 +10,11 @@
 * Node budget at tt, small signal (the bank bench prints the corners):
 *   pad, bond and board terminal     60 fF (bench)
 *   rectifier input, extracted       about 89 fF
-*   sense detector                   about 10 fF
+*   sense detector                   about 15 fF
 *   wiring on rf                     18 fF (estimate)
 *   bank at code 0                   off arms, switch drains and clamps
-* Code 0 is 210 fF in all. The coil is 118 nH, so the node tunes at 256 fF,
-* near code 16.
+* Code 0 is 215 fF in all. The coil is 116 nH, so the node tunes at 261 fF,
+* near code 15.
 
 .subckt zarect_bank rf code4 code3 code2 code1 code0 vstore vss
 

@@ -257,7 +257,8 @@ Rectifier layout, load on rf
   (rectifier bench, extracted). The 28 fF that remain over the schematic
   moved the bank's tuned code from 16 to 5, so the coil was lowered from
   136 nH to 118 nH and the bank's unit raised from 1.5 um to 1.6 um, which
-  restores the 12 LSB margins at every corner. Turning the pump capacitors
+  restores the 12 LSB margins at every corner. The one-stage replica adds
+  about 5 fF more, and the coil is now 116 nH. Turning the pump capacitors
   over, with their bottom plates on the pump nodes, would take most of that
   capacitance off rf and let the coil rise again. It is not drawn yet.
 
@@ -353,12 +354,13 @@ Bank
        - 1.1 LSB
        - 155
 
-  These figures are from the 1.5 um unit with the schematic rectifier and a
-  136 nH coil. With the extracted rectifier, the 1.6 um unit and 118 nH the
-  tuned code is 15.3 at tt, 13.2 at slow_cold and 18.1 at fast_hot, the low
-  margins 15.3, 13.2 and 18.1 LSB, the high margins 15.7, 17.8 and 12.9 LSB,
-  the range margins 6.1, 6.2 and 2.1 LSB, and the lowest off-arm Q 286, 273
-  and 150 (bank bench, extracted rectifier, schematic bank).
+  These figures are from the 1.5 um unit with the schematic rectifier and
+  sense detector and a 136 nH coil. With the extracted rectifier, the
+  one-stage replica, the 1.6 um unit and 116 nH, code 0 is 215.3 fF at tt and
+  the LSB 2.99 fF. The tuned code is 15.2 at tt, 13.0 at slow_cold and 17.9
+  at fast_hot, the high margins 15.8, 18.0 and 13.1 LSB, the range margins
+  6.1, 6.0 and 2.1 LSB, and the lowest off-arm Q 286, 273 and 150 (bank
+  bench, extracted rectifier, schematic bank and sense detector).
 
   The bank step bench turns the MSB arm off (code 16 to 15) and reads the
   bank's capacitance 200 ns later against 1.2 us later: 0.046 LSB at tt and

@@ -10,7 +10,7 @@ zarect code map bench, delivered current and vsense at a fixed code
 .param coil=1.0 pav_dbm=-18 code=16
 .param frf=915e6
 .param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
-.param lcoil={118n*coil}
+.param lcoil={116n*coil}
 .param rcoil={2*3.14159265*frf*lcoil/30}
 .csparam frf_c={frf}
 .csparam pav_dbm_c={pav_dbm}

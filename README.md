@@ -11,7 +11,7 @@ the last. It stops when neither neighbouring code is better, then freezes the
 code and gates its own clock and sense path.
 
 ```
- antenna 50R   coil 118 nH, Q 30   pad 60 fF   rf
+ antenna 50R   coil 116 nH, Q 30   pad 60 fF   rf
   (bench) --------/\/\/\-------------+--------------------+---------------+
                                      |                    |               |
                               zarect_bank         zarect_rectifier   zarect_sense
