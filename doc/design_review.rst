@@ -177,8 +177,10 @@ where one exists.
      - The replica is one Dickson stage, which doubles the code step. The
        error limit follows from the code map. An offset trim is added where
        sizing cannot reach it.
-     - Compare bench, 3-sigma row over 30 samples at tt. The code map is not
-       built yet and stands in ``signoff/pending``.
+     - The one-stage replica is built (rows ``sense_range_*``, vsense 214 to
+       316 mV at the tuned amplitudes). The code map target is built but not
+       yet run, and the compare bench's 3-sigma row is not in the
+       configuration yet. Both stand in ``signoff/pending``.
    * - R16
      - high
      - Below release the NAND2 clocks the logic from the bench clock, and
@@ -196,8 +198,9 @@ where one exists.
        clock locked to the carrier hides it.
      - A ripple filter ahead of the track-and-hold, the residual ripple
        counted in the compare error, and a 100.3 ns bench clock.
-     - Sense bench, row on the ripple at vsense. The system and idle benches
-       run with the 100.3 ns clock.
+     - Bench ``sense_step``, rows ``sense_ripple_*`` (peak-to-peak ripple at
+       vsense at most 0.3 mV at each corner's tuned amplitude), 0.09 to
+       0.27 mV. The system and idle benches run with the 100.3 ns clock.
    * - R18
      - medium
      - d_cosim draws nothing, so the idle and delivered figures omit the
@@ -226,8 +229,9 @@ where one exists.
      - medium
      - A single peak diode from rf needs a DC return through the antenna.
      - The replica is one Dickson stage with its own pump capacitor.
-     - Sense bench, row on vsense with the source returned through a
-       capacitor.
+     - Bench ``sense_step``, rows ``sense_dc_return_*`` (vsense with the
+       source returned through a capacitor, within 1 mV), -0.06 to
+       -0.09 mV.
    * - R22
      - high
      - Once the diodes turn off, the bleed alone discharges the hold, the
@@ -235,8 +239,9 @@ where one exists.
        settles with 0.25 to 0.3 us.
      - The bleed's resistance times every capacitance it discharges is at
        most 60 ns, and the start phase tracks for five clocks.
-     - Sense bench, rows on the fall time constant and on the error 300 ns
-       after a 50 mV step.
+     - Bench ``sense_step``, rows ``sense_tau_*`` (at most 60 ns, 44 to
+       55 ns) and ``sense_settle_*`` (error 300 ns after a 50 mV fall, at most
+       0.3 mV, under 2 uV), with the real compare block tracking on vsense.
    * - R23
      - high
      - Below about 0.5 V on vstore the bank's gates are not driven, the node

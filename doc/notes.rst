@@ -276,6 +276,34 @@ Isolated p-well for the rectifier
   leaves out the wells' own junctions, so a drawn isolated version would not
   simulate cleanly. The bulks stay on vss and the 8% is the recorded loss.
 
+Sense filter sized against an ideal load
+  The replica's ripple filter was first sized against an ideal capacitor at
+  vsense. The compare block's sampling capacitors sit behind its track
+  switches and filter little at 915 MHz, so the ripple read 0.34 to 0.37 mV
+  with the real block against 0.08 mV with an ideal 355 fF. One RC section
+  also cannot meet the ripple and the 60 ns fall together, because its
+  resistance sits in front of the compare's 350 fF in the discharge path.
+  The filter is now two 2 ns sections ending in the block's own 100 fF.
+
+Sense bleed in rhigh
+  rhigh moves by about a factor of two between slow_cold and fast_hot (sheet
+  and temperature together), so the fall time at slow_cold and the ripple at
+  fast_hot could not both hold. The bleed and filter are rppd.
+
+Sense load change at fast_hot
+  With two equal 4 um diodes the replica's load on rf changed by 0.30 LSB
+  between enabled and disabled at fast_hot and 0.6 V, mostly from the
+  rectifying diode's channel charge while it conducts. That diode is now
+  2.5 um, with a 5 um clamp and a 0.49 pF pump to keep the level, and the
+  change is 0.27 LSB at that point.
+
+Sense fall read through the diodes' recovery
+  A fall time read from the 50 mV step gave an apparent 90 ns against about
+  50 ns for the bleed alone, because the diodes stay partly on and recover
+  during the fall. The time constant is now read from a step to 40% of the
+  amplitude, which keeps both diodes off between 85% and 50% of the start
+  level. The settling row still uses the 50 mV step.
+
 3. Revision 2 records
 =====================
 
@@ -374,3 +402,47 @@ Drawn rectifier
   1.0 V (rectifier_match, extracted, signoff run of its configuration with a
   140 nH coil). The block is 3857 um2 with 67 fF of extracted wiring. make
   layout takes 0.9 s, and the configuration's signoff run 6 to 10 minutes.
+
+Sense detector
+  The one-stage replica (sense_step and sense benches, schematic) gives the
+  figures below at each corner's tuned amplitude. It takes 5.2 to 9.3 uW
+  from rf while enabled, because its bleed must discharge about 0.8 pF in
+  60 ns and the compare block alone puts 345 to 390 fF on vsense with both
+  sides tracking. In a scratch run at tt (code 15, 140 nH, no pad) enabling
+  it took rf from 0.576 V to 0.548 V, so during a search vsense can sit near
+  the bottom of the compare's range. The compare's sampling capacitance is
+  the lever for the next revision.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt, 0.57 V
+       - slow_cold, 0.63 V
+       - fast_hot, 0.5 V
+       - fast_hot, 0.6 V
+     * - vsense
+       - 220.6 mV
+       - 224.8 mV
+       - 213.6 mV
+       - 316.2 mV
+     * - fall time constant
+       - 48.0 ns
+       - 55.4 ns
+       - 43.9 ns
+       - 45.3 ns
+     * - ripple, peak to peak
+       - 0.126 mV
+       - 0.093 mV
+       - 0.178 mV
+       - 0.267 mV
+     * - load change, en high to low
+       - 0.169 LSB
+       - 0.138 LSB
+       - 0.217 LSB
+       - 0.268 LSB
+     * - RF power while enabled
+       - 5.63 uW
+       - 5.78 uW
+       - 5.21 uW
+       - 9.27 uW

@@ -8,7 +8,7 @@ zarect sense step bench, fall, settling, ripple and an antenna with no DC return
 .param vrf=0.57
 .param vstep=0.05
 .param rsrc=10
-.param lsb=5.2e-15
+.param lsb=2.99e-15
 .csparam frf_c={frf}
 .csparam vrf_c={vrf}
 .csparam rsrc_c={rsrc}
