@@ -17,7 +17,7 @@ let window        = 200*period
 let settle        = 0.6u
 let coarse_settle = 0.1u
 let coarse_step   = 10f
-let coarse_count  = 11
+let coarse_count  = 16
 let fine_span     = 10f
 let fine_runs     = 7
 let golden        = 0.618034
@@ -47,7 +47,7 @@ let best_k       = -1
 let best_coarse  = -1e3
 
 * ---------------------------------------------------------------- coarse scan
-* Short runs from 10 fF to 110 fF pick the neighbourhood of the peak.
+* Short runs from 10 fF to 160 fF pick the neighbourhood of the peak.
 while k lt coarse_count
   let c = coarse_step*(k + 1)
   alterparam ctune = $&c
