@@ -156,7 +156,8 @@ where one exists.
      - track stays high for the five clocks of the start phase, from the
        clock on which sense_en rises.
      - System bench, row ``start_hold`` (held level minus vsense at the end
-       of the start phase, within 0.3 mV). 0.118 mV at tt.
+       of the start phase, within 0.3 mV), -0.002 to 0.015 mV at tt (four
+       runs) and fast_hot.
    * - R14
      - medium
      - An arm that turns off leaves its drain at 0 V, and the drain
@@ -189,7 +190,7 @@ where one exists.
      - The clock gate is a NAND3 of clk, run and uvlo_ok, and the reset stays
        asynchronous.
      - Rows ``clock_locked`` (system bench) and ``idle_clock_locked`` count
-       clk_g rises while uvlo_ok is low, 0 at tt. The net storage current
+       clk_g rises while uvlo_ok is low, 0 at tt and fast_hot. The net storage current
        below the release with the logic's own current needs the gate netlist,
        which is not built yet (``signoff/pending``).
    * - R17

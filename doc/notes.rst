@@ -446,3 +446,34 @@ Sense detector
        - 5.78 uW
        - 5.21 uW
        - 9.27 uW
+
+Start-up from zero
+  The startup bench holds vstore at 0.1 V steps from 0.1 V to 0.9 V with the
+  logic's reset code (16) at vstore's level and -18 dBm, and prints the
+  smallest net current into vstore. Three designs have figures.
+
+  1. The first cut: -16 nA at 0.2 V and -34 nA at 0.4 V at slow_cold, from
+     the quasi-static run quoted in the plan's review (R23).
+  2. The revised bank with the three-stage start-up rail (section 2): the
+     rail's first store did not charge, so the MSB's gate stayed at vstore.
+  3. The revised bank without the rail, with the pad, which brings code 0
+     closer to the tuned node (rf swings 0.31 to 0.41 V at code 0 against
+     0.22 V in the first cut). Schematic rectifier, 136 nH, 0.6 us steps:
+     at slow_cold and coil 1.0 the steps read +1410, +853, +416, -37, -98,
+     +645, +1108, +1141 and +1061 nA, and at coil 0.9 +57, -34, -66, -144,
+     -102, +745, +1309, +1262 and +1070 nA. At fast_hot the smallest was
+     +1.65 uA (0.3 V). With the extracted rectifier and 116 nH (0.45 us
+     steps) slow_cold gave -128 nA (0.5 V), -154 nA (coil 0.9, 0.4 V) and
+     -160 nA (coil 1.1, 0.6 V).
+
+  The dip lies where vstore half turns on the MSB's switch (0.4 V to
+  0.5 V), whose arm is then lossy, and at coil 0.9 code 0 is far enough
+  from the tuned node that the rectifier delivers only about 8 nA at
+  0.3 V. Split by block at 0.3 V, slow_cold and coil 0.9 the rectifier
+  delivered 7.7 nA, the UVLO drew 9.6 nA and the bench's bias source about
+  19 nA, because its reference is an ideal 10 nA sink that keeps drawing
+  at any vstore. A reference limited by vstore, as for the mirror's
+  output, would remove most of that 19 nA but change the UVLO's bias, whose
+  rows would then need their 30-sample runs again. Keeping the MSB off until
+  vstore can drive it fully, or a gate rail from a loaded rf tap, are the
+  next designs to try.

@@ -44,34 +44,44 @@ code and gates its own clock and sense path.
 
 ## 2. Results
 
-The table gives each figure with the run that made it. Every figure is from
-the schematic (kit devices with junction areas and estimated wire loads),
-because nothing is drawn or extracted yet. All of them come from one run of
-`.ci/run` (`make test`, which calls `signoff run signoff/zarect.toml`) on a
-clean clone, except the compare figures and the typical UVLO figures, which
-come from the compare and uvlo benches run by hand with `signoff sim` (the
-UVLO at nominal, without mismatch). The system bench integrates with Gear at
-a 50 ps step, which read a rectifier run 10% low against a 10 ps step
-(section 2 of the design notes). The stretch row
-at -10 dBm has no figure, because ngspice stopped that run with "Too many
-iterations without convergence".
+The table gives each figure with the run that made it and whether it comes
+from the schematic (kit devices with junction areas and estimated wire
+loads) or an extracted layout. The rectifier is drawn, so every bench that
+carries it simulates its extraction, with the other blocks still schematic.
+Figures marked "signoff sim" come from that bench run by hand at one corner
+without mismatch; the others from the clean-clone `.ci/run` named in
+section 4. The slow_cold and detuned system runs, and the stretch run at
+-10 dBm, had not ended when that run was cut off, so they have no figure
+here (signoff/pending says which rows stay open). The system bench integrates with Gear at a 50 ps step, which
+read a rectifier run 10% low against a 10 ps step (design notes, section 2).
+No figure includes the search logic's own supply current, because its gate
+netlist does not run on the kit's cell SPICE yet.
 
 | Figure | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 16 | | 1.59 uA | | at least 1.0 uA | system, schematic |
-| Delivered current, mismatch | tt, 3 samples | 1.50 uA | | 1.68 uA | at least 1.0 uA | system, schematic |
-| Delivered current, corners | slow_cold and fast_hot, coil 1.0 | 0.54 uA | | 2.82 uA | at least 1.0 uA (missed at slow_cold) | system, schematic |
-| Delivered current, detuned | coil 0.9 and 1.1, three corners | -0.06 uA | | 2.78 uA | at least 0.9 uA (missed at slow_cold) | system, schematic |
-| Calibration time | every system run | 1.37 us | | 3.38 us | at most 12 us | system, schematic |
-| Release after the 0.90 V crossing | system runs, 1 V/us ramp | 0.166 us | | 0.180 us | at most 0.2 us (R7) | system, schematic |
-| UVLO rising threshold | three corners, 30 samples each | 0.892 V | 0.903 V | 0.911 V | 0.86 to 0.94 V | uvlo, schematic |
-| UVLO hysteresis | three corners, 30 samples each | 97.0 mV | 97.8 mV | 105.8 mV | 60 to 120 mV | uvlo, schematic |
-| Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 59.7 nA | | at most 150 nA | idle, schematic |
-| Rectifier input capacitance | three corners, 0.57 V at rf | 60.8 fF | | 62.8 fF | at most 100 fF (R1) | rectifier, schematic |
-| Bank margins around the tuned node | three corners | 12.4 LSB | | 18.6 LSB | at least 12 LSB (R8) | bank, schematic |
-| Sense load change, en high to low | three corners | 0.004 LSB | | 0.006 LSB | at most 0.3 LSB (R3) | sense, schematic |
-| Compare decision time | 0.2 to 0.6 V, three corners | 1.4 ns | | 16.1 ns | at most 20 ns | compare, schematic |
-| Compare input-referred error | tt, 0.4 V, 30 samples, 3 sigma | | 7.6 mV | | at most 1.5 mV (missed) | compare, schematic |
+| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 15 | | 2.05 uA | | at least 1.0 uA | system, .ci/run, extracted rectifier |
+| Delivered current, mismatch | tt, 3 samples | 2.01 uA | | 2.05 uA | at least 1.0 uA | system, .ci/run, extracted rectifier |
+| Delivered current, fast_hot | coil 1.0, frozen at code 16 | | 2.85 uA | | at least 1.0 uA | system, .ci/run, extracted rectifier |
+| Calibration time | tt and fast_hot runs above | 1.49 us | | 2.29 us | at most 12 us | system, .ci/run, extracted rectifier |
+| Held start level minus vsense | tt and fast_hot runs above | -0.002 mV | | 0.015 mV | within 0.3 mV (R13) | system, .ci/run, extracted rectifier |
+| clk_g rises while uvlo_ok is low | tt and fast_hot runs above | | 0 | | none (R16) | system, .ci/run, extracted rectifier |
+| Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V) | | 1.65 uA (fast_hot) | positive (missed at slow_cold) | startup, signoff sim, extracted rectifier |
+| Start-up, detuned | slow_cold, coil 0.9 and 1.1 | -160 nA | | -154 nA | positive (missed) | startup, signoff sim, extracted rectifier |
+| UVLO rising threshold | three corners, 30 samples each (first cut) | 0.892 V | 0.903 V | 0.911 V | 0.86 to 0.94 V | uvlo, schematic |
+| UVLO hysteresis | three corners, 30 samples each (first cut) | 97.0 mV | 97.8 mV | 105.8 mV | 60 to 120 mV | uvlo, schematic |
+| UVLO threshold, dynamic part | 0.05 against 0.25 mV/us, three corners | 1.7 mV | | 1.9 mV | 3 mV budget | make uvlo-slow, schematic |
+| uvlo_ok at vstore 1.3 V | three corners | 1.0 of vstore | | | at least 0.9 | uvlo, signoff sim, schematic |
+| Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 60.4 nA | | at most 150 nA | idle, signoff sim, schematic |
+| Drawn rectifier alone, tuned shunt | -18 dBm, 116 nH, slow_cold | 1.58 uA | | | at least 1.0 uA | rectifier_match, signoff sim, extracted |
+| Rectifier input capacitance | three corners, 0.57 V at rf | 88.9 fF | | 90.0 fF | at most 100 fF (R1) | rectifier, signoff sim, extracted |
+| Bank margins around the tuned node | 116 nH, three corners | 13.0 LSB | | 18.0 LSB | at least 12 LSB (R8) | bank, signoff sim, extracted rectifier |
+| Bank range, coil at 0.9 and 1.1 | three corners | 2.1 LSB | | 6.1 LSB | at least 1 LSB | bank, signoff sim, extracted rectifier |
+| Lowest off-arm Q | slow_cold, code 0 | | 273 | | at least 200 (R25) | bank, signoff sim, extracted rectifier |
+| Bank capacitance 200 ns after the MSB turns off | slow_cold, -18 and -10 dBm | 0.045 LSB | | 0.048 LSB | within 0.1 LSB (R14) | bank_step, signoff sim, extracted rectifier |
+| Sense fall time constant | each corner's tuned amplitude | 43.9 ns | | 55.4 ns | at most 60 ns (R22) | sense_step, signoff sim, schematic |
+| Sense ripple, peak to peak | each corner's tuned amplitude | 0.093 mV | | 0.267 mV | at most 0.3 mV (R17) | sense_step, signoff sim, schematic |
+| Sense load change, en high to low | each corner's tuned amplitude | 0.24 LSB | | 0.47 LSB | at most 0.3 LSB (missed at fast_hot) | sense_step, signoff sim, schematic |
+| Compare input-referred error | tt, 0.4 V, 30 samples, 3 sigma (first cut) | | 7.6 mV | | at most 1.5 mV (missed) | compare, schematic |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -94,18 +104,25 @@ The start code is the parameter START_CODE of `rtl/zarect_search.sv` (16).
 
 ## 4. Use
 
-`make sim` runs the system bench at tt with the coil at nominal and
--18 dBm, and prints the frozen code and the delivered current. `make test`
-runs the project's own tests (the logic benches in Icarus and the
-known-answer cases of the bench measurements), then `signoff run` on every
-configuration in `signoff/`, then prints `signoff/pending`.
+`make layout` draws the rectifier in Magic from the kit's device generators
+(build/layout). `make sim` runs the system bench at tt with the coil at
+nominal and -18 dBm, and prints the frozen code and the delivered current.
+`make test` runs the project's own tests (the logic benches in Icarus and
+the known-answer cases of the bench measurements and the code map), then
+`signoff run` on every configuration in `signoff/`, then prints
+`signoff/pending`. `make uvlo-slow` and `make codemap` run records too long
+or too wide for CI, whose results are kept in the design notes.
 
-The system bench is the longest run. A 1 us slice of the whole circuit
-at tt took 3 min 44 s of CPU on one thread, and the tt system run at
-coil 1.0 (2.4 us simulated, two trials) took 10 min 48 s, both schematic.
-A whole `.ci/run` on a clean clone took 1765 s (29 min) of wall-clock time
-on 8 cores (2038 s in the run before it), against the 30 minutes that CI
-aims at. Each CI run prints its own wall-clock time as its last line.
+The system bench is the longest run. At tt with the coil at nominal it took
+24 min 34 s of CPU on one thread for 2.7 us of simulated time and three
+trials (schematic blocks, signoff sim, with other runs on the machine).
+A clean-clone `.ci/run` of this revision was started on 8 cores shared
+with other simulations and stopped after about 100 minutes, with the
+system bench's slow_cold and detuned runs still going. Each system run
+takes about 25 CPU-minutes at tt and longer for the long climbs of the
+detuned coils, and the configuration has 13 of them, so CI needs well over
+the 30 minutes it aims at (the first cut's run took 29 minutes). Each CI
+run prints its own wall-clock time as its last line.
 
 ## 5. Sign-off
 
