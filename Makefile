@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := $(BUILD)/layout/zarect_rectifier.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout sim test test-logic test-measure logic-figures signoff pending uvlo-slow codemap clean
+.PHONY: all rtl layout sim test test-logic test-measure logic-figures signoff pending uvlo-slow codemap startup clean
 
 all: rtl
 
@@ -66,6 +66,18 @@ uvlo-slow:
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/zarect.toml uvlo --corner $$corner --samples 0 --at slow=5 | grep '^uvlo'; \
 	done | tee $(BUILD)/uvlo_slow.txt
+
+# The quasi-static start from zero: the smallest net current into vstore
+# held at 0.1 V steps, at every corner and with the coil at 0.9 and 1.1 at
+# slow_cold. Five runs of about 12 CPU-minutes each, too long for CI, so
+# the results are kept in the design notes.
+startup: rtl layout
+	@mkdir -p $(BUILD)
+	@for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/zarect.toml startup --corner $$corner --samples 0 --at coil=1.0 | grep '^startup'; \
+	done | tee $(BUILD)/startup.txt
+	@signoff sim signoff/zarect.toml startup --corner slow_cold --samples 0 --at coil=0.9,1.1 | \
+	  grep '^startup' | tee -a $(BUILD)/startup.txt
 
 # The whole front end at fixed codes from the expected peak minus 5 to plus 5,
 # coil 0.9, 1.0 and 1.1, every corner, and the compare error limit that

@@ -250,9 +250,11 @@ where one exists.
        from zero.
      - The bank's unpowered state, or an auxiliary gate bias from rf, must
        let the front end reach the release.
-     - Bench ``startup``, rows ``startup`` and ``startup_detuned``. Not met:
-       the attempts and figures are in section 3 of the design notes, and
-       the rows stand in ``signoff/pending``.
+     - ``make startup`` runs the startup bench (the smallest net current into
+       vstore held at 0.1 V steps) at every corner and with the coil at 0.9
+       and 1.1 at slow_cold. It is kept out of CI for its length. Not met at
+       slow_cold: the attempts and figures are in section 3 of the design
+       notes, and the item stands in ``signoff/pending``.
    * - R24
      - medium
      - The plan's power chain did not close on its own numbers.

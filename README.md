@@ -65,8 +65,8 @@ netlist does not run on the kit's cell SPICE yet.
 | Calibration time | tt and fast_hot runs above | 1.49 us | | 2.29 us | at most 12 us | system, .ci/run, extracted rectifier |
 | Held start level minus vsense | tt and fast_hot runs above | -0.002 mV | | 0.015 mV | within 0.3 mV (R13) | system, .ci/run, extracted rectifier |
 | clk_g rises while uvlo_ok is low | tt and fast_hot runs above | | 0 | | none (R16) | system, .ci/run, extracted rectifier |
-| Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V) | | 1.65 uA (fast_hot) | positive (missed at slow_cold) | startup, signoff sim, extracted rectifier |
-| Start-up, detuned | slow_cold, coil 0.9 and 1.1 | -160 nA | | -154 nA | positive (missed) | startup, signoff sim, extracted rectifier |
+| Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V) | | 1.65 uA (fast_hot) | positive (missed at slow_cold) | make startup, extracted rectifier |
+| Start-up, detuned | slow_cold, coil 0.9 and 1.1 | -160 nA | | -154 nA | positive (missed) | make startup, extracted rectifier |
 | UVLO rising threshold | three corners, 30 samples each (first cut) | 0.892 V | 0.903 V | 0.911 V | 0.86 to 0.94 V | uvlo, schematic |
 | UVLO hysteresis | three corners, 30 samples each (first cut) | 97.0 mV | 97.8 mV | 105.8 mV | 60 to 120 mV | uvlo, schematic |
 | UVLO threshold, dynamic part | 0.05 against 0.25 mV/us, three corners | 1.7 mV | | 1.9 mV | 3 mV budget | make uvlo-slow, schematic |
@@ -110,8 +110,9 @@ nominal and -18 dBm, and prints the frozen code and the delivered current.
 `make test` runs the project's own tests (the logic benches in Icarus and
 the known-answer cases of the bench measurements and the code map), then
 `signoff run` on every configuration in `signoff/`, then prints
-`signoff/pending`. `make uvlo-slow` and `make codemap` run records too long
-or too wide for CI, whose results are kept in the design notes.
+`signoff/pending`. `make startup`, `make uvlo-slow` and `make codemap` run
+records too long or too wide for CI, whose results are kept in the design
+notes.
 
 The system bench is the longest run. At tt with the coil at nominal it took
 24 min 34 s of CPU on one thread for 2.7 us of simulated time and three
