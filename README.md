@@ -50,9 +50,9 @@ loads) or an extracted layout. The rectifier is drawn, so every bench that
 carries it simulates its extraction, with the other blocks still schematic.
 Figures marked "signoff sim" come from that bench run by hand at one corner
 without mismatch; the others from the clean-clone `.ci/run` named in
-section 4. The slow_cold and detuned system runs, and the stretch run at
--10 dBm, had not ended when that run was cut off, so they have no figure
-here (signoff/pending says which rows stay open). The system bench integrates with Gear at a 50 ps step, which
+section 4. The other slow_cold and detuned system runs, and the stretch
+run at -10 dBm, had not ended when that run was cut off, so they have no
+figure here (signoff/pending says which rows stay open). The system bench integrates with Gear at a 50 ps step, which
 read a rectifier run 10% low against a 10 ps step (design notes, section 2).
 No figure includes the search logic's own supply current, because its gate
 netlist does not run on the kit's cell SPICE yet.
@@ -65,6 +65,7 @@ netlist does not run on the kit's cell SPICE yet.
 | Calibration time | tt and fast_hot runs above | 1.49 us | | 2.29 us | at most 12 us | system, .ci/run, extracted rectifier |
 | Held start level minus vsense | tt and fast_hot runs above | -0.002 mV | | 0.015 mV | within 0.3 mV (R13) | system, .ci/run, extracted rectifier |
 | clk_g rises while uvlo_ok is low | tt and fast_hot runs above | | 0 | | none (R16) | system, .ci/run, extracted rectifier |
+| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20 | | 0.844 uA | | at least 0.9 uA (missed) | system, plain ngspice run of the .ci/run deck, extracted rectifier |
 | Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V) | | 1.65 uA (fast_hot) | positive (missed at slow_cold) | make startup, extracted rectifier |
 | Start-up, detuned | slow_cold, coil 0.9 and 1.1 | -160 nA | | -154 nA | positive (missed) | make startup, extracted rectifier |
 | UVLO rising threshold | three corners, 30 samples each (first cut) | 0.892 V | 0.903 V | 0.911 V | 0.86 to 0.94 V | uvlo, schematic |
