@@ -477,3 +477,14 @@ Start-up from zero
   rows would then need their 30-sample runs again. Keeping the MSB off until
   vstore can drive it fully, or a gate rail from a loaded rf tap, are the
   next designs to try.
+
+System runs of the revision
+  The clean-clone CI run of this revision (extracted rectifier, 116 nH,
+  schematic bank, sense, compare and UVLO) gave 2.05 uA at tt with the coil
+  at nominal, frozen at code 15 after 3 trials and 1.88 us, 2.01 to 2.05 uA
+  over its three mismatch samples, and 2.85 uA at fast_hot (code 16, 2
+  trials, 1.49 us). The held start level stayed within 0.015 mV of vsense
+  and no clk_g edge passed while uvlo_ok was low. A plain ngspice run of the
+  same deck at slow_cold with the coil at 0.9 froze at code 20 after 5
+  trials and delivered 0.844 uA, under the 0.9 uA of the detuned row. The
+  other slow_cold and detuned runs had not ended within the session.

@@ -119,8 +119,9 @@ The system bench is the longest run. At tt with the coil at nominal it took
 24 min 34 s of CPU on one thread for 2.7 us of simulated time and three
 trials (schematic blocks, signoff sim, with other runs on the machine).
 A clean-clone `.ci/run` of this revision was started on 8 cores shared
-with other simulations and stopped after about 100 minutes, with the
-system bench's slow_cold and detuned runs still going. Each system run
+with other simulations. Its slow_cold and detuned system runs were cut at
+the bench's 60-minute limit, since raised to 150 minutes, and the run was
+stopped after 80 minutes without a verdict. Each system run
 takes about 25 CPU-minutes at tt and longer for the long climbs of the
 detuned coils, and the configuration has 13 of them, so CI needs well over
 the 30 minutes it aims at (the first cut's run took 29 minutes). Each CI
