@@ -22,12 +22,17 @@ Xcompare  vsense  track  strobe  better  vstore  vss            zarect_compare
 * clk is low, so the gated clock never glitches and stays high once frozen.
 * uvlo_ok holds clk_g high below the release, so the logic draws only its
 * leakage while the storage node charges or after a brown-out.
-XMgn1   clk_g    clk      gate_n1  vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ stack of three, 1.5x for the fall edge
+* Below about 0.35 V the pull-ups are subthreshold and clk_g lagged a fast
+* vstore ramp, so the 1 V bench clock's kick made it cross half of vstore.
+* uvlo_ok therefore sits next to the output, which keeps the clock's channel
+* charge off clk_g while locked, and XCpre presets clk_g to vstore on a ramp.
+XMgn1   clk_g    uvlo_ok  gate_n1  vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ stack of three, 1.5x for the fall edge
 XMgn2   gate_n1  run      gate_n2  vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMgn3   gate_n2  uvlo_ok  vss      vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgn3   gate_n2  clk      vss      vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMgp1   clk_g    clk      vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMgp2   clk_g    run      vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMgp3   clk_g    uvlo_ok  vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XCpre   vstore   clk_g    cap_cmim  w=2.6u  l=2.6u  $ 10 fF, five times the node
 
 * ---------------------------------------------------------------- wire loads
 * Estimated from the floorplan; removed once the blocks are drawn.
