@@ -304,6 +304,21 @@ Sense fall read through the diodes' recovery
   amplitude, which keeps both diodes off between 85% and 50% of the start
   level. The settling row still uses the 50 mV step.
 
+Clock gate on a fast storage ramp
+  The idle bench ramps vstore from 0 V to 1.0 V in 1 us, and its CI run at
+  tt counted two clk_g rises while uvlo_ok was low. Both came between 0.2 V
+  and 0.33 V on vstore. There every pull-up on clk_g is subthreshold and
+  lagged the ramp, and the 1.0 V bench clock, through the channel of the
+  clk transistor next to the output, kicked clk_g across half of vstore on
+  each edge. uvlo_ok itself sat at about a third of vstore there, but tying
+  it to vss did not remove the rises. uvlo_ok now drives the transistor next
+  to clk_g and clk the one next to vss, and a 10 fF cap_cmim from vstore
+  presets clk_g on a ramp, as the UVLO's own preset capacitors do. A
+  scratch deck of the UVLO and the clock gate alone on the same ramp, not
+  kept in the project, counted no rise at tt, slow_cold and fast_hot, and
+  the idle bench (signoff sim, tt) then printed 0 rises and 57.9 nA. The
+  10 fF costs about 0.1 uA while the search runs and nothing once frozen.
+
 3. Revision 2 records
 =====================
 
