@@ -8,6 +8,7 @@ zarect code map bench, delivered current and vsense at a fixed code
 .include tb/bench_bias.sp
 
 .param coil=1.0 pav_dbm=-18 code=16
+.param t_freeze=0.8u
 .param frf=915e6
 .param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
 .param lcoil={116n*coil}
@@ -15,6 +16,7 @@ zarect code map bench, delivered current and vsense at a fixed code
 .csparam frf_c={frf}
 .csparam pav_dbm_c={pav_dbm}
 .csparam code_c={code}
+.csparam t_freeze_c={t_freeze}
 
 * ---------------------------------------------------------------- antenna, coil and pad
 Vant    ant      0        sin(0 {vpeak} {frf})
@@ -27,21 +29,24 @@ Cpad    rf       0        60f
 Vload   load     0        {vdd}
 Rload   load     vstore   10
 
-* ---------------------------------------------------------------- logic held at one trial
+* ---------------------------------------------------------------- logic held at one code
 * The code's bits, sense_en and run high, track and strobe low, as between
 * two strobes of the climb, each through the logic's output resistance.
+* At t_freeze sense_en and run fall as at the freeze, because the replica's
+* bleed takes close to 1 uA of the delivered current while it is enabled.
 Vbit4   bit4     0        {vdd*(floor(code/16) - 2*floor(code/32))}
 Vbit3   bit3     0        {vdd*(floor(code/8) - 2*floor(code/16))}
 Vbit2   bit2     0        {vdd*(floor(code/4) - 2*floor(code/8))}
 Vbit1   bit1     0        {vdd*(floor(code/2) - 2*floor(code/4))}
 Vbit0   bit0     0        {vdd*(code - 2*floor(code/2))}
+Vfreeze search   0        pwl(0 {vdd} {t_freeze} {vdd} {t_freeze + 1n} 0)
 Rcode4  bit4     code4    1k
 Rcode3  bit3     code3    1k
 Rcode2  bit2     code2    1k
 Rcode1  bit1     code1    1k
 Rcode0  bit0     code0    1k
-Rsense  vstore   sense_en 1k
-Rrun    vstore   run      1k
+Rsense  search   sense_en 1k
+Rrun    search   run      1k
 Rtrack  track    0        1k
 Rstrobe strobe   0        1k
 

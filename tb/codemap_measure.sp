@@ -1,22 +1,28 @@
 * ----------------------------------------------------------------------------
-* codemap_measure.sp    delivered current and vsense over 200 RF cycles
+* codemap_measure.sp    vsense before the freeze, delivered current after
 * ----------------------------------------------------------------------------
 
 .control
 option method=gear reltol=1e-4
 save i(Vload) v(vsense) v(rf)
-tran 50p 1.5u 0 50p
 
+* As in the system bench, the current is averaged over 200 RF cycles that
+* end 0.5 us plus those cycles after the freeze.
 let period = 1/frf_c
-let from = 1.5u - 200*period
+let window = 200*period
+let t_stop = t_freeze_c + 0.5u + window
+tran 50p $&t_stop 0 50p
+
+let sense_from = t_freeze_c - window
+let load_from = t_stop - window
 let iload = -1
 let vsense_level = -1
 let rf_peak = -1
-meas tran iload avg i(Vload) from=$&from to=1.5u
-meas tran vsense_level avg v(vsense) from=$&from to=1.5u
-meas tran rf_peak max v(rf) from=$&from to=1.5u
+meas tran vsense_level avg v(vsense) from=$&sense_from to=$&t_freeze_c
+meas tran rf_peak max v(rf) from=$&sense_from to=$&t_freeze_c
+meas tran iload avg i(Vload) from=$&load_from to=$&t_stop
 let t_end = time[length(time) - 1]
-if (t_end gt 1.499e-6) & (vsense_level gt 0) & (rf_peak gt 0) & (iload gt -0.5)
+if (t_end gt t_stop - 1n) & (vsense_level gt 0) & (rf_peak gt 0) & (iload gt -0.5)
   let iout_ua = iload*1e6
   let vsense_mv = vsense_level*1e3
   echo "iout_ua = $&iout_ua"

@@ -4,9 +4,10 @@ code map measurement case, no sense level to read
 * codemap_measure_nosense.sp    a front end without vsense
 * ----------------------------------------------------------------------------
 
-.param frf=915e6 code=13 vdd=1.0
+.param frf=915e6 code=13 vdd=1.0 t_freeze=0.8u
 .csparam frf_c={frf}
 .csparam code_c={code}
+.csparam t_freeze_c={t_freeze}
 
 * ---------------------------------------------------------------- stand-in front end
 * 1.2 uA into the 1.0 V load, vsense at 310 mV and rf swinging 0.5 V.
