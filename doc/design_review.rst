@@ -190,9 +190,12 @@ where one exists.
      - The clock gate is a NAND3 of clk, run and uvlo_ok, and the reset stays
        asynchronous.
      - Rows ``clock_locked`` (system bench) and ``idle_clock_locked`` count
-       clk_g rises while uvlo_ok is low, 0 at tt and fast_hot. The net storage current
-       below the release with the logic's own current needs the gate netlist,
-       which is not built yet (``signoff/pending``).
+       clk_g rises while uvlo_ok is low. The idle bench's 1 us ramp first
+       gave 2 at tt, between 0.2 V and 0.33 V on vstore, and the gate was
+       reordered and preset (design notes, section 2), after which it gave
+       0 (signoff sim, tt). The net storage current below the release with
+       the logic's own current needs the gate netlist, which is not built
+       yet (``signoff/pending``).
    * - R17
      - high
      - The bleed droops vsense by millivolts in each RF cycle, and a bench
@@ -259,7 +262,8 @@ where one exists.
      - medium
      - The plan's power chain did not close on its own numbers.
      - The first cut's schematic figures replace it.
-     - The code map (not built yet) and the drawn rectifier's
+     - The code map (``make codemap``, runs at slow_cold recorded in
+       section 3 of the design notes) and the drawn rectifier's
        ``rectifier_match`` row.
    * - R25
      - medium
