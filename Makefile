@@ -6,7 +6,7 @@ BUILD    := build
 RTL      := rtl/zarect_search.sv rtl/zarect_search_cosim.sv
 IVERILOG := iverilog -g2012
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS  := $(BUILD)/layout/zarect_rectifier.gds
+LAYOUTS  := $(BUILD)/layout/zarect_rectifier.gds $(BUILD)/layout/zarect_bank.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl layout sim test test-logic test-measure logic-figures signoff pending uvlo-slow codemap startup clean

@@ -11,10 +11,10 @@
 *   pad, bond and board terminal     60 fF (bench)
 *   rectifier input, extracted       about 89 fF
 *   sense detector                   about 15 fF
-*   wiring on rf                     18 fF (estimate)
-*   bank at code 0                   off arms, switch drains and clamps
-* Code 0 is 215 fF in all. The coil is 116 nH, so the node tunes at 261 fF,
-* near code 15.
+*   top-level wiring on rf           10 fF (estimate)
+*   bank at code 0, extracted        off arms, drains, clamps and wiring
+* Code 0 is 222.5 fF in all. The coil is 116 nH, so the node tunes at
+* 261 fF, near code 12.6.
 
 .subckt zarect_bank rf code4 code3 code2 code1 code0 vstore vss
 
@@ -45,11 +45,13 @@ XMbp4b  gate4   code4b  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0
 
 * ---------------------------------------------------------------- arms
 * Unit: 1.6 um MIM (4.1 fF) with 2 um of switch, arm Q near 100 at slow_cold.
-XCarm0  drain0  rf  cap_cmim  w=1.6u l=1.6u m=1
-XCarm1  drain1  rf  cap_cmim  w=1.6u l=1.6u m=2
-XCarm2  drain2  rf  cap_cmim  w=1.6u l=1.6u m=4
-XCarm3  drain3  rf  cap_cmim  w=1.6u l=1.6u m=8
-XCarm4  drain4  rf  cap_cmim  w=1.6u l=1.6u m=16
+* The top plates are rf and the metal5 bottom plates the drains, so that the
+* plates' substrate capacitance falls on the switch side of each arm.
+XCarm0  rf  drain0  cap_cmim  w=1.6u l=1.6u m=1
+XCarm1  rf  drain1  cap_cmim  w=1.6u l=1.6u m=2
+XCarm2  rf  drain2  cap_cmim  w=1.6u l=1.6u m=4
+XCarm3  rf  drain3  cap_cmim  w=1.6u l=1.6u m=8
+XCarm4  rf  drain4  cap_cmim  w=1.6u l=1.6u m=16
 XMsw0   drain0  gate0  vss  vss  sg13_lv_nmos  w=2u   l=0.13u ng=1   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ short channel, lowest off capacitance
 XMsw1   drain1  gate1  vss  vss  sg13_lv_nmos  w=4u   l=0.13u ng=2   ad=0.68p  as=1.36p  pd=4.68u  ps=9.36u
 XMsw2   drain2  gate2  vss  vss  sg13_lv_nmos  w=8u   l=0.13u ng=4   ad=1.36p  as=2.04p  pd=9.36u  ps=14.0u
@@ -70,14 +72,5 @@ XMcl1    drain1  drain1  code1b  vstore  sg13_lv_pmos  w=0.3u l=0.13u ng=1  ad=0
 XMcl2    drain2  drain2  code2b  vstore  sg13_lv_pmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XMcl3    drain3  drain3  code3b  vstore  sg13_lv_pmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XMcl4    drain4  drain4  code4b  vstore  sg13_lv_pmos  w=0.3u l=0.13u ng=1  ad=0.1p as=0.1p pd=1.28u ps=1.28u
-
-* ---------------------------------------------------------------- wire loads
-* Estimated from the floorplan; removed once the block is drawn.
-Cwire_rf  rf      vss  8f
-Cwire_d0  drain0  vss  0.5f
-Cwire_d1  drain1  vss  1f
-Cwire_d2  drain2  vss  2f
-Cwire_d3  drain3  vss  3f
-Cwire_d4  drain4  vss  5f
 
 .ends zarect_bank
