@@ -269,6 +269,24 @@ Rectifier match bench settling
   halves of the last window, and the runs start near the settled node
   levels.
 
+Bank layout, drain load
+  The first drawn bank placed each off-drain clamp in the driver row, about
+  12 um of metal below its switch, and contacted the switch fingers over
+  their full width. Code 0 came to 227.4 fF at tt and the tuned code to 11.6
+  (bank bench, extracted bank). The clamps now sit over the drain bars under
+  the bottom dummy row, with code_kb brought up on metal4, and the switch
+  contacts cover half of each finger, which halves the metal1 sidewall
+  between drain and source strips. Code 0 is now 222.5 fF at tt and the
+  tuned code 12.6.
+
+Bank layout, plate order and rule faults
+  The schematic listed each arm's drain first, which LVS reads as the top
+  plate, while the drawing puts the top plates on rf and the metal5 bottom
+  plates on the drains, so that their substrate capacitance stays off rf.
+  The schematic now lists rf first. Pads of 0.3 um missed the metal area
+  rules (M1.d to M4.d) and the clamps' well tie missed NW.e at its end, so
+  those pads are larger and the tie is set back.
+
 Isolated p-well for the rectifier
   A hand edit of the extracted netlist with each diode's bulk on its source
   gave 2.92 uA against 2.70 uA at tt (+8%), but moved the tuned shunt from
@@ -402,6 +420,72 @@ Drawn rectifier
   1.0 V (rectifier_match, extracted, signoff run of its configuration with a
   140 nH coil). The block is 3857 um2 with 67 fF of extracted wiring. make
   layout takes 0.9 s, and the configuration's signoff run 6 to 10 minutes.
+
+Drawn bank
+  The bank is drawn as one array of 1.6 um units, eight columns by four
+  rows, inside a ring of 28 dummy units whose plates are both on vss and
+  which LVS drops as shorted. The top plates form the rf mesh in
+  TopMetal1, which leaves the block on TopMetal2, and each arm's bottom
+  plate is one metal5 rectangle that drops to its switch. The block is
+  1178 um2 with 75 fF of extracted wiring, DRC is clean and LVS matches
+  (signoff run of its configuration). The table gives the bank bench at
+  each corner, from the extracted bank and rectifier (signoff sim of the
+  bank's configuration, no mismatch). The main configuration's runs at tt
+  and slow_cold give the same figures.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Code 0
+       - Code 31
+       - LSB
+       - Tuned code
+       - Low margin
+       - High margin
+       - Range margin
+       - Lowest off-arm Q
+     * - tt
+       - 222.5 fF
+       - 316.9 fF
+       - 3.05 fF
+       - 12.6
+       - 12.6 LSB
+       - 18.4 LSB
+       - 4.8 LSB
+       - 306
+     * - slow_cold
+       - 224.8 fF
+       - 329.7 fF
+       - 3.39 fF
+       - 10.6
+       - 10.6 LSB
+       - 20.4 LSB
+       - 3.6 LSB
+       - 296
+     * - fast_hot
+       - 220.2 fF
+       - 304.2 fF
+       - 2.71 fF
+       - 15.0
+       - 15.0 LSB
+       - 16.0 LSB
+       - 5.3 LSB
+       - 180
+
+  Against the schematic with its wire estimates, code 0 rose by 7.2 fF at tt
+  (7.6 fF at slow_cold, 6.8 fF at fast_hot) and code 31 by 8.8 fF at every
+  corner. The rf node's own wiring to ground is 5.8 fF, 2.2 fF less than the
+  8 fF estimate, and 11.0 fF couples rf to the drains in parallel with the
+  arms. The drains carry 1.1 fF (arm 0) to 10.0 fF (arm 4) to vss, against
+  estimates of 0.5 fF to 5 fF, from the metal5 plates, their sidewall to the
+  dummy ring and the switch fingers' metal. The range margin holds at every
+  corner, and so do the main configuration's rows at tt, but the low margin
+  is 10.6 LSB at slow_cold against 12 LSB. By these figures a coil of 114 nH
+  or less, or a smaller unit, would restore it. Both move rows outside the
+  bank, so neither is made here and the row stands in signoff/pending. The
+  bank step bench reads 0.031 LSB at tt and -18 dBm with the drawn bank
+  (signoff sim of the main configuration).
 
 Sense detector
   The one-stage replica (sense_step and sense benches, schematic) gives the

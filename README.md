@@ -31,9 +31,10 @@ code and gates its own clock and sense path.
   bulk to vss and no isolation well, drawn in Magic from the kit's device
   generators and simulated from its extraction.
 - 5-bit binary-weighted bank of 1.6 um MIM units (4.1 fF) with nMOS switches,
-  LSB near 3.0 fF, tuned code 15 to 16 at tt with the stated 60 fF pad. Each
-  off drain is clamped near vstore by a diode-connected pMOS, so no arm's
-  capacitance drifts after a code change.
+  drawn in one array inside a ring of dummy units and simulated from its
+  extraction, LSB near 3.0 fF, tuned code 12.6 at tt with the stated 60 fF
+  pad. Each off drain is clamped near vstore by a diode-connected pMOS, so
+  no arm's capacitance drifts after a code change.
 - Replica detector with a 50 ns bleed and a 20 ns ripple filter, enabled only
   during the search.
 - Track-and-hold with a StrongARM comparator and SR latch, no static current.
@@ -47,7 +48,9 @@ code and gates its own clock and sense path.
 The table gives each figure with the run that made it and whether it comes
 from the schematic (kit devices with junction areas and estimated wire
 loads) or an extracted layout. The rectifier is drawn, so every bench that
-carries it simulates its extraction, with the other blocks still schematic.
+carries it simulates its extraction. The bank is drawn too. Its rows below
+come from its extraction, and the other rows were run with the schematic
+bank.
 Figures marked "signoff sim" come from that bench run by hand at one corner
 without mismatch; the others from the clean-clone `.ci/run` named in
 section 4. The other slow_cold and detuned system runs, and the stretch
@@ -75,9 +78,9 @@ netlist does not run on the kit's cell SPICE yet.
 | Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 60.4 nA | | at most 150 nA | idle, signoff sim, schematic |
 | Drawn rectifier alone, tuned shunt | -18 dBm, 116 nH, slow_cold | 1.58 uA | | | at least 1.0 uA | rectifier_match, signoff sim, extracted |
 | Rectifier input capacitance | three corners, 0.57 V at rf | 88.9 fF | | 90.0 fF | at most 100 fF (R1) | rectifier, signoff sim, extracted |
-| Bank margins around the tuned node | 116 nH, three corners | 13.0 LSB | | 18.0 LSB | at least 12 LSB (R8) | bank, signoff sim, extracted rectifier |
-| Bank range, coil at 0.9 and 1.1 | three corners | 2.1 LSB | | 6.1 LSB | at least 1 LSB | bank, signoff sim, extracted rectifier |
-| Lowest off-arm Q | slow_cold, code 0 | | 273 | | at least 200 (R25) | bank, signoff sim, extracted rectifier |
+| Bank margins around the tuned node | 116 nH, three corners | 10.6 LSB | | 20.4 LSB | at least 12 LSB (R8, missed at slow_cold) | bank, signoff sim, extracted bank and rectifier |
+| Bank range, coil at 0.9 and 1.1 | three corners | 3.6 LSB | | 5.3 LSB | at least 1 LSB | bank, signoff sim, extracted bank and rectifier |
+| Lowest off-arm Q | slow_cold, code 0 | | 296 | | at least 200 (R25) | bank, signoff sim, extracted bank and rectifier |
 | Bank capacitance 200 ns after the MSB turns off | slow_cold, -18 and -10 dBm | 0.045 LSB | | 0.048 LSB | within 0.1 LSB (R14) | bank_step, signoff sim, extracted rectifier |
 | Sense fall time constant | each corner's tuned amplitude | 43.9 ns | | 55.4 ns | at most 60 ns (R22) | sense_step, signoff sim, schematic |
 | Sense ripple, peak to peak | each corner's tuned amplitude | 0.093 mV | | 0.267 mV | at most 0.3 mV (R17) | sense_step, signoff sim, schematic |
@@ -105,7 +108,7 @@ The start code is the parameter START_CODE of `rtl/zarect_search.sv` (16).
 
 ## 4. Use
 
-`make layout` draws the rectifier in Magic from the kit's device generators
+`make layout` draws the rectifier and the bank in Magic from the kit's device generators
 (build/layout). `make sim` runs the system bench at tt with the coil at
 nominal and -18 dBm, and prints the frozen code and the delivered current.
 `make test` runs the project's own tests (the logic benches in Icarus and
