@@ -13,8 +13,8 @@
 *   sense detector                   about 15 fF
 *   top-level wiring on rf           10 fF (estimate)
 *   bank at code 0, extracted        off arms, drains, clamps and wiring
-* Code 0 is 222.5 fF in all. The coil is 116 nH, so the node tunes at
-* 261 fF, near code 12.6.
+* Code 0 is 222.5 fF in all. The coil is 113 nH, so the node tunes at
+* 268 fF, near code 14.9.
 
 .subckt zarect_bank rf code4 code3 code2 code1 code0 vstore vss
 

@@ -495,12 +495,41 @@ Drawn bank
   arms. The drains carry 1.1 fF (arm 0) to 10.0 fF (arm 4) to vss, against
   estimates of 0.5 fF to 5 fF, from the metal5 plates, their sidewall to the
   dummy ring and the switch fingers' metal. The range margin holds at every
-  corner, and so do the main configuration's rows at tt, but the low margin
-  is 10.6 LSB at slow_cold against 12 LSB. By these figures a coil of 114 nH
-  or less, or a smaller unit, would restore it. Both move rows outside the
-  bank, so neither is made here and the row stands in signoff/pending. The
-  bank step bench reads 0.031 LSB at tt and -18 dBm with the drawn bank
-  (signoff sim of the main configuration).
+  corner, and so do the main configuration's rows at tt, but with the
+  116 nH coil the low margin was 10.6 LSB at slow_cold against 12 LSB.
+  Each nH of coil moves the tuned node by about 2.3 fF, so the coil was
+  lowered to 113 nH, which centres the codes between the slow_cold low
+  margin and the fast_hot high margin. The bank bench then gives the
+  figures below (signoff sim of the main configuration at each corner,
+  extracted bank and rectifier, no mismatch). The lowest off-arm Q is
+  unchanged, since the coil does not enter it.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Tuned code
+       - Low margin
+       - High margin
+       - Range margin
+     * - tt
+       - 14.9
+       - 14.9 LSB
+       - 16.1 LSB
+       - 6.4 LSB
+     * - slow_cold
+       - 12.7
+       - 12.7 LSB
+       - 18.3 LSB
+       - 5.5 LSB
+     * - fast_hot
+       - 17.6
+       - 17.6 LSB
+       - 13.4 LSB
+       - 2.5 LSB
+
+  The bank step bench read 0.031 LSB at tt and -18 dBm with the drawn bank
+  and the 116 nH coil (signoff sim of the main configuration).
 
 Sense detector
   The one-stage replica (sense_step and sense benches, schematic) gives the

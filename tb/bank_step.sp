@@ -9,7 +9,7 @@ zarect bank step bench, node capacitance after the MSB arm turns off
 .param coil=1.0 pav_dbm=-18
 .param frf=915e6
 .param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
-.param lcoil={116n*coil}
+.param lcoil={113n*coil}
 .param rcoil={2*3.14159265*frf*lcoil/30}
 .param tstep=1u lsb=2.99f
 .csparam frf_c={frf}

@@ -7,7 +7,7 @@ zarect idle bench, storage draw once frozen with the RF off
 .include cells/zarect_top.sp
 .include tb/bench_bias.sp
 
-.param lcoil=116n
+.param lcoil=113n
 .param rcoil={2*3.14159265*915e6*lcoil/30}
 .param tstop=12u
 .csparam tstop_c={tstop}
