@@ -49,16 +49,18 @@ XML4  vsense  live_on_p  vsense  vss     sg13_lv_nmos  w=0.5u   l=0.5u  ng=1  ad
 XML5  vsense  live_on_n  vsense  vstore  sg13_lv_pmos  w=0.6u   l=0.3u  ng=1  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
 
 * ---------------------------------------------------------------- hold capacitors
-* Part of each capacitor sits on boost, which rises with the latch clock and
-* lifts both gates by about a fifth of vstore while the latch decides. This
-* keeps the pair out of deep subthreshold at 0.2 V and 0.78 V, and keeps the
-* gates below vstore at 0.6 V, where the switch junctions would leak.
-* The hold-side boost capacitor is 0.2% larger, which lifts the held gate by
-* 0.3 to 0.5 mV more. This is the tie skew, so that a tie reads not better.
-XCH   held    vss    cap_cmim  w=6.4u   l=6.4u
-XCHB  held    boost  cap_cmim  w=4.81u  l=4.8u
-XCL   live    vss    cap_cmim  w=6.4u   l=6.4u
-XCLB  live    boost  cap_cmim  w=4.8u   l=4.8u
+* The larger part of each capacitor sits on boost, which rises with the
+* latch clock and lifts both gates while the latch decides. A detuned start
+* code leaves vsense near 20 mV at slow_cold, and with only a fifth of vstore
+* of lift the pair could not decide there. It still decides with vsense at
+* 0.6 V and vstore at 0.78 V.
+* The hold-side boost capacitor is 0.16% larger, which puts the trip point
+* 0.15 to 0.55 mV above a tie (4.5 mV at fast_hot, 1.3 V and 20 mV). This is
+* the tie skew, so that a tie reads not better.
+XCH   held    vss    cap_cmim  w=4.8u   l=4.8u
+XCHB  held    boost  cap_cmim  w=6.41u  l=6.4u
+XCL   live    vss    cap_cmim  w=4.8u   l=4.8u
+XCLB  live    boost  cap_cmim  w=6.4u   l=6.4u
 
 * ---------------------------------------------------------------- StrongARM
 XM1   p       live    tail    vss     sg13_lv_nmos  w=32u    l=1u    ng=4  ad=6.08p  as=8.48p  pd=33.5u  ps=50.1u  $ area for offset, long for a low threshold
