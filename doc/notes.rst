@@ -614,5 +614,154 @@ System runs of the revision
   trials, 1.49 us). The held start level stayed within 0.015 mV of vsense
   and no clk_g edge passed while uvlo_ok was low. A plain ngspice run of the
   same deck at slow_cold with the coil at 0.9 froze at code 20 after 5
-  trials and delivered 0.844 uA, under the 0.9 uA of the detuned row. The
-  other slow_cold and detuned runs had not ended within the session.
+  trials and delivered 0.844 uA, under the 0.9 uA of the detuned row.
+
+  A later clean-clone CI run of the same revision ended after 5625 s. It met
+  delivered at every corner and missed two rows outside the pending list:
+  idle_clock_locked (2 rises at tt, see the clock gate in section 2) and
+  detuned at slow_cold with the coil at 1.1, where the climb froze at the
+  start code and the front end delivered -0.047 uA.
+
+Code map at slow_cold
+  The codemap bench holds the whole front end at one code with sense_en and
+  run high, reads vsense over 200 RF cycles, then drops both as at the
+  freeze and reads the delivered current 0.5 us and 200 cycles later. Its
+  first version read the current with the replica still enabled, which
+  took 0.8 to 1.0 uA of it (code 4 at coil 1.1 gave 0.51 uA enabled and
+  1.49 uA disabled). Code 20 at coil 0.9 read 0.561 uA with the freeze at
+  0.8 us and 0.562 uA with it at 2.0 us, so the runs are settled. The runs below were made by
+  hand with signoff sim at slow_cold and -18 dBm, not through make
+  codemap, and cover only the codes shown.
+
+  With the coil at 1.1 (116 nH nominal, schematic bank) the best code is 4
+  or 5. vsense falls to 18 mV at the start code 16, because the rf node is
+  far from tuned there, and the compare block of that revision did not
+  decide at all below about 30 mV (compare bench at slow_cold). This is why
+  the climb froze at the start code in CI.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Code
+       - 3
+       - 4
+       - 5
+       - 6
+       - 8
+       - 10
+       - 12
+       - 14
+       - 15
+       - 16
+       - 17
+     * - vsense
+       - 187.1 mV
+       - 190.6 mV
+       - 190.4 mV
+       - 187.4 mV
+       - 168.0 mV
+       - 136.4 mV
+       - 91.0 mV
+       - 52.0 mV
+       - 38.2 mV
+       - 18.3 mV
+       - 11.9 mV
+     * - Delivered
+       - 1.367 uA
+       - 1.489 uA
+       - 1.497 uA
+       -
+       -
+       -
+       -
+       -
+       -
+       -
+       -
+
+  The vsense levels of codes 6 to 17 come from the first version of the
+  bench, whose currents are not delivered figures and are left out.
+
+  With the coil at 0.9 (113 nH nominal, drawn bank) the best code is 18 or
+  19 with 0.632 uA, so no code meets the 0.9 uA of the detuned row there.
+  The lower coil that the extracted rectifier's load on rf forced (section
+  2) is the cause: the rectifier alone behind a tuned shunt gives 1.87 uA at
+  coil 1.1 against 1.58 uA at 1.0 (rectifier_match, 116 nH nominal), so the
+  match wants more inductance, not less.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Code
+       - 17
+       - 18
+       - 19
+       - 20
+     * - vsense
+       - 155.4 mV
+       - 157.5 mV
+       - 157.2 mV
+       - 152.6 mV
+     * - Delivered
+       - 0.581 uA
+       - 0.631 uA
+       - 0.632 uA
+       - 0.561 uA
+
+Detuned attempts
+  1. The first cut froze at the start code at slow_cold (0.54 uA at coil
+     1.0, -0.06 uA at coil 1.1), from the held start level (R13, R22).
+  2. Revision 2 with the five-clock start track and the one-stage replica
+     froze at code 20 at coil 0.9 (0.844 uA) and at the start code at coil
+     1.1 (-0.047 uA), where vsense was below the compare's range.
+  3. The compare's hold capacitors now sit mostly on boost, so that the
+     pair decides from 20 mV of vsense (compare bench below). The code map
+     shows that coil 0.9 at slow_cold cannot reach 0.9 uA at any code with
+     the present coil and rectifier, so the row stays open until the
+     rectifier's pump capacitors are turned over and the coil raised.
+
+Compare at low vsense
+  The compare bench (tb/compare.sp, run by hand with the kit's corner
+  models, no mismatch) finds the trip point of a step about a held level
+  and times the decision. With the hold capacitors mostly on boost it gave
+  the figures below. The previous split found no trip point at 30 mV at
+  slow_cold and 1.0 V. At 20 mV and 0.78 V the decision takes 41 ns, over
+  the 20 ns that the plan asks for inside the 0.2 V to 0.6 V range but
+  well inside the strobe's 100 ns. The compare rows at vctl are not in the
+  configuration yet (signoff/pending).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner and vstore
+       - vsense
+       - Trip point above a tie
+       - Decision time
+     * - slow_cold, 1.0 V
+       - 20 mV
+       - 0.55 mV
+       - 9.6 ns
+     * - slow_cold, 1.0 V
+       - 0.4 V
+       - 0.35 mV
+       - 3.1 ns
+     * - slow_cold, 0.78 V
+       - 20 mV
+       - 0.45 mV
+       - 41 ns
+     * - slow_cold, 0.78 V
+       - 0.6 V
+       - 0.15 mV
+       - 7.4 ns
+     * - tt, 1.0 V
+       - 0.3 V
+       - 0.35 mV
+       - 2.6 ns
+     * - fast_hot, 1.3 V
+       - 20 mV
+       - 4.45 mV
+       - 2.7 ns
+     * - fast_hot, 1.3 V
+       - 0.6 V
+       - 0.35 mV
+       - 1.4 ns
