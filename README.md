@@ -3,15 +3,15 @@
 zarect is a 915 MHz batteryless RF power front end for IHP SG13G2, built at
 transistor level for a body-worn sensor patch. A three-stage Dickson
 rectifier, drawn and extracted, charges the storage node through an L-match
-whose shunt arm is a 5-bit MIM capacitor bank. On a body the coil and antenna drift by about 10%,
-so the bank is retuned at every start-up. When the storage node passes
-0.90 V the UVLO releases a hill-climb, written in SystemVerilog, that compares
+whose shunt arm is a 5-bit MIM capacitor bank, also drawn and extracted. On
+a body the coil and antenna drift by about 10%, so the bank is retuned at
+every start-up. When the storage node passes 0.90 V the UVLO releases a hill-climb, written in SystemVerilog, that compares
 the level of a small replica detector at each code with the held level of
 the last. It stops when neither neighbouring code is better, then freezes the
 code and gates its own clock and sense path.
 
 ```
- antenna 50R   coil 116 nH, Q 30   pad 60 fF   rf
+ antenna 50R   coil 113 nH, Q 30   pad 60 fF   rf
   (bench) --------/\/\/\-------------+--------------------+---------------+
                                      |                    |               |
                               zarect_bank         zarect_rectifier   zarect_sense
@@ -32,16 +32,19 @@ code and gates its own clock and sense path.
   generators and simulated from its extraction.
 - 5-bit binary-weighted bank of 1.6 um MIM units (4.1 fF) with nMOS switches,
   drawn in one array inside a ring of dummy units and simulated from its
-  extraction, LSB near 3.0 fF, tuned code 12.6 at tt with the stated 60 fF
-  pad. Each off drain is clamped near vstore by a diode-connected pMOS, so
+  extraction, LSB 2.7 to 3.4 fF over the corners, tuned code 14.9 at tt
+  with the stated 60 fF pad and the 113 nH coil. Each off drain is clamped near vstore by a diode-connected pMOS, so
   no arm's capacitance drifts after a code change.
 - Replica detector with a 50 ns bleed and a 20 ns ripple filter, enabled only
   during the search.
 - Track-and-hold with a StrongARM comparator and SR latch, no static current.
+  The hold capacitors sit mostly on a boost node, so that the pair decides
+  from 20 mV of vsense, where a detuned start code leaves it.
 - UVLO with a compensated 43 Mohm rhigh divider and a switched tap, untrimmed.
 - Start-up hill-climb in SystemVerilog, run in ngspice through d_cosim with
   Icarus, that tracks the start level for five clocks, freezes and gates its
-  clock. A NAND3 with uvlo_ok keeps the logic unclocked below the release.
+  clock. A NAND3 with uvlo_ok next to its output and a preset capacitor to
+  vstore keeps the logic unclocked below the release.
 
 ## 2. Results
 
