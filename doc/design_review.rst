@@ -179,9 +179,10 @@ where one exists.
        error limit follows from the code map. An offset trim is added where
        sizing cannot reach it.
      - The one-stage replica is built (rows ``sense_range_*``, vsense 214 to
-       316 mV at the tuned amplitudes). The code map target is built but not
-       yet run, and the compare bench's 3-sigma row is not in the
-       configuration yet. Both stand in ``signoff/pending``.
+       316 mV at the tuned amplitudes). The code map target is built, and
+       a few of its codes were run by hand at slow_cold (design notes,
+       section 3). The compare bench's 3-sigma row and the trim are not in
+       the configuration yet. Both stand in ``signoff/pending``.
    * - R16
      - high
      - Below release the NAND2 clocks the logic from the bench clock, and
@@ -218,9 +219,11 @@ where one exists.
      - The node budget left out the bond pad and coil terminal, so the tuned
        point falls below code 0 once they are added.
      - A stated 60 fF on rf in every bench with the coil. The coil is now
-       136 nH, the unit 3.6 fF and the LSB 2.55 fF at tt, chosen with the pad.
+       113 nH and the unit 1.6 um (LSB 3.05 fF at tt), chosen with the pad
+       and the extracted rectifier and bank.
      - Bank bench, rows ``bank_low_margin``, ``bank_high_margin`` (12 LSB)
-       and ``bank_range`` (coil at 0.9 and 1.1), at every corner.
+       and ``bank_range`` (coil at 0.9 and 1.1), at every corner, 12.7 to
+       18.3 LSB and 2.5 to 6.4 LSB (extracted bank and rectifier).
    * - R20
      - medium
      - No bench runs the sense and compare path at 0.78 V or 1.3 V, and the
@@ -272,7 +275,7 @@ where one exists.
      - The off drains are clamped with no resistive bias (R14), and the gate
        drivers hold an off switch's gate at RF ground.
      - Bank bench, row ``bank_off_q`` (lowest off-arm Q at code 0, at least
-       200 at slow_cold). 284 at slow_cold.
+       200 at slow_cold). 296 at slow_cold (extracted bank).
    * - R26
      - medium
      - At vstore 0.78 V the track switch's nMOS and pMOS are both weak near
@@ -281,4 +284,6 @@ where one exists.
      - The switch, the pair and the vsense range are chosen together at
        0.78 V, and the range is stated.
      - Compare bench at slow_cold with vctl 0.78 V, at the bottom, middle and
-       top of the range.
+       top of the range. Run by hand at 20 mV and 0.6 V (design notes,
+       section 3); its rows are not in the configuration yet
+       (``signoff/pending``).

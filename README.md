@@ -50,44 +50,44 @@ code and gates its own clock and sense path.
 
 The table gives each figure with the run that made it and whether it comes
 from the schematic (kit devices with junction areas and estimated wire
-loads) or an extracted layout. The rectifier is drawn, so every bench that
-carries it simulates its extraction. The bank is drawn too. Its rows below
-come from its extraction, and the other rows were run with the schematic
-bank.
-Figures marked "signoff sim" come from that bench run by hand at one corner
-without mismatch; the others from the clean-clone `.ci/run` named in
-section 4. The other slow_cold and detuned system runs, and the stretch
-run at -10 dBm, had not ended when that run was cut off, so they have no
-figure here (signoff/pending says which rows stay open). The system bench integrates with Gear at a 50 ps step, which
-read a rectifier run 10% low against a 10 ps step (design notes, section 2).
-No figure includes the search logic's own supply current, because its gate
-netlist does not run on the kit's cell SPICE yet.
+loads) or an extracted layout. The rectifier and the bank are drawn, so
+every bench that carries them simulates their extraction, with the sense
+detector, compare and UVLO still schematic. The system figures come from
+`signoff sim` runs of the present design at one corner without mismatch
+(drawn rectifier and bank, 113 nH, the compare's boost split); the clean
+CI run of this design prints the rest, mismatch included. The system bench
+integrates with Gear at a 50 ps step, which read a rectifier run 10% low
+against a 10 ps step (design notes, section 2). No figure includes the
+search logic's own supply current, because its gate netlist does not run
+on the kit's cell SPICE yet.
 
 | Figure | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 15 | | 2.05 uA | | at least 1.0 uA | system, .ci/run, extracted rectifier |
-| Delivered current, mismatch | tt, 3 samples | 2.01 uA | | 2.05 uA | at least 1.0 uA | system, .ci/run, extracted rectifier |
-| Delivered current, fast_hot | coil 1.0, frozen at code 16 | | 2.85 uA | | at least 1.0 uA | system, .ci/run, extracted rectifier |
-| Calibration time | tt and fast_hot runs above | 1.49 us | | 2.29 us | at most 12 us | system, .ci/run, extracted rectifier |
-| Held start level minus vsense | tt and fast_hot runs above | -0.002 mV | | 0.015 mV | within 0.3 mV (R13) | system, .ci/run, extracted rectifier |
-| clk_g rises while uvlo_ok is low | tt and fast_hot runs above | | 0 | | none (R16) | system, .ci/run, extracted rectifier |
-| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20 | | 0.844 uA | | at least 0.9 uA (missed) | system, plain ngspice run of the .ci/run deck, extracted rectifier |
-| Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V) | | 1.65 uA (fast_hot) | positive (missed at slow_cold) | make startup, extracted rectifier |
-| Start-up, detuned | slow_cold, coil 0.9 and 1.1 | -160 nA | | -154 nA | positive (missed) | make startup, extracted rectifier |
+| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14 | | 1.95 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
+| Delivered current, fast_hot | coil 1.0, frozen at code 16 | | 2.78 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
+| Delivered current, slow_cold | coil 1.0 | SLOWCOLD | | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
+| Calibration time | tt, slow_cold and fast_hot runs above | 1.49 us | | CALMAX | at most 12 us | system, signoff sim, extracted rectifier and bank |
+| Held start level minus vsense | runs above | STARTMIN | | 0.051 mV | within 0.3 mV (R13) | system, signoff sim, extracted rectifier and bank |
+| clk_g rises while uvlo_ok is low | runs above | | 0 | | none (R16) | system, signoff sim, extracted rectifier and bank |
+| Delivered current, detuned | slow_cold, coil 1.1 | DETUNED11 | | | at least 0.9 uA | system, signoff sim, extracted rectifier and bank |
+| Best code, detuned | slow_cold, coil 0.9, code 19 | | 0.632 uA | | at least 0.9 uA (out of reach at this coil) | codemap, signoff sim at fixed codes, extracted rectifier and bank |
+| Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V) | | 1.65 uA (fast_hot) | positive (missed at slow_cold) | make startup, extracted rectifier, schematic bank, 116 nH |
+| Start-up, detuned | slow_cold, coil 0.9 and 1.1 | -160 nA | | -154 nA | positive (missed) | make startup, extracted rectifier, schematic bank, 116 nH |
 | UVLO rising threshold | three corners, 30 samples each (first cut) | 0.892 V | 0.903 V | 0.911 V | 0.86 to 0.94 V | uvlo, schematic |
 | UVLO hysteresis | three corners, 30 samples each (first cut) | 97.0 mV | 97.8 mV | 105.8 mV | 60 to 120 mV | uvlo, schematic |
 | UVLO threshold, dynamic part | 0.05 against 0.25 mV/us, three corners | 1.7 mV | | 1.9 mV | 3 mV budget | make uvlo-slow, schematic |
 | uvlo_ok at vstore 1.3 V | three corners | 1.0 of vstore | | | at least 0.9 | uvlo, signoff sim, schematic |
-| Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 60.4 nA | | at most 150 nA | idle, signoff sim, schematic |
-| Drawn rectifier alone, tuned shunt | -18 dBm, 116 nH, slow_cold | 1.58 uA | | | at least 1.0 uA | rectifier_match, signoff sim, extracted |
+| Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 57.9 nA | | at most 150 nA | idle, signoff sim, extracted rectifier, schematic bank |
+| Drawn rectifier alone, tuned shunt | -18 dBm, 113 nH, slow_cold | 1.49 uA | | | at least 1.0 uA | rectifier_match, signoff sim, extracted |
 | Rectifier input capacitance | three corners, 0.57 V at rf | 88.9 fF | | 90.0 fF | at most 100 fF (R1) | rectifier, signoff sim, extracted |
-| Bank margins around the tuned node | 116 nH, three corners | 10.6 LSB | | 20.4 LSB | at least 12 LSB (R8, missed at slow_cold) | bank, signoff sim, extracted bank and rectifier |
-| Bank range, coil at 0.9 and 1.1 | three corners | 3.6 LSB | | 5.3 LSB | at least 1 LSB | bank, signoff sim, extracted bank and rectifier |
+| Bank margins around the tuned node | 113 nH, three corners | 12.7 LSB | | 18.3 LSB | at least 12 LSB (R8) | bank, signoff sim, extracted bank and rectifier |
+| Bank range, coil at 0.9 and 1.1 | 113 nH, three corners | 2.5 LSB | | 6.4 LSB | at least 1 LSB | bank, signoff sim, extracted bank and rectifier |
 | Lowest off-arm Q | slow_cold, code 0 | | 296 | | at least 200 (R25) | bank, signoff sim, extracted bank and rectifier |
-| Bank capacitance 200 ns after the MSB turns off | slow_cold, -18 and -10 dBm | 0.045 LSB | | 0.048 LSB | within 0.1 LSB (R14) | bank_step, signoff sim, extracted rectifier |
+| Bank capacitance 200 ns after the MSB turns off | tt, -18 dBm, 116 nH | | 0.031 LSB | | within 0.1 LSB (R14) | bank_step, signoff sim, extracted bank and rectifier |
 | Sense fall time constant | each corner's tuned amplitude | 43.9 ns | | 55.4 ns | at most 60 ns (R22) | sense_step, signoff sim, schematic |
 | Sense ripple, peak to peak | each corner's tuned amplitude | 0.093 mV | | 0.267 mV | at most 0.3 mV (R17) | sense_step, signoff sim, schematic |
 | Sense load change, en high to low | each corner's tuned amplitude | 0.24 LSB | | 0.47 LSB | at most 0.3 LSB (missed at fast_hot) | sense_step, signoff sim, schematic |
+| Compare trip point above a tie | 20 mV to 0.6 V of vsense, vstore 0.78 V to 1.3 V, no mismatch | 0.15 mV | | 4.45 mV (fast_hot, 1.3 V, 20 mV) | positive, so a tie reads not better | compare bench run by hand, schematic |
 | Compare input-referred error | tt, 0.4 V, 30 samples, 3 sigma (first cut) | | 7.6 mV | | at most 1.5 mV (missed) | compare, schematic |
 
 Rows that are not met, and every part not built yet, are listed in
@@ -122,16 +122,13 @@ records too long or too wide for CI, whose results are kept in the design
 notes.
 
 The system bench is the longest run. At tt with the coil at nominal it took
-24 min 34 s of CPU on one thread for 2.7 us of simulated time and three
-trials (schematic blocks, signoff sim, with other runs on the machine).
-A clean-clone `.ci/run` of this revision was started on 8 cores shared
-with other simulations. Its slow_cold and detuned system runs were cut at
-the bench's 60-minute limit, since raised to 150 minutes, and the run was
-stopped after 80 minutes without a verdict. Each system run
-takes about 25 CPU-minutes at tt and longer for the long climbs of the
-detuned coils, and the configuration has 13 of them, so CI needs well over
-the 30 minutes it aims at (the first cut's run took 29 minutes). Each CI
-run prints its own wall-clock time as its last line.
+about 43 minutes of CPU on one thread for 3.3 us of simulated time and four
+trials, and 31 minutes at fast_hot for 2.3 us and two trials (signoff sim,
+extracted rectifier and bank, with other runs on the machine). The
+configuration has 13 system runs, and the detuned climbs at slow_cold are
+the longest. The clean-clone `.ci/run` of the previous revision (schematic
+bank) took 5625 s on 8 cores, well over the 30 minutes that CI aims at.
+CIWALL Each CI run prints its own wall-clock time as its last line.
 
 ## 5. Sign-off
 
