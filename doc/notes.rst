@@ -622,6 +622,47 @@ System runs of the revision
   detuned at slow_cold with the coil at 1.1, where the climb froze at the
   start code and the front end delivered -0.047 uA.
 
+System runs with the drawn bank
+  With the drawn bank, the 113 nH coil and the compare's boost split, the
+  system bench gave the figures below (signoff sim at each corner, coil at
+  nominal, -18 dBm, no mismatch, extracted rectifier and bank). Runs of the
+  same deck with the previous hold capacitor split froze at the same codes
+  with the same currents to four digits. CPU times are for one thread with
+  other runs on the machine.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Delivered
+       - Frozen code
+       - Trials
+       - Calibration
+       - Held start error
+       - CPU
+     * - tt
+       - 1.954 uA
+       - 14
+       - 4
+       - 2.28 us
+       - 0.043 mV
+       - 43 min
+     * - slow_cold
+       - 1.184 uA
+       - 12
+       - 6
+       - 3.09 us
+       - 0.014 mV
+       - 46 min
+     * - fast_hot
+       - 2.778 uA
+       - 16
+       - 2
+       - 1.49 us
+       - 0.051 mV
+       - 31 min
+
+DETUNEDRUN
 Code map at slow_cold
   The codemap bench holds the whole front end at one code with sense_en and
   run high, reads vsense over 200 RF cycles, then drops both as at the

@@ -37,9 +37,11 @@ code and gates its own clock and sense path.
   no arm's capacitance drifts after a code change.
 - Replica detector with a 50 ns bleed and a 20 ns ripple filter, enabled only
   during the search.
-- Track-and-hold with a StrongARM comparator and SR latch, no static current.
-  The hold capacitors sit mostly on a boost node, so that the pair decides
-  from 20 mV of vsense, where a detuned start code leaves it.
+- Track-and-hold with a StrongARM comparator and SR latch with no bias
+  current. Its leakage is 1.5 nA at tt and 1.0 V and 72 nA at fast_hot and
+  1.3 V (compare bench, schematic). The hold capacitors sit mostly on a
+  boost node, so that the pair decides from 20 mV of vsense, where a
+  detuned start code leaves it.
 - UVLO with a compensated 43 Mohm rhigh divider and a switched tap, untrimmed.
 - Start-up hill-climb in SystemVerilog, run in ngspice through d_cosim with
   Icarus, that tracks the start level for five clocks, freezes and gates its
@@ -65,9 +67,9 @@ on the kit's cell SPICE yet.
 |---|---|---|---|---|---|---|
 | Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14 | | 1.95 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
 | Delivered current, fast_hot | coil 1.0, frozen at code 16 | | 2.78 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
-| Delivered current, slow_cold | coil 1.0 | SLOWCOLD | | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
-| Calibration time | tt, slow_cold and fast_hot runs above | 1.49 us | | CALMAX | at most 12 us | system, signoff sim, extracted rectifier and bank |
-| Held start level minus vsense | runs above | STARTMIN | | 0.051 mV | within 0.3 mV (R13) | system, signoff sim, extracted rectifier and bank |
+| Delivered current, slow_cold | coil 1.0, frozen at code 12 | | 1.18 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
+| Calibration time | tt, slow_cold and fast_hot runs above | 1.49 us | | 3.09 us | at most 12 us | system, signoff sim, extracted rectifier and bank |
+| Held start level minus vsense | runs above | 0.014 mV | | 0.051 mV | within 0.3 mV (R13) | system, signoff sim, extracted rectifier and bank |
 | clk_g rises while uvlo_ok is low | runs above | | 0 | | none (R16) | system, signoff sim, extracted rectifier and bank |
 | Delivered current, detuned | slow_cold, coil 1.1 | DETUNED11 | | | at least 0.9 uA | system, signoff sim, extracted rectifier and bank |
 | Best code, detuned | slow_cold, coil 0.9, code 19 | | 0.632 uA | | at least 0.9 uA (out of reach at this coil) | codemap, signoff sim at fixed codes, extracted rectifier and bank |
