@@ -15,8 +15,10 @@ tran 25p $&tstop_c 0 50p
 delete all
 stop when v(xdut.run) < 0.5
 resume
+* The stop can land a few picoseconds before the interpolated freeze, which
+* once put the window 24 ps short of its settling time, so 1 ns is added.
 let t_stop = time[length(time) - 1]
-let t_end = t_stop + 0.5u + 200/frf_c
+let t_end = t_stop + 0.5u + 200/frf_c + 1n
 delete all
 stop when time > $&t_end
 resume
