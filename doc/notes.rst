@@ -337,6 +337,14 @@ Clock gate on a fast storage ramp
   the idle bench (signoff sim, tt) then printed 0 rises and 57.9 nA. The
   10 fF costs about 0.1 uA while the search runs and nothing once frozen.
 
+System window short by picoseconds
+  A slow_cold run with the coil at 1.1 froze at 6.22 us and then printed
+  no current, because the breakpoint on run had stopped the transient
+  24 ps before the interpolated freeze, so the last 200 RF cycles began
+  24 ps before the 0.5 us of settling that the measurement requires. The
+  run now goes on 1 ns longer, which keeps the window after the settling
+  time with no effect on the average.
+
 3. Revision 2 records
 =====================
 
