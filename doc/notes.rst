@@ -670,7 +670,16 @@ System runs with the drawn bank
        - 0.051 mV
        - 31 min
 
-DETUNEDRUN
+  With the coil at 1.1 at slow_cold the same design climbed from the start
+  code to code 5 in 13 trials and delivered 1.561 uA, calibrated in
+  5.90 us (signoff sim, 72 CPU-minutes). The clean-clone CI run of the
+  design gave the other detuned runs: 1.525 uA and 2.266 uA at tt (coil 0.9
+  and 1.1, codes 22 and 6), 2.452 uA and 2.973 uA at fast_hot (codes 25 and
+  8), and 0.722 uA at slow_cold with the coil at 0.9 (code 20, 5 trials),
+  under the 0.9 uA of the detuned row. Its three mismatch samples at tt gave
+  1.891 to 1.941 uA. Its run at slow_cold with the coil at 1.1 and its
+  stretch run at -10 dBm printed no current, from the picosecond window
+  fault above, which was corrected before the signoff sim run quoted here.
 Code map at slow_cold
   The codemap bench holds the whole front end at one code with sense_en and
   run high, reads vsense over 200 RF cycles, then drops both as at the
@@ -764,7 +773,8 @@ Detuned attempts
      froze at code 20 at coil 0.9 (0.844 uA) and at the start code at coil
      1.1 (-0.047 uA), where vsense was below the compare's range.
   3. The compare's hold capacitors now sit mostly on boost, so that the
-     pair decides from 20 mV of vsense (compare bench below). The code map
+     pair decides from 20 mV of vsense (compare bench below). The climb
+     at coil 1.1 then reached code 5 with 1.561 uA at slow_cold. The code map
      shows that coil 0.9 at slow_cold cannot reach 0.9 uA at any code with
      the present coil and rectifier, so the row stays open until the
      rectifier's pump capacitors are turned over and the coil raised.

@@ -71,7 +71,10 @@ on the kit's cell SPICE yet.
 | Calibration time | tt, slow_cold and fast_hot runs above | 1.49 us | | 3.09 us | at most 12 us | system, signoff sim, extracted rectifier and bank |
 | Held start level minus vsense | runs above | 0.014 mV | | 0.051 mV | within 0.3 mV (R13) | system, signoff sim, extracted rectifier and bank |
 | clk_g rises while uvlo_ok is low | runs above | | 0 | | none (R16) | system, signoff sim, extracted rectifier and bank |
-| Delivered current, detuned | slow_cold, coil 1.1 | DETUNED11 | | | at least 0.9 uA | system, signoff sim, extracted rectifier and bank |
+| Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 13 trials | | 1.56 uA | | at least 0.9 uA | system, signoff sim, extracted rectifier and bank |
+| Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot | 1.52 uA | | 2.97 uA | at least 0.9 uA | system, clean-clone .ci/run, extracted rectifier and bank |
+| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20 | | 0.722 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run, extracted rectifier and bank |
+| Delivered current, mismatch | tt, 3 samples | 1.89 uA | | 1.94 uA | at least 1.0 uA | system, clean-clone .ci/run, extracted rectifier and bank |
 | Best code, detuned | slow_cold, coil 0.9, code 19 | | 0.632 uA | | at least 0.9 uA (out of reach at this coil) | codemap, signoff sim at fixed codes, extracted rectifier and bank |
 | Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V) | | 1.65 uA (fast_hot) | positive (missed at slow_cold) | make startup, extracted rectifier, schematic bank, 116 nH |
 | Start-up, detuned | slow_cold, coil 0.9 and 1.1 | -160 nA | | -154 nA | positive (missed) | make startup, extracted rectifier, schematic bank, 116 nH |
@@ -130,7 +133,15 @@ extracted rectifier and bank, with other runs on the machine). The
 configuration has 13 system runs, and the detuned climbs at slow_cold are
 the longest. The clean-clone `.ci/run` of the previous revision (schematic
 bank) took 5625 s on 8 cores, well over the 30 minutes that CI aims at.
-CIWALL Each CI run prints its own wall-clock time as its last line.
+The clean-clone `.ci/run` of this design ran for about 124 minutes on 8
+cores, with two further simulations sharing the machine, and its zarect
+check took 7064 s. That is over the 120-minute limit, because the detuned
+climbs now run to their peaks (10 to 13 trials, up to about 75 CPU-minutes
+at slow_cold with the coil at 1.1), and the longest of them starts only
+when the first wave of runs ends. Two of its runs printed no current, from
+a measurement window that the system bench has since corrected (design
+notes, section 2). Each CI run prints its own wall-clock time as its last
+line.
 
 ## 5. Sign-off
 
