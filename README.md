@@ -140,8 +140,8 @@ climbs now run to their peaks (10 to 13 trials, up to about 75 CPU-minutes
 at slow_cold with the coil at 1.1), and the longest of them starts only
 when the first wave of runs ends. Two of its runs printed no current, from
 a measurement window that the system bench has since corrected (design
-notes, section 2). Each CI run prints its own wall-clock time as its last
-line.
+notes, section 2). A CI run that passes prints its own wall-clock time as
+its last line.
 
 ## 5. Sign-off
 
