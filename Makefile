@@ -35,7 +35,7 @@ test-logic: $(BUILD)/rtl/search_tb.vvp $(BUILD)/rtl/reset_tb.vvp
 # ---------------------------------------------------------------- layout
 layout: $(LAYOUTS)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > $(BUILD)/layout/$*.log 2>&1 || \
