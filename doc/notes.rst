@@ -688,8 +688,8 @@ Code map at slow_cold
   took 0.8 to 1.0 uA of it (code 4 at coil 1.1 gave 0.51 uA enabled and
   1.49 uA disabled). Code 20 at coil 0.9 read 0.561 uA with the freeze at
   0.8 us and 0.562 uA with it at 2.0 us, so the runs are settled. The runs below were made by
-  hand with signoff sim at slow_cold and -18 dBm, not through make
-  codemap, and cover only the codes shown.
+  hand with signoff sim at slow_cold and -18 dBm with the extracted
+  rectifier, not through make codemap, and cover only the codes shown.
 
   With the coil at 1.1 (116 nH nominal, schematic bank) the best code is 4
   or 5. vsense falls to 18 mV at the start code 16, because the rf node is
@@ -781,7 +781,7 @@ Detuned attempts
 
 Compare at low vsense
   The compare bench (tb/compare.sp, run by hand with the kit's corner
-  models, no mismatch) finds the trip point of a step about a held level
+  models on the schematic block, no mismatch) finds the trip point of a step about a held level
   and times the decision. With the hold capacitors mostly on boost it gave
   the figures below. The previous split found no trip point at 30 mV at
   slow_cold and 1.0 V. At 20 mV and 0.78 V the decision takes 41 ns, over
