@@ -58,8 +58,9 @@ what it showed in the run named in section 2 of the README.
      - The compare path's total error is held to 1.5 mV at 3 sigma, and the
        model's search carries the same error.
      - Compare bench with mismatch samples, then model_code with the measured
-       error. The compare bench (``tb/compare.sp``) exists but is not yet a
-       row of the sign-off configuration, and the model does not exist yet.
+       error. Bench ``compare``, row ``compare_error`` (30 samples at tt),
+       7.7 mV at 3 sigma on the schematic block, listed in
+       ``signoff/pending``; the model does not exist yet.
    * - R5
      - high
      - An adc_bridge with an unknown band gives Icarus two posedges per clock
@@ -181,8 +182,10 @@ where one exists.
      - The one-stage replica is built (rows ``sense_range_*``, vsense 214 to
        316 mV at the tuned amplitudes). The code map target is built, and
        a few of its codes were run by hand at slow_cold (design notes,
-       section 3). The compare bench's 3-sigma row and the trim are not in
-       the configuration yet. Both stand in ``signoff/pending``.
+       section 3). Bench ``compare``, row ``compare_error``: 7.7 mV at
+       3 sigma over 30 samples at tt, so sizing does not reach the limit and
+       the trim is needed; it is not built. Both stand in
+       ``signoff/pending``.
    * - R16
      - high
      - Below release the NAND2 clocks the logic from the bench clock, and
@@ -230,7 +233,11 @@ where one exists.
        UVLO ramp ends at 1.1 V.
      - A compare bench with vstore at vctl at every corner, and the UVLO ramp
        to 1.3 V.
-     - Compare bench rows at every corner. UVLO bench row ``uvlo_top``
+     - Bench ``compare`` at vctl at every corner, vsense at 0.2, 0.4 and
+       0.6 V: rows ``compare_up``, ``compare_down``, ``compare_tie``,
+       ``compare_tracked_tie``, ``compare_track`` and ``compare_time``. All
+       decisions are right except a +1.45 mV step at fast_hot and 0.2 V,
+       which reads not better (listed). UVLO bench row ``uvlo_top``
        (uvlo_ok over vstore at 1.3 V), 1.0 at the three corners.
    * - R21
      - medium
@@ -283,7 +290,7 @@ where one exists.
        level.
      - The switch, the pair and the vsense range are chosen together at
        0.78 V, and the range is stated.
-     - Compare bench at slow_cold with vctl 0.78 V, at the bottom, middle and
-       top of the range. Run by hand at 20 mV and 0.6 V (design notes,
-       section 3); its rows are not in the configuration yet
-       (``signoff/pending``).
+     - Bench ``compare`` at slow_cold with vctl 0.78 V, vsense at 0.2, 0.4
+       and 0.6 V, row ``compare_track``: 0.007, 1.25 and 0.33 mV short after
+       one clock against 0.3 mV, so the finding stands at 0.4 V and 0.6 V
+       and is listed in ``signoff/pending``; the decisions there are right.

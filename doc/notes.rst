@@ -345,6 +345,36 @@ System window short by picoseconds
   run now goes on 1 ns longer, which keeps the window after the settling
   time with no effect on the average.
 
+Compare bench options lost on a reset
+  The compare bench's trip search reruns its first trial after a reset,
+  and its first trip points lay up to 1.5 mV away from the decisions of
+  the first pass (-0.06 mV at tt and 0.4 V, where the first pass read a tie
+  as not better). The integration method and tolerances had been set with
+  the control language's option command, which a reset drops, so the
+  passes after the first ran without them. They are now .option lines in
+  the netlist, and the trip point at tt and 0.4 V reads +0.31 mV.
+
+Compare trip at fast_hot and low vsense
+  At fast_hot (1.3 V) with vsense at 0.2 V the trip point lies 1.3 mV above
+  a tie in the first trial after the start track and higher in the next,
+  so a step of +1.45 mV reads not better; at 0.4 V and 0.6 V it lies 0.81
+  and 0.44 mV above. The tie skew is the hold side's larger boost capacitor,
+  whose lift grows with vstore, and between tracks the held side creeps up
+  against the live side at 70 C. Attempt 1 halved the skew (hold-side boost
+  capacitor 6.405 um wide instead of 6.41 um): the trip at 0.2 V fell only
+  to 1.06 mV and a tie then read better at 0.6 V, so the change was not
+  kept. The offset trim, with the skew applied after it, is the planned fix
+  (signoff/pending).
+
+Track switch at 0.78 V
+  One clock of tracking a 3 mV step leaves the held side 1.25 mV short at
+  slow_cold (0.78 V) with vsense at 0.4 V and 0.33 mV short at 0.6 V,
+  against 0.3 mV, while at 0.2 V it tracks within 0.01 mV. In the middle of
+  the range both halves of the transmission gate are in deep subthreshold
+  at 0.78 V, as R26 foresaw. Not addressed yet: a wider pass pair, or a
+  boosted switch drive, are the options, and the climb itself tracks each
+  accepted level for one clock.
+
 3. Revision 2 records
 =====================
 
@@ -780,14 +810,14 @@ Detuned attempts
      rectifier's pump capacitors are turned over and the coil raised.
 
 Compare at low vsense
-  The compare bench (tb/compare.sp, run by hand with the kit's corner
-  models on the schematic block, no mismatch) finds the trip point of a step about a held level
-  and times the decision. With the hold capacitors mostly on boost it gave
+  An earlier staircase version of the compare bench, since replaced by the
+  bench of the next record, was run by hand with the kit's corner models
+  on the schematic block, with no mismatch. It found the trip point of a
+  step about a held level and timed the decision. With the hold capacitors mostly on boost it gave
   the figures below. The previous split found no trip point at 30 mV at
   slow_cold and 1.0 V. At 20 mV and 0.78 V the decision takes 41 ns, over
   the 20 ns that the plan asks for inside the 0.2 V to 0.6 V range but
-  well inside the strobe's 100 ns. The compare rows at vctl are not in the
-  configuration yet (signoff/pending).
+  well inside the strobe's 100 ns.
 
   .. list-table::
      :header-rows: 1
@@ -824,3 +854,91 @@ Compare at low vsense
        - 0.6 V
        - 0.35 mV
        - 1.4 ns
+
+Compare bench at vctl
+  tb/compare.sp is now a bench of the sign-off configuration. It holds
+  vstore at vctl, drives vsense through the sense detector's output network
+  (its bleed as the source resistance, its hold capacitor and both filter
+  sections, from the kit's devices), and runs the logic's sequence: a start
+  track, a step of -1.5 mV, +1.5 mV and -1.5 mV, a tie, a 3 mV step tracked
+  for one clock, and a tie on the tracked level. It then finds the trip
+  point of the first trial after the start track by bisection to 0.125 mV,
+  and estimates the sampling noise from .noise with both switches closed
+  (the input pair's noise while the latch decides is not in it). The runs
+  below are signoff sim runs at each corner with no mismatch, on the
+  schematic block. Every decision was right except the +1.45 mV step at
+  fast_hot and 0.2 V (design failures, section 2).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner and vstore
+       - vsense
+       - Trip point above a tie
+       - Tracking error after one clock
+       - Decision time
+       - Sampling noise
+     * - tt, 1.0 V
+       - 0.2 V
+       - 0.44 mV
+       - 0.010 mV
+       - 3.0 ns
+       - 0.27 mV
+     * - tt, 1.0 V
+       - 0.4 V
+       - 0.31 mV
+       - 0.090 mV
+       - 2.6 ns
+       - 0.27 mV
+     * - tt, 1.0 V
+       - 0.6 V
+       - 0.19 mV
+       - 0.207 mV
+       - 2.5 ns
+       - 0.31 mV
+     * - slow_cold, 0.78 V
+       - 0.2 V
+       - 0.31 mV
+       - 0.007 mV
+       - 8.4 ns
+       - 0.25 mV
+     * - slow_cold, 0.78 V
+       - 0.4 V
+       - 0.19 mV
+       - 1.253 mV
+       - 7.5 ns
+       - 0.26 mV
+     * - slow_cold, 0.78 V
+       - 0.6 V
+       - 0.19 mV
+       - 0.331 mV
+       - 7.6 ns
+       - 0.30 mV
+     * - fast_hot, 1.3 V
+       - 0.2 V
+       - 1.31 mV
+       - 0.060 mV
+       - none (+1.45 mV read not better)
+       - 0.29 mV
+     * - fast_hot, 1.3 V
+       - 0.4 V
+       - 0.81 mV
+       - 0.063 mV
+       - 1.6 ns
+       - 0.30 mV
+     * - fast_hot, 1.3 V
+       - 0.6 V
+       - 0.44 mV
+       - 0.070 mV
+       - 1.4 ns
+       - 0.31 mV
+
+  The sampling noise is the integrated noise on one side times the square
+  root of two, since the two sides sample at different instants. Thirty
+  mismatch samples at tt with vsense at 0.4 V (signoff sim, schematic block)
+  put the trip points between -4.6 mV and +6.1 mV, a sigma of 2.54 mV, and
+  a tie read better in 15 of them. With the noise draw added the row reads
+  7.7 mV at 3 sigma against 1.5 mV, no better than the first cut's 7.6 mV.
+  Sizing would need about 26 times the pair's and the latch's area to close
+  it, so the offset trim is needed (R15), and until it is built the compare
+  rows that miss stand in signoff/pending.

@@ -13,6 +13,7 @@ set cases [file join $root tests cases]
 # figures integrate over 20 ps steps and carry about 0.4% of their own error,
 # and the bank step case's stand-in capacitor about 1.5% more from its
 # numerical derivative. The shunt search ends within about 1 fF of the peak.
+# The compare cases integrate their noise to 100 GHz, 0.1% short of kT/C.
 set expected {
     system_measure_freeze {
         iout_ua 1.5 0.2  eff_pct 9.4644 0.2  cal_us 1.36 0.2  release_us 1.001 0.2
@@ -85,6 +86,19 @@ set expected {
         tau_ns 50 0.5  vsense_mv 250 0.2  settle_error_mv 0.2 1  ripple_mv 0.2 1
     }
     sense_step_missing {}
+    compare_measure_known {
+        step_up_mv 1.2 0.5  step_down_mv -1.4 0.5  track_error_mv 0.2 1
+        up_better 1 0  down_better 0 0  tie_better 0 0  tracked_tie_better 0 0
+        t_decide_ns 7.5 2  trip_mv 0.6875 0.1  noise_mv 0.2878 0.5  error_mv 0.3599 1
+    }
+    compare_measure_reversed {
+        step_up_mv 1.4 0.5  step_down_mv -1.1 0.5  track_error_mv -0.25 1
+        up_better 1 0  down_better 1 0  tie_better 0 0  tracked_tie_better 0 0
+        t_decide_ns 9.5 2  trip_mv -2.3125 0.1  noise_mv 0.4071 0.5
+    }
+    compare_measure_nostrobe {
+        step_up_mv 0 0  step_down_mv 0 0  track_error_mv 0 0  noise_mv 0.2878 0.5
+    }
 }
 set absent {
     system_measure_nofreeze  {iout_ua cal_us frozen_code start_error_mv clkg_locked_rises}
@@ -100,6 +114,7 @@ set absent {
     sense_measure_missing    {vsense_mv vsense_drift_mv}
     sense_step_noprobe       {c_compare_ff dc_return_mv}
     sense_step_missing       {tau_ns c_compare_ff dc_return_mv c_on_ff c_off_ff load_change_lsb rf_power_uw}
+    compare_measure_nostrobe {up_better down_better tie_better tracked_tie_better t_decide_ns trip_mv error_mv}
 }
 
 # ---------------------------------------------------------------- runner

@@ -1,0 +1,162 @@
+* ----------------------------------------------------------------------------
+* compare_measure.sp    decisions, tracking, decision time, trip and noise
+* ----------------------------------------------------------------------------
+* Reads the timeline of tb/compare.sp. A decision is read 5 ns before its
+* strobe falls; one between 20% and 80% of vctl is unresolved, which fails
+* the figures that depend on it.
+
+.control
+save v(better) v(strobe) v(vsense) v(xdut.held) v(xdut.live)
+
+let unset = -1e3
+let half = 0.5*vctl_c
+let low  = 0.2*vctl_c
+let high = 0.8*vctl_c
+
+* ---------------------------------------------------------------- pass 1, the six trials
+tran 1n 3400n 0 2n
+let t_last = time[length(time) - 1]
+let complete = t_last ge 3.399e-6
+
+let reads = vector(6)
+let resolved = vector(6)
+compose at_read values 1295n 1695n 2095n 2495n 2895n 3295n
+let k = 0
+while k lt 6
+  let t_read = at_read[k]
+  let level = unset
+  meas tran level find v(better) at=$&t_read
+  let reads[k] = level gt half
+  let resolved[k] = (level lt low) | (level gt high)
+  let k = k + 1
+end
+
+* Steps as vsense saw them, against the level tracked at the start.
+let v_ref = unset
+let v_up = unset
+let v_down = unset
+meas tran v_ref  find v(vsense) at=795n
+meas tran v_up   find v(vsense) at=1595n
+meas tran v_down find v(vsense) at=1995n
+
+* Decision time from the strobe's rise to the output's edge, for the rise
+* of trial 2 and the fall of trial 3; the longer is the figure.
+let t_s2 = unset
+let t_s3 = unset
+let t_b2 = unset
+let t_b3 = unset
+meas tran t_s2 when v(strobe)=$&half rise=1 from=1550n to=1700n
+meas tran t_b2 when v(better)=$&half rise=1 from=1550n to=1700n
+meas tran t_s3 when v(strobe)=$&half rise=1 from=1950n to=2100n
+meas tran t_b3 when v(better)=$&half fall=1 from=1950n to=2100n
+let timed = (t_s2 gt 0) & (t_b2 gt t_s2) & (t_s3 gt 0) & (t_b3 gt t_s3)
+
+* Tracking error after one clock: held less live while the live side
+* follows vsense, after the one-clock track of trial 5, less the same
+* difference after the long start track (the switches' common pedestal).
+let h_start = unset
+let l_start = unset
+let h_track = unset
+let l_track = unset
+meas tran h_start find v(xdut.held) at=995n
+meas tran l_start find v(xdut.live) at=995n
+meas tran h_track find v(xdut.held) at=3195n
+meas tran l_track find v(xdut.live) at=3195n
+let d_start = h_start - l_start
+let d_track = h_track - l_track
+let tracked = (h_start gt 0) & (l_start gt 0) & (h_track gt 0) & (l_track gt 0)
+
+if complete & (v_ref gt 0) & (v_up gt 0) & (v_down gt 0) & tracked
+  let step_up_mv = (v_up - v_ref)*1e3
+  let step_down_mv = (v_down - v_ref)*1e3
+  echo "step_up_mv = $&step_up_mv"
+  echo "step_down_mv = $&step_down_mv"
+  let track_error_mv = (d_track - d_start)*1e3
+  echo "track_error_mv = $&track_error_mv"
+end
+if complete & resolved[1]
+  let up_better = reads[1]
+  echo "up_better = $&up_better"
+end
+* Both steps down, the first after the start phase and the one after a
+* better decision, must read not better.
+if complete & resolved[0] & resolved[2]
+  let down_better = reads[0] | reads[2]
+  echo "down_better = $&down_better"
+end
+if complete & resolved[3]
+  let tie_better = reads[3]
+  echo "tie_better = $&tie_better"
+end
+if complete & resolved[5]
+  let tracked_tie_better = reads[5]
+  echo "tracked_tie_better = $&tracked_tie_better"
+end
+if complete & timed & reads[1] & resolved[1] & (reads[2] eq 0) & resolved[2]
+  let t_decide_ns = max(t_b2 - t_s2, t_b3 - t_s3)*1e9
+  echo "t_decide_ns = $&t_decide_ns"
+end
+
+* ---------------------------------------------------------------- trip point
+* Trial 1 alone, with its step s1 moved by bisection between -16 mV and
+* +16 mV: eight halvings leave an interval of 0.125 mV, whose middle is the
+* trip point. A decision that is still unresolved at the read lies within
+* microvolts of the trip point and is taken as it reads. A trip point that
+* never left an end of the interval lies outside it and is not printed.
+* Each pass makes a new plot, so the search keeps its state in variables.
+set lo = -16
+set hi = 16
+set bisected = 1
+repeat 8
+  let s_mid = ($lo + $hi)/2
+  set s_mid = "$&s_mid"
+  let s1_new = s_mid*1e-3
+  alterparam s1 = $&s1_new
+  reset
+  tran 1n 1300n 0 2n
+  let t_last = time[length(time) - 1]
+  if t_last lt 1.299e-6
+    set bisected = 0
+  end
+  let level = -1e3
+  meas tran level find v(better) at=1295n
+  if level gt 0.5*vctl_c
+    set hi = "$s_mid"
+  else
+    set lo = "$s_mid"
+  end
+end
+let inside = ($lo gt -16) & ($hi lt 16)
+let trip_mv = ($lo + $hi)/2
+set trip_mv = "$&trip_mv"
+set trip_found = 0
+if $bisected & inside
+  set trip_found = 1
+  echo "trip_mv = $trip_mv"
+end
+
+* ---------------------------------------------------------------- noise
+* An estimate, since ngspice has no periodic noise analysis: the integrated
+* noise on the held side with both switches closed, as each side samples it,
+* from .noise at the operating point with track high and strobe low. The two
+* sides sample at different instants, so their difference carries it twice.
+* The input pair's noise while the latch decides is not in this estimate.
+alterparam track0 = $&vctl_c
+reset
+noise v(xdut.held) Vlevel dec 10 1k 100g
+
+let held_noise = onoise_total
+if held_noise gt 0
+  let noise_mv = sqrt(2)*held_noise*1e3
+  echo "noise_mv = $&noise_mv"
+* The decision error of this sample: its trip point plus one draw of that
+* noise from the run's seeded generator, so that the 3-sigma statistic over
+* the samples holds both.
+  if $trip_found
+    let draw = sgauss(0)
+    let error_mv = $trip_mv + noise_mv*draw
+    echo "noise_draw = $&draw"
+    echo "error_mv = $&error_mv"
+  end
+end
+.endc

@@ -1,0 +1,42 @@
+compare measurement case, known decisions, steps, timing, trip and noise
+
+* ----------------------------------------------------------------------------
+* compare_measure_known.sp    a stand-in block with known figures
+* ----------------------------------------------------------------------------
+* The stand-in reads better in trial 1 only when s1 lies above a trip point
+* of 0.7 mV, which the bisection brackets in [0.625, 0.75] mV. Its steps are
+* unequal (+1.2 mV, -1.4 mV), it rises 4.5 ns and falls 7.5 ns after the
+* strobe, the tracked error is +0.2 mV, and the held node's 10 kohm and
+* 100 fF give the kT/C noise of 0.2036 mV on each side (0.2879 mV for two).
+
+.param vctl=1.0 elimit=1.5m s1=-1.5m track0=0 trip=0.7m
+.csparam vctl_c={vctl}
+.csparam elimit_c={elimit}
+.option method=gear reltol=1e-4
+
+Vlevel   vsense   0  ac 1 pwl(0 0.4  1000n 0.4  1002n {0.4+s1}  1400n {0.4+s1}  1402n 0.4012
++                     1800n 0.4012  1802n 0.3986  2200n 0.3986  2202n 0.4  2600n 0.4  2602n 0.403)
+Vstrobe  strobe   0  pwl(0 0  1200n 0  1202n {vctl}  1300n {vctl}  1302n 0
++                     1600n 0  1602n {vctl}  1700n {vctl}  1702n 0
++                     2000n 0  2002n {vctl}  2100n {vctl}  2102n 0
++                     2400n 0  2402n {vctl}  2500n {vctl}  2502n 0
++                     2800n 0  2802n {vctl}  2900n {vctl}  2902n 0
++                     3200n 0  3202n {vctl}  3300n {vctl}  3302n 0)
+Vshape   shape    0  pwl(0 0  1605n 0  1606n 1  2008n 1  2009n 0)
+Vt1      t1win    0  pwl(0 0  1205n 0  1206n 1  1300n 1  1301n 0)
+
+Xdut     vsense  strobe  shape  t1win  better  standin
+
+.subckt standin vsense strobe shape t1win better
+* held: 7 mV under live after the start track, 6.8 mV under it after the
+* one-clock track of the 3 mV step.
+Bheld    hsrc     0  V = 0.393 + (time > 2950n ? 0.0032 : 0)
+Rheld    hsrc     held  10k
+Cheld    held     0     100f
+Blive    live     0  V = v(vsense)
+Bbetter  better   0  V = {vctl}*(v(shape) + v(t1win)*({s1} > {trip} ? 1 : 0))
+.ends standin
+
+.include ../../tb/compare_measure.sp
+
+.end

@@ -1,0 +1,43 @@
+compare measurement case, reversed worst edge, a negative trip point
+
+* ----------------------------------------------------------------------------
+* compare_measure_reversed.sp    the worst edge and the trip point reversed
+* ----------------------------------------------------------------------------
+* The trip point lies at -2.3 mV, so trial 1's step of -1.5 mV reads better
+* and the down figure must say so; the bisection brackets it in
+* [-2.375, -2.25] mV. Its steps are +1.4 mV and -1.1 mV, it rises 9.5 ns
+* and falls 3.5 ns after the strobe, the tracked error is -0.25 mV, and
+* 10 kohm with 50 fF give 0.2879 mV of kT/C noise on each side (0.4071 mV
+* for two).
+
+.param vctl=1.0 elimit=1.5m s1=-1.5m track0=0 trip=-2.3m
+.csparam vctl_c={vctl}
+.csparam elimit_c={elimit}
+.option method=gear reltol=1e-4
+
+Vlevel   vsense   0  ac 1 pwl(0 0.4  1000n 0.4  1002n {0.4+s1}  1400n {0.4+s1}  1402n 0.4014
++                     1800n 0.4014  1802n 0.3989  2200n 0.3989  2202n 0.4  2600n 0.4  2602n 0.403)
+Vstrobe  strobe   0  pwl(0 0  1200n 0  1202n {vctl}  1300n {vctl}  1302n 0
++                     1600n 0  1602n {vctl}  1700n {vctl}  1702n 0
++                     2000n 0  2002n {vctl}  2100n {vctl}  2102n 0
++                     2400n 0  2402n {vctl}  2500n {vctl}  2502n 0
++                     2800n 0  2802n {vctl}  2900n {vctl}  2902n 0
++                     3200n 0  3202n {vctl}  3300n {vctl}  3302n 0)
+Vshape   shape    0  pwl(0 0  1610n 0  1611n 1  2004n 1  2005n 0)
+Vt1      t1win    0  pwl(0 0  1205n 0  1206n 1  1300n 1  1301n 0)
+
+Xdut     vsense  strobe  shape  t1win  better  standin
+
+.subckt standin vsense strobe shape t1win better
+* held: 7 mV under live after the start track, 7.25 mV under it after the
+* one-clock track of the 3 mV step.
+Bheld    hsrc     0  V = 0.393 + (time > 2950n ? 0.00275 : 0)
+Rheld    hsrc     held  10k
+Cheld    held     0     50f
+Blive    live     0  V = v(vsense)
+Bbetter  better   0  V = {vctl}*(v(shape) + v(t1win)*({s1} > {trip} ? 1 : 0))
+.ends standin
+
+.include ../../tb/compare_measure.sp
+
+.end

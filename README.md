@@ -39,7 +39,7 @@ code and gates its own clock and sense path.
   during the search.
 - Track-and-hold with a StrongARM comparator and SR latch with no bias
   current. Its leakage is 1.5 nA at tt and 1.0 V and 72 nA at fast_hot and
-  1.3 V (compare bench, schematic). The hold capacitors sit mostly on a
+  1.3 V (the compare bench's earlier version, run by hand, schematic). The hold capacitors sit mostly on a
   boost node, so that the pair decides from 20 mV of vsense, where a
   detuned start code leaves it.
 - UVLO with a compensated 43 Mohm rhigh divider and a switched tap, untrimmed.
@@ -92,8 +92,11 @@ on the kit's cell SPICE yet.
 | Sense fall time constant | each corner's tuned amplitude | 43.9 ns | | 55.4 ns | at most 60 ns (R22) | sense_step, signoff sim, schematic |
 | Sense ripple, peak to peak | each corner's tuned amplitude | 0.093 mV | | 0.267 mV | at most 0.3 mV (R17) | sense_step, signoff sim, schematic |
 | Sense load change, en high to low | each corner's tuned amplitude | 0.24 LSB | | 0.47 LSB | at most 0.3 LSB (missed at fast_hot) | sense_step, signoff sim, schematic |
-| Compare trip point above a tie | 20 mV to 0.6 V of vsense, vstore 0.78 V to 1.3 V, no mismatch | 0.15 mV | | 4.45 mV (fast_hot, 1.3 V, 20 mV) | positive, so a tie reads not better | compare bench run by hand, schematic |
-| Compare input-referred error | tt, 0.4 V, 30 samples, 3 sigma (first cut) | | 7.6 mV | | at most 1.5 mV (missed) | compare, schematic |
+| Compare decisions at the error limit | +1.5 mV, -1.5 mV, a tie and a tracked tie; vsense 0.2, 0.4 and 0.6 V; vstore at vctl; three corners, no mismatch | all right but one | | +1.45 mV read not better (fast_hot, 1.3 V, 0.2 V) | every decision right (missed once) | compare, signoff sim, schematic |
+| Compare trip point above a tie, first trial after the start track | same runs | 0.19 mV | | 1.31 mV (fast_hot, 1.3 V, 0.2 V) | positive, so a tie reads not better | compare, signoff sim, schematic |
+| Compare decision time at the error limit | same runs | 1.4 ns | | 8.4 ns | at most 20 ns | compare, signoff sim, schematic |
+| Compare tracking error after one clock | 3 mV step, same runs | 0.007 mV | | 1.25 mV (slow_cold, 0.78 V, 0.4 V) | within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V) | compare, signoff sim, schematic |
+| Compare input-referred error | tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included | | 7.7 mV | | at most 1.5 mV (missed, trim not built) | compare, signoff sim, schematic |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -133,14 +136,12 @@ extracted rectifier and bank, with other runs on the machine). The
 configuration has 13 system runs, and the detuned climbs at slow_cold are
 the longest. The clean-clone `.ci/run` of the previous revision (schematic
 bank) took 5625 s on 8 cores, well over the 30 minutes that CI aims at.
-The clean-clone `.ci/run` of this design ran for about 124 minutes on 8
-cores, with two further simulations sharing the machine, and its zarect
-check took 7064 s. That is over the 120-minute limit, because the detuned
-climbs now run to their peaks (10 to 13 trials, up to about 75 CPU-minutes
-at slow_cold with the coil at 1.1), and the longest of them starts only
-when the first wave of runs ends. Two of its runs printed no current, from
-a measurement window that the system bench has since corrected (design
-notes, section 2). A CI run that passes prints its own wall-clock time as
+The CI run of the last landed commit, which had the drawn bank and the
+corrected system window, passed in 7065 s (about 118 minutes) on 8 cores,
+just inside the 120-minute limit: the detuned climbs run to their peaks
+(10 to 13 trials, up to about 75 CPU-minutes at slow_cold with the coil at
+1.1), and the longest of them starts only when the first wave of runs
+ends. The compare bench adds 39 runs of about 40 CPU-seconds each. A CI run that passes prints its own wall-clock time as
 its last line.
 
 ## 5. Sign-off
