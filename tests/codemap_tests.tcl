@@ -39,6 +39,31 @@ test limit-rejects-short-row {a row with a missing figure fails} -body {
     codemap::limit {{10 0.5} {11 1.5 305.0}} 1.1
 } -returnCodes error -match glob -result {*is not*}
 
+# ---------------------------------------------------------------- run folders
+# Folders named as signoff names them, with the code printed as 12.0 and
+# the keys in either order, beside a mismatch sample and a neighbouring code.
+set runs [makeDirectory codemap_runs]
+foreach name {tt_code_12.0_coil_1.0 tt_coil_0.9_code_12 tt_code_12.0_coil_1.0_sample_1
+              tt_code_13.0_coil_1.0 slow_cold_code_12.0_coil_1.0} {
+    makeDirectory [file join codemap_runs $name]
+}
+
+test folder-code-first {a folder named code first, coil second} -body {
+    file tail [codemap::run_folder $runs tt 1.0 12]
+} -result tt_code_12.0_coil_1.0
+
+test folder-coil-first {a folder named coil first, code second} -body {
+    file tail [codemap::run_folder $runs tt 0.9 12]
+} -result tt_coil_0.9_code_12
+
+test folder-other-corner {the corner is matched whole} -body {
+    file tail [codemap::run_folder $runs slow_cold 1.0 12]
+} -result slow_cold_code_12.0_coil_1.0
+
+test folder-missing {a run with no folder fails} -body {
+    codemap::run_folder $runs tt 1.1 12
+} -returnCodes error -match glob -result {no single run folder*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -3,7 +3,10 @@
 # codemap.tcl    code map runs and the compare error limit
 # ----------------------------------------------------------------------------
 
-namespace eval codemap {}
+namespace eval codemap {
+    # ngspice runs side by side, one thread each
+    variable jobs 8
+}
 
 # ---------------------------------------------------------------- error limit
 # rows: a list of {code iout_ua vsense_mv} for one corner and coil. The climb
@@ -73,6 +76,28 @@ proc codemap::figures {log} {
     return [list [dict get $found iout_ua] [dict get $found vsense_mv]]
 }
 
+# The folder of one run. signoff names it by corner and by each parameter
+# as it printed it (code 12 as 12.0), in an order of its own, so the name
+# is matched by its parts; none or more than one is an error.
+proc codemap::run_folder {root corner coil code} {
+    set found {}
+    foreach dir [glob -nocomplain -directory $root -types d "${corner}_*"] {
+        set name [file tail $dir]
+        if {![regexp "^${corner}_" $name]} continue
+        set rest [string range $name [string length "${corner}_"] end]
+        if {![regexp {(^|_)code_([0-9.]+)(_|$)} $rest -> - run_code]} continue
+        if {![regexp {(^|_)coil_([0-9.]+)(_|$)} $rest -> - run_coil]} continue
+        if {[regexp {(^|_)sample_} $rest]} continue
+        if {$run_code == $code && $run_coil == $coil} {
+            lappend found $dir
+        }
+    }
+    if {[llength $found] != 1} {
+        error "no single run folder for $corner, coil $coil, code $code ([llength $found] found)"
+    }
+    return [lindex $found 0]
+}
+
 proc codemap::bank_peak {corner coil} {
     set output [exec signoff sim signoff/zarect.toml bank --corner $corner --samples 0]
     foreach name {c_code0_ff lsb_ff c_node_ff} {
@@ -94,15 +119,12 @@ proc codemap::run {corners coils} {
                 if {$code >= 0 && $code <= 31} {lappend codes $code}
             }
             exec signoff sim signoff/zarect.toml codemap --corner $corner --samples 0 \
-                --at coil=$coil --at code=[join $codes ,] >@ stdout 2>@ stderr
+                --at coil=$coil --at code=[join $codes ,] -j $::codemap::jobs >@ stdout 2>@ stderr
             set rows {}
             foreach code $codes {
-                set dir [glob -nocomplain -directory build/signoff/zarect.sim.codemap/spec/codemap \
-                    "${corner}_coil_${coil}_code_${code}*"]
-                if {[llength $dir] != 1} {
-                    error "no single run folder for $corner, coil $coil, code $code"
-                }
-                lappend rows [concat $code [codemap::figures [file join [lindex $dir 0] run.log]]]
+                set dir [codemap::run_folder build/signoff/zarect.sim.codemap/spec/codemap \
+                    $corner $coil $code]
+                lappend rows [concat $code [codemap::figures [file join $dir run.log]]]
             }
             set floor [expr {$coil == 1.0 ? 1.1 : 1.0}]
             lassign [codemap::limit $rows $floor] limit at
@@ -116,6 +138,9 @@ proc codemap::run {corners coils} {
 if {[info exists argv0] && [file tail $argv0] eq "codemap.tcl"} {
     set corners [expr {[llength $argv] > 0 ? [lindex $argv 0] : {tt slow_cold fast_hot}}]
     set coils   [expr {[llength $argv] > 1 ? [lindex $argv 1] : {0.9 1.0 1.1}}]
+    if {[llength $argv] > 2} {
+        set codemap::jobs [lindex $argv 2]
+    }
     foreach result [codemap::run $corners $coils] {
         lassign $result corner coil rows limit at
         puts "corner $corner coil $coil"
