@@ -371,9 +371,23 @@ Track switch at 0.78 V
   slow_cold (0.78 V) with vsense at 0.4 V and 0.33 mV short at 0.6 V,
   against 0.3 mV, while at 0.2 V it tracks within 0.01 mV. In the middle of
   the range both halves of the transmission gate are in deep subthreshold
-  at 0.78 V, as R26 foresaw. Not addressed yet: a wider pass pair, or a
-  boosted switch drive, are the options, and the climb itself tracks each
-  accepted level for one clock.
+  at 0.78 V, as R26 foresaw. Three attempts on the schematic block, with
+  no mismatch (the first two with signoff sim at the three corners and
+  levels, the third in ngspice on copies of the bench's slow_cold deck):
+
+  1. Both switches and their dummies three times as wide: 0.43 mV at 0.4 V
+     and 0.34 mV at 0.6 V, and the off switches' leakage at fast_hot moved
+     the trip point at 0.2 V to 3.3 mV. Not kept.
+  2. Switches 1 um long, where the threshold is lower, at the same W/L:
+     0.45 mV at 0.4 V and 0.06 mV at 0.6 V, but the larger channel charge
+     made a tie read better at 0.6 V at tt and fast_hot. Not kept.
+  3. The track held for two clocks instead of one, with the block
+     unchanged: 0.27 mV at 0.4 V and 0.05 mV at 0.6 V (three clocks: 0.04
+     and -0.03 mV), so the error is the switch's settling. In the logic
+     this is a five-clock trial, 25% more search time on every system run,
+     which the CI time limit does not hold now (README, section 4).
+
+  The row stays unmet at slow_cold with its present figures (signoff/pending).
 
 3. Revision 2 records
 =====================

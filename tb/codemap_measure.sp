@@ -3,7 +3,9 @@
 * ----------------------------------------------------------------------------
 
 .control
-option method=gear reltol=1e-4
+* trtol=1 is what ngspice sets in the system bench, where the d_cosim
+* instance lowers it from 7; at 7 the delivered current read about 10% low.
+option method=gear reltol=1e-4 trtol=1
 save i(Vload) v(vsense) v(rf)
 
 * As in the system bench, the current is averaged over 200 RF cycles that
