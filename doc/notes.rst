@@ -389,6 +389,21 @@ Track switch at 0.78 V
 
   The row stays unmet at slow_cold with its present figures (signoff/pending).
 
+Code map read low at the default time-step tolerance
+  The code map bench holds the code with sources and has no d_cosim
+  instance, so ngspice kept its default trtol of 7, while in the system
+  bench it lowers trtol to 1 for the XSPICE devices. At tt with the coil at
+  nominal the code map then gave 1.756 uA at code 14 and its peak at code
+  12 (1.809 uA), against 1.954 uA at code 14 in the system bench. With
+  trtol=1 in the code map the same code gives 1.951 uA, and codes 13 and 12
+  give 1.918 and 1.842 uA (signoff sim, tt, extracted rectifier and bank),
+  so the default tolerance read about 10% low and moved the peak by two
+  codes. At trtol=0.5 code 14 gives 1.965 uA, 0.7% above trtol=1, so 1 is
+  close to converged. The code map now sets trtol=1. The code map figures at slow_cold
+  in section 3 were made at trtol 7 and read low in the same way. The
+  rectifier's own bench (rectifier_match) runs at the default too; its row
+  is met at 1.49 uA, so it errs low.
+
 3. Revision 2 records
 =====================
 
@@ -782,7 +797,9 @@ Code map at slow_cold
        -
 
   The vsense levels of codes 6 to 17 come from the first version of the
-  bench, whose currents are not delivered figures and are left out.
+  bench, whose currents are not delivered figures and are left out. All
+  of these runs, and those at coil 0.9 below, were made at ngspice's
+  default trtol of 7 and read about 10% low (section 2, code map read low).
 
   With the coil at 0.9 (113 nH nominal, drawn bank) the best code is 18 or
   19 with 0.632 uA, so no code meets the 0.9 uA of the detuned row there.
@@ -818,10 +835,12 @@ Detuned attempts
      1.1 (-0.047 uA), where vsense was below the compare's range.
   3. The compare's hold capacitors now sit mostly on boost, so that the
      pair decides from 20 mV of vsense (compare bench below). The climb
-     at coil 1.1 then reached code 5 with 1.561 uA at slow_cold. The code map
-     shows that coil 0.9 at slow_cold cannot reach 0.9 uA at any code with
-     the present coil and rectifier, so the row stays open until the
-     rectifier's pump capacitors are turned over and the coil raised.
+     at coil 1.1 then reached code 5 with 1.561 uA at slow_cold. At coil
+     0.9 the system run froze at code 20 with 0.722 uA. The code map's best
+     there (0.632 uA at code 19) was made at trtol 7, which reads about 10%
+     low, so even a best code about 10% above it stays under 0.9 uA; the
+     row stays open until the rectifier's pump capacitors are turned over
+     and the coil raised.
 
 Compare at low vsense
   An earlier staircase version of the compare bench, since replaced by the
