@@ -975,3 +975,85 @@ Compare bench at vctl
   Sizing would need about 26 times the pair's and the latch's area to close
   it, so the offset trim is needed (R15), and until it is built the compare
   rows that miss stand in signoff/pending.
+
+Code map at coil 1.0, trtol 1
+  make codemap's script (tools/codemap.tcl tt 1.0) ran the whole front end
+  at tt with the coil at nominal and -18 dBm at codes 10 to 20, and
+  signoff sim ran codes 10 to 15 at slow_cold, both with the extracted
+  rectifier and bank, 113 nH and the code map at trtol 1. fast_hot, the
+  detuned coils and the codes 7 to 9 at slow_cold were not run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Code
+       - tt, delivered
+       - tt, vsense
+       - slow_cold, delivered
+       - slow_cold, vsense
+     * - 10
+       - 1.564 uA
+       - 184.19 mV
+       - 1.066 uA
+       - 175.88 mV
+     * - 11
+       - 1.711 uA
+       - 187.98 mV
+       - 1.142 uA
+       - 178.32 mV
+     * - 12
+       - 1.842 uA
+       - 191.15 mV
+       - 1.179 uA
+       - 179.24 mV
+     * - 13
+       - 1.918 uA
+       - 192.81 mV
+       - 1.142 uA
+       - 177.43 mV
+     * - 14
+       - 1.951 uA
+       - 193.31 mV
+       - 1.037 uA
+       - 172.92 mV
+     * - 15
+       - 1.935 uA
+       - 192.66 mV
+       - 0.915 uA
+       - 167.43 mV
+     * - 16
+       - 1.773 uA
+       - 187.96 mV
+       -
+       -
+     * - 17
+       - 1.627 uA
+       - 183.60 mV
+       -
+       -
+     * - 18
+       - 1.409 uA
+       - 176.77 mV
+       -
+       -
+     * - 19
+       - 1.236 uA
+       - 170.93 mV
+       -
+       -
+     * - 20
+       - 0.854 uA
+       - 156.22 mV
+       -
+       -
+
+  The peaks lie at code 14 at tt and code 12 at slow_cold, where the system
+  runs froze (1.954 and 1.184 uA). At tt only code 20 delivers under
+  1.1 uA, and its step towards code 19 is 14.71 mV. At slow_cold codes 10,
+  14 and 15 deliver under 1.1 uA, with steps of 2.45, 4.52 and 5.48 mV
+  towards their better neighbours, so the error limit from these runs is
+  2.45 mV (code 10), against the compare's 7.7 mV at 3 sigma. Near a peak
+  the step is well under a millivolt (0.49 mV from 13 to 14 at tt), but
+  those codes deliver over the floor. The limit over all corners and coils
+  is not measured yet, so the compare bench keeps 1.5 mV.
+

@@ -75,6 +75,7 @@ on the kit's cell SPICE yet.
 | Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot | 1.52 uA | | 2.97 uA | at least 0.9 uA | system, clean-clone .ci/run, extracted rectifier and bank |
 | Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20 | | 0.722 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run, extracted rectifier and bank |
 | Delivered current, mismatch | tt, 3 samples | 1.89 uA | | 1.94 uA | at least 1.0 uA | system, clean-clone .ci/run, extracted rectifier and bank |
+| Code map, coil 1.0, -18 dBm | tt codes 10 to 20, slow_cold codes 10 to 15 | 1.179 uA peak (slow_cold, code 12) | 1.951 uA peak (tt, code 14) | | compare error limit: 2.45 mV (slow_cold, code 10), 14.71 mV (tt, code 20) | make codemap's script and signoff sim at fixed codes, trtol 1, extracted rectifier and bank |
 | Best code, detuned | slow_cold, coil 0.9, code 19 | | 0.632 uA | | at least 0.9 uA (missed) | codemap, signoff sim at fixed codes, extracted rectifier and bank, at ngspice's default trtol, which reads about 10% low; the system run froze at code 20 with 0.722 uA |
 | Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V) | | 1.65 uA (fast_hot) | positive (missed at slow_cold) | make startup, extracted rectifier, schematic bank, 116 nH |
 | Start-up, detuned | slow_cold, coil 0.9 and 1.1 | -160 nA | | -154 nA | positive (missed) | make startup, extracted rectifier, schematic bank, 116 nH |
