@@ -210,7 +210,7 @@ Off-drain hold through rhigh
   bench, tt). The hold is now a minimum diode-connected pMOS from the
   complementary gate signal to the drain. It pulls an arm that turns off up
   within nanoseconds and then clamps the drain's RF trough near
-  vstore - |Vtp|, so only leakage flows in it once settled, and it draws
+  vstore less the pMOS threshold, so only leakage flows in it once settled, and it draws
   nothing while the arm is on.
 
 Off-arm Q set by the gate drivers
