@@ -404,6 +404,24 @@ Code map read low at the default time-step tolerance
   rectifier's own bench (rectifier_match) runs at the default too; its row
   is met at 1.49 uA, so it errs low.
 
+Compare bench edges and steps
+  The first version of the bench timed the decision on its first trial
+  after the start track. At slow_cold the output came out of the
+  operating point already high, so that trial had no rising edge and the
+  run gave no figures. A step of -1.5 mV now comes first and leaves the
+  output low, and the rise and the fall are timed on the next two trials.
+  At fast_hot and 1.3 V the runs at 0.4 V and 0.6 V stopped with "timestep
+  too small" at a strobe edge with a 0.5 ns print step and a 1 ns limit;
+  with 1 ns and 2 ns, as the bench's earlier staircase version used, they
+  run.
+
+Code map run folders not found
+  tools/codemap.tcl looked for folders named corner, coil, then code, but
+  signoff writes the code first and as 12.0 (tt_code_12.0_coil_1.0), so
+  make codemap would have run every code and then stopped without a
+  table. It now matches the parts of the name in any order, with cases for
+  both orders, another corner and a missing run.
+
 3. Revision 2 records
 =====================
 

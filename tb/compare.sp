@@ -16,7 +16,6 @@ zarect compare bench, decisions at the error limit, tracking, decision time and 
 * In the netlist, so that every pass after a reset keeps them. The shunt
 * holds floating nodes between strobes at 1.3 V.
 .option method=gear reltol=1e-4 abstol=1e-13 rshunt=1e12
-.csparam elimit_c={elimit}
 
 * ---------------------------------------------------------------- supply
 * The storage node with its capacitor, at the corner's control level.

@@ -2,8 +2,8 @@
 * compare_measure.sp    decisions, tracking, decision time, trip and noise
 * ----------------------------------------------------------------------------
 * Reads the timeline of tb/compare.sp. A decision is read 5 ns before its
-* strobe falls; one between 20% and 80% of vctl is unresolved, which fails
-* the figures that depend on it.
+* strobe falls; one between 20% and 80% of vctl, or one not read at all, is
+* unresolved, which fails the figures that depend on it.
 
 .control
 save v(better) v(strobe) v(vsense) v(xdut.held) v(xdut.live)
@@ -27,7 +27,7 @@ while k lt 6
   let level = unset
   meas tran level find v(better) at=$&t_read
   let reads[k] = level gt half
-  let resolved[k] = (level lt low) | (level gt high)
+  let resolved[k] = ((level gt -0.5) & (level lt low)) | (level gt high)
   let k = k + 1
 end
 
@@ -120,6 +120,9 @@ repeat 8
   end
   let level = -1e3
   meas tran level find v(better) at=1295n
+  if level lt -0.5
+    set bisected = 0
+  end
   if level gt 0.5*vctl_c
     set hi = "$s_mid"
   else

@@ -82,9 +82,7 @@ proc codemap::figures {log} {
 proc codemap::run_folder {root corner coil code} {
     set found {}
     foreach dir [glob -nocomplain -directory $root -types d "${corner}_*"] {
-        set name [file tail $dir]
-        if {![regexp "^${corner}_" $name]} continue
-        set rest [string range $name [string length "${corner}_"] end]
+        set rest [string range [file tail $dir] [string length "${corner}_"] end]
         if {![regexp {(^|_)code_([0-9.]+)(_|$)} $rest -> - run_code]} continue
         if {![regexp {(^|_)coil_([0-9.]+)(_|$)} $rest -> - run_coil]} continue
         if {[regexp {(^|_)sample_} $rest]} continue

@@ -11,7 +11,6 @@ compare measurement case, known decisions, steps, timing, trip and noise
 
 .param vctl=1.0 elimit=1.5m s1=-1.5m track0=0 trip=0.7m
 .csparam vctl_c={vctl}
-.csparam elimit_c={elimit}
 .option method=gear reltol=1e-4
 
 Vlevel   vsense   0  ac 1 pwl(0 0.4  1000n 0.4  1002n {0.4+s1}  1400n {0.4+s1}  1402n 0.4012

@@ -8,7 +8,6 @@ compare measurement case, no strobe and an output that never resolves
 
 .param vctl=1.0 elimit=1.5m s1=-1.5m track0=0
 .csparam vctl_c={vctl}
-.csparam elimit_c={elimit}
 .option method=gear reltol=1e-4
 
 Vlevel   vsense   0  ac 1 pwl(0 0.4  2600n 0.4  2602n 0.403)

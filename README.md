@@ -142,8 +142,10 @@ corrected system window, passed in 7065 s (about 118 minutes) on 8 cores,
 just inside the 120-minute limit: the detuned climbs run to their peaks
 (10 to 13 trials, up to about 75 CPU-minutes at slow_cold with the coil at
 1.1), and the longest of them starts only when the first wave of runs
-ends. The compare bench adds 39 runs of about 40 CPU-seconds each. A CI run that passes prints its own wall-clock time as
-its last line.
+ends. The compare bench adds 39 runs of about 40 CPU-seconds each, and a
+clean-clone `.ci/run` with it (commit d8bcc06, 8 cores, nothing else on
+the machine) passed in 6533 s. A CI run that passes prints its own
+wall-clock time as its last line.
 
 ## 5. Sign-off
 
