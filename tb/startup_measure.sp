@@ -3,7 +3,9 @@
 * ----------------------------------------------------------------------------
 
 .control
-option method=gear reltol=1e-4
+* trtol=1 is what ngspice sets in the system bench, where the d_cosim
+* instance lowers it from 7; at 7 the delivered current read about 10% low.
+option method=gear reltol=1e-4 trtol=1
 save i(Vhold) v(rf) v(xdut.xbank.gate4)
 * A 100 ps step, twice the system bench's, halves the run. Gear damps the
 * match more at the longer step, so the net current is expected to read
