@@ -4,12 +4,14 @@
 // ----------------------------------------------------------------------------
 
 module zarect_search #(
-  parameter logic [4:0] START_CODE = 5'd16
+  parameter logic [4:0] START_CODE = 5'd16,
+  parameter logic [4:0] TRIM_SKEW  = 5'd1
 ) (
   input  logic       clk_g,
   input  logic       rst_n,
   input  logic       better,
   output logic [4:0] code,
+  output logic [4:0] trim,
   output logic       sense_en,
   output logic       track,
   output logic       strobe,
@@ -17,6 +19,7 @@ module zarect_search #(
 );
 
   localparam logic [4:0] TRIAL_LIMIT = 5'd24;
+  localparam logic [4:0] TRIM_FIRST  = 5'b10000;
   localparam logic       UP          = 1'b0;
   localparam logic       DOWN        = 1'b1;
 
@@ -26,8 +29,9 @@ module zarect_search #(
 
   typedef enum logic [1:0] {
     PRIME  = 2'd0,
-    TRIAL  = 2'd1,
-    FROZEN = 2'd2
+    TRIM   = 2'd1,
+    TRIAL  = 2'd2,
+    FROZEN = 2'd3
   } phase_t;
 
   // --------------------------------------------------------------- release
@@ -55,6 +59,15 @@ module zarect_search #(
   assign trials_next = trials + 5'd1;
   assign candidate   = (direction == UP) ? best + 5'd1 : best - 5'd1;
 
+  // --------------------------------------------------------------- trim search
+  logic [4:0] trim_bit;
+  logic [4:0] trim_searched;
+  logic [5:0] trim_skewed;
+
+  assign trim_bit      = 5'b00001 << (step - 3'd1);
+  assign trim_searched = better ? trim : trim & ~trim_bit;
+  assign trim_skewed   = {1'b0, trim_searched} + {1'b0, TRIM_SKEW};
+
   always_ff @(posedge clk_g or negedge released) begin
     if (!released) begin
       phase     <= PRIME;
@@ -65,6 +78,7 @@ module zarect_search #(
       climbing  <= 1'b0;
       finish    <= 1'b0;
       code      <= START_CODE;
+      trim      <= TRIM_FIRST;
       sense_en  <= 1'b0;
       track     <= 1'b0;
       strobe    <= 1'b0;
@@ -72,18 +86,43 @@ module zarect_search #(
     end else begin
       case (phase)
 
-        // Track the start level for five clocks. The hold shares its
+        // Track the start level for three clocks. The hold shares its
         // power-up charge with vsense while the bleed settles the replica, so
         // the level is held only at the end of the start phase.
         PRIME: begin
           step     <= step + 3'd1;
           sense_en <= 1'b1;
           track    <= 1'b1;
-          if (step == 3'd5) begin
-            step  <= 3'd0;
+          if (step == 3'd3) begin
+            step   <= 3'd5;
+            track  <= 1'b0;
+            strobe <= 1'b1;
+            phase  <= TRIM;
+          end
+        end
+
+        // Binary search of the offset trim, bit 4 first, two clocks a bit.
+        // Both comparator inputs are sampled from vsense at one edge, so every
+        // strobe here judges a tie and reads only the comparator's offset. The
+        // skew is added after the search so that the search cannot cancel it.
+        // Here step is one above the bit under test, and 0 once bit 0 is set.
+        TRIM: begin
+          if (strobe) begin
+            strobe <= 1'b0;
+            track  <= 1'b1;
+            step   <= step - 3'd1;
+            if (step == 3'd1)
+              trim <= trim_skewed[5] ? 5'd31 : trim_skewed[4:0];
+            else
+              trim <= trim_searched | (trim_bit >> 1);
+          end else begin
             track <= 1'b0;
-            code  <= candidate;
-            phase <= TRIAL;
+            if (step == 3'd0) begin
+              code  <= candidate;
+              phase <= TRIAL;
+            end else begin
+              strobe <= 1'b1;
+            end
           end
         end
 
@@ -129,8 +168,9 @@ module zarect_search #(
 
         FROZEN: ;
 
-        // The unused phase encoding freezes at the last accepted code, so an
-        // upset in the phase register cannot leave the clock running.
+        // Every phase encoding is now in use. The branch still freezes at the
+        // last accepted code, so a phase added later cannot leave the clock
+        // running.
         default: begin
           code     <= best;
           sense_en <= 1'b0;

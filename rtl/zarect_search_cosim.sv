@@ -4,10 +4,11 @@
 // ----------------------------------------------------------------------------
 
 module zarect_search_cosim #(
-  parameter logic [4:0] START_CODE = 5'd16
+  parameter logic [4:0] START_CODE = 5'd16,
+  parameter logic [4:0] TRIM_SKEW  = 5'd1
 ) (
-  input  logic [2:0] i,
-  output logic [8:0] o
+  input  logic [2:0]  i,
+  output logic [13:0] o
 );
 
   // --------------------------------------------------------------- input hold
@@ -40,22 +41,24 @@ module zarect_search_cosim #(
 
   // --------------------------------------------------------------- search
   logic [4:0] code;
+  logic [4:0] trim;
   logic       sense_en;
   logic       track;
   logic       strobe;
   logic       run;
 
-  zarect_search #(.START_CODE(START_CODE)) search (
+  zarect_search #(.START_CODE(START_CODE), .TRIM_SKEW(TRIM_SKEW)) search (
     .clk_g    (clk_g_known),
     .rst_n    (rst_n_logic),
     .better   (better_known),
     .code     (code),
+    .trim     (trim),
     .sense_en (sense_en),
     .track    (track),
     .strobe   (strobe),
     .run      (run)
   );
 
-  assign o = {run, strobe, track, sense_en, code};
+  assign o = {trim, run, strobe, track, sense_en, code};
 
 endmodule

@@ -19,12 +19,13 @@ module reset_tb;
   logic rst_n_line;
   logic better_line;
 
-  logic [4:0] code;
-  logic       sense_en;
-  logic       track;
-  logic       strobe;
-  logic       run;
-  logic [8:0] o;
+  logic [4:0]  code;
+  logic [4:0]  trim;
+  logic        sense_en;
+  logic        track;
+  logic        strobe;
+  logic        run;
+  logic [13:0] o;
 
   assign #1 clk_g_direct = ~(clk & run);
 
@@ -51,6 +52,7 @@ module reset_tb;
     .rst_n    (rst_n),
     .better   (better),
     .code     (code),
+    .trim     (trim),
     .sense_en (sense_en),
     .track    (track),
     .strobe   (strobe),
@@ -72,18 +74,18 @@ module reset_tb;
   // Icarus 13 gives $isunknown of a concatenation of variables as 1 even when
   // every bit is known, so the test uses the reduction XOR, which is x or z
   // exactly when a bit is.
-  function automatic bit unknown(input logic [8:0] value);
+  function automatic bit unknown(input logic [13:0] value);
     return (^value) === 1'bx || (^value) === 1'bz;
   endfunction
 
   task automatic sample(input string where);
     if (reset_seen) begin
       samples++;
-      if (unknown({run, strobe, track, sense_en, code})) begin
+      if (unknown({trim, run, strobe, track, sense_en, code})) begin
         unknown_outputs++;
         if (unknown_outputs <= 10)
-          $display("  %0.1f ns: module outputs %b %b %b %b %b at %s",
-                   $realtime, run, strobe, track, sense_en, code, where);
+          $display("  %0.1f ns: module outputs %b %b %b %b %b %b at %s",
+                   $realtime, trim, run, strobe, track, sense_en, code, where);
       end
       if (unknown(o)) begin
         unknown_outputs++;
@@ -93,7 +95,7 @@ module reset_tb;
     end
   endtask
 
-  always @(code or sense_en or track or strobe or run or o) #0 sample("a change");
+  always @(code or trim or sense_en or track or strobe or run or o) #0 sample("a change");
   always @(clk_g_direct) #0.2 sample("a clk_g edge");
   always @(clk_g_line)   #0.7 sample("a bridged clk_g edge");
 

@@ -18,10 +18,14 @@ module search_harness #(
   localparam real PERIOD       = 100.0;
   localparam real FREEZE_LIMIT = 12000.0;
   localparam int  TRIAL_LIMIT  = 24;
+  localparam int  TRIM_BITS    = 5;
+  localparam int  TRIM_SKEW    = 1;
+  localparam int  TRIM_STEP_UV = 500;
   localparam bit  UP           = 1'b0;
   localparam bit  DOWN         = 1'b1;
 
   logic [4:0] code;
+  logic [4:0] trim;
   logic       sense_en;
   logic       track;
   logic       strobe;
@@ -39,10 +43,12 @@ module search_harness #(
 
   // --------------------------------------------------------------- sense plant
   // Levels are in microvolts. The comparator noise is drawn once a strobe
-  // from a fixed seed, so every run gives the same sequence.
+  // from a fixed seed, so every run gives the same sequence. The offset is
+  // referred to the live input, and each trim code takes TRIM_STEP_UV off it.
   int   level [0:31];
   int   held;
   int   noise_uv;
+  int   offset_uv;
   int   seed;
   logic better_plant = 1'b0;
 
@@ -56,7 +62,7 @@ module search_harness #(
   end
 
   always @(posedge strobe) begin
-    #20 better_plant = (level[code] + noise_sample()) > held;
+    #20 better_plant = (level[code] + offset_uv - int'(trim) * TRIM_STEP_UV + noise_sample()) > held;
   end
 
   // --------------------------------------------------------------- logic under test
@@ -66,7 +72,7 @@ module search_harness #(
   logic better_line;
 
   if (THROUGH_WRAPPER) begin : bridged
-    logic [8:0] o;
+    logic [13:0] o;
 
     // Each input passes through x for 0.5 ns on every edge, as an adc_bridge
     // with an unknown band would give it.
@@ -85,23 +91,28 @@ module search_harness #(
       #0.5 better_line = better_plant;
     end
 
-    zarect_search_cosim #(.START_CODE(START_CODE)) wrapper (
+    // The comparator output has a level from time zero. Without this a
+    // first decision that reads low would find better still unknown.
+    initial better_line = better_plant;
+
+    zarect_search_cosim #(.START_CODE(START_CODE), .TRIM_SKEW(TRIM_SKEW)) wrapper (
       .i ({better_line, rst_n_line, clk_g_line}),
       .o (o)
     );
 
-    assign {run, strobe, track, sense_en, code} = o;
+    assign {trim, run, strobe, track, sense_en, code} = o;
     assign clk_logic = wrapper.clk_g_known;
   end else begin : direct
     assign clk_g_line  = clk_g_bench;
     assign rst_n_line  = rst_n;
     assign better_line = better_plant;
 
-    zarect_search #(.START_CODE(START_CODE)) search (
+    zarect_search #(.START_CODE(START_CODE), .TRIM_SKEW(TRIM_SKEW)) search (
       .clk_g    (clk_g_line),
       .rst_n    (rst_n_line),
       .better   (better_line),
       .code     (code),
+      .trim     (trim),
       .sense_en (sense_en),
       .track    (track),
       .strobe   (strobe),
@@ -120,22 +131,23 @@ module search_harness #(
     end
   endtask
 
-  task automatic expect_clock(input logic [4:0] want_code, input logic want_sense_en,
-                              input logic want_track, input logic want_strobe,
-                              input logic want_run, input string label);
+  task automatic expect_clock(input logic [4:0] want_code, input logic [4:0] want_trim,
+                              input logic want_sense_en, input logic want_track,
+                              input logic want_strobe, input logic want_run,
+                              input string label);
     @(posedge clk);
-    check(code === want_code && sense_en === want_sense_en && track === want_track &&
-          strobe === want_strobe && run === want_run,
-          $sformatf("%s: code %0d sense_en %b track %b strobe %b run %b, expected %0d %b %b %b %b",
-                    label, code, sense_en, track, strobe, run,
-                    want_code, want_sense_en, want_track, want_strobe, want_run));
+    check(code === want_code && trim === want_trim && sense_en === want_sense_en &&
+          track === want_track && strobe === want_strobe && run === want_run,
+          $sformatf("%s: code %0d trim %b sense_en %b track %b strobe %b run %b, expected %0d %b %b %b %b %b",
+                    label, code, trim, sense_en, track, strobe, run,
+                    want_code, want_trim, want_sense_en, want_track, want_strobe, want_run));
   endtask
 
   task automatic expect_reset_state(input string label);
-    check(code === START_CODE && run === 1'b1 && sense_en === 1'b0 &&
+    check(code === START_CODE && trim === 5'b10000 && run === 1'b1 && sense_en === 1'b0 &&
           track === 1'b0 && strobe === 1'b0,
-          $sformatf("%s: code %0d run %b sense_en %b track %b strobe %b while reset",
-                    label, code, run, sense_en, track, strobe));
+          $sformatf("%s: code %0d trim %b run %b sense_en %b track %b strobe %b while reset",
+                    label, code, trim, run, sense_en, track, strobe));
   endtask
 
   // --------------------------------------------------------------- monitors
@@ -147,6 +159,7 @@ module search_harness #(
   real reset_time    = 0.0;
   real strobe_rise   = -1.0;
   real strobe_period = 0.0;
+  int  strobe_count  = 0;
   real track_rise    = 0.0;
 
   always @(posedge clk_g_bench) if ($realtime > 2.0) bench_rises++;
@@ -154,9 +167,10 @@ module search_harness #(
   always @(posedge clk_g_line)  if ($realtime > 2.0) line_rises++;
 
   always @(negedge rst_n) begin
-    reset_time  = $realtime;
-    frozen      = 1'b0;
-    strobe_rise = -1.0;
+    reset_time   = $realtime;
+    frozen       = 1'b0;
+    strobe_rise  = -1.0;
+    strobe_count = 0;
   end
 
   always @(negedge run) if (rst_n) frozen = 1'b1;
@@ -168,15 +182,17 @@ module search_harness #(
       check(1'b0, "track and strobe high together");
 
   // Outputs may move asynchronously only when rst_n falls.
-  always @(code or sense_en or track or strobe or run)
+  always @(code or trim or sense_en or track or strobe or run)
     if ($realtime > 2.0 && $realtime - reset_time > 1.0)
       check(clk === 1'b0, "output changed while the bench clock was high");
 
+  // Trim strobes come every two clocks, trial strobes every four.
   always @(posedge strobe) begin
+    strobe_count++;
     if (strobe_rise >= 0.0) begin
       strobe_period = $realtime - strobe_rise;
-      check(strobe_period == 4 * PERIOD,
-            $sformatf("strobe period %0.1f ns", strobe_period));
+      check(strobe_period == (strobe_count <= TRIM_BITS ? 2 : 4) * PERIOD,
+            $sformatf("strobe %0d period %0.1f ns", strobe_count, strobe_period));
     end
     strobe_rise = $realtime;
   end
@@ -185,7 +201,8 @@ module search_harness #(
     if (rst_n && $realtime - reset_time > 1.0)
       check($realtime - strobe_rise == PERIOD, "strobe not high for exactly one clock");
 
-  // The start phase tracks for five clocks, every accepted trial for one.
+  // The start phase tracks for three clocks, every trim decision and every
+  // accepted trial for one.
   int track_pulses = 0;
 
   always @(posedge track) track_rise = $realtime;
@@ -194,8 +211,8 @@ module search_harness #(
 
   always @(negedge track)
     if (rst_n && $realtime - reset_time > 1.0) begin
-      check($realtime - track_rise == (track_pulses == 0 ? 5 : 1) * PERIOD,
-            "track not high for five clocks at the start or one clock after a trial");
+      check($realtime - track_rise == (track_pulses == 0 ? 3 : 1) * PERIOD,
+            "track not high for three clocks at the start or one clock after a decision");
       track_pulses++;
     end
 
@@ -207,6 +224,9 @@ module search_harness #(
 
   // Largest noise that still leaves every decision between the start code
   // and one past the peak correct, so the climb must still end on the peak.
+  // The same noise moves the trim search, which leaves the trimmed offset
+  // between -(TRIM_STEP_UV + noise) and +noise, so the smallest level step
+  // must cover one trim step and twice the noise.
   function automatic int safe_noise(input int peak);
     int low  = (peak < START_CODE) ? peak - 1 : START_CODE;
     int high = (peak < START_CODE) ? START_CODE : peak + 1;
@@ -218,31 +238,38 @@ module search_harness #(
       if (difference < 0) difference = -difference;
       if (difference != 0 && difference < step) step = difference;
     end
-    return step - 1;
+    return (step - TRIM_STEP_UV) / 2;
   endfunction
 
   // --------------------------------------------------------------- one climb
   // A case with abort_trial above zero pulls rst_n low during that trial's
-  // strobe and ends there.
-  task automatic run_case(input string label, input int want_code, input int want_trials,
+  // strobe and ends there, and one with abort_bit at 0 or above does the same
+  // during that trim bit's strobe. A want_trim below zero leaves the trim to
+  // the noise, and only its residual offset is checked.
+  task automatic run_case(input string label, input int offset, input int want_trim,
+                          input int want_code, input int want_trials,
                           input real phase_offset, input int abort_trial = 0,
-                          input bit glitch = 1'b0);
-    int  failures_before = failures;
-    int  best;
-    int  candidate;
-    int  trials = 0;
-    bit  direction;
-    bit  climbing = 1'b0;
-    bit  stop = 1'b0;
-    bit  accepted;
-    bit  aborted = 1'b0;
-    real release_time;
-    real first_edge;
-    real freeze_time = -1.0;
+                          input bit glitch = 1'b0, input int abort_bit = -1);
+    int         failures_before = failures;
+    int         best;
+    int         candidate;
+    int         trials = 0;
+    int         residual;
+    bit         direction;
+    bit         climbing = 1'b0;
+    bit         stop = 1'b0;
+    bit         accepted;
+    bit         aborted = 1'b0;
+    logic [4:0] trimmed = 5'b10000;
+    logic [5:0] skewed;
+    real        release_time;
+    real        first_edge;
+    real        freeze_time = -1.0;
 
     // brown-out or power-up reset
     @(posedge clk);
     #5 rst_n = 1'b0;
+    offset_uv = offset;
     #1 expect_reset_state({label, ", reset applied"});
     repeat (3) @(posedge clk);
 
@@ -260,10 +287,49 @@ module search_harness #(
     @(posedge clk_g_bench);
     first_edge = $realtime;
 
-    expect_clock(START_CODE, 0, 0, 0, 1, {label, ", synchroniser 1"});
-    expect_clock(START_CODE, 0, 0, 0, 1, {label, ", synchroniser 2"});
-    for (int k = 1; k <= 5; k++)
-      expect_clock(START_CODE, 1, 1, 0, 1, $sformatf("%s, start track %0d", label, k));
+    expect_clock(START_CODE, trimmed, 0, 0, 0, 1, {label, ", synchroniser 1"});
+    expect_clock(START_CODE, trimmed, 0, 0, 0, 1, {label, ", synchroniser 2"});
+    for (int k = 1; k <= 3; k++)
+      expect_clock(START_CODE, trimmed, 1, 1, 0, 1, $sformatf("%s, start track %0d", label, k));
+
+    // trim search
+    for (int bit_index = TRIM_BITS - 1; bit_index >= 0; bit_index--) begin
+      expect_clock(START_CODE, trimmed, 1, 0, 1, 1,
+                   $sformatf("%s, trim bit %0d strobe", label, bit_index));
+      accepted = better_plant;
+
+      if (bit_index == abort_bit) begin
+        #20 rst_n = 1'b0;
+        #1 expect_reset_state({label, ", brown-out during the trim search"});
+        aborted = 1'b1;
+        break;
+      end
+
+      if (!accepted) trimmed[bit_index] = 1'b0;
+      if (bit_index > 0) begin
+        trimmed[bit_index - 1] = 1'b1;
+      end else begin
+        skewed  = {1'b0, trimmed} + TRIM_SKEW;
+        trimmed = skewed[5] ? 5'd31 : skewed[4:0];
+      end
+      expect_clock(START_CODE, trimmed, 1, 1, 0, 1,
+                   $sformatf("%s, trim bit %0d decision", label, bit_index));
+    end
+
+    if (aborted) begin
+      $display("  [%s] case %-28s brown-out at trim bit %0d, reset state %s",
+               NAME, label, abort_bit, failures == failures_before ? "held" : "wrong");
+      if (failures != failures_before) misses++;
+      return;
+    end
+
+    residual = offset - (int'(trimmed) - TRIM_SKEW) * TRIM_STEP_UV;
+    if (want_trim >= 0)
+      check(trimmed == want_trim,
+            $sformatf("%s, trim %0d, expected %0d", label, trimmed, want_trim));
+    else
+      check(residual > -noise_uv && residual <= TRIM_STEP_UV + noise_uv,
+            $sformatf("%s, trim %0d leaves %0d uV before the skew", label, trimmed, residual));
 
     best      = START_CODE;
     direction = (START_CODE == 31) ? DOWN : UP;
@@ -271,9 +337,9 @@ module search_harness #(
     // trials
     while (!stop && trials < 40) begin
       candidate = (direction == UP) ? best + 1 : best - 1;
-      expect_clock(candidate, 1, 0, 0, 1, $sformatf("%s, trial %0d c0", label, trials + 1));
-      expect_clock(candidate, 1, 0, 0, 1, $sformatf("%s, trial %0d c1", label, trials + 1));
-      expect_clock(candidate, 1, 0, 1, 1, $sformatf("%s, trial %0d c2", label, trials + 1));
+      expect_clock(candidate, trimmed, 1, 0, 0, 1, $sformatf("%s, trial %0d c0", label, trials + 1));
+      expect_clock(candidate, trimmed, 1, 0, 0, 1, $sformatf("%s, trial %0d c1", label, trials + 1));
+      expect_clock(candidate, trimmed, 1, 0, 1, 1, $sformatf("%s, trial %0d c2", label, trials + 1));
       accepted = better_plant;
       trials++;
 
@@ -284,7 +350,7 @@ module search_harness #(
         break;
       end
 
-      expect_clock(candidate, 1, accepted, 0, 1, $sformatf("%s, trial %0d c3", label, trials));
+      expect_clock(candidate, trimmed, 1, accepted, 0, 1, $sformatf("%s, trial %0d c3", label, trials));
 
       if (accepted) begin
         best     = candidate;
@@ -299,7 +365,7 @@ module search_harness #(
     end
 
     if (aborted) begin
-      $display("  [%s] case %-26s brown-out at trial %0d, reset state %s",
+      $display("  [%s] case %-28s brown-out at trial %0d, reset state %s",
                NAME, label, abort_trial, failures == failures_before ? "held" : "wrong");
       if (failures != failures_before) misses++;
       return;
@@ -318,8 +384,8 @@ module search_harness #(
     disable fork;
 
     check(freeze_time >= 0.0, {label, ", run did not fall"});
-    check(freeze_time - first_edge >= (7 + 4 * trials) * PERIOD &&
-          freeze_time - first_edge <= (7 + 4 * trials) * PERIOD + 1.0,
+    check(freeze_time - first_edge >= (15 + 4 * trials) * PERIOD &&
+          freeze_time - first_edge <= (15 + 4 * trials) * PERIOD + 1.0,
           $sformatf("%s, freeze %0.1f ns after the first edge", label, freeze_time - first_edge));
     check(freeze_time - release_time <= FREEZE_LIMIT,
           $sformatf("%s, freeze %0.1f ns after release", label, freeze_time - release_time));
@@ -331,9 +397,10 @@ module search_harness #(
     frozen_edges = 0;
     repeat (15) begin
       @(posedge clk);
-      check(code === best[4:0] && run === 0 && sense_en === 0 && track === 0 && strobe === 0,
-            $sformatf("%s, frozen outputs code %0d run %b sense_en %b track %b strobe %b",
-                      label, code, run, sense_en, track, strobe));
+      check(code === best[4:0] && trim === trimmed && run === 0 && sense_en === 0 &&
+            track === 0 && strobe === 0,
+            $sformatf("%s, frozen outputs code %0d trim %0d run %b sense_en %b track %b strobe %b",
+                      label, code, trim, run, sense_en, track, strobe));
     end
     check(frozen_edges == 0, $sformatf("%s, %0d clock edges after the freeze", label, frozen_edges));
 
@@ -343,87 +410,101 @@ module search_harness #(
       check(trials == want_trials, $sformatf("%s, %0d trials, expected %0d", label, trials, want_trials));
 
     if (failures != failures_before) misses++;
-    $display("  [%s] case %-26s code %2d (best %2d), %2d trials, freeze %5.2f us after release  %s",
-             NAME, label, code, want_code, trials, (freeze_time - release_time) / 1000.0,
+    $display("  [%s] case %-28s offset %6d uV trim %2d, code %2d (best %2d), %2d trials, freeze %5.2f us after release  %s",
+             NAME, label, offset, trimmed, code, want_code, trials, (freeze_time - release_time) / 1000.0,
              failures == failures_before ? "pass" : "MISS");
   endtask
 
   // --------------------------------------------------------------- cases
+  // Columns: offset in uV, trim, code, trials, release phase in ns. With
+  // TRIM_SKEW at 1 the expected trim is ceil(offset / TRIM_STEP_UV), limited
+  // to 1 to 31.
   initial begin
-    failures = 0;
-    checks   = 0;
-    misses   = 0;
-    done     = 1'b0;
-    seed     = 1234 + CASE_SET;
-    noise_uv = 0;
+    failures  = 0;
+    checks    = 0;
+    misses    = 0;
+    done      = 1'b0;
+    seed      = 1234 + CASE_SET;
+    noise_uv  = 0;
+    offset_uv = 0;
 
     case (CASE_SET)
 
       // start 16, direct
       0: begin
-        make_peak(16.0, 5.0);  run_case("peak at start",         16,  2, 10.0);
-        make_peak(21.3, 5.0);  run_case("peak above",            21,  6, 50.5);
-        make_peak(9.6, 5.0);   run_case("peak below",            10,  8, 51.5);
-        make_peak(34.0, 5.0);  run_case("peak at 31",            31, 15, 70.0);
-        make_peak(-3.0, 5.0);  run_case("peak at 0",              0, 17, 90.0);
-        make_peak(23.5, 5.0);  run_case("tie at peak above",     23,  8, 25.0);
-        make_peak(12.5, 5.0);  run_case("tie at peak below",     13,  5, 45.0);
-        make_peak(16.5, 5.0);  run_case("tie at start",          16,  2, 65.0);
+        make_peak(16.0, 5.0);  run_case("peak at start",            7300, 15, 16,  2, 10.0);
+        make_peak(21.3, 5.0);  run_case("peak above",               2000,  4, 21,  6, 50.5);
+        make_peak(9.6, 5.0);   run_case("peak below",              12345, 25, 10,  8, 51.5);
+        make_peak(34.0, 5.0);  run_case("peak at 31",               4800, 10, 31, 15, 70.0);
+        make_peak(-3.0, 5.0);  run_case("peak at 0",                9999, 20,  0, 17, 90.0);
+        make_peak(23.5, 5.0);  run_case("tie at peak above",        6000, 12, 23,  8, 25.0);
+        make_peak(12.5, 5.0);  run_case("tie at peak below",         250,  1, 13,  5, 45.0);
+        make_peak(16.5, 5.0);  run_case("tie at start",            15000, 30, 16,  2, 65.0);
         make_peak(19.0, 5.0);
         level[18] = level[19];
         level[20] = level[19];
-        run_case("flat top 18 to 20", 18, 3, 85.0);
+        run_case("flat top 18 to 20", 10750, 22, 18, 3, 85.0);
 
         make_peak(25.2, 5.0);
         noise_uv = safe_noise(25);
         $display("  [%s] noise %0d uV", NAME, noise_uv);
-        run_case("noisy peak above", 25, 10, 35.0);
+        run_case("noisy peak above", 8200, -1, 25, 10, 35.0);
 
         make_peak(4.7, 5.0);
         noise_uv = safe_noise(5);
         $display("  [%s] noise %0d uV", NAME, noise_uv);
-        run_case("noisy peak below", 5, 13, 15.0);
+        run_case("noisy peak below", 3900, -1, 5, 13, 15.0);
         noise_uv = 0;
 
-        make_peak(28.0, 5.0);  run_case("brown-out mid climb",   28,  0, 55.0, 4);
-        make_peak(28.0, 5.0);  run_case("restart after brown-out", 28, 13, 75.0);
-        make_peak(20.0, 5.0);  run_case("glitch in synchroniser", 20,  5, 20.0, 0, 1'b1);
+        make_peak(28.0, 5.0);  run_case("brown-out mid climb",      5600, 12, 28,  0, 55.0, 4);
+        make_peak(28.0, 5.0);  run_case("restart after brown-out",  5600, 12, 28, 13, 75.0);
+        make_peak(20.0, 5.0);  run_case("glitch in synchroniser",   1100,  3, 20,  5, 20.0, 0, 1'b1);
+
+        make_peak(16.0, 5.0);  run_case("offset below trim range", -1500,  1, 16,  2, 40.0);
+        make_peak(21.3, 5.0);  run_case("small negative offset",    -300,  1, 21,  6, 60.0);
+        make_peak(34.0, 5.0);  run_case("offset above trim range", 20000, 31, 31, 15, 30.0);
+        make_peak(21.3, 5.0);  run_case("skew saturates at 31",    15800, 31, 21,  6, 80.0);
+        make_peak(9.6, 5.0);   run_case("top trim code",           15300, 31, 10,  8, 45.5);
+        make_peak(28.0, 5.0);  run_case("brown-out mid trim",      12345,  0, 28,  0, 65.0, 0, 1'b0, 2);
+        make_peak(28.0, 5.0);  run_case("restart after trim brown-out", 12345, 25, 28, 13, 15.0);
       end
 
       // start 12, longest climb upwards
       1: begin
-        make_peak(40.0, 5.0);  run_case("peak at 31",            31, 19, 30.0);
-        make_peak(-5.0, 5.0);  run_case("peak at 0",              0, 13, 60.0);
-        make_peak(14.2, 5.0);  run_case("peak above",            14,  3, 80.0);
+        make_peak(40.0, 5.0);  run_case("peak at 31",               3000,  6, 31, 19, 30.0);
+        make_peak(-5.0, 5.0);  run_case("peak at 0",               11111, 23,  0, 13, 60.0);
+        make_peak(14.2, 5.0);  run_case("peak above",                 -1,  1, 14,  3, 80.0);
       end
 
       // start 19, longest climb of the allowed start codes
       2: begin
-        make_peak(-5.0, 5.0);  run_case("peak at 0",              0, 20, 30.0);
-        make_peak(40.0, 5.0);  run_case("peak at 31",            31, 12, 60.0);
-        make_peak(17.4, 5.0);  run_case("peak below",            17,  4, 80.0);
+        make_peak(-5.0, 5.0);  run_case("peak at 0",                8888, 18,  0, 20, 30.0);
+        make_peak(40.0, 5.0);  run_case("peak at 31",                501,  2, 31, 12, 60.0);
+        make_peak(17.4, 5.0);  run_case("peak below",              14500, 29, 17,  4, 80.0);
       end
 
       // start 0, trial counter stops a climb that would need 31 trials
       3: begin
-        make_peak(40.0, 5.0);  run_case("counter stop",          24, 24, 30.0);
-        make_peak(-5.0, 5.0);  run_case("peak at 0",              0,  1, 60.0);
-        make_peak(6.3, 5.0);   run_case("peak above",             6,  7, 80.0);
+        make_peak(40.0, 5.0);  run_case("counter stop",             6500, 13, 24, 24, 30.0);
+        make_peak(-5.0, 5.0);  run_case("peak at 0",                 499,  1,  0,  1, 60.0);
+        make_peak(6.3, 5.0);   run_case("peak above",               9100, 19,  6,  7, 80.0);
       end
 
       // start 31, climb opens downwards
       4: begin
-        make_peak(40.0, 5.0);  run_case("peak at 31",            31,  1, 30.0);
-        make_peak(26.2, 5.0);  run_case("peak below",            26,  6, 60.0);
+        make_peak(40.0, 5.0);  run_case("peak at 31",               4321,  9, 31,  1, 30.0);
+        make_peak(26.2, 5.0);  run_case("peak below",              13000, 26, 26,  6, 60.0);
       end
 
       // start 16 through the d_cosim wrapper, every edge through x
       5: begin
-        make_peak(21.3, 5.0);  run_case("peak above",            21,  6, 10.0);
-        make_peak(-3.0, 5.0);  run_case("peak at 0",              0, 17, 30.0);
-        make_peak(9.6, 5.0);   run_case("peak below",            10,  8, 70.0);
-        make_peak(28.0, 5.0);  run_case("brown-out mid climb",   28,  0, 40.0, 3);
-        make_peak(16.5, 5.0);  run_case("tie at start",          16,  2, 80.0);
+        make_peak(21.3, 5.0);  run_case("peak above",               7300, 15, 21,  6, 10.0);
+        make_peak(-3.0, 5.0);  run_case("peak at 0",               -2000,  1,  0, 17, 30.0);
+        make_peak(9.6, 5.0);   run_case("peak below",              20000, 31, 10,  8, 70.0);
+        make_peak(28.0, 5.0);  run_case("brown-out mid climb",     12345, 25, 28,  0, 40.0, 3);
+        make_peak(16.5, 5.0);  run_case("tie at start",             2500,  5, 16,  2, 80.0);
+        make_peak(16.0, 5.0);  run_case("brown-out mid trim",       9999,  0, 16,  0, 50.0, 0, 1'b0, 0);
+        make_peak(16.0, 5.0);  run_case("restart after trim brown-out", 9999, 20, 16, 2, 20.0);
         $display("  [%s] strobe period %0.1f ns, clk_g rises %0d, logic clock rises %0d, bridge line rises %0d",
                  NAME, strobe_period, bench_rises, logic_rises, line_rises);
         check(logic_rises == bench_rises,
