@@ -94,18 +94,20 @@ module zarect_search #(
           sense_en <= 1'b1;
           track    <= 1'b1;
           if (step == 3'd3) begin
-            step   <= 3'd5;
-            track  <= 1'b0;
-            strobe <= 1'b1;
-            phase  <= TRIM;
+            step  <= 3'd5;
+            track <= 1'b0;
+            phase <= TRIM;
           end
         end
 
-        // Binary search of the offset trim, bit 4 first, two clocks a bit.
-        // Both comparator inputs are sampled from vsense at one edge, so every
-        // strobe here judges a tie and reads only the comparator's offset. The
-        // skew is added after the search so that the search cannot cancel it.
-        // Here step is one above the bit under test, and 0 once bit 0 is set.
+        // Binary search of the offset trim, bit 4 first, three clocks a bit:
+        // the held side is sampled, the live side one clock later at the
+        // strobe, and the bit is decided as the strobe falls. Both sample the
+        // same vsense, so every strobe judges a tie with the trials' timing.
+        // Sampling both at one edge instead let the hold switch's charge reach
+        // the live side and read up to 2 mV off at fast_hot. The skew is added
+        // after the search so that the search cannot cancel it. Here step is
+        // one above the bit under test, and 0 once bit 0 is set.
         TRIM: begin
           if (strobe) begin
             strobe <= 1'b0;
@@ -115,14 +117,14 @@ module zarect_search #(
               trim <= trim_skewed[5] ? 5'd31 : trim_skewed[4:0];
             else
               trim <= trim_searched | (trim_bit >> 1);
-          end else begin
+          end else if (track) begin
             track <= 1'b0;
             if (step == 3'd0) begin
               code  <= candidate;
               phase <= TRIAL;
-            end else begin
-              strobe <= 1'b1;
             end
+          end else begin
+            strobe <= 1'b1;
           end
         end
 

@@ -192,12 +192,12 @@ module search_harness #(
     if ($realtime > 2.0 && $realtime - reset_time > 1.0)
       check(clk === 1'b0, "output changed while the bench clock was high");
 
-  // Trim strobes come every two clocks, trial strobes every four.
+  // Trim strobes come every three clocks, trial strobes every four.
   always @(posedge strobe) begin
     strobe_count++;
     if (strobe_rise >= 0.0) begin
       strobe_period = $realtime - strobe_rise;
-      check(strobe_period == (strobe_count <= TRIM_BITS ? 2 : 4) * PERIOD,
+      check(strobe_period == (strobe_count <= TRIM_BITS ? 3 : 4) * PERIOD,
             $sformatf("strobe %0d period %0.1f ns", strobe_count, strobe_period));
     end
     strobe_rise = $realtime;
@@ -307,6 +307,8 @@ module search_harness #(
 
     // trim search
     for (int bit_index = TRIM_BITS - 1; bit_index >= 0; bit_index--) begin
+      expect_clock(START_CODE, trimmed, 1, 0, 0, 1,
+                   $sformatf("%s, trim bit %0d held sample", label, bit_index));
       expect_clock(START_CODE, trimmed, 1, 0, 1, 1,
                    $sformatf("%s, trim bit %0d strobe", label, bit_index));
       accepted = better_plant;
@@ -399,8 +401,8 @@ module search_harness #(
     disable fork;
 
     check(freeze_time >= 0.0, {label, ", run did not fall"});
-    check(freeze_time - first_edge >= (15 + 4 * trials) * PERIOD &&
-          freeze_time - first_edge <= (15 + 4 * trials) * PERIOD + 1.0,
+    check(freeze_time - first_edge >= (20 + 4 * trials) * PERIOD &&
+          freeze_time - first_edge <= (20 + 4 * trials) * PERIOD + 1.0,
           $sformatf("%s, freeze %0.1f ns after the first edge", label, freeze_time - first_edge));
     check(freeze_time - release_time <= FREEZE_LIMIT,
           $sformatf("%s, freeze %0.1f ns after release", label, freeze_time - release_time));
