@@ -2,7 +2,7 @@
 * zarect_compare.sp    sense track-and-hold and StrongARM comparator
 * ----------------------------------------------------------------------------
 
-.subckt zarect_compare vsense track strobe better vstore vss
+.subckt zarect_compare vsense track strobe better trim4 trim3 trim2 trim1 trim0 vstore vss
 
 * ---------------------------------------------------------------- track buffers
 * The hold switch is driven through the same gates and loads as the live
@@ -54,11 +54,8 @@ XML5  vsense  live_on_n  vsense  vstore  sg13_lv_pmos  w=0.6u   l=0.3u  ng=1  ad
 * code leaves vsense near 20 mV at slow_cold, and with only a fifth of vstore
 * of lift the pair could not decide there. It still decides with vsense at
 * 0.6 V and vstore at 0.78 V.
-* The hold-side boost capacitor is 0.16% larger, which puts the trip point
-* 0.15 to 0.55 mV above a tie (4.5 mV at fast_hot, 1.3 V and 20 mV). This is
-* the tie skew, so that a tie reads not better.
 XCH   held    vss    cap_cmim  w=4.8u   l=4.8u
-XCHB  held    boost  cap_cmim  w=6.41u  l=6.4u
+XCHB  held    boost  cap_cmim  w=6.4u   l=6.4u
 XCL   live    vss    cap_cmim  w=4.8u   l=4.8u
 XCLB  live    boost  cap_cmim  w=6.4u   l=6.4u
 
@@ -79,6 +76,33 @@ XMR2  y       clock   vstore  vstore  sg13_lv_pmos  w=0.5u   l=0.13u ng=1  ad=0.
 XMR3  p       clock   vstore  vstore  sg13_lv_pmos  w=0.5u   l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 XMR4  q       clock   vstore  vstore  sg13_lv_pmos  w=0.5u   l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 XMR5  tail    clock   vstore  vstore  sg13_lv_pmos  w=1u     l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+
+* ---------------------------------------------------------------- offset trim
+* Gate capacitors on the pair's drains. A unit is on while its line is low,
+* when its channel inverts under the precharged drain. Code c puts c units
+* on p and 31 - c on q, so a higher code slows the live side and moves the
+* trip point up. The lines are buffered from vstore, so the logic's levels
+* never reach the latch nodes.
+XB4P  trim_p4  trim4    vstore vss  zarect_compare_inv
+XB4Q  trim_q4  trim_p4  vstore vss  zarect_compare_inv
+XB3P  trim_p3  trim3    vstore vss  zarect_compare_inv
+XB3Q  trim_q3  trim_p3  vstore vss  zarect_compare_inv
+XB2P  trim_p2  trim2    vstore vss  zarect_compare_inv
+XB2Q  trim_q2  trim_p2  vstore vss  zarect_compare_inv
+XB1P  trim_p1  trim1    vstore vss  zarect_compare_inv
+XB1Q  trim_q1  trim_p1  vstore vss  zarect_compare_inv
+XB0P  trim_p0  trim0    vstore vss  zarect_compare_inv
+XB0Q  trim_q0  trim_p0  vstore vss  zarect_compare_inv
+XC4P  trim_p4  p  trim_p4  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=16  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u  $ unit sets the step
+XC3P  trim_p3  p  trim_p3  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=8   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC2P  trim_p2  p  trim_p2  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=4   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC1P  trim_p1  p  trim_p1  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=2   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC0P  trim_p0  p  trim_p0  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=1   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC4Q  trim_q4  q  trim_q4  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=16  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC3Q  trim_q3  q  trim_q3  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=8   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC2Q  trim_q2  q  trim_q2  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=4   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC1Q  trim_q1  q  trim_q1  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=2   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC0Q  trim_q0  q  trim_q0  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=1   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
 
 * ---------------------------------------------------------------- SR latch and output
 * Inverters isolate x and y from the latch, whose input load depends on the
@@ -107,6 +131,8 @@ Cw11  hold_on_n vss  1f
 Cw12  hold_on_p vss  1f
 Cw13  live_on_n vss  1f
 Cw14  live_on_p vss  1f
+Cw15  p         vss  2f  $ trim gates beside the pair
+Cw16  q         vss  2f
 
 .ends zarect_compare
 

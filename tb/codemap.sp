@@ -48,6 +48,12 @@ Rcode0  bit0     code0    1k
 Rsense  search   sense_en 1k
 Rrun    search   run      1k
 Rtrack  track    0        1k
+Vtrim4  trim_hi  0        {vdd}
+Rtrim4  trim_hi  trim4    1k  $ mid trim code, which moves nothing that the map reads
+Rtrim3  trim3    0        1k
+Rtrim2  trim2    0        1k
+Rtrim1  trim1    0        1k
+Rtrim0  trim0    0        1k
 Rstrobe strobe   0        1k
 
 * ---------------------------------------------------------------- bench clock, reference, bias
@@ -59,6 +65,7 @@ Xbias   vstore   ibias    0   bench_bias
 
 * ---------------------------------------------------------------- front end
 Xdut    rf vstore 0 clk vref ibias code4 code3 code2 code1 code0
++       trim4 trim3 trim2 trim1 trim0
 +       sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
 .ic v(xdut.xrect.v1)=0.333 v(xdut.xrect.v2)=0.667
 

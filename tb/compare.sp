@@ -7,11 +7,13 @@ zarect compare bench, decisions at the error limit, tracking, decision time and 
 * 0.2 V to 0.6 V range. elimit is the compare error limit, 1.5 mV until the
 * code map gives a measured one. s1 is the first trial's step, which the trip
 * search moves, and track0 the track drive at the operating point, which the
-* noise pass raises.
+* noise pass raises. b4 to b0 are the trim code, set by the trim search of
+* the measurement, and trimpass adds the search's strobe at 900 ns.
 
 .include cells/zarect_compare.sp
 
 .param vlevel=0.4 elimit=1.5m s1=-1.5m track0=0
+.param b4=1 b3=0 b2=0 b1=0 b0=0 trimpass=0
 .csparam vctl_c={vctl}
 * In the netlist, so that every pass after a reset keeps them. The shunt
 * holds floating nodes between strobes at 1.3 V.
@@ -31,7 +33,9 @@ Cstore   vstore   0        1n
 * costs about 5 CPU-minutes a run (sense_step bench), which the 40 runs of
 * this bench cannot carry in CI; the detector's own rows at vctl are judged
 * by the sense_step bench.
-*   0 to 1000 ns   vlevel, tracked from 200 to 800 ns (start phase)
+*   0 to 1000 ns   vlevel, tracked from 200 to 800 ns (start phase); in a
+*                  trim search pass the strobe rises one clock after track
+*                  falls, at 900 ns, as in the logic's trim search
 *   trial 1        vlevel + s1 from 1000 ns (-1.5 mV), strobe 1200 to 1300 ns
 *   trial 2        vlevel + elimit from 1400 ns, strobe 1600 to 1700 ns
 *   trial 3        vlevel - elimit from 1800 ns, strobe 2000 to 2100 ns
@@ -60,17 +64,30 @@ Rtrack   track_src   track   1k
 Rstrobe  strobe_src  strobe  1k
 Vtrack   track_src   0  pwl(0 {track0}  200n {track0}  202n {vctl}  800n {vctl}  802n 0
 +                         2900n 0  2902n {vctl}  3000n {vctl}  3002n 0)
-Vstrobe  strobe_src  0  pwl(0 0  1200n 0  1202n {vctl}  1300n {vctl}  1302n 0
+Vstrobe  strobe_src  0  pwl(0 0  900n 0  902n {trimpass*vctl}  1000n {trimpass*vctl}  1002n 0
++                         1200n 0  1202n {vctl}  1300n {vctl}  1302n 0
 +                         1600n 0  1602n {vctl}  1700n {vctl}  1702n 0
 +                         2000n 0  2002n {vctl}  2100n {vctl}  2102n 0
 +                         2400n 0  2402n {vctl}  2500n {vctl}  2502n 0
 +                         2800n 0  2802n {vctl}  2900n {vctl}  2902n 0
 +                         3200n 0  3202n {vctl}  3300n {vctl}  3302n 0)
 
+* ---------------------------------------------------------------- trim code
+Rtrim4   trim4_src  trim4  1k
+Rtrim3   trim3_src  trim3  1k
+Rtrim2   trim2_src  trim2  1k
+Rtrim1   trim1_src  trim1  1k
+Rtrim0   trim0_src  trim0  1k
+Vtrim4   trim4_src  0  {b4*vctl}
+Vtrim3   trim3_src  0  {b3*vctl}
+Vtrim2   trim2_src  0  {b2*vctl}
+Vtrim1   trim1_src  0  {b1*vctl}
+Vtrim0   trim0_src  0  {b0*vctl}
+
 * ---------------------------------------------------------------- block and load
 * The output drives 5 fF of wire and an inverter sized like the kit's
 * smallest, the input of the logic's synchroniser.
-Xdut      vsense  track  strobe  better  vstore  0  zarect_compare
+Xdut      vsense  track  strobe  better  trim4 trim3 trim2 trim1 trim0  vstore  0  zarect_compare
 XMnext_n  better_next  better  0       0       sg13_lv_nmos  w=0.74u  l=0.13u  ng=1  ad=0.252p  as=0.252p  pd=2.16u  ps=2.16u
 XMnext_p  better_next  better  vstore  vstore  sg13_lv_pmos  w=1.12u  l=0.13u  ng=1  ad=0.381p  as=0.381p  pd=2.92u  ps=2.92u
 Cwire     better  0  5f

@@ -13,6 +13,65 @@ let half = 0.5*vctl_c
 let low  = 0.2*vctl_c
 let high = 0.8*vctl_c
 
+* ---------------------------------------------------------------- trim search
+* The logic's binary search: each bit is set on trial and kept when a tie
+* still reads better, with the held side sampled one clock before the
+* strobe, as in the logic. The skew
+* of one code that the logic adds after the search (TRIM_SKEW) is then
+* applied, saturating at 31. The passes are without noise.
+set trim = 0
+set searched = 1
+foreach weight 16 8 4 2 1
+  let trial = $trim + $weight
+  let bit4 = floor(trial/16) - 2*floor(trial/32)
+  let bit3 = floor(trial/8) - 2*floor(trial/16)
+  let bit2 = floor(trial/4) - 2*floor(trial/8)
+  let bit1 = floor(trial/2) - 2*floor(trial/4)
+  let bit0 = trial - 2*floor(trial/2)
+  alterparam b4 = $&bit4
+  alterparam b3 = $&bit3
+  alterparam b2 = $&bit2
+  alterparam b1 = $&bit1
+  alterparam b0 = $&bit0
+  alterparam trimpass = 1
+  reset
+  tran 1n 1000n 0 2n
+  let t_last = time[length(time) - 1]
+  if t_last lt 0.999e-6
+    set searched = 0
+  end
+  let level = -1e3
+  meas tran level find v(better) at=995n
+  if (level gt 0.2*vctl_c) & (level lt 0.8*vctl_c)
+    set searched = 0
+  end
+  if level lt -0.5
+    set searched = 0
+  end
+  if level gt 0.5*vctl_c
+    set trim = "$&trial"
+  end
+end
+let trim_code = $trim + 1
+if trim_code gt 31
+  let trim_code = 31
+end
+let bit4 = floor(trim_code/16) - 2*floor(trim_code/32)
+let bit3 = floor(trim_code/8) - 2*floor(trim_code/16)
+let bit2 = floor(trim_code/4) - 2*floor(trim_code/8)
+let bit1 = floor(trim_code/2) - 2*floor(trim_code/4)
+let bit0 = trim_code - 2*floor(trim_code/2)
+alterparam b4 = $&bit4
+alterparam b3 = $&bit3
+alterparam b2 = $&bit2
+alterparam b1 = $&bit1
+alterparam b0 = $&bit0
+alterparam trimpass = 0
+reset
+if $searched
+  echo "trim_code = $&trim_code"
+end
+
 * ---------------------------------------------------------------- pass 1, the six trials
 tran 1n 3400n 0 2n
 let t_last = time[length(time) - 1]
@@ -155,7 +214,7 @@ if held_noise gt 0
 * The decision error of this sample: its trip point plus one draw of that
 * noise from the run's seeded generator, so that the 3-sigma statistic over
 * the samples holds both.
-  if $trip_found
+  if $trip_found & $searched
     let draw = sgauss(0)
     let error_mv = $trip_mv + noise_mv*draw
     echo "noise_draw = $&draw"

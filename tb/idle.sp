@@ -9,7 +9,7 @@ zarect idle bench, storage draw once frozen with the RF off
 
 .param lcoil=113n
 .param rcoil={2*3.14159265*915e6*lcoil/30}
-.param tstop=12u
+.param tstop=14u
 .csparam tstop_c={tstop}
 
 * ---------------------------------------------------------------- antenna and coil, RF off

@@ -46,9 +46,9 @@ Rstrobe  strobe_src strobe 1k
 * Vprobe reads the charge that the compare block takes from vsense.
 Xsense       rf     en  vsense     vstore  0  zarect_sense
 Vprobe       vsense vsense_load 0
-Xcompare     vsense_load  track  strobe  better     vstore  0  zarect_compare
+Xcompare     vsense_load  track  strobe  better  0 0 0 0 0  vstore  0  zarect_compare
 Xsense_ac    rf_ac  en  vsense_ac  vstore  0  zarect_sense
-Xcompare_ac  vsense_ac    track  strobe  better_ac  vstore  0  zarect_compare
+Xcompare_ac  vsense_ac    track  strobe  better_ac  0 0 0 0 0  vstore  0  zarect_compare
 
 * ---------------------------------------------------------------- measurement
 .include tb/sense_step_measure.sp

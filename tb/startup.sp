@@ -34,14 +34,19 @@ Vhold   hold     0        pwl(0 0.1  0.8u 0.1  0.802u 0.2  1.25u 0.2  1.252u 0.3
 Rhold   hold     vstore   10
 
 * ---------------------------------------------------------------- logic in reset
-* The reset state holds the start code 16 and run at vstore's own level, and
-* every other output low, each through the logic's output resistance. The
+* The reset state holds the start code 16, the trim search's first bit and
+* run at vstore's own level, and every other output low, each through the logic's output resistance. The
 * logic's own leakage is not in this figure.
 Rcode4  vstore   code4    1k
 Rcode3  code3    0        1k
 Rcode2  code2    0        1k
 Rcode1  code1    0        1k
 Rcode0  code0    0        1k
+Rtrim4  vstore   trim4    1k
+Rtrim3  trim3    0        1k
+Rtrim2  trim2    0        1k
+Rtrim1  trim1    0        1k
+Rtrim0  trim0    0        1k
 Rrun    vstore   run      1k
 Rsense  sense_en 0        1k
 Rtrack  track    0        1k
@@ -56,6 +61,7 @@ Xbias   vstore   ibias    0   bench_bias
 
 * ---------------------------------------------------------------- front end
 Xdut    rf vstore 0 clk vref ibias code4 code3 code2 code1 code0
++       trim4 trim3 trim2 trim1 trim0
 +       sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
 .ic v(xdut.xrect.v1)=0.033 v(xdut.xrect.v2)=0.067
 

@@ -12,7 +12,7 @@ zarect system bench, release, search and delivered current
 .param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
 .param lcoil={113n*coil}
 .param rcoil={2*3.14159265*frf*lcoil/30}
-.param tstop=9u
+.param tstop=13u
 .csparam tstop_c={tstop}
 .csparam frf_c={frf}
 .csparam vdd_c={vdd}

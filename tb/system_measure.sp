@@ -7,6 +7,7 @@ option method=gear reltol=1e-4
 save i(Vload) v(vstore) v(rf) v(xdut.uvlo_ok) v(xdut.run) v(xdut.strobe) v(xdut.clk_g)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.vsense)
 + v(xdut.track) v(xdut.xcore.xcompare.held)
++ v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 * The run stops 0.5 us plus 200 RF cycles after the freeze, or at tstop when
 * no freeze comes. Breakpoints are set in turn, because run is low for the
 * first nanoseconds while the bridges start.
@@ -52,9 +53,10 @@ if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start
   let last = length(bits) - 1
   let frozen_code = bits[$&last]
 
-* strobe period and clock events between release and freeze
-  meas tran t_strobe1 when v(xdut.strobe)=0.5 rise=1
-  meas tran t_strobe2 when v(xdut.strobe)=0.5 rise=2
+* strobe period of the climb and clock events between release and freeze;
+* the first five strobes are the trim search's
+  meas tran t_strobe1 when v(xdut.strobe)=0.5 rise=6
+  meas tran t_strobe2 when v(xdut.strobe)=0.5 rise=7
   let strobe_period_ns = (t_strobe2 - t_strobe1)*1e9
   let before = last - 1
   let later = time[1,$&last]
@@ -64,8 +66,8 @@ if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start
   let clkg_rises = mean(rises)*length(rises)
   let strobe_high = v(xdut.strobe) gt 0.5
   let strobe_rises = ((strobe_high[1,$&last] - strobe_high[0,$&before]) gt 0.5)*window
-  let trials = mean(strobe_rises)*length(strobe_rises)
-  let logic_clocks = 7 + 4*trials
+  let trials = mean(strobe_rises)*length(strobe_rises) - 5
+  let logic_clocks = 20 + 4*trials
 
 * clk_g rises while uvlo_ok is low, from the first sample on. Both are read
 * against half of vstore, so a clk_g that follows a ramping vstore counts no
@@ -76,9 +78,10 @@ if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start
   let locked_rises = ((rel_high[1,$&last] - rel_high[0,$&before]) gt 0.5)*locked[1,$&last]
   let clkg_locked_rises = mean(locked_rises)*length(locked_rises)
 
-* held start level against vsense 2 ns before track first falls
+* held start level against vsense 2 ns before the start code is held, on
+* track's sixth fall, after the five of the trim search
   let t_track_fall = -1
-  meas tran t_track_fall when v(xdut.track)=0.5 fall=1
+  meas tran t_track_fall when v(xdut.track)=0.5 fall=6
   if t_track_fall gt t_release
     let t_held = t_track_fall - 2n
     meas tran held_start find v(xdut.xcore.xcompare.held) at=$&t_held
@@ -95,6 +98,10 @@ if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start
   echo "freeze_us = $&freeze_us"
   echo "frozen_code = $&frozen_code"
   echo "trials = $&trials"
+  let trim_bits = (v(xdut.trim4) gt 0.5)*16 + (v(xdut.trim3) gt 0.5)*8 + (v(xdut.trim2) gt 0.5)*4
+  let trim_bits = trim_bits + (v(xdut.trim1) gt 0.5)*2 + (v(xdut.trim0) gt 0.5)
+  let trim_code = trim_bits[$&last]
+  echo "trim_code = $&trim_code"
   echo "strobe_period_ns = $&strobe_period_ns"
   echo "clkg_rises = $&clkg_rises"
   echo "logic_clocks = $&logic_clocks"

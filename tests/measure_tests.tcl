@@ -16,10 +16,10 @@ set cases [file join $root tests cases]
 # The compare cases integrate their noise to 100 GHz, 0.1% short of kT/C.
 set expected {
     system_measure_freeze {
-        iout_ua 1.5 0.2  eff_pct 9.4644 0.2  cal_us 1.36 0.2  release_us 1.001 0.2
+        iout_ua 1.5 0.2  eff_pct 9.4644 0.2  cal_us 2.36 0.2  release_us 1.001 0.2
         release_delay_us 0.851 0.2
-        freeze_us 2.361 0.2  frozen_code 21 0.2  trials 2 0.2  strobe_period_ns 400 0.2
-        clkg_rises 14 0.2  logic_clocks 15 0.2
+        freeze_us 3.361 0.2  frozen_code 21 0.2  trials 2 0.2  strobe_period_ns 400 0.2
+        clkg_rises 24 0.2  logic_clocks 28 0.2  trim_code 19 0
         clkg_locked_rises 10 0.2  start_error_mv 0.5 0.2
     }
     system_measure_nofreeze  {}
@@ -90,11 +90,13 @@ set expected {
         step_up_mv 1.2 0.5  step_down_mv -1.4 0.5  track_error_mv 0.2 1
         up_better 1 0  down_better 0 0  tie_better 0 0  tracked_tie_better 0 0
         t_decide_ns 7.5 2  trip_mv 0.6875 0.1  noise_mv 0.2878 0.5  error_mv 0.3599 1
+        trim_code 11 0
     }
     compare_measure_reversed {
         step_up_mv 1.4 0.5  step_down_mv -1.1 0.5  track_error_mv -0.25 1
         up_better 1 0  down_better 1 0  tie_better 0 0  tracked_tie_better 0 0
         t_decide_ns 9.5 2  trip_mv -2.3125 0.1  noise_mv 0.4071 0.5
+        trim_code 28 0
     }
     compare_measure_nostrobe {
         step_up_mv 0 0  step_down_mv 0 0  track_error_mv 0 0  noise_mv 0.2878 0.5
@@ -114,7 +116,7 @@ set absent {
     sense_measure_missing    {vsense_mv vsense_drift_mv}
     sense_step_noprobe       {c_compare_ff dc_return_mv}
     sense_step_missing       {tau_ns c_compare_ff dc_return_mv c_on_ff c_off_ff load_change_lsb rf_power_uw}
-    compare_measure_nostrobe {up_better down_better tie_better tracked_tie_better t_decide_ns trip_mv error_mv}
+    compare_measure_nostrobe {up_better down_better tie_better tracked_tie_better t_decide_ns trip_mv error_mv trim_code}
 }
 
 # ---------------------------------------------------------------- runner

@@ -96,8 +96,11 @@ proc codemap::run_folder {root corner coil code} {
     return [lindex $found 0]
 }
 
+# signoff sim exits 1 when a row misses, also a row that the bench prints at
+# a corner which it does not judge there (bank_off_q at fast_hot). Its
+# figures still stand, so only a run that printed none is an error.
 proc codemap::bank_peak {corner coil} {
-    set output [exec signoff sim signoff/zarect.toml bank --corner $corner --samples 0]
+    catch {exec signoff sim signoff/zarect.toml bank --corner $corner --samples 0 2>@1} output
     foreach name {c_code0_ff lsb_ff c_node_ff} {
         if {![regexp "$name=(\[-0-9.eE+\]+)" $output -> value]} {
             error "bank bench at $corner printed no $name"
@@ -116,8 +119,10 @@ proc codemap::run {corners coils} {
             for {set code [expr {$peak - 5}]} {$code <= $peak + 5} {incr code} {
                 if {$code >= 0 && $code <= 31} {lappend codes $code}
             }
-            exec signoff sim signoff/zarect.toml codemap --corner $corner --samples 0 \
-                --at coil=$coil --at code=[join $codes ,] -j $::codemap::jobs >@ stdout 2>@ stderr
+            # Each run's figures are read from its own log below, so a
+            # missed row ends nothing here and a run without figures fails.
+            catch {exec signoff sim signoff/zarect.toml codemap --corner $corner --samples 0 \
+                --at coil=$coil --at code=[join $codes ,] -j $::codemap::jobs >@ stdout 2>@ stderr}
             set rows {}
             foreach code $codes {
                 set dir [codemap::run_folder build/signoff/zarect.sim.codemap/spec/codemap \

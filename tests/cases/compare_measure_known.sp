@@ -8,8 +8,11 @@ compare measurement case, known decisions, steps, timing, trip and noise
 * unequal (+1.2 mV, -1.4 mV), it rises 4.5 ns and falls 7.5 ns after the
 * strobe, the tracked error is +0.2 mV, and the held node's 10 kohm and
 * 100 fF give the kT/C noise of 0.2036 mV on each side (0.2879 mV for two).
+* In a trim search pass it reads better while the trim code is under 10.5,
+* so the search keeps code 10 and the skew gives 11.
 
 .param vctl=1.0 elimit=1.5m s1=-1.5m track0=0 trip=0.7m
+.param b4=1 b3=0 b2=0 b1=0 b0=0 trimpass=0
 .csparam vctl_c={vctl}
 .option method=gear reltol=1e-4
 
@@ -23,17 +26,19 @@ Vstrobe  strobe   0  pwl(0 0  1200n 0  1202n {vctl}  1300n {vctl}  1302n 0
 +                     3200n 0  3202n {vctl}  3300n {vctl}  3302n 0)
 Vshape   shape    0  pwl(0 0  1605n 0  1606n 1  2008n 1  2009n 0)
 Vt1      t1win    0  pwl(0 0  1205n 0  1206n 1  1300n 1  1301n 0)
+Vt0      t0win    0  pwl(0 0  905n 0  906n 1  1000n 1  1001n 0)
 
-Xdut     vsense  strobe  shape  t1win  better  standin
+Xdut     vsense  strobe  shape  t1win  t0win  better  standin
 
-.subckt standin vsense strobe shape t1win better
+.subckt standin vsense strobe shape t1win t0win better
 * held: 7 mV under live after the start track, 6.8 mV under it after the
 * one-clock track of the 3 mV step.
 Bheld    hsrc     0  V = 0.393 + (time > 2950n ? 0.0032 : 0)
 Rheld    hsrc     held  10k
 Cheld    held     0     100f
 Blive    live     0  V = v(vsense)
-Bbetter  better   0  V = {vctl}*(v(shape) + v(t1win)*({s1} > {trip} ? 1 : 0))
+Bbetter  better   0  V = {vctl}*(v(shape) + v(t1win)*({s1} > {trip} ? 1 : 0)
++                           + v(t0win)*{trimpass}*({16*b4 + 8*b3 + 4*b2 + 2*b1 + b0} < 10.5 ? 1 : 0))
 .ends standin
 
 .include ../../tb/compare_measure.sp

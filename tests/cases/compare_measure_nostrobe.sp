@@ -7,6 +7,7 @@ compare measurement case, no strobe and an output that never resolves
 * decision, decision time or trip point may be printed.
 
 .param vctl=1.0 elimit=1.5m s1=-1.5m track0=0
+.param b4=1 b3=0 b2=0 b1=0 b0=0 trimpass=0
 .csparam vctl_c={vctl}
 .option method=gear reltol=1e-4
 

@@ -9,8 +9,11 @@ compare measurement case, reversed worst edge, a negative trip point
 * and falls 3.5 ns after the strobe, the tracked error is -0.25 mV, and
 * 10 kohm with 50 fF give 0.2879 mV of kT/C noise on each side (0.4071 mV
 * for two).
+* In a trim search pass it reads better while the trim code is under 27.5,
+* so the search keeps code 27 and the skew gives 28.
 
 .param vctl=1.0 elimit=1.5m s1=-1.5m track0=0 trip=-2.3m
+.param b4=1 b3=0 b2=0 b1=0 b0=0 trimpass=0
 .csparam vctl_c={vctl}
 .option method=gear reltol=1e-4
 
@@ -24,17 +27,19 @@ Vstrobe  strobe   0  pwl(0 0  1200n 0  1202n {vctl}  1300n {vctl}  1302n 0
 +                     3200n 0  3202n {vctl}  3300n {vctl}  3302n 0)
 Vshape   shape    0  pwl(0 0  1610n 0  1611n 1  2004n 1  2005n 0)
 Vt1      t1win    0  pwl(0 0  1205n 0  1206n 1  1300n 1  1301n 0)
+Vt0      t0win    0  pwl(0 0  905n 0  906n 1  1000n 1  1001n 0)
 
-Xdut     vsense  strobe  shape  t1win  better  standin
+Xdut     vsense  strobe  shape  t1win  t0win  better  standin
 
-.subckt standin vsense strobe shape t1win better
+.subckt standin vsense strobe shape t1win t0win better
 * held: 7 mV under live after the start track, 7.25 mV under it after the
 * one-clock track of the 3 mV step.
 Bheld    hsrc     0  V = 0.393 + (time > 2950n ? 0.00275 : 0)
 Rheld    hsrc     held  10k
 Cheld    held     0     50f
 Blive    live     0  V = v(vsense)
-Bbetter  better   0  V = {vctl}*(v(shape) + v(t1win)*({s1} > {trip} ? 1 : 0))
+Bbetter  better   0  V = {vctl}*(v(shape) + v(t1win)*({s1} > {trip} ? 1 : 0)
++                           + v(t0win)*{trimpass}*({16*b4 + 8*b3 + 4*b2 + 2*b1 + b0} < 27.5 ? 1 : 0))
 .ends standin
 
 .include ../../tb/compare_measure.sp

@@ -30,6 +30,11 @@ Vcode3   code3    vss  0
 Vcode2   code2    vss  1.0
 Vcode1   code1    vss  0
 Vcode0   code0    vss  1.0
+Vtrim4   trim4    vss  1.0
+Vtrim3   trim3    vss  0
+Vtrim2   trim2    vss  0
+Vtrim1   trim1    vss  1.0
+Vtrim0   trim0    vss  1.0
 Vsense   vsense   vss  0.25
 Vtrack   track    vss  pwl(0 0 1.100u 0 1.102u 1.0 1.600u 1.0 1.602u 0)
 Xcore    vss      fake_core
