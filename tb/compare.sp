@@ -33,23 +33,27 @@ Cstore   vstore   0        1n
 * costs about 5 CPU-minutes a run (sense_step bench), which the 40 runs of
 * this bench cannot carry in CI; the detector's own rows at vctl are judged
 * by the sense_step bench.
-*   0 to 1000 ns   vlevel, tracked from 200 to 800 ns (start phase); in a
-*                  trim search pass the strobe rises one clock after track
-*                  falls, at 900 ns, as in the logic's trim search
+* The held side's age at each strobe is the logic's: 200 ns in a trial
+* after an accepted code, and 600 ns in the trial after a rejected one.
+*   0 to 1000 ns   vlevel, tracked from 200 to 1000 ns (start phase); a
+*                  trim search pass tracks to 800 ns and strobes from 900 ns,
+*                  as the logic's trim search does
 *   trial 1        vlevel + s1 from 1000 ns (-1.5 mV), strobe 1200 to 1300 ns
-*   trial 2        vlevel + elimit from 1400 ns, strobe 1600 to 1700 ns
-*   trial 3        vlevel - elimit from 1800 ns, strobe 2000 to 2100 ns
-*   trial 4        vlevel (a tie), strobe 2400 to 2500 ns
-*   trial 5        vlevel + 3 mV from 2600 ns, strobe 2800 to 2900 ns, then
-*                  tracked for one clock, 2900 to 3000 ns
+*   trial 2        vlevel + elimit from 1400 ns, strobe 1600 to 1700 ns, then
+*                  tracked for one clock, 1700 to 1800 ns, as an accepted code
+*   trial 3        vlevel from 1800 ns (-elimit against the tracked level),
+*                  strobe 2000 to 2100 ns
+*   trial 4        vlevel + elimit from 2200 ns (a tie), strobe 2400 to 2500 ns
+*   trial 5        vlevel + elimit + 3 mV from 2600 ns, strobe 2800 to 2900 ns,
+*                  then tracked for one clock, 2900 to 3000 ns
 *   trial 6        the tracked level again (a tie), strobe 3200 to 3300 ns
 * Trial 1 leaves the output low whatever its power-up state, so that trials
 * 2 and 3 time a rise and a fall.
 Vlevel   level_src 0  ac 1 pwl(0 {vlevel}  1000n {vlevel}  1002n {vlevel+s1}
 +                      1400n {vlevel+s1}  1402n {vlevel+elimit}
-+                      1800n {vlevel+elimit}  1802n {vlevel-elimit}
-+                      2200n {vlevel-elimit}  2202n {vlevel}
-+                      2600n {vlevel}  2602n {vlevel+3m})
++                      1800n {vlevel+elimit}  1802n {vlevel}
++                      2200n {vlevel}  2202n {vlevel+elimit}
++                      2600n {vlevel+elimit}  2602n {vlevel+elimit+3m})
 XRout    level_src hold    0  rppd     w=0.5u l=80u
 XChold   hold      0          cap_cmim w=10.6u l=10.6u
 XRfilt1  hold      mid     0  rppd     w=0.5u l=27u
@@ -62,7 +66,9 @@ Cwire_vs vsense    0          3f
 * The search logic's track and strobe, through 1 kohm with 2 ns edges.
 Rtrack   track_src   track   1k
 Rstrobe  strobe_src  strobe  1k
-Vtrack   track_src   0  pwl(0 {track0}  200n {track0}  202n {vctl}  800n {vctl}  802n 0
+Vtrack   track_src   0  pwl(0 {track0}  200n {track0}  202n {vctl}  800n {vctl}
++                         802n {(1-trimpass)*vctl}  1000n {(1-trimpass)*vctl}  1002n 0
++                         1700n 0  1702n {vctl}  1800n {vctl}  1802n 0
 +                         2900n 0  2902n {vctl}  3000n {vctl}  3002n 0)
 Vstrobe  strobe_src  0  pwl(0 0  900n 0  902n {trimpass*vctl}  1000n {trimpass*vctl}  1002n 0
 +                         1200n 0  1202n {vctl}  1300n {vctl}  1302n 0

@@ -16,11 +16,13 @@ let high = 0.8*vctl_c
 * ---------------------------------------------------------------- trim search
 * The logic's binary search: each bit is set on trial and kept when a tie
 * still reads better, with the held side sampled one clock before the
-* strobe, as in the logic. The skew
-* of one code that the logic adds after the search (TRIM_SKEW) is then
-* applied, saturating at 31. The passes are without noise.
+* strobe, as in the logic. The skew of one code that the logic adds after
+* the search (TRIM_SKEW) is then applied, saturating at 31. The passes are
+* without noise.
 set trim = 0
 set searched = 1
+set h_start = -1e3
+set l_start = -1e3
 foreach weight 16 8 4 2 1
   let trial = $trim + $weight
   let bit4 = floor(trial/16) - 2*floor(trial/32)
@@ -51,6 +53,13 @@ foreach weight 16 8 4 2 1
   if level gt 0.5*vctl_c
     set trim = "$&trial"
   end
+* held less live after the start track, before the strobe
+  let h_start = unset
+  let l_start = unset
+  meas tran h_start find v(xdut.held) at=895n
+  meas tran l_start find v(xdut.live) at=895n
+  set h_start = "$&h_start"
+  set l_start = "$&l_start"
 end
 let trim_code = $trim + 1
 if trim_code gt 31
@@ -90,11 +99,12 @@ while k lt 6
   let k = k + 1
 end
 
-* Steps as vsense saw them, against the level tracked at the start.
+* Steps as vsense saw them: up against the level tracked at the start, down
+* against the level tracked after trial 2.
 let v_ref = unset
 let v_up = unset
 let v_down = unset
-meas tran v_ref  find v(vsense) at=795n
+meas tran v_ref  find v(vsense) at=995n
 meas tran v_up   find v(vsense) at=1595n
 meas tran v_down find v(vsense) at=1995n
 
@@ -112,13 +122,12 @@ let timed = (t_s2 gt 0) & (t_b2 gt t_s2) & (t_s3 gt 0) & (t_b3 gt t_s3)
 
 * Tracking error after one clock: held less live while the live side
 * follows vsense, after the one-clock track of trial 5, less the same
-* difference after the long start track (the switches' common pedestal).
-let h_start = unset
-let l_start = unset
+* difference after the long start track of the trim search's last pass (the
+* switches' common pedestal).
+let h_start = $h_start
+let l_start = $l_start
 let h_track = unset
 let l_track = unset
-meas tran h_start find v(xdut.held) at=995n
-meas tran l_start find v(xdut.live) at=995n
 meas tran h_track find v(xdut.held) at=3195n
 meas tran l_track find v(xdut.live) at=3195n
 let d_start = h_start - l_start
@@ -127,7 +136,7 @@ let tracked = (h_start gt 0) & (l_start gt 0) & (h_track gt 0) & (l_track gt 0)
 
 if complete & (v_ref gt 0) & (v_up gt 0) & (v_down gt 0) & tracked
   let step_up_mv = (v_up - v_ref)*1e3
-  let step_down_mv = (v_down - v_ref)*1e3
+  let step_down_mv = (v_down - v_up)*1e3
   echo "step_up_mv = $&step_up_mv"
   echo "step_down_mv = $&step_down_mv"
   let track_error_mv = (d_track - d_start)*1e3

@@ -18,7 +18,7 @@ compare measurement case, reversed worst edge, a negative trip point
 .option method=gear reltol=1e-4
 
 Vlevel   vsense   0  ac 1 pwl(0 0.4  1000n 0.4  1002n {0.4+s1}  1400n {0.4+s1}  1402n 0.4014
-+                     1800n 0.4014  1802n 0.3989  2200n 0.3989  2202n 0.4  2600n 0.4  2602n 0.403)
++                     1800n 0.4014  1802n 0.4003  2200n 0.4003  2202n 0.4014  2600n 0.4014  2602n 0.403)
 Vstrobe  strobe   0  pwl(0 0  1200n 0  1202n {vctl}  1300n {vctl}  1302n 0
 +                     1600n 0  1602n {vctl}  1700n {vctl}  1702n 0
 +                     2000n 0  2002n {vctl}  2100n {vctl}  2102n 0
