@@ -69,8 +69,8 @@ uvlo-slow:
 
 # The quasi-static start from zero: the smallest net current into vstore
 # held at 0.1 V steps, at every corner and with the coil at 0.9 and 1.1 at
-# slow_cold. Five runs of about 12 CPU-minutes each, too long for CI, so
-# the results are kept in the design notes.
+# slow_cold. Five runs of about an hour of CPU each at trtol 1, too long for
+# CI, so the results are kept in the design notes.
 startup: rtl layout
 	@mkdir -p $(BUILD)
 	@for corner in tt slow_cold fast_hot; do \
@@ -88,11 +88,16 @@ codemap: rtl
 
 # ---------------------------------------------------------------- sign-off
 # The configurations run side by side, each into its own log, which is
-# printed whole once all have ended.
+# printed whole once all have ended. signoff starts its runs in row order,
+# so with one job a core the longest detuned climb waited for the first
+# wave of system runs. Sixteen jobs start all thirteen system runs at once,
+# and the machine's cores are shared among them.
+SIGNOFF_JOBS ?= 16
+
 signoff: rtl layout
 	@mkdir -p $(BUILD)/logs
 	@for config in $(CONFIGS); do \
-	  ( signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1; \
+	  ( signoff run -j $(SIGNOFF_JOBS) $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1; \
 	    echo $$? > $(BUILD)/logs/$$(basename $$config .toml).status ) & \
 	done; wait; status=0; \
 	for config in $(CONFIGS); do \

@@ -154,8 +154,10 @@ where one exists.
        charge with vsense during a one-clock start track, so the held start
        level is tens of millivolts off and the first trials read "not
        better".
-     - track stays high for the five clocks of the start phase, from the
-       clock on which sense_en rises.
+     - track stays high for three clocks from the clock on which sense_en
+       rises, and then in every third clock of the trim search, so the
+       start level is held 1.8 us after sense_en, at the hand-off to the
+       first trial.
      - System bench, row ``start_hold`` (held level minus vsense at the end
        of the start phase, within 0.3 mV), -0.002 to 0.015 mV at tt (four
        runs) and fast_hot.
@@ -177,15 +179,16 @@ where one exists.
      - The compare path's error was 7.6 mV at 3 sigma against 1.5 mV, and a
        tie read "better" in 11 of 30 samples.
      - The replica is one Dickson stage, which doubles the code step. The
-       error limit follows from the code map. An offset trim is added where
-       sizing cannot reach it.
+       error limit follows from the code map. A five-bit gate-capacitor
+       trim on the pair's drains is set by a binary search before the
+       climb, and the tie skew is one trim code added after it.
      - The one-stage replica is built (rows ``sense_range_*``, vsense 214 to
        316 mV at the tuned amplitudes). The code map target is built, and
        a few of its codes were run by hand at slow_cold (design notes,
        section 3). Bench ``compare``, row ``compare_error``: 7.7 mV at
-       3 sigma over 30 samples at tt, so sizing does not reach the limit and
-       the trim is needed; it is not built. Both stand in
-       ``signoff/pending``.
+       3 sigma over 30 samples at tt before the trim, and MCFIGURE with it
+       (trim codes MCCODES). The code map over every corner and coil is not
+       run whole and stands in ``signoff/pending``.
    * - R16
      - high
      - Below release the NAND2 clocks the logic from the bench clock, and
@@ -235,9 +238,10 @@ where one exists.
        to 1.3 V.
      - Bench ``compare`` at vctl at every corner, vsense at 0.2, 0.4 and
        0.6 V: rows ``compare_up``, ``compare_down``, ``compare_tie``,
-       ``compare_tracked_tie``, ``compare_track`` and ``compare_time``. All
-       decisions are right except a +1.45 mV step at fast_hot and 0.2 V,
-       which reads not better (listed). UVLO bench row ``uvlo_top``
+       ``compare_tracked_tie``, ``compare_track`` and ``compare_time``. With
+       the trim and the held side at the logic's ages every decision is
+       right, within 8.4 ns (before them a +1.45 mV step at fast_hot and
+       0.2 V read not better). UVLO bench row ``uvlo_top``
        (uvlo_ok over vstore at 1.3 V), 1.0 at the three corners.
    * - R21
      - medium
@@ -252,7 +256,8 @@ where one exists.
        filter and the compare's sampling capacitor, so a falling level
        settles with 0.25 to 0.3 us.
      - The bleed's resistance times every capacitance it discharges is at
-       most 60 ns, and the start phase tracks for five clocks.
+       most 60 ns, and the start phase tracks for three clocks before the
+       trim search, which ends with one more clock of tracking.
      - Bench ``sense_step``, rows ``sense_tau_*`` (at most 60 ns, 44 to
        55 ns) and ``sense_settle_*`` (error 300 ns after a 50 mV fall, at most
        0.3 mV, under 2 uV), with the real compare block tracking on vsense.
@@ -291,6 +296,6 @@ where one exists.
      - The switch, the pair and the vsense range are chosen together at
        0.78 V, and the range is stated.
      - Bench ``compare`` at slow_cold with vctl 0.78 V, vsense at 0.2, 0.4
-       and 0.6 V, row ``compare_track``: 0.007, 1.25 and 0.33 mV short after
-       one clock against 0.3 mV, so the finding stands at 0.4 V and 0.6 V
-       and is listed in ``signoff/pending``; the decisions there are right.
+       and 0.6 V, row ``compare_track``: 0.055, 1.53 and 0.37 mV after one
+       clock against 0.3 mV, so the finding stands at 0.4 V and 0.6 V and
+       is listed in ``signoff/pending``; the decisions there are right.

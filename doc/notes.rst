@@ -363,8 +363,9 @@ Compare trip at fast_hot and low vsense
   against the live side at 70 C. Attempt 1 halved the skew (hold-side boost
   capacitor 6.405 um wide instead of 6.41 um): the trip at 0.2 V fell only
   to 1.06 mV and a tie then read better at 0.6 V, so the change was not
-  kept. The offset trim, with the skew applied after it, is the planned fix
-  (signoff/pending).
+  kept. With the offset trim built and the bench's held side at the logic's
+  ages (compare bench held ages, below) the step reads better there, with
+  the trip point 0.69 mV above a tie (section 3, compare offset trim).
 
 Track switch at 0.78 V
   One clock of tracking a 3 mV step leaves the held side 1.25 mV short at
@@ -421,6 +422,41 @@ Code map run folders not found
   make codemap would have run every code and then stopped without a
   table. It now matches the parts of the name in any order, with cases for
   both orders, another corner and a missing run.
+
+Trim search sampling both sides at one edge
+  The first trim search sampled the held side and the live side on the same
+  clock edge, track falling as strobe rose, and decided each bit on that
+  strobe. The hold switch's channel charge on its vsense side then reached
+  the live capacitor while the live switch was still closing, so the
+  search calibrated an offset that the trials never see. At fast_hot with
+  vsense at 0.4 V it ended at code 14, where the first trial's trip point
+  lay 1.19 mV below a tie, about two codes off (signoff sim, schematic
+  block). The search now samples the held side one clock before each trim
+  strobe, as the trials do, and takes three clocks a bit: code 16 there,
+  with the trip point 0.56 mV above a tie. The five bits add 15 clocks in
+  place of the plan's ten.
+
+Current-steering trim
+  A trim that steered binary-weighted input devices (0.23 um to 3.68 um,
+  1 um long, switched in their sources) between the two sides was tried
+  before the gate-capacitor trim. Its gates load live and held with a
+  capacitance that depends on the code, and the tracking error after one
+  clock at tt rose from 0.09 mV to 0.75 to 0.89 mV (signoff sim at codes 0,
+  16 and 31, schematic block). It was not kept.
+
+Compare bench held ages
+  The compare bench compared every trial against the level held at the end
+  of the start track, so the held side was 0.4 to 1.6 us old at the strobes,
+  while in the logic it is 200 ns old after an accepted code and 600 ns old
+  in the one trial that follows a rejected code. At fast_hot (1.3 V, 70 C)
+  the held side drifts against the live side between tracks (it rose
+  0.36 mV in 400 ns at 0.4 V in a plain ngspice run of the bench's fast_hot
+  deck, after a 14.8 mV pedestal), so with the trim a step of +1.48 mV read not better at
+  0.2 V (held 800 ns old) and a tie read better at 0.6 V (held 1.6 us old),
+  while the first trial's trip points were 1.06 and 0.31 mV. The bench now
+  tracks the accepted code of trial 2 for one clock, judges its down step
+  and its tie against that level, and strobes at the logic's ages. Every
+  decision then reads right at every corner and level (section 3).
 
 3. Revision 2 records
 =====================
@@ -691,6 +727,17 @@ Start-up from zero
   vstore can drive it fully, or a gate rail from a loaded rf tap, are the
   next designs to try.
 
+  The start-up bench now runs at trtol 1, as the system bench does (the
+  code map's default of 7 read about 10% low, section 2). At tt with the
+  coil at nominal, the trim and the extracted rectifier, the steps read
+  +2507, +1752, +868, +25, +1040, +2087, +2214, +2102 and +1913 nA (signoff
+  sim), so the smallest is +25 nA at 0.4 V, where the current was still
+  rising by 231 nA between the step's last two windows of 200 RF cycles.
+  The slow_cold run at trtol 1 passed the bench's 60-minute limit and
+  printed nothing, so its figure is still the one at trtol 7 (-128 nA). The
+  limit is now 150 minutes, and the slow_cold and detuned runs at trtol 1
+  were not run again.
+
 System runs of the revision
   The clean-clone CI run of this revision (extracted rectifier, 116 nH,
   schematic bank, sense, compare and UVLO) gave 2.05 uA at tt with the coil
@@ -907,6 +954,8 @@ Compare at low vsense
        - 1.4 ns
 
 Compare bench at vctl
+  The figures of this record were made before the offset trim and with the
+  bench's earlier held ages; the trim's record below replaces them.
   tb/compare.sp is now a bench of the sign-off configuration. It holds
   vstore at vctl, drives vsense through the sense detector's output network
   (its bleed as the source resistance, its hold capacitor and both filter
@@ -1075,3 +1124,161 @@ Code map at coil 1.0, trtol 1
   those codes deliver over the floor. The limit over all corners and coils
   is not measured yet, so the compare bench keeps 1.5 mV.
 
+  make codemap's script (tools/codemap.tcl fast_hot 1.0) then ran fast_hot
+  with the coil at nominal at codes 13 to 23 (extracted rectifier and bank,
+  trtol 1). The bank bench put the tuned code at 17.6 there.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Code
+       - Delivered
+       - vsense
+     * - 13
+       - 2.541 uA
+       - 197.62 mV
+     * - 14
+       - 2.662 uA
+       - 199.68 mV
+     * - 15
+       - 2.723 uA
+       - 200.63 mV
+     * - 16
+       - 2.779 uA
+       - 201.30 mV
+     * - 17
+       - 2.754 uA
+       - 200.62 mV
+     * - 18
+       - 2.687 uA
+       - 199.06 mV
+     * - 19
+       - 2.618 uA
+       - 197.57 mV
+     * - 20
+       - 2.413 uA
+       - 193.16 mV
+     * - 21
+       - 2.269 uA
+       - 190.07 mV
+     * - 22
+       - 2.087 uA
+       - 185.88 mV
+     * - 23
+       - 1.939 uA
+       - 182.41 mV
+
+  The peak is code 16, where the system run froze (2.778 uA), and every
+  code of the map delivers over 1.1 uA, so fast_hot at nominal sets no
+  error limit. The first run of the script stopped on the bank bench's
+  exit status, because signoff sim exits 1 when any row misses, here
+  bank_off_q at fast_hot, which the configuration judges only at
+  slow_cold. The script now reads the figures whatever the exit status and
+  fails only on a run that printed none.
+
+Compare offset trim
+  Sizing could not reach the compare error limit, so the StrongARM has a
+  five-bit trim. It is made of 31 gate-capacitor units (sg13_lv_nmos,
+  0.15 um by 0.13 um) in binary groups on the pair's drains p and q, each
+  group switched by a line buffered from vstore. A unit adds its gate
+  capacitance while its line is low, when its channel inverts under the
+  precharged drain. Code c puts c units on p and 31 - c on q, so a higher
+  code slows the live side and moves the trip point up. The two boost
+  capacitors are now equal. The tie skew is one trim code, which the logic
+  adds after its search, so the search never sees it.
+
+  The logic searches the code from bit 4 down before the climb, three
+  clocks a bit (held side sampled, strobe, decision), with the level held
+  from the start track on both sides, and keeps a bit when the tie still
+  reads better. The search adds 13 clocks (1.3 us) to every system run. The
+  compare bench runs the same search in five passes before its trials.
+
+  The table gives the trip point's step per code and the trim's range at
+  vsense 0.4 V (signoff sim at codes 0, 16 and 31, no mismatch, schematic
+  block, the bench's earlier held ages).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner and vstore
+       - Trip point at code 0
+       - Trip point at code 31
+       - Step per code
+     * - tt, 1.0 V
+       - -8.19 mV
+       - +8.19 mV
+       - 0.53 mV
+     * - slow_cold, 0.78 V
+       - -2.69 mV
+       - +2.69 mV
+       - 0.17 mV
+     * - fast_hot, 1.3 V
+       - -14.56 mV
+       - +15.19 mV
+       - 0.96 mV
+
+  At slow_cold the units are inverted only while the drain stays above
+  their threshold, for the first part of the drain's fall, so the range
+  there is +-2.7 mV, about one sigma of the mismatch measured at tt. No row
+  judges mismatch at slow_cold; this is a limitation of the trim as built.
+
+  With the trim and the bench at the logic's held ages, every decision at
+  the error limit reads right at the three corners and levels (signoff sim,
+  no mismatch, schematic block, the search ending at code 16 each time).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner and vstore
+       - vsense
+       - Trip point above a tie
+       - Tracking error after one clock
+       - Decision time
+     * - tt, 1.0 V
+       - 0.2 V
+       - 0.19 mV
+       - 0.050 mV
+       - 3.0 ns
+     * - tt, 1.0 V
+       - 0.4 V
+       - 0.19 mV
+       - 0.123 mV
+       - 2.6 ns
+     * - tt, 1.0 V
+       - 0.6 V
+       - 0.19 mV
+       - 0.239 mV
+       - 2.5 ns
+     * - slow_cold, 0.78 V
+       - 0.2 V
+       - 0.06 mV
+       - 0.055 mV
+       - 8.4 ns
+     * - slow_cold, 0.78 V
+       - 0.4 V
+       - 0.06 mV
+       - 1.527 mV
+       - 7.5 ns
+     * - slow_cold, 0.78 V
+       - 0.6 V
+       - 0.06 mV
+       - 0.368 mV
+       - 7.5 ns
+     * - fast_hot, 1.3 V
+       - 0.2 V
+       - 0.69 mV
+       - 0.255 mV
+       - 2.0 ns
+     * - fast_hot, 1.3 V
+       - 0.4 V
+       - 0.44 mV
+       - 0.177 mV
+       - 1.6 ns
+     * - fast_hot, 1.3 V
+       - 0.6 V
+       - 0.19 mV
+       - 0.140 mV
+       - 1.4 ns
+
+  The tracking error at slow_cold is the switch's settling (section 2,
+  track switch at 0.78 V) and stays unmet. MCPLACEHOLDER

@@ -37,7 +37,7 @@ foreach weight 16 8 4 2 1
   alterparam b0 = $&bit0
   alterparam trimpass = 1
   reset
-  tran 1n 1000n 0 2n
+  tran 1n 1000n 0 1n
   let t_last = time[length(time) - 1]
   if t_last lt 0.999e-6
     set searched = 0
@@ -172,6 +172,10 @@ end
 * microvolts of the trip point and is taken as it reads. A trip point that
 * never left an end of the interval lies outside it and is not printed.
 * Each pass makes a new plot, so the search keeps its state in variables.
+* Near the trip point the latch resolves slowly, and with a 2 ns step
+* limit a pass stopped with "timestep too small" at the strobe's edge (one
+* of the thirty mismatch samples at tt, with s1 = 0), so these passes and
+* the trim search's run with a 1 ns limit.
 set lo = -16
 set hi = 16
 set bisected = 1
@@ -181,7 +185,7 @@ repeat 8
   let s1_new = s_mid*1e-3
   alterparam s1 = $&s1_new
   reset
-  tran 1n 1300n 0 2n
+  tran 1n 1300n 0 1n
   let t_last = time[length(time) - 1]
   if t_last lt 1.299e-6
     set bisected = 0

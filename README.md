@@ -41,10 +41,13 @@ code and gates its own clock and sense path.
   current. Its leakage is 1.5 nA at tt and 1.0 V and 72 nA at fast_hot and
   1.3 V (the compare bench's earlier version, run by hand, schematic). The hold capacitors sit mostly on a
   boost node, so that the pair decides from 20 mV of vsense, where a
-  detuned start code leaves it.
+  detuned start code leaves it. A five-bit trim of gate-capacitor units on
+  the pair's drains cancels its offset. The logic sets it before the climb
+  and adds the tie skew, one trim code, after its search.
 - UVLO with a compensated 43 Mohm rhigh divider and a switched tap, untrimmed.
 - Start-up hill-climb in SystemVerilog, run in ngspice through d_cosim with
-  Icarus, that tracks the start level for five clocks, freezes and gates its
+  Icarus, that tracks the start level, searches the compare's trim code
+  (three clocks a bit), climbs, freezes and gates its
   clock. A NAND3 with uvlo_ok next to its output and a preset capacitor to
   vstore keeps the logic unclocked below the release.
 
