@@ -186,8 +186,8 @@ where one exists.
        316 mV at the tuned amplitudes). The code map target is built, and
        a few of its codes were run by hand at slow_cold (design notes,
        section 3). Bench ``compare``, row ``compare_error``: 7.7 mV at
-       3 sigma over 30 samples at tt before the trim, and MCFIGURE with it
-       (trim codes MCCODES). The code map over every corner and coil is not
+       3 sigma over 30 samples at tt before the trim, and 1.27 mV with it
+       (trim codes 5 to 27). The code map over every corner and coil is not
        run whole and stands in ``signoff/pending``.
    * - R16
      - high

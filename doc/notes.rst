@@ -1281,4 +1281,17 @@ Compare offset trim
        - 1.4 ns
 
   The tracking error at slow_cold is the switch's settling (section 2,
-  track switch at 0.78 V) and stays unmet. MCPLACEHOLDER
+  track switch at 0.78 V) and stays unmet.
+
+  Thirty mismatch samples at tt with vsense at 0.4 V (signoff sim,
+  schematic block) searched trim codes from 5 to 27 and left trip points
+  from 0.06 to 0.81 mV above a tie. Every sample read the +1.5 mV step
+  better and the -1.5 mV step and both ties not better. With the seeded
+  draw of the sampling noise estimate added, the errors have a mean of
+  0.28 mV and a sigma of 0.33 mV, so the row reads 1.27 mV at 3 sigma
+  against 1.5 mV, from 7.7 mV without the trim. The search's own decisions
+  are taken without noise, so a noisy last bit, which can leave the code
+  one step off, is not in this figure. One of the thirty samples first
+  stopped with "timestep too small" at a strobe edge in a trip pass near
+  the trip point with a 2 ns step limit; with a 1 ns limit on the trim and
+  trip passes all thirty ran.

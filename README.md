@@ -96,11 +96,12 @@ on the kit's cell SPICE yet.
 | Sense fall time constant | each corner's tuned amplitude | 43.9 ns | | 55.4 ns | at most 60 ns (R22) | sense_step, signoff sim, schematic |
 | Sense ripple, peak to peak | each corner's tuned amplitude | 0.093 mV | | 0.267 mV | at most 0.3 mV (R17) | sense_step, signoff sim, schematic |
 | Sense load change, en high to low | each corner's tuned amplitude | 0.24 LSB | | 0.47 LSB | at most 0.3 LSB (missed at fast_hot) | sense_step, signoff sim, schematic |
-| Compare decisions at the error limit | +1.5 mV, -1.5 mV, a tie and a tracked tie; vsense 0.2, 0.4 and 0.6 V; vstore at vctl; three corners, no mismatch | all right but one | | +1.45 mV read not better (fast_hot, 1.3 V, 0.2 V) | every decision right (missed once) | compare, signoff sim, schematic |
-| Compare trip point above a tie, first trial after the start track | same runs | 0.19 mV | | 1.31 mV (fast_hot, 1.3 V, 0.2 V) | positive, so a tie reads not better | compare, signoff sim, schematic |
+| Compare decisions at the error limit | +1.5 mV, -1.5 mV, a tie and a tracked tie at the logic's held ages; vsense 0.2, 0.4 and 0.6 V; vstore at vctl; three corners, no mismatch | all right | | | every decision right | compare, signoff sim, schematic |
+| Compare trip point above a tie, first trial, trimmed | same runs, trim search ending at code 16 | 0.06 mV | | 0.69 mV (fast_hot, 1.3 V, 0.2 V) | positive, so a tie reads not better | compare, signoff sim, schematic |
+| Compare trim step per code | vsense 0.4 V, codes 0 to 31 | 0.17 mV (slow_cold) | 0.53 mV (tt) | 0.96 mV (fast_hot) | | compare, signoff sim, schematic |
 | Compare decision time at the error limit | same runs | 1.4 ns | | 8.4 ns | at most 20 ns | compare, signoff sim, schematic |
-| Compare tracking error after one clock | 3 mV step, same runs | 0.007 mV | | 1.25 mV (slow_cold, 0.78 V, 0.4 V) | within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V) | compare, signoff sim, schematic |
-| Compare input-referred error | tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included | | 7.7 mV | | at most 1.5 mV (missed, trim not built) | compare, signoff sim, schematic |
+| Compare tracking error after one clock | 3 mV step, same runs | 0.05 mV | | 1.53 mV (slow_cold, 0.78 V, 0.4 V) | within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V) | compare, signoff sim, schematic |
+| Compare input-referred error, trimmed | tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included | | 1.27 mV | | at most 1.5 mV | compare, signoff sim, schematic |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
