@@ -458,6 +458,16 @@ Compare bench held ages
   and its tie against that level, and strobes at the logic's ages. Every
   decision then reads right at every corner and level (section 3).
 
+Climb short of a small step after the trim
+  The search testbench's plant now has a comparator offset and the trim
+  (500 uV a code, the skew one code), so after the search the plant's trip
+  point lies up to 500 uV above a tie. In the case of start code 19 with
+  the peak at 31 and an offset of -7249 uV, the plant's step from code 19
+  to 20 is 311 uV, under that trip point, so the climb stops at code 19
+  after two trials. The testbench prints it as a listed miss, which does
+  not fail make test. Such a step is also under the compare error limit of
+  1.5 mV, which the code map sets for the circuit.
+
 3. Revision 2 records
 =====================
 
