@@ -134,22 +134,19 @@ the known-answer cases of the bench measurements and the code map), then
 records too long or too wide for CI, whose results are kept in the design
 notes.
 
-The system bench is the longest run. At tt with the coil at nominal it took
-about 43 minutes of CPU on one thread for 3.3 us of simulated time and four
-trials, and 31 minutes at fast_hot for 2.3 us and two trials (signoff sim,
-extracted rectifier and bank, with other runs on the machine). The
-configuration has 13 system runs, and the detuned climbs at slow_cold are
-the longest. The clean-clone `.ci/run` of the previous revision (schematic
-bank) took 5625 s on 8 cores, well over the 30 minutes that CI aims at.
-The CI run of the last landed commit, which had the drawn bank and the
-corrected system window, passed in 7065 s (about 118 minutes) on 8 cores,
-just inside the 120-minute limit: the detuned climbs run to their peaks
-(10 to 13 trials, up to about 75 CPU-minutes at slow_cold with the coil at
-1.1), and the longest of them starts only when the first wave of runs
-ends. The compare bench adds 39 runs of about 40 CPU-seconds each, and a
-clean-clone `.ci/run` with it (commit d8bcc06, 8 cores, nothing else on
-the machine) passed in 6533 s. A CI run that passes prints its own
-wall-clock time as its last line.
+The system bench is the longest run. With the trim search, which adds
+1.3 us to every run, it took about 68 minutes of CPU on one thread at tt
+with the coil at nominal for 4.6 us of simulated time and four trials
+(signoff sim, extracted rectifier and bank, with up to ten other runs
+sharing the machine's eight cores), against 43 minutes for 3.3 us before
+the trim. The configuration has 13 system runs, and the detuned climb at
+slow_cold with the coil at 1.1 (13 trials) is the longest. The last landed
+commit passed CI in 5323 s, and a clean-clone `.ci/run` of the commit
+before it took 6533 s here, because signoff starts its runs in row order,
+one a core, and that climb waited for the first wave of system runs. `make test` therefore
+starts twelve sign-off jobs at once (SIGNOFF_JOBS in the Makefile), which
+puts every system run but the last on the cores from the start. A CI run
+that passes prints its own wall-clock time as its last line.
 
 ## 5. Sign-off
 
