@@ -23,32 +23,25 @@ XCpump   pump    rf      cap_cmim      w=18u  l=18u                             
 XMclamp  vss     vss     pump    vss     sg13_lv_nmos  w=5u   l=0.3u  ng=1  ad=1.7p  as=1.7p  pd=10.68u ps=10.68u  $ drop sets vsense near 0.22 V at 5 uA
 XMrect   pump    pump    hold    vss     sg13_lv_nmos  w=2.5u l=0.3u  ng=1  ad=0.85p as=0.85p pd=5.68u  ps=5.68u   $ half width, its channel charge is most of the load change
 
-* ---------------------------------------------------------------- bleed
+* ---------------------------------------------------------------- hold and bleed
+XChold   hold    vss     cap_cmim      w=10.6u l=10.6u                                            $ 170 fF, carries the bleed over each RF cycle
 XRbleed  hold    bleed   vss     rppd    w=0.5u l=80u                                             $ 41 kohm, fall near 50 ns with both compare sides
 XMbleed  bleed   engate  vss     vss     sg13_lv_nmos  w=2u   l=0.13u ng=1  ad=0.68p as=0.68p pd=4.68u  ps=4.68u   $ about 1.5 kohm on at 0.78 V
 
-* ---------------------------------------------------------------- hold and ripple filter
-Xoutput  hold    vsense  vss     zarect_sense_output
+* ---------------------------------------------------------------- ripple filter
+* Two sections, because the compare's capacitors sit behind its track
+* switches and filter little at 915 MHz. The last capacitor is the block's own.
+XRfilt1  hold    mid     vss     rppd    w=0.5u l=27u                                             $ 14 kohm
+XCmid    mid     vss     cap_cmim      w=9.6u l=9.6u                                              $ 140 fF, 2 ns section
+XRfilt2  mid     vsense  vss     rppd    w=0.5u l=35u                                             $ 18 kohm
+XCfilt   vsense  vss     cap_cmim      w=8.1u l=8.1u                                              $ 100 fF, 2 ns section
 
 * ---------------------------------------------------------------- wire loads
 * Estimated from the floorplan; removed once the block is drawn.
 Cwire_rf      rf      vss  2f
 Cwire_pump    pump    vss  2f
-
-.ends zarect_sense
-
-* ---------------------------------------------------------------- output network
-* The hold capacitor and the ripple filter, a subcircuit of their own so
-* that the compare bench drives vsense through the same devices.
-* Two filter sections, because the compare's capacitors sit behind its track
-* switches and filter little at 915 MHz. The last capacitor is the block's own.
-.subckt zarect_sense_output hold vsense vss
-XChold   hold    vss     cap_cmim      w=10.6u l=10.6u    $ 170 fF, carries the bleed over each RF cycle
-XRfilt1  hold    mid     vss     rppd    w=0.5u l=27u     $ 14 kohm
-XCmid    mid     vss     cap_cmim      w=9.6u l=9.6u      $ 140 fF, 2 ns section
-XRfilt2  mid     vsense  vss     rppd    w=0.5u l=35u     $ 18 kohm
-XCfilt   vsense  vss     cap_cmim      w=8.1u l=8.1u      $ 100 fF, 2 ns section
 Cwire_hold    hold    vss  2f
 Cwire_mid     mid     vss  1f
 Cwire_vsense  vsense  vss  3f
-.ends zarect_sense_output
+
+.ends zarect_sense

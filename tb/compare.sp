@@ -11,7 +11,6 @@ zarect compare bench, decisions at the error limit, tracking, decision time and 
 * the measurement, and trimpass adds the search's strobe at 900 ns.
 
 .include cells/zarect_compare.sp
-.include cells/zarect_sense.sp
 
 .param vlevel=0.4 elimit=1.5m s1=-1.5m track0=0
 .param b4=1 b3=0 b2=0 b1=0 b0=0 trimpass=0
@@ -27,10 +26,10 @@ Rsupply  supply   vstore   10
 Cstore   vstore   0        1n
 
 * ---------------------------------------------------------------- sense output
-* The sense detector's output network as the compare sees it: the block's
-* own hold capacitor and filter sections, driven through the bleed's
-* 41 kohm as the stage's output resistance. The level steps carry 2 ns
-* edges. Driving the detector from a 915 MHz source
+* The sense detector's output network as the compare sees it, from the
+* kit's devices with the block's sizes: the 41 kohm bleed as the stage's
+* output resistance, the 170 fF hold and the two filter sections. The
+* level steps carry 2 ns edges. Driving the detector from a 915 MHz source
 * costs about 5 CPU-minutes a run (sense_step bench), which the 40 runs of
 * this bench cannot carry in CI; the detector's own rows at vctl are judged
 * by the sense_step bench.
@@ -56,7 +55,12 @@ Vlevel   level_src 0  ac 1 pwl(0 {vlevel}  1000n {vlevel}  1002n {vlevel+s1}
 +                      2200n {vlevel}  2202n {vlevel+elimit}
 +                      2600n {vlevel+elimit}  2602n {vlevel+elimit+3m})
 XRout    level_src hold    0  rppd     w=0.5u l=80u
-Xoutput  hold      vsense  0  zarect_sense_output
+XChold   hold      0          cap_cmim w=10.6u l=10.6u
+XRfilt1  hold      mid     0  rppd     w=0.5u l=27u
+XCmid    mid       0          cap_cmim w=9.6u l=9.6u
+XRfilt2  mid       vsense  0  rppd     w=0.5u l=35u
+XCfilt   vsense    0          cap_cmim w=8.1u l=8.1u
+Cwire_vs vsense    0          3f
 
 * ---------------------------------------------------------------- logic drive
 * The search logic's track and strobe, through 1 kohm with 2 ns edges.
