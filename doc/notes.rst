@@ -1305,3 +1305,52 @@ Compare offset trim
   stopped with "timestep too small" at a strobe edge in a trip pass near
   the trip point with a 2 ns step limit; with a 1 ns limit on the trim and
   trip passes all thirty ran.
+
+System runs with the trim
+  The trim search runs in every system run before the climb. The table
+  gives the runs made while the trim was built (signoff sim at one corner,
+  coil at nominal, -18 dBm, no mismatch, extracted rectifier and bank).
+  CPU times are for one thread, with up to ten other runs sharing the
+  machine's eight cores.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Delivered
+       - Frozen code
+       - Trials
+       - Trim code
+       - Calibration
+       - Held start error
+       - CPU
+     * - tt
+       - 1.956 uA
+       - 14
+       - 4
+       - 16
+       - 3.59 us
+       - 0.045 mV
+       - 68 min
+     * - fast_hot
+       - 2.769 uA
+       - 16
+       - 2
+       - 16
+       - 2.79 us
+       - 0.069 mV
+       - 47 min
+
+  Both froze at the codes of the runs without the trim, 1.3 us later, and
+  counted as many clk_g rises as logic clocks (36 and 28) with none while
+  uvlo_ok was low. The slow_cold runs were stopped before their end, when
+  the clean-clone CI run needed the cores; that CI run gives their figures.
+
+  A change that moved the sense detector's hold and filter into a
+  subcircuit of their own, so that the compare bench could share them,
+  left the devices as they were but changed the order of the nodes, and
+  the system bench's operating point at slow_cold then failed (gmin and
+  source stepping, then the transient operating point, "timestep too
+  small" at a dac_bridge output) in all three slow_cold runs of a CI run.
+  The change was reverted, and the compare bench keeps its copy of the
+  network's values.
