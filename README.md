@@ -59,7 +59,8 @@ loads) or an extracted layout. The rectifier and the bank are drawn, so
 every bench that carries them simulates their extraction, with the sense
 detector, compare and UVLO still schematic. The system figures come from
 `signoff sim` runs of the present design at one corner without mismatch
-(drawn rectifier and bank, 113 nH, the compare's boost split); the clean
+(drawn rectifier and bank, 113 nH, the compare's trim), except where a row
+says that it comes from the design before the trim; the clean
 CI run of this design prints the rest, mismatch included. The system bench
 integrates with Gear at a 50 ps step, which read a rectifier run 10% low
 against a 10 ps step (design notes, section 2). No figure includes the
@@ -68,19 +69,19 @@ on the kit's cell SPICE yet.
 
 | Figure | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14 | | 1.95 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
-| Delivered current, fast_hot | coil 1.0, frozen at code 16 | | 2.78 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
-| Delivered current, slow_cold | coil 1.0, frozen at code 12 | | 1.18 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
-| Calibration time | tt, slow_cold and fast_hot runs above | 1.49 us | | 3.09 us | at most 12 us | system, signoff sim, extracted rectifier and bank |
-| Held start level minus vsense | runs above | 0.014 mV | | 0.051 mV | within 0.3 mV (R13) | system, signoff sim, extracted rectifier and bank |
+| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14, trim code 16 | | 1.96 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
+| Delivered current, fast_hot | coil 1.0, frozen at code 16, trim code 16 | | 2.77 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
+| Delivered current, slow_cold | coil 1.0, frozen at code 12, design before the trim | | 1.18 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
+| Calibration time | tt and fast_hot runs above, trim search included | 2.79 us | | 3.59 us | at most 12 us | system, signoff sim, extracted rectifier and bank |
+| Held start level minus vsense | tt and fast_hot runs above | 0.045 mV | | 0.069 mV | within 0.3 mV (R13) | system, signoff sim, extracted rectifier and bank |
 | clk_g rises while uvlo_ok is low | runs above | | 0 | | none (R16) | system, signoff sim, extracted rectifier and bank |
-| Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 13 trials | | 1.56 uA | | at least 0.9 uA | system, signoff sim, extracted rectifier and bank |
-| Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot | 1.52 uA | | 2.97 uA | at least 0.9 uA | system, clean-clone .ci/run, extracted rectifier and bank |
-| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20 | | 0.722 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run, extracted rectifier and bank |
-| Delivered current, mismatch | tt, 3 samples | 1.89 uA | | 1.94 uA | at least 1.0 uA | system, clean-clone .ci/run, extracted rectifier and bank |
-| Code map, coil 1.0, -18 dBm | tt codes 10 to 20, slow_cold codes 10 to 15 | 1.179 uA peak (slow_cold, code 12) | 1.951 uA peak (tt, code 14) | | compare error limit: 2.45 mV (slow_cold, code 10), 14.71 mV (tt, code 20) | make codemap's script and signoff sim at fixed codes, trtol 1, extracted rectifier and bank |
+| Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 13 trials, design before the trim | | 1.56 uA | | at least 0.9 uA | system, signoff sim, extracted rectifier and bank |
+| Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot, design before the trim | 1.52 uA | | 2.97 uA | at least 0.9 uA | system, clean-clone .ci/run, extracted rectifier and bank |
+| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20, design before the trim | | 0.722 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run, extracted rectifier and bank |
+| Delivered current, mismatch | tt, 3 samples, design before the trim | 1.89 uA | | 1.94 uA | at least 1.0 uA | system, clean-clone .ci/run, extracted rectifier and bank |
+| Code map, coil 1.0, -18 dBm | tt codes 10 to 20, slow_cold codes 10 to 15, fast_hot codes 13 to 23 | 1.179 uA peak (slow_cold, code 12) | 1.951 uA peak (tt, code 14) | 2.779 uA peak (fast_hot, code 16) | compare error limit: 2.45 mV (slow_cold, code 10), 14.71 mV (tt, code 20), none at fast_hot | make codemap's script and signoff sim at fixed codes, trtol 1, extracted rectifier and bank |
 | Best code, detuned | slow_cold, coil 0.9, code 19 | | 0.632 uA | | at least 0.9 uA (missed) | codemap, signoff sim at fixed codes, extracted rectifier and bank, at ngspice's default trtol, which reads about 10% low; the system run froze at code 20 with 0.722 uA |
-| Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V) | | 1.65 uA (fast_hot) | positive (missed at slow_cold) | make startup, extracted rectifier, schematic bank, 116 nH |
+| Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V, trtol 7, schematic bank, 116 nH) | +25 nA (tt, 0.4 V) | +1.51 uA (fast_hot, 0.3 V) | positive (missed at slow_cold) | make startup's runs, signoff sim, extracted rectifier and bank, trtol 1 unless named |
 | Start-up, detuned | slow_cold, coil 0.9 and 1.1 | -160 nA | | -154 nA | positive (missed) | make startup, extracted rectifier, schematic bank, 116 nH |
 | UVLO rising threshold | three corners, 30 samples each (first cut) | 0.892 V | 0.903 V | 0.911 V | 0.86 to 0.94 V | uvlo, schematic |
 | UVLO hysteresis | three corners, 30 samples each (first cut) | 97.0 mV | 97.8 mV | 105.8 mV | 60 to 120 mV | uvlo, schematic |
