@@ -743,7 +743,8 @@ Start-up from zero
   +2507, +1752, +868, +25, +1040, +2087, +2214, +2102 and +1913 nA (signoff
   sim), so the smallest is +25 nA at 0.4 V, where the current was still
   rising by 231 nA between the step's last two windows of 200 RF cycles.
-  The slow_cold run at trtol 1 passed the bench's 60-minute limit and
+  At fast_hot the smallest was +1.51 uA (0.3 V), against +1.65 uA at
+  trtol 7. The slow_cold run at trtol 1 passed the bench's 60-minute limit and
   printed nothing, so its figure is still the one at trtol 7 (-128 nA). The
   limit is now 150 minutes, and the slow_cold and detuned runs at trtol 1
   were not run again.
