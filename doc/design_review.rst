@@ -159,8 +159,8 @@ where one exists.
        start level is held 1.8 us after sense_en, at the hand-off to the
        first trial.
      - System bench, row ``start_hold`` (held level minus vsense at the end
-       of the start phase, within 0.3 mV), -0.002 to 0.015 mV at tt (four
-       runs) and fast_hot.
+       of the start phase, within 0.3 mV), 0.045 mV at tt and 0.069 mV at
+       fast_hot with the trim search (-0.002 to 0.015 mV before it).
    * - R14
      - medium
      - An arm that turns off leaves its drain at 0 V, and the drain
