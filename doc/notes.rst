@@ -403,7 +403,9 @@ Code map read low at the default time-step tolerance
   close to converged. The code map now sets trtol=1. The code map figures at slow_cold
   in section 3 were made at trtol 7 and read low in the same way. The
   rectifier's own bench (rectifier_match) runs at the default too; its row
-  is met at 1.49 uA, so it errs low.
+  is met at 1.49 uA, so it errs low. At trtol 1 it gave 1.487 uA at
+  slow_cold (signoff sim, extracted rectifier), the same figure, so it keeps
+  the default and its shorter runs, which CI runs six times.
 
 Compare bench edges and steps
   The first version of the bench timed the decision on its first trial

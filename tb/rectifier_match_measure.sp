@@ -8,9 +8,7 @@
 * constants plot, because each tran opens a plot of its own.
 
 .control
-* trtol=1 is what ngspice sets in the system bench, where the d_cosim
-* instance lowers it from 7; at 7 the delivered current read about 10% low.
-option method=gear reltol=1e-4 trtol=1
+option method=gear reltol=1e-4
 save i(Vload)
 
 * ---------------------------------------------------------------- search settings
