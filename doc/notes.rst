@@ -198,8 +198,9 @@ Compare first-cut failures
   before the latch reset and put decision charge on vsense, so it is gated
   by a NOR with the latch clock. An nMOS dummy on the hold node leaked 86 pA
   through its gate oxide at fast_hot and was removed. A wider held-side input
-  device moved the trip the wrong way, so the tie skew is a 0.2% larger boost
-  capacitor on the hold side.
+  device moved the trip the wrong way, so the tie skew was a 0.2% larger
+  boost capacitor on the hold side, until the trim's one-code skew replaced
+  it (section 3, compare offset trim).
 
 Off-drain hold through rhigh
   The off-drain hold was first drawn as an rhigh resistor from each drain to
