@@ -429,9 +429,10 @@ Code map run folders not found
 Trim search sampling both sides at one edge
   The first trim search sampled the held side and the live side on the same
   clock edge, track falling as strobe rose, and decided each bit on that
-  strobe. The hold switch's channel charge on its vsense side then reached
-  the live capacitor while the live switch was still closing, so the
-  search calibrated an offset that the trials never see. At fast_hot with
+  strobe. The two switches then open within a gate delay of each other,
+  and the charge that each puts on vsense can still reach the other side,
+  which is the likely reason that the search calibrated an offset that the
+  trials never see (the coupling itself was not traced). At fast_hot with
   vsense at 0.4 V it ended at code 14, where the first trial's trip point
   lay 1.19 mV below a tie, about two codes off (signoff sim, schematic
   block). The search now samples the held side one clock before each trim

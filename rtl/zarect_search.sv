@@ -88,7 +88,8 @@ module zarect_search #(
 
         // Track the start level for three clocks. The hold shares its
         // power-up charge with vsense while the bleed settles the replica, so
-        // the level is held only at the end of the start phase.
+        // the trim search starts only then, and the start level is held at
+        // its hand-off to the climb.
         PRIME: begin
           step     <= step + 3'd1;
           sense_en <= 1'b1;
@@ -104,8 +105,8 @@ module zarect_search #(
         // the held side is sampled, the live side one clock later at the
         // strobe, and the bit is decided as the strobe falls. Both sample the
         // same vsense, so every strobe judges a tie with the trials' timing.
-        // Sampling both at one edge instead let the hold switch's charge reach
-        // the live side and read up to 2 mV off at fast_hot. The skew is added
+        // Sampling both sides at one edge instead ended about two codes off at
+        // fast_hot, where the switches' charge is largest. The skew is added
         // after the search so that the search cannot cancel it. Here step is
         // one above the bit under test, and 0 once bit 0 is set.
         TRIM: begin
