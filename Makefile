@@ -90,9 +90,10 @@ codemap: rtl
 # The configurations run side by side, each into its own log, which is
 # printed whole once all have ended. signoff starts its runs in row order,
 # so with one job a core the longest detuned climb waited for the first
-# wave of system runs. Twelve jobs start every system run but the last at once,
-# and the machine's cores are shared among them.
-SIGNOFF_JOBS ?= 12
+# wave of system runs, and with twelve the thirteenth system run (the -10 dBm
+# one) started only when the first had ended. Sixteen jobs start all thirteen
+# at once, and the machine's cores are shared among them.
+SIGNOFF_JOBS ?= 16
 
 signoff: rtl layout
 	@mkdir -p $(BUILD)/logs

@@ -472,6 +472,39 @@ Climb short of a small step after the trim
   not fail make test. Such a step is also under the compare error limit of
   1.5 mV, which the code map sets for the circuit.
 
+CI time with the trim
+  The trim search adds 1.3 us to each of the 13 system runs, and the
+  clean-clone CI runs of the trim's commits passed the CI's 120 minutes (the
+  last landed commit took 5323 s). In the system bench the coil sets the
+  step: at reltol 1e-4, with the trtol of 1 that ngspice takes for XSPICE
+  devices, the error allowed on its flux gives about 17 ps. A plain ngspice
+  run of the tt deck to 1.2 us took 72,055 accepted and 26,304 rejected
+  steps, 292,781 Newton iterations and 18 minutes of CPU, four fifths of it
+  in loading the devices. Tried on the same run, with the rf amplitude read
+  over its last 0.1 us:
+
+  - xtrtol=7 (ngspice's own trtol for XSPICE devices) with a 20 ps and a
+    10 ps step limit: both stopped with "timestep too small" at a
+    dac_bridge output, at 0.10 us and 0.50 us.
+  - Gear at reltol 2e-4: 18% fewer iterations, the rf amplitude 0.36% lower
+    than at 1e-4.
+  - Trapezoidal at reltol 1e-4: 29% fewer iterations, the rf amplitude
+    0.33% higher than Gear's. Gear's error halves with its tolerance, so
+    its converged amplitude lies 0.36% above its figure at 1e-4, within
+    0.05% of the trapezoidal one: Gear damped the match.
+  - KLU in place of the default solver, on a run to 0.4 us: the same steps
+    and iterations and the same figures to four digits, the factor time
+    halved, 5% less CPU in all.
+
+  The system bench now integrates with the trapezoidal rule and factors
+  with KLU. Full system runs at trapezoidal (signoff sim, section 3) froze at
+  the same codes and trim codes as with Gear and took 30% less CPU at tt and
+  15% less at fast_hot, and their delivered currents read 1.9% to 2.3%
+  higher. The other benches keep Gear, because their steps are held by a
+  fixed step limit. make test also starts sixteen sign-off jobs in place of
+  twelve, so that the thirteenth system run (the -10 dBm one) no longer
+  waits for the first to end.
+
 3. Revision 2 records
 =====================
 
@@ -1349,7 +1382,9 @@ System runs with the trim
   Both froze at the codes of the runs without the trim, 1.3 us later, and
   counted as many clk_g rises as logic clocks (36 and 28) with none while
   uvlo_ok was low. The slow_cold runs were stopped before their end, when
-  the clean-clone CI run needed the cores; that CI run gives their figures.
+  the clean-clone CI run needed the cores. That CI run and the CI run of
+  the same commits did not end within CI's time limit, so no slow_cold
+  figure with the trim came from them.
 
   A change that moved the sense detector's hold and filter into a
   subcircuit of their own, so that the compare bench could share them,
@@ -1359,3 +1394,70 @@ System runs with the trim
   small" at a dac_bridge output) in all three slow_cold runs of a CI run.
   The change was reverted, and the compare bench keeps its copy of the
   network's values.
+
+System runs with trapezoidal integration
+  The runs below are of the design with the trim, with the system bench
+  integrating by the trapezoidal rule (section 2, CI time with the trim),
+  before KLU was added (signoff sim at one corner and point, no mismatch,
+  -18 dBm unless named, extracted rectifier and bank). CPU times are for one
+  thread, with up to thirteen other runs sharing the machine's eight cores.
+  Gear figures are those of the runs above and of the clean-clone CI run of
+  commit f26a1dd (tt, coil 0.9).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, coil
+       - Delivered
+       - Gear
+       - Frozen code
+       - Trials
+       - Trim code
+       - Calibration
+       - Held start error
+       - CPU
+     * - tt, 1.0
+       - 2.001 uA
+       - 1.956 uA
+       - 14
+       - 4
+       - 16
+       - 3.59 us
+       - 0.044 mV
+       - 48 min
+     * - fast_hot, 1.0
+       - 2.822 uA
+       - 2.769 uA
+       - 16
+       - 2
+       - 16
+       - 2.79 us
+       - 0.068 mV
+       - 40 min
+     * - tt, 0.9
+       - 1.574 uA
+       - 1.538 uA
+       - 23
+       - 8
+       - 16
+       - 5.19 us
+       - 0.013 mV
+       - 50 min
+     * - tt, 1.0, -10 dBm
+       - 17.34 uA
+       -
+       - 12
+       - 6
+       - 16
+       - 4.39 us
+       - 0.143 mV
+       - 50 min
+
+  Every run froze at the code that the Gear run froze at, counted as many
+  clk_g rises as logic clocks, and none while uvlo_ok was low. The -10 dBm
+  run gives 17.3% efficiency against the stretch figure of 30%; no earlier
+  -10 dBm system run in these notes printed a figure. In the tt and fast_hot runs the
+  delivered current read 0.2 us after the freeze was 1.1% under the figure
+  read 0.5 us after it, and 0.35 us after it 0.3% under, so the bench keeps
+  its 0.5 us. The slow_cold runs at coil 1.0 and 1.1 and the fast_hot run at
+  coil 0.9 had not ended when the clean-clone CI run was started.

@@ -7,6 +7,10 @@ zarect system bench, release, search and delivered current
 .include cells/zarect_top.sp
 .include tb/bench_bias.sp
 
+* KLU factors the matrix in half the time of the default solver and gives
+* the same steps; the bench runs no .noise, which KLU breaks.
+.options klu
+
 .param coil=1.0 pav_dbm=-18
 .param frf=915e6
 .param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}

@@ -60,20 +60,23 @@ every bench that carries them simulates their extraction, with the sense
 detector, compare and UVLO still schematic. The system figures come from
 `signoff sim` runs of the present design at one corner without mismatch
 (drawn rectifier and bank, 113 nH, the compare's trim), except where a row
-says that it comes from the design before the trim; the clean
+says that it comes from the design before the trim, whose runs used Gear; the clean
 CI run of this design prints the rest, mismatch included. The system bench
-integrates with Gear at a 50 ps step, which read a rectifier run 10% low
-against a 10 ps step (design notes, section 2). No figure includes the
+integrates with the trapezoidal rule, which reads the match's amplitude
+without the numerical damping of Gear's (design notes, section 2, CI time
+with the trim); the other benches use Gear. No figure includes the
 search logic's own supply current, because its gate netlist does not run
 on the kit's cell SPICE yet.
 
 | Figure | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14, trim code 16 | | 1.96 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
-| Delivered current, fast_hot | coil 1.0, frozen at code 16, trim code 16 | | 2.77 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
+| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14, trim code 16 | | 2.00 uA | | at least 1.0 uA | system, signoff sim, trapezoidal, extracted rectifier and bank |
+| Delivered current, fast_hot | coil 1.0, frozen at code 16, trim code 16 | | 2.82 uA | | at least 1.0 uA | system, signoff sim, trapezoidal, extracted rectifier and bank |
+| Delivered current, detuned | tt, coil 0.9, frozen at code 23 after 8 trials, trim code 16 | | 1.57 uA | | at least 0.9 uA | system, signoff sim, trapezoidal, extracted rectifier and bank |
+| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.3 uA at code 12 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, signoff sim, trapezoidal, extracted rectifier and bank |
 | Delivered current, slow_cold | coil 1.0, frozen at code 12, design before the trim | | 1.18 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
-| Calibration time | tt and fast_hot runs above, trim search included | 2.79 us | | 3.59 us | at most 12 us | system, signoff sim, extracted rectifier and bank |
-| Held start level minus vsense | tt and fast_hot runs above | 0.045 mV | | 0.069 mV | within 0.3 mV (R13) | system, signoff sim, extracted rectifier and bank |
+| Calibration time | runs above, trim search included | 2.79 us | | 5.19 us (tt, coil 0.9) | at most 12 us | system, signoff sim, trapezoidal, extracted rectifier and bank |
+| Held start level minus vsense | runs above | 0.013 mV | | 0.143 mV (-10 dBm) | within 0.3 mV (R13) | system, signoff sim, trapezoidal, extracted rectifier and bank |
 | clk_g rises while uvlo_ok is low | runs above | | 0 | | none (R16) | system, signoff sim, extracted rectifier and bank |
 | Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 13 trials, design before the trim | | 1.56 uA | | at least 0.9 uA | system, signoff sim, extracted rectifier and bank |
 | Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot, design before the trim | 1.52 uA | | 2.97 uA | at least 0.9 uA | system, clean-clone .ci/run, extracted rectifier and bank |
@@ -135,19 +138,21 @@ the known-answer cases of the bench measurements and the code map), then
 records too long or too wide for CI, whose results are kept in the design
 notes.
 
-The system bench is the longest run. With the trim search, which adds
-1.3 us to every run, it took about 68 minutes of CPU on one thread at tt
-with the coil at nominal for 4.6 us of simulated time and four trials
-(signoff sim, extracted rectifier and bank, with up to ten other runs
-sharing the machine's eight cores), against 43 minutes for 3.3 us before
-the trim. The configuration has 13 system runs, and the detuned climb at
-slow_cold with the coil at 1.1 (13 trials) is the longest. The last landed
-commit passed CI in 5323 s, and a clean-clone `.ci/run` of the commit
-before it took 6533 s here, because signoff starts its runs in row order,
-one a core, and that climb waited for the first wave of system runs. `make test` therefore
-starts twelve sign-off jobs at once (SIGNOFF_JOBS in the Makefile), which
-puts every system run but the last on the cores from the start. A CI run
-that passes prints its own wall-clock time as its last line.
+The system bench is the longest run. The configuration has 13 system runs,
+and the trim search adds 1.3 us to each. With Gear integration a run at tt
+with the coil at nominal took about 68 minutes of CPU on one thread for
+4.6 us of simulated time and four trials, and the clean-clone CI runs of the
+design passed CI's 120 minutes (the last landed commit took 5323 s). With
+the trapezoidal rule the same run took 48 minutes (signoff sim, extracted
+rectifier and bank, with up to thirteen other runs sharing the machine's
+eight cores), and KLU takes about 5% more off. Of the other benches,
+sense_step and compare took 74 and 67 minutes of CPU over all their runs,
+and each of the three sense runs over 19 minutes (signoff sim of each
+bench at every point, stopped for sense). signoff starts its runs in row
+order, so `make test` starts sixteen sign-off jobs at once (SIGNOFF_JOBS in
+the Makefile), which puts all thirteen system runs on the cores from the
+start. A CI run that passes prints its own wall-clock time as its last
+line.
 
 ## 5. Sign-off
 
