@@ -46,6 +46,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 test-measure:
 	tclsh tests/measure_tests.tcl
 	tclsh tests/codemap_tests.tcl
+	tclsh tests/fit_tests.tcl
 
 # The logic bench of signoff/zarect.toml: the reset test in Icarus, whose
 # unknown_outputs line is the figure.
