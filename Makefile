@@ -8,8 +8,12 @@ IVERILOG := iverilog -g2012
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := $(BUILD)/layout/zarect_rectifier.gds $(BUILD)/layout/zarect_bank.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/$(BUILD)/flow
+FLOW_DONE := $(FLOW_WORK)/results/ihp-sg13g2/zarect_search/base/6_final.odb
+FLOW_SRC  := rtl/zarect_search.sv $(wildcard flow/*)
 
-.PHONY: all rtl layout sim test test-logic test-measure logic-figures signoff pending uvlo-slow codemap startup clean
+.PHONY: all rtl layout flow flow-figures sim test test-logic test-measure logic-figures signoff pending uvlo-slow codemap startup clean
 
 all: rtl
 
@@ -32,6 +36,21 @@ test-logic: $(BUILD)/rtl/search_tb.vvp $(BUILD)/rtl/reset_tb.vvp
 	vvp -n $(BUILD)/rtl/search_tb.vvp
 	vvp -n $(BUILD)/rtl/reset_tb.vvp
 
+# ---------------------------------------------------------------- logic flow
+# The kit's stock OpenROAD flow on the search logic, one thread, into
+# build/flow, and its worst slack over the slow and fast corners.
+flow: $(FLOW_DONE)
+
+$(FLOW_DONE): $(FLOW_SRC)
+	@rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
+	  ZARECT_ROOT=$(CURDIR) NUM_CORES=1 > $(FLOW_WORK)/flow.log 2>&1 || \
+	  { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
+
+flow-figures: flow
+	@FLOW_HOME=$(FLOW_HOME) tclsh tools/flow_figures.tcl $(FLOW_WORK)
+
 # ---------------------------------------------------------------- layout
 layout: $(LAYOUTS)
 
@@ -47,6 +66,7 @@ test-measure:
 	tclsh tests/measure_tests.tcl
 	tclsh tests/codemap_tests.tcl
 	tclsh tests/fit_tests.tcl
+	tclsh tests/flow_tests.tcl
 
 # The logic bench of signoff/zarect.toml: the reset test in Icarus, whose
 # unknown_outputs line is the figure.

@@ -1461,3 +1461,16 @@ System runs with trapezoidal integration
   read 0.5 us after it, and 0.35 us after it 0.3% under, so the bench keeps
   its 0.5 us. The slow_cold runs at coil 1.0 and 1.1 and the fast_hot run at
   coil 0.9 had not ended when the clean-clone CI run was started.
+
+Search logic through the stock flow
+  make flow-figures runs the kit's stock OpenROAD flow on zarect_search
+  (SystemVerilog read by slang, both Liberty corners repaired, 100 ns clock,
+  0.5 ns uncertainty, 20% port budgets, 5% derate) and then times the
+  routed design one corner at a time with its extracted parasitics. It
+  gave 77.45 ns of setup slack (slow, 1.08 V, 125 C), 0.072 ns of hold slack
+  (fast, 1.32 V, -40 C) and no violation after detailed routing, with 334
+  instances and 5213 um2 of cells. The platform's own routing tracks miss
+  the cells' pin grid, and the first run spent 17 minutes in global
+  routing; with tracks of 0.48 um by 0.42 um on Metal1 to Metal5 and a
+  layer adjustment of 0.3 it took 87 s on the shared machine. The flow is not a
+  bench of signoff/zarect.toml yet, so its rows stay in signoff/pending.

@@ -136,7 +136,10 @@ the known-answer cases of the bench measurements, the code map and the diode fit
 `signoff run` on every configuration in `signoff/`, then prints
 `signoff/pending`. `make startup`, `make uvlo-slow` and `make codemap` run
 records too long or too wide for CI, whose results are kept in the design
-notes.
+notes. `make flow-figures` takes the search logic through the kit's stock
+OpenROAD flow (flow/, one thread, into build/flow) and prints its worst
+setup and hold slack over the slow and fast corners and its routing
+violations.
 
 The system bench is the longest run. The configuration has 13 system runs,
 and the trim search adds 1.3 us to each. With Gear integration a run at tt
