@@ -1468,8 +1468,8 @@ Search logic through the stock flow
   0.5 ns uncertainty, 20% port budgets, 5% derate) and then times the
   routed design one corner at a time with its extracted parasitics. It
   gave 77.45 ns of setup slack (slow, 1.08 V, 125 C), 0.072 ns of hold slack
-  (fast, 1.32 V, -40 C) and no violation after detailed routing, with 334
-  instances and 5213 um2 of cells. The platform's own routing tracks miss
+  (fast, 1.32 V, -40 C) and no violation after detailed routing, with 331
+  cells (35 of them registers) in 5164 um2, fill aside. The platform's own routing tracks miss
   the cells' pin grid, and the first run spent 17 minutes in global
   routing; with tracks of 0.48 um by 0.42 um on Metal1 to Metal5 and a
   layer adjustment of 0.3 it took 87 s on the shared machine. The flow is not a
