@@ -1452,6 +1452,24 @@ System runs with trapezoidal integration
        - 4.39 us
        - 0.143 mV
        - 50 min
+     * - slow_cold, 1.0
+       - 1.221 uA
+       - 1.184 uA, before the trim
+       - 12
+       - 6
+       - 16
+       - 4.39 us
+       - 0.003 mV
+       - 76 min
+     * - fast_hot, 0.9
+       - 2.512 uA
+       - 2.452 uA at code 25, before the trim
+       - 26
+       - 11
+       - 16
+       - 6.40 us
+       - 0.059 mV
+       - 77 min
 
   Every run froze at the code that the Gear run froze at, counted as many
   clk_g rises as logic clocks, and none while uvlo_ok was low. The -10 dBm
@@ -1459,8 +1477,13 @@ System runs with trapezoidal integration
   -10 dBm system run in these notes printed a figure. In the tt and fast_hot runs the
   delivered current read 0.2 us after the freeze was 1.1% under the figure
   read 0.5 us after it, and 0.35 us after it 0.3% under, so the bench keeps
-  its 0.5 us. The slow_cold runs at coil 1.0 and 1.1 and the fast_hot run at
-  coil 0.9 had not ended when the clean-clone CI run was started.
+  its 0.5 us. The slow_cold and fast_hot coil 0.9 runs shared the machine
+  with a clean-clone CI run for their last half hour. At slow_cold the
+  trapezoidal run took 14.4 CPU-minutes per microsecond simulated, against
+  10.7 at tt and 10.9 at fast_hot, while the Gear runs before the trim took
+  11.6 at slow_cold and 15.2 at tt, so at slow_cold the trapezoidal rule
+  may not save time. The slow_cold run with the coil at 1.1 had not frozen
+  after 94 CPU-minutes when these notes were written.
 
 Search logic through the stock flow
   make flow-figures runs the kit's stock OpenROAD flow on zarect_search
