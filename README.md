@@ -74,9 +74,9 @@ on the kit's cell SPICE yet.
 | Delivered current, fast_hot | coil 1.0, frozen at code 16, trim code 16 | | 2.82 uA | | at least 1.0 uA | system, signoff sim, trapezoidal, extracted rectifier and bank |
 | Delivered current, detuned | tt, coil 0.9, frozen at code 23 after 8 trials, trim code 16 | | 1.57 uA | | at least 0.9 uA | system, signoff sim, trapezoidal, extracted rectifier and bank |
 | Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.3 uA at code 12 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, signoff sim, trapezoidal, extracted rectifier and bank |
-| Delivered current, slow_cold | coil 1.0, frozen at code 12, design before the trim | | 1.18 uA | | at least 1.0 uA | system, signoff sim, extracted rectifier and bank |
-| Calibration time | runs above, trim search included | 2.79 us | | 5.19 us (tt, coil 0.9) | at most 12 us | system, signoff sim, trapezoidal, extracted rectifier and bank |
-| Held start level minus vsense | runs above | 0.013 mV | | 0.143 mV (-10 dBm) | within 0.3 mV (R13) | system, signoff sim, trapezoidal, extracted rectifier and bank |
+| Delivered current, slow_cold | coil 1.0, frozen at code 12 after 6 trials, trim code 16 | | 1.22 uA | | at least 1.0 uA | system, signoff sim, trapezoidal, extracted rectifier and bank |
+| Calibration time | runs above and fast_hot with the coil at 0.9 (2.51 uA, code 26, 11 trials), trim search included | 2.79 us | | 6.40 us (fast_hot, coil 0.9) | at most 12 us | system, signoff sim, trapezoidal, extracted rectifier and bank |
+| Held start level minus vsense | runs above | 0.003 mV | | 0.143 mV (-10 dBm) | within 0.3 mV (R13) | system, signoff sim, trapezoidal, extracted rectifier and bank |
 | clk_g rises while uvlo_ok is low | runs above | | 0 | | none (R16) | system, signoff sim, extracted rectifier and bank |
 | Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 13 trials, design before the trim | | 1.56 uA | | at least 0.9 uA | system, signoff sim, extracted rectifier and bank |
 | Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot, design before the trim | 1.52 uA | | 2.97 uA | at least 0.9 uA | system, clean-clone .ci/run, extracted rectifier and bank |
