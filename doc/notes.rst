@@ -496,8 +496,9 @@ CI time with the trim
     and iterations and the same figures to four digits, the factor time
     halved, 5% less CPU in all.
 
-  The system bench now integrates with the trapezoidal rule and factors
-  with KLU. Full system runs at trapezoidal (signoff sim, section 3) froze at
+  The system bench now integrates with the trapezoidal rule at tt and
+  fast_hot, Gear at slow_cold (section 3, system runs with trapezoidal
+  integration), and factors with KLU. Full system runs at trapezoidal (signoff sim, section 3) froze at
   the same codes and trim codes as with Gear and took 30% less CPU at tt and
   15% less at fast_hot, and their delivered currents read 1.9% to 2.3%
   higher. The other benches keep Gear, because their steps are held by a
@@ -1483,7 +1484,13 @@ System runs with trapezoidal integration
   10.7 at tt and 10.9 at fast_hot, while the Gear runs before the trim took
   11.6 at slow_cold and 15.2 at tt, so at slow_cold the trapezoidal rule
   may not save time. The slow_cold run with the coil at 1.1 had not frozen
-  after 94 CPU-minutes when these notes were written.
+  after 94 CPU-minutes when it was stopped. That run is the longest of CI,
+  and its cores are shared with twelve others for most of it, so the system
+  bench now takes Gear at slow_cold (where vctl is 0.78 V) and the
+  trapezoidal rule at tt and fast_hot. The slow_cold figures then read
+  about 2% low, as Gear read at tt, which errs towards failing the current
+  rows. No clean-clone CI run of this choice had ended when these notes
+  were written.
 
 Search logic through the stock flow
   make flow-figures runs the kit's stock OpenROAD flow on zarect_search
