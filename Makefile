@@ -112,9 +112,10 @@ codemap: rtl
 # printed whole once all have ended. signoff starts its runs in row order,
 # so with one job a core the longest detuned climb waited for the first
 # wave of system runs, and with twelve the thirteenth system run (the -10 dBm
-# one) started only when the first had ended. Sixteen jobs start all thirteen
-# at once, and the machine's cores are shared among them.
-SIGNOFF_JOBS ?= 16
+# one) started only when the first had ended. Thirteen jobs start all
+# thirteen at once, and the other benches take a job as each one ends, so
+# that they do not share the cores with the longest climbs from the start.
+SIGNOFF_JOBS ?= 13
 
 signoff: rtl layout
 	@mkdir -p $(BUILD)/logs

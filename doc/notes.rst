@@ -498,13 +498,14 @@ CI time with the trim
 
   The system bench now integrates with the trapezoidal rule at tt and
   fast_hot, Gear at slow_cold (section 3, system runs with trapezoidal
-  integration), and factors with KLU. Full system runs at trapezoidal (signoff sim, section 3) froze at
-  the same codes and trim codes as with Gear and took 30% less CPU at tt and
-  15% less at fast_hot, and their delivered currents read 1.9% to 2.3%
-  higher. The other benches keep Gear, because their steps are held by a
-  fixed step limit. make test also starts sixteen sign-off jobs in place of
-  twelve, so that the thirteenth system run (the -10 dBm one) no longer
-  waits for the first to end.
+  integration), and factors with KLU. Full system runs at trapezoidal
+  (signoff sim, section 3) froze at the same codes and trim codes as with
+  Gear and took 30% less CPU at tt and 15% less at fast_hot, and their
+  delivered currents read 1.9% to 2.3% higher. The other benches keep Gear,
+  because their steps are held by a fixed step limit. make test also runs
+  thirteen sign-off jobs at a time in place of twelve, so that the
+  thirteenth system run (the -10 dBm one) no longer waits for the first to
+  end, and the other benches start only as system runs end.
 
 3. Revision 2 records
 =====================

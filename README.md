@@ -153,9 +153,9 @@ eight cores), and KLU takes about 5% more off. Of the other benches,
 sense_step and compare took 74 and 67 minutes of CPU over all their runs,
 and each of the three sense runs over 19 minutes (signoff sim of each
 bench at every point, stopped for sense). signoff starts its runs in row
-order, so `make test` starts sixteen sign-off jobs at once (SIGNOFF_JOBS in
+order, so `make test` runs thirteen sign-off jobs at a time (SIGNOFF_JOBS in
 the Makefile), which puts all thirteen system runs on the cores from the
-start. A CI run that passes prints its own wall-clock time as its last
+start and the other benches after them. A CI run that passes prints its own wall-clock time as its last
 line.
 
 ## 5. Sign-off
