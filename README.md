@@ -133,9 +133,9 @@ The start code is the parameter START_CODE of `rtl/zarect_search.sv` (16).
 (build/layout). `make sim` runs the system bench at tt with the coil at
 nominal and -18 dBm, and prints the frozen code and the delivered current.
 `make test` runs the project's own tests (the logic benches in Icarus and
-the known-answer cases of the bench measurements, the code map and the diode fit), then
-`signoff run` on every configuration in `signoff/`, then prints
-`signoff/pending`. `make startup`, `make uvlo-slow` and `make codemap` run
+the known-answer cases of the bench measurements, the code map, the diode
+fit and the flow's figures), then `signoff run` on every configuration in
+`signoff/`, then prints `signoff/pending`. `make startup`, `make uvlo-slow` and `make codemap` run
 records too long or too wide for CI, whose results are kept in the design
 notes. `make flow-figures` takes the search logic through the kit's stock
 OpenROAD flow (flow/, one thread, into build/flow) and prints its worst
