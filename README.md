@@ -81,7 +81,7 @@ on the kit's cell SPICE yet.
 | clk_g rises while uvlo_ok is low | runs above | | 0 | | none (R16) | system, signoff sim, extracted rectifier and bank |
 | Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 13 trials, design before the trim | | 1.56 uA | | at least 0.9 uA | system, signoff sim, extracted rectifier and bank |
 | Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot, design before the trim | 1.52 uA | | 2.97 uA | at least 0.9 uA | system, clean-clone .ci/run, extracted rectifier and bank |
-| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20, design before the trim | | 0.722 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run, extracted rectifier and bank |
+| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20, trim code 16 | | 0.753 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run of commit d69f995, trapezoidal, extracted rectifier and bank |
 | Delivered current, mismatch | tt, 3 samples, design before the trim | 1.89 uA | | 1.94 uA | at least 1.0 uA | system, clean-clone .ci/run, extracted rectifier and bank |
 | Code map, coil 1.0, -18 dBm | tt codes 10 to 20, slow_cold codes 10 to 15, fast_hot codes 13 to 23 | 1.179 uA peak (slow_cold, code 12) | 1.951 uA peak (tt, code 14) | 2.779 uA peak (fast_hot, code 16) | compare error limit: 2.45 mV (slow_cold, code 10), 14.71 mV (tt, code 20), none at fast_hot | make codemap's script and signoff sim at fixed codes, trtol 1, extracted rectifier and bank |
 | Best code, detuned | slow_cold, coil 0.9, code 19 | | 0.632 uA | | at least 0.9 uA (missed) | codemap, signoff sim at fixed codes, extracted rectifier and bank, at ngspice's default trtol, which reads about 10% low; the system run froze at code 20 with 0.722 uA |
