@@ -496,9 +496,8 @@ CI time with the trim
     and iterations and the same figures to four digits, the factor time
     halved, 5% less CPU in all.
 
-  The system bench now integrates with the trapezoidal rule at tt and
-  fast_hot, Gear at slow_cold (section 3, system runs with trapezoidal
-  integration), and factors with KLU. Full system runs at trapezoidal
+  The system bench now integrates with the trapezoidal rule and factors
+  with KLU. Full system runs at trapezoidal
   (signoff sim, section 3) froze at the same codes and trim codes as with
   Gear and took 30% less CPU at tt and 15% less at fast_hot, and their
   delivered currents read 1.9% to 2.3% higher. The other benches keep Gear,
@@ -1480,18 +1479,15 @@ System runs with trapezoidal integration
   delivered current read 0.2 us after the freeze was 1.1% under the figure
   read 0.5 us after it, and 0.35 us after it 0.3% under, so the bench keeps
   its 0.5 us. The slow_cold and fast_hot coil 0.9 runs shared the machine
-  with a clean-clone CI run for their last half hour. At slow_cold the
-  trapezoidal run took 14.4 CPU-minutes per microsecond simulated, against
-  10.7 at tt and 10.9 at fast_hot, while the Gear runs before the trim took
-  11.6 at slow_cold and 15.2 at tt, so at slow_cold the trapezoidal rule
-  may not save time. The slow_cold run with the coil at 1.1 had not frozen
-  after 94 CPU-minutes when it was stopped. That run is the longest of CI,
-  and its cores are shared with twelve others for most of it, so the system
-  bench now takes Gear at slow_cold (where vctl is 0.78 V) and the
-  trapezoidal rule at tt and fast_hot. The slow_cold figures then read
-  about 2% low, as Gear read at tt, which errs towards failing the current
-  rows. No clean-clone CI run of this choice had ended when these notes
-  were written.
+  with a clean-clone CI run for their last hour and a half, about 22 jobs
+  on eight cores, and read 14.4 CPU-minutes per simulated microsecond
+  against 10.7 for the tt run. In the CI run itself (13 system runs and a
+  few others on the same cores) the same decks took 9.0 CPU-minutes a
+  microsecond at tt, 9.2 at fast_hot and 9.2 to 9.3 at slow_cold, so the
+  difference came from the heavier sharing, not from the corner. A short
+  change that took Gear at slow_cold on the strength of the first figures
+  was reverted for that reason. CPU times in these notes are only compared
+  between runs that shared the machine alike.
 
 Search logic through the stock flow
   make flow-figures runs the kit's stock OpenROAD flow on zarect_search

@@ -22,10 +22,6 @@ zarect system bench, release, search and delivered current
 .csparam vdd_c={vdd}
 .csparam pav_dbm_c={pav_dbm}
 
-* Gear at slow_cold (vctl 0.78 V), where it took fewer steps than the
-* trapezoidal rule; Gear read the delivered current 2% lower at tt.
-.csparam gear_c={vctl < 0.9 ? 1 : 0}
-
 * ---------------------------------------------------------------- antenna, coil and pad
 * Cpad is the stated 60 fF of bond pad, bond and board terminal on rf.
 Vant    ant      0        sin(0 {vpeak} {frf})

@@ -6,13 +6,8 @@
 * Trapezoidal integration adds no damping to the resonant match: at tt it
 * read the rf amplitude within 0.05% of the value extrapolated from Gear at
 * two tolerances, where Gear read 0.36% low (2% in the delivered current),
-* and it takes fewer steps there (design notes, section 2, CI time with the
-* trim). The deck chooses Gear where that is faster.
-if gear_c > 0.5
-  option method=gear reltol=1e-4
-else
-  option method=trap reltol=1e-4
-end
+* and it takes fewer steps (design notes, section 2, CI time with the trim).
+option method=trap reltol=1e-4
 save i(Vload) v(vstore) v(rf) v(xdut.uvlo_ok) v(xdut.run) v(xdut.strobe) v(xdut.clk_g)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.vsense)
 + v(xdut.track) v(xdut.xcore.xcompare.held)

@@ -9,7 +9,6 @@ system measurement case, release but no freeze
 .csparam frf_c={frf}
 .csparam vdd_c={vdd}
 .csparam pav_dbm_c={pav_dbm}
-.csparam gear_c=0
 
 * ---------------------------------------------------------------- stand-in front end
 * The same waveforms as the freeze case, but run never falls.

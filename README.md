@@ -61,11 +61,10 @@ detector, compare and UVLO still schematic. The system figures come from
 `signoff sim` runs of the present design at one corner without mismatch
 (drawn rectifier and bank, 113 nH, the compare's trim), except where a row
 says that it comes from the design before the trim, whose runs used Gear; the clean
-CI run of this design prints the rest, mismatch included. At tt and
-fast_hot the system bench integrates with the trapezoidal rule, which reads
-the match's amplitude without the numerical damping of Gear's, and at
-slow_cold with Gear, which is faster there and reads about 2% low (design
-notes, section 2, CI time with the trim); the other benches use Gear. No figure includes the
+CI run of this design prints the rest, mismatch included. The system bench
+integrates with the trapezoidal rule, which reads the match's amplitude
+without the numerical damping of Gear's (design notes, section 2, CI time
+with the trim); the other benches use Gear. No figure includes the
 search logic's own supply current, because its gate netlist does not run
 on the kit's cell SPICE yet.
 
