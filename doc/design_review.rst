@@ -104,8 +104,8 @@ what it showed in the run named in section 2 of the README.
        README. With the trim the 13 system runs take 40 to over 90
        CPU-minutes each, far over the 30-minute aim, and the slow_cold climb
        with the coil at 1.1 (13 trials) is the longest. The system bench
-       integrates by the trapezoidal rule at tt and fast_hot and by Gear at
-       slow_cold, factors with KLU, and runs 13 at a time, first.
+       integrates by the trapezoidal rule, factors with KLU, and runs 13 at
+       a time, first.
    * - R10
      - medium
      - The UVLO split uses 39.6 of the 40 mV before delay, lag and leakage
