@@ -148,7 +148,10 @@ with the coil at nominal took about 68 minutes of CPU on one thread for
 design passed CI's 120 minutes (the last landed commit took 5323 s). With
 the trapezoidal rule the same run took 48 minutes (signoff sim, extracted
 rectifier and bank, with up to thirteen other runs sharing the machine's
-eight cores), and KLU takes about 5% more off. Of the other benches,
+eight cores), and KLU takes about 5% more off. In a clean-clone CI run of
+the trapezoidal bench the system runs took 9.0 to 9.3 CPU-minutes per
+simulated microsecond at every corner: 34 minutes at fast_hot, 40 at tt
+and 49 at slow_cold with the coil at nominal. Of the other benches,
 sense_step and compare took 74 and 67 minutes of CPU over all their runs,
 and each of the three sense runs over 19 minutes (signoff sim of each
 bench at every point, stopped for sense). signoff starts its runs in row
