@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(CURDIR)/$(BUILD)/flow
 FLOW_DONE := $(FLOW_WORK)/results/ihp-sg13g2/zarect_search/base/6_final.odb
-FLOW_SRC  := rtl/zarect_search.sv $(wildcard flow/*)
+FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*))
 
 .PHONY: all rtl layout flow flow-figures sim test test-logic test-measure logic-figures signoff pending uvlo-slow codemap startup clean
 
