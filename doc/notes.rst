@@ -1499,5 +1499,8 @@ Search logic through the stock flow
   cells (35 of them registers) in 5164 um2, fill aside. The platform's own routing tracks miss
   the cells' pin grid, and the first run spent 17 minutes in global
   routing; with tracks of 0.48 um by 0.42 um on Metal1 to Metal5 and a
-  layer adjustment of 0.3 it took 87 s on the shared machine. The flow is not a
-  bench of signoff/zarect.toml yet, so its rows stay in signoff/pending.
+  layer adjustment of 0.3 it took 87 s on the shared machine. The flow is the
+  command bench flow of signoff/zarect.toml, whose rows flow_setup,
+  flow_hold and flow_route it meets with the same figures (signoff sim from
+  an empty build/flow and an empty HOME, 4.4 minutes of wall-clock time,
+  3.8 minutes of CPU).

@@ -106,6 +106,8 @@ on the kit's cell SPICE yet.
 | Compare decision time at the error limit | same runs | 1.4 ns | | 8.4 ns | at most 20 ns | compare, signoff sim, schematic |
 | Compare tracking error after one clock | 3 mV step, same runs | 0.05 mV | | 1.53 mV (slow_cold, 0.78 V, 0.4 V) | within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V) | compare, signoff sim, schematic |
 | Compare input-referred error, trimmed | tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included | | 1.27 mV | | at most 1.5 mV | compare, signoff sim, schematic |
+| Search logic, worst slack | stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock | 0.072 ns hold (fast) | | 77.45 ns setup (slow) | at least 0 ns | flow, signoff sim, routed gate netlist |
+| Search logic, routing violations | same run | | 0 | | none | flow, signoff sim, routed gate netlist |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -139,7 +141,7 @@ records too long or too wide for CI, whose results are kept in the design
 notes. `make flow-figures` takes the search logic through the kit's stock
 OpenROAD flow (flow/, one thread, into build/flow) and prints its worst
 setup and hold slack over the slow and fast corners and its routing
-violations.
+violations, which the bench flow of signoff/zarect.toml judges.
 
 The system bench is the longest run. The configuration has 13 system runs,
 and the trim search adds 1.3 us to each. With Gear integration a run at tt
