@@ -12,8 +12,10 @@ FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(CURDIR)/$(BUILD)/flow
 FLOW_DONE := $(FLOW_WORK)/results/ihp-sg13g2/zarect_search/base/6_final.odb
 FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*))
+MODEL        := model/zarect_model.sv rtl/zarect_search.sv
+MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all rtl layout flow flow-figures sim test test-logic test-measure logic-figures signoff pending uvlo-slow codemap startup clean
+.PHONY: all rtl layout flow flow-figures sim model test test-logic logic-model test-measure logic-figures signoff pending uvlo-slow codemap startup clean
 
 all: rtl
 
@@ -32,9 +34,28 @@ $(BUILD)/rtl/reset_tb.vvp: $(RTL) tests/logic/reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $(RTL) tests/logic/reset_tb.sv -s reset_tb
 
-test-logic: $(BUILD)/rtl/search_tb.vvp $(BUILD)/rtl/reset_tb.vvp
+$(BUILD)/rtl/zarect_model.vvp: $(MODEL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $(MODEL) -s zarect_model
+
+$(BUILD)/rtl/model_tb.vvp: $(MODEL) tests/logic/model_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $(MODEL) tests/logic/model_tb.sv -s model_tb
+
+# The real-number model on the typed-in tt parameters, and the logic bench
+# around it.
+model: $(BUILD)/rtl/zarect_model.vvp
+	vvp -n $(BUILD)/rtl/zarect_model.vvp +params=$(MODEL_PARAMS)
+
+logic-model: $(BUILD)/rtl/model_tb.vvp
+	vvp -n $(BUILD)/rtl/model_tb.vvp +params=$(MODEL_PARAMS)
+
+test-logic: $(BUILD)/rtl/search_tb.vvp $(BUILD)/rtl/reset_tb.vvp $(BUILD)/rtl/model_tb.vvp \
+            $(BUILD)/rtl/zarect_model.vvp
 	vvp -n $(BUILD)/rtl/search_tb.vvp
 	vvp -n $(BUILD)/rtl/reset_tb.vvp
+	vvp -n $(BUILD)/rtl/model_tb.vvp +params=$(MODEL_PARAMS)
+	tclsh tests/model_tests.tcl
 
 # ---------------------------------------------------------------- logic flow
 # The kit's stock OpenROAD flow on the search logic, one thread, into
@@ -69,9 +90,13 @@ test-measure:
 	tclsh tests/flow_tests.tcl
 
 # The logic bench of signoff/zarect.toml: the reset test in Icarus, whose
-# unknown_outputs line is the figure.
-logic-figures: $(BUILD)/rtl/reset_tb.vvp
+# unknown_outputs line is a figure, and the bench around the model, whose
+# failures line is the other. A model bench with failures still prints its
+# count, so only a run that printed none fails here.
+logic-figures: $(BUILD)/rtl/reset_tb.vvp $(BUILD)/rtl/model_tb.vvp
 	@vvp -n $(BUILD)/rtl/reset_tb.vvp
+	@vvp -n $(BUILD)/rtl/model_tb.vvp +params=$(MODEL_PARAMS) > $(BUILD)/rtl/model_tb.log 2>&1; \
+	  grep '^failures = ' $(BUILD)/rtl/model_tb.log || { cat $(BUILD)/rtl/model_tb.log; exit 1; }
 
 # ---------------------------------------------------------------- simulation
 # The system bench at tt, with the frozen code and the delivered current.
