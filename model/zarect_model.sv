@@ -527,7 +527,7 @@ module zarect_model;
     disable fork;
     if (freeze_time < 0.0)
       $fatal(1, "zarect_model: the climb did not freeze within %.0f us", FREEZE_LIMIT / 1000.0);
-    frozen_code = code;
+    #1 frozen_code = code;
 
     // charging step from zero
     min_na = charge_current_na(START_CODE, 0.0);
