@@ -1504,3 +1504,18 @@ Search logic through the stock flow
   flow_hold and flow_route it meets with the same figures (signoff sim from
   an empty build/flow and an empty HOME, 4.4 minutes of wall-clock time,
   3.8 minutes of CPU).
+
+Real-number model
+  model/zarect_model.sv holds the stage equations of model/fit.tcl, the
+  Dickson chain, the replica, the bank with its switches' gate drive from
+  vstore, and the L-match solved for the rf amplitude by bisection. It runs
+  the product logic against a compare with the offset, the trim search and
+  the skew, sweeps all 32 codes, and integrates the charging step from zero.
+  On the parameters typed in for the logic bench at tt (the fit tests'
+  diode, Is 1.922 nA, N 1.15, Rsh 126.4 Mohm, and the drawn bank's tt code 0
+  and LSB) it froze at code 14 after 4 trials, the best code of its own
+  sweep, and delivered 3.715 uA (make model), about twice the transistors'
+  1.95 uA at tt. The diode there is not a fitted tt diode, so the figure
+  judges nothing, and model_error waits for the model bench that fits the
+  diode and the bank at each corner. The model's coil 0.9 and 1.1 cases
+  froze at codes 23 and 6, where the transistor runs froze at 23 and 5 to 6.

@@ -108,6 +108,7 @@ on the kit's cell SPICE yet.
 | Compare input-referred error, trimmed | tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included | | 1.27 mV | | at most 1.5 mV | compare, signoff sim, schematic |
 | Search logic, worst slack | stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock | 0.072 ns hold (fast) | | 77.45 ns setup (slow) | at least 0 ns | flow, signoff sim, routed gate netlist |
 | Search logic, routing violations | same run | | 0 | | none | flow, signoff sim, routed gate netlist |
+| Logic bench around the model | peaks above, below and at both ends, a flat response, a brown-out and the trial limit | | 0 failures of 197 checks | | no failure | logic (make logic-model), model with typed-in tt parameters |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -133,9 +134,12 @@ The start code is the parameter START_CODE of `rtl/zarect_search.sv` (16).
 `make layout` draws the rectifier and the bank in Magic from the kit's device generators
 (build/layout). `make sim` runs the system bench at tt with the coil at
 nominal and -18 dBm, and prints the frozen code and the delivered current.
-`make test` runs the project's own tests (the logic benches in Icarus and
-the known-answer cases of the bench measurements, the code map, the diode
-fit and the flow's figures), then `signoff run` on every configuration in
+`make model` runs the real-number model (model/zarect_model.sv) on a
+parameter file, with its 32-code sweep, its climb through the product logic
+and its charging step from zero. `make test` runs the project's own tests
+(the logic benches in Icarus, one of them around the model, and the
+known-answer cases of the bench measurements, the code map, the diode fit,
+the model's parameter reader and the flow's figures), then `signoff run` on every configuration in
 `signoff/`, then prints `signoff/pending`. `make startup`, `make uvlo-slow` and `make codemap` run
 records too long or too wide for CI, whose results are kept in the design
 notes. `make flow-figures` takes the search logic through the kit's stock
