@@ -1518,4 +1518,5 @@ Real-number model
   1.95 uA at tt. The diode there is not a fitted tt diode, so the figure
   judges nothing, and model_error waits for the model bench that fits the
   diode and the bank at each corner. The model's coil 0.9 and 1.1 cases
-  froze at codes 23 and 6, where the transistor runs froze at 23 and 5 to 6.
+  froze at codes 23 and 6, where the transistor runs at tt froze at 23 and 7
+  (clean-clone CI run of commit d69f995).
