@@ -166,3 +166,28 @@ proc fit::stage {saturation ideality shunt amplitude temp_c} {
     set fundamental [expr {2.0*$saturation*exp(-$vd/$nvt)*$i1 + $amplitude/$shunt}]
     dict create vd $vd rin [expr {$amplitude / $fundamental}]
 }
+
+# ---------------------------------------------------------------- bank
+# One AC point of the admittance on rf, Y = G + jB at frequency f. The
+# capacitance is B / omega and the Q is B / G. A negative B or G means the
+# current's sign or the source was taken the wrong way round, so it fails
+# rather than giving a negative capacitance.
+proc fit::bank {frequency conductance susceptance} {
+    foreach {name value} [list frequency $frequency conductance $conductance \
+                              susceptance $susceptance] {
+        if {![string is double -strict $value]} {
+            error "fit: bank $name is not a number: $value"
+        }
+    }
+    if {$frequency <= 0} {
+        error "fit: bank frequency is not positive: $frequency"
+    }
+    if {$susceptance <= 0} {
+        error "fit: bank susceptance is not positive ($susceptance S), so the node is not capacitive"
+    }
+    if {$conductance <= 0} {
+        error "fit: bank conductance is not positive ($conductance S), so it has no loss to give a Q"
+    }
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    dict create c [expr {$susceptance / $omega}] q [expr {$susceptance / $conductance}]
+}

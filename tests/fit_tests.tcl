@@ -83,6 +83,27 @@ test sweep-missing {a sweep that is not there fails} -body {
     fit::read_sweep [file join $cases fit_absent.txt]
 } -returnCodes error -match glob -result {fit: no sweep at *}
 
+# A 100 fF capacitor in parallel with 10 kohm at 915 MHz: Q is omega R C.
+test bank-known {C and Q of a parallel RC admittance at 915 MHz} -body {
+    set omega [expr {2.0 * acos(-1) * 915e6}]
+    set bank [fit::bank 915e6 [expr {1.0 / 10e3}] [expr {$omega * 100e-15}]]
+    list [close_to [dict get $bank c] 100e-15 1e-9] \
+         [close_to [dict get $bank q] [expr {$omega * 10e3 * 100e-15}] 1e-9]
+} -result {1 1}
+
+test bank-q-value {Q of the same admittance is 5.75, not its inverse} -body {
+    set bank [fit::bank 915e6 1e-4 [expr {2.0 * acos(-1) * 915e6 * 100e-15}]]
+    format %.3f [dict get $bank q]
+} -result 5.749
+
+test bank-sign {an admittance with its sign turned over fails} -body {
+    fit::bank 915e6 -1e-4 [expr {-2.0 * acos(-1) * 915e6 * 100e-15}]
+} -returnCodes error -match glob -result {fit: bank susceptance is not positive*}
+
+test bank-garbled {a word for the susceptance fails} -body {
+    fit::bank 915e6 1e-4 5.7e-4?
+} -returnCodes error -match glob -result {fit: bank susceptance is not a number*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
