@@ -15,7 +15,7 @@ FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*)
 MODEL        := model/zarect_model.sv rtl/zarect_search.sv
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all rtl layout flow flow-figures sim model test test-logic logic-model test-measure logic-figures signoff pending uvlo-slow codemap startup clean
+.PHONY: all rtl layout flow flow-figures sim model test test-logic logic-model test-measure logic-figures signoff pending uvlo-slow codemap startup model-bench clean
 
 all: rtl
 
@@ -131,6 +131,15 @@ startup: rtl layout
 codemap: rtl
 	@mkdir -p $(BUILD)
 	tclsh tools/codemap.tcl | tee $(BUILD)/codemap.txt
+
+# The model bench at every corner with the coil at nominal and -18 dBm: the
+# fit, the model's code and current, and the front end held at that code.
+model-bench: rtl layout $(BUILD)/rtl/zarect_model.vvp
+	@mkdir -p $(BUILD)
+	@for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/zarect.toml model --corner $$corner --samples 0 --at coil=1.0 \
+	    --at pav_dbm=-18 | grep '^model'; \
+	done | tee $(BUILD)/model_bench.txt
 
 # ---------------------------------------------------------------- sign-off
 # The configurations run side by side, each into its own log, which is

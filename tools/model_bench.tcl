@@ -1,0 +1,470 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# model_bench.tcl    real-number model fitted and judged at one corner
+# ----------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root model fit.tcl]
+
+namespace eval bench {
+    variable frequency 915e6
+    variable codes     32
+    variable table     [file join $::root model corners.txt]
+    variable codemap   [file join $::root tb codemap.sp]
+    variable model     [file join $::root build rtl zarect_model.vvp]
+
+    # front-end transient: sense off from the start, then settling and
+    # the averaging window of 200 RF cycles
+    variable t_freeze  10n
+    variable settle    0.5e-6
+}
+
+proc bench::fail {message} {
+    puts stderr "model bench: $message"
+    exit 1
+}
+
+proc bench::setting {name {default ""}} {
+    if {[info exists ::env(SIGNOFF_$name)] && $::env(SIGNOFF_$name) ne ""} {
+        return $::env(SIGNOFF_$name)
+    }
+    if {$default eq ""} {
+        fail "SIGNOFF_$name is not set"
+    }
+    return $default
+}
+
+proc bench::number {name value} {
+    if {![string is double -strict $value]} {
+        fail "$name is not a number: $value"
+    }
+    return $value
+}
+
+proc bench::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc bench::read_file {path} {
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# ---------------------------------------------------------------- ngspice
+# ngspice in batch mode can exit 0 after an error in a control block, so the
+# log is searched as well. Returns the log and the CPU seconds it reported.
+proc bench::spice {name deck} {
+    variable dir
+    set path [file join $dir $name.sp]
+    set log  [file join $dir $name.log]
+    write_file $path $deck
+    set status [catch {exec ngspice -b $path >& $log} message]
+    set text [read_file $log]
+    if {$status} {
+        fail "ngspice stopped on $name.sp ($message), see $log"
+    }
+    foreach pattern {{\merror\M} aborted {timestep too small} {no such vector}
+                     {singular matrix}} {
+        if {[regexp -nocase -line "^.*$pattern.*\$" $text line]} {
+            fail "ngspice on $name.sp: [string trim $line] (see $log)"
+        }
+    }
+    set cpu ""
+    regexp {Total analysis time \(seconds\) = ([0-9.]+)} $text -> cpu
+    regexp {Total CPU time \(seconds\) = ([0-9.]+)} $text -> cpu
+    return [list $text $cpu]
+}
+
+proc bench::deck_head {title} {
+    return [join [list $title \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" ""] \n]
+}
+
+# ---------------------------------------------------------------- diode sweep
+# A sweep of vstore against vss through all six diodes does not give one
+# diode. Forward bias puts every inner node below the substrate, whose
+# junctions then carry most of the current beyond 0.1 V a diode, and the body
+# effect splits the voltage unevenly. Each diode of the rectifier instance is
+# therefore swept in place instead, in its own copy of the cell, with the
+# nodes on either side of it tied in two groups so that the other five hold
+# no voltage. Its source is held where it sits while it conducts in the
+# running rectifier: a clamp's anode at the stage's lower store level, with
+# its pump node moving down, and a rectifying diode's cathode at the stage's
+# output level, with its pump node moving up.
+#
+# The six carry one current in series, so their voltages add at that
+# current. For exponential diodes of about one N that is the diode whose Is
+# is the geometric mean of theirs, which the geometric mean of the six
+# currents at each voltage gives.
+proc bench::diode_sweep {temp_c vdd} {
+    variable dir
+    set chain {0 p1 v1 p2 v2 p3 vstore}
+    set deck [deck_head "zarect model bench, rectifier diodes swept in place"]
+    append deck "\nVsweep  sweep  0  0\n"
+    for {set k 1} {$k <= 6} {incr k} {
+        set stage [expr {($k + 1) / 2}]
+        if {$k % 2} {
+            set level [expr {($stage - 1) * $vdd / 3.0}]
+            set anode $level
+            set cathode "$level - v(sweep)"
+        } else {
+            set level [expr {$stage * $vdd / 3.0}]
+            set anode "$level + v(sweep)"
+            set cathode $level
+        }
+        append deck "
+* diode $k, [lindex $chain [expr {$k - 1}]] to [lindex $chain $k]
+Vrf$k     rf$k     0        0
+Xrect$k   rf$k     cathode$k 0  zarect_rectifier
+Banode$k  anode$k  0        V = $anode
+Bdrive$k  drive$k  0        V = $cathode
+Vdiode$k  drive$k  cathode$k 0
+"
+        for {set node 1} {$node <= 5} {incr node} {
+            set group [expr {$node >= $k ? "cathode$k" : "anode$k"}]
+            append deck "Vtie${k}_$node  xrect$k.[lindex $chain $node]  $group  0\n"
+        }
+    }
+    append deck "
+.control
+option num_threads=1
+set wr_singlescale
+dc Vsweep -0.40 0.40 0.01
+"
+    set names {}
+    for {set k 1} {$k <= 6} {incr k} {
+        append deck "let i$k = -i(Vdiode$k)\n"
+        lappend names i$k
+    }
+    append deck "wrdata diode_raw.txt $names\n.endc\n\n.end\n"
+    spice diode $deck
+
+    # forward voltage and the six forward currents, one point a line
+    set lines {}
+    foreach line [split [read_file [file join $dir diode_raw.txt]] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != 7} {
+            fail "diode sweep line is not a voltage and six currents: $line"
+        }
+        foreach value $fields {
+            number "diode sweep value" $value
+        }
+        set voltage [lindex $fields 0]
+        set currents [lrange $fields 1 end]
+        set positive 0
+        set negative 0
+        set sum 0.0
+        set logs 0.0
+        foreach current $currents {
+            if {$current > 0} {incr positive}
+            if {$current < 0} {incr negative}
+            set sum [expr {$sum + $current}]
+            set logs [expr {$logs + log(abs($current) + 1e-30)}]
+        }
+        if {$positive == 6 || $negative == 6} {
+            set current [expr {($positive == 6 ? 1.0 : -1.0) * exp($logs / 6.0)}]
+        } elseif {abs($voltage) < 0.1} {
+            set current [expr {$sum / 6.0}]
+        } else {
+            fail "the six diodes' currents differ in sign at $voltage V: $currents"
+        }
+        lappend lines [format "%.6g %.6g" $voltage $current]
+    }
+    if {[llength $lines] != 81} {
+        fail "diode sweep has [llength $lines] points, not 81"
+    }
+    set sweep [file join $dir diode_sweep.txt]
+    write_file $sweep "[join $lines \n]\n"
+
+    if {[catch {fit::diode [fit::read_sweep $sweep] $temp_c} diode]} {
+        fail $diode
+    }
+    return $diode
+}
+
+# ---------------------------------------------------------------- bank
+# The table holds everything on rf but the pad (cpad_ff), the rectifier
+# (cin_ff and its fitted diodes) and the coil: the bank, the replica
+# detector with en low and the 10 fF wire estimate that zarect_core places
+# on rf. The codes are driven through the logic's 1 kohm output resistance
+# and vstore through the load's 10 ohm, as in the code map.
+proc bench::bank_table {vdd} {
+    variable codes
+    variable frequency
+    set deck [deck_head "zarect model bench, bank admittance on rf at 915 MHz"]
+    append deck "
+Vrf     rf      0        dc 0 ac 1
+Vload   load    0        $vdd
+Rload   load    vstore   10
+Ven     en_src  0        0
+Ren     en_src  en       1k
+"
+    foreach bit {4 3 2 1 0} {
+        append deck "Vbit$bit   bit$bit    0        0\n"
+        append deck "Rcode$bit  bit$bit    code$bit    1k\n"
+    }
+    append deck "Xbank   rf code4 code3 code2 code1 code0 vstore 0  zarect_bank
+Xsense  rf en vsense vstore 0                    zarect_sense
+Cwire   rf 0 10f
+
+.control
+option num_threads=1
+"
+    # A failed AC run would leave the last plot's current in place, so
+    # each run starts with no plot to read.
+    for {set code 0} {$code < $codes} {incr code} {
+        foreach bit {4 3 2 1 0} {
+            set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+            append deck "alter Vbit$bit dc = $level\n"
+        }
+        append deck "destroy all
+ac lin 1 $frequency $frequency
+let g = real(-i(Vrf))
+let b = imag(-i(Vrf))
+echo \"admittance $code \$&g \$&b\"
+"
+    }
+    append deck ".endc\n\n.end\n"
+    lassign [spice bank $deck] log
+
+    set table [dict create]
+    foreach line [split $log \n] {
+        if {![string match admittance* $line]} continue
+        if {![regexp {^admittance (\d+) (\S+) (\S+)$} [string trim $line] -> code g b]} {
+            fail "bank line is not a code and an admittance: $line"
+        }
+        if {[dict exists $table $code]} {
+            fail "bank code $code was printed twice"
+        }
+        if {[catch {fit::bank $frequency $g $b} result]} {
+            fail "bank code $code: $result"
+        }
+        dict set table $code $result
+    }
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $table $code]} {
+            fail "bank code $code has no admittance"
+        }
+    }
+    return $table
+}
+
+# ---------------------------------------------------------------- fixed values
+proc bench::fixed_values {corner} {
+    variable table
+    set columns {}
+    set values [dict create]
+    set number 0
+    foreach line [split [read_file $table] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq "corners"} {
+            set columns [lrange $fields 1 end-1]
+            continue
+        }
+        if {$columns eq ""} {
+            fail "line $number of $table comes before its corners line"
+        }
+        set count [llength $columns]
+        if {[llength $fields] < $count + 2} {
+            fail "line $number of $table has no value for every corner and no source: $line"
+        }
+        set index [lsearch -exact $columns $corner]
+        if {$index < 0} {
+            fail "$table has no column for corner $corner"
+        }
+        set value [lindex $fields [expr {$index + 1}]]
+        if {![string is double -strict $value]} {
+            fail "line $number of $table gives $corner no number: $line"
+        }
+        dict set values [lindex $fields 0] $value
+    }
+    return $values
+}
+
+# The netlist names each block's view in the comment line above it.
+proc bench::views {} {
+    set views {}
+    foreach line [split [read_file $::env(SIGNOFF_NETLIST)] \n] {
+        if {[regexp {^\* (zarect_\w+)(, extracted by Magic)?$} $line -> cell extracted]} {
+            lappend views "$cell [expr {$extracted eq {} ? {schematic} : {extracted}}]"
+        }
+    }
+    if {$views eq ""} {
+        fail "$::env(SIGNOFF_NETLIST) names no block"
+    }
+    return [join $views ", "]
+}
+
+# ---------------------------------------------------------------- model
+proc bench::write_params {path corner diode bank fixed} {
+    variable codes
+    set lines [list "# model bench at $corner, fitted values first"]
+    lappend lines [format "%-14s %s" temp_c [setting TEMP]]
+    lappend lines [format "%-14s %.6g" is [dict get $diode is]]
+    lappend lines [format "%-14s %.6g" n [dict get $diode n]]
+    lappend lines [format "%-14s %.6g" rsh [dict get $diode rsh]]
+    lappend lines [format "%-14s %s" vstore_v [setting VDD]]
+    lappend lines [format "%-14s %s" coil_factor [setting COIL 1.0]]
+    lappend lines [format "%-14s %s" pav_dbm [setting PAV_DBM -18]]
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend lines [format "%-14s %.6g" bank_c_ff_$code \
+            [expr {1e15 * [dict get $bank $code c]}]]
+        lappend lines [format "%-14s %.6g" bank_q_$code [dict get $bank $code q]]
+    }
+    lappend lines "" "# model/corners.txt"
+    dict for {name value} $fixed {
+        lappend lines [format "%-14s %s" $name $value]
+    }
+    write_file $path "[join $lines \n]\n"
+}
+
+proc bench::run_model {params} {
+    variable model
+    if {![file exists $model]} {
+        if {[catch {exec make -s -C $::root build/rtl/zarect_model.vvp 2>@1} message]} {
+            fail "the model did not build: $message"
+        }
+    }
+    if {[catch {exec vvp -n $model +params=$params 2>@1} output]} {
+        fail "the model stopped on $params: $output"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^([a-z_]+) = (-?[0-9.]+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    foreach name {code code_pct iout_ua best_code} {
+        if {![dict exists $figures $name]} {
+            fail "the model printed no $name"
+        }
+    }
+    if {![dict exists $figures release_us] && ![dict exists $figures stall_v]} {
+        fail "the model printed neither release_us nor stall_v"
+    }
+    return $figures
+}
+
+# ---------------------------------------------------------------- front end
+# The code map's front end, taken from tb/codemap.sp up to its measurement,
+# held at the model's code. sense_en falls 10 ns in, so the whole run is
+# the frozen state that the model's delivered current describes.
+proc bench::front_end {code} {
+    variable codemap
+    variable t_freeze
+    variable settle
+    set body {}
+    set found 0
+    foreach line [lrange [split [read_file $codemap] \n] 1 end] {
+        if {[string match {.include tb/codemap_measure.sp*} $line]} {
+            set found 1
+            break
+        }
+        lappend body $line
+    }
+    if {!$found} {
+        fail "$codemap no longer includes tb/codemap_measure.sp, so its circuit cannot be taken"
+    }
+    set deck [deck_head "zarect model bench, front end at the model's code"]
+    append deck [join $body \n] "\n"
+    append deck ".param coil=[setting COIL 1.0] pav_dbm=[setting PAV_DBM -18] code=$code\n"
+    append deck ".param t_freeze=$t_freeze\n"
+    append deck "
+.control
+option num_threads=1
+option method=gear reltol=1e-4 trtol=1
+save i(Vload)
+let period = 1/frf_c
+let window = 200*period
+let t_stop = $settle + window
+tran 50p \$&t_stop 0 50p
+let load_from = t_stop - window
+let iload = -1
+meas tran iload avg i(Vload) from=\$&load_from to=\$&t_stop
+let t_end = time\[length(time) - 1\]
+if (t_end gt t_stop - 1n) & (iload gt -0.5)
+  let iout_ua = iload*1e6
+  echo \"delivered \$&iout_ua\"
+else
+  echo \"front end: the run stopped early or the current was not measured\"
+end
+rusage totalcputime
+.endc
+
+.end
+"
+    lassign [spice front_end $deck] log cpu
+    if {![regexp -line {^delivered (\S+)$} $log -> iout]} {
+        fail "the front-end transient printed no delivered current"
+    }
+    return [list [number "front-end current" $iout] $cpu]
+}
+
+# ---------------------------------------------------------------- main
+set bench::dir [bench::setting DIR]
+set corner     [bench::setting CORNER]
+set temp_c     [bench::number SIGNOFF_TEMP [bench::setting TEMP]]
+set vdd        [bench::number SIGNOFF_VDD [bench::setting VDD]]
+bench::setting HEADER
+bench::setting NETLIST
+cd $bench::dir
+
+set fixed  [bench::fixed_values $corner]
+set diode  [bench::diode_sweep $temp_c $vdd]
+set bank   [bench::bank_table $vdd]
+set params [file join $bench::dir model.params]
+bench::write_params $params $corner $diode $bank $fixed
+set model  [bench::run_model $params]
+
+# ---------------------------------------------------------------- figures
+# The diode and bank figures are fitted from the blocks' transistors, and
+# code, code_pct, iout_ua and release_us are the model's own.
+puts "fitted from the blocks: [bench::views]"
+puts [format "diode_is_na = %.4g" [expr {1e9 * [dict get $diode is]}]]
+puts [format "diode_n = %.4f" [dict get $diode n]]
+puts [format "diode_rsh_mohm = %.4g" [expr {1e-6 * [dict get $diode rsh]}]]
+foreach code {0 16 31} {
+    puts [format "bank_c%d_ff = %.3f" $code [expr {1e15 * [dict get $bank $code c]}]]
+    puts [format "bank_q%d = %.1f" $code [dict get $bank $code q]]
+}
+
+# model figures
+foreach name {code best_code code_pct iout_ua} {
+    puts "$name = [dict get $model $name]"
+}
+if {[dict exists $model release_us]} {
+    puts "release_us = [dict get $model release_us]"
+} else {
+    puts "stall_v = [dict get $model stall_v]"
+    puts "the model's vstore stalls at [dict get $model stall_v] V from zero and never releases"
+}
+
+# ---------------------------------------------------------------- against the transistors
+# The transient is run only where the power is given, which is at the
+# model_error rows' points. The model_code rows' coil points read no
+# transistor figure, and each transient costs about ten CPU-minutes.
+if {![info exists env(SIGNOFF_PAV_DBM)]} {
+    exit 0
+}
+lassign [bench::front_end [dict get $model code]] iout cpu
+if {!($iout > 0)} {
+    bench::fail "the front end delivered no current at code [dict get $model code] ($iout uA)"
+}
+puts "front end at code [dict get $model code]: [bench::views]"
+puts "transistor_iout_ua = $iout"
+puts [format "error_pct = %.2f" [expr {100.0 * ([dict get $model iout_ua] - $iout) / $iout}]]
+if {$cpu ne ""} {
+    puts "front_end_cpu_s = $cpu"
+}
