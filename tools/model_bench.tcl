@@ -78,7 +78,6 @@ proc bench::spice {name deck} {
     }
     set cpu ""
     regexp {Total analysis time \(seconds\) = ([0-9.]+)} $text -> cpu
-    regexp {Total CPU time \(seconds\) = ([0-9.]+)} $text -> cpu
     return [list $text $cpu]
 }
 
@@ -400,7 +399,7 @@ if (t_end gt t_stop - 1n) & (iload gt -0.5)
 else
   echo \"front end: the run stopped early or the current was not measured\"
 end
-rusage totalcputime
+rusage time
 .endc
 
 .end
@@ -466,5 +465,5 @@ puts "front end at code [dict get $model code]: [bench::views]"
 puts "transistor_iout_ua = $iout"
 puts [format "error_pct = %.2f" [expr {100.0 * ([dict get $model iout_ua] - $iout) / $iout}]]
 if {$cpu ne ""} {
-    puts "front_end_cpu_s = $cpu"
+    puts "front_end_analysis_s = $cpu"
 }
