@@ -431,7 +431,7 @@ set model  [bench::run_model $params]
 # The diode and bank figures are fitted from the blocks' transistors, and
 # code, code_pct, iout_ua and release_us are the model's own.
 puts "fitted from the blocks: [bench::views]"
-puts [format "diode_is_na = %.4g" [expr {1e9 * [dict get $diode is]}]]
+puts [format "diode_is_pa = %.4g" [expr {1e12 * [dict get $diode is]}]]
 puts [format "diode_n = %.4f" [dict get $diode n]]
 puts [format "diode_rsh_mohm = %.4g" [expr {1e-6 * [dict get $diode rsh]}]]
 foreach code {0 16 31} {
