@@ -416,6 +416,8 @@ set bench::dir [bench::setting DIR]
 set corner     [bench::setting CORNER]
 set temp_c     [bench::number SIGNOFF_TEMP [bench::setting TEMP]]
 set vdd        [bench::number SIGNOFF_VDD [bench::setting VDD]]
+bench::number SIGNOFF_COIL [bench::setting COIL 1.0]
+bench::number SIGNOFF_PAV_DBM [bench::setting PAV_DBM -18]
 bench::setting HEADER
 bench::setting NETLIST
 cd $bench::dir
