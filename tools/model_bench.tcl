@@ -460,12 +460,12 @@ if {![info exists env(SIGNOFF_PAV_DBM)]} {
     exit 0
 }
 lassign [bench::front_end [dict get $model code]] iout cpu
-if {!($iout > 0)} {
-    bench::fail "the front end delivered no current at code [dict get $model code] ($iout uA)"
-}
 puts "front end at code [dict get $model code]: [bench::views]"
 puts "transistor_iout_ua = $iout"
-puts [format "error_pct = %.2f" [expr {100.0 * ([dict get $model iout_ua] - $iout) / $iout}]]
 if {$cpu ne ""} {
     puts "front_end_analysis_s = $cpu"
 }
+if {!($iout > 0)} {
+    bench::fail "the front end delivered no current at code [dict get $model code], so the model's error has no reference"
+}
+puts [format "error_pct = %.2f" [expr {100.0 * ([dict get $model iout_ua] - $iout) / $iout}]]
