@@ -1516,7 +1516,33 @@ Real-number model
   and LSB) it froze at code 14 after 4 trials, the best code of its own
   sweep, and delivered 3.715 uA (make model), about twice the transistors'
   1.95 uA at tt. The diode there is not a fitted tt diode, so the figure
-  judges nothing, and model_error waits for the model bench that fits the
-  diode and the bank at each corner. The model's coil 0.9 and 1.1 cases
+  judges nothing. The model's coil 0.9 and 1.1 cases
   froze at codes 23 and 6, where the transistor runs at tt froze at 23 and 7
   (clean-clone CI run of commit d69f995).
+
+Model bench
+  The bench model (tools/model_bench.tcl) sweeps each of the rectifier's six
+  diodes in place, in its own copy of the cell with the other five holding
+  no voltage, and fits Is, N and Rsh to their geometric mean, because
+  diodes in series carrying one current act as one diode with the
+  geometric-mean Is. A sweep of the whole chain from vstore was tried first
+  and gave no single diode, because past 0.1 V a diode the inner nodes'
+  junctions to the substrate carried most of the current. The bank's C and Q
+  per code come from 32 AC points at 915 MHz (bank, disabled replica and the
+  10 fF wire estimate on rf). The fitted diode was 105 pA, N 1.122 and
+  1375 Mohm at tt, 1.86 pA, N 1.077 at slow_cold and 5.68 nA, N 1.220 at
+  fast_hot (signoff sim, extracted rectifier and bank). The model froze at
+  the best code of its own sweep at every corner with the coil at nominal
+  (codes 14, 12 and 16, the code map's best codes), and at codes 23 and 6
+  with the coil at 0.9 and 1.1 at tt.
+
+  Against the front end held at its code (the code map's circuit, averaged
+  over 200 RF cycles from 0.5 us) the model reads high: +32.5% at tt and
+  +53.5% at slow_cold at -18 dBm, +85.0% at tt at -20 dBm, and +21.5% and
+  +45.3% at fast_hot. At slow_cold and -20 dBm the front end delivers
+  -21 nA, so that point has no error figure and the bench stops there. A
+  2.5 us run at tt read the bench's 0.72 us figure 1.4% low against its
+  last window. One Is for all six diodes, the pump capacitors' division and
+  the diodes' own capacitance, which the model leaves out, and a forward
+  window that reaches moderate inversion (21 uA at 0.3 V) are the likely
+  causes of the error, and model_error stays in signoff/pending.

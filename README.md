@@ -109,6 +109,8 @@ on the kit's cell SPICE yet.
 | Search logic, worst slack | stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock | 0.072 ns hold (fast) | | 77.45 ns setup (slow) | at least 0 ns | flow, signoff sim, routed gate netlist |
 | Search logic, routing violations | same run | | 0 | | none | flow, signoff sim, routed gate netlist |
 | Logic bench around the model | peaks above, below and at both ends, a flat response, a brown-out and the trial limit | | 0 failures of 197 checks | | no failure | logic (make logic-model), model with typed-in tt parameters |
+| Model, calibrated code against its own 32-code sweep | coil 1.0, -18 dBm, three corners, fitted diode and bank | | 100% (codes 14, 12, 16) | | at least 85% | model, signoff sim, fitted to the extracted rectifier and bank |
+| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners | +21.5% (fast_hot, -18 dBm) | +32.5% (tt, -18 dBm) | +85.0% (tt, -20 dBm) | within 15% (missed; no figure at slow_cold, -20 dBm, where the front end delivers -21 nA) | model, signoff sim, model against the extracted rectifier and bank |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -136,7 +138,10 @@ The start code is the parameter START_CODE of `rtl/zarect_search.sv` (16).
 nominal and -18 dBm, and prints the frozen code and the delivered current.
 `make model` runs the real-number model (model/zarect_model.sv) on a
 parameter file, with its 32-code sweep, its climb through the product logic
-and its charging step from zero. `make test` runs the project's own tests
+and its charging step from zero. The bench model of signoff/zarect.toml
+(tools/model_bench.tcl) fits the model at each corner from a DC sweep of the
+rectifier's own diodes and the bank's AC run, and runs the front end at the
+model's code for model_error. `make test` runs the project's own tests
 (the logic benches in Icarus, one of them around the model, and the
 known-answer cases of the bench measurements, the code map, the diode fit,
 the model's parameter reader and the flow's figures), then `signoff run` on every configuration in
