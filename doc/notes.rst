@@ -1526,7 +1526,7 @@ Model bench
   no voltage, and fits Is, N and Rsh to their geometric mean, because
   diodes in series carrying one current act as one diode with the
   geometric-mean Is. A sweep of the whole chain from vstore was tried first
-  and gave no single diode, because past 0.1 V a diode the inner nodes'
+  and gave no single diode, because beyond 0.1 V on each diode the inner nodes'
   junctions to the substrate carried most of the current. The bank's C and Q
   per code come from 32 AC points at 915 MHz (bank, disabled replica and the
   10 fF wire estimate on rf). The fitted diode was 105 pA, N 1.122 and
