@@ -506,6 +506,82 @@ CI time with the trim
   thirteenth system run (the -10 dBm one) no longer waits for the first to
   end, and the other benches start only as system runs end.
 
+CI time with the model bench
+  The commit with the trim and the trapezoidal rule ran past CI's 120
+  minutes, and the model bench adds six front-end transients of about
+  9.5 CPU-minutes each. A CPU census of an earlier clean-clone CI run
+  (ngspice's CPU time per run, read every 20 s) gave 663 CPU-minutes to the
+  13 system runs and about 250 to every other bench together (compare 68,
+  sense_step 66, sense 57, bank_step 33, rectifier_match 11, idle 6, uvlo
+  7 or more). The system bench's tolerance was therefore tried again, on
+  whole signoff sim runs at tt with the coil at nominal, each on one
+  thread with five runs sharing the machine:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Setting
+       - CPU
+       - Delivered
+       - Frozen code, trials, trim code
+     * - reltol 1e-4
+       - 2480 s
+       - 2.001 uA
+       - 14, 4, 16
+     * - reltol 1e-4, 20 ps step limit
+       - 2326 s
+       - 1.988 uA
+       - 14, 4, 16
+     * - reltol 2e-4
+       - 1988 s
+       - 2.013 uA
+       - 14, 4, 16
+     * - reltol 1e-4, xtrtol 2
+       - 2003 s
+       - 2.013 uA
+       - 14, 4, 16
+     * - reltol 4e-4
+       - 1529 s
+       - 2.025 uA
+       - 14, 4, 16
+     * - reltol 1e-3
+       - 988 s
+       - 2.019 uA
+       - 13, 5, 16
+
+  At 1e-3 a decision near the peak changed, so that tolerance is too loose.
+  Each doubling from 1e-4 reads the current about 0.6% higher, and a 20 ps
+  step limit reads it 0.6% lower, so at 4e-4 the delivered figures read
+  about 2% above a converged run. On the first 0.8 us of the deck (plain
+  ngspice at slow_cold, signoff sim at fast_hot) the CPU was:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - reltol 1e-4
+       - reltol 2e-4
+       - reltol 4e-4
+     * - tt
+       - 357 s (45,849 steps)
+       -
+       - 241 s (28,401 steps)
+     * - fast_hot
+       - 333 s
+       -
+       - 199 s
+     * - slow_cold
+       - 390 s (46,373 steps)
+       - 284 s (37,515 steps)
+       - more than 870 s
+
+  The whole slow_cold runs at 4e-4 (coil 1.0 and 1.1) were still running
+  after 3900 s, against 2934 s for the coil 1.0 run at 1e-4 in CI, and were
+  stopped. The system bench therefore runs at 4e-4 at tt and fast_hot and at
+  2e-4 at slow_cold, chosen in its control section by the temperature. The
+  whole runs at slow_cold and fast_hot at these tolerances were not made
+  here before the CI run, so their codes are first seen there.
+
 3. Revision 2 records
 =====================
 

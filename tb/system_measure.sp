@@ -7,7 +7,15 @@
 * read the rf amplitude within 0.05% of the value extrapolated from Gear at
 * two tolerances, where Gear read 0.36% low (2% in the delivered current),
 * and it takes fewer steps (design notes, section 2, CI time with the trim).
-option method=trap reltol=1e-4
+* A reltol of 4e-4 takes a third less CPU than 1e-4 and froze at the same
+* code and trim code at tt, but at slow_cold it took more CPU than 1e-4, so
+* the cold corner runs at 2e-4 (design notes, section 2, CI time with the
+* model bench).
+if $temp lt 10
+  option method=trap reltol=2e-4
+else
+  option method=trap reltol=4e-4
+end
 save i(Vload) v(vstore) v(rf) v(xdut.uvlo_ok) v(xdut.run) v(xdut.strobe) v(xdut.clk_g)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.vsense)
 + v(xdut.track) v(xdut.xcore.xcompare.held)
