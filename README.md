@@ -153,23 +153,21 @@ setup and hold slack over the slow and fast corners and its routing
 violations, which the bench flow of signoff/zarect.toml judges.
 
 The system bench is the longest run. The configuration has 13 system runs,
-and the trim search adds 1.3 us to each. With Gear integration a run at tt
-with the coil at nominal took about 68 minutes of CPU on one thread for
-4.6 us of simulated time and four trials, and the clean-clone CI runs of the
-design passed CI's 120 minutes (the last landed commit took 5323 s). With
-the trapezoidal rule the same run took 48 minutes (signoff sim, extracted
-rectifier and bank, with up to thirteen other runs sharing the machine's
-eight cores), and KLU takes about 5% more off. In a clean-clone CI run of
-the trapezoidal bench the system runs took 9.0 to 9.3 CPU-minutes per
-simulated microsecond at every corner: 34 minutes at fast_hot, 40 at tt
-and 49 at slow_cold with the coil at nominal. Of the other benches,
-sense_step and compare took 74 and 67 minutes of CPU over all their runs,
-and each of the three sense runs over 19 minutes (signoff sim of each
-bench at every point, stopped for sense). signoff starts its runs in row
-order, so `make test` runs thirteen sign-off jobs at a time (SIGNOFF_JOBS in
-the Makefile), which puts all thirteen system runs on the cores from the
-start and the other benches after them. A CI run that passes prints its own wall-clock time as its last
-line.
+and the trim search adds 1.3 us to each. In a clean-clone CI run at reltol
+1e-4 the system runs took 9.0 to 9.3 CPU-minutes per simulated microsecond
+at every corner (34 minutes at fast_hot, 40 at tt and 49 at slow_cold with
+the coil at nominal), 663 CPU-minutes in all against about 250 for every
+other bench together, and that commit's CI ran past 120 minutes. The bench
+now integrates at reltol 4e-4 at tt and fast_hot and 2e-4 at slow_cold,
+where 4e-4 ran slower. At tt the run with the coil at nominal then took
+1529 s of CPU on one thread for 4.6 us of simulated time and four trials,
+against 2480 s at 1e-4, and froze at the same code and trim code, with the
+delivered current 1.2% higher (signoff sim, extracted rectifier and bank,
+design notes, section 2). signoff starts its runs in row order, so
+`make test` runs thirteen sign-off jobs at a time (SIGNOFF_JOBS in the
+Makefile), which puts all thirteen system runs on the cores from the start
+and the other benches after them. A CI run that passes prints its own
+wall-clock time as its last line.
 
 ## 5. Sign-off
 
