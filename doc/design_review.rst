@@ -59,8 +59,11 @@ what it showed in the run named in section 2 of the README.
        model's search carries the same error.
      - Compare bench with mismatch samples, then model_code with the measured
        error. Bench ``compare``, row ``compare_error`` (30 samples at tt),
-       7.7 mV at 3 sigma on the schematic block, listed in
-       ``signoff/pending``; the model does not exist yet.
+       1.27 mV at 3 sigma with the offset trim on the schematic block. Bench
+       ``model``, row ``model_code``: the model's climb carries an offset of
+       1.2 mV with the trim search and froze at the best code of its own
+       sweep at every corner with the coil at nominal. The model sweep with
+       the error forced to 2.5 mV is not run yet.
    * - R5
      - high
      - An adc_bridge with an unknown band gives Icarus two posedges per clock
@@ -276,7 +279,10 @@ where one exists.
        vstore held at 0.1 V steps) at every corner and with the coil at 0.9
        and 1.1 at slow_cold. It is kept out of CI for its length. Not met at
        slow_cold: the attempts and figures are in section 3 of the design
-       notes, and the item stands in ``signoff/pending``.
+       notes, and the item stands in ``signoff/pending``. The model's
+       charging step (bench ``model``, fitted diode and bank, 100 pF of
+       storage assumed) reaches the release after 133 us at tt and 38 us at
+       fast_hot, and stalls at 0.42 V at slow_cold.
    * - R24
      - medium
      - The plan's power chain did not close on its own numbers.
