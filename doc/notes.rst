@@ -573,7 +573,7 @@ CI time with the model bench
      * - slow_cold
        - 390 s (46,373 steps)
        - 284 s (37,515 steps)
-       - more than 870 s
+       - stopped unfinished after 889 s
 
   The whole slow_cold runs at 4e-4 (coil 1.0 and 1.1) were still running
   after 3900 s, against 2934 s for the coil 1.0 run at 1e-4 in CI, and were
