@@ -578,9 +578,20 @@ CI time with the model bench
   The whole slow_cold runs at 4e-4 (coil 1.0 and 1.1) were still running
   after 3900 s, against 2934 s for the coil 1.0 run at 1e-4 in CI, and were
   stopped. The system bench therefore runs at 4e-4 at tt and fast_hot and at
-  2e-4 at slow_cold, chosen in its control section by the temperature. The
-  whole runs at slow_cold and fast_hot at these tolerances were not made
-  here before the CI run, so their codes are first seen there.
+  2e-4 at slow_cold, chosen in its control section by the temperature.
+
+  The clean-clone CI run of commit ac565d1 (empty HOME, 8 cores, nothing
+  else running) passed in 5235 s. Its 13 system runs took 376 CPU-minutes
+  (663 at 1e-4), from 17.9 at fast_hot with the coil at nominal to 51.6 at
+  slow_cold with the coil at 1.1, and the model bench's six transients took
+  50.5. Every run at nominal coil, the three mismatch samples, the -10 dBm
+  run and the slow_cold runs froze at the codes and trim codes of the CI
+  run at 1e-4. Three detuned runs froze one code nearer the start: tt with
+  the coil at 0.9 at code 22 after 7 trials (23 before), tt at 1.1 at code
+  6 after 12 trials with trim code 17 (7 and 16 before), and fast_hot at 0.9
+  at code 25 after 10 trials (26 before). Each delivered 0.3% to 1.3% more
+  than before (1.595, 2.340 and 2.520 uA), so the codes next to these peaks
+  are near ties.
 
 3. Revision 2 records
 =====================

@@ -58,30 +58,31 @@ from the schematic (kit devices with junction areas and estimated wire
 loads) or an extracted layout. The rectifier and the bank are drawn, so
 every bench that carries them simulates their extraction, with the sense
 detector, compare and UVLO still schematic. The system figures come from
-`signoff sim` runs of the present design at one corner without mismatch
-(drawn rectifier and bank, 113 nH, the compare's trim), except where a row
-says that it comes from the design before the trim, whose runs used Gear; the clean
-CI run of this design prints the rest, mismatch included. The system bench
-integrates with the trapezoidal rule, which reads the match's amplitude
-without the numerical damping of Gear's (design notes, section 2, CI time
-with the trim); the other benches use Gear. No figure includes the
+the clean-clone `.ci/run` of commit ac565d1 (empty HOME, 8 cores, nothing
+else running), which took 5235 s of wall-clock time. Its system run at tt
+with the coil at nominal took 21.7 CPU-minutes on one thread, and the
+longest, slow_cold with the coil at 1.1, 51.6. The system bench integrates
+with the trapezoidal rule, which reads the match's amplitude without the
+numerical damping of Gear's, at reltol 4e-4 at tt and fast_hot and 2e-4 at
+slow_cold. At tt, 4e-4 reads the delivered current about 1.2% above 1e-4
+(design notes, section 2). The other benches use Gear. No figure includes the
 search logic's own supply current, because its gate netlist does not run
 on the kit's cell SPICE yet.
 
 | Figure | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14, trim code 16 | | 2.00 uA | | at least 1.0 uA | system, signoff sim, trapezoidal, extracted rectifier and bank |
-| Delivered current, fast_hot | coil 1.0, frozen at code 16, trim code 16 | | 2.82 uA | | at least 1.0 uA | system, signoff sim, trapezoidal, extracted rectifier and bank |
-| Delivered current, detuned | tt, coil 0.9, frozen at code 23 after 8 trials, trim code 16 | | 1.57 uA | | at least 0.9 uA | system, signoff sim, trapezoidal, extracted rectifier and bank |
-| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.3 uA at code 12 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, signoff sim, trapezoidal, extracted rectifier and bank |
-| Delivered current, slow_cold | coil 1.0, frozen at code 12 after 6 trials, trim code 16 | | 1.22 uA | | at least 1.0 uA | system, signoff sim, trapezoidal, extracted rectifier and bank |
-| Calibration time | runs above and fast_hot with the coil at 0.9 (2.51 uA, code 26, 11 trials), trim search included | 2.79 us | | 6.40 us (fast_hot, coil 0.9) | at most 12 us | system, signoff sim, trapezoidal, extracted rectifier and bank |
-| Held start level minus vsense | runs above | 0.003 mV | | 0.143 mV (-10 dBm) | within 0.3 mV (R13) | system, signoff sim, trapezoidal, extracted rectifier and bank |
-| clk_g rises while uvlo_ok is low | runs above | | 0 | | none (R16) | system, signoff sim, extracted rectifier and bank |
-| Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 13 trials, design before the trim | | 1.56 uA | | at least 0.9 uA | system, signoff sim, extracted rectifier and bank |
-| Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot, design before the trim | 1.52 uA | | 2.97 uA | at least 0.9 uA | system, clean-clone .ci/run, extracted rectifier and bank |
-| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20, trim code 16 | | 0.753 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run of commit d69f995, trapezoidal, extracted rectifier and bank |
-| Delivered current, mismatch | tt, 3 samples, design before the trim | 1.89 uA | | 1.94 uA | at least 1.0 uA | system, clean-clone .ci/run, extracted rectifier and bank |
+| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14 after 4 trials, trim code 16 | | 2.02 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
+| Delivered current, fast_hot | coil 1.0, frozen at code 16 after 2 trials, trim code 16 | | 2.84 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
+| Delivered current, detuned | tt, coil 0.9, frozen at code 22 after 7 trials, trim code 16 | | 1.59 uA | | at least 0.9 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
+| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.3 uA at code 12 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
+| Delivered current, slow_cold | coil 1.0, frozen at code 12 after 6 trials, trim code 16 | | 1.23 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
+| Calibration time | every system run at -18 dBm, trim search included | 2.79 us (fast_hot, coil 1.0) | 3.59 us (tt, coil 1.0) | 7.20 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
+| Held start level minus vsense | coil 1.0, -18 dBm, three corners | 0.0017 mV | | 0.067 mV | within 0.3 mV (R13) | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
+| clk_g rises while uvlo_ok is low | coil 1.0, -18 dBm, three corners | | 0 | | none (R16) | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
+| Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 13 trials, trim code 16 | | 1.61 uA | | at least 0.9 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
+| Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot (codes 22, 6, 25 and 8) | 1.59 uA | | 3.03 uA | at least 0.9 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
+| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20 after 5 trials, trim code 16 | | 0.760 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
+| Delivered current, mismatch | tt, 3 samples, frozen at code 14, trim codes 20, 13 and 11 | 1.99 uA | | 2.03 uA | at least 1.0 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
 | Code map, coil 1.0, -18 dBm | tt codes 10 to 20, slow_cold codes 10 to 15, fast_hot codes 13 to 23 | 1.179 uA peak (slow_cold, code 12) | 1.951 uA peak (tt, code 14) | 2.779 uA peak (fast_hot, code 16) | compare error limit: 2.45 mV (slow_cold, code 10), 14.71 mV (tt, code 20), none at fast_hot | make codemap's script and signoff sim at fixed codes, trtol 1, extracted rectifier and bank |
 | Best code, detuned | slow_cold, coil 0.9, code 19 | | 0.632 uA | | at least 0.9 uA (missed) | codemap, signoff sim at fixed codes, extracted rectifier and bank, at ngspice's default trtol, which reads about 10% low; the system run froze at code 20 with 0.722 uA |
 | Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V, trtol 7, schematic bank, 116 nH) | +25 nA (tt, 0.4 V) | +1.51 uA (fast_hot, 0.3 V) | positive (missed at slow_cold) | make startup's runs, signoff sim, extracted rectifier and bank, trtol 1 unless named |
@@ -90,7 +91,7 @@ on the kit's cell SPICE yet.
 | UVLO hysteresis | three corners, 30 samples each (first cut) | 97.0 mV | 97.8 mV | 105.8 mV | 60 to 120 mV | uvlo, schematic |
 | UVLO threshold, dynamic part | 0.05 against 0.25 mV/us, three corners | 1.7 mV | | 1.9 mV | 3 mV budget | make uvlo-slow, schematic |
 | uvlo_ok at vstore 1.3 V | three corners | 1.0 of vstore | | | at least 0.9 | uvlo, signoff sim, schematic |
-| Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 57.9 nA | | at most 150 nA | idle, signoff sim, extracted rectifier, schematic bank |
+| Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 60.2 nA | | at most 150 nA | idle, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
 | Drawn rectifier alone, tuned shunt | -18 dBm, 113 nH, slow_cold | 1.49 uA | | | at least 1.0 uA | rectifier_match, signoff sim, extracted |
 | Rectifier input capacitance | three corners, 0.57 V at rf | 88.9 fF | | 90.0 fF | at most 100 fF (R1) | rectifier, signoff sim, extracted |
 | Bank margins around the tuned node | 113 nH, three corners | 12.7 LSB | | 18.3 LSB | at least 12 LSB (R8) | bank, signoff sim, extracted bank and rectifier |
@@ -106,11 +107,11 @@ on the kit's cell SPICE yet.
 | Compare decision time at the error limit | same runs | 1.4 ns | | 8.4 ns | at most 20 ns | compare, signoff sim, schematic |
 | Compare tracking error after one clock | 3 mV step, same runs | 0.05 mV | | 1.53 mV (slow_cold, 0.78 V, 0.4 V) | within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V) | compare, signoff sim, schematic |
 | Compare input-referred error, trimmed | tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included | | 1.27 mV | | at most 1.5 mV | compare, signoff sim, schematic |
-| Search logic, worst slack | stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock | 0.072 ns hold (fast) | | 77.45 ns setup (slow) | at least 0 ns | flow, signoff sim, routed gate netlist |
-| Search logic, routing violations | same run | | 0 | | none | flow, signoff sim, routed gate netlist |
-| Logic bench around the model | peaks above, below and at both ends, a flat response, a brown-out and the trial limit | | 0 failures of 197 checks | | no failure | logic (make logic-model), model with typed-in tt parameters |
-| Model, calibrated code against its own 32-code sweep | coil 1.0, -18 dBm, three corners, fitted diode and bank | | 100% (codes 14, 12, 16) | | at least 85% | model, signoff sim, fitted to the extracted rectifier and bank |
-| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners | +21.5% (fast_hot, -18 dBm) | +32.5% (tt, -18 dBm) | +85.0% (tt, -20 dBm) | within 15% (missed; no figure at slow_cold, -20 dBm, where the front end delivers -21 nA) | model, signoff sim, model against the extracted rectifier and bank |
+| Search logic, worst slack | stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock | 0.072 ns hold (fast) | | 77.45 ns setup (slow) | at least 0 ns | flow, clean-clone .ci/run of commit ac565d1, routed gate netlist |
+| Search logic, routing violations | same run | | 0 | | none | flow, clean-clone .ci/run of commit ac565d1, routed gate netlist |
+| Logic bench around the model | peaks above, below and at both ends, a flat response, a brown-out and the trial limit | | 0 failures of 197 checks | | no failure | logic, clean-clone .ci/run of commit ac565d1, model with typed-in tt parameters |
+| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners, fitted diode and bank (codes 23, 14, 6 at tt, 20, 12, 5 at slow_cold, 26, 16, 8 at fast_hot) | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit ac565d1, fitted to the extracted rectifier and bank |
+| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners | +21.5% (fast_hot, -18 dBm) | +32.5% (tt, -18 dBm) | +85.0% (tt, -20 dBm) | within 15% (missed; no figure at slow_cold, -20 dBm, where the front end delivers -21 nA) | model, clean-clone .ci/run of commit ac565d1, model against the extracted rectifier and bank |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
