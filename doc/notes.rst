@@ -586,7 +586,7 @@ CI time with the model bench
   slow_cold with the coil at 1.1, and the model bench's six transients took
   50.5. Every run at nominal coil, the three mismatch samples, the -10 dBm
   run and the slow_cold runs froze at the codes and trim codes of the CI
-  run at 1e-4. Three detuned runs froze one code nearer the start: tt with
+  run at 1e-4. Three detuned runs froze one code off their earlier code: tt with
   the coil at 0.9 at code 22 after 7 trials (23 before), tt at 1.1 at code
   6 after 12 trials with trim code 17 (7 and 16 before), and fast_hot at 0.9
   at code 25 after 10 trials (26 before). Each delivered 0.3% to 1.3% more
