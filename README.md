@@ -50,6 +50,10 @@ code and gates its own clock and sense path.
   (three clocks a bit), climbs, freezes and gates its
   clock. A NAND3 with uvlo_ok next to its output and a preset capacitor to
   vstore keeps the logic unclocked below the release.
+- Real-number SystemVerilog model of the stage equilibrium, the input
+  resistance, the L-match with the bank, the climb through the product
+  logic and the charging step from zero, fitted at each corner from the
+  rectifier's own diodes and the bank's AC run.
 
 ## 2. Results
 
