@@ -36,7 +36,8 @@ XMgp3   clk_g    uvlo_ok  vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad
 XCpre   vstore   clk_g    cap_cmim  w=2.6u  l=2.6u  $ 10 fF, five times the node
 
 * ---------------------------------------------------------------- wire loads
-* Estimated from the floorplan; removed once the blocks are drawn.
+* Top-level wiring between the blocks, estimated from the floorplan until the
+* top level is drawn.
 Cwire_rf      rf      vss  10f
 Cwire_clkg    clk_g   vss  2f
 Cwire_uvlo    uvlo_ok vss  2f
