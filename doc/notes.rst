@@ -593,6 +593,16 @@ CI time with the model bench
   than before (1.595, 2.340 and 2.520 uA), so the codes next to these peaks
   are near ties.
 
+Diode fit from the whole rectifier chain
+  The model bench first swept vstore against vss through all six
+  diodes in series and referred the sweep to one diode. Beyond 0.1 V on
+  each diode the inner nodes sat below the substrate, whose junctions then
+  carried most of the current (0.8 mA at -0.9 V), and the body effect split
+  the voltage unevenly, so the fit described no diode of the rectifier.
+  Each diode is now swept in place in its own copy of the cell, with the
+  other five holding no voltage, and the six currents are combined by
+  their geometric mean at each voltage.
+
 3. Revision 2 records
 =====================
 
