@@ -597,7 +597,7 @@ Diode fit from the whole rectifier chain
   The model bench first swept vstore against vss through all six
   diodes in series and referred the sweep to one diode. Beyond 0.1 V on
   each diode the inner nodes sat below the substrate, whose junctions then
-  carried most of the current (0.8 mA at -0.9 V), and the body effect split
+  carried most of the current (0.8 mA with vstore at -0.9 V), and the body effect split
   the voltage unevenly, so the fit described no diode of the rectifier.
   Each diode is now swept in place in its own copy of the cell, with the
   other five holding no voltage, and the six currents are combined by
