@@ -514,7 +514,8 @@ CI time with the model bench
   13 system runs and about 250 to every other bench together (compare 68,
   sense_step 66, sense 57, bank_step 33, rectifier_match 11, idle 6, uvlo
   7 or more). The system bench's tolerance was therefore tried again, on
-  whole signoff sim runs at tt with the coil at nominal, each on one
+  whole signoff sim runs at tt with the coil at nominal (extracted rectifier
+  and bank, schematic sense, compare and UVLO), each on one
   thread with five runs sharing the machine:
 
   .. list-table::
