@@ -15,7 +15,7 @@ FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*)
 MODEL        := model/zarect_model.sv rtl/zarect_search.sv
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all rtl layout flow flow-figures sim model test test-logic logic-model test-measure logic-figures signoff pending uvlo-slow codemap startup model-bench clean
+.PHONY: all rtl layout flow flow-figures sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup model-bench clean
 
 all: rtl
 
@@ -88,6 +88,7 @@ test-measure:
 	tclsh tests/codemap_tests.tcl
 	tclsh tests/fit_tests.tcl
 	tclsh tests/flow_tests.tcl
+	tclsh tests/census_tests.tcl
 
 # The logic bench of signoff/zarect.toml: the reset test in Icarus, whose
 # unknown_outputs line is a figure, and the bench around the model, whose
@@ -99,9 +100,11 @@ logic-figures: $(BUILD)/rtl/reset_tb.vvp $(BUILD)/rtl/model_tb.vvp
 	  grep '^failures = ' $(BUILD)/rtl/model_tb.log || { cat $(BUILD)/rtl/model_tb.log; exit 1; }
 
 # ---------------------------------------------------------------- simulation
-# The system bench at tt, with the frozen code and the delivered current.
-sim: rtl
-	signoff sim signoff/zarect.toml system --corner tt | tee $(BUILD)/sim_system_tt.txt
+# The system bench at tt with the coil at nominal and -18 dBm, one run, with
+# the frozen code and the delivered current.
+sim: rtl layout
+	signoff sim signoff/zarect.toml system --corner tt --samples 0 --at coil=1.0 --at pav_dbm=-18 | \
+	  tee $(BUILD)/sim_system_tt.txt
 	@grep -E 'frozen_code|iout_ua' $(BUILD)/sim_system_tt.txt
 
 # The UVLO at 0.05 mV/us, a fifth of the bench's ramp, which isolates the
@@ -165,8 +168,13 @@ signoff: rtl layout
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
+# ngspice's CPU time for every run of the last sign-off, summed by bench.
+census:
+	@tclsh tools/census.tcl $(BUILD)/signoff
+
 test: rtl layout test-logic test-measure
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory census || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

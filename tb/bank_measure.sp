@@ -90,4 +90,5 @@ if (c_code0 gt 0) & (c_code31 gt c_code0) & (off_q_min gt 0)
 else
   echo "bank bench: a capacitance or an off arm's Q was not measured"
 end
+shell tclsh $ROOT/tools/ngspice_cpu.tcl
 .endc

@@ -34,4 +34,5 @@ if (t_end gt t_stop - 1n) & (vsense_level gt 0) & (rf_peak gt 0) & (iload gt -0.
 else
   echo "code map bench: the run stopped early or a level was not measured"
 end
+shell tclsh $ROOT/tools/ngspice_cpu.tcl
 .endc

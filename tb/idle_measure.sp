@@ -45,4 +45,5 @@ if (t_freeze gt 0) & (t_end gt t_to)
 else
   echo "idle bench: no freeze, or a freeze too late for the average"
 end
+shell tclsh $ROOT/tools/ngspice_cpu.tcl
 .endc

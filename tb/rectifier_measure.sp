@@ -28,4 +28,5 @@ echo "cp_ff = $&cp_ff"
 echo "q_rect = $&q_rect"
 echo "iout_ua = $&iout_ua"
 echo "c_node_ff = $&c_node_ff"
+shell tclsh $ROOT/tools/ngspice_cpu.tcl
 .endc

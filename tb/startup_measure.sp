@@ -70,4 +70,5 @@ if (t_end gt 4.39e-6) & (measured eq steps)
 else
   echo "startup bench: the transient stopped early or a step was not measured"
 end
+shell tclsh $ROOT/tools/ngspice_cpu.tcl
 .endc

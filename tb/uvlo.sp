@@ -93,6 +93,7 @@ if t_end > t_stop_c - 1u
     echo "ok_top_ratio = $&ok_top_ratio"
   end
 end
+shell tclsh $ROOT/tools/ngspice_cpu.tcl
 .endc
 
 .end

@@ -46,6 +46,7 @@ if t_end > 3.99e-6
     end
   end
 end
+shell tclsh $ROOT/tools/ngspice_cpu.tcl
 .endc
 
 .end

@@ -1,0 +1,1 @@
+cd x && make -s logic-figures

@@ -1,0 +1,1 @@
+cd x && stdbuf -oL ngspice -b run.sp

@@ -1,0 +1,1 @@
+cd x && tclsh tools/model_bench.tcl
