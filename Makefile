@@ -152,7 +152,10 @@ model-bench: rtl layout $(BUILD)/rtl/zarect_model.vvp
 # one) started only when the first had ended. Thirteen jobs start all
 # thirteen at once, and the other benches take a job as each one ends, so
 # that they do not share the cores with the longest climbs from the start.
-SIGNOFF_JOBS ?= 13
+# On four cores or fewer, thirteen shares of a core stretch every run far
+# beyond its own time limit, so there it is one job a core.
+CORES        := $(shell nproc)
+SIGNOFF_JOBS ?= $(if $(filter 1 2 3 4,$(CORES)),$(CORES),13)
 
 signoff: rtl layout
 	@mkdir -p $(BUILD)/logs

@@ -3,35 +3,39 @@
 * ----------------------------------------------------------------------------
 
 .control
-* Trapezoidal integration adds no damping to the resonant match: at tt it
-* read the rf amplitude within 0.05% of the value extrapolated from Gear at
-* two tolerances, where Gear read 0.36% low (2% in the delivered current),
-* and it takes fewer steps (design notes, section 2, CI time with the trim).
-* A reltol of 4e-4 takes a third less CPU than 1e-4 and froze at the same
-* code and trim code at tt, but at slow_cold it took more CPU than 1e-4, so
-* the cold corner runs at 2e-4 (design notes, section 2, CI time with the
-* model bench).
+* Trapezoidal integration adds no damping to the resonant match (design
+* notes, section 2, CI time with the trim). With the XSPICE instances present
+* ngspice would lower trtol to 1; xtrtol keeps its own 7, and the 40 ps step
+* limit then sets the step. The rule's frequency warping at 50 ps moved the
+* match by about one code, so the climb froze one code low at tt (design
+* notes, section 2, CI time on two cores). At slow_cold the operating point
+* needs ngspice's transient fallback, which stalled on singular matrices at
+* a reltol of 4e-4, so that corner runs at 2e-4.
 if $temp lt 10
-  option method=trap reltol=2e-4
+  option method=trap reltol=2e-4 xtrtol=7
 else
-  option method=trap reltol=4e-4
+  option method=trap reltol=4e-4 xtrtol=7
 end
+let settle = 0.35u
 save i(Vload) v(vstore) v(rf) v(xdut.uvlo_ok) v(xdut.run) v(xdut.strobe) v(xdut.clk_g)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.vsense)
 + v(xdut.track) v(xdut.xcore.xcompare.held)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-* The run stops 0.5 us plus 200 RF cycles after the freeze, or at tstop when
+* The run stops 0.35 us plus 200 RF cycles after the freeze, or at tstop when
 * no freeze comes. Breakpoints are set in turn, because run is low for the
-* first nanoseconds while the bridges start.
+* first nanoseconds while the bridges start. One stop for both conditions
+* ended every corner on "timestep too small" at a dac_bridge output at
+* 1.909 us, where the runs with a resume at 0.5 us passed (design notes,
+* section 2, CI time on two cores).
 stop when time > 0.5u
-tran 25p $&tstop_c 0 50p
+tran 25p $&tstop_c 0 40p
 delete all
 stop when v(xdut.run) < 0.5
 resume
 * The stop can land a few picoseconds before the interpolated freeze, which
 * once put the window 24 ps short of its settling time, so 1 ns is added.
 let t_stop = time[length(time) - 1]
-let t_end = t_stop + 0.5u + 200/frf_c + 1n
+let t_end = t_stop + settle + 200/frf_c + 1n
 delete all
 stop when time > $&t_end
 resume
@@ -46,7 +50,7 @@ let t_crossing = -1
 meas tran t_crossing when v(vstore)=0.9 rise=1
 meas tran t_freeze when v(xdut.run)=0.5 fall=1
 let t_avg_start = t_end - 200/frf_c
-let t_settled = t_freeze + 0.5u
+let t_settled = t_freeze + settle
 
 if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start gt t_settled)
   meas tran iload avg i(Vload) from=$&t_avg_start to=$&t_end
@@ -121,4 +125,9 @@ if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start
 else
   echo "system bench: no release, no freeze, or a freeze too late to settle before the average"
 end
+
+* ---------------------------------------------------------------- census
+echo "simulated time: $&t_end s"
+rusage accept rejected
+shell tclsh $ROOT/tools/ngspice_cpu.tcl
 .endc
