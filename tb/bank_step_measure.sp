@@ -3,13 +3,19 @@
 * ----------------------------------------------------------------------------
 
 .control
-option method=gear reltol=1e-4
+* The figure is a change of about 0.1 fF in 100 fF, so it moves with the
+* step pattern. The trapezoidal rule at a 30 ps step, which the truncation
+* error control leaves alone, with the final reading at 1 us, reads it
+* within 0.004 LSB of Gear at 20 ps with the reading at 1.2 us at every
+* corner and power. From 60 ps the control sets the step and the figure
+* moved by up to 0.05 LSB.
+option method=trap reltol=1e-4
 save i(Vbank) v(rf)
-let t_final = tstep_c + 1.2u
-tran 20p $&t_final 0 20p
+let t_final = tstep_c + 1u
+tran 20p $&t_final 0 30p
 
 * The bank's capacitance over 20 RF cycles from the fundamental of its
-* current and of v(rf), at 200 ns and 1.2 us after the step. The error is in
+* current and of v(rf), at 200 ns and 1 us after the step. The error is in
 * units of the bank's nominal LSB.
 let omega = 2*3.14159265*frf_c
 let span = 20/frf_c
@@ -45,4 +51,5 @@ if (t_end gt t_final - 1n) & (c_early gt 0) & (c_late gt 0)
 else
   echo "bank step bench: the run stopped early or a capacitance was not measured"
 end
+shell tclsh $ROOT/tools/ngspice_cpu.tcl
 .endc

@@ -5,17 +5,25 @@
 * The deck defines ctune, frf_c and the load Vload. A failed meas keeps its
 * old value, so every one is preset to an impossible -1 kA and checked.
 * Every vector that lives across runs is made before the first one, in the
-* constants plot, because each tran opens a plot of its own.
+* constants plot, because each tran opens a plot of its own. The runs
+* start from an operating point, not uic, because the deck's .ic levels
+* reach the MIM capacitors' inner plates only through it.
+
+* A reset starts each run of the search and drops options set by the
+* control language's option command, so they are set here. At the tuned
+* shunt at tt, the trapezoidal rule at a 30 ps step reads 0.4% above a
+* 10 ps run, and Gear at 20 ps 1.6% below it, because Gear damps the match.
+.option method=trap reltol=1e-4
 
 .control
-option method=gear reltol=1e-4
 save i(Vload)
 
 * ---------------------------------------------------------------- search settings
 let period        = 1/frf_c
 let window        = 200*period
-let settle        = 0.6u
-let coarse_settle = 0.1u
+let settle        = 0.2u
+let coarse_window = 50*period
+let coarse_settle = 0.05u
 let coarse_step   = 10f
 let coarse_count  = 16
 let fine_span     = 10f
@@ -52,8 +60,8 @@ while k lt coarse_count
   let c = coarse_step*(k + 1)
   alterparam ctune = $&c
   reset
-  let t_end = coarse_settle + window
-  tran 10p $&t_end 0 20p uic
+  let t_end = coarse_settle + coarse_window
+  tran 10p $&t_end 0 30p
   let iload = -1e3
   meas tran iload avg i(Vload) from=$&coarse_settle to=$&t_end
   if iload lt -1
@@ -88,7 +96,7 @@ while (run lt fine_runs) & (valid gt 0)
   reset
   let t_end = settle + window
   let t_half = settle + window/2
-  tran 10p $&t_end 0 20p uic
+  tran 10p $&t_end 0 30p
   let iload = -1e3
   let ifirst = -1e3
   let isecond = -1e3
@@ -149,4 +157,5 @@ if valid gt 0
 else
   echo "rectifier_match: no figure"
 end
+shell tclsh $ROOT/tools/ngspice_cpu.tcl
 .endc

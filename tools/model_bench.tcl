@@ -14,9 +14,14 @@ namespace eval bench {
     variable model     [file join $::root build rtl zarect_model.vvp]
 
     # front-end transient: sense off from the start, then settling and
-    # the averaging window of 200 RF cycles
+    # the averaging window of 200 RF cycles. The current still rises at
+    # 0.5 us, because the replica's hold charges with its bleed off and at
+    # -20 dBm the stores are still charging (the window's second half reads
+    # 6% above its first at tt), so a shorter run, or one started from
+    # settled levels, moves the figure by more than 2%.
     variable t_freeze  10n
     variable settle    0.5e-6
+    variable max_step  22p
 }
 
 proc bench::fail {message} {
@@ -77,8 +82,12 @@ proc bench::spice {name deck} {
         }
     }
     set cpu ""
-    regexp {Total analysis time \(seconds\) = ([0-9.]+)} $text -> cpu
+    regexp -line {^ngspice cpu: ([0-9.]+) s} $text -> cpu
     return [list $text $cpu]
+}
+
+proc bench::cpu_line {} {
+    return "shell tclsh [file join $::root tools ngspice_cpu.tcl]"
 }
 
 proc bench::deck_head {title} {
@@ -143,7 +152,7 @@ dc Vsweep -0.40 0.40 0.01
         append deck "let i$k = -i(Vdiode$k)\n"
         lappend names i$k
     }
-    append deck "wrdata diode_raw.txt $names\n.endc\n\n.end\n"
+    append deck "wrdata diode_raw.txt $names\n[cpu_line]\n.endc\n\n.end\n"
     spice diode $deck
 
     # forward voltage and the six forward currents, one point a line
@@ -232,7 +241,7 @@ let b = imag(-i(Vrf))
 echo \"admittance $code \$&g \$&b\"
 "
     }
-    append deck ".endc\n\n.end\n"
+    append deck "[cpu_line]\n.endc\n\n.end\n"
     lassign [spice bank $deck] log
 
     set table [dict create]
@@ -364,6 +373,7 @@ proc bench::front_end {code} {
     variable codemap
     variable t_freeze
     variable settle
+    variable max_step
     set body {}
     set found 0
     foreach line [lrange [split [read_file $codemap] \n] 1 end] {
@@ -380,35 +390,50 @@ proc bench::front_end {code} {
     append deck [join $body \n] "\n"
     append deck ".param coil=[setting COIL 1.0] pav_dbm=[setting PAV_DBM -18] code=$code\n"
     append deck ".param t_freeze=$t_freeze\n"
+    # Gear damps the match by an amount that its step sets. The step is
+    # held at max_step, inside what the truncation error control allows at
+    # the default trtol, which then rejects a few steps a run. At
+    # trtol 1 with a 50 ps limit the step wandered about a 17 ps mean with
+    # a quarter of the steps rejected, and took 1.8 times the solves for
+    # currents within 1% of these at every corner and power.
     append deck "
 .control
 option num_threads=1
-option method=gear reltol=1e-4 trtol=1
+option method=gear reltol=1e-4
 save i(Vload)
 let period = 1/frf_c
 let window = 200*period
 let t_stop = $settle + window
-tran 50p \$&t_stop 0 50p
+tran 50p \$&t_stop 0 $max_step
+rusage accept rejected
 let load_from = t_stop - window
+let load_half = t_stop - window/2
 let iload = -1
+let ifirst = -1
+let isecond = -1
 meas tran iload avg i(Vload) from=\$&load_from to=\$&t_stop
+meas tran ifirst avg i(Vload) from=\$&load_from to=\$&load_half
+meas tran isecond avg i(Vload) from=\$&load_half to=\$&t_stop
 let t_end = time\[length(time) - 1\]
-if (t_end gt t_stop - 1n) & (iload gt -0.5)
+if (t_end gt t_stop - 1n) & (iload gt -0.5) & (ifirst gt -0.5) & (isecond gt -0.5)
   let iout_ua = iload*1e6
+  let drift_ua = (isecond - ifirst)*1e6
   echo \"delivered \$&iout_ua\"
+  echo \"drift \$&drift_ua\"
 else
   echo \"front end: the run stopped early or the current was not measured\"
 end
-rusage time
+[cpu_line]
 .endc
 
 .end
 "
     lassign [spice front_end $deck] log cpu
-    if {![regexp -line {^delivered (\S+)$} $log -> iout]} {
+    if {![regexp -line {^delivered (\S+)$} $log -> iout]
+        || ![regexp -line {^drift (\S+)$} $log -> drift]} {
         fail "the front-end transient printed no delivered current"
     }
-    return [list [number "front-end current" $iout] $cpu]
+    return [list [number "front-end current" $iout] [number "front-end drift" $drift] $cpu]
 }
 
 # ---------------------------------------------------------------- main
@@ -459,11 +484,12 @@ if {[dict exists $model release_us]} {
 if {![info exists env(SIGNOFF_PAV_DBM)]} {
     exit 0
 }
-lassign [bench::front_end [dict get $model code]] iout cpu
+lassign [bench::front_end [dict get $model code]] iout drift cpu
 puts "front end at code [dict get $model code]: [bench::views]"
 puts "transistor_iout_ua = $iout"
+puts "transistor_drift_ua = $drift"
 if {$cpu ne ""} {
-    puts "front_end_analysis_s = $cpu"
+    puts "front_end_cpu_s = $cpu"
 }
 if {!($iout > 0)} {
     bench::fail "the front end delivered no current at code [dict get $model code], so the model's error has no reference"
