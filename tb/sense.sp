@@ -1,7 +1,7 @@
 zarect sense bench, level held over a search
 
 * ----------------------------------------------------------------------------
-* sense.sp    vsense over 12 us with en high
+* sense.sp    vsense over 11 us with en high
 * ----------------------------------------------------------------------------
 
 .param frf=915e6

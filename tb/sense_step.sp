@@ -9,46 +9,46 @@ zarect sense step bench, fall, settling, ripple and an antenna with no DC return
 .param vstep=0.05
 .param rsrc=10
 .param lsb=2.99e-15
+.param dc_path=1
 .csparam frf_c={frf}
 .csparam vrf_c={vrf}
 .csparam rsrc_c={rsrc}
 .csparam lsb_c={lsb}
+.csparam dc_path_c={dc_path}
 
 * ---------------------------------------------------------------- RF drive
 * The envelope holds vrf, falls to 40% so that both diodes stay off while the
 * bleed discharges, returns to vrf+vstep and steps down to vrf. The 5 ns edges
 * stand for the loaded Q of the tuned node.
-Venv     env      0        pwl(0 {vrf} 0.35u {vrf} 0.355u {0.4*vrf} 0.55u {0.4*vrf}
-+                              0.555u {vrf+vstep} 0.85u {vrf+vstep} 0.855u {vrf})
+Venv     env      0        pwl(0 {vrf} 0.25u {vrf} 0.255u {0.4*vrf} 0.40u {0.4*vrf}
++                              0.405u {vrf+vstep} 0.60u {vrf+vstep} 0.605u {vrf})
 Brf      rf_src   0        V = v(env)*sin(2*3.14159265*frf*time)
 
-* Two copies of the same source, one returned to ground and one through the
-* antenna's series capacitor. The 1 Tohm stands for pad leakage and gives the
-* second copy's rf an operating point.
-Rrf      rf_src   rf       {rsrc}
-Rrf_ac   rf_src   ant_ac   {rsrc}
-Cant_ac  ant_ac   rf_ac    100p
-Rleak_ac rf_ac    0        1T
+* dc_path returns rf to ground through the source, or with dc_path=0 feeds
+* it through the antenna's series capacitor. The 1 Tohm stands for pad
+* leakage and gives rf an operating point in the second case.
+Rrf      rf_src   rf       {dc_path ? rsrc : 1T}
+Rrf_ac   rf_src   ant_ac   {dc_path ? 1T : rsrc}
+Cant_ac  ant_ac   rf       100p
+Rleak_ac rf       0        1T
 
 * ---------------------------------------------------------------- control
-* vstore at the corner's control level. track is high until 0.75 us, so the
+* vstore at the corner's control level. track is high until 0.5 us, so the
 * fall to 40% discharges both compare sides; strobe stays low, so the live
 * side always tracks.
 Vstore   vstore   0        {vctl}
-Ven      en_src   0        pwl(0 0 10n 0 12n {vctl} 1.45u {vctl} 1.452u 0)
+Ven      en_src   0        pwl(0 0 10n 0 12n {vctl} 1.10u {vctl} 1.102u 0)
 Ren      en_src   en       1k
-Vtrack   track_src  0      pwl(0 {vctl} 0.75u {vctl} 0.752u 0)
+Vtrack   track_src  0      pwl(0 {vctl} 0.50u {vctl} 0.502u 0)
 Rtrack   track_src  track  1k
 Vstrobe  strobe_src 0      0
 Rstrobe  strobe_src strobe 1k
 
-* ---------------------------------------------------------------- devices and loads
+* ---------------------------------------------------------------- device and load
 * Vprobe reads the charge that the compare block takes from vsense.
 Xsense       rf     en  vsense     vstore  0  zarect_sense
 Vprobe       vsense vsense_load 0
 Xcompare     vsense_load  track  strobe  better  0 0 0 0 0  vstore  0  zarect_compare
-Xsense_ac    rf_ac  en  vsense_ac  vstore  0  zarect_sense
-Xcompare_ac  vsense_ac    track  strobe  better_ac  0 0 0 0 0  vstore  0  zarect_compare
 
 * ---------------------------------------------------------------- measurement
 .include tb/sense_step_measure.sp

@@ -10,10 +10,15 @@ set cases [file join $root tests cases]
 # Each case runs one measurement file on stand-in waveforms with a known
 # answer. A case with no expected figures must print none of its names.
 # Figures are given as name, value and tolerance in percent. The Fourier
-# figures integrate over 20 ps steps and carry about 0.4% of their own error,
-# and the bank step case's stand-in capacitor about 1.5% more from its
-# numerical derivative. The shunt search ends within about 1 fF of the peak.
+# figures integrate over 20 ps steps and carry about 0.4% of their own error.
+# The bank step case's stand-in capacitor reads 3.4% low from its numerical
+# derivative at that bench's 30 ps step, the same at both readings, so its
+# error figure holds to 0.2%. The shunt search ends within about 1 fF of the
+# peak.
 # The compare cases integrate their noise to 100 GHz, 0.1% short of kT/C.
+# The sense step cases run at that bench's 50 ps trapezoidal step, which reads
+# the stand-in capacitors 0.7% high, and its ringing after the kink of the
+# 25 ns fall puts 1% on that case's compare charge.
 set expected {
     system_measure_freeze {
         iout_ua 1.5 0.2  eff_pct 9.4644 0.2  cal_us 2.36 0.2  release_us 1.001 0.2
@@ -45,7 +50,7 @@ set expected {
     }
     bank_measure_nodrain {}
     bank_step_measure_decay {
-        settle_error_lsb 0.1353 3  c_early_ff 200.35 2  c_late_ff 200 2
+        settle_error_lsb 0.1353 3  c_early_ff 200.35 4  c_late_ff 200 4
     }
     bank_step_measure_nocurrent {}
     startup_measure_early {
@@ -78,7 +83,7 @@ set expected {
         c_on_ff 12.6 1  c_off_ff 10 1  load_change_lsb 0.5 1  rf_power_uw 1.6245 0.5
     }
     sense_step_reversed {
-        tau_ns 25 0.5  c_compare_ff 150 0.5  vsense_mv 300 0.2  step_mv 40 0.5
+        tau_ns 25 0.5  c_compare_ff 150 1.5  vsense_mv 300 0.2  step_mv 40 0.5
         settle_error_mv 0.3 1  ripple_mv 0.5 1  dc_return_mv -0.6 1
         c_on_ff 10 1  c_off_ff 11.3 1  load_change_lsb 0.25 1  rf_power_uw 0.81225 0.5
     }
@@ -144,6 +149,10 @@ proc verdict {ok what} {
         puts "FAIL $what"
     }
 }
+
+# Every measurement ends with the census's CPU line, which names the
+# project's root as signoff does.
+set env(ROOT) $root
 
 cd $cases
 foreach {name figures_wanted} $expected {

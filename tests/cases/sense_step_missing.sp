@@ -1,4 +1,4 @@
-sense step measurement case, no fall, no second copy and no rf drive
+sense step measurement case, no fall, no DC path switch and no rf drive
 
 * ----------------------------------------------------------------------------
 * sense_step_missing.sp    inputs that the figures need are absent

@@ -1,7 +1,7 @@
-sense step measurement case, no probe and no second copy
+sense step measurement case, no probe and no DC path switch
 
 * ----------------------------------------------------------------------------
-* sense_step_noprobe.sp    known levels without the probe or DC copy
+* sense_step_noprobe.sp    known levels without the probe or dc_path
 * ----------------------------------------------------------------------------
 
 .param frf=915e6 vrf=0.57 rsrc=10 lsb=5.2e-15
@@ -19,14 +19,14 @@ Cfixed   rf       0        10f
 Cextra   rf       extra    2.6f
 Sextra   extra    0        en  0  enswitch
 .model enswitch sw(vt=0.5 vh=0 ron=1 roff=1e15)
-Ven      en       0        pwl(0 1.0 1.45u 1.0 1.452u 0)
+Ven      en       0        pwl(0 1.0 1.10u 1.0 1.102u 0)
 
 * ---------------------------------------------------------------- levels
 * 0.25 V, a fall with a 50 ns time constant, 0.30 V before the step, 0.2 mV
-* above the final 0.25 V until 1.2 us, and 0.2 mV of ripple from 1.3 us.
-* The compare block's probe and the second copy are absent.
-Bsense   vsense   0        V = (time < 0.35e-6) ? 0.25 : (time < 0.55e-6) ? 0.25*exp(-(time - 0.35e-6)/50e-9) :
-+                              (time < 0.85e-6) ? 0.30 : (time < 1.2e-6) ? 0.2502 : 0.25 + ((time > 1.3e-6) ? 1e-4*sin(2*3.14159265*frf*time) : 0)
+* above the final 0.25 V until 0.95 us, and 0.2 mV of ripple from 1.0 us.
+* The compare block's probe and the dc_path parameter are absent.
+Bsense   vsense   0        V = (time < 0.25e-6) ? 0.25 : (time < 0.40e-6) ? 0.25*exp(-(time - 0.25e-6)/50e-9) :
++                              (time < 0.60e-6) ? 0.30 : (time < 0.95e-6) ? 0.2502 : 0.25 + ((time > 1.0e-6) ? 1e-4*sin(2*3.14159265*frf*time) : 0)
 Ccompare vsense   0        300f
 
 .include ../../tb/sense_step_measure.sp
