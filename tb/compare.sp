@@ -5,19 +5,22 @@ zarect compare bench, decisions at the error limit, tracking, decision time and 
 * ----------------------------------------------------------------------------
 * vlevel is the held level, at the bottom, middle or top of the sense row's
 * 0.2 V to 0.6 V range. elimit is the compare error limit, 1.5 mV until the
-* code map gives a measured one. s1 is the first trial's step, which the trip
-* search moves, and track0 the track drive at the operating point, which the
-* noise pass raises. b4 to b0 are the trim code, set by the trim search of
-* the measurement, and trimpass adds the search's strobe at 900 ns.
+* code map gives a measured one. s1 is the first trial's step. b4 to b0 are
+* the trim code, set by the trim search of the measurement, and trimpass
+* adds the search's strobe at 900 ns. The trim search's passes, the trip
+* search and the noise pass change the trim sources, Vlevel and Vtrack in
+* place (alter), because each reset reloads the circuit (about 0.2 s of CPU).
 
 .include cells/zarect_compare.sp
 
-.param vlevel=0.4 elimit=1.5m s1=-1.5m track0=0
+.param vlevel=0.4 elimit=1.5m s1=-1.5m
 .param b4=1 b3=0 b2=0 b1=0 b0=0 trimpass=0
-.csparam vctl_c={vctl}
+.csparam vctl_c={vctl} vlevel_c={vlevel}
 * In the netlist, so that every pass after a reset keeps them. The shunt
-* holds floating nodes between strobes at 1.3 V.
-.option method=gear reltol=1e-4 abstol=1e-13 rshunt=1e12
+* holds floating nodes between strobes at 1.3 V. The operating point's
+* plain Newton iteration always ends in NaN at vstore, so it starts with gmin
+* stepping (noopiter), which moves the floating held side by 11 uV.
+.option method=gear reltol=1e-4 abstol=1e-13 rshunt=1e12 noopiter
 
 * ---------------------------------------------------------------- supply
 * The storage node with its capacitor, at the corner's control level.
@@ -66,7 +69,7 @@ Cwire_vs vsense    0          3f
 * The search logic's track and strobe, through 1 kohm with 2 ns edges.
 Rtrack   track_src   track   1k
 Rstrobe  strobe_src  strobe  1k
-Vtrack   track_src   0  pwl(0 {track0}  200n {track0}  202n {vctl}  800n {vctl}
+Vtrack   track_src   0  pwl(0 0  200n 0  202n {vctl}  800n {vctl}
 +                         802n {(1-trimpass)*vctl}  1000n {(1-trimpass)*vctl}  1002n 0
 +                         1700n 0  1702n {vctl}  1800n {vctl}  1802n 0
 +                         2900n 0  2902n {vctl}  3000n {vctl}  3002n 0)

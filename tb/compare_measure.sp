@@ -4,6 +4,14 @@
 * Reads the timeline of tb/compare.sp. A decision is read 5 ns before its
 * strobe falls; one between 20% and 80% of vctl, or one not read at all, is
 * unresolved, which fails the figures that depend on it.
+* The step limits were checked against the 1 ns and 2 ns limits at every
+* corner and level and on the thirty mismatch samples at tt. With 20 ns in
+* the trim and trip passes and 5 ns in the trials every decision, trim code
+* and trip point read the same, the decision time within 0.3% and the
+* tracking error within 0.007 mV. With 10 ns in the trials the tracking
+* error at slow_cold and 0.4 V read 0.021 mV low: the truncation error test
+* hardly sees the held side's small charge, so there the step limit sets
+* the accuracy.
 
 .control
 save v(better) v(strobe) v(vsense) v(xdut.held) v(xdut.live)
@@ -23,6 +31,8 @@ set trim = 0
 set searched = 1
 set h_start = -1e3
 set l_start = -1e3
+alterparam trimpass = 1
+reset
 foreach weight 16 8 4 2 1
   let trial = $trim + $weight
   let bit4 = floor(trial/16) - 2*floor(trial/32)
@@ -30,14 +40,17 @@ foreach weight 16 8 4 2 1
   let bit2 = floor(trial/4) - 2*floor(trial/8)
   let bit1 = floor(trial/2) - 2*floor(trial/4)
   let bit0 = trial - 2*floor(trial/2)
-  alterparam b4 = $&bit4
-  alterparam b3 = $&bit3
-  alterparam b2 = $&bit2
-  alterparam b1 = $&bit1
-  alterparam b0 = $&bit0
-  alterparam trimpass = 1
-  reset
-  tran 1n 1000n 0 1n
+  let line4 = bit4*vctl_c
+  let line3 = bit3*vctl_c
+  let line2 = bit2*vctl_c
+  let line1 = bit1*vctl_c
+  let line0 = bit0*vctl_c
+  alter vtrim4 = $&line4
+  alter vtrim3 = $&line3
+  alter vtrim2 = $&line2
+  alter vtrim1 = $&line1
+  alter vtrim0 = $&line0
+  tran 1n 1000n 0 20n
   let t_last = time[length(time) - 1]
   if t_last lt 0.999e-6
     set searched = 0
@@ -82,9 +95,10 @@ if $searched
 end
 
 * ---------------------------------------------------------------- pass 1, the six trials
-tran 1n 3400n 0 2n
+* The run ends as the last strobe falls, after the last read.
+tran 1n 3300n 0 5n
 let t_last = time[length(time) - 1]
-let complete = t_last ge 3.399e-6
+let complete = t_last ge 3.299e-6
 
 let reads = vector(6)
 let resolved = vector(6)
@@ -166,26 +180,30 @@ if complete & timed & reads[1] & resolved[1] & (reads[2] eq 0) & resolved[2]
 end
 
 * ---------------------------------------------------------------- trip point
-* Trial 1 alone, with its step s1 moved by bisection between -16 mV and
-* +16 mV: eight halvings leave an interval of 0.125 mV, whose middle is the
-* trip point. A decision that is still unresolved at the read lies within
-* microvolts of the trip point and is taken as it reads. A trip point that
-* never left an end of the interval lies outside it and is not printed.
-* Each pass makes a new plot, so the search keeps its state in variables.
-* Near the trip point the latch resolves slowly, and with a 2 ns step
-* limit a pass stopped with "timestep too small" at the strobe's edge (one
-* of the thirty mismatch samples at tt, with s1 = 0), so these passes and
-* the trim search's run with a 1 ns limit.
-set lo = -16
-set hi = 16
+* Trial 1 alone, with its step moved on a grid of 0.125 mV between -16 mV
+* and +16 mV until two neighbouring steps read apart: the middle of that
+* interval is the trip point. A decision that is still unresolved at the
+* read lies within microvolts of the trip point and is taken as it reads. A
+* trip point that never left an end of the range lies outside it and is not
+* printed. Each pass makes a new plot, so the search keeps its state in
+* variables, with lo, hi and the probe counted in grid steps.
+* After the trim and its one-code skew the trip point lies within about a
+* code above a tie (0.17 mV to 0.96 mV a code), so the search starts at
+* +0.25 mV and doubles its reach from there until it brackets the trip
+* point, and then halves. It ends on the same interval as a bisection of the
+* whole range, in two to five passes in place of eight for trip points from
+* -0.25 mV to +0.75 mV.
+* Vlevel is cut to its first step, since a pass ends at trial 1's read.
+set lo = -128
+set hi = 128
+set start = 2
+set probe = $start
+set reach = 1
 set bisected = 1
-repeat 8
-  let s_mid = ($lo + $hi)/2
-  set s_mid = "$&s_mid"
-  let s1_new = s_mid*1e-3
-  alterparam s1 = $&s1_new
-  reset
-  tran 1n 1300n 0 1n
+while $hi - $lo gt 1
+  let level_step = vlevel_c + $probe*0.125e-3
+  alter @vlevel[pwl] = [ 0 $&vlevel_c 1000n $&vlevel_c 1002n $&level_step ]
+  tran 1n 1300n 0 20n
   let t_last = time[length(time) - 1]
   if t_last lt 1.299e-6
     set bisected = 0
@@ -195,14 +213,32 @@ repeat 8
   if level lt -0.5
     set bisected = 0
   end
-  if level gt 0.5*vctl_c
-    set hi = "$s_mid"
-  else
-    set lo = "$s_mid"
+  if $bisected eq 0
+    break
   end
+  if level gt 0.5*vctl_c
+    set hi = "$probe"
+  else
+    set lo = "$probe"
+  end
+
+* next probe: outward from the start until both ends have read, then halving
+  let next = floor(($lo + $hi)/2)
+  if $hi eq 128
+    let next = $start + $reach
+  end
+  if $lo eq -128
+    let next = $start - $reach
+  end
+  if (next ge $hi) | (next le $lo)
+    let next = floor(($lo + $hi)/2)
+  end
+  let reach = 2*$reach
+  set reach = "$&reach"
+  set probe = "$&next"
 end
-let inside = ($lo gt -16) & ($hi lt 16)
-let trip_mv = ($lo + $hi)/2
+let inside = ($lo gt -128) & ($hi lt 128)
+let trip_mv = ($lo + $hi)*0.0625
 set trip_mv = "$&trip_mv"
 set trip_found = 0
 if $bisected & inside
@@ -216,8 +252,7 @@ end
 * from .noise at the operating point with track high and strobe low. The two
 * sides sample at different instants, so their difference carries it twice.
 * The input pair's noise while the latch decides is not in this estimate.
-alterparam track0 = $&vctl_c
-reset
+alter @vtrack[pwl] = [ 0 $&vctl_c 1n $&vctl_c ]
 noise v(xdut.held) Vlevel dec 10 1k 100g
 
 let held_noise = onoise_total
@@ -234,4 +269,5 @@ if held_noise gt 0
     echo "error_mv = $&error_mv"
   end
 end
+shell tclsh $ROOT/tools/ngspice_cpu.tcl
 .endc

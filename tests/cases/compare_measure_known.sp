@@ -3,20 +3,22 @@ compare measurement case, known decisions, steps, timing, trip and noise
 * ----------------------------------------------------------------------------
 * compare_measure_known.sp    a stand-in block with known figures
 * ----------------------------------------------------------------------------
-* The stand-in reads better in trial 1 only when s1 lies above a trip point
-* of 0.7 mV, which the bisection brackets in [0.625, 0.75] mV. Its steps are
-* unequal (+1.2 mV, -1.4 mV), it rises 4.5 ns and falls 7.5 ns after the
-* strobe, the tracked error is +0.2 mV, and the held node's 10 kohm and
-* 100 fF give the kT/C noise of 0.2036 mV on each side (0.2879 mV for two).
-* In a trim search pass it reads better while the trim code is under 10.5,
-* so the search keeps code 10 and the skew gives 11.
+* The stand-in reads better in trial 1 only when the step on vsense lies
+* above a trip point of 0.7 mV, which the trip search brackets in
+* [0.625, 0.75] mV. Its steps are unequal (+1.2 mV, -1.4 mV), it rises
+* 4.5 ns and falls 7.5 ns after the strobe, the tracked error is +0.2 mV,
+* and the held node's 10 kohm and 100 fF give the kT/C noise of 0.2036 mV
+* on each side (0.2879 mV for two).
+* In a trim search pass it reads better while the code on the trim lines is
+* under 10.5, so the search keeps code 10 and the skew gives 11. Vtrack and
+* the trim sources carry the names that the measurement alters.
 
-.param vctl=1.0 elimit=1.5m s1=-1.5m track0=0 trip=0.7m
+.param vctl=1.0 vlevel=0.4 elimit=1.5m s1=-1.5m trip=0.7m
 .param b4=1 b3=0 b2=0 b1=0 b0=0 trimpass=0
-.csparam vctl_c={vctl}
+.csparam vctl_c={vctl} vlevel_c={vlevel}
 .option method=gear reltol=1e-4
 
-Vlevel   vsense   0  ac 1 pwl(0 0.4  1000n 0.4  1002n {0.4+s1}  1400n {0.4+s1}  1402n 0.4012
+Vlevel   vsense   0  ac 1 pwl(0 {vlevel}  1000n {vlevel}  1002n {vlevel+s1}  1400n {vlevel+s1}  1402n 0.4012
 +                     1800n 0.4012  1802n 0.3998  2200n 0.3998  2202n 0.4012  2600n 0.4012  2602n 0.403)
 Vstrobe  strobe   0  pwl(0 0  1200n 0  1202n {vctl}  1300n {vctl}  1302n 0
 +                     1600n 0  1602n {vctl}  1700n {vctl}  1702n 0
@@ -27,18 +29,25 @@ Vstrobe  strobe   0  pwl(0 0  1200n 0  1202n {vctl}  1300n {vctl}  1302n 0
 Vshape   shape    0  pwl(0 0  1605n 0  1606n 1  2008n 1  2009n 0)
 Vt1      t1win    0  pwl(0 0  1205n 0  1206n 1  1300n 1  1301n 0)
 Vt0      t0win    0  pwl(0 0  905n 0  906n 1  1000n 1  1001n 0)
+Vtrack   track    0  pwl(0 0  1n 0)
+Vtrim4   trim4    0  {b4*vctl}
+Vtrim3   trim3    0  {b3*vctl}
+Vtrim2   trim2    0  {b2*vctl}
+Vtrim1   trim1    0  {b1*vctl}
+Vtrim0   trim0    0  {b0*vctl}
 
-Xdut     vsense  strobe  shape  t1win  t0win  better  standin
+Xdut     vsense  strobe  shape  t1win  t0win  trim4 trim3 trim2 trim1 trim0  better  standin
 
-.subckt standin vsense strobe shape t1win t0win better
+.subckt standin vsense strobe shape t1win t0win trim4 trim3 trim2 trim1 trim0 better
 * held: 7 mV under live after the start track, 6.8 mV under it after the
 * one-clock track of the 3 mV step.
 Bheld    hsrc     0  V = 0.393 + (time > 2950n ? 0.0032 : 0)
 Rheld    hsrc     held  10k
 Cheld    held     0     100f
 Blive    live     0  V = v(vsense)
-Bbetter  better   0  V = {vctl}*(v(shape) + v(t1win)*({s1} > {trip} ? 1 : 0)
-+                           + v(t0win)*{trimpass}*({16*b4 + 8*b3 + 4*b2 + 2*b1 + b0} < 10.5 ? 1 : 0))
+Bcode    code     0  V = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0))/{vctl}
+Bbetter  better   0  V = {vctl}*(v(shape) + v(t1win)*(v(vsense) > {vlevel + trip} ? 1 : 0)
++                           + v(t0win)*{trimpass}*(v(code) < 10.5 ? 1 : 0))
 .ends standin
 
 .include ../../tb/compare_measure.sp

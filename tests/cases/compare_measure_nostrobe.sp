@@ -4,15 +4,22 @@ compare measurement case, no strobe and an output that never resolves
 * compare_measure_nostrobe.sp    no decision to read
 * ----------------------------------------------------------------------------
 * The strobe never rises and the output sits at half of vctl, so no
-* decision, decision time or trip point may be printed.
+* decision, decision time or trip point may be printed. Vtrack and the trim
+* sources carry the names that the measurement alters.
 
-.param vctl=1.0 elimit=1.5m s1=-1.5m track0=0
+.param vctl=1.0 vlevel=0.4 elimit=1.5m s1=-1.5m
 .param b4=1 b3=0 b2=0 b1=0 b0=0 trimpass=0
-.csparam vctl_c={vctl}
+.csparam vctl_c={vctl} vlevel_c={vlevel}
 .option method=gear reltol=1e-4
 
 Vlevel   vsense   0  ac 1 pwl(0 0.4  2600n 0.4  2602n 0.403)
 Vstrobe  strobe   0  0
+Vtrack   track    0  pwl(0 0  1n 0)
+Vtrim4   trim4    0  {b4*vctl}
+Vtrim3   trim3    0  {b3*vctl}
+Vtrim2   trim2    0  {b2*vctl}
+Vtrim1   trim1    0  {b1*vctl}
+Vtrim0   trim0    0  {b0*vctl}
 Xdut     vsense  better  standin
 
 .subckt standin vsense better
