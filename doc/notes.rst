@@ -107,7 +107,9 @@ Numerical damping of the match
   d_cosim instance present ngspice lowers trtol from 7 to 1, which tightens
   the step control of the system bench. Raising it back with xtrtol=7
   halved the CPU time of the tt system run but gave 0.80 uA against 1.59 uA,
-  so the default is kept. The rectifier and sense benches use 20 ps.
+  so the default is kept. The rectifier and sense benches then used 20 ps,
+  and have since moved to the trapezoidal rule at held steps (CI time on
+  two cores, below).
 
 Reset missed at time zero under d_cosim
   A rst_n that was low from time zero never reached the logic as an edge,
@@ -267,8 +269,23 @@ Rectifier match bench settling
   The first settling check compared the last window with the one before it,
   which started at 0.38 us and was still 1.7% low at slow_cold although the
   last window itself had settled to 0.01%. The check now compares the two
-  halves of the last window, and the runs start near the settled node
-  levels.
+  halves of the last window.
+
+Rectifier match bench options lost on a reset
+  Each run of the shunt search starts with a reset, which drops options
+  set by the control language's option command, so every run had used
+  ngspice's defaults (trapezoidal, reltol 1e-3, trtol 7) in place of the
+  stated Gear at 1e-4. The deck's initial levels did not apply either,
+  because under uic they reach the MIM capacitors' inner plates only
+  through an operating point, so every run started from zero. The options
+  are now a netlist line and the runs start from an operating point. At
+  the tuned shunt at tt the trapezoidal rule at a 30 ps step reads 0.4%
+  above a 10 ps run, and Gear at 20 ps 1.6% below it, because Gear damps
+  the match, so the bench now runs the trapezoidal rule at 30 ps with
+  0.2 us of settling. The drawn rectifier then delivers 2.272 uA at tt,
+  1.496 uA at slow_cold and 3.208 uA at fast_hot (signoff sim of the
+  rectifier's configuration, extracted), against 2.265, 1.487 and
+  3.203 uA before.
 
 Bank layout, drain load
   The first drawn bank placed each off-drain clamp in the driver row, about
@@ -593,6 +610,189 @@ CI time with the model bench
   at code 25 after 10 trials (26 before). Each delivered 0.3% to 1.3% more
   than before (1.595, 2.340 and 2.520 uA), so the codes next to these peaks
   are near ties.
+
+CI time on two cores
+  A machine of this kind may have two cores, and CI must end within 120
+  minutes there, so ``make test`` is budgeted at 200 CPU-minutes. Every
+  deck now ends by printing its own ngspice CPU time through
+  ``tools/ngspice_cpu.tcl``, which reads it from /proc, because on this
+  build ngspice's "Total analysis time" is wall-clock time: a small deck
+  reported 8.2 s of analysis against 2.9 s of CPU with sixteen other
+  processes on the machine. ``make census`` (tools/census.tcl, with its
+  known-answer cases in tests/census_tests.tcl) sums that CPU by bench
+  over every run folder of the last sign-off, and ``make test`` prints it
+  after the sign-off.
+
+  A system run spends 87% of its analysis loading devices (plain ngspice,
+  tt deck, first 0.4 us, 1360 equations), about 1.5 ms a Newton
+  iteration. The compact-model instances are 216 PSP transistors (108 in
+  the compare block, 60 in the extracted bank, 21 in the UVLO, 12 in the
+  extracted rectifier, 7 in the sense detector, 8 in the clock gate and
+  the bench's bias) and 81 rhigh segments. With the segments replaced by
+  plain resistors, for the measurement only, the same 0.4 us took 50.7 s
+  of CPU against 47.2 s, within the spread of a shared machine, so the
+  divider's segment count is not where the time goes.
+
+  The system bench's step was the lever. At a trtol of 1, which ngspice
+  takes when XSPICE devices are present, the truncation error rejected
+  about a quarter of the steps. ``option xtrtol=7`` keeps ngspice's own 7,
+  and the step limit then sets the step, but the trapezoidal rule at a
+  fixed step h evaluates the match at (2/h) tan(omega h/2) in place of
+  omega, 0.69% high at 50 ps, which is about one bank code. With the
+  landed 50 ps limit the tt run froze at code 13 after 5 trials (2.022 uA),
+  where the reference froze at code 14, and the code map puts code 13 at
+  1.7% under code 14, so that limit was not used. At 40 ps (0.44%) every
+  run below kept the reference's code, trials and trim code. The runs are
+  plain ngspice on signoff sim's run folders, one thread each, with about
+  ten runs sharing the eight cores; the reference is the landed deck at
+  reltol 1e-4 and trtol 1 with its 0.5 us of settling.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - Delivered
+       - Code, trials, trim code
+       - Simulated
+       - CPU
+     * - tt, reference
+       - 2.001 uA
+       - 14, 4, 16
+       - 4.64 us
+       - 1351 s
+     * - tt, xtrtol 7, 50 ps, 0.5 us settling
+       - 2.022 uA
+       - 13, 5, 16
+       - 5.04 us
+       - 541 s
+     * - tt, xtrtol 7, 40 ps, 0.5 us settling
+       - 2.015 uA
+       - 14, 4, 16
+       - 4.64 us
+       - 573 s
+     * - tt, xtrtol 7, 40 ps, 0.35 us settling
+       - 2.008 uA
+       - 14, 4, 16
+       - 4.49 us
+       - 580 s
+     * - tt, trtol 1, 40 ps, 0.35 us settling
+       - 2.008 uA
+       - 14, 4, 16
+       - 4.49 us
+       - 697 s
+     * - slow_cold, reference
+       - 1.221 uA
+       - 12, 6, 16
+       - 5.44 us
+       - 1619 s
+     * - slow_cold, xtrtol 7, 50 ps, 0.5 us settling
+       - 1.244 uA
+       - 12, 6, 17
+       - 5.44 us
+       - 584 s
+     * - slow_cold, xtrtol 7, 40 ps, 0.35 us settling
+       - 1.225 uA
+       - 12, 6, 16
+       - 5.29 us
+       - 657 s
+     * - slow_cold, coil 1.1, xtrtol 7, 40 ps, 0.35 us settling
+       - 1.610 uA
+       - 5, 13, 16
+       - 8.10 us
+       - 1003 s
+     * - fast_hot, xtrtol 7, 40 ps, 0.35 us settling
+       - 2.819 uA
+       - 16, 2, 16
+       - 3.68 us
+       - 494 s
+
+  The delivered current reads 0.34% above the reference at tt and 0.33% at
+  slow_cold, inside the 2% allowed. The settling after the freeze was cut
+  from 0.5 us to 0.35 us, where the earlier runs read the current 0.3%
+  under its value at 0.5 us (section 3, system runs with trapezoidal
+  integration); the tt runs above read 0.37% less with it. The step is
+  now about 40 ps everywhere (25,100 accepted steps a microsecond at tt,
+  21 rejected in the whole run), and the bench costs 2.1 to 2.2
+  CPU-minutes per simulated microsecond at every corner, against about
+  5 at the landed settings.
+
+  Two attempts failed on the way. A single stop for the freeze, armed with
+  both conditions (time above 0.5 us and run low) so that the resume at
+  0.5 us goes, ended every corner on "timestep too small" at a dac_bridge
+  output at 1.909 us, with xtrtol 7 and 3 alike and with minbreak set to
+  10 ps, while every run that resumed at 0.5 us passed that point, so the
+  bench keeps its two stops. At slow_cold a reltol of 4e-4 from the start
+  sent the operating point, which needs ngspice's transient fallback
+  there, into minutes of singular matrices, so that corner starts at 2e-4.
+  A 45 ps limit (0.56%) also kept code 14 at tt, with 11% fewer steps and
+  6% less CPU (544 s), too little for the larger warp, and the reltol
+  loosened to 4e-4 at the 0.5 us stop at slow_cold left every figure
+  unchanged to the last digit, so neither was kept.
+
+  The other benches were cut the same way, each against a run of its
+  landed deck at every corner and point that CI runs (signoff sim, one
+  thread, the machine shared), with every figure that a row reads within
+  2% of it, or within 5% of the limit where the figure is near zero, and
+  every verdict unchanged.
+
+  - sense: the trapezoidal rule at a held 250 ps step (trtol 100, so that
+    the error control leaves the step alone) in place of Gear at 50 ps,
+    and windows of 100 RF cycles at 1 us and 11 us, so the run ends at
+    11.11 us. The level moved by +0.15%, -0.06% and +0.40% at tt,
+    slow_cold and fast_hot and the drift by under 1.3 uV. With the
+    default trtol and a 100 ps limit the step varied and the drift read
+    0.053 mV against 0.001 mV. 615, 589 and 654 s became 150, 144 and
+    150 s.
+  - sense_step: one detector and one compare block in place of two
+    copies, with the antenna's DC path rerun for 0.25 us after the main
+    run (the two copies had differed by -0.0758 mV at 0.2 us and
+    -0.0759 mV at 1.4 us), the trapezoidal rule at a held 50 ps step in
+    place of Gear at 20 ps, and shorter holds around the unchanged
+    settling points. The largest change was the ripple at fast_hot and
+    0.6 V (-0.67%). Gear at 40 ps read the ripple 3.6% low, and the
+    trapezoidal rule at 80 ps stopped on "timestep too small". About
+    540 s a run became about 120 s.
+  - model, front-end transients: Gear at ngspice's own trtol with a 22 ps
+    step limit, which the error control leaves alone (one to four
+    rejected steps a run), in place of trtol 1 with a 50 ps limit (about
+    43,000 accepted and 16,000 rejected steps, against 32,800). The
+    delivered current moved by -1.15% to +0.12% (tt at -20 dBm the most),
+    and about 300 s a transient became about 180 s. The current is still
+    rising at 0.5 us, because the replica's hold charges with its bleed
+    off and at -20 dBm the stores are still charging (the window's second
+    half reads 6% above its first at tt), so the bench now prints that
+    drift, and a shorter run or one started from settled levels moved the
+    figure by more than 2% and was not used. KLU was not used there,
+    because its gmin stepping prints a singular-matrix warning that the
+    bench counts as an error.
+  - bank_step: the trapezoidal rule at a 30 ps step with the final
+    reading at 1 us after the step in place of Gear at 20 ps and 1.2 us.
+    The error moved by at most 0.0037 LSB (fast_hot, -18 dBm) against a
+    0.1 LSB limit. Its figure is small against the readings' own scatter
+    (the 20-cycle readings jump by about 0.08 fF every 100 cycles after
+    1 us, against a figure of about 0.09 fF), and steps of 40 ps and more
+    moved it by up to 0.025 LSB. About 170 s a run became about 130 s.
+  - rectifier_match: the options now survive the search's resets
+    (section 2, rectifier match bench options lost on a reset), with the
+    trapezoidal rule at 30 ps, 0.2 us of settling in the fine runs and
+    50-cycle coarse runs. 110 to 166 s a corner became about 42 s.
+  - compare: the trip search keeps its 0.125 mV grid over +-16 mV but
+    starts at +0.25 mV and doubles until it brackets the trip point, then
+    halves (2 to 7 passes, 2.95 on average, in place of 8). The trim
+    codes, the trip step and the noise pass's track drive are altered in
+    place, so a run resets twice in place of fifteen times, each reset
+    reloading the circuit. The trim and trip passes run at a 20 ns step
+    limit in place of 1 ns, the main sequence at 5 ns in place of 2 ns,
+    and the operating point starts with gmin stepping (noopiter), because
+    its plain Newton iteration always ended in NaN. Every decision, trim
+    code and trip point was unchanged at every corner and level, the
+    tracking error moved by at most 0.0063 mV, and the 30-sample
+    compare_error read 1.269094 mV as before. A 10 ns main step moved the
+    tracking error at slow_cold and 0.4 V by 0.021 mV, the trapezoidal
+    rule by 0.017 mV, and a reltol of 2e-4 or a trtol of 14 moved the trip
+    point at fast_hot and 0.6 V by one grid step, so none was used. The
+    39 runs took 713 s against 1991 s for the landed deck, run two at a
+    time side by side.
 
 Diode fit from the whole rectifier chain
   The model bench first swept vstore against vss through all six
