@@ -309,3 +309,53 @@ where one exists.
        and 0.6 V, row ``compare_track``: 0.055, 1.53 and 0.37 mV after one
        clock against 0.3 mV, so the finding stands at 0.4 V and 0.6 V and
        is listed in ``signoff/pending``; the decisions there are right.
+
+4. Revision 3
+=============
+
+The drawn and extracted core was reviewed again in the same way, and the
+plan's revision 3 answers the findings below. The table lists those that
+the work so far covers, each with the figure from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R30
+     - high
+     - One clean-clone CI run took 5235 s on 8 cores and about 700
+       CPU-minutes, so a 2-core machine would need about six hours against
+       CI's 120 minutes.
+     - A budget of 200 CPU-minutes for ``make test``, no system run over 15
+       CPU-minutes and 35 minutes on 8 cores. Every solver setting is
+       checked against a reference run at reltol 1e-4 and trtol 1 at tt and
+       slow_cold.
+     - The census of ``make test`` (tools/census.tcl, printed by every CI
+       run) and the notes' reference runs. The clean-clone CI run of
+       commit de0a9a7 on 8 cores took 2236 s and 286.8 CPU-minutes, with
+       the longest run 22.3, against 5235 s and about 700 for commit
+       ac565d1, every row judged as before and every system run frozen at
+       the same code and trim code. The budget is not met: 200
+       CPU-minutes, 35 minutes and 15 CPU-minutes a system run are all
+       exceeded, and the 2-core run had not ended when this was written,
+       so the finding stands and is listed in ``signoff/pending``.
+   * - R35
+     - high
+     - The budget does not close on its own figures: 13 system runs of
+       about 71 us at 3.0 CPU-minutes a microsecond are 213 CPU-minutes
+       alone.
+     - Each bench is budgeted as its simulated time times its cost per
+       microsecond, and the cost is cut where it is spent.
+     - The census by bench in section 2 of the design notes: the system
+       bench at 2.8 CPU-minutes per simulated microsecond under CI's
+       sharing (203.7 of 286.8), with xtrtol 7 and a 40 ps step, set by
+       the trapezoidal rule's frequency warping (0.69% at 50 ps moved the
+       tt run's code). The other benches fell to 83
+       CPU-minutes (about 300 before). The divider's segments cost nothing measurable; the
+       bank's split fingers, the compare's gates and the logic's schedule
+       are left, so the system runs alone exceed the budget.

@@ -794,6 +794,177 @@ CI time on two cores
     39 runs took 713 s against 1991 s for the landed deck, run two at a
     time side by side.
 
+  The clean-clone ``.ci/run`` of commit de0a9a7 (empty HOME, CI=true, 8
+  cores, nothing else running) passed, and printed 2236 s for its build
+  and ``make test``, about 39 minutes with the package step. Its census
+  (``make census``, whole in doc/census.txt) is below, in ngspice
+  CPU-minutes with thirteen sign-off jobs sharing the eight cores, which
+  reads each run 20% to 30% above the same deck run with fewer jobs than
+  cores (749 s against 580 s for the tt system run). The column before is
+  the earlier census (CI time with the model bench, above), with the
+  system and model benches from the clean-clone run of commit ac565d1.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - Before
+       - Now
+       - Longest run now
+     * - system
+       - 13
+       - 376
+       - 203.7
+       - 22.3 (slow_cold, coil 1.1)
+     * - model
+       - 15 (6 with a front-end transient)
+       - 50.5
+       - 23.2
+       - 4.0
+     * - compare
+       - 39
+       - 68
+       - 13.2
+       - 0.6
+     * - bank_step
+       - 6
+       - 33
+       - 13.1
+       - 2.2
+     * - sense_step
+       - 4
+       - 66
+       - 9.1
+       - 2.4
+     * - uvlo
+       - 93
+       - 7 or more
+       - 8.7
+       - 0.2
+     * - sense
+       - 3
+       - 57
+       - 8.2
+       - 2.8
+     * - idle
+       - 1
+       - 6
+       - 4.0
+       - 4.0
+     * - rectifier_match (the rectifier's configuration)
+       - 3
+       - 11
+       - 2.5
+       - 0.9
+     * - rectifier, uvlo_ramp and both bank benches
+       - 12
+       - under 2
+       - 1.0
+       - 0.3
+     * - all
+       - 189
+       - about 700
+       - 286.8
+       - 22.3
+
+  The logic, the flow and the faults' nested runs start no ngspice. The
+  system runs, each with its code, trials and trim code as in the CI run
+  of commit ac565d1 (every one of the thirteen froze where it froze
+  there), were:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, coil, power
+       - Delivered
+       - Code, trials, trim code
+       - Simulated
+       - Accepted steps
+       - CPU
+     * - tt, 1.0
+       - 2.008 uA
+       - 14, 4, 16
+       - 4.49 us
+       - 112,782
+       - 749 s
+     * - tt, 1.0, samples 1 to 3
+       - 1.975 to 2.014 uA
+       - 14, 4, 20 / 13 / 11
+       - 4.49 us
+       - 112,780 to 112,787
+       - 730 to 750 s
+     * - tt, 0.9
+       - 1.574 uA
+       - 22, 7, 16
+       - 5.69 us
+       - 143,050
+       - 953 s
+     * - tt, 1.1
+       - 2.323 uA
+       - 6, 12, 17
+       - 7.69 us
+       - 193,491
+       - 1276 s
+     * - tt, 1.0, -10 dBm
+       - 17.29 uA
+       - 12, 6, 16
+       - 5.29 us
+       - 132,949
+       - 982 s
+     * - slow_cold, 1.0
+       - 1.225 uA
+       - 12, 6, 16
+       - 5.29 us
+       - 133,009
+       - 926 s
+     * - slow_cold, 0.9
+       - 0.751 uA
+       - 20, 5, 16
+       - 4.89 us
+       - 122,917
+       - 837 s
+     * - slow_cold, 1.1
+       - 1.610 uA
+       - 5, 13, 16
+       - 8.10 us
+       - 203,644
+       - 1335 s
+     * - fast_hot, 1.0
+       - 2.819 uA
+       - 16, 2, 16
+       - 3.68 us
+       - 92,618
+       - 643 s
+     * - fast_hot, 0.9
+       - 2.494 uA
+       - 25, 10, 16
+       - 6.89 us
+       - 173,325
+       - 1145 s
+     * - fast_hot, 1.1
+       - 3.003 uA
+       - 8, 10, 16
+       - 6.89 us
+       - 173,319
+       - 1164 s
+
+  The CPU budget is not met. The thirteen system runs simulate 72.4 us in
+  all at about 25,100 steps a microsecond, 2.8 CPU-minutes a microsecond
+  under CI's sharing, so they alone take 204 of the 200 CPU-minutes, and
+  seven of them run over 15 CPU-minutes. The step is held at 40 ps by the
+  match's frequency warping, and about three Newton iterations a step are
+  the least that ngspice takes, so what remains is the cost of an
+  iteration, about 1.5 ms for the 216 PSP instances, and the simulated
+  time. Neither moved in this work: the fingers that the extraction
+  splits (60 switch devices in the drawn bank against 30 in its
+  schematic) need a redrawn bank, the compare block's 108 transistors are
+  its design, and the schedule (15 clocks of trim search, four clocks a
+  trial) is the logic's. The startup bench is not in CI yet. It is
+  planned as one short run for each level where its net current is
+  smallest, with the step held, and its whole staircase stays a make
+  target.
+
 Diode fit from the whole rectifier chain
   The model bench first swept vstore against vss through all six
   diodes in series and referred the sweep to one diode. Beyond 0.1 V on

@@ -62,31 +62,31 @@ from the schematic (kit devices with junction areas and estimated wire
 loads) or an extracted layout. The rectifier and the bank are drawn, so
 every bench that carries them simulates their extraction, with the sense
 detector, compare and UVLO still schematic. The system figures come from
-the clean-clone `.ci/run` of commit ac565d1 (empty HOME, 8 cores, nothing
-else running), which took 5235 s of wall-clock time. Its system run at tt
-with the coil at nominal took 21.7 CPU-minutes on one thread, and the
-longest, slow_cold with the coil at 1.1, 51.6. The system bench integrates
-with the trapezoidal rule, which reads the match's amplitude without the
-numerical damping of Gear's, at reltol 4e-4 at tt and fast_hot and 2e-4 at
-slow_cold. At tt, 4e-4 reads the delivered current about 1.2% above 1e-4
-(design notes, section 2). The other benches use Gear. No figure includes the
-search logic's own supply current, because its gate netlist does not run
-on the kit's cell SPICE yet.
+the clean-clone `.ci/run` of commit de0a9a7 (empty HOME, 8 cores, nothing
+else running), whose build and `make test` took 2236 s of wall-clock time.
+Its system run at tt with the coil at nominal took 12.5 CPU-minutes on one
+thread, and the longest, slow_cold with the coil at 1.1, 22.3. The system
+bench integrates with the trapezoidal rule, which reads the match's
+amplitude without the numerical damping of Gear's, at reltol 4e-4 (2e-4 at
+slow_cold) with a 40 ps step. It reads the delivered current 0.3% above a
+reference run at reltol 1e-4 and trtol 1, at the same codes (design notes,
+section 2). No figure includes the search logic's own supply current,
+because its gate netlist does not run on the kit's cell SPICE yet.
 
 | Figure | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14 after 4 trials, trim code 16 | | 2.02 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
-| Delivered current, fast_hot | coil 1.0, frozen at code 16 after 2 trials, trim code 16 | | 2.84 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
-| Delivered current, detuned | tt, coil 0.9, frozen at code 22 after 7 trials, trim code 16 | | 1.59 uA | | at least 0.9 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
-| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.3 uA at code 12 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
-| Delivered current, slow_cold | coil 1.0, frozen at code 12 after 6 trials, trim code 16 | | 1.23 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
-| Calibration time | every system run at -18 dBm, trim search included | 2.79 us (fast_hot, coil 1.0) | 3.59 us (tt, coil 1.0) | 7.20 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
-| Held start level minus vsense | coil 1.0, -18 dBm, three corners | 0.0017 mV | | 0.067 mV | within 0.3 mV (R13) | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
-| clk_g rises while uvlo_ok is low | coil 1.0, -18 dBm, three corners | | 0 | | none (R16) | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
-| Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 13 trials, trim code 16 | | 1.61 uA | | at least 0.9 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
-| Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot (codes 22, 6, 25 and 8) | 1.59 uA | | 3.03 uA | at least 0.9 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
-| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20 after 5 trials, trim code 16 | | 0.760 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
-| Delivered current, mismatch | tt, 3 samples, frozen at code 14, trim codes 20, 13 and 11 | 1.99 uA | | 2.03 uA | at least 1.0 uA | system, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
+| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14 after 4 trials, trim code 16 | | 2.01 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| Delivered current, fast_hot | coil 1.0, frozen at code 16 after 2 trials, trim code 16 | | 2.82 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| Delivered current, detuned | tt, coil 0.9, frozen at code 22 after 7 trials, trim code 16 | | 1.57 uA | | at least 0.9 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.3 uA at code 12 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| Delivered current, slow_cold | coil 1.0, frozen at code 12 after 6 trials, trim code 16 | | 1.22 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| Calibration time | every system run at -18 dBm, trim search included | 2.79 us (fast_hot, coil 1.0) | 3.59 us (tt, coil 1.0) | 7.20 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| Held start level minus vsense | coil 1.0, -18 dBm, three corners | 0.0020 mV | | 0.069 mV | within 0.3 mV (R13) | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| clk_g rises while uvlo_ok is low | coil 1.0, -18 dBm, three corners | | 0 | | none (R16) | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 13 trials, trim code 16 | | 1.61 uA | | at least 0.9 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot (codes 22, 6, 25 and 8) | 1.57 uA | | 3.00 uA | at least 0.9 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20 after 5 trials, trim code 16 | | 0.751 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| Delivered current, mismatch | tt, 3 samples, frozen at code 14, trim codes 20, 13 and 11 | 1.97 uA | | 2.01 uA | at least 1.0 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
 | Code map, coil 1.0, -18 dBm | tt codes 10 to 20, slow_cold codes 10 to 15, fast_hot codes 13 to 23 | 1.179 uA peak (slow_cold, code 12) | 1.951 uA peak (tt, code 14) | 2.779 uA peak (fast_hot, code 16) | compare error limit: 2.45 mV (slow_cold, code 10), 14.71 mV (tt, code 20), none at fast_hot | make codemap's script and signoff sim at fixed codes, trtol 1, extracted rectifier and bank |
 | Best code, detuned | slow_cold, coil 0.9, code 19 | | 0.632 uA | | at least 0.9 uA (missed) | codemap, signoff sim at fixed codes, extracted rectifier and bank, at ngspice's default trtol, which reads about 10% low; the system run froze at code 20 with 0.722 uA |
 | Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V, trtol 7, schematic bank, 116 nH) | +25 nA (tt, 0.4 V) | +1.51 uA (fast_hot, 0.3 V) | positive (missed at slow_cold) | make startup's runs, signoff sim, extracted rectifier and bank, trtol 1 unless named |
@@ -95,27 +95,27 @@ on the kit's cell SPICE yet.
 | UVLO hysteresis | three corners, 30 samples each (first cut) | 97.0 mV | 97.8 mV | 105.8 mV | 60 to 120 mV | uvlo, schematic |
 | UVLO threshold, dynamic part | 0.05 against 0.25 mV/us, three corners | 1.7 mV | | 1.9 mV | 3 mV budget | make uvlo-slow, schematic |
 | uvlo_ok at vstore 1.3 V | three corners | 1.0 of vstore | | | at least 0.9 | uvlo, signoff sim, schematic |
-| Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 60.2 nA | | at most 150 nA | idle, clean-clone .ci/run of commit ac565d1, extracted rectifier and bank |
-| Drawn rectifier alone, tuned shunt | -18 dBm, 113 nH, slow_cold | 1.49 uA | | | at least 1.0 uA | rectifier_match, signoff sim, extracted |
+| Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 60.2 nA | | at most 150 nA | idle, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| Drawn rectifier alone, tuned shunt | -18 dBm, 113 nH, slow_cold | 1.50 uA | | | at least 1.0 uA | rectifier_match, clean-clone .ci/run of commit de0a9a7, extracted |
 | Rectifier input capacitance | three corners, 0.57 V at rf | 88.9 fF | | 90.0 fF | at most 100 fF (R1) | rectifier, signoff sim, extracted |
 | Bank margins around the tuned node | 113 nH, three corners | 12.7 LSB | | 18.3 LSB | at least 12 LSB (R8) | bank, signoff sim, extracted bank and rectifier |
 | Bank range, coil at 0.9 and 1.1 | 113 nH, three corners | 2.5 LSB | | 6.4 LSB | at least 1 LSB | bank, signoff sim, extracted bank and rectifier |
 | Lowest off-arm Q | slow_cold, code 0 | | 296 | | at least 200 (R25) | bank, signoff sim, extracted bank and rectifier |
-| Bank capacitance 200 ns after the MSB turns off | tt, -18 dBm, 116 nH | | 0.031 LSB | | within 0.1 LSB (R14) | bank_step, signoff sim, extracted bank and rectifier |
-| Sense fall time constant | each corner's tuned amplitude | 43.9 ns | | 55.4 ns | at most 60 ns (R22) | sense_step, signoff sim, schematic |
-| Sense ripple, peak to peak | each corner's tuned amplitude | 0.093 mV | | 0.267 mV | at most 0.3 mV (R17) | sense_step, signoff sim, schematic |
-| Sense load change, en high to low | each corner's tuned amplitude | 0.24 LSB | | 0.47 LSB | at most 0.3 LSB (missed at fast_hot) | sense_step, signoff sim, schematic |
+| Bank capacitance 200 ns after the MSB turns off | -18 and -10 dBm, three corners | 0.0040 LSB | | 0.030 LSB | within 0.1 LSB (R14) | bank_step, clean-clone .ci/run of commit de0a9a7, extracted bank and rectifier |
+| Sense fall time constant | each corner's tuned amplitude | 44.1 ns | | 55.5 ns | at most 60 ns (R22) | sense_step, clean-clone .ci/run of commit de0a9a7, schematic |
+| Sense ripple, peak to peak | each corner's tuned amplitude | 0.093 mV | | 0.267 mV | at most 0.3 mV (R17) | sense_step, clean-clone .ci/run of commit de0a9a7, schematic |
+| Sense load change, en high to low | each corner's tuned amplitude | 0.24 LSB | | 0.46 LSB | at most 0.3 LSB (missed at fast_hot) | sense_step, clean-clone .ci/run of commit de0a9a7, schematic |
 | Compare decisions at the error limit | +1.5 mV, -1.5 mV, a tie and a tracked tie at the logic's held ages; vsense 0.2, 0.4 and 0.6 V; vstore at vctl; three corners, no mismatch | all right | | | every decision right | compare, signoff sim, schematic |
 | Compare trip point above a tie, first trial, trimmed | same runs, trim search ending at code 16 | 0.06 mV | | 0.69 mV (fast_hot, 1.3 V, 0.2 V) | positive, so a tie reads not better | compare, signoff sim, schematic |
 | Compare trim step per code | vsense 0.4 V, codes 0 to 31 | 0.17 mV (slow_cold) | 0.53 mV (tt) | 0.96 mV (fast_hot) | | compare, signoff sim, schematic |
-| Compare decision time at the error limit | same runs | 1.4 ns | | 8.4 ns | at most 20 ns | compare, signoff sim, schematic |
-| Compare tracking error after one clock | 3 mV step, same runs | 0.05 mV | | 1.53 mV (slow_cold, 0.78 V, 0.4 V) | within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V) | compare, signoff sim, schematic |
-| Compare input-referred error, trimmed | tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included | | 1.27 mV | | at most 1.5 mV | compare, signoff sim, schematic |
-| Search logic, worst slack | stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock | 0.072 ns hold (fast) | | 77.45 ns setup (slow) | at least 0 ns | flow, clean-clone .ci/run of commit ac565d1, routed gate netlist |
-| Search logic, routing violations | same run | | 0 | | none | flow, clean-clone .ci/run of commit ac565d1, routed gate netlist |
-| Logic bench around the model | peaks above, below and at both ends, a flat response, a brown-out and the trial limit | | 0 failures of 197 checks | | no failure | logic, clean-clone .ci/run of commit ac565d1, model with typed-in tt parameters |
-| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners, fitted diode and bank (codes 23, 14, 6 at tt, 20, 12, 5 at slow_cold, 26, 16, 8 at fast_hot) | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit ac565d1, fitted to the extracted rectifier and bank |
-| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners | +21.5% (fast_hot, -18 dBm) | +32.5% (tt, -18 dBm) | +85.0% (tt, -20 dBm) | within 15% (missed; no figure at slow_cold, -20 dBm, where the front end delivers -21 nA) | model, clean-clone .ci/run of commit ac565d1, model against the extracted rectifier and bank |
+| Compare decision time at the error limit | same runs | 1.4 ns | | 8.3 ns | at most 20 ns | compare, clean-clone .ci/run of commit de0a9a7, schematic |
+| Compare tracking error after one clock | 3 mV step, same runs | 0.05 mV | | 1.52 mV (slow_cold, 0.78 V, 0.4 V) | within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V) | compare, clean-clone .ci/run of commit de0a9a7, schematic |
+| Compare input-referred error, trimmed | tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included | | 1.27 mV | | at most 1.5 mV | compare, clean-clone .ci/run of commit de0a9a7, schematic |
+| Search logic, worst slack | stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock | 0.072 ns hold (fast) | | 77.45 ns setup (slow) | at least 0 ns | flow, clean-clone .ci/run of commit de0a9a7, routed gate netlist |
+| Search logic, routing violations | same run | | 0 | | none | flow, clean-clone .ci/run of commit de0a9a7, routed gate netlist |
+| Logic bench around the model | peaks above, below and at both ends, a flat response, a brown-out and the trial limit | | 0 failures of 197 checks | | no failure | logic, clean-clone .ci/run of commit de0a9a7, model with typed-in tt parameters |
+| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners, fitted diode and bank (codes 23, 14, 6 at tt, 20, 12, 5 at slow_cold, 26, 16, 8 at fast_hot) | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit de0a9a7, fitted to the extracted rectifier and bank |
+| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners | +21.5% (fast_hot, -18 dBm) | +32.3% (tt, -18 dBm) | +87.1% (tt, -20 dBm) | within 15% (missed; no figure at slow_cold, -20 dBm, where the front end delivers -25 nA) | model, clean-clone .ci/run of commit de0a9a7, model against the extracted rectifier and bank |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -149,30 +149,40 @@ rectifier's own diodes and the bank's AC run, and runs the front end at the
 model's code for model_error. `make test` runs the project's own tests
 (the logic benches in Icarus, one of them around the model, and the
 known-answer cases of the bench measurements, the code map, the diode fit,
-the model's parameter reader and the flow's figures), then `signoff run` on every configuration in
-`signoff/`, then prints `signoff/pending`. `make startup`, `make uvlo-slow` and `make codemap` run
+the model's parameter reader, the flow's figures and the CPU census), then
+`signoff run` on every configuration in `signoff/`, then prints the census
+and `signoff/pending`. `make startup`, `make uvlo-slow` and `make codemap` run
 records too long or too wide for CI, whose results are kept in the design
 notes. `make flow-figures` takes the search logic through the kit's stock
 OpenROAD flow (flow/, one thread, into build/flow) and prints its worst
 setup and hold slack over the slow and fast corners and its routing
 violations, which the bench flow of signoff/zarect.toml judges.
 
-The system bench is the longest run. The configuration has 13 system runs,
-and the trim search adds 1.3 us to each. In a clean-clone CI run at reltol
-1e-4 the system runs took 9.0 to 9.3 CPU-minutes per simulated microsecond
-at every corner (34 minutes at fast_hot, 40 at tt and 49 at slow_cold with
-the coil at nominal), 663 CPU-minutes in all against about 250 for every
-other bench together, and that commit's CI ran past 120 minutes. The bench
-now integrates at reltol 4e-4 at tt and fast_hot and 2e-4 at slow_cold,
-where 4e-4 ran slower. At tt the run with the coil at nominal then took
-1529 s of CPU on one thread for 4.6 us of simulated time and four trials,
-against 2480 s at 1e-4, and froze at the same code and trim code, with the
-delivered current 1.2% higher (signoff sim, extracted rectifier and bank,
-design notes, section 2). signoff starts its runs in row order, so
-`make test` runs thirteen sign-off jobs at a time (SIGNOFF_JOBS in the
-Makefile), which puts all thirteen system runs on the cores from the start
-and the other benches after them. A CI run that passes prints its own
-wall-clock time as its last line.
+The system bench is the longest run. The configuration has 13 system runs
+of 3.7 to 8.1 us of simulated time, 72.4 us in all. The bench keeps
+ngspice's own trtol of 7 with xtrtol, which the XSPICE instances would
+lower to 1, and holds the step at 40 ps, where the trapezoidal rule's
+frequency warping moves the match by under half a code. Every setting was
+checked against a reference run at reltol 1e-4 and trtol 1 at tt and
+slow_cold (design notes, section 2, CI time on two cores). `make census`
+prints ngspice's CPU time for every run of the last sign-off, summed by
+bench, and `make test` prints it after the sign-off.
+
+The CI time is over its budget of 200 CPU-minutes. The clean-clone CI run
+of commit de0a9a7 on 8 cores took 2236 s from its build to its end, and its
+census came to 286.8 CPU-minutes of ngspice, 203.7 of them in the 13
+system runs, with the longest run 22.3 CPU-minutes (system, slow_cold,
+coil 1.1), against about 700 CPU-minutes and 5235 s for commit ac565d1.
+The census by bench is in the design notes, section 2, and whole in
+doc/census.txt. A clean-clone run of the same commit restricted to two
+cores (taskset -c 0,1, two sign-off jobs) was started after it and had not
+ended when this was written, so no 2-core time is recorded yet. signoff
+starts its runs in row order, so on more than four cores `make test` runs
+thirteen sign-off jobs at a time (SIGNOFF_JOBS in the Makefile), which puts
+all thirteen system runs on the cores from the start and the other benches
+after them. On four cores or fewer it runs one job a core, because
+thirteen shares of a core would stretch every run past its own time limit.
+A CI run that passes prints its own wall-clock time as its last line.
 
 ## 5. Sign-off
 
