@@ -955,12 +955,15 @@ CI time on two cores
   seven of them run over 15 CPU-minutes. The step is held at 40 ps by the
   match's frequency warping, and about three Newton iterations a step are
   the least that ngspice takes, so what remains is the cost of an
-  iteration, about 1.5 ms for the 216 PSP instances, and the simulated
+  iteration, 1.5 to 1.9 ms for the 216 PSP instances, and the simulated
   time. Neither moved in this work: the fingers that the extraction
-  splits (60 switch devices in the drawn bank against 30 in its
-  schematic) need a redrawn bank, the compare block's 108 transistors are
-  its design, and the schedule (15 clocks of trim search, four clocks a
-  trial) is the logic's. The startup bench is not in CI yet. It is
+  splits (60 devices in the drawn bank against 30 in its schematic, 12
+  against 6 in the rectifier) need redrawn blocks, and they cost about a
+  tenth (the first 0.4 us of the tt deck with the schematic rectifier and
+  bank took 52.9 s at 30,429 iterations, against 61.1 s at 31,878 with
+  the extracted ones, plain ngspice at the bench's settings), the compare
+  block's 108 transistors are its design, and the schedule (15 clocks of
+  trim search, four clocks a trial) is the logic's. The startup bench is not in CI yet. It is
   planned as one short run for each level where its net current is
   smallest, with the step held, and its whole staircase stays a make
   target.
