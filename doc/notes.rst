@@ -963,10 +963,16 @@ CI time on two cores
   bank took 52.9 s at 30,429 iterations, against 61.1 s at 31,878 with
   the extracted ones, plain ngspice at the bench's settings), the compare
   block's 108 transistors are its design, and the schedule (15 clocks of
-  trim search, four clocks a trial) is the logic's. The startup bench is not in CI yet. It is
-  planned as one short run for each level where its net current is
-  smallest, with the step held, and its whole staircase stays a make
-  target.
+  trim search, four clocks a trial) is the logic's.
+
+  The startup bench is not in CI yet. Its deck holds nine levels of
+  0.45 us after 0.8 us in one 4.4 us run at Gear and trtol 1, about an
+  hour of CPU a configuration. It is planned as one run of about 1.25 us
+  for each level where its net current is smallest, with the step held as
+  in the system bench. At that bench's 2.1 to 2.8 CPU-minutes a
+  microsecond (an estimate, not a run), two levels at each of its five
+  configurations add about 30 CPU-minutes. The whole staircase stays a
+  make target.
 
 Diode fit from the whole rectifier chain
   The model bench first swept vstore against vss through all six
