@@ -713,8 +713,8 @@ CI time on two cores
   integration); the tt runs above read 0.37% less with it. The step is
   now about 40 ps everywhere (25,100 accepted steps a microsecond at tt,
   21 rejected in the whole run), and the bench costs 2.1 to 2.2
-  CPU-minutes per simulated microsecond at every corner, against about
-  5 at the landed settings.
+  CPU-minutes per simulated microsecond at every corner in these runs,
+  against 4.7 for the tt run in the CI run of commit ac565d1.
 
   Two attempts failed on the way. A single stop for the freeze, armed with
   both conditions (time above 0.5 us and run low) so that the resume at

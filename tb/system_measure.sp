@@ -9,8 +9,8 @@
 * limit then sets the step. The rule's frequency warping at 50 ps moved the
 * match by about one code, so the climb froze one code low at tt (design
 * notes, section 2, CI time on two cores). At slow_cold the operating point
-* needs ngspice's transient fallback, which stalled on singular matrices at
-* a reltol of 4e-4, so that corner runs at 2e-4.
+* needs ngspice's transient fallback, which at a reltol of 4e-4 was still
+* on singular matrices after minutes of CPU, so that corner runs at 2e-4.
 if $temp lt 10
   option method=trap reltol=2e-4 xtrtol=7
 else
