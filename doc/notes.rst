@@ -963,7 +963,12 @@ CI time on two cores
   bank took 52.9 s at 30,429 iterations, against 61.1 s at 31,878 with
   the extracted ones, plain ngspice at the bench's settings), the compare
   block's 108 transistors are its design, and the schedule (15 clocks of
-  trim search, four clocks a trial) is the logic's.
+  trim search, four clocks a trial) is the logic's. The compare block is
+  the largest share: with it removed, for the measurement only (its
+  output held low through 1 Mohm while the logic is still in reset), the
+  same 0.4 us took 33.9 s against 62.2 s at the same 10,058 steps, so it
+  takes about 46% of a system run's CPU, and its 34 buffer and latch gates
+  are the first place to look in the next revision.
 
   The startup bench is not in CI yet. Its deck holds nine levels of
   0.45 us after 0.8 us in one 4.4 us run at Gear and trtol 1, about an
