@@ -644,7 +644,7 @@ CI time on two cores
   1.7% under code 14, so that limit was not used. At 40 ps (0.44%) every
   run below kept the reference's code, trials and trim code. The runs are
   plain ngspice on signoff sim's run folders, one thread each, with about
-  ten runs sharing the eight cores; the reference is the landed deck at
+  ten runs sharing the eight cores. The reference is the landed deck at
   reltol 1e-4 and trtol 1 with its 0.5 us of settling.
 
   .. list-table::
@@ -675,7 +675,7 @@ CI time on two cores
        - 14, 4, 16
        - 4.49 us
        - 580 s
-     * - tt, trtol 1, 40 ps, 0.35 us settling
+     * - tt, trtol 1, 40 ps, 0.35 us settling, one stop for the freeze
        - 2.008 uA
        - 14, 4, 16
        - 4.49 us
