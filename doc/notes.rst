@@ -720,10 +720,11 @@ CI time on two cores
   both conditions (time above 0.5 us and run low) so that the resume at
   0.5 us goes, ended every corner on "timestep too small" at a dac_bridge
   output at 1.909 us, with xtrtol 7 and 3 alike and with minbreak set to
-  10 ps, while every run that resumed at 0.5 us passed that point, so the
-  bench keeps its two stops. At slow_cold a reltol of 4e-4 from the start
-  sent the operating point, which needs ngspice's transient fallback
-  there, into minutes of singular matrices, so that corner starts at 2e-4.
+  10 ps (at trtol 1 the same stop passed), while every run that resumed
+  at 0.5 us passed that point, so the bench keeps its two stops. At
+  slow_cold a reltol of 4e-4 from the start sent the operating point,
+  which needs ngspice's transient fallback there, into minutes of singular
+  matrices, so that corner runs at 2e-4.
   A 45 ps limit (0.56%) also kept code 14 at tt, with 11% fewer steps and
   6% less CPU (544 s), too little for the larger warp, and the reltol
   loosened to 4e-4 at the 0.5 us stop at slow_cold left every figure
