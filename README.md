@@ -162,7 +162,8 @@ The system bench is the longest run. The configuration has 13 system runs
 of 3.7 to 8.1 us of simulated time, 72.4 us in all. The bench keeps
 ngspice's own trtol of 7 with xtrtol, which the XSPICE instances would
 lower to 1, and holds the step at 40 ps, where the trapezoidal rule's
-frequency warping moves the match by under half a code. Every setting was
+frequency warping moves the match by less than a code (at 50 ps it moved
+the tt run's frozen code by one). Every setting was
 checked against a reference run at reltol 1e-4 and trtol 1 at tt and
 slow_cold (design notes, section 2, CI time on two cores). `make census`
 prints ngspice's CPU time for every run of the last sign-off, summed by
