@@ -342,8 +342,10 @@ the work so far covers, each with the figure from the runs named.
        ac565d1, every row judged as before and every system run frozen at
        the same code and trim code. The budget is not met: 200
        CPU-minutes, 35 minutes and 15 CPU-minutes a system run are all
-       exceeded, and the 2-core run had not ended when this was written,
-       so the finding stands and is listed in ``signoff/pending``.
+       exceeded. The 2-core run of the same commit had finished 11 of the
+       13 system runs after 80 minutes and its end was not seen, and
+       its runs' CPU puts it at about 120 minutes (an estimate), so the
+       finding stands and is listed in ``signoff/pending``.
    * - R35
      - high
      - The budget does not close on its own figures: 13 system runs of

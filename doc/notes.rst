@@ -971,6 +971,16 @@ CI time on two cores
   takes about 46% of a system run's CPU, and its 34 buffer and latch gates
   are the first place to look in the next revision.
 
+  A clean-clone ``.ci/run`` of the same commit restricted to two cores
+  (taskset -c 0,1, so that ``make test`` ran two sign-off jobs) was
+  started after the 8-core run. After 80 minutes it had finished 11
+  of the 13 system runs, with 8191 s of ngspice CPU among them, and none
+  of the other benches, and its end was not seen. Its runs took 0.77 to
+  0.88 of the CPU that the 8-core census gives the same runs, where
+  thirteen jobs shared eight cores, so the whole census would come to
+  about 232 CPU-minutes on two cores and the run to about 120 minutes.
+  That is an estimate, not a measurement.
+
   The startup bench is not in CI yet. Its deck holds nine levels of
   0.45 us after 0.8 us in one 4.4 us run at Gear and trtol 1, about an
   hour of CPU a configuration. It is planned as one run of about 1.25 us

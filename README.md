@@ -176,8 +176,12 @@ system runs, with the longest run 22.3 CPU-minutes (system, slow_cold,
 coil 1.1), against about 700 CPU-minutes and 5235 s for commit ac565d1.
 The census by bench is in the design notes, section 2, and whole in
 doc/census.txt. A clean-clone run of the same commit restricted to two
-cores (taskset -c 0,1, two sign-off jobs) was started after it and had not
-ended when this was written, so no 2-core time is recorded yet. signoff
+cores (taskset -c 0,1, two sign-off jobs) was started after it. After
+80 minutes it had finished 11 of the 13 system runs and none of the
+other benches, and its end was not seen, so no 2-core time is recorded.
+Its runs took 0.77 to 0.88 of the CPU that the 8-core census gives them,
+which puts the whole run at about 120 minutes, an estimate at CI's limit
+and not a measurement. signoff
 starts its runs in row order, so on more than four cores `make test` runs
 thirteen sign-off jobs at a time (SIGNOFF_JOBS in the Makefile), which puts
 all thirteen system runs on the cores from the start and the other benches
