@@ -314,8 +314,10 @@ where one exists.
 =============
 
 The drawn and extracted core was reviewed again in the same way, and the
-plan's revision 3 answers the findings below. The table lists those that
-the work so far covers, each with the figure from the runs named.
+plan's revision 3 answers the findings below. The table lists each of
+them with its fix, and says for each whether its test exists yet, with the
+figure from the runs named. Those whose test does not exist yet stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +328,39 @@ the work so far covers, each with the figure from the runs named.
      - Failing case
      - Fix
      - Test or run
+   * - R27
+     - high
+     - The front end does not start from zero at slow_cold: with vstore
+       held, -18 dBm and coil 1.0 the net current into vstore is +561,
+       +85 and -36 nA at 0.3, 0.4 and 0.5 V, and an ideal 100 fF in place
+       of the bank gives +1.94 uA at 0.5 V, so the bank at low vstore
+       takes the power or moves the tuning.
+     - A start state of the bank that is low-loss and tuned from vstore =
+       0.1 V, from a rail that rf pumps above vstore.
+     - The startup bench in CI at every corner and with the coil at 0.9
+       and 1.1 at slow_cold. Not built yet: ``startup`` in
+       ``signoff/pending``.
+   * - R28
+     - high
+     - detuned misses at slow_cold with the coil at 0.9 (0.760 uA),
+       because 222.5 fF of fixed capacitance on rf holds the coil at 113
+       nH.
+     - At least 25 fF less fixed capacitance at tt and a coil of at least
+       125 nH, with the bank's margins and range kept.
+     - detuned at every corner and coil. Not built yet: 0.751 uA in the
+       clean-clone CI run of commit de0a9a7, ``zarect:spec:detuned`` in
+       ``signoff/pending``.
+   * - R29
+     - high
+     - The model reads the delivered current 21 to 85% high, because one
+       Is serves all six diodes, while the body effect makes the last
+       diode about 36 times weaker than the first.
+     - Is, N and Rsh for each diode at its stage's bias, and the chain
+       solved stage by stage with the pump capacitors' division.
+     - model_error at -20 and -18 dBm at every corner, and a tcltest case
+       for the stage-by-stage chain. Not built yet: +21.5% to +87.1% in
+       the clean-clone CI run of commit de0a9a7,
+       ``zarect:spec:model_error`` in ``signoff/pending``.
    * - R30
      - high
      - One clean-clone CI run took 5235 s on 8 cores and about 700
@@ -346,6 +381,42 @@ the work so far covers, each with the figure from the runs named.
        13 system runs after 80 minutes and its end was not seen, and
        its runs' CPU puts it at about 120 minutes (an estimate), so the
        finding stands and is listed in ``signoff/pending``.
+   * - R31
+     - medium
+     - The drawn bank's locked range row is met but stays open, because
+       its bench carries the sense detector, which is not drawn.
+     - The sense detector is drawn, so that every block on rf is
+       extracted.
+     - signoff run on the bank's and the sense detector's configurations.
+       Not built yet: ``zarect_bank:spec:bank_range`` in
+       ``signoff/pending``.
+   * - R32
+     - medium
+     - At 0.78 V the track switch leaves the held level 1.53 mV off after
+       one clock (0.3 mV allowed).
+     - A track switch whose gate is boosted above vstore while it tracks.
+     - compare_track at every corner and level. Not built yet: 1.52 mV in
+       the clean-clone CI run of commit de0a9a7,
+       ``zarect:spec:compare_track`` in ``signoff/pending``.
+   * - R33
+     - medium
+     - The logic's own current is missing from idle and delivered, and
+       its gate netlist in every system run would multiply that bench's
+       cost.
+     - The idle bench runs the gate netlist, and the system and startup
+       benches carry a generated leakage equivalent, held within 25% of
+       the netlist at every corner.
+     - Not built yet: ``idle_gate_netlist`` in ``signoff/pending``.
+   * - R34
+     - high
+     - Between release and freeze the clocked logic draws an estimated 1
+       to 2 uA, more than the rectifier gives at slow_cold, and every
+       bench holds vstore by a source, so none shows vstore falling to
+       the UVLO's fall threshold.
+     - The logic's clocked current measured from its gate netlist at
+       every corner, and the storage capacitance that holds vstore above
+       the fall threshold stated.
+     - Not built yet: ``logic_clocked_current`` in ``signoff/pending``.
    * - R35
      - high
      - The budget does not close on its own figures: 13 system runs of
@@ -357,7 +428,33 @@ the work so far covers, each with the figure from the runs named.
        bench at 2.8 CPU-minutes per simulated microsecond under CI's
        sharing (203.7 of 286.8), with xtrtol 7 and a 40 ps step, set by
        the trapezoidal rule's frequency warping (0.69% at 50 ps moved the
-       tt run's code). The other benches fell to 83
-       CPU-minutes (about 300 before). The divider's segments cost nothing measurable; the
-       bank's split fingers, the compare's gates and the logic's schedule
-       are left, so the system runs alone exceed the budget.
+       tt run's code). The other benches fell to 83 CPU-minutes (about
+       300 before). The divider's segments cost nothing measurable. The
+       compare block takes about 46% of a system run's CPU and the split
+       fingers about a tenth, and both are left, with the logic's
+       schedule, so the system runs alone exceed the budget.
+   * - R36
+     - high
+     - The 25 fF cut cannot all come from the bank's off capacitance,
+       because less off capacitance at the same range costs on-arm Q.
+     - The cut budgeted item by item from the extraction, the bank last,
+       with its on-arm Q at least 80 at slow_cold.
+     - The bank bench's on-arm Q at slow_cold. Not built yet:
+       ``bank_on_q`` in ``signoff/pending``.
+   * - R37
+     - medium
+     - The startup bench stops at 0.90 V, while the rising threshold may
+       lie at 0.94 V.
+     - A startup level at 0.94 V.
+     - The startup row positive from 0.1 V to 0.94 V. Not built yet:
+       ``startup`` in ``signoff/pending``.
+   * - R38
+     - medium
+     - An off drain swings to 1.94 V at fast_hot, 1.3 V and -10 dBm
+       against 1.2 V devices, and no row checks device voltages.
+     - The off-drain level chosen for both the trough and the peak, and
+       any rail above vstore clamped.
+     - A bench that runs at -18 and -10 dBm prints the largest drain-gate
+       and drain-source voltages of the bank's switches and the
+       rectifier's diodes against the kit's stated maximum. Not built
+       yet: ``device_voltages`` in ``signoff/pending``.
