@@ -152,8 +152,8 @@ model-bench: rtl layout $(BUILD)/rtl/zarect_model.vvp
 # one) started only when the first had ended. Thirteen jobs start all
 # thirteen at once, and the other benches take a job as each one ends, so
 # that they do not share the cores with the longest climbs from the start.
-# On four cores or fewer, thirteen shares of a core stretch every run far
-# beyond its own time limit, so there it is one job a core.
+# On four cores or fewer it is one job a core, so that a run's wall-clock
+# time stays near its CPU time, which its time limit is set for.
 CORES        := $(shell nproc)
 SIGNOFF_JOBS ?= $(if $(filter 1 2 3 4,$(CORES)),$(CORES),13)
 

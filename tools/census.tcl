@@ -60,10 +60,11 @@ proc census::kind {dir} {
 }
 
 proc census::folder {dir} {
-    if {[kind $dir] eq "deck"} {
+    set kind [kind $dir]
+    if {$kind eq "deck"} {
         return [cpu $dir/run.log]
     }
-    if {[kind $dir] ne "command"} {
+    if {$kind ne "command"} {
         error "$dir: not a run folder"
     }
     set total 0.0

@@ -185,8 +185,9 @@ and not a measurement. signoff
 starts its runs in row order, so on more than four cores `make test` runs
 thirteen sign-off jobs at a time (SIGNOFF_JOBS in the Makefile), which puts
 all thirteen system runs on the cores from the start and the other benches
-after them. On four cores or fewer it runs one job a core, because
-thirteen shares of a core would stretch every run past its own time limit.
+after them. On four cores or fewer it runs one job a core, so that each
+run's wall-clock time stays near its CPU time, which its time limit is set
+for.
 A CI run that passes prints its own wall-clock time as its last line.
 
 ## 5. Sign-off
