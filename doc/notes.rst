@@ -990,6 +990,15 @@ CI time on two cores
   configurations add about 30 CPU-minutes. The whole staircase stays a
   make target.
 
+Census cases left out of the repository
+  The census's known-answer cases are run folders whose logs end in .log,
+  which .gitignore ignores, so the first clean-clone CI run of the census
+  found none of them and failed 12 of its 13 cases. The ignore file now
+  keeps tests/cases/census, and the next clean-clone run passed them. The
+  measurement cases, which run the benches' measurement files outside
+  signoff, printed "ROOT: no such variable" at the new CPU line, so
+  tests/measure_tests.tcl now sets ROOT as signoff does.
+
 Diode fit from the whole rectifier chain
   The model bench first swept vstore against vss through all six
   diodes in series and referred the sweep to one diode. Beyond 0.1 V on
