@@ -377,8 +377,8 @@ figure from the runs named. Those whose test does not exist yet stand in
        ac565d1, every row judged as before and every system run frozen at
        the same code and trim code. The budget is not met: 200
        CPU-minutes, 35 minutes and 15 CPU-minutes a system run are all
-       exceeded. The 2-core run of the same commit had finished 11 of the
-       13 system runs after 80 minutes and its end was not seen, and
+       exceeded. The 2-core run of the same commit was stopped after 81
+       minutes with its 13 system runs done and no other bench, and
        its runs' CPU puts it at about 120 minutes (an estimate), so the
        finding stands and is listed in ``signoff/pending``.
    * - R31

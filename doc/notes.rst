@@ -974,8 +974,9 @@ CI time on two cores
   A clean-clone ``.ci/run`` of the same commit restricted to two cores
   (taskset -c 0,1, so that ``make test`` ran two sign-off jobs) was
   started after the 8-core run. After 80 minutes it had finished 11
-  of the 13 system runs, with 8191 s of ngspice CPU among them, and none
-  of the other benches, and its end was not seen. Its runs took 0.77 to
+  of the 13 system runs, with 8191 s of ngspice CPU among them, and it
+  was stopped after 81 minutes, with all 13 done and none of the other
+  benches, for the session's last clean-clone run. Its runs took 0.77 to
   0.88 of the CPU that the 8-core census gives the same runs, where
   thirteen jobs shared eight cores, so the whole census would come to
   about 232 CPU-minutes on two cores and the run to about 120 minutes.

@@ -176,9 +176,10 @@ system runs, with the longest run 22.3 CPU-minutes (system, slow_cold,
 coil 1.1), against about 700 CPU-minutes and 5235 s for commit ac565d1.
 The census by bench is in the design notes, section 2, and whole in
 doc/census.txt. A clean-clone run of the same commit restricted to two
-cores (taskset -c 0,1, two sign-off jobs) was started after it. After
-80 minutes it had finished 11 of the 13 system runs and none of the
-other benches, and its end was not seen, so no 2-core time is recorded.
+cores (taskset -c 0,1, two sign-off jobs) was started after it. It was
+stopped after 81 minutes, for the last clean-clone run of the session,
+with its 13 system runs done and none of the other benches, so no 2-core
+time is recorded.
 Its runs took 0.77 to 0.88 of the CPU that the 8-core census gives them,
 which puts the whole run at about 120 minutes, an estimate at CI's limit
 and not a measurement. signoff
