@@ -7,6 +7,7 @@ RTL      := rtl/zarect_search.sv rtl/zarect_search_cosim.sv
 IVERILOG := iverilog -g2012
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := $(BUILD)/layout/zarect_rectifier.gds $(BUILD)/layout/zarect_bank.gds
+MERGED   := $(BUILD)/merged/zarect_rectifier.spice $(BUILD)/merged/zarect_bank.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(CURDIR)/$(BUILD)/flow
@@ -73,7 +74,7 @@ flow-figures: flow
 	@FLOW_HOME=$(FLOW_HOME) tclsh tools/flow_figures.tcl $(FLOW_WORK)
 
 # ---------------------------------------------------------------- layout
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MERGED)
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p $(@D)
@@ -82,6 +83,16 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	  { cat $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; cat $(BUILD)/layout/$*.log; exit 1; }
 
+# Magic writes each finger as a device of its own, which doubles the compact
+# models that every system run evaluates, so the whole-circuit benches take
+# the drawn blocks with their fingers merged back (signoff/zarect.toml). The
+# blocks' own configurations keep Magic's netlist.
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds tools/merge_fingers.tcl
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $* > $(BUILD)/merged/$*.log 2>&1 || \
+	  { cat $(BUILD)/merged/$*.log; exit 1; }
+	tclsh tools/merge_fingers.tcl $(BUILD)/extracted/$*.spice $@
+
 # ---------------------------------------------------------------- measurements
 test-measure:
 	tclsh tests/measure_tests.tcl
@@ -89,6 +100,7 @@ test-measure:
 	tclsh tests/fit_tests.tcl
 	tclsh tests/flow_tests.tcl
 	tclsh tests/census_tests.tcl
+	tclsh tests/merge_tests.tcl
 
 # The logic bench of signoff/zarect.toml: the reset test in Icarus, whose
 # unknown_outputs line is a figure, and the bench around the model, whose
@@ -146,16 +158,12 @@ model-bench: rtl layout $(BUILD)/rtl/zarect_model.vvp
 
 # ---------------------------------------------------------------- sign-off
 # The configurations run side by side, each into its own log, which is
-# printed whole once all have ended. signoff starts its runs in row order,
-# so with one job a core the longest detuned climb waited for the first
-# wave of system runs, and with twelve the thirteenth system run (the -10 dBm
-# one) started only when the first had ended. Thirteen jobs start all
-# thirteen at once, and the other benches take a job as each one ends, so
-# that they do not share the cores with the longest climbs from the start.
-# On four cores or fewer it is one job a core, so that a run's wall-clock
-# time stays near its CPU time, which its time limit is set for.
+# printed whole once all have ended. Each runs one job a core. Thirteen jobs
+# on eight cores started every system run at once, but read each run's CPU
+# 20% to 30% above the same deck with fewer jobs than cores, which the census
+# counts against the budget of a two-core machine.
 CORES        := $(shell nproc)
-SIGNOFF_JOBS ?= $(if $(filter 1 2 3 4,$(CORES)),$(CORES),13)
+SIGNOFF_JOBS ?= $(CORES)
 
 signoff: rtl layout
 	@mkdir -p $(BUILD)/logs

@@ -29,9 +29,9 @@ Vload   load     0        {vdd}
 Rload   load     vstore   10
 
 * ---------------------------------------------------------------- code step
-* The climb's first step down from the start code, 16 to 15, through the
-* logic's output resistance with 2 ns edges. The MSB arm turns off and the
-* four lower arms turn on.
+* The MSB carry, 16 to 15, the largest step that the climb can take, through
+* the logic's output resistance with 2 ns edges. The MSB arm turns off and
+* the four lower arms turn on.
 Vhigh   high     0        pwl(0 {vdd} {tstep} {vdd} {tstep+2n} 0)
 Vlow    low      0        pwl(0 0 {tstep} 0 {tstep+2n} {vdd})
 Rcode4  high     code4    1k

@@ -34,14 +34,14 @@ Vhold   hold     0        pwl(0 0.1  0.8u 0.1  0.802u 0.2  1.25u 0.2  1.252u 0.3
 Rhold   hold     vstore   10
 
 * ---------------------------------------------------------------- logic in reset
-* The reset state holds the start code 16, the trim search's first bit and
+* The reset state holds the start code 15, the trim search's first bit and
 * run at vstore's own level, and every other output low, each through the logic's output resistance. The
 * logic's own leakage is not in this figure.
-Rcode4  vstore   code4    1k
-Rcode3  code3    0        1k
-Rcode2  code2    0        1k
-Rcode1  code1    0        1k
-Rcode0  code0    0        1k
+Rcode4  code4    0        1k
+Rcode3  vstore   code3    1k
+Rcode2  vstore   code2    1k
+Rcode1  vstore   code1    1k
+Rcode0  vstore   code0    1k
 Rtrim4  vstore   trim4    1k
 Rtrim3  trim3    0        1k
 Rtrim2  trim2    0        1k

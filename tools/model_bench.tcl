@@ -305,7 +305,7 @@ proc bench::fixed_values {corner} {
 proc bench::views {} {
     set views {}
     foreach line [split [read_file $::env(SIGNOFF_NETLIST)] \n] {
-        if {[regexp {^\* (zarect_\w+)(, extracted by Magic)?$} $line -> cell extracted]} {
+        if {[regexp {^\* (zarect_\w+)(, extracted by (?:Magic|the project))?$} $line -> cell extracted]} {
             lappend views "$cell [expr {$extracted eq {} ? {schematic} : {extracted}}]"
         }
     }

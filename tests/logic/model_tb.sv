@@ -4,9 +4,9 @@
 // ----------------------------------------------------------------------------
 
 module model_harness #(
-  parameter logic [4:0] START_CODE = 5'd16,
+  parameter logic [4:0] START_CODE = 5'd15,
   parameter int         CASE_SET   = 0,
-  parameter             NAME       = "start 16"
+  parameter             NAME       = "start 15"
 ) (
   input  bit go,
   output int failures,
@@ -308,7 +308,7 @@ module model_harness #(
 
     case (CASE_SET)
 
-      // start 16
+      // start 15, the product's
       0: begin
         stage_case();
 
@@ -383,8 +383,8 @@ module model_tb;
   int listed_misses [SETS];
   bit done          [SETS];
 
-  model_harness #(.START_CODE(5'd16), .CASE_SET(0), .NAME("start 16"))
-    start16 (1'b1, failures[0], checks[0], misses[0], listed_misses[0], done[0]);
+  model_harness #(.START_CODE(5'd15), .CASE_SET(0), .NAME("start 15"))
+    start15 (1'b1, failures[0], checks[0], misses[0], listed_misses[0], done[0]);
   model_harness #(.START_CODE(5'd0), .CASE_SET(1), .NAME("start 0"))
     start0 (done[0], failures[1], checks[1], misses[1], listed_misses[1], done[1]);
 

@@ -134,7 +134,7 @@ supply from vstore.
 | vref | in | 0.50 V reference through 10 kohm |
 | ibias | in | 10 nA bias current, drawn from vstore |
 
-The start code is the parameter START_CODE of `rtl/zarect_search.sv` (16).
+The start code is the parameter START_CODE of `rtl/zarect_search.sv` (15, the bank's computed tuned code at tt with the coil at nominal).
 
 ## 4. Use
 
