@@ -16,7 +16,7 @@ FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*)
 MODEL        := model/zarect_model.sv rtl/zarect_search.sv
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all rtl layout flow flow-figures sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup model-bench clean
+.PHONY: all rtl layout merged flow flow-figures sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup model-bench clean
 
 all: rtl
 
@@ -74,7 +74,9 @@ flow-figures: flow
 	@FLOW_HOME=$(FLOW_HOME) tclsh tools/flow_figures.tcl $(FLOW_WORK)
 
 # ---------------------------------------------------------------- layout
-layout: $(LAYOUTS) $(MERGED)
+layout: $(LAYOUTS)
+
+merged: $(MERGED)
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p $(@D)
@@ -86,7 +88,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 # Magic writes each finger as a device of its own, which doubles the compact
 # models that every system run evaluates, so the whole-circuit benches take
 # the drawn blocks with their fingers merged back (signoff/zarect.toml). The
-# blocks' own configurations keep Magic's netlist.
+# blocks' own configurations keep Magic's netlist, and their layout faults
+# build the GDS alone, because signoff extract refuses a layout that does
+# not match its schematic.
 $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds tools/merge_fingers.tcl
 	@mkdir -p $(@D)
 	signoff extract signoff/$*.toml $* > $(BUILD)/merged/$*.log 2>&1 || \
@@ -114,7 +118,7 @@ logic-figures: $(BUILD)/rtl/reset_tb.vvp $(BUILD)/rtl/model_tb.vvp
 # ---------------------------------------------------------------- simulation
 # The system bench at tt with the coil at nominal and -18 dBm, one run, with
 # the frozen code and the delivered current.
-sim: rtl layout
+sim: rtl layout merged
 	signoff sim signoff/zarect.toml system --corner tt --samples 0 --at coil=1.0 --at pav_dbm=-18 | \
 	  tee $(BUILD)/sim_system_tt.txt
 	@grep -E 'frozen_code|iout_ua' $(BUILD)/sim_system_tt.txt
@@ -132,7 +136,7 @@ uvlo-slow:
 # held at 0.1 V steps, at every corner and with the coil at 0.9 and 1.1 at
 # slow_cold. Five runs of about an hour of CPU each at trtol 1, too long for
 # CI, so the results are kept in the design notes.
-startup: rtl layout
+startup: rtl layout merged
 	@mkdir -p $(BUILD)
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/zarect.toml startup --corner $$corner --samples 0 --at coil=1.0 | grep '^startup'; \
@@ -143,13 +147,13 @@ startup: rtl layout
 # The whole front end at fixed codes from the expected peak minus 5 to plus 5,
 # coil 0.9, 1.0 and 1.1, every corner, and the compare error limit that
 # follows. Too long for CI, so its results are kept in the design notes.
-codemap: rtl
+codemap: rtl layout merged
 	@mkdir -p $(BUILD)
 	tclsh tools/codemap.tcl | tee $(BUILD)/codemap.txt
 
 # The model bench at every corner with the coil at nominal and -18 dBm: the
 # fit, the model's code and current, and the front end held at that code.
-model-bench: rtl layout $(BUILD)/rtl/zarect_model.vvp
+model-bench: rtl layout merged $(BUILD)/rtl/zarect_model.vvp
 	@mkdir -p $(BUILD)
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/zarect.toml model --corner $$corner --samples 0 --at coil=1.0 \
@@ -165,7 +169,7 @@ model-bench: rtl layout $(BUILD)/rtl/zarect_model.vvp
 CORES        := $(shell nproc)
 SIGNOFF_JOBS ?= $(CORES)
 
-signoff: rtl layout
+signoff: rtl layout merged
 	@mkdir -p $(BUILD)/logs
 	@for config in $(CONFIGS); do \
 	  ( signoff run -j $(SIGNOFF_JOBS) $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1; \
@@ -183,7 +187,7 @@ pending:
 census:
 	@tclsh tools/census.tcl $(BUILD)/signoff
 
-test: rtl layout test-logic test-measure
+test: rtl layout merged test-logic test-measure
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory census || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status

@@ -8,11 +8,9 @@
 * The hold switch is driven through the same gates and loads as the live
 * switch, so that the two switch pedestals match.
 XT0   track_b      track        vstore vss  zarect_compare_inv
-XT1   track_1      track_b      vstore vss  zarect_compare_inv
-XT2   track_2      track_1      vstore vss  zarect_compare_inv
-XT3   hold_on_n    track_2  vss    vstore vss  zarect_compare_nor
-XT4   hold_on_p    hold_on_n    vstore vss  zarect_compare_inv
-XT5   track_spare  track_2      vstore vss  zarect_compare_inv  $ load equal to the clock chain on strobe_1
+XT1   hold_on_n    track_b  vss    vstore vss  zarect_compare_nor
+XT2   hold_on_p    hold_on_n    vstore vss  zarect_compare_inv
+XT3   track_spare  track_b      vstore vss  zarect_compare_inv  $ load equal to the clock chain on strobe_1
 
 * ---------------------------------------------------------------- strobe buffers
 * The live switch opens before the latch is clocked and closes only after the
@@ -21,13 +19,11 @@ XS0   strobe_b     strobe       vstore vss  zarect_compare_inv
 XS1   strobe_1     strobe_b     vstore vss  zarect_compare_inv
 XS2   live_on_n    strobe_1  clock  vstore vss  zarect_compare_nor
 XS3   live_on_p    live_on_n    vstore vss  zarect_compare_inv
-XS4   clock_1      strobe_1     vstore vss  zarect_compare_inv
+XS4   clock_1      strobe_1     vstore vss  zarect_compare_inv  $ clock rises two gates after the live switch opens
 XS5   clock_2      clock_1      vstore vss  zarect_compare_inv
-XS6   clock_3      clock_2      vstore vss  zarect_compare_inv
-XS7   clock_4      clock_3      vstore vss  zarect_compare_inv
-XS8   clock_b      clock_4      vstore vss  zarect_compare_inv
-XS9   clock        clock_b      vstore vss  zarect_compare_drive
-XS10  boost        clock_b      vstore vss  zarect_compare_drive
+XS6   clock_b      clock_2      vstore vss  zarect_compare_inv
+XS7   clock        clock_b      vstore vss  zarect_compare_drive
+XS8   boost        clock_b      vstore vss  zarect_compare_drive
 
 * ---------------------------------------------------------------- hold switch
 * Half-size dummies on the vsense side keep the switch charge off vsense, so
