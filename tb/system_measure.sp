@@ -8,14 +8,11 @@
 * ngspice would lower trtol to 1; xtrtol keeps its own 7, and the 40 ps step
 * limit then sets the step. The rule's frequency warping at 50 ps moved the
 * match by about one code, so the climb froze one code low at tt (design
-* notes, section 2, CI time on two cores). At slow_cold the operating point
-* needs ngspice's transient fallback, which at a reltol of 4e-4 was still
-* on singular matrices after minutes of CPU, so that corner runs at 2e-4.
-if $temp lt 10
-  option method=trap reltol=2e-4 xtrtol=7
-else
-  option method=trap reltol=4e-4 xtrtol=7
-end
+* notes, section 2, CI time on two cores). At a reltol of 4e-4 the
+* operating point ran for minutes on singular matrices at slow_cold and
+* failed for a mismatch draw at tt, so every corner runs at 2e-4, which
+* takes about 1% more iterations.
+option method=trap reltol=2e-4 xtrtol=7
 let settle = 0.35u
 save i(Vload) v(vstore) v(rf) v(xdut.uvlo_ok) v(xdut.run) v(xdut.strobe) v(xdut.clk_g)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.vsense)

@@ -21,7 +21,7 @@ namespace eval bench {
     # settled levels, moves the figure by more than 2%.
     variable t_freeze  10n
     variable settle    0.5e-6
-    variable max_step  22p
+    variable max_step  30p
 }
 
 proc bench::fail {message} {
@@ -390,16 +390,16 @@ proc bench::front_end {code} {
     append deck [join $body \n] "\n"
     append deck ".param coil=[setting COIL 1.0] pav_dbm=[setting PAV_DBM -18] code=$code\n"
     append deck ".param t_freeze=$t_freeze\n"
-    # Gear damps the match by an amount that its step sets. The step is
+    # The trapezoidal rule adds no damping to the match, and the step is
     # held at max_step, inside what the truncation error control allows at
-    # the default trtol, which then rejects a few steps a run. At
-    # trtol 1 with a 50 ps limit the step wandered about a 17 ps mean with
-    # a quarter of the steps rejected, and took 1.8 times the solves for
-    # currents within 1% of these at every corner and power.
+    # the default trtol. Against the same rule at reltol 1e-4 and trtol 1
+    # it read the current 0.5% to 1.8% high at tt and slow_cold, where Gear
+    # at 22 ps read it 1.7% to 3.0% low, and a 40 ps step read it 4.1%
+    # high at tt and -20 dBm (design notes, section 2).
     append deck "
 .control
 option num_threads=1
-option method=gear reltol=1e-4
+option method=trap reltol=2e-4
 save i(Vload)
 let period = 1/frf_c
 let window = 200*period
