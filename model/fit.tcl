@@ -67,11 +67,22 @@ proc fit::line {xs ys} {
 # ---------------------------------------------------------------- diode
 # I = Is (exp(V / (N VT)) - 1) + V / Rsh. The forward window gives Is and N
 # from the logarithm of the exponential part, the reverse window gives Rsh
-# from what is left once the saturation current is taken off. Each fit uses
-# the other's last result, and a few rounds settle both.
-proc fit::diode {points temp_c} {
-    variable forward
+# from the slope of what is left once the saturation current is taken off.
+# Each fit uses the other's last result, and a few rounds settle both.
+#
+# A window set by the caller fits the exponential around one diode's own
+# conduction peak. Above a few microamps the 10 um diode leaves weak
+# inversion and its slope flattens, so a fit from 0.1 V to 0.3 V reads the
+# first diode's current at 0.36 V three times high (tt). Such an Is
+# overstates the reverse current, so only the residual's slope is taken from
+# the reverse window, and Rsh stays that of the sweep.
+proc fit::diode {points temp_c {window ""}} {
     variable reverse
+    if {$window eq ""} {
+        variable forward
+    } else {
+        set forward $window
+    }
     set vt [thermal_voltage $temp_c]
 
     set forward_points {}
@@ -109,14 +120,13 @@ proc fit::diode {points temp_c} {
         set ideality [expr {1.0 / ($slope * $vt)}]
         set saturation [expr {exp($intercept)}]
 
-        set sum_vv 0.0; set sum_vi 0.0
+        set xs {}; set ys {}
         foreach point $reverse_points {
             lassign $point v i
-            set rest [expr {$i - $saturation*(exp($v/($ideality*$vt)) - 1.0)}]
-            set sum_vv [expr {$sum_vv + $v*$v}]
-            set sum_vi [expr {$sum_vi + $v*$rest}]
+            lappend xs $v
+            lappend ys [expr {$i - $saturation*(exp($v/($ideality*$vt)) - 1.0)}]
         }
-        set shunt_conductance [expr {$sum_vi / $sum_vv}]
+        set shunt_conductance [lindex [line $xs $ys] 0]
     }
     if {$shunt_conductance <= 0} {
         error "fit: reverse current does not rise with reverse voltage"
@@ -165,6 +175,103 @@ proc fit::stage {saturation ideality shunt amplitude temp_c} {
     set vd [expr {0.5 * ($low + $high)}]
     set fundamental [expr {2.0*$saturation*exp(-$vd/$nvt)*$i1 + $amplitude/$shunt}]
     dict create vd $vd rin [expr {$amplitude / $fundamental}]
+}
+
+# ---------------------------------------------------------------- chain
+# The drop Vd across one diode that carries the mean current I under a drive
+# of VA cos(wt): Is (exp(-Vd/NVT) I0(VA/NVT) - 1) - Vd/Rsh = I. The left side
+# falls and is convex in Vd, so Newton's method from the shunt-free drop
+# closes on the root from below after its first step.
+proc fit::drop {diode amplitude current temp_c} {
+    set saturation [dict get $diode is]
+    set shunt [dict get $diode rsh]
+    set nvt [expr {[dict get $diode n] * [thermal_voltage $temp_c]}]
+    set i0 [bessel 0 [expr {$amplitude / $nvt}]]
+
+    if {$current + $saturation > 0} {
+        set vd [expr {$nvt * log($saturation * $i0 / ($current + $saturation))}]
+    } else {
+        set vd [expr {$nvt * log($i0)}]
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set forward [expr {$saturation * exp(-$vd / $nvt) * $i0}]
+        set rest [expr {$forward - $saturation - $vd/$shunt - $current}]
+        set slope [expr {-$forward/$nvt - 1.0/$shunt}]
+        set next [expr {$vd - $rest/$slope}]
+        if {abs($next - $vd) <= 1e-13 + 1e-12 * abs($vd)} {
+            return $next
+        }
+        set vd $next
+    }
+    error "fit: the diode drop did not settle at $amplitude V and $current A"
+}
+
+# The chain from vss to vstore: every diode carries the load current I, and
+# their drops add to vstore. Diode k is driven by VA times its own entry of
+# drives, which is the pump capacitor's division at its nodes. The drops
+# fall and are convex in I, so Newton's method closes on I as it does on Vd.
+# At RF the diodes draw their fundamental currents in parallel, each through
+# its division, which gives the chain's conductance on rf.
+proc fit::chain {diodes drives amplitude vstore temp_c} {
+    if {[llength $diodes] != [llength $drives] || [llength $diodes] == 0} {
+        error "fit: [llength $diodes] diodes and [llength $drives] drives"
+    }
+    set k 0
+    foreach diode $diodes drive $drives {
+        incr k
+        foreach name {is n rsh} {
+            if {[catch {dict get $diode $name} value] || ![string is double -strict $value]
+                || !($value > 0)} {
+                error "fit: diode $k has no positive $name"
+            }
+        }
+        if {![string is double -strict $drive] || !($drive > 0 && $drive <= 1)} {
+            error "fit: diode $k has a drive of $drive, not between 0 and 1"
+        }
+    }
+    if {![string is double -strict $amplitude] || !($amplitude > 0)} {
+        error "fit: the chain's amplitude is not a positive number: $amplitude"
+    }
+    if {![string is double -strict $vstore] || $vstore < 0} {
+        error "fit: the chain's vstore is not a number of at least 0: $vstore"
+    }
+    set current 0.0
+    for {set step 0} {$step < 200} {incr step} {
+        set total 0.0
+        set slope 0.0
+        set drops {}
+        foreach diode $diodes drive $drives {
+            set va [expr {$drive * $amplitude}]
+            set vd [drop $diode $va $current $temp_c]
+            set nvt [expr {[dict get $diode n] * [thermal_voltage $temp_c]}]
+            set forward [expr {[dict get $diode is] * exp(-$vd/$nvt) * [bessel 0 [expr {$va/$nvt}]]}]
+            set total [expr {$total + $vd}]
+            set slope [expr {$slope - 1.0 / ($forward/$nvt + 1.0/[dict get $diode rsh])}]
+            lappend drops $vd
+        }
+        set next [expr {$current - ($total - $vstore) / $slope}]
+        set settled [expr {abs($next - $current) <= 1e-9 * abs($next) + 1e-18}]
+        set current $next
+        if {$settled} {
+            break
+        }
+    }
+    if {!$settled} {
+        error "fit: the chain current did not settle at $amplitude V"
+    }
+
+    set drops {}
+    set conductance 0.0
+    foreach diode $diodes drive $drives {
+        set va [expr {$drive * $amplitude}]
+        set vd [drop $diode $va $current $temp_c]
+        set nvt [expr {[dict get $diode n] * [thermal_voltage $temp_c]}]
+        set fundamental [expr {2.0 * [dict get $diode is] * exp(-$vd/$nvt)
+                               * [bessel 1 [expr {$va/$nvt}]] + $va/[dict get $diode rsh]}]
+        set conductance [expr {$conductance + $drive * $fundamental / $amplitude}]
+        lappend drops $vd
+    }
+    dict create current $current drops $drops conductance $conductance
 }
 
 # ---------------------------------------------------------------- bank

@@ -15,6 +15,7 @@ package zarect_model_pkg;
   localparam real RELEASE_V  = 0.90;
   localparam int  CODES      = 32;
   localparam int  BITS       = 5;
+  localparam int  MAX_DIODES = 16;
 
   // --------------------------------------------------------------- parameters
   real temp_c;
@@ -22,6 +23,18 @@ package zarect_model_pkg;
   real ideality;
   real shunt;
   int  stages;
+  int  diodes;
+  real diode_is    [0:MAX_DIODES-1];
+  real diode_n     [0:MAX_DIODES-1];
+  real diode_rsh   [0:MAX_DIODES-1];
+  real diode_drive [0:MAX_DIODES-1];
+
+  // last chain solution
+  real chain_va;
+  real chain_vstore;
+  real chain_temp;
+  real chain_i;
+  real chain_g;
   real coil_nh;
   real coil_q;
   real coil_factor;
@@ -46,8 +59,11 @@ package zarect_model_pkg;
   // file written for another revision of the model cannot run on defaults.
   //
   //   temp_c         corner temperature, C
-  //   is, n, rsh     one rectifier diode: A, ideality, ohm
   //   stages         Dickson stages
+  //   is_K, n_K      diode K of 2 x stages from vss, clamp 1 first: A and
+  //                  ideality, each at its own source level
+  //   rsh_K          its shunt, ohm
+  //   drive_K        its drive over the amplitude on rf
   //   coil_nh        coil at nominal, with coil_q its Q at 915 MHz
   //   coil_factor    coil drift (0.9, 1.0, 1.1)
   //   cpad_ff        pad, bond and board terminal on rf
@@ -131,9 +147,6 @@ package zarect_model_pkg;
     $fclose(file);
 
     temp_c       = value_of("temp_c");
-    saturation   = positive("is");
-    ideality     = positive("n");
-    shunt        = positive("rsh");
     stages       = $rtoi(positive("stages"));
     coil_nh      = positive("coil_nh");
     coil_q       = positive("coil_q");
@@ -158,6 +171,22 @@ package zarect_model_pkg;
     if (temp_c <= -273.15) $fatal(1, "zarect_model: temp_c %g is below absolute zero", temp_c);
     if (stages != value_of("stages"))
       $fatal(1, "zarect_model: stages must be a whole number in %s", path);
+    if (2 * stages > MAX_DIODES)
+      $fatal(1, "zarect_model: %0d stages are more than the model holds (%s)", stages, path);
+    diodes = 2 * stages;
+    for (int k = 0; k < diodes; k++) begin
+      diode_is[k]    = positive($sformatf("is_%0d", k + 1));
+      diode_n[k]     = positive($sformatf("n_%0d", k + 1));
+      diode_rsh[k]   = positive($sformatf("rsh_%0d", k + 1));
+      diode_drive[k] = positive($sformatf("drive_%0d", k + 1));
+      if (diode_drive[k] > 1.0)
+        $fatal(1, "zarect_model: drive_%0d is %g, above the amplitude on rf (%s)", k + 1,
+               diode_drive[k], path);
+    end
+    saturation = diode_is[0];
+    ideality   = diode_n[0];
+    shunt      = diode_rsh[0];
+    chain_va   = -1.0;
     for (int k = 0; k < entries; k++)
       if (!entry_used[k]) $fatal(1, "zarect_model: %s is not a parameter of the model (%s)", entry_name[k], path);
     for (int k = 0; k < BITS; k++)
@@ -166,29 +195,38 @@ package zarect_model_pkg;
   endtask
 
   // --------------------------------------------------------------- Bessel functions
-  // The bisections below call the same argument many times over, so the last
-  // value of each order is kept.
-  real bessel_x     [0:1] = '{-1.0, -1.0};
+  // The polynomials of the Handbook of Mathematical Functions (Abramowitz and
+  // Stegun, 9.8.1 to 9.8.4), within 3e-7 of I0 and I1 relative, in place of
+  // the series that fit.tcl sums. The series costs about half of the model's
+  // run time in Icarus at the rectifier's arguments of 10 to 20. Both orders
+  // are kept for the last argument, because every caller asks for the two at
+  // the same point.
+  real bessel_x = -1.0;
   real bessel_value [0:1];
 
   function automatic real bessel(input int order, input real x);
-    real term;
-    real sum;
-    real quarter;
-    if (x == bessel_x[order]) return bessel_value[order];
+    real t;
+    real scale;
+    if (x == bessel_x) return bessel_value[order];
 
-    term    = (order == 0) ? 1.0 : x / 2.0;
-    sum     = term;
-    quarter = x * x / 4.0;
-    for (int k = 1; k < 400; k++) begin
-      term = term * quarter / (k * (k + order));
-      sum  = sum + term;
-      if (term < 1.0e-17 * sum) break;
+    if (x < 3.75) begin
+      t = (x / 3.75) * (x / 3.75);
+      bessel_value[0] = 1.0 + t * (3.5156229 + t * (3.0899424 + t * (1.2067492
+                        + t * (0.2659732 + t * (0.0360768 + t * 0.0045813)))));
+      bessel_value[1] = x * (0.5 + t * (0.87890594 + t * (0.51498869 + t * (0.15084934
+                        + t * (0.02658733 + t * (0.00301532 + t * 0.00032411))))));
+    end else begin
+      t     = 3.75 / x;
+      scale = $exp(x) / $sqrt(x);
+      bessel_value[0] = scale * (0.39894228 + t * (0.01328592 + t * (0.00225319
+                        + t * (-0.00157565 + t * (0.00916281 + t * (-0.02057706
+                        + t * (0.02635537 + t * (-0.01647633 + t * 0.00392377))))))));
+      bessel_value[1] = scale * (0.39894228 + t * (-0.03988024 + t * (-0.00362018
+                        + t * (0.00163801 + t * (-0.01031555 + t * (0.02282967
+                        + t * (-0.02895312 + t * (0.01787654 - t * 0.00420059))))))));
     end
-
-    bessel_x[order]     = x;
-    bessel_value[order] = sum;
-    return sum;
+    bessel_x = x;
+    return bessel_value[order];
   endfunction
 
   function automatic real thermal_voltage();
@@ -232,21 +270,106 @@ package zarect_model_pkg;
   endfunction
 
   // --------------------------------------------------------------- rectifier
-  // 2N diodes in series for DC, each holding vstore / 2N and carrying the
-  // load current, and all 2N in parallel at RF.
+  // 2N diodes in series for DC, each carrying the load current I with its own
+  // Is, N, Rsh and drive, and all 2N in parallel at RF through their drives.
+  // Diode k's drop solves Is (exp(-Vd/NVT) I0(VA/NVT) - 1) - Vd/Rsh = I, and
+  // I makes the drops add to vstore. Both sides fall and are convex, so
+  // Newton's method closes on each from below after its first step. The last
+  // solution is kept, because the match's search asks for the current and
+  // the conductance at the same point.
+  function automatic real diode_drop(input int k, input real forward_i0, input real nvt,
+                                     input real current);
+    real vd;
+    real forward;
+    real next;
+    if (current + diode_is[k] > 0.0)
+      vd = nvt * $ln(diode_is[k] * forward_i0 / (current + diode_is[k]));
+    else
+      vd = nvt * $ln(forward_i0);
+    for (int step = 0; step < 100; step++) begin
+      forward = diode_is[k] * $exp(-vd / nvt) * forward_i0;
+      next    = vd + (forward - diode_is[k] - vd / diode_rsh[k] - current)
+                     / (forward / nvt + 1.0 / diode_rsh[k]);
+      if ((next - vd) * (next - vd) <= 1.0e-26 + 1.0e-24 * vd * vd) return next;
+      vd = next;
+    end
+    $fatal(1, "zarect_model: the drop of diode %0d did not settle at %g A", k + 1, current);
+    return vd;
+  endfunction
+
+  function automatic real chain_solve(input real va, input real vstore);
+    real nvt  [0:MAX_DIODES-1];
+    real i0   [0:MAX_DIODES-1];
+    real i1   [0:MAX_DIODES-1];
+    real vd   [0:MAX_DIODES-1];
+    real current;
+    real total;
+    real slope;
+    real sum_nvt;
+    real forward;
+    bit  settled;
+
+    if (va == chain_va && vstore == chain_vstore && temp_c == chain_temp) return chain_i;
+
+    // start from the chain with neither shunt nor reverse term
+    sum_nvt = 0.0;
+    total   = -vstore;
+    for (int k = 0; k < diodes; k++) begin
+      nvt[k]  = diode_n[k] * thermal_voltage();
+      i0[k]   = bessel(0, diode_drive[k] * va / nvt[k]);
+      i1[k]   = bessel(1, diode_drive[k] * va / nvt[k]);
+      sum_nvt = sum_nvt + nvt[k];
+      total   = total + nvt[k] * $ln(diode_is[k] * i0[k]);
+    end
+    current = $exp(total / sum_nvt);
+
+    // settled once the drops miss vstore by under 0.1 nV
+    settled = 1'b0;
+    for (int step = 0; step < 200 && !settled; step++) begin
+      total = -vstore;
+      slope = 0.0;
+      for (int k = 0; k < diodes; k++) begin
+        vd[k]   = diode_drop(k, i0[k], nvt[k], current);
+        forward = diode_is[k] * $exp(-vd[k] / nvt[k]) * i0[k];
+        total   = total + vd[k];
+        slope   = slope - 1.0 / (forward / nvt[k] + 1.0 / diode_rsh[k]);
+      end
+      settled = total * total <= 1.0e-20;
+      if (!settled) current = current - total / slope;
+    end
+    if (!settled) $fatal(1, "zarect_model: the chain current did not settle at VA %g V", va);
+
+    chain_g = 0.0;
+    for (int k = 0; k < diodes; k++) begin
+      forward = diode_is[k] * $exp(-vd[k] / nvt[k]);
+      if (va > 0.0)
+        forward = 2.0 * forward * i1[k] / (diode_drive[k] * va);
+      else
+        forward = forward / nvt[k];
+      chain_g = chain_g + diode_drive[k] * diode_drive[k] * (forward + 1.0 / diode_rsh[k]);
+    end
+    chain_va     = va;
+    chain_vstore = vstore;
+    chain_temp   = temp_c;
+    chain_i      = current;
+    return current;
+  endfunction
+
   function automatic real chain_current(input real va, input real vstore);
-    return stage_current(saturation, shunt, va, vstore / (2.0 * stages));
+    return chain_solve(va, vstore);
   endfunction
 
   function automatic real chain_conductance(input real va, input real vstore);
-    return 2.0 * stages / stage_resistance(saturation, shunt, va, vstore / (2.0 * stages));
+    real current = chain_solve(va, vstore);
+    return chain_g;
   endfunction
 
   // --------------------------------------------------------------- replica
   // One doubler stage, its two diodes each holding vsense / 2 and carrying
   // the bleed current vsense / Rbleed. The two diodes differ in width, so
   // both are taken at the geometric mean of the two, which gives the same
-  // level while the bleed current is well above Is.
+  // level while the bleed current is well above Is. Its clamp's source is
+  // at the bulk, so the diode is the rectifier's first, scaled.
   function automatic real sense_level(input real va);
     return 2.0 * stage_voltage(sense_scale * saturation, shunt / sense_scale, va,
                                2.0 / (bleed_kohm * 1.0e3));
@@ -316,9 +439,13 @@ package zarect_model_pkg;
   endfunction
 
   // --------------------------------------------------------------- L-match
+  real last_amplitude = -1.0;
+
   // Source, series coil with its loss, and the shunt admittance Y at rf:
   // VA = Vs / |1 + Zseries Y|. Y grows with VA through the diodes, so the
-  // mismatch below rises monotonically and a bisection finds VA.
+  // mismatch below rises monotonically, and false position with the Illinois
+  // step finds VA inside its bracket in about a quarter of a bisection's
+  // steps.
   function automatic real source_amplitude();
     return $sqrt(8.0 * SOURCE_OHM * 1.0e-3 * $pow(10.0, pav_dbm / 10.0));
   endfunction
@@ -340,17 +467,49 @@ package zarect_model_pkg;
                                        input bit sense_on);
     real g_fixed = bank_conductance(code, vgate);
     real b_fixed = bank_susceptance(code, vgate) + OMEGA * (cpad_ff + cin_ff) * 1.0e-15;
-    real low     = 0.0;
-    real high    = 0.05;
+    real low      = 0.0;
+    real high     = (last_amplitude > 0.0) ? 1.02 * last_amplitude : 0.05;
+    real low_off  = -source_amplitude();
+    real high_off = amplitude_mismatch(g_fixed, b_fixed, vstore, sense_on, high);
     real va;
-    while (amplitude_mismatch(g_fixed, b_fixed, vstore, sense_on, high) < 0.0 && high < 8.0)
-      high = 2.0 * high;
-    for (int step = 0; step < 40; step++) begin
-      va = 0.5 * (low + high);
-      if (amplitude_mismatch(g_fixed, b_fixed, vstore, sense_on, va) < 0.0) low = va;
-      else                                                                   high = va;
+    real offset;
+    int  side     = 0;
+
+    // bracket, from the last amplitude when there is one
+    if (high_off >= 0.0 && last_amplitude > 0.0) begin
+      va     = 0.98 * last_amplitude;
+      offset = amplitude_mismatch(g_fixed, b_fixed, vstore, sense_on, va);
+      if (offset < 0.0) begin
+        low     = va;
+        low_off = offset;
+      end else begin
+        high     = va;
+        high_off = offset;
+      end
     end
-    return 0.5 * (low + high);
+    while (high_off < 0.0 && high < 8.0) begin
+      low      = high;
+      low_off  = high_off;
+      high     = 2.0 * high;
+      high_off = amplitude_mismatch(g_fixed, b_fixed, vstore, sense_on, high);
+    end
+    for (int step = 0; step < 100 && high - low > 1.0e-10; step++) begin
+      va     = (low * high_off - high * low_off) / (high_off - low_off);
+      offset = amplitude_mismatch(g_fixed, b_fixed, vstore, sense_on, va);
+      if (offset < 0.0) begin
+        low     = va;
+        low_off = offset;
+        if (side < 0) high_off = high_off / 2.0;
+        side = -1;
+      end else begin
+        high     = va;
+        high_off = offset;
+        if (side > 0) low_off = low_off / 2.0;
+        side = 1;
+      end
+    end
+    last_amplitude = 0.5 * (low + high);
+    return last_amplitude;
   endfunction
 
   // --------------------------------------------------------------- figures per code
@@ -398,6 +557,8 @@ module zarect_compare_model (
   real held_mv      = 0.0;
   real offset_mv    = 0.0;
   real trim_step_mv = 0.5;
+  bit  forced       = 1'b0;
+  real forced_mv    = 0.0;
 
   // Trim code c takes (2c - 31) half steps off the offset, which is referred
   // to the live input. After the search and its one-code skew this is the
@@ -413,7 +574,7 @@ module zarect_compare_model (
   end
 
   always @(posedge strobe) begin
-    #20 better = level_mv[code] - held_mv + error_mv(trim) > 0.0;
+    #20 better = level_mv[code] - held_mv + (forced ? forced_mv : error_mv(trim)) > 0.0;
   end
 
 endmodule
@@ -427,6 +588,7 @@ module zarect_model;
   localparam real        PERIOD       = 100.0;
   localparam real        FREEZE_LIMIT = 40000.0;
   localparam real        CHARGE_STEP  = 0.005;
+  localparam real        FORCED_MV    = 2.5;
 
   logic [4:0] code;
   logic [4:0] trim;
@@ -470,50 +632,19 @@ module zarect_model;
 
   always @(posedge strobe) strobes++;
 
-  // --------------------------------------------------------------- run
-  initial begin
-    string path;
-    real   va_frozen   [0:31];
-    real   vsense_code [0:31];
-    real   iout_code   [0:31];
-    int    best_code;
-    int    frozen_code;
-    real   release_time;
-    real   freeze_time;
-    real   v;
-    real   net_na;
-    real   time_us;
-    real   min_na;
-    real   min_v;
-    real   stall_v;
+  // --------------------------------------------------------------- forced error
+  // The search leaves the start code only once the trim is set, so the
+  // forced error takes over from the trimmed one at the first code change.
+  bit  force_error = 1'b0;
 
-    if (!$value$plusargs("params=%s", path))
-      $fatal(1, "zarect_model: no parameter file, run with +params=FILE");
-    read_params(path);
-    freeze_time = -1.0;
-    time_us     = 0.0;
-    stall_v     = -1.0;
+  always @(code)
+    if (force_error && rst_n === 1'b1 && code != START_CODE) compare.forced = 1'b1;
 
-    // exhaustive sweep
-    best_code = 0;
-    for (int k = 0; k < 32; k++) begin
-      va_frozen[k]   = frozen_amplitude(k);
-      vsense_code[k] = sense_mv(k);
-      iout_code[k]   = delivered_ua(k);
-      if (iout_code[k] > iout_code[best_code]) best_code = k;
-      compare.level_mv[k] = vsense_code[k];
-    end
-    compare.offset_mv    = offset_mv;
-    compare.trim_step_mv = trim_step_mv;
-
-    $display("sweep, vstore held at %.2f V, coil %.2f of %.1f nH, %.1f dBm:", vstore_v,
-             coil_factor, coil_nh, pav_dbm);
-    for (int k = 0; k < 32; k++)
-      $display("  code %2d  va %6.1f mV  vsense %6.2f mV  iout %7.3f uA", k,
-               1.0e3 * va_frozen[k], vsense_code[k], iout_code[k]);
-
-    // climb
-    rst_n = 1'b0;
+  task automatic climb(output int frozen_code, output real cal_us);
+    real release_time;
+    real freeze_time = -1.0;
+    rst_n          = 1'b0;
+    compare.forced = 1'b0;
     repeat (3) @(posedge clk);
     #20 rst_n = 1'b1;
     release_time = $realtime;
@@ -528,6 +659,91 @@ module zarect_model;
     if (freeze_time < 0.0)
       $fatal(1, "zarect_model: the climb did not freeze within %.0f us", FREEZE_LIMIT / 1000.0);
     #1 frozen_code = code;
+    cal_us = (freeze_time - release_time) / 1000.0;
+  endtask
+
+  // --------------------------------------------------------------- run
+  initial begin
+    string path;
+    real   va_frozen   [0:31];
+    real   vsense_code [0:31];
+    real   iout_code   [0:31];
+    int    best_code;
+    int    frozen_code;
+    real   cal_us;
+    int    trials;
+    int    forced_code [0:1];
+    real   forced_us;
+    real   v;
+    real   net_na;
+    real   time_us;
+    real   min_na;
+    real   min_v;
+    real   stall_v;
+
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "zarect_model: no parameter file, run with +params=FILE");
+    read_params(path);
+    time_us     = 0.0;
+    stall_v     = -1.0;
+
+    // the chain alone at a given amplitude on rf, for its tests
+    if ($value$plusargs("chain=%f", v)) begin
+      $display("chain_ua = %.9g", 1.0e6 * chain_current(v, vstore_v));
+      $display("chain_us = %.9g", 1.0e6 * chain_conductance(v, vstore_v));
+      $finish(0);
+    end
+
+    // A fit round at a known code reads that code's amplitude alone.
+    if ($value$plusargs("code=%d", frozen_code)) begin
+      if (frozen_code < 0 || frozen_code >= CODES)
+        $fatal(1, "zarect_model: +code=%0d is not a code of the bank", frozen_code);
+      $display("code = %0d", frozen_code);
+      $display("va_mv = %.3f", 1.0e3 * frozen_amplitude(frozen_code));
+      $display("iout_ua = %.4f", delivered_ua(frozen_code));
+      $finish(0);
+    end
+
+    // exhaustive sweep
+    best_code = 0;
+    for (int k = 0; k < 32; k++) begin
+      va_frozen[k] = frozen_amplitude(k);
+      iout_code[k] = delivered_ua(k);
+      if (iout_code[k] > iout_code[best_code]) best_code = k;
+    end
+
+    // The fit's first round reads the best code and its amplitude.
+    if ($test$plusargs("best")) begin
+      $display("code = %0d", best_code);
+      $display("va_mv = %.3f", 1.0e3 * va_frozen[best_code]);
+      $display("iout_ua = %.4f", iout_code[best_code]);
+      $finish(0);
+    end
+
+    for (int k = 0; k < 32; k++) begin
+      vsense_code[k]      = sense_mv(k);
+      compare.level_mv[k] = vsense_code[k];
+    end
+    compare.offset_mv    = offset_mv;
+    compare.trim_step_mv = trim_step_mv;
+
+    $display("sweep, vstore held at %.2f V, coil %.2f of %.1f nH, %.1f dBm:", vstore_v,
+             coil_factor, coil_nh, pav_dbm);
+    for (int k = 0; k < 32; k++)
+      $display("  code %2d  va %6.1f mV  vsense %6.2f mV  iout %7.3f uA", k,
+               1.0e3 * va_frozen[k], vsense_code[k], iout_code[k]);
+
+    // climb
+    climb(frozen_code, cal_us);
+    trials = strobes - 5;
+
+    // climbs with the compare error forced after the trim
+    force_error = 1'b1;
+    for (int side = 0; side < 2; side++) begin
+      compare.forced_mv = (side == 0) ? FORCED_MV : -FORCED_MV;
+      climb(forced_code[side], forced_us);
+    end
+    force_error = 1'b0;
 
     // charging step from zero
     min_na = charge_current_na(START_CODE, 0.0);
@@ -547,14 +763,23 @@ module zarect_model;
     // figures
     $display("code = %0d", frozen_code);
     $display("trim = %0d", trim);
-    $display("trials = %0d", strobes - 5);
-    $display("cal_us = %.2f", (freeze_time - release_time) / 1000.0);
+    $display("trials = %0d", trials);
+    $display("cal_us = %.2f", cal_us);
     $display("va_mv = %.1f", 1.0e3 * va_frozen[frozen_code]);
     $display("vsense_mv = %.2f", vsense_code[frozen_code]);
     $display("iout_ua = %.3f", iout_code[frozen_code]);
     $display("best_code = %0d", best_code);
     $display("iout_best_ua = %.3f", iout_code[best_code]);
     $display("code_pct = %.1f", 100.0 * iout_code[frozen_code] / iout_code[best_code]);
+    $display("forced_mv = %.2f", FORCED_MV);
+    $display("forced_plus_code = %0d", forced_code[0]);
+    $display("forced_plus_pct = %.1f", 100.0 * iout_code[forced_code[0]] / iout_code[best_code]);
+    $display("forced_minus_code = %0d", forced_code[1]);
+    $display("forced_minus_pct = %.1f", 100.0 * iout_code[forced_code[1]] / iout_code[best_code]);
+    $display("forced_loss_pct = %.1f", 100.0 - 100.0 *
+             ((iout_code[forced_code[0]] < iout_code[forced_code[1]]) ? iout_code[forced_code[0]]
+                                                                     : iout_code[forced_code[1]])
+             / iout_code[best_code]);
     $display("charge_min_na = %.2f", min_na);
     $display("charge_min_v = %.3f", min_v);
     if (stall_v < 0.0) begin

@@ -13,9 +13,9 @@ set cases [file join $root tests cases]
 file mkdir [file join $root build rtl]
 configure -tmpdir [file join $root build rtl]
 
-proc run_model {params} {
+proc run_model {params args} {
     global model
-    set status [catch {exec vvp -n $model +params=$params 2>@1} output]
+    set status [catch {exec vvp -n $model +params=$params {*}$args 2>@1} output]
     list $status $output
 }
 
@@ -32,6 +32,27 @@ proc variant {name text} {
 }
 
 set tt [read_text [file join $cases model_tt.params]]
+
+source [file join $root model fit.tcl]
+
+# the typed-in diodes and drives of the tt set, in chain order
+proc tt_chain {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {[llength $fields] == 2} {
+            dict set values {*}$fields
+        }
+    }
+    set diodes {}
+    set drives {}
+    for {set k 1} {$k <= 2 * [dict get $values stages]} {incr k} {
+        lappend diodes [dict create is [dict get $values is_$k] n [dict get $values n_$k] \
+                            rsh [dict get $values rsh_$k]]
+        lappend drives [dict get $values drive_$k]
+    }
+    list $diodes $drives [dict get $values vstore_v] [dict get $values temp_c]
+}
 
 # ---------------------------------------------------------------- cases
 test model-figures {the tt set prints the climb, sweep and charging figures} -body {
@@ -70,6 +91,44 @@ test model-twice {a name given twice stops the model} -body {
     lassign [run_model $path] status output
     list $status [string match {*coil_q is given twice*} $output]
 } -result {1 1}
+
+# fit::chain has its own case against a quadrature of the stage equations.
+test model-chain {the model's chain gives fit::chain's current and conductance at 0.57 V} -body {
+    lassign [run_model [file join $cases model_tt.params] +chain=0.57] status output
+    lassign [tt_chain $tt] diodes drives vstore temp_c
+    set chain [fit::chain $diodes $drives 0.57 $vstore $temp_c]
+    list $status \
+        [regexp -line {^chain_ua = (\S+)$} $output -> current] \
+        [regexp -line {^chain_us = (\S+)$} $output -> conductance] \
+        [expr {abs($current / (1e6 * [dict get $chain current]) - 1.0) < 1e-5}] \
+        [expr {abs($conductance / (1e6 * [dict get $chain conductance]) - 1.0) < 1e-5}]
+} -result {0 1 1 1 1}
+
+test model-missing-drive {a set without drive_3 stops the model} -body {
+    set path [variant model_no_drive.params [regsub -line {^drive_3 .*$} $tt {}]]
+    lassign [run_model $path] status output
+    list $status [string match {*gives no value for drive_3*} $output]
+} -result {1 1}
+
+test model-extra-diode {a seventh diode in a three-stage set stops the model} -body {
+    set path [variant model_seven.params "$tt\nis_7 1e-10\n"]
+    lassign [run_model $path] status output
+    list $status [string match {*is_7 is not a parameter of the model*} $output]
+} -result {1 1}
+
+test model-drive-above-one {a drive above the amplitude on rf stops the model} -body {
+    set path [variant model_drive.params [regsub -line {^drive_2 .*$} $tt {drive_2 1.2}]]
+    lassign [run_model $path] status output
+    list $status [string match {*drive_2 is 1.2, above the amplitude on rf*} $output]
+} -result {1 1}
+
+test model-forced {the forced climbs print their codes and the loss} -body {
+    lassign [run_model [file join $cases model_tt.params]] status output
+    list $status \
+        [regexp -line {^forced_plus_code = \d+$} $output] \
+        [regexp -line {^forced_minus_code = \d+$} $output] \
+        [regexp -line {^forced_loss_pct = -?[0-9.]+$} $output]
+} -result {0 1 1 1}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

@@ -22,6 +22,12 @@ namespace eval bench {
     variable t_freeze  10n
     variable settle    0.5e-6
     variable max_step  30p
+
+    # diode sweep and its fit around each diode's conduction peak
+    variable sweep_top    0.60
+    variable window_below 4.0
+    variable window_above 0.5
+    variable fit_rounds   3
 }
 
 proc bench::fail {message} {
@@ -104,27 +110,26 @@ proc bench::deck_head {title} {
 # therefore swept in place instead, in its own copy of the cell, with the
 # nodes on either side of it tied in two groups so that the other five hold
 # no voltage. Its source is held where it sits while it conducts in the
-# running rectifier: a clamp's anode at the stage's lower store level, with
-# its pump node moving down, and a rectifying diode's cathode at the stage's
-# output level, with its pump node moving up.
-#
-# The six carry one current in series, so their voltages add at that
-# current. For exponential diodes of about one N that is the diode whose Is
-# is the geometric mean of theirs, which the geometric mean of the six
-# currents at each voltage gives.
-proc bench::diode_sweep {temp_c vdd} {
+# running rectifier: a clamp's anode at its stage's lower store level, with
+# its pump node moving down, and a rectifying diode's cathode at its stage's
+# output level, with its pump node moving up. Every bulk is on vss, so each
+# diode keeps its own sweep. levels holds vss, the inner store levels and
+# vstore.
+proc bench::diode_sweep {name levels step {division ""}} {
     variable dir
+    variable sweep_top
     set chain {0 p1 v1 p2 v2 p3 vstore}
+    set diodes [expr {2 * ([llength $levels] - 1)}]
     set deck [deck_head "zarect model bench, rectifier diodes swept in place"]
     append deck "\nVsweep  sweep  0  0\n"
-    for {set k 1} {$k <= 6} {incr k} {
+    for {set k 1} {$k <= $diodes} {incr k} {
         set stage [expr {($k + 1) / 2}]
         if {$k % 2} {
-            set level [expr {($stage - 1) * $vdd / 3.0}]
+            set level [lindex $levels [expr {$stage - 1}]]
             set anode $level
             set cathode "$level - v(sweep)"
         } else {
-            set level [expr {$stage * $vdd / 3.0}]
+            set level [lindex $levels $stage]
             set anode "$level + v(sweep)"
             set cathode $level
         }
@@ -136,7 +141,7 @@ Banode$k  anode$k  0        V = $anode
 Bdrive$k  drive$k  0        V = $cathode
 Vdiode$k  drive$k  cathode$k 0
 "
-        for {set node 1} {$node <= 5} {incr node} {
+        for {set node 1} {$node < $diodes} {incr node} {
             set group [expr {$node >= $k ? "cathode$k" : "anode$k"}]
             append deck "Vtie${k}_$node  xrect$k.[lindex $chain $node]  $group  0\n"
         }
@@ -145,58 +150,150 @@ Vdiode$k  drive$k  cathode$k 0
 .control
 option num_threads=1
 set wr_singlescale
-dc Vsweep -0.40 0.40 0.01
+dc Vsweep -0.40 $sweep_top $step
 "
     set names {}
-    for {set k 1} {$k <= 6} {incr k} {
+    for {set k 1} {$k <= $diodes} {incr k} {
         append deck "let i$k = -i(Vdiode$k)\n"
         lappend names i$k
     }
-    append deck "wrdata diode_raw.txt $names\n[cpu_line]\n.endc\n\n.end\n"
-    spice diode $deck
+    append deck "wrdata ${name}_raw.txt $names\n"
+    if {$division ne ""} {
+        lassign [division_deck $division] circuit control
+        set deck [string map [list "\n.control\n" "$circuit\n.control\n"] $deck]
+        append deck $control
+    }
+    append deck "[cpu_line]\n.endc\n\n.end\n"
+    lassign [spice $name $deck] log cpu
 
-    # forward voltage and the six forward currents, one point a line
-    set lines {}
-    foreach line [split [read_file [file join $dir diode_raw.txt]] \n] {
+    set points [lrepeat $diodes {}]
+    set count 0
+    foreach line [split [read_file [file join $dir ${name}_raw.txt]] \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} continue
-        if {[llength $fields] != 7} {
-            fail "diode sweep line is not a voltage and six currents: $line"
+        if {[llength $fields] != $diodes + 1} {
+            fail "diode sweep line is not a voltage and $diodes currents: $line"
         }
         foreach value $fields {
             number "diode sweep value" $value
         }
-        set voltage [lindex $fields 0]
-        set currents [lrange $fields 1 end]
-        set positive 0
-        set negative 0
-        set sum 0.0
-        set logs 0.0
-        foreach current $currents {
-            if {$current > 0} {incr positive}
-            if {$current < 0} {incr negative}
-            set sum [expr {$sum + $current}]
-            set logs [expr {$logs + log(abs($current) + 1e-30)}]
+        for {set k 0} {$k < $diodes} {incr k} {
+            lset points $k end+1 [list [lindex $fields 0] [lindex $fields [expr {$k + 1}]]]
         }
-        if {$positive == 6 || $negative == 6} {
-            set current [expr {($positive == 6 ? 1.0 : -1.0) * exp($logs / 6.0)}]
-        } elseif {abs($voltage) < 0.1} {
-            set current [expr {$sum / 6.0}]
-        } else {
-            fail "the six diodes' currents differ in sign at $voltage V: $currents"
-        }
-        lappend lines [format "%.6g %.6g" $voltage $current]
+        incr count
     }
-    if {[llength $lines] != 81} {
-        fail "diode sweep has [llength $lines] points, not 81"
+    set expected [expr {int(round(($sweep_top + 0.40) / $step)) + 1}]
+    if {$count != $expected} {
+        fail "diode sweep has $count points, not $expected"
     }
-    set sweep [file join $dir diode_sweep.txt]
-    write_file $sweep "[join $lines \n]\n"
 
-    if {[catch {fit::diode [fit::read_sweep $sweep] $temp_c} diode]} {
-        fail $diode
+    # one file a diode, in the form that fit::read_sweep reads back
+    set sweeps {}
+    for {set k 0} {$k < $diodes} {incr k} {
+        set path [file join $dir ${name}_[expr {$k + 1}].txt]
+        set lines {}
+        foreach point [lindex $points $k] {
+            lappend lines [format "%.6g %.6g" {*}$point]
+        }
+        write_file $path "[join $lines \n]\n"
+        if {[catch {fit::read_sweep $path} sweep]} {
+            fail $sweep
+        }
+        lappend sweeps $sweep
     }
-    return $diode
+    if {$division ne ""} {
+        return [list $sweeps [division_drives $log]]
+    }
+    return [list $sweeps]
+}
+
+# Is, N and Rsh of every diode, over the default forward window or over the
+# window that the caller gives each.
+proc bench::fit_diodes {sweeps temp_c {windows {}}} {
+    set diodes {}
+    set k 0
+    foreach sweep $sweeps {
+        incr k
+        set window [expr {$windows eq "" ? "" : [lindex $windows [expr {$k - 1}]]}]
+        if {[catch {fit::diode $sweep $temp_c $window} diode]} {
+            fail "diode $k: $diode"
+        }
+        lappend diodes $diode
+    }
+    return $diodes
+}
+
+# The chain at the amplitude of the rounds' code gives each diode's drop
+# and its conduction peak, the drive less the drop. The next fit takes each
+# diode's exponential from its peak down by window_below NVT and up by
+# window_above, where its mean current is made, and the store levels from
+# the drops.
+proc bench::operating_point {diodes drives amplitude vdd temp_c} {
+    variable window_below
+    variable window_above
+    if {[catch {fit::chain $diodes $drives $amplitude $vdd $temp_c} chain]} {
+        fail $chain
+    }
+    set windows {}
+    set levels {0.0}
+    set level 0.0
+    set k 0
+    foreach diode $diodes drive $drives drop [dict get $chain drops] {
+        incr k
+        set nvt [expr {[dict get $diode n] * [fit::thermal_voltage $temp_c]}]
+        set peak [expr {$drive * $amplitude - $drop}]
+        lappend windows [list [expr {$peak - $window_below * $nvt}] \
+                              [expr {$peak + $window_above * $nvt}]]
+        set level [expr {$level + $drop}]
+        if {$k % 2 == 0} {
+            lappend levels $level
+        }
+    }
+    lset levels end $vdd
+    return [list $windows $levels $chain]
+}
+
+# ---------------------------------------------------------------- pump division
+# Each diode's drive is the RF amplitude across it over the amplitude on rf.
+# The pump capacitor divides against the diodes and the wiring on its pump
+# node, and the store levels ripple in phase through the diodes' overlap, so
+# the drive of a rectifying diode, from pump node to store, is smaller again.
+# An AC run of a seventh rectifier with vstore held, in the first sweep's
+# deck, gives both. Its operating point leaves the inner nodes at their
+# leakage levels, which moves the ratios by less than 0.3% against the
+# running levels, and the running rectifier's fundamentals match them to
+# 0.1% at tt.
+proc bench::division_deck {vdd} {
+    set circuit "
+* pump division
+Vrfdiv     rfdiv     0        dc 0 ac 1
+Vstorediv  storediv  0        $vdd
+Xdivision  rfdiv     storediv 0  zarect_rectifier
+"
+    set control "
+ac lin 1 915e6 915e6
+let drive1 = mag(v(xdivision.p1))
+let drive2 = mag(v(xdivision.p1) - v(xdivision.v1))
+let drive3 = mag(v(xdivision.p2) - v(xdivision.v1))
+let drive4 = mag(v(xdivision.p2) - v(xdivision.v2))
+let drive5 = mag(v(xdivision.p3) - v(xdivision.v2))
+let drive6 = mag(v(xdivision.p3) - v(storediv))
+echo \"drives \$&drive1 \$&drive2 \$&drive3 \$&drive4 \$&drive5 \$&drive6\"
+"
+    list $circuit $control
+}
+
+proc bench::division_drives {log} {
+    if {![regexp -line {^drives (.*)$} $log -> values] || [llength $values] != 6} {
+        fail "the pump division run printed no six drives"
+    }
+    foreach value $values {
+        number "pump division" $value
+        if {!($value > 0.5 && $value <= 1.0)} {
+            fail "a pump division of $value is not between 0.5 and 1"
+        }
+    }
+    return $values
 }
 
 # ---------------------------------------------------------------- bank
@@ -316,13 +413,18 @@ proc bench::views {} {
 }
 
 # ---------------------------------------------------------------- model
-proc bench::write_params {path corner diode bank fixed} {
+proc bench::write_params {path corner diodes drives bank fixed} {
     variable codes
     set lines [list "# model bench at $corner, fitted values first"]
     lappend lines [format "%-14s %s" temp_c [setting TEMP]]
-    lappend lines [format "%-14s %.6g" is [dict get $diode is]]
-    lappend lines [format "%-14s %.6g" n [dict get $diode n]]
-    lappend lines [format "%-14s %.6g" rsh [dict get $diode rsh]]
+    set k 0
+    foreach diode $diodes drive $drives {
+        incr k
+        lappend lines [format "%-14s %.6g" is_$k [dict get $diode is]]
+        lappend lines [format "%-14s %.6g" n_$k [dict get $diode n]]
+        lappend lines [format "%-14s %.6g" rsh_$k [dict get $diode rsh]]
+        lappend lines [format "%-14s %.6g" drive_$k $drive]
+    }
     lappend lines [format "%-14s %s" vstore_v [setting VDD]]
     lappend lines [format "%-14s %s" coil_factor [setting COIL 1.0]]
     lappend lines [format "%-14s %s" pav_dbm [setting PAV_DBM -18]]
@@ -338,14 +440,23 @@ proc bench::write_params {path corner diode bank fixed} {
     write_file $path "[join $lines \n]\n"
 }
 
-proc bench::run_model {params} {
+# The fit's first round runs the model's exhaustive sweep alone, for the best
+# code and its amplitude, and the later rounds give it that code, so that it
+# solves the match at that code alone. mode is full, best or a code.
+proc bench::run_model {params {mode full}} {
     variable model
     if {![file exists $model]} {
         if {[catch {exec make -s -C $::root build/rtl/zarect_model.vvp 2>@1} message]} {
             fail "the model did not build: $message"
         }
     }
-    if {[catch {exec vvp -n $model +params=$params 2>@1} output]} {
+    set options [list +params=$params]
+    if {$mode eq "best"} {
+        lappend options +best
+    } elseif {$mode ne "full"} {
+        lappend options +code=$mode
+    }
+    if {[catch {exec vvp -n $model {*}$options 2>@1} output]} {
         fail "the model stopped on $params: $output"
     }
     set figures [dict create]
@@ -354,12 +465,16 @@ proc bench::run_model {params} {
             dict set figures $name $value
         }
     }
-    foreach name {code code_pct iout_ua best_code} {
+    set names [expr {$mode eq "full"
+                     ? {code code_pct iout_ua best_code va_mv forced_plus_code forced_plus_pct
+                        forced_minus_code forced_minus_pct forced_loss_pct}
+                     : {code va_mv iout_ua}}]
+    foreach name $names {
         if {![dict exists $figures $name]} {
             fail "the model printed no $name"
         }
     }
-    if {![dict exists $figures release_us] && ![dict exists $figures stall_v]} {
+    if {$mode eq "full" && ![dict exists $figures release_us] && ![dict exists $figures stall_v]} {
         fail "the model printed neither release_us nor stall_v"
     }
     return $figures
@@ -448,26 +563,73 @@ bench::setting NETLIST
 cd $bench::dir
 
 set fixed  [bench::fixed_values $corner]
-set diode  [bench::diode_sweep $temp_c $vdd]
 set bank   [bench::bank_table $vdd]
 set params [file join $bench::dir model.params]
-bench::write_params $params $corner $diode $bank $fixed
-set model  [bench::run_model $params]
+
+# ---------------------------------------------------------------- fit rounds
+# The first fit spans the default window at evenly split store levels, from
+# a sweep of 20 mV steps whose deck also runs the pump division. Each
+# round then takes the amplitude at the model's best code and fits every
+# diode again around its own conduction peak there. The store levels are
+# swept anew once, after the first round. The rounds are counted, not
+# converged, so the change of the model's current over the last one is
+# printed. A frozen code other than the rounds' own gets one more round
+# there, and the model is run again.
+proc bench::fit_round {mode} {
+    upvar #0 params params corner corner diodes diodes drives drives bank bank \
+        fixed fixed sweeps sweeps levels levels vdd vdd temp_c temp_c
+    write_params $params $corner $diodes $drives $bank $fixed
+    set point [run_model $params $mode]
+    lassign [operating_point $diodes $drives [expr {1e-3 * [dict get $point va_mv]}] \
+                 $vdd $temp_c] windows levels
+    if {$mode eq "best"} {
+        lassign [diode_sweep diode_levels $levels 0.02] sweeps
+    }
+    set diodes [fit_diodes $sweeps $temp_c $windows]
+    return $point
+}
+
+set levels [list 0.0 [expr {$vdd / 3.0}] [expr {2.0 * $vdd / 3.0}] $vdd]
+lassign [bench::diode_sweep diode $levels 0.02 $vdd] sweeps drives
+set diodes [bench::fit_diodes $sweeps $temp_c]
+set point [bench::fit_round best]
+for {set round 2} {$round <= $bench::fit_rounds} {incr round} {
+    set point [bench::fit_round [dict get $point code]]
+}
+bench::write_params $params $corner $diodes $drives $bank $fixed
+set model [bench::run_model $params]
+if {[dict get $model code] != [dict get $point code]} {
+    set point [bench::fit_round [dict get $model code]]
+    bench::write_params $params $corner $diodes $drives $bank $fixed
+    set model [bench::run_model $params]
+}
 
 # ---------------------------------------------------------------- figures
-# The diode and bank figures are fitted from the blocks' transistors, and
-# code, code_pct, iout_ua and release_us are the model's own.
+# The diode, drive and bank figures are fitted from the blocks' transistors,
+# and the store levels, the code, current and release figures are the
+# model's own.
 puts "fitted from the blocks: [bench::views]"
-puts [format "diode_is_pa = %.4g" [expr {1e12 * [dict get $diode is]}]]
-puts [format "diode_n = %.4f" [dict get $diode n]]
-puts [format "diode_rsh_mohm = %.4g" [expr {1e-6 * [dict get $diode rsh]}]]
+set k 0
+foreach diode $diodes drive $drives {
+    incr k
+    puts [format "diode%d_is_pa = %.4g" $k [expr {1e12 * [dict get $diode is]}]]
+    puts [format "diode%d_n = %.4f" $k [dict get $diode n]]
+    puts [format "diode%d_rsh_mohm = %.4g" $k [expr {1e-6 * [dict get $diode rsh]}]]
+    puts [format "diode%d_drive = %.4f" $k $drive]
+}
+puts [format "store_v1 = %.4f" [lindex $levels 1]]
+puts [format "store_v2 = %.4f" [lindex $levels 2]]
+puts [format "fit_round_pct = %.2f" [expr {100.0 * ([dict get $model iout_ua] - [dict get $point iout_ua])
+                                            / abs([dict get $point iout_ua])}]]
 foreach code {0 16 31} {
     puts [format "bank_c%d_ff = %.3f" $code [expr {1e15 * [dict get $bank $code c]}]]
     puts [format "bank_q%d = %.1f" $code [dict get $bank $code q]]
 }
 
-# model figures
-foreach name {code best_code code_pct iout_ua} {
+# model figures, and the climbs with the compare error forced to +2.5 mV
+# and -2.5 mV after the trim
+foreach name {code best_code code_pct va_mv iout_ua forced_plus_code forced_plus_pct
+              forced_minus_code forced_minus_pct forced_loss_pct} {
     puts "$name = [dict get $model $name]"
 }
 if {[dict exists $model release_us]} {
@@ -480,7 +642,7 @@ if {[dict exists $model release_us]} {
 # ---------------------------------------------------------------- against the transistors
 # The transient is run only where the power is given, which is at the
 # model_error rows' points. The model_code rows' coil points read no
-# transistor figure, and each transient costs about ten CPU-minutes.
+# transistor figure, and each transient costs about two CPU-minutes.
 if {![info exists env(SIGNOFF_PAV_DBM)]} {
     exit 0
 }
