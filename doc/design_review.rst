@@ -62,8 +62,11 @@ what it showed in the run named in section 2 of the README.
        1.27 mV at 3 sigma with the offset trim on the schematic block. Bench
        ``model``, row ``model_code``: the model's climb carries an offset of
        1.2 mV with the trim search and froze at the best code of its own
-       sweep at every corner with the coil at nominal. The model sweep with
-       the error forced to 2.5 mV is not run yet.
+       sweep at every corner with the coil at nominal. The model's climb
+       with the error forced to +2.5 mV and -2.5 mV after the trim loses
+       1.3% to 6.4% of the best code's current at -18 dBm (model bench,
+       printed as forced_loss_pct with no row, clean-clone CI run of
+       commit 300858d).
    * - R5
      - high
      - An adc_bridge with an unknown band gives Icarus two posedges per clock
@@ -356,11 +359,19 @@ figure from the runs named. Those whose test does not exist yet stand in
        Is serves all six diodes, while the body effect makes the last
        diode about 36 times weaker than the first.
      - Is, N and Rsh for each diode at its stage's bias, and the chain
-       solved stage by stage with the pump capacitors' division.
+       solved stage by stage with the pump capacitors' division. Each
+       diode's exponential is fitted around its own conduction peak at
+       the solved store levels, which mattered more than the bias alone
+       (design notes, section 2, model read high against the front end).
      - model_error at -20 and -18 dBm at every corner, and a tcltest case
-       for the stage-by-stage chain. Not built yet: +21.5% to +87.1% in
-       the clean-clone CI run of commit de0a9a7,
-       ``zarect:spec:model_error`` in ``signoff/pending``.
+       for the stage-by-stage chain (fit_tests.tcl, against a quadrature of
+       the stage equations). In the clean-clone CI run of commit
+       300858d the model read +2.95% at tt and -18 dBm, +9.55% at -20 dBm,
+       +2.97% at slow_cold and -18 dBm, and +5.72% and +13.41% at fast_hot,
+       against +19.2% to +78.3% with one fitted diode. At slow_cold and
+       -20 dBm the front end delivers -17 nA against the model's 98 nA,
+       so that point has no figure and ``zarect:spec:model_error`` stays
+       in ``signoff/pending``.
    * - R30
      - high
      - One clean-clone CI run took 5235 s on 8 cores and about 700
@@ -372,15 +383,16 @@ figure from the runs named. Those whose test does not exist yet stand in
        slow_cold.
      - The census of ``make test`` (tools/census.tcl, printed by every CI
        run) and the notes' reference runs. The clean-clone CI run of
-       commit de0a9a7 on 8 cores took 2236 s and 286.8 CPU-minutes, with
-       the longest run 22.3, against 5235 s and about 700 for commit
+       commit 5184284 on 8 cores took 1773 s and 222.1 CPU-minutes, with
+       the longest run 16.9 (the two runs before it, with the same
+       benches, 201.4 and 199.3), against 5235 s and about 700 for commit
        ac565d1, every row judged as before and every system run frozen at
-       the same code and trim code. The budget is not met: 200
-       CPU-minutes, 35 minutes and 15 CPU-minutes a system run are all
-       exceeded. The 2-core run of the same commit was stopped after 81
-       minutes with its 13 system runs done and no other bench, and
-       its runs' CPU puts it at about 120 minutes (an estimate), so the
-       finding stands and is listed in ``signoff/pending``.
+       the same code. The 35 minutes on 8 cores are met, the 200
+       CPU-minutes and 15 CPU-minutes a system run are not met with any
+       margin. The clean-clone run of the same commit on two cores
+       passed in 6218 s, inside 120 minutes, with a census of 200.2
+       CPU-minutes and a longest run of 15.02, both just above their
+       budgets, so the finding stays in ``signoff/pending``.
    * - R31
      - medium
      - The drawn bank's locked range row is met but stays open, because
@@ -424,15 +436,17 @@ figure from the runs named. Those whose test does not exist yet stand in
        alone.
      - Each bench is budgeted as its simulated time times its cost per
        microsecond, and the cost is cut where it is spent.
-     - The census by bench in section 2 of the design notes: the system
-       bench at 2.8 CPU-minutes per simulated microsecond under CI's
-       sharing (203.7 of 286.8), with xtrtol 7 and a 40 ps step, set by
-       the trapezoidal rule's frequency warping (0.69% at 50 ps moved the
-       tt run's code). The other benches fell to 83 CPU-minutes (about
-       300 before). The divider's segments cost nothing measurable. The
-       compare block takes about 46% of a system run's CPU and the split
-       fingers about a tenth, and both are left, with the logic's
-       schedule, so the system runs alone exceed the budget.
+     - The census by bench in section 2 of the design notes. The drawn
+       blocks' fingers are merged back into copies of one finger (60 to 30
+       devices in the bank, 12 to 6 in the rectifier, 13% less CPU on the
+       same steps), the start code is the bank's tuned code at tt (81
+       trials in the 13 runs against 87), and the compare block has four
+       fewer buffer stages (100 transistors against 108). The system bench
+       runs 70.0 us at about 2.2 CPU-minutes a microsecond under CI's
+       sharing (157.2 of 222.1), and the other benches 65 CPU-minutes
+       (about 300 before the census). The compare block still takes more
+       than half of a system run's CPU, so the budget does not close with
+       margin, and the finding stands in ``signoff/pending``.
    * - R36
      - high
      - The 25 fF cut cannot all come from the bank's off capacitance,

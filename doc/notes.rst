@@ -991,6 +991,331 @@ CI time on two cores
   configurations add about 30 CPU-minutes. The whole staircase stays a
   make target.
 
+Model read high against the front end
+  The model bench fitted one diode to the geometric mean of the six swept
+  in place, with the stores at vdd/3 and 2 vdd/3 and a forward window from
+  0.1 V to 0.3 V, and the model read the front end 19% to 78% high (clean-clone
+  CI run of commit 5184284). Fitting each diode at its own source level
+  alone changed little (2.611 against 2.633 uA at a fixed 529 mV at tt),
+  because six diodes that carry one current act as one diode with the
+  geometric-mean Is while their N agree. A front-end transient at tt,
+  -18 dBm and code 14 (extracted rectifier and bank) showed three other
+  causes:
+
+  - The 10 um diode leaves weak inversion above a few microamps, so the
+    0.1 V to 0.3 V window read the first diode's current at 0.36 V, where
+    it conducts, three times high.
+  - Each diode's drive is the pump capacitor's division against the diode
+    and the plates (0.9575, 0.9258 and 0.9597 for diodes 1, 2 and 6 in
+    the transient, 0.9566, 0.9254 and 0.9588 from the bench's AC run),
+    which the model left out.
+  - The running stores sit at 0.404 V and 0.720 V, not at vdd/3 and
+    2 vdd/3.
+
+  The bench now sweeps each diode in place at the stores' levels, fits each
+  from 4 NVT below to 0.5 NVT above its own conduction peak at the model's
+  best code, sweeps again at the levels that the model solves, and takes
+  each diode's division from an AC run of the block. The model solves the
+  chain stage by stage with each diode's own Is, N, Rsh and drive
+  (fit::chain, with a tcltest case against a quadrature of the stage
+  equations solved by bisection). In the clean-clone CI run of commit
+  300858d (model bench, extracted rectifier and bank) the error became +2.95% at tt
+  and -18 dBm, +9.55% at -20 dBm, +2.97% at slow_cold and -18 dBm, and
+  +5.72% and +13.41% at fast_hot, and at slow_cold and -20 dBm the front
+  end still delivers -17 nA against the model's 98 nA, so that point has
+  no figure. The -20 dBm transients are still rising at the end of their
+  window (by 18 to 28 nA between its halves), so there the transistors'
+  figure reads low.
+
+CI time with merged fingers
+  The clean-clone run of commit de0a9a7 spent 286.8 CPU-minutes, so the
+  cost of an iteration had to fall. Magic writes every finger of a drawn
+  MOS as a device of its own (60 in the bank against 30 in its schematic,
+  12 against 6 in the rectifier), and each is a PSP instance that every
+  Newton iteration evaluates. The whole-circuit configuration now takes
+  each drawn block's extraction from ``signoff extract`` of the block's own
+  configuration with its fingers merged back by ``tools/merge_fingers.tcl``
+  (build/merged, set as the cells' extracted netlists), which also drops
+  the bank's 29 dummy capacitors shorted to one net. The blocks' own
+  configurations keep Magic's netlist.
+
+  The fingers are merged into one finger with m copies and the fingers'
+  mean diffusion areas and perimeters. Merged into one device with ng
+  fingers instead, the compact model counts the gate-side junction edge
+  once a device, so the MSB switch's off drain read 14.8 fF against
+  20.7 fF for its sixteen fingers, and the bank bench's tuned code at tt
+  moved from 14.85 to 17.34. With m the drain reads 20.7347 fF and
+  0.5342 nA of leakage, as the sixteen fingers do to five digits, the bank
+  bench at tt gives every figure as before to its printed digits, and the
+  first 0.4 us of the tt system deck (plain ngspice, 10,058 steps) reads
+  the same rf peak and load current to seven digits in 41.4 s of CPU
+  against 47.7 s. A copy made with m takes one mismatch draw, and the
+  draws now come in another order, so the three mismatch samples of the
+  system bench are new draws (trim codes 16, 11 and 17 against 20, 13 and
+  11 before).
+
+  Two more changes cut the simulated time and the cost of an iteration.
+
+  - The start code is now 15, the bank bench's tuned code at tt with the
+    coil at nominal (14.85), as the architecture puts it, in place of 16.
+    The thirteen runs take 81 trials against 87.
+  - The compare block drives its hold switch through one input inverter
+    in place of three, and clocks its latch two gates after the live
+    switch opens in place of four (100 transistors against 108). Over the
+    39 compare runs every decision row is unchanged, the latch decides
+    about 4% sooner, compare_track moves by at most 0.016 mV and
+    compare_error reads 1.220 mV against 1.269 mV. The sense and
+    sense_step figures are unchanged to their printed digits but the
+    drift at fast_hot (0.0018 mV against 0.0013 mV, 0.5 mV allowed).
+
+  Tolerances were tried too, on the same 0.4 us: vntol 1e-5, abstol 1e-11
+  and both took 31,864, 31,001 and 30,679 iterations against 31,878 (3.17
+  a step), and a CMOS inverter alone on a 915 MHz sine takes 3.38 a step
+  at the same settings, so the iteration count is set by the devices'
+  swing over a 40 ps step, not by the tolerances, and none was used.
+
+  ``make test`` now runs one sign-off job a core, because thirteen jobs on
+  eight cores read each run's CPU 20% to 30% above the same deck with
+  fewer jobs than cores.
+
+  The first CI run of these changes (commit 09006e3) lost one mismatch
+  sample. With the compare's new draws, the operating point of the tt
+  system run's second sample failed at reltol 4e-4 ("Transient op failed,
+  timestep too small", with gmin and source stepping failing first), and
+  noopiter, 50 gmin and source steps and an itl1 of 500 or 1000 all failed
+  the same way, while 2e-4 and 1e-4 passed in 1.6 s. The first 0.4 us of
+  the tt deck took 32,121 iterations at 2e-4 against 31,779 at 4e-4, with
+  the load current 0.006% apart, so the system bench now runs at 2e-4 at
+  every corner, as slow_cold already did.
+
+  The model bench's front-end transients ran on Gear at a held 22 ps
+  step. Against the same deck on the trapezoidal rule at reltol 1e-4 and
+  trtol 1 (plain ngspice on the CI run's front-end decks, up to eight runs
+  sharing the cores), the settings read:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, power
+       - Reference
+       - Gear, 22 ps (landed)
+       - Trapezoidal, 40 ps
+       - Trapezoidal, 30 ps
+     * - tt, -18 dBm
+       - 1.980 uA
+       - 1.947 uA (-1.7%)
+       - 2.002 uA (+1.1%)
+       - 1.990 uA (+0.5%)
+     * - tt, -20 dBm
+       - 0.489 uA
+       - 0.474 uA (-3.0%)
+       - 0.509 uA (+4.1%)
+       - 0.497 uA (+1.8%)
+     * - slow_cold, -18 dBm
+       - 1.200 uA
+       - 1.168 uA (-2.7%)
+       - 1.223 uA (+1.9%)
+       - 1.210 uA (+0.8%)
+     * - slow_cold, -20 dBm
+       - -0.019 uA
+       - -0.025 uA
+       - -0.014 uA
+       - -0.017 uA
+
+  Gear's damping read the transistors low by more than the 2% allowed, and
+  the 40 ps step read tt at -20 dBm high by as much, so the bench now runs
+  the trapezoidal rule at reltol 2e-4 with a held 30 ps step, about 24,000
+  steps a run against 32,800.
+
+  The clean-clone ``.ci/run`` of commit 5184284 (empty HOME, CI=true, 8
+  cores, nothing else running) passed and printed 1773 s for its build and
+  ``make test``. Every system run froze at the same code as in the CI run
+  of commit de0a9a7, after the number of trials that the new start code
+  gives, and at the same trim code but for the new mismatch draws and tt
+  with the coil at 1.1 (16 against 17):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, coil, power
+       - Delivered
+       - Code, trials, trim code
+       - Simulated
+       - Accepted steps
+       - CPU
+     * - tt, 1.0
+       - 2.006 uA
+       - 14, 3, 16
+       - 4.08 us
+       - 102,741
+       - 540 s
+     * - tt, 1.0, samples 1 to 3
+       - 1.987 to 2.016 uA
+       - 14, 3, 14 / 27 / 23
+       - 4.08 us
+       - 102,741 to 102,756
+       - 547 to 555 s
+     * - tt, 0.9
+       - 1.575 uA
+       - 22, 8, 16
+       - 6.09 us
+       - 153,205
+       - 806 s
+     * - tt, 1.1
+       - 2.323 uA
+       - 6, 11, 16
+       - 7.29 us
+       - 183,495
+       - 966 s
+     * - tt, 1.0, -10 dBm
+       - 17.29 uA
+       - 12, 5, 16
+       - 4.89 us
+       - 122,930
+       - 734 s
+     * - slow_cold, 1.0
+       - 1.221 uA
+       - 12, 5, 16
+       - 4.89 us
+       - 122,908
+       - 662 s
+     * - slow_cold, 0.9
+       - 0.753 uA
+       - 20, 6, 16
+       - 5.29 us
+       - 132,995
+       - 708 s
+     * - slow_cold, 1.1
+       - 1.612 uA
+       - 5, 12, 16
+       - 7.69 us
+       - 193,554
+       - 1016 s
+     * - fast_hot, 1.0
+       - 2.824 uA
+       - 16, 2, 16
+       - 3.68 us
+       - 92,671
+       - 500 s
+     * - fast_hot, 0.9
+       - 2.500 uA
+       - 25, 11, 16
+       - 7.29 us
+       - 183,537
+       - 984 s
+     * - fast_hot, 1.1
+       - 3.008 uA
+       - 8, 9, 16
+       - 6.49 us
+       - 163,361
+       - 870 s
+
+  The delivered currents are within 0.3% of the CI run of commit de0a9a7,
+  and the thirteen runs simulate 70.0 us against 72.4 us. The census of
+  the three clean-clone runs on the way, in ngspice CPU-minutes:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - de0a9a7 (13 jobs)
+       - 48b9123
+       - 09006e3
+       - 5184284
+     * - system
+       - 203.7
+       - 138.0
+       - 133.4 (12 runs)
+       - 157.2
+     * - model
+       - 23.2
+       - 14.9
+       - 16.2
+       - 14.0
+     * - compare
+       - 13.2
+       - 12.9
+       - 12.6
+       - 13.7
+     * - sense_step
+       - 9.1
+       - 8.3
+       - 8.3
+       - 7.9
+     * - bank_step
+       - 13.1
+       - 7.0
+       - 7.9
+       - 8.2
+     * - uvlo
+       - 8.7
+       - 6.2
+       - 7.8
+       - 8.2
+     * - sense
+       - 8.2
+       - 8.0
+       - 7.7
+       - 6.5
+     * - idle
+       - 4.0
+       - 3.0
+       - 2.6
+       - 3.1
+     * - rectifier_match
+       - 2.5
+       - 2.6
+       - 2.1
+       - 2.4
+     * - the rest
+       - 1.1
+       - 0.5
+       - 0.6
+       - 0.6
+     * - all
+       - 286.8
+       - 201.4
+       - 199.3
+       - 222.1
+     * - longest run
+       - 22.3
+       - 14.7
+       - 16.0
+       - 16.9
+
+  The same deck reads its CPU quite differently from one run to the next
+  on this machine, with eight PSP-heavy runs sharing the cores: the
+  slow_cold system runs, whose deck did not change between the last two
+  runs, took 13% more in the last (662 s against 585 s at coil 1.0), and
+  the sense bench, which did not change either, 15% less. The budget of
+  200 CPU-minutes and 15 CPU-minutes a system run is therefore not met
+  with any margin on 8 cores.
+
+  The clean-clone ``.ci/run`` of the same commit restricted to two cores
+  (taskset -c 0,1, so ``make test`` ran two sign-off jobs for each
+  configuration) passed and printed 6218 s, 104 minutes, inside CI's 120.
+  Other work ran on the other six cores meanwhile (up to three single-thread
+  ngspice runs and, for its last 36 minutes, a clean-clone run on those
+  cores). Its census came to 200.2 CPU-minutes: system 138.3, model 13.1,
+  compare 12.1, sense_step 8.1, uvlo 8.0, bank_step 7.7, sense 7.3, idle
+  3.1, rectifier_match 2.0 and 0.6 for the rest, with the longest run
+  15.02 CPU-minutes (901 s, slow_cold with the coil at 1.1). Its system
+  runs took 0.83 to 0.92 of their CPU on 8 cores. The 2-core machine
+  therefore lands inside its time with about 16 minutes to spare, but the
+  census and the longest run lie just above their budgets of 200
+  CPU-minutes and 15 CPU-minutes a system run. The next cut must come from the system bench's cost of an
+  iteration, which the compare block's 100 transistors still set at more
+  than half.
+
+Merged netlists in a layout fault's build
+  The first CI run with the merged netlists (commit 48b9123) failed the
+  rectifier's planted layout fault, whose build is ``make layout``. The
+  layout target also built the merged netlists, and ``signoff extract``
+  refuses a layout that does not match its schematic, so the fault's
+  build failed before its LVS could catch it. The merged netlists now
+  have their own target (``make merged``), which the benches' targets
+  call, and the fault's build draws the GDS alone.
+
 Census cases left out of the repository
   The census's known-answer cases are run folders whose logs end in .log,
   which .gitignore ignores, so the first clean-clone CI run of the census

@@ -61,32 +61,37 @@ The table gives each figure with the run that made it and whether it comes
 from the schematic (kit devices with junction areas and estimated wire
 loads) or an extracted layout. The rectifier and the bank are drawn, so
 every bench that carries them simulates their extraction, with the sense
-detector, compare and UVLO still schematic. The system figures come from
-the clean-clone `.ci/run` of commit de0a9a7 (empty HOME, 8 cores, nothing
-else running), whose build and `make test` took 2236 s of wall-clock time.
-Its system run at tt with the coil at nominal took 12.5 CPU-minutes on one
-thread, and the longest, slow_cold with the coil at 1.1, 22.3. The system
+detector, compare and UVLO still schematic. The whole-circuit benches take
+the extraction with the fingers that Magic splits merged back into copies
+of one finger (tools/merge_fingers.tcl), which reads every figure of the
+bank bench as Magic's netlist does. The system figures come from the
+clean-clone `.ci/run` of commit 5184284 (empty HOME, 8 cores, nothing
+else running), whose build and `make test` took 1773 s of wall-clock time.
+Its system run at tt with the coil at nominal took 9.0 CPU-minutes on one
+thread, and the longest, slow_cold with the coil at 1.1, 16.9. The system
 bench integrates with the trapezoidal rule, which reads the match's
-amplitude without the numerical damping of Gear's, at reltol 4e-4 (2e-4 at
-slow_cold) with a 40 ps step. It reads the delivered current 0.3% above a
-reference run at reltol 1e-4 and trtol 1, at the same codes (design notes,
-section 2). No figure includes the search logic's own supply current,
+amplitude without the numerical damping of Gear's, at reltol 2e-4 with a
+40 ps step. Before the fingers were merged, the start code moved and the
+compare lost four buffer stages, it read the delivered current 0.3% above
+a reference run at reltol 1e-4 and trtol 1, at the same codes, and no
+reference run has been made since (design notes, section 2).
+No figure includes the search logic's own supply current,
 because its gate netlist does not run on the kit's cell SPICE yet.
 
 | Figure | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14 after 4 trials, trim code 16 | | 2.01 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
-| Delivered current, fast_hot | coil 1.0, frozen at code 16 after 2 trials, trim code 16 | | 2.82 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
-| Delivered current, detuned | tt, coil 0.9, frozen at code 22 after 7 trials, trim code 16 | | 1.57 uA | | at least 0.9 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
-| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.3 uA at code 12 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
-| Delivered current, slow_cold | coil 1.0, frozen at code 12 after 6 trials, trim code 16 | | 1.22 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
-| Calibration time | every system run at -18 dBm, trim search included | 2.79 us (fast_hot, coil 1.0) | 3.59 us (tt, coil 1.0) | 7.20 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
-| Held start level minus vsense | coil 1.0, -18 dBm, three corners | 0.0020 mV | | 0.069 mV | within 0.3 mV (R13) | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
-| clk_g rises while uvlo_ok is low | coil 1.0, -18 dBm, three corners | | 0 | | none (R16) | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
-| Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 13 trials, trim code 16 | | 1.61 uA | | at least 0.9 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
-| Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot (codes 22, 6, 25 and 8) | 1.57 uA | | 3.00 uA | at least 0.9 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
-| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20 after 5 trials, trim code 16 | | 0.751 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
-| Delivered current, mismatch | tt, 3 samples, frozen at code 14, trim codes 20, 13 and 11 | 1.97 uA | | 2.01 uA | at least 1.0 uA | system, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
+| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14 after 3 trials, trim code 16 | | 2.01 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
+| Delivered current, fast_hot | coil 1.0, frozen at code 16 after 2 trials, trim code 16 | | 2.82 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
+| Delivered current, detuned | tt, coil 0.9, frozen at code 22 after 8 trials, trim code 16 | | 1.57 uA | | at least 0.9 uA | system, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
+| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.3 uA at code 12 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
+| Delivered current, slow_cold | coil 1.0, frozen at code 12 after 5 trials, trim code 16 | | 1.22 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
+| Calibration time | every system run at -18 dBm, trim search included | 2.79 us (fast_hot, coil 1.0) | 3.19 us (tt, coil 1.0) | 6.80 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
+| Held start level minus vsense | coil 1.0, -18 dBm, three corners | 0.0005 mV | | 0.073 mV | within 0.3 mV (R13) | system, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
+| clk_g rises while uvlo_ok is low | coil 1.0, -18 dBm, three corners | | 0 | | none (R16) | system, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
+| Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 12 trials, trim code 16 | | 1.61 uA | | at least 0.9 uA | system, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
+| Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot (codes 22, 6, 25 and 8) | 1.57 uA | | 3.01 uA | at least 0.9 uA | system, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
+| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20 after 6 trials, trim code 16 | | 0.753 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
+| Delivered current, mismatch | tt, 3 samples, frozen at code 14, trim codes 14, 27 and 23 | 1.99 uA | | 2.02 uA | at least 1.0 uA | system, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
 | Code map, coil 1.0, -18 dBm | tt codes 10 to 20, slow_cold codes 10 to 15, fast_hot codes 13 to 23 | 1.179 uA peak (slow_cold, code 12) | 1.951 uA peak (tt, code 14) | 2.779 uA peak (fast_hot, code 16) | compare error limit: 2.45 mV (slow_cold, code 10), 14.71 mV (tt, code 20), none at fast_hot | make codemap's script and signoff sim at fixed codes, trtol 1, extracted rectifier and bank |
 | Best code, detuned | slow_cold, coil 0.9, code 19 | | 0.632 uA | | at least 0.9 uA (missed) | codemap, signoff sim at fixed codes, extracted rectifier and bank, at ngspice's default trtol, which reads about 10% low; the system run froze at code 20 with 0.722 uA |
 | Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V, trtol 7, schematic bank, 116 nH) | +25 nA (tt, 0.4 V) | +1.51 uA (fast_hot, 0.3 V) | positive (missed at slow_cold) | make startup's runs, signoff sim, extracted rectifier and bank, trtol 1 unless named |
@@ -95,27 +100,28 @@ because its gate netlist does not run on the kit's cell SPICE yet.
 | UVLO hysteresis | three corners, 30 samples each (first cut) | 97.0 mV | 97.8 mV | 105.8 mV | 60 to 120 mV | uvlo, schematic |
 | UVLO threshold, dynamic part | 0.05 against 0.25 mV/us, three corners | 1.7 mV | | 1.9 mV | 3 mV budget | make uvlo-slow, schematic |
 | uvlo_ok at vstore 1.3 V | three corners | 1.0 of vstore | | | at least 0.9 | uvlo, signoff sim, schematic |
-| Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 60.2 nA | | at most 150 nA | idle, clean-clone .ci/run of commit de0a9a7, extracted rectifier and bank |
-| Drawn rectifier alone, tuned shunt | -18 dBm, 113 nH, slow_cold | 1.50 uA | | | at least 1.0 uA | rectifier_match, clean-clone .ci/run of commit de0a9a7, extracted |
+| Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 60.0 nA | | at most 150 nA | idle, clean-clone .ci/run of commit 5184284, extracted rectifier and bank |
+| Drawn rectifier alone, tuned shunt | -18 dBm, 113 nH, slow_cold | 1.50 uA | | | at least 1.0 uA | rectifier_match, clean-clone .ci/run of commit 5184284, extracted |
 | Rectifier input capacitance | three corners, 0.57 V at rf | 88.9 fF | | 90.0 fF | at most 100 fF (R1) | rectifier, signoff sim, extracted |
 | Bank margins around the tuned node | 113 nH, three corners | 12.7 LSB | | 18.3 LSB | at least 12 LSB (R8) | bank, signoff sim, extracted bank and rectifier |
 | Bank range, coil at 0.9 and 1.1 | 113 nH, three corners | 2.5 LSB | | 6.4 LSB | at least 1 LSB | bank, signoff sim, extracted bank and rectifier |
 | Lowest off-arm Q | slow_cold, code 0 | | 296 | | at least 200 (R25) | bank, signoff sim, extracted bank and rectifier |
-| Bank capacitance 200 ns after the MSB turns off | -18 and -10 dBm, three corners | 0.0040 LSB | | 0.030 LSB | within 0.1 LSB (R14) | bank_step, clean-clone .ci/run of commit de0a9a7, extracted bank and rectifier |
-| Sense fall time constant | each corner's tuned amplitude | 44.1 ns | | 55.5 ns | at most 60 ns (R22) | sense_step, clean-clone .ci/run of commit de0a9a7, schematic |
-| Sense ripple, peak to peak | each corner's tuned amplitude | 0.093 mV | | 0.267 mV | at most 0.3 mV (R17) | sense_step, clean-clone .ci/run of commit de0a9a7, schematic |
-| Sense load change, en high to low | each corner's tuned amplitude | 0.24 LSB | | 0.46 LSB | at most 0.3 LSB (missed at fast_hot) | sense_step, clean-clone .ci/run of commit de0a9a7, schematic |
+| Bank capacitance 200 ns after the MSB turns off | -18 and -10 dBm, three corners | 0.0040 LSB | | 0.030 LSB | within 0.1 LSB (R14) | bank_step, clean-clone .ci/run of commit 5184284, extracted bank and rectifier |
+| Sense fall time constant | each corner's tuned amplitude | 44.1 ns | | 55.5 ns | at most 60 ns (R22) | sense_step, clean-clone .ci/run of commit 5184284, schematic |
+| Sense ripple, peak to peak | each corner's tuned amplitude | 0.093 mV | | 0.267 mV | at most 0.3 mV (R17) | sense_step, clean-clone .ci/run of commit 5184284, schematic |
+| Sense load change, en high to low | each corner's tuned amplitude | 0.24 LSB | | 0.46 LSB | at most 0.3 LSB (missed at fast_hot) | sense_step, clean-clone .ci/run of commit 5184284, schematic |
 | Compare decisions at the error limit | +1.5 mV, -1.5 mV, a tie and a tracked tie at the logic's held ages; vsense 0.2, 0.4 and 0.6 V; vstore at vctl; three corners, no mismatch | all right | | | every decision right | compare, signoff sim, schematic |
 | Compare trip point above a tie, first trial, trimmed | same runs, trim search ending at code 16 | 0.06 mV | | 0.69 mV (fast_hot, 1.3 V, 0.2 V) | positive, so a tie reads not better | compare, signoff sim, schematic |
 | Compare trim step per code | vsense 0.4 V, codes 0 to 31 | 0.17 mV (slow_cold) | 0.53 mV (tt) | 0.96 mV (fast_hot) | | compare, signoff sim, schematic |
-| Compare decision time at the error limit | same runs | 1.4 ns | | 8.3 ns | at most 20 ns | compare, clean-clone .ci/run of commit de0a9a7, schematic |
-| Compare tracking error after one clock | 3 mV step, same runs | 0.05 mV | | 1.52 mV (slow_cold, 0.78 V, 0.4 V) | within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V) | compare, clean-clone .ci/run of commit de0a9a7, schematic |
-| Compare input-referred error, trimmed | tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included | | 1.27 mV | | at most 1.5 mV | compare, clean-clone .ci/run of commit de0a9a7, schematic |
-| Search logic, worst slack | stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock | 0.072 ns hold (fast) | | 77.45 ns setup (slow) | at least 0 ns | flow, clean-clone .ci/run of commit de0a9a7, routed gate netlist |
-| Search logic, routing violations | same run | | 0 | | none | flow, clean-clone .ci/run of commit de0a9a7, routed gate netlist |
-| Logic bench around the model | peaks above, below and at both ends, a flat response, a brown-out and the trial limit | | 0 failures of 197 checks | | no failure | logic, clean-clone .ci/run of commit de0a9a7, model with typed-in tt parameters |
-| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners, fitted diode and bank (codes 23, 14, 6 at tt, 20, 12, 5 at slow_cold, 26, 16, 8 at fast_hot) | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit de0a9a7, fitted to the extracted rectifier and bank |
-| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners | +21.5% (fast_hot, -18 dBm) | +32.3% (tt, -18 dBm) | +87.1% (tt, -20 dBm) | within 15% (missed; no figure at slow_cold, -20 dBm, where the front end delivers -25 nA) | model, clean-clone .ci/run of commit de0a9a7, model against the extracted rectifier and bank |
+| Compare decision time at the error limit | same runs | 1.4 ns | | 8.0 ns | at most 20 ns | compare, clean-clone .ci/run of commit 5184284, schematic |
+| Compare tracking error after one clock | 3 mV step, same runs | 0.06 mV | | 1.52 mV (slow_cold, 0.78 V, 0.4 V) | within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V) | compare, clean-clone .ci/run of commit 5184284, schematic |
+| Compare input-referred error, trimmed | tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included | | 1.22 mV | | at most 1.5 mV | compare, clean-clone .ci/run of commit 5184284, schematic |
+| Search logic, worst slack | stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock | 0.051 ns hold (fast) | | 77.06 ns setup (slow) | at least 0 ns | flow, clean-clone .ci/run of commit 5184284, routed gate netlist |
+| Search logic, routing violations | same run | | 0 | | none | flow, clean-clone .ci/run of commit 5184284, routed gate netlist |
+| Logic bench around the model | peaks above, below and at both ends, a flat response, a brown-out and the trial limit | | 0 failures of 197 checks | | no failure | logic, clean-clone .ci/run of commit 5184284, model with typed-in tt parameters |
+| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners, six fitted diodes and the bank (codes 23, 14, 6 at tt, 20, 12, 5 at slow_cold, 26, 16, 8 at fast_hot) | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit 300858d, fitted to the extracted rectifier and bank |
+| Model current lost with the compare error forced to +2.5 mV and -2.5 mV | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 1.3% (slow_cold, coil 1.0) | 2.5% (tt, coil 1.0) | 6.4% (fast_hot, coil 1.0) | recorded (R4), no limit | model, clean-clone .ci/run of commit 300858d |
+| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners | +2.95% (tt, -18 dBm) | +5.72% (fast_hot, -18 dBm) | +13.41% (fast_hot, -20 dBm) | within 15% (missed at slow_cold, -20 dBm, where the front end delivers -17 nA against the model's 98 nA) | model, clean-clone .ci/run of commit 300858d, fitted to the extracted rectifier and bank |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -144,9 +150,11 @@ nominal and -18 dBm, and prints the frozen code and the delivered current.
 `make model` runs the real-number model (model/zarect_model.sv) on a
 parameter file, with its 32-code sweep, its climb through the product logic
 and its charging step from zero. The bench model of signoff/zarect.toml
-(tools/model_bench.tcl) fits the model at each corner from a DC sweep of the
-rectifier's own diodes and the bank's AC run, and runs the front end at the
-model's code for model_error. `make test` runs the project's own tests
+(tools/model_bench.tcl) fits the model at each corner from DC sweeps of the
+rectifier's six diodes, each at its own store levels, the pump capacitors'
+division and the bank's AC run, runs the model's climb with the compare
+error forced to +2.5 mV and -2.5 mV, and runs the front end at the model's
+code for model_error. `make test` runs the project's own tests
 (the logic benches in Icarus, one of them around the model, and the
 known-answer cases of the bench measurements, the code map, the diode fit,
 the model's parameter reader, the flow's figures and the CPU census), then
@@ -159,36 +167,35 @@ setup and hold slack over the slow and fast corners and its routing
 violations, which the bench flow of signoff/zarect.toml judges.
 
 The system bench is the longest run. The configuration has 13 system runs
-of 3.7 to 8.1 us of simulated time, 72.4 us in all. The bench keeps
+of 3.7 to 7.7 us of simulated time, 70.0 us in all. The bench keeps
 ngspice's own trtol of 7 with xtrtol, which the XSPICE instances would
 lower to 1, and holds the step at 40 ps, where the trapezoidal rule's
 frequency warping moves the match by less than a code (at 50 ps it moved
 the tt run's frozen code by one). Every setting was
 checked against a reference run at reltol 1e-4 and trtol 1 at tt and
-slow_cold (design notes, section 2, CI time on two cores). `make census`
+slow_cold (design notes, section 2, CI time on two cores and CI time with
+merged fingers). `make census`
 prints ngspice's CPU time for every run of the last sign-off, summed by
 bench, and `make test` prints it after the sign-off.
 
-The CI time is over its budget of 200 CPU-minutes. The clean-clone CI run
-of commit de0a9a7 on 8 cores took 2236 s from its build to its end, and its
-census came to 286.8 CPU-minutes of ngspice, 203.7 of them in the 13
-system runs, with the longest run 22.3 CPU-minutes (system, slow_cold,
-coil 1.1), against about 700 CPU-minutes and 5235 s for commit ac565d1.
-The census by bench is in the design notes, section 2, and whole in
-doc/census.txt. A clean-clone run of the same commit restricted to two
-cores (taskset -c 0,1, two sign-off jobs) was started after it. It was
-stopped after 81 minutes, for the last clean-clone run of the session,
-with its 13 system runs done and none of the other benches, so no 2-core
-time is recorded.
-Its runs took 0.77 to 0.88 of the CPU that the 8-core census gives them,
-which puts the whole run at about 120 minutes, an estimate at CI's limit
-and not a measurement. signoff
-starts its runs in row order, so on more than four cores `make test` runs
-thirteen sign-off jobs at a time (SIGNOFF_JOBS in the Makefile), which puts
-all thirteen system runs on the cores from the start and the other benches
-after them. On four cores or fewer it runs one job a core, so that each
-run's wall-clock time stays near its CPU time, which its time limit is set
-for.
+The CI time meets its wall-clock targets but not its CPU budget of 200
+CPU-minutes. The
+clean-clone CI run of commit 5184284 on 8 cores took 1773 s from its build
+to its end, and its census came to 222.1 CPU-minutes of ngspice, 157.2 of
+them in the 13 system runs, with the longest run 16.9 CPU-minutes (system,
+slow_cold, coil 1.1). The two runs before it, with the same benches,
+came to 201.4 and 199.3, and the same deck reads its CPU up to 15% apart
+from one run to the next with eight runs sharing the cores. The census by
+bench is in the design notes, section 2, and whole in doc/census.txt.
+A clean-clone run of the same commit restricted to two cores (taskset -c
+0,1, so two sign-off jobs) passed and printed 6218 s (104 minutes), inside
+CI's 120. Its census came to 200.2 CPU-minutes, 138.3 of them in the system
+runs, and its longest run to 15.02 (slow_cold, coil 1.1), both just above
+their budgets, with other work on the other six cores (design notes,
+section 2).
+`make test` runs one sign-off job a core for each configuration
+(SIGNOFF_JOBS in the Makefile), because more jobs than cores read each
+run's CPU 20% to 30% higher.
 A CI run that passes prints its own wall-clock time as its last line.
 
 ## 5. Sign-off
