@@ -35,6 +35,10 @@ $(BUILD)/rtl/reset_tb.vvp: $(RTL) tests/logic/reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $(RTL) tests/logic/reset_tb.sv -s reset_tb
 
+$(BUILD)/rtl/release_tb.vvp: $(RTL) tests/logic/release_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $(RTL) tests/logic/release_tb.sv -s release_tb
+
 $(BUILD)/rtl/zarect_model.vvp: $(MODEL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $(MODEL) -s zarect_model
@@ -51,10 +55,11 @@ model: $(BUILD)/rtl/zarect_model.vvp
 logic-model: $(BUILD)/rtl/model_tb.vvp
 	vvp -n $(BUILD)/rtl/model_tb.vvp +params=$(MODEL_PARAMS)
 
-test-logic: $(BUILD)/rtl/search_tb.vvp $(BUILD)/rtl/reset_tb.vvp $(BUILD)/rtl/model_tb.vvp \
-            $(BUILD)/rtl/zarect_model.vvp
+test-logic: $(BUILD)/rtl/search_tb.vvp $(BUILD)/rtl/reset_tb.vvp $(BUILD)/rtl/release_tb.vvp \
+            $(BUILD)/rtl/model_tb.vvp $(BUILD)/rtl/zarect_model.vvp
 	vvp -n $(BUILD)/rtl/search_tb.vvp
 	vvp -n $(BUILD)/rtl/reset_tb.vvp
+	vvp -n $(BUILD)/rtl/release_tb.vvp
 	vvp -n $(BUILD)/rtl/model_tb.vvp +params=$(MODEL_PARAMS)
 	tclsh tests/model_tests.tcl
 

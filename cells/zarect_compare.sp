@@ -2,7 +2,8 @@
 * zarect_compare.sp    sense track-and-hold and StrongARM comparator
 * ----------------------------------------------------------------------------
 
-.subckt zarect_compare vsense track strobe better trim4 trim3 trim2 trim1 trim0 vstore vss
+.subckt zarect_compare vsense track strobe better trim4 trim3 trim2 trim1 trim0
++                      trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vstore vss
 
 * ---------------------------------------------------------------- track buffers
 * The hold switch is driven through the same gates and loads as the live
@@ -77,28 +78,17 @@ XMR5  tail    clock   vstore  vstore  sg13_lv_pmos  w=1u     l=0.13u ng=1  ad=0.
 * Gate capacitors on the pair's drains. A unit is on while its line is low,
 * when its channel inverts under the precharged drain. Code c puts c units
 * on p and 31 - c on q, so a higher code slows the live side and moves the
-* trip point up. The lines are buffered from vstore, so the logic's levels
-* never reach the latch nodes.
-XB4P  trim_p4  trim4    vstore vss  zarect_compare_inv
-XB4Q  trim_q4  trim_p4  vstore vss  zarect_compare_inv
-XB3P  trim_p3  trim3    vstore vss  zarect_compare_inv
-XB3Q  trim_q3  trim_p3  vstore vss  zarect_compare_inv
-XB2P  trim_p2  trim2    vstore vss  zarect_compare_inv
-XB2Q  trim_q2  trim_p2  vstore vss  zarect_compare_inv
-XB1P  trim_p1  trim1    vstore vss  zarect_compare_inv
-XB1Q  trim_q1  trim_p1  vstore vss  zarect_compare_inv
-XB0P  trim_p0  trim0    vstore vss  zarect_compare_inv
-XB0Q  trim_q0  trim_p0  vstore vss  zarect_compare_inv
-XC4P  trim_p4  p  trim_p4  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=16  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u  $ unit sets the step
-XC3P  trim_p3  p  trim_p3  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=8   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
-XC2P  trim_p2  p  trim_p2  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=4   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
-XC1P  trim_p1  p  trim_p1  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=2   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
-XC0P  trim_p0  p  trim_p0  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=1   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
-XC4Q  trim_q4  q  trim_q4  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=16  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
-XC3Q  trim_q3  q  trim_q3  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=8   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
-XC2Q  trim_q2  q  trim_q2  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=4   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
-XC1Q  trim_q1  q  trim_q1  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=2   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
-XC0Q  trim_q0  q  trim_q0  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=1   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+* trip point up. The logic drives both polarities of the code from vstore.
+XC4P  trim_n4  p  trim_n4  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=16  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u  $ unit sets the step
+XC3P  trim_n3  p  trim_n3  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=8   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC2P  trim_n2  p  trim_n2  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=4   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC1P  trim_n1  p  trim_n1  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=2   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC0P  trim_n0  p  trim_n0  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=1   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC4Q  trim4    q  trim4    vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=16  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC3Q  trim3    q  trim3    vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=8   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC2Q  trim2    q  trim2    vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=4   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC1Q  trim1    q  trim1    vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=2   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XC0Q  trim0    q  trim0    vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=1   ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
 
 * ---------------------------------------------------------------- SR latch and output
 * Inverters isolate x and y from the latch, whose input load depends on the
@@ -107,9 +97,8 @@ XI1   x_b       x          vstore vss  zarect_compare_inv
 XI2   y_b       y          vstore vss  zarect_compare_inv
 XL1   better_q  y_b  better_n  vstore vss  zarect_compare_nor
 XL2   better_n  x_b  better_q  vstore vss  zarect_compare_nor
-XO1   better_b  better_q   vstore vss  zarect_compare_inv
-XO2   spare_b   better_n   vstore vss  zarect_compare_inv  $ equal load on the latch
-XO3   better    better_b   vstore vss  zarect_compare_drive
+XO1   spare_b   better_q   vstore vss  zarect_compare_inv  $ equal load on the latch
+XO2   better    better_n   vstore vss  zarect_compare_inv  $ drives the logic's input and wire
 
 * ---------------------------------------------------------------- wire loads
 * Estimated; removed once the block is drawn.

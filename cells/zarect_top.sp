@@ -6,7 +6,7 @@
 * ports, so that the start-up and code map benches can drive them at
 * vstore's own level.
 .subckt zarect_core rf vstore vss clk vref ibias code4 code3 code2 code1 code0
-+                   trim4 trim3 trim2 trim1 trim0
++                   trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 +                   sense_en track strobe run uvlo_ok clk_g better vsense
 
 * ---------------------------------------------------------------- power path
@@ -16,7 +16,8 @@ Xsense    rf  sense_en  vsense  vstore  vss                     zarect_sense
 
 * ---------------------------------------------------------------- control
 Xuvlo     vstore  vref  ibias  uvlo_ok  vss                     zarect_uvlo
-Xcompare  vsense  track  strobe  better  trim4 trim3 trim2 trim1 trim0  vstore  vss  zarect_compare
+Xcompare  vsense  track  strobe  better  trim4 trim3 trim2 trim1 trim0
++         trim_n4 trim_n3 trim_n2 trim_n1 trim_n0  vstore  vss  zarect_compare
 
 * ---------------------------------------------------------------- clock gate
 * NAND3 of clk, run and uvlo_ok. run changes on the falling edge of clk, while
@@ -43,12 +44,22 @@ Cwire_clkg    clk_g   vss  2f
 Cwire_uvlo    uvlo_ok vss  2f
 Cwire_better  better  vss  3f
 Cwire_vsense  vsense  vss  3f
+Cwire_trim4   trim4   vss  2f
+Cwire_trim3   trim3   vss  2f
+Cwire_trim2   trim2   vss  2f
+Cwire_trim1   trim1   vss  2f
+Cwire_trim0   trim0   vss  2f
+Cwire_trimn4  trim_n4 vss  2f
+Cwire_trimn3  trim_n3 vss  2f
+Cwire_trimn2  trim_n2 vss  2f
+Cwire_trimn1  trim_n1 vss  2f
+Cwire_trimn0  trim_n0 vss  2f
 
 .ends zarect_core
 
 .subckt zarect_top rf vstore vss clk vref ibias
 Xcore     rf vstore vss clk vref ibias code4 code3 code2 code1 code0
-+         trim4 trim3 trim2 trim1 trim0
++         trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 +         sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
 
 * ---------------------------------------------------------------- search logic
@@ -56,12 +67,12 @@ Xcore     rf vstore vss clk vref ibias code4 code3 code2 code1 code0
 * see a posedge on 0 to x and another on x to 1 at every clock edge.
 Aadc      [better uvlo_ok clk_g]  [better_d rst_d clkg_d]        search_adc
 Acosim    [better_d rst_d clkg_d]
-+         [trim4_d trim3_d trim2_d trim1_d trim0_d run_d strobe_d track_d sense_en_d
-+          code4_d code3_d code2_d code1_d code0_d]  search_logic
-Adac      [trim4_d trim3_d trim2_d trim1_d trim0_d run_d strobe_d track_d sense_en_d
-+          code4_d code3_d code2_d code1_d code0_d]
-+         [trim4 trim3 trim2 trim1 trim0 run strobe track sense_en
-+          code4 code3 code2 code1 code0]  search_dac
++         [trim4_d trim3_d trim2_d trim1_d trim0_d trim_n4_d trim_n3_d trim_n2_d trim_n1_d trim_n0_d
++          run_d strobe_d track_d sense_en_d code4_d code3_d code2_d code1_d code0_d]  search_logic
+Adac      [trim4_d trim3_d trim2_d trim1_d trim0_d trim_n4_d trim_n3_d trim_n2_d trim_n1_d trim_n0_d
++          run_d strobe_d track_d sense_en_d code4_d code3_d code2_d code1_d code0_d]
++         [trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
++          run strobe track sense_en code4 code3 code2 code1 code0]  search_dac
 .model search_adc    adc_bridge  (in_low=0.4 in_high=0.4)
 .model search_dac    dac_bridge  (out_low=0 out_high=1.0 out_undef=0.5 t_rise=1n t_fall=1n)
 .model search_logic  d_cosim     (simulation="ivlng" sim_args=["$ROOT/build/rtl/zarect_search.vvp"])

@@ -5,89 +5,27 @@
 .subckt zarect_uvlo vstore vref ibias uvlo_ok vss
 
 * ---------------------------------------------------------------- divider
-* 81 equal rhigh units of 530 kohm. tap_rise sits at 45/81 and tap_fall at
-* 50/81 of vstore.
-XR1   div1      vss       vss  rhigh  w=0.5u l=82u b=1
-XR2   div2      div1      vss  rhigh  w=0.5u l=82u b=1
-XR3   div3      div2      vss  rhigh  w=0.5u l=82u b=1
-XR4   div4      div3      vss  rhigh  w=0.5u l=82u b=1
-XR5   div5      div4      vss  rhigh  w=0.5u l=82u b=1
-XR6   div6      div5      vss  rhigh  w=0.5u l=82u b=1
-XR7   div7      div6      vss  rhigh  w=0.5u l=82u b=1
-XR8   div8      div7      vss  rhigh  w=0.5u l=82u b=1
-XR9   div9      div8      vss  rhigh  w=0.5u l=82u b=1
-XR10  div10     div9      vss  rhigh  w=0.5u l=82u b=1
-XR11  div11     div10     vss  rhigh  w=0.5u l=82u b=1
-XR12  div12     div11     vss  rhigh  w=0.5u l=82u b=1
-XR13  div13     div12     vss  rhigh  w=0.5u l=82u b=1
-XR14  div14     div13     vss  rhigh  w=0.5u l=82u b=1
-XR15  div15     div14     vss  rhigh  w=0.5u l=82u b=1
-XR16  div16     div15     vss  rhigh  w=0.5u l=82u b=1
-XR17  div17     div16     vss  rhigh  w=0.5u l=82u b=1
-XR18  div18     div17     vss  rhigh  w=0.5u l=82u b=1
-XR19  div19     div18     vss  rhigh  w=0.5u l=82u b=1
-XR20  div20     div19     vss  rhigh  w=0.5u l=82u b=1
-XR21  div21     div20     vss  rhigh  w=0.5u l=82u b=1
-XR22  div22     div21     vss  rhigh  w=0.5u l=82u b=1
-XR23  div23     div22     vss  rhigh  w=0.5u l=82u b=1
-XR24  div24     div23     vss  rhigh  w=0.5u l=82u b=1
-XR25  div25     div24     vss  rhigh  w=0.5u l=82u b=1
-XR26  div26     div25     vss  rhigh  w=0.5u l=82u b=1
-XR27  div27     div26     vss  rhigh  w=0.5u l=82u b=1
-XR28  div28     div27     vss  rhigh  w=0.5u l=82u b=1
-XR29  div29     div28     vss  rhigh  w=0.5u l=82u b=1
-XR30  div30     div29     vss  rhigh  w=0.5u l=82u b=1
-XR31  div31     div30     vss  rhigh  w=0.5u l=82u b=1
-XR32  div32     div31     vss  rhigh  w=0.5u l=82u b=1
-XR33  div33     div32     vss  rhigh  w=0.5u l=82u b=1
-XR34  div34     div33     vss  rhigh  w=0.5u l=82u b=1
-XR35  div35     div34     vss  rhigh  w=0.5u l=82u b=1
-XR36  div36     div35     vss  rhigh  w=0.5u l=82u b=1
-XR37  div37     div36     vss  rhigh  w=0.5u l=82u b=1
-XR38  div38     div37     vss  rhigh  w=0.5u l=82u b=1
-XR39  div39     div38     vss  rhigh  w=0.5u l=82u b=1
-XR40  div40     div39     vss  rhigh  w=0.5u l=82u b=1
-XR41  div41     div40     vss  rhigh  w=0.5u l=82u b=1
-XR42  div42     div41     vss  rhigh  w=0.5u l=82u b=1
-XR43  div43     div42     vss  rhigh  w=0.5u l=82u b=1
-XR44  div44     div43     vss  rhigh  w=0.5u l=82u b=1
-XR45  tap_rise  div44     vss  rhigh  w=0.5u l=82u b=1
-XR46  div46     tap_rise  vss  rhigh  w=0.5u l=82u b=1
-XR47  div47     div46     vss  rhigh  w=0.5u l=82u b=1
-XR48  div48     div47     vss  rhigh  w=0.5u l=82u b=1
-XR49  div49     div48     vss  rhigh  w=0.5u l=82u b=1
-XR50  tap_fall  div49     vss  rhigh  w=0.5u l=82u b=1
-XR51  div51     tap_fall  vss  rhigh  w=0.5u l=82u b=1
-XR52  div52     div51     vss  rhigh  w=0.5u l=82u b=1
-XR53  div53     div52     vss  rhigh  w=0.5u l=82u b=1
-XR54  div54     div53     vss  rhigh  w=0.5u l=82u b=1
-XR55  div55     div54     vss  rhigh  w=0.5u l=82u b=1
-XR56  div56     div55     vss  rhigh  w=0.5u l=82u b=1
-XR57  div57     div56     vss  rhigh  w=0.5u l=82u b=1
-XR58  div58     div57     vss  rhigh  w=0.5u l=82u b=1
-XR59  div59     div58     vss  rhigh  w=0.5u l=82u b=1
-XR60  div60     div59     vss  rhigh  w=0.5u l=82u b=1
-XR61  div61     div60     vss  rhigh  w=0.5u l=82u b=1
-XR62  div62     div61     vss  rhigh  w=0.5u l=82u b=1
-XR63  div63     div62     vss  rhigh  w=0.5u l=82u b=1
-XR64  div64     div63     vss  rhigh  w=0.5u l=82u b=1
-XR65  div65     div64     vss  rhigh  w=0.5u l=82u b=1
-XR66  div66     div65     vss  rhigh  w=0.5u l=82u b=1
-XR67  div67     div66     vss  rhigh  w=0.5u l=82u b=1
-XR68  div68     div67     vss  rhigh  w=0.5u l=82u b=1
-XR69  div69     div68     vss  rhigh  w=0.5u l=82u b=1
-XR70  div70     div69     vss  rhigh  w=0.5u l=82u b=1
-XR71  div71     div70     vss  rhigh  w=0.5u l=82u b=1
-XR72  div72     div71     vss  rhigh  w=0.5u l=82u b=1
-XR73  div73     div72     vss  rhigh  w=0.5u l=82u b=1
-XR74  div74     div73     vss  rhigh  w=0.5u l=82u b=1
-XR75  div75     div74     vss  rhigh  w=0.5u l=82u b=1
-XR76  div76     div75     vss  rhigh  w=0.5u l=82u b=1
-XR77  div77     div76     vss  rhigh  w=0.5u l=82u b=1
-XR78  div78     div77     vss  rhigh  w=0.5u l=82u b=1
-XR79  div79     div78     vss  rhigh  w=0.5u l=82u b=1
-XR80  div80     div79     vss  rhigh  w=0.5u l=82u b=1
-XR81  vstore    div80     vss  rhigh  w=0.5u l=82u b=1
+* 81 equal rhigh units of 530 kohm, drawn as serpentines of five units
+* (9 bends) and one single unit. tap_rise sits at 45/81 and tap_fall at
+* 50/81 of vstore. A serpentine's extra bends replace two contact heads a
+* unit, so it reads 0.3% above five units, the same in every group.
+XR1   div5      vss       vss  rhigh  w=0.5u l=82u b=9  $ five units
+XR2   div10     div5      vss  rhigh  w=0.5u l=82u b=9
+XR3   div15     div10     vss  rhigh  w=0.5u l=82u b=9
+XR4   div20     div15     vss  rhigh  w=0.5u l=82u b=9
+XR5   div25     div20     vss  rhigh  w=0.5u l=82u b=9
+XR6   div30     div25     vss  rhigh  w=0.5u l=82u b=9
+XR7   div35     div30     vss  rhigh  w=0.5u l=82u b=9
+XR8   div40     div35     vss  rhigh  w=0.5u l=82u b=9
+XR9   tap_rise  div40     vss  rhigh  w=0.5u l=82u b=9
+XR10  tap_fall  tap_rise  vss  rhigh  w=0.5u l=82u b=9
+XR11  div55     tap_fall  vss  rhigh  w=0.5u l=82u b=9
+XR12  div60     div55     vss  rhigh  w=0.5u l=82u b=9
+XR13  div65     div60     vss  rhigh  w=0.5u l=82u b=9
+XR14  div70     div65     vss  rhigh  w=0.5u l=82u b=9
+XR15  div75     div70     vss  rhigh  w=0.5u l=82u b=9
+XR16  div80     div75     vss  rhigh  w=0.5u l=82u b=9
+XR17  vstore    div80     vss  rhigh  w=0.5u l=82u b=1  $ one unit
 
 * ---------------------------------------------------------------- compensation
 * C*R alone would leave the tap about 0.13 V low on a 1 V/us ramp, because the

@@ -1307,6 +1307,67 @@ CI time with merged fingers
   iteration, which the compare block's 100 transistors still set at more
   than half.
 
+CI time by block
+  A system run takes as many steps as its simulated time allows at the
+  40 ps limit, so its cost is the cost of a step, and nine tenths of that
+  is device evaluation. Each block's share was measured on the first
+  0.8 us of the tt deck (plain ngspice on signoff sim's run folder, one
+  thread, 20,113 steps) with the block replaced by a stand-in, for the
+  measurement only. The same deck read 64.5 s to 97.0 s of CPU in three
+  batches, as the other work on the machine changed, so each stand-in is
+  compared with the landed deck run beside it.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Stand-in
+       - CPU
+       - Landed deck, same batch
+     * - compare block removed
+       - 37.5 s (-56%)
+       - 85.6 s
+     * - UVLO removed, uvlo_ok tied to vstore
+       - 64.4 s (-25%)
+       - 85.6 s
+     * - UVLO divider as plain resistors
+       - 75.0 s (-12%)
+       - 85.6 s
+     * - sense detector removed
+       - 80.3 s (-6%)
+       - 85.6 s
+     * - bank as a 100 fF capacitor
+       - 55.1 s (-15%)
+       - 64.5 s
+     * - the compare's ten trim buffers as sources
+       - 60.3 s (-7%)
+       - 64.5 s
+
+  Two changes cut the cost without changing what the blocks do.
+
+  - The logic drives the trim lines in both polarities (trim and its
+    complement trim_n), so the compare block has no buffers of its own on
+    them, and its output is taken from the second of the two inverters
+    that load the SR latch equally, in place of a third stage of drive
+    (78 transistors against 100). The trim capacitors see the same levels,
+    because the logic runs on vstore.
+  - The UVLO divider's 81 rhigh units are drawn as 16 serpentines of five
+    units (9 bends) and one single unit, 17 compact-model instances in
+    place of 81. Two bends cost more than the contact heads that they
+    replace, so a serpentine reads 0.28% above five units (DC operating
+    point, tt), the same in every group, and the taps stay at 45/81 and
+    50/81 to within 0.001%.
+
+  Three copies of each deck run side by side took 94.1 s (92.9 to 96.0 s)
+  on the landed deck and 81.4 s (79.7 to 82.6 s) on the new one, 13.5%
+  less, with 3.7% more Newton iterations (65,488 against 63,150), which
+  was not traced. With the change the tt system run froze at code 14
+  after 3 trials at trim code 16 with 2.007 uA (2.006 uA before), and
+  slow_cold at code 12 after 5 trials at trim code 16 with 1.221 uA, as
+  in the clean-clone CI run of commit 5184284 (signoff sim, extracted
+  rectifier and bank). The compare, uvlo, sense, sense_step, idle and
+  bank_step rows read as before at the corners run (compare_error 1.267 mV
+  against 1.220 mV with the new mismatch draws).
+
 Merged netlists in a layout fault's build
   The first CI run with the merged netlists (commit 48b9123) failed the
   rectifier's planted layout fault, whose build is ``make layout``. The
@@ -1315,6 +1376,22 @@ Merged netlists in a layout fault's build
   build failed before its LVS could catch it. The merged netlists now
   have their own target (``make merged``), which the benches' targets
   call, and the fault's build draws the GDS alone.
+
+Release one clock early under d_cosim
+  The d_cosim wrapper holds each input at its last known level, and its
+  hold ran only on a change of the inputs. d_cosim sets their first levels
+  without an event, so every held level stayed unknown until the first
+  change, and clk_g's change from unknown to high counted as a rising
+  edge. Where the comparator's output was high from time zero, that first
+  change was the release itself, and the synchroniser counted one edge
+  before the first clk_g rise, so the logic left reset one clock early.
+  The tt system run froze 100 ns sooner than the logic's own schedule
+  (cal_us 3.186 us), where the deck with the compare block of the entry
+  above, whose output starts low, gave 3.283 us with the same code,
+  trials and trim code. The hold now also takes the inputs with the power-on reset, and
+  tests/logic/release_tb.sv holds the inputs steady from time zero, with
+  better low and with it high, and checks that the logic leaves reset two
+  clk_g rises after rst_n. The wrapper before the fix fails both cases.
 
 Census cases left out of the repository
   The census's known-answer cases are run folders whose logs end in .log,
@@ -2058,7 +2135,7 @@ Compare offset trim
   Sizing could not reach the compare error limit, so the StrongARM has a
   five-bit trim. It is made of 31 gate-capacitor units (sg13_lv_nmos,
   0.15 um by 0.13 um) in binary groups on the pair's drains p and q, each
-  group switched by a line buffered from vstore. A unit adds its gate
+  group switched by a line that the logic drives from vstore. A unit adds its gate
   capacitance while its line is low, when its channel inverts under the
   precharged drain. Code c puts c units on p and 31 - c on q, so a higher
   code slows the live side and moves the trip point up. The two boost

@@ -614,6 +614,7 @@ module zarect_model;
     .better   (better),
     .code     (code),
     .trim     (trim),
+    .trim_n   (),
     .sense_en (sense_en),
     .track    (track),
     .strobe   (strobe),

@@ -14,6 +14,7 @@ module zarect_search #(
   input  logic       better,
   output logic [4:0] code,
   output logic [4:0] trim,
+  output logic [4:0] trim_n,
   output logic       sense_en,
   output logic       track,
   output logic       strobe,
@@ -66,6 +67,9 @@ module zarect_search #(
   logic [4:0] trim_searched;
   logic [5:0] trim_skewed;
 
+  // The q-side trim capacitors take trim and the p-side ones its
+  // complement, so the comparator needs no buffers of its own on the lines.
+  assign trim_n        = ~trim;
   assign trim_bit      = 5'b00001 << (step - 3'd1);
   assign trim_searched = better ? trim : trim & ~trim_bit;
   assign trim_skewed   = {1'b0, trim_searched} + {1'b0, TRIM_SKEW};

@@ -54,6 +54,11 @@ Rtrim3  trim3    0        1k
 Rtrim2  trim2    0        1k
 Rtrim1  trim1    0        1k
 Rtrim0  trim0    0        1k
+Rtrimn4 trim_n4  0        1k
+Rtrimn3 trim_hi  trim_n3  1k
+Rtrimn2 trim_hi  trim_n2  1k
+Rtrimn1 trim_hi  trim_n1  1k
+Rtrimn0 trim_hi  trim_n0  1k
 Rstrobe strobe   0        1k
 
 * ---------------------------------------------------------------- bench clock, reference, bias
@@ -65,7 +70,7 @@ Xbias   vstore   ibias    0   bench_bias
 
 * ---------------------------------------------------------------- front end
 Xdut    rf vstore 0 clk vref ibias code4 code3 code2 code1 code0
-+       trim4 trim3 trim2 trim1 trim0
++       trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 +       sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
 .ic v(xdut.xrect.v1)=0.333 v(xdut.xrect.v2)=0.667
 

@@ -92,11 +92,22 @@ Vtrim3   trim3_src  0  {b3*vctl}
 Vtrim2   trim2_src  0  {b2*vctl}
 Vtrim1   trim1_src  0  {b1*vctl}
 Vtrim0   trim0_src  0  {b0*vctl}
+Rtrim_n4 trim_n4_src  trim_n4  1k
+Rtrim_n3 trim_n3_src  trim_n3  1k
+Rtrim_n2 trim_n2_src  trim_n2  1k
+Rtrim_n1 trim_n1_src  trim_n1  1k
+Rtrim_n0 trim_n0_src  trim_n0  1k
+Vtrim_n4 trim_n4_src  0  {(1-b4)*vctl}
+Vtrim_n3 trim_n3_src  0  {(1-b3)*vctl}
+Vtrim_n2 trim_n2_src  0  {(1-b2)*vctl}
+Vtrim_n1 trim_n1_src  0  {(1-b1)*vctl}
+Vtrim_n0 trim_n0_src  0  {(1-b0)*vctl}
 
 * ---------------------------------------------------------------- block and load
 * The output drives 5 fF of wire and an inverter sized like the kit's
 * smallest, the input of the logic's synchroniser.
-Xdut      vsense  track  strobe  better  trim4 trim3 trim2 trim1 trim0  vstore  0  zarect_compare
+Xdut      vsense  track  strobe  better  trim4 trim3 trim2 trim1 trim0
++         trim_n4 trim_n3 trim_n2 trim_n1 trim_n0  vstore  0  zarect_compare
 XMnext_n  better_next  better  0       0       sg13_lv_nmos  w=0.74u  l=0.13u  ng=1  ad=0.252p  as=0.252p  pd=2.16u  ps=2.16u
 XMnext_p  better_next  better  vstore  vstore  sg13_lv_pmos  w=1.12u  l=0.13u  ng=1  ad=0.381p  as=0.381p  pd=2.92u  ps=2.92u
 Cwire     better  0  5f

@@ -50,6 +50,16 @@ foreach weight 16 8 4 2 1
   alter vtrim2 = $&line2
   alter vtrim1 = $&line1
   alter vtrim0 = $&line0
+  let line_n4 = vctl_c - line4
+  let line_n3 = vctl_c - line3
+  let line_n2 = vctl_c - line2
+  let line_n1 = vctl_c - line1
+  let line_n0 = vctl_c - line0
+  alter vtrim_n4 = $&line_n4
+  alter vtrim_n3 = $&line_n3
+  alter vtrim_n2 = $&line_n2
+  alter vtrim_n1 = $&line_n1
+  alter vtrim_n0 = $&line_n0
   tran 1n 1000n 0 20n
   let t_last = time[length(time) - 1]
   if t_last lt 0.999e-6

@@ -24,7 +24,7 @@ Rstrobe  strobe_src strobe 1k
 
 * ---------------------------------------------------------------- device and load
 Xsense    rf      en     vsense  vstore  0   zarect_sense
-Xcompare  vsense  track  strobe  better  0 0 0 0 0  vstore  0  zarect_compare
+Xcompare  vsense  track  strobe  better  0 0 0 0 0  vstore vstore vstore vstore vstore  vstore  0  zarect_compare
 
 * ---------------------------------------------------------------- measurement
 .include tb/sense_measure.sp

@@ -48,7 +48,7 @@ Rstrobe  strobe_src strobe 1k
 * Vprobe reads the charge that the compare block takes from vsense.
 Xsense       rf     en  vsense     vstore  0  zarect_sense
 Vprobe       vsense vsense_load 0
-Xcompare     vsense_load  track  strobe  better  0 0 0 0 0  vstore  0  zarect_compare
+Xcompare     vsense_load  track  strobe  better  0 0 0 0 0  vstore vstore vstore vstore vstore  vstore  0  zarect_compare
 
 * ---------------------------------------------------------------- measurement
 .include tb/sense_step_measure.sp

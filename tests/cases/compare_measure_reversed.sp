@@ -34,6 +34,11 @@ Vtrim3   trim3    0  {b3*vctl}
 Vtrim2   trim2    0  {b2*vctl}
 Vtrim1   trim1    0  {b1*vctl}
 Vtrim0   trim0    0  {b0*vctl}
+Vtrim_n4 trim_n4  0  {(1-b4)*vctl}
+Vtrim_n3 trim_n3  0  {(1-b3)*vctl}
+Vtrim_n2 trim_n2  0  {(1-b2)*vctl}
+Vtrim_n1 trim_n1  0  {(1-b1)*vctl}
+Vtrim_n0 trim_n0  0  {(1-b0)*vctl}
 
 Xdut     vsense  strobe  shape  t1win  t0win  trim4 trim3 trim2 trim1 trim0  better  standin
 

@@ -45,6 +45,7 @@ module model_harness #(
     .better   (better),
     .code     (code),
     .trim     (trim),
+    .trim_n   (),
     .sense_en (sense_en),
     .track    (track),
     .strobe   (strobe),

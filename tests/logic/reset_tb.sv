@@ -21,11 +21,12 @@ module reset_tb;
 
   logic [4:0]  code;
   logic [4:0]  trim;
+  logic [4:0]  trim_n;
   logic        sense_en;
   logic        track;
   logic        strobe;
   logic        run;
-  logic [13:0] o;
+  logic [18:0] o;
 
   assign #1 clk_g_direct = ~(clk & run);
 
@@ -53,6 +54,7 @@ module reset_tb;
     .better   (better),
     .code     (code),
     .trim     (trim),
+    .trim_n   (trim_n),
     .sense_en (sense_en),
     .track    (track),
     .strobe   (strobe),
@@ -74,18 +76,18 @@ module reset_tb;
   // Icarus 13 gives $isunknown of a concatenation of variables as 1 even when
   // every bit is known, so the test uses the reduction XOR, which is x or z
   // exactly when a bit is.
-  function automatic bit unknown(input logic [13:0] value);
+  function automatic bit unknown(input logic [18:0] value);
     return (^value) === 1'bx || (^value) === 1'bz;
   endfunction
 
   task automatic sample(input string where);
     if (reset_seen) begin
       samples++;
-      if (unknown({trim, run, strobe, track, sense_en, code})) begin
+      if (unknown({trim, trim_n, run, strobe, track, sense_en, code})) begin
         unknown_outputs++;
         if (unknown_outputs <= 10)
-          $display("  %0.1f ns: module outputs %b %b %b %b %b %b at %s",
-                   $realtime, trim, run, strobe, track, sense_en, code, where);
+          $display("  %0.1f ns: module outputs %b %b %b %b %b %b %b at %s",
+                   $realtime, trim, trim_n, run, strobe, track, sense_en, code, where);
       end
       if (unknown(o)) begin
         unknown_outputs++;
@@ -95,7 +97,7 @@ module reset_tb;
     end
   endtask
 
-  always @(code or trim or sense_en or track or strobe or run or o) #0 sample("a change");
+  always @(code or trim or trim_n or sense_en or track or strobe or run or o) #0 sample("a change");
   always @(clk_g_direct) #0.2 sample("a clk_g edge");
   always @(clk_g_line)   #0.7 sample("a bridged clk_g edge");
 

@@ -27,6 +27,7 @@ module search_harness #(
 
   logic [4:0] code;
   logic [4:0] trim;
+  logic [4:0] trim_n;
   logic       sense_en;
   logic       track;
   logic       strobe;
@@ -78,7 +79,7 @@ module search_harness #(
   logic better_line;
 
   if (THROUGH_WRAPPER) begin : bridged
-    logic [13:0] o;
+    logic [18:0] o;
 
     // Each input passes through x for 0.5 ns on every edge, as an adc_bridge
     // with an unknown band would give it.
@@ -106,7 +107,7 @@ module search_harness #(
       .o (o)
     );
 
-    assign {trim, run, strobe, track, sense_en, code} = o;
+    assign {trim, trim_n, run, strobe, track, sense_en, code} = o;
     assign clk_logic = wrapper.clk_g_known;
   end else begin : direct
     assign clk_g_line  = clk_g_bench;
@@ -119,6 +120,7 @@ module search_harness #(
       .better   (better_line),
       .code     (code),
       .trim     (trim),
+      .trim_n   (trim_n),
       .sense_en (sense_en),
       .track    (track),
       .strobe   (strobe),
@@ -142,10 +144,11 @@ module search_harness #(
                               input logic want_strobe, input logic want_run,
                               input string label);
     @(posedge clk);
-    check(code === want_code && trim === want_trim && sense_en === want_sense_en &&
+    check(code === want_code && trim === want_trim && trim_n === ~want_trim &&
+          sense_en === want_sense_en &&
           track === want_track && strobe === want_strobe && run === want_run,
-          $sformatf("%s: code %0d trim %b sense_en %b track %b strobe %b run %b, expected %0d %b %b %b %b %b",
-                    label, code, trim, sense_en, track, strobe, run,
+          $sformatf("%s: code %0d trim %b trim_n %b sense_en %b track %b strobe %b run %b, expected %0d %b %b %b %b %b",
+                    label, code, trim, trim_n, sense_en, track, strobe, run,
                     want_code, want_trim, want_sense_en, want_track, want_strobe, want_run));
   endtask
 
