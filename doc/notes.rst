@@ -1368,6 +1368,162 @@ CI time by block
   bank_step rows read as before at the corners run (compare_error 1.267 mV
   against 1.220 mV with the new mismatch draws).
 
+  The clean-clone ``.ci/run`` of commit b052b9a (empty HOME, CI=true, 8
+  cores, nothing else running) passed and printed 1118 s for its build
+  and ``make test``, against 1596 s for commit 2f26056. Every row kept its
+  verdict, and every system run froze at the same code after the same
+  trials as in the CI run of commit 5184284, but tt at -10 dBm, which froze
+  one code further at code 11 after 6 trials with 17.32 uA (code 12 after
+  5 trials, 17.29 uA before). The delivered currents at fast_hot read 0.6%
+  to 0.7% higher (18 to 21 nA). The ten buffers that are gone drew their
+  leakage from vstore, which is the likely cause, but it was not measured
+  on its own. The
+  three mismatch samples are new draws again (trim codes 16, 12 and 17).
+  No solver setting, step limit or schedule of the logic changed. The tt
+  and slow_cold runs with the coil at nominal were run again from the CI
+  run's folders at reltol 1e-4 and trtol 1 as references (plain ngspice,
+  one thread, with up to eight runs sharing the cores). tt froze at code 14
+  after 3 trials at trim code 16 with 1.995 uA, so the landed setting reads
+  0.6% high, and slow_cold at code 12 after 5 trials at trim code 16 with
+  1.212 uA, where the landed setting reads 1.228 uA, 1.3% high. The two
+  references took 796 s and 999 s of CPU.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, coil
+       - Delivered
+       - Code, trials, trim code
+       - Simulated
+       - Accepted steps
+       - CPU
+     * - tt, 1.0
+       - 2.007 uA
+       - 14, 3, 16
+       - 4.18 us
+       - 105,262
+       - 348 s
+     * - tt, 1.0, samples 1 to 3
+       - 1.988 to 2.017 uA
+       - 14, 3, 16 / 12 / 17
+       - 4.18 us
+       - 105,275 to 105,282
+       - 328 to 346 s
+     * - tt, 0.9
+       - 1.575 uA
+       - 22, 8, 16
+       - 6.19 us
+       - 155,724
+       - 475 s
+     * - tt, 1.1
+       - 2.318 uA
+       - 6, 11, 16
+       - 7.39 us
+       - 186,009
+       - 573 s
+     * - tt, 1.0, -10 dBm
+       - 17.32 uA
+       - 11, 6, 16
+       - 5.39 us
+       - 135,535
+       - 452 s
+     * - slow_cold, 1.0
+       - 1.228 uA
+       - 12, 5, 16
+       - 4.99 us
+       - 125,428
+       - 387 s
+     * - slow_cold, 0.9
+       - 0.755 uA
+       - 20, 6, 16
+       - 5.39 us
+       - 135,512
+       - 409 s
+     * - slow_cold, 1.1
+       - 1.613 uA
+       - 5, 12, 16
+       - 7.80 us
+       - 196,057
+       - 597 s
+     * - fast_hot, 1.0
+       - 2.842 uA
+       - 16, 2, 16
+       - 3.78 us
+       - 95,181
+       - 304 s
+     * - fast_hot, 0.9
+       - 2.518 uA
+       - 25, 11, 16
+       - 7.39 us
+       - 186,045
+       - 571 s
+     * - fast_hot, 1.1
+       - 3.029 uA
+       - 8, 9, 16
+       - 6.59 us
+       - 165,861
+       - 513 s
+
+  The thirteen runs simulate 71.6 us against 70.0 us, because the
+  wrapper's fix (next entry) gives back the clock that the release lost.
+  Its census (doc/census.txt, generated from this run) is 135.9
+  CPU-minutes, against 201.6 (system 140.0, longest run 15.3) for the
+  clean-clone run of commit 2f26056 and the breakdown below for commit
+  5184284. The cut reached every bench that carries the compare block or
+  the UVLO, with less sharing of the cache as well:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - 5184284
+       - b052b9a
+     * - system
+       - 157.2
+       - 94.0
+     * - compare
+       - 13.7
+       - 9.3
+     * - model
+       - 14.0
+       - 7.2
+     * - bank_step
+       - 8.2
+       - 7.1
+     * - sense_step
+       - 7.9
+       - 5.3
+     * - sense
+       - 6.5
+       - 4.4
+     * - uvlo
+       - 8.2
+       - 4.2
+     * - rectifier_match
+       - 2.4
+       - 2.1
+     * - idle
+       - 3.1
+       - 2.0
+     * - the rest
+       - 0.6
+       - 0.3
+     * - all
+       - 222.1
+       - 135.9
+     * - longest run
+       - 16.9
+       - 9.9
+
+  The system bench now costs 1.31 CPU-minutes a simulated microsecond
+  under CI's sharing, against 2.2 for commit 5184284. The benches that are still to
+  come are budgeted on that figure and on the 64 CPU-minutes of headroom:
+  the startup bench at the levels where its net current is smallest, one
+  level a configuration (three corners and the detuned coils at
+  slow_cold, five runs of about 1.5 us, about 10 CPU-minutes, with the
+  whole staircase a make target), and the logic's gate netlist and its
+  leakage equivalent (at most 10 CPU-minutes at the three corners).
+
 Merged netlists in a layout fault's build
   The first CI run with the merged netlists (commit 48b9123) failed the
   rectifier's planted layout fault, whose build is ``make layout``. The
