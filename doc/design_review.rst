@@ -366,8 +366,8 @@ figure from the runs named. Those whose test does not exist yet stand in
      - model_error at -20 and -18 dBm at every corner, and a tcltest case
        for the stage-by-stage chain (fit_tests.tcl, against a quadrature of
        the stage equations). In the clean-clone CI run of commit
-       300858d the model read +2.95% at tt and -18 dBm, +9.55% at -20 dBm,
-       +2.97% at slow_cold and -18 dBm, and +5.72% and +13.41% at fast_hot,
+       b052b9a the model read +2.93% at tt and -18 dBm, +9.45% at -20 dBm,
+       +2.97% at slow_cold and -18 dBm, and +5.18% and +11.99% at fast_hot,
        against +19.2% to +78.3% with one fitted diode. At slow_cold and
        -20 dBm the front end delivers -17 nA against the model's 98 nA,
        so that point has no figure and ``zarect:spec:model_error`` stays

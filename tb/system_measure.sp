@@ -52,6 +52,11 @@ let t_settled = t_freeze + settle
 if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start gt t_settled)
   meas tran iload avg i(Vload) from=$&t_avg_start to=$&t_end
   let iout_ua = iload*1e6
+
+* mean current into the load from the release to the freeze, with the
+* replica on and the codes of the search; a failed meas would keep 1 A
+  let ical = 1
+  meas tran ical avg i(Vload) from=$&t_release to=$&t_freeze
   let pav_w = 1e-3*10^(pav_dbm_c/10)
   let eff_pct = 100*iload*vdd_c/pav_w
   let cal_us = (t_freeze - t_release)*1e6
@@ -106,6 +111,10 @@ if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start
   echo "iout_ua = $&iout_ua"
   echo "eff_pct = $&eff_pct"
   echo "cal_us = $&cal_us"
+  if abs(ical) lt 0.5
+    let cal_iout_ua = ical*1e6
+    echo "cal_iout_ua = $&cal_iout_ua"
+  end
   echo "release_us = $&release_us"
   echo "release_delay_us = $&release_delay_us"
   echo "freeze_us = $&freeze_us"

@@ -22,6 +22,7 @@ set cases [file join $root tests cases]
 set expected {
     system_measure_freeze {
         iout_ua 1.5 0.2  eff_pct 9.4644 0.2  cal_us 2.36 0.2  release_us 1.001 0.2
+        cal_iout_ua 0.6 0.2
         release_delay_us 0.851 0.2
         freeze_us 3.361 0.2  frozen_code 21 0.2  trials 2 0.2  strobe_period_ns 400 0.2
         clkg_rises 24 0.2  logic_clocks 28 0.2  trim_code 19 0
@@ -108,8 +109,8 @@ set expected {
     }
 }
 set absent {
-    system_measure_nofreeze  {iout_ua cal_us frozen_code start_error_mv clkg_locked_rises}
-    system_measure_norelease {iout_ua cal_us frozen_code start_error_mv clkg_locked_rises}
+    system_measure_nofreeze  {iout_ua cal_us cal_iout_ua frozen_code start_error_mv clkg_locked_rises}
+    system_measure_norelease {iout_ua cal_us cal_iout_ua frozen_code start_error_mv clkg_locked_rises}
     idle_measure_nofreeze    {istore_na clkg_locked_rises}
     bank_measure_nodrain     {c_code0_ff lsb_ff off_q_min range_margin_lsb low_margin_lsb}
     bank_step_measure_nocurrent {settle_error_lsb c_early_ff c_late_ff}

@@ -14,7 +14,8 @@ system measurement case, release at 1 us and freeze after the trim and two trial
 * vstore crosses 0.9 V at 0.15 us and the release comes at 1.001 us. clk_g
 * rises at 1.051 us and every 100 ns after, five trim strobes come 200 ns
 * apart and two trial strobes 400 ns apart, and the freeze follows the
-* twenty-fourth clk_g rise, with code 21, trim 19 and 1.5 uA into the load.
+* twenty-fourth clk_g rise, with code 21, trim 19 and 1.5 uA into the load,
+* which takes 0.6 uA until the freeze.
 * clk_g rises ten times before the release, and the hold sits 0.5 mV above
 * vsense when track falls for the sixth time, at 2.6 us.
 .subckt fake_compare vss
@@ -48,7 +49,7 @@ Vtrack   track    vss  pwl(0 0 1.100u 0 1.102u 1.0 1.600u 1.0 1.602u 0 1.700u 0 
 +                         1.900u 0 1.902u 1.0 2.000u 1.0 2.002u 0 2.100u 0 2.102u 1.0 2.200u 1.0 2.202u 0
 +                         2.300u 0 2.302u 1.0 2.400u 1.0 2.402u 0 2.500u 0 2.502u 1.0 2.600u 1.0 2.602u 0)
 Xcore    vss      fake_core
-Iout     vss      vstore  1.5u
+Iout     vss      vstore  pwl(0 0.6u 3.36u 0.6u 3.362u 1.5u)
 Rrf      rf       vss  1k
 .ends fake_top
 
