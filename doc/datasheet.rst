@@ -1,0 +1,872 @@
+================
+zarect datasheet
+================
+
+zarect is a 915 MHz batteryless RF power front end for IHP SG13G2, meant
+for a body-worn sensor patch. It delivers at least 1.0 uA into a 1.0 V
+storage node from -18 dBm of available power and retunes its match at
+every start-up, because on a body the coil and the antenna drift by about
+10%.
+
+1. Design
+=========
+
+A three-stage Dickson rectifier of diode-connected sg13_lv nMOS (10 um by
+0.3 um, bulk to vss) with cap_cmim pump capacitors charges the storage node
+vstore. It sits behind an L-match of an off-chip coil and an on-chip 5-bit
+bank of binary-weighted MIM units with nMOS switches, which forms the shunt
+arm. Each off arm's drain is clamped near vstore by a diode-connected pMOS,
+so that its capacitance does not drift after a code change. The rectifier
+and the bank are drawn in Magic from the kit's device generators and are
+simulated from their extraction.
+
+When vstore passes 0.90 V, the UVLO releases the search logic. The UVLO is
+a two-stage subthreshold comparator on a compensated 43 Mohm rhigh divider
+whose tap is switched by its output, untrimmed. The logic first sets the
+comparator's five-bit offset trim by a binary search with both inputs on one
+level, and then climbs over the bank code from the start code. At each code
+a replica sense detector, one Dickson stage on rf with a 50 ns bleed and a
+20 ns ripple filter, gives vsense. A track-and-hold with a StrongARM
+comparator and an SR latch compares it with the held level of the last
+accepted code. The climb stops when neither neighbouring code is better,
+freezes the code and gates its clock and the sense path, so that only
+the UVLO and leakage draw from vstore. A brown-out resets the logic, and the
+search runs again at the next release.
+
+.. code-block:: text
+
+    antenna 50R   coil 113 nH, Q 30   pad 60 fF   rf
+     (bench) --------/\/\/\-------------+--------------------+---------------+
+                                        |                    |               |
+                                 zarect_bank         zarect_rectifier   zarect_sense
+                                 5-bit cap_cmim      Dickson, 3 stages  replica diode,
+                                 nMOS switches             |            hold, bleed, RC
+                                        ^ code[4:0]        | vstore          | vsense
+                                        |                  |                 v
+                                 zarect_search (SV, d_cosim)          zarect_compare
+                                   ^ clk_g   ^ rst_n   ^ better ------ track-and-hold + StrongARM
+             clk 10 MHz --NAND3-+            |
+             (bench)  run, uvlo_ok           zarect_uvlo <--- vstore, vref, ibias
+
+The search logic is written in SystemVerilog and runs in ngspice through
+d_cosim with Icarus. Its parameters and timing are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - START_CODE
+     - 15
+     - bank code at release, the computed tuned code at tt with the coil at
+       nominal
+   * - Trim search
+     - 3 clocks a bit
+     - binary search of the five trim bits, bit 4 first, before the climb
+   * - TRIM_SKEW
+     - 1 trim code
+     - added after the trim search, so that a tie reads not better
+   * - Trial
+     - 4 clocks (400 ns)
+     - new code, two clocks of settling, strobe, and tracking of the new
+       level when it is accepted
+   * - TRIAL_LIMIT
+     - 24 trials
+     - the climb freezes at the last accepted code when it is reached
+
+A NAND3 of clk, run and uvlo_ok on vstore forms the gated clock clk_g. run
+changes only while clk is low, and uvlo_ok holds clk_g static below the
+release, so no clock edge reaches the logic while vstore charges or once the
+code is frozen.
+
+2. Interface
+============
+
+The top cell zarect_top has the ports below. Every control block takes its
+supply from vstore.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Description
+   * - rf
+     - in
+     - RF node after the off-chip coil, on a bond pad
+   * - vstore
+     - inout
+     - rectifier output and supply of every control block
+   * - vss
+     - ground
+     - ground and substrate
+   * - clk
+     - in
+     - 10 MHz clock from the bench
+   * - vref
+     - in
+     - 0.50 V reference from the bench
+   * - ibias
+     - in
+     - 10 nA bias current, drawn from vstore
+
+The benches drive the ports as listed below. The clock, the reference and
+the bias come from the bench, and the same conditions hold for the figures
+of section 3 unless a row names others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Signal
+     - Condition
+     - Bench source
+   * - vstore
+     - 0.78 V to 1.3 V for the control blocks (vctl 0.78 V at slow_cold,
+       1.0 V at tt, 1.3 V at fast_hot), 1.0 V in every delivered-current
+       bench
+     - 1.0 V source through 10 ohm, ramped from 0.75 V at 1 V/us through
+       the release
+   * - clk
+     - 10 MHz (100.3 ns period, not locked to the carrier), 0 to 1.0 V,
+       2 ns edges
+     - pulse source through 1 kohm
+   * - vref
+     - 0.50 V
+     - source through 10 kohm
+   * - ibias
+     - 10 nA
+     - pMOS mirror on vstore from a 10 nA reference, so that the current
+       falls to zero as vstore approaches the pin voltage and counts in the
+       IP's own draw
+   * - RF source
+     - 915 MHz, 50 ohm, available power pav_dbm
+     - sine source through 50 ohm
+   * - Coil
+     - 113 nH times the coil factor (0.9 to 1.1), Q 30 at 915 MHz
+     - inductor and series resistor
+   * - Pad
+     - 60 fF on rf, stated for the bond pad, the bond and the coil's board
+       terminal
+     - capacitor on rf
+
+The delivered current is the load current at 1.0 V, averaged over the last
+200 RF cycles of the run and net of the IP's own draw. The corners are tt
+(27 C), slow_cold (ss, 0 C, wcs passives) and fast_hot (ff, 70 C, bcs
+passives).
+
+3. Results
+==========
+
+Each figure names the run that made it and whether it comes from the
+model, the schematic (kit devices with junction areas and estimated wire
+loads) or an extracted layout. The rectifier and the bank are drawn, so
+every bench that carries them simulates their extraction, while the sense
+detector, the compare block and the UVLO are still schematic. The
+whole-circuit benches take the extraction with the fingers that Magic
+splits merged back into copies of one finger. No figure includes the search
+logic's own supply current, because its gate netlist does not run on the
+kit's cell SPICE yet (section 5). The system bench integrates with the
+trapezoidal rule at reltol 2e-4 with a 40 ps step. Before the fingers were
+merged, the start code moved and the compare lost four buffer stages, it
+read the delivered current 0.3% above a reference run at reltol 1e-4 and
+trtol 1, at the same codes, and no reference run has been made since
+(design notes, section 2).
+
+3.1 Whole circuit
+-----------------
+
+The system bench runs the whole front end with the search logic from the
+release to the freeze and then averages the delivered current. Its figures
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 11 11 11 13 16
+
+   * - Figure
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Delivered current, typical
+     - tt, coil 1.0, -18 dBm, frozen at code 14 after 3 trials, trim code 16
+     -
+     - 2.01 uA
+     -
+     - at least 1.0 uA
+     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+   * - Delivered current, slow_cold
+     - coil 1.0, frozen at code 12 after 5 trials, trim code 16
+     -
+     - 1.22 uA
+     -
+     - at least 1.0 uA
+     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+   * - Delivered current, fast_hot
+     - coil 1.0, frozen at code 16 after 2 trials, trim code 16
+     -
+     - 2.82 uA
+     -
+     - at least 1.0 uA
+     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+   * - Delivered current, mismatch
+     - tt, 3 samples, frozen at code 14, trim codes 14, 27 and 23
+     - 1.99 uA
+     -
+     - 2.02 uA
+     - at least 1.0 uA
+     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+   * - Delivered current, detuned
+     - tt, coil 0.9, frozen at code 22 after 8 trials, trim code 16
+     -
+     - 1.57 uA
+     -
+     - at least 0.9 uA
+     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+   * - Delivered current, detuned
+     - slow_cold, coil 1.1, frozen at code 5 after 12 trials, trim code 16
+     -
+     - 1.61 uA
+     -
+     - at least 0.9 uA
+     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+   * - Delivered current, detuned
+     - coil 0.9 and 1.1 at tt and fast_hot (codes 22, 6, 25 and 8)
+     - 1.57 uA
+     -
+     - 3.01 uA
+     - at least 0.9 uA
+     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+   * - Delivered current, detuned
+     - slow_cold, coil 0.9, frozen at code 20 after 6 trials, trim code 16
+     -
+     - 0.753 uA
+     -
+     - at least 0.9 uA (missed)
+     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+   * - Calibration time
+     - every system run at -18 dBm, trim search included
+     - 2.79 us (fast_hot, coil 1.0)
+     - 3.19 us (tt, coil 1.0)
+     - 6.80 us (slow_cold, coil 1.1)
+     - at most 12 us
+     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+   * - Held start level minus vsense
+     - coil 1.0, -18 dBm, three corners
+     - 0.0005 mV
+     -
+     - 0.073 mV
+     - within 0.3 mV (R13)
+     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+   * - clk_g rises while uvlo_ok is low
+     - coil 1.0, -18 dBm, three corners
+     -
+     - 0
+     -
+     - none (R16)
+     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+   * - Efficiency, stretch
+     - tt, coil 1.0, -10 dBm, 17.3 uA at code 12
+     -
+     - 17.3%
+     -
+     - 30% (stretch, missed; gates nothing)
+     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+
+3.2 Start-up, UVLO and storage draw
+-----------------------------------
+
+The start-up figures hold vstore at 0.1 V steps with the logic in reset,
+and the UVLO bench ramps vstore at 0.25 mV/us through both thresholds. The
+table gives their figures with the storage draw once frozen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 11 11 11 13 16
+
+   * - Figure
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Start-up, net current into vstore
+     - 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0
+     - -128 nA (slow_cold, 0.5 V, trtol 7, schematic bank, 116 nH)
+     - +25 nA (tt, 0.4 V)
+     - +1.51 uA (fast_hot, 0.3 V)
+     - positive (missed at slow_cold)
+     - make startup's runs, signoff sim, extracted rectifier and bank, trtol 1
+       unless named
+   * - Start-up, detuned
+     - slow_cold, coil 0.9 and 1.1
+     - -160 nA
+     -
+     - -154 nA
+     - positive (missed)
+     - make startup, extracted rectifier, schematic bank, 116 nH
+   * - UVLO rising threshold
+     - three corners, 30 samples each (first cut)
+     - 0.892 V
+     - 0.903 V
+     - 0.911 V
+     - 0.86 to 0.94 V
+     - uvlo, schematic
+   * - UVLO hysteresis
+     - three corners, 30 samples each (first cut)
+     - 97.0 mV
+     - 97.8 mV
+     - 105.8 mV
+     - 60 to 120 mV
+     - uvlo, schematic
+   * - UVLO threshold, dynamic part
+     - 0.05 against 0.25 mV/us, three corners
+     - 1.7 mV
+     -
+     - 1.9 mV
+     - 3 mV budget
+     - make uvlo-slow, schematic
+   * - uvlo_ok at vstore 1.3 V
+     - three corners
+     - 1.0 of vstore
+     -
+     -
+     - at least 0.9
+     - uvlo, signoff sim, schematic
+   * - Storage draw once frozen
+     - tt, RF off, 2 to 4 us after the freeze
+     -
+     - 60.0 nA
+     -
+     - at most 150 nA
+     - idle, clean-clone .ci/run of commit 5184284, extracted rectifier and
+       bank
+
+3.3 Rectifier, bank and code map
+--------------------------------
+
+The drawn blocks are judged on their own benches, and the code map runs the
+whole front end at fixed codes. Their figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 11 11 11 13 16
+
+   * - Figure
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Drawn rectifier alone, tuned shunt
+     - -18 dBm, 113 nH, slow_cold
+     - 1.50 uA
+     -
+     -
+     - at least 1.0 uA
+     - rectifier_match, clean-clone .ci/run of commit 5184284, extracted
+   * - Rectifier input capacitance
+     - three corners, 0.57 V at rf
+     - 88.9 fF
+     -
+     - 90.0 fF
+     - at most 100 fF (R1)
+     - rectifier, signoff sim, extracted
+   * - Bank margins around the tuned node
+     - 113 nH, three corners
+     - 12.7 LSB
+     -
+     - 18.3 LSB
+     - at least 12 LSB (R8)
+     - bank, signoff sim, extracted bank and rectifier
+   * - Bank range, coil at 0.9 and 1.1
+     - 113 nH, three corners
+     - 2.5 LSB
+     -
+     - 6.4 LSB
+     - at least 1 LSB
+     - bank, signoff sim, extracted bank and rectifier
+   * - Lowest off-arm Q
+     - slow_cold, code 0
+     -
+     - 296
+     -
+     - at least 200 (R25)
+     - bank, signoff sim, extracted bank and rectifier
+   * - Bank capacitance 200 ns after the MSB turns off
+     - -18 and -10 dBm, three corners
+     - 0.0040 LSB
+     -
+     - 0.030 LSB
+     - within 0.1 LSB (R14)
+     - bank_step, clean-clone .ci/run of commit 5184284, extracted bank and
+       rectifier
+   * - Code map, coil 1.0, -18 dBm
+     - tt codes 10 to 20, slow_cold codes 10 to 15, fast_hot codes 13 to 23
+     - 1.179 uA peak (slow_cold, code 12)
+     - 1.951 uA peak (tt, code 14)
+     - 2.779 uA peak (fast_hot, code 16)
+     - compare error limit: 2.45 mV (slow_cold, code 10), 14.71 mV (tt, code
+       20), none at fast_hot
+     - make codemap's script and signoff sim at fixed codes, trtol 1,
+       extracted rectifier and bank
+   * - Best code, detuned
+     - slow_cold, coil 0.9, code 19
+     -
+     - 0.632 uA
+     -
+     - at least 0.9 uA (missed)
+     - codemap, signoff sim at fixed codes, extracted rectifier and bank, at
+       ngspice's default trtol, which reads about 10% low; the system run
+       froze at code 20 with 0.722 uA
+
+3.4 Sense detector and compare block
+------------------------------------
+
+The sense and compare benches judge the two schematic blocks of the sense
+path at each corner's tuned amplitude and at vstore equal to vctl. The
+table gives their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 11 11 11 13 16
+
+   * - Figure
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Sense fall time constant
+     - each corner's tuned amplitude
+     - 44.1 ns
+     -
+     - 55.5 ns
+     - at most 60 ns (R22)
+     - sense_step, clean-clone .ci/run of commit 5184284, schematic
+   * - Sense ripple, peak to peak
+     - each corner's tuned amplitude
+     - 0.093 mV
+     -
+     - 0.267 mV
+     - at most 0.3 mV (R17)
+     - sense_step, clean-clone .ci/run of commit 5184284, schematic
+   * - Sense load change, en high to low
+     - each corner's tuned amplitude
+     - 0.24 LSB
+     -
+     - 0.46 LSB
+     - at most 0.3 LSB (missed at fast_hot)
+     - sense_step, clean-clone .ci/run of commit 5184284, schematic
+   * - Compare decisions at the error limit
+     - +1.5 mV, -1.5 mV, a tie and a tracked tie at the logic's held ages;
+       vsense 0.2, 0.4 and 0.6 V; vstore at vctl; three corners, no mismatch
+     - all right
+     -
+     -
+     - every decision right
+     - compare, signoff sim, schematic
+   * - Compare trip point above a tie, first trial, trimmed
+     - same runs, trim search ending at code 16
+     - 0.06 mV
+     -
+     - 0.69 mV (fast_hot, 1.3 V, 0.2 V)
+     - positive, so a tie reads not better
+     - compare, signoff sim, schematic
+   * - Compare trim step per code
+     - vsense 0.4 V, codes 0 to 31
+     - 0.17 mV (slow_cold)
+     - 0.53 mV (tt)
+     - 0.96 mV (fast_hot)
+     -
+     - compare, signoff sim, schematic
+   * - Compare decision time at the error limit
+     - same runs
+     - 1.4 ns
+     -
+     - 8.0 ns
+     - at most 20 ns
+     - compare, clean-clone .ci/run of commit 5184284, schematic
+   * - Compare tracking error after one clock
+     - 3 mV step, same runs
+     - 0.06 mV
+     -
+     - 1.52 mV (slow_cold, 0.78 V, 0.4 V)
+     - within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V)
+     - compare, clean-clone .ci/run of commit 5184284, schematic
+   * - Compare input-referred error, trimmed
+     - tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included
+     -
+     - 1.22 mV
+     -
+     - at most 1.5 mV
+     - compare, clean-clone .ci/run of commit 5184284, schematic
+
+3.5 Search logic and model
+--------------------------
+
+The search logic is judged in Icarus and through the kit's stock OpenROAD
+flow, and the real-number model against its own sweep and against the
+front end. Their figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 11 11 11 13 16
+
+   * - Figure
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Search logic, worst slack
+     - stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock
+     - 0.051 ns hold (fast)
+     -
+     - 77.06 ns setup (slow)
+     - at least 0 ns
+     - flow, clean-clone .ci/run of commit 5184284, routed gate netlist
+   * - Search logic, routing violations
+     - same run
+     -
+     - 0
+     -
+     - none
+     - flow, clean-clone .ci/run of commit 5184284, routed gate netlist
+   * - Logic bench around the model
+     - peaks above, below and at both ends, a flat response, a brown-out and
+       the trial limit
+     -
+     - 0 failures of 197 checks
+     -
+     - no failure
+     - logic, clean-clone .ci/run of commit 5184284, model with typed-in tt
+       parameters
+   * - Model, calibrated code against its own 32-code sweep
+     - coil 0.9, 1.0 and 1.1, -18 dBm, three corners, six fitted diodes and
+       the bank (codes 23, 14, 6 at tt, 20, 12, 5 at slow_cold, 26, 16, 8 at
+       fast_hot)
+     - 100%
+     -
+     - 100%
+     - at least 85%
+     - model, clean-clone .ci/run of commit 300858d, fitted to the extracted
+       rectifier and bank
+   * - Model current lost with the compare error forced to +2.5 mV and -2.5 mV
+     - coil 0.9, 1.0 and 1.1, -18 dBm, three corners
+     - 1.3% (slow_cold, coil 1.0)
+     - 2.5% (tt, coil 1.0)
+     - 6.4% (fast_hot, coil 1.0)
+     - recorded (R4), no limit
+     - model, clean-clone .ci/run of commit 300858d
+   * - Model against the front end at its code
+     - coil 1.0, -18 and -20 dBm, three corners
+     - +2.95% (tt, -18 dBm)
+     - +5.72% (fast_hot, -18 dBm)
+     - +13.41% (fast_hot, -20 dBm)
+     - within 15% (missed at slow_cold, -20 dBm, where the front end delivers
+       -17 nA against the model's 98 nA)
+     - model, clean-clone .ci/run of commit 300858d, fitted to the extracted
+       rectifier and bank
+
+4. Figures
+==========
+
+The figures are drawn by tools/datasheet_figures.tcl from the runs of make
+datasheet-runs, which keeps the waveforms and sweep data under build/. The
+runs shown were made on the circuit of commit b052b9a, one thread a run,
+with the rectifier and the bank extracted and the sense detector, the
+compare block and the UVLO schematic. The transistor sweeps were run at tt
+alone, and the other corners are shown by the model.
+
+4.1 Delivered current against available power
+---------------------------------------------
+
+The transistor points are system-bench runs at tt with the coil at 1.0, one
+for each power from -22 dBm to -10 dBm in 2 dB steps, each calibrating from
+the release (make datasheet-sweep). The model curves are the real-number
+model at each corner on the parameters that the model bench fitted there
+with the coil at 1.0 and -18 dBm (make datasheet-model), with only the
+power changed. Away from -18 dBm they extrapolate the fit. At -22 dBm the
+transistors deliver -0.043 uA and the model at slow_cold -0.035 uA, both a
+net draw, and those points lie below the axis.
+
+.. figure:: figures/delivered_power.png
+   :alt: delivered current against available power
+
+   Delivered current into 1.0 V against available power, coil 1.0.
+   Transistors at tt from the system bench with the extracted rectifier and
+   bank, and the model at every corner, fitted at -18 dBm.
+
+The transistor points are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 16 14 14
+
+   * - Power
+     - Frozen code
+     - Trials
+     - Calibration
+     - Delivered
+     - Efficiency
+     - CPU
+   * - -22 dBm
+     - 14
+     - 3
+     - 3.28 us
+     - -0.043 uA
+     - -0.68%
+     - 6.3 min
+   * - -20 dBm
+     - 14
+     - 3
+     - 3.28 us
+     - 0.525 uA
+     - 5.25%
+     - 6.8 min
+   * - -18 dBm
+     - 14
+     - 3
+     - 3.28 us
+     - 2.007 uA
+     - 12.7%
+     - 6.7 min
+   * - -16 dBm
+     - 13
+     - 4
+     - 3.68 us
+     - 4.310 uA
+     - 17.2%
+     - 7.2 min
+   * - -14 dBm
+     - 13
+     - 4
+     - 3.68 us
+     - 7.502 uA
+     - 18.8%
+     - 6.7 min
+   * - -12 dBm
+     - 12
+     - 5
+     - 4.09 us
+     - 11.747 uA
+     - 18.6%
+     - 7.6 min
+   * - -10 dBm
+     - 11
+     - 6
+     - 4.49 us
+     - 17.319 uA
+     - 17.3%
+     - 8.5 min
+
+The trim code was 16 in all nine runs. The frozen code falls from 14 to 11
+as the power rises, where the model's climb holds code 14 to 15 at tt. At
+-10 dBm the model reads 17.63 uA against the transistors' 17.32 uA, and at
+-20 dBm 0.524 uA against 0.525 uA.
+
+4.2 Delivered current against the coil
+--------------------------------------
+
+The model curves take the same fitted parameters with the coil factor
+stepped from 0.85 to 1.15 in steps of 0.025 at -18 dBm. The transistor
+points are the system bench at tt with the coil at 0.9, 1.0 and 1.1 (make
+datasheet-sweep). At 0.9 and 1.1 the transistors froze at codes 22 and 6,
+after 8 and 11 trials, with 1.575 uA and 2.318 uA, where the model's climb
+gives codes 23 and 6 with 1.595 uA and 2.376 uA. The model bench's own rows
+fit the model again at each coil, which this figure does not. At slow_cold
+the model falls below 0.9 uA for a coil factor under about 0.93, in line
+with the unmet detuned row there (section 5).
+
+.. figure:: figures/delivered_coil.png
+   :alt: delivered current against the coil factor
+
+   Delivered current into 1.0 V at -18 dBm against the coil factor. The
+   model at every corner, fitted at coil 1.0, and the transistors at tt
+   from the system bench with the extracted rectifier and bank.
+
+4.3 Calibration trace
+---------------------
+
+The trace comes from the calibration trace bench (make calibration-trace),
+which runs the system bench's circuit and measurement at tt with the coil at
+0.9 and -18 dBm and writes the bank code, the trim code, vsense and v(rf)
+into its run folder under build/. The rf amplitude is the largest magnitude
+of v(rf) in each 10 ns. The logic is released at 0.33 us, and vsense charges
+to the replica's unbled level until sense_en turns the bleed on once the
+release is synchronised. The trim search tries 16, 8, 12, 14 and 15, and the
+skew then adds one code to its result, which leaves the trim at 16. The
+climb steps from code 15 up to 23, finds 23 not better and freezes at 22 at
+5.62 us, 5.29 us after the release, with 1.575 uA delivered. The run took
+10.2 CPU-minutes.
+
+.. figure:: figures/calibration_trace.png
+   :alt: calibration trace
+
+   Bank code, trim code, vsense and rf amplitude against time at tt, coil
+   0.9 and -18 dBm. System bench with the extracted rectifier and bank and
+   the schematic sense detector, compare block and UVLO.
+
+4.4 UVLO hysteresis
+-------------------
+
+The UVLO trace bench (make uvlo-trace) ramps vstore from 0.70 V to 1.00 V
+and back at 0.25 mV/us, the UVLO bench's rate across its thresholds, through
+100 ohm with 100 pF on the node, with uvlo_ok driving one kit inverter on
+vstore. Read where uvlo_ok crosses half of vstore, it rises at 0.903 V and
+falls at 0.805 V, 97.8 mV of hysteresis (tt, schematic, no mismatch).
+
+.. figure:: figures/uvlo_loop.png
+   :alt: UVLO hysteresis loop
+
+   uvlo_ok against vstore on a slow ramp up and down at tt, schematic UVLO.
+
+4.5 Layouts
+-----------
+
+The drawn rectifier and bank are shown below from the GDS that make layout
+writes, with devices, wiring and MIM plates visible and implants hidden.
+Both blocks are simulated from their extraction in the benches that carry
+them.
+
+.. figure:: figures/zarect_rectifier_layout.png
+   :alt: rectifier layout
+
+   zarect_rectifier, drawn layout. The six diodes of the three Dickson
+   stages sit in one row between their MIM capacitors.
+
+.. figure:: figures/zarect_bank_layout.png
+   :alt: bank layout
+
+   zarect_bank, drawn layout. The array of MIM units inside a ring of
+   dummy units, with the switches below it.
+
+5. Limitations
+==============
+
+No ESD device sits on rf. A junction to vss would conduct on the RF trough,
+and the kit's analog pad clamps need an iovdd that a batteryless die does
+not have. The pin must be handled as an unprotected one.
+
+The bond pad, the bond and the coil's board terminal are one stated
+capacitance of 60 fF on rf in every bench that carries the coil (about
+25 fF for a 70 um TopMetal2 pad with no metal beneath it and about 35 fF for
+the bond and a coil placed at the pad). The pad is not drawn, and a larger
+capacitance moves the tuned code down and takes from the bank's margin.
+
+The sense detector, the compare block and the UVLO are still schematic,
+with estimated wire loads, in all benches. The rectifier and the bank are
+simulated from their extraction, which holds capacitance only. The search
+logic runs as RTL through d_cosim, and no bench carries its supply current.
+
+The rows and parts below are not met or not built yet, as signoff/pending
+lists them. Each is printed by CI and none is waived.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row or part
+     - State and best figure
+   * - Detuned, slow_cold, coil 0.9 (specification row)
+     - The system run froze at code 20 with 0.722 uA before the trim
+       (clean-clone CI run, 113 nH, drawn bank and rectifier, Gear) and with
+       0.751 uA with the trim (clean-clone CI run of commit de0a9a7,
+       trapezoidal rule, 40 ps step) against 0.9 uA. The code map's
+       0.632 uA at code 19 was made at ngspice's default trtol of 7, which
+       reads about 10% low, so the best code there is not yet measured at
+       trtol 1. The coil that the extracted rectifier's load on rf forced
+       lies below the match's optimum. The row is met at every other corner
+       and coil, and three attempts are recorded in the design notes
+       (section 3, detuned attempts).
+   * - Model against the transistors, slow_cold, -20 dBm (specification
+       row)
+     - The front end delivers -17 nA against the model's 98 nA, so that
+       point has no figure (signoff sim of the model bench, extracted
+       rectifier and bank). Every other point is within 15%, from +2.95% at
+       tt and -18 dBm to +13.41% at fast_hot and -20 dBm. The front end at
+       -20 dBm is still charging at the end of its window.
+   * - Efficiency at -10 dBm (stretch row)
+     - 17.3% at tt against 30% (system, clean-clone .ci/run of commit
+       5184284). The row is printed and gates nothing.
+   * - Start-up from zero (R23)
+     - make startup is a record out of CI and is not met. At trtol 1 tt gave
+       +25 nA at 0.4 V and fast_hot +1.51 uA at 0.3 V. The slow_cold run at
+       trtol 1 printed nothing within the bench's former 60-minute limit,
+       so its best is still the trtol 7 figure of -128 nA (coil 1.0, vstore
+       0.5 V), with -154 nA and -160 nA at coil 0.9 and 1.1. The MSB arm is
+       half on and lossy between 0.4 V and 0.5 V.
+   * - Model charging step
+     - From zero at -18 dBm the model reaches the release at tt (360 us at
+       coil 1.0, 132 us at 1.1) and fast_hot (37 to 255 us), but stalls at
+       slow_cold (0.348 V at coil 1.0, 0.473 V at 1.1, 0.003 V at 0.9) and
+       at tt with the coil at 0.9 (0.228 V), with 100 pF of storage and a
+       40 nA draw assumed (clean-clone CI run of commit 300858d, model). The
+       step does not carry the logic's clocked current yet.
+   * - Compare tracking, slow_cold
+     - After one clock of tracking a 3 mV step the held level is 1.52 mV
+       off at 0.78 V with vsense at 0.4 V and 0.37 mV at 0.6 V (clean-clone
+       CI run of commit de0a9a7) against 0.3 mV, because both halves of the
+       track switch are in deep subthreshold there (R26). Three attempts are
+       recorded in the design notes (section 2, track switch at 0.78 V).
+   * - Sense load change, fast_hot
+     - 0.38 LSB at 0.5 V and 0.46 LSB at 0.6 V (clean-clone CI run of
+       commit de0a9a7) against 0.3 LSB. Most of it is the rectifying
+       diode's channel charge while it conducts.
+   * - Bank range row of the drawn bank
+     - Met at every corner (3.6 LSB at slow_cold to 5.3 LSB at fast_hot,
+       extracted bank and rectifier), but the bank bench carries the sense
+       detector on rf, which is not drawn yet, and the row cannot pass
+       until it is.
+   * - Code map
+     - Not run whole. At trtol 1 it ran coil 1.0 at every corner (section
+       3.3). The detuned coils and slow_cold codes 7 to 9 are not run, so
+       the compare error limit over all corners and coils has no measured
+       figure, and the compare bench keeps 1.5 mV (R15, R24).
+   * - Logic supply current (R12, R18, R34)
+     - The logic's current from its gate netlist on the kit's cell SPICE is
+       not built, so the storage draw and the delivered current leave out
+       its leakage, and the net current below the release leaves out its
+       current in reset. The clocked current between release and freeze,
+       estimated at 1 to 2 uA against the rectifier's 1.22 uA at slow_cold,
+       is not measured, so the storage capacitance that holds vstore above
+       the UVLO's fall threshold over the longest calibration (7.20 us,
+       slow_cold, coil 1.1) is not stated. Every bench holds vstore by a
+       source.
+   * - Device voltages (R38)
+     - No bench prints the largest drain-gate and drain-source voltages of
+       the bank's switches and the rectifier's diodes against the kit's
+       stated maximum yet. The MSB's off drain was measured at 1.94 V at
+       fast_hot, 1.3 V and -10 dBm against 1.2 V devices.
+   * - On-arm Q of the bank (R36)
+     - The bank bench does not print the on-arm Q at slow_cold yet (at
+       least 80).
+   * - Model fault
+     - The circuit fault that moves a figure of the model is not built yet.
+   * - CI time
+     - make test is at the edge of its CPU budget of 200 CPU-minutes, with
+       222.1 CPU-minutes on 8 cores and 200.2 on two cores for commit
+       5184284 (census, design notes, section 2).
