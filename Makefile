@@ -16,7 +16,8 @@ FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*)
 MODEL        := model/zarect_model.sv rtl/zarect_search.sv
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all rtl layout merged flow flow-figures sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup model-bench clean
+.PHONY: all rtl layout merged flow flow-figures sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup model-bench \
+        datasheet-sweep datasheet-model calibration-trace uvlo-trace datasheet-runs datasheet-figures clean
 
 all: rtl
 
@@ -103,13 +104,15 @@ $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds tools/merge_fingers.tcl
 	tclsh tools/merge_fingers.tcl $(BUILD)/extracted/$*.spice $@
 
 # ---------------------------------------------------------------- measurements
-test-measure:
+# The datasheet cases run the model on the typed-in tt set.
+test-measure: $(BUILD)/rtl/zarect_model.vvp
 	tclsh tests/measure_tests.tcl
 	tclsh tests/codemap_tests.tcl
 	tclsh tests/fit_tests.tcl
 	tclsh tests/flow_tests.tcl
 	tclsh tests/census_tests.tcl
 	tclsh tests/merge_tests.tcl
+	tclsh tests/datasheet_tests.tcl
 
 # The logic bench of signoff/zarect.toml: the reset test in Icarus, whose
 # unknown_outputs line is a figure, and the bench around the model, whose
@@ -164,6 +167,53 @@ model-bench: rtl layout merged $(BUILD)/rtl/zarect_model.vvp
 	  signoff sim signoff/zarect.toml model --corner $$corner --samples 0 --at coil=1.0 \
 	    --at pav_dbm=-18 | grep '^model'; \
 	done | tee $(BUILD)/model_bench.txt
+
+# ---------------------------------------------------------------- datasheet
+# The runs behind the datasheet's figures, kept under build/datasheet, and
+# the figures drawn from them into doc/figures. The sweep is nine system runs
+# at tt of 6 to 10 CPU-minutes each, too long for CI. signoff sim exits 1
+# when a row is missed, which the sweep's low powers and the model bench's
+# slow_cold point at -20 dBm do, so its status is printed and
+# datasheet-figures checks every run that it reads.
+DATASHEET        := $(BUILD)/datasheet
+DATASHEET_POWERS := -22,-20,-18,-16,-14,-12,-10
+DATASHEET_JOBS   ?= 1
+
+datasheet-sweep: rtl layout merged
+	@mkdir -p $(DATASHEET)
+	signoff sim signoff/zarect.toml system -j $(DATASHEET_JOBS) --corner tt --samples 0 \
+	  --at coil=1.0 --at pav_dbm=$(DATASHEET_POWERS) --out $(DATASHEET)/power > $(DATASHEET)/power.txt 2>&1; \
+	  status=$$?; cat $(DATASHEET)/power.txt; echo "signoff sim exited with $$status"
+	signoff sim signoff/zarect.toml system -j $(DATASHEET_JOBS) --corner tt --samples 0 \
+	  --at coil=0.9,1.1 --at pav_dbm=-18 --out $(DATASHEET)/coil > $(DATASHEET)/coil.txt 2>&1; \
+	  status=$$?; cat $(DATASHEET)/coil.txt; echo "signoff sim exited with $$status"
+
+datasheet-model: rtl layout merged $(BUILD)/rtl/zarect_model.vvp
+	@mkdir -p $(DATASHEET)
+	@for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/zarect.toml model -j $(DATASHEET_JOBS) --corner $$corner --samples 0 \
+	    --at coil=1.0 --out $(DATASHEET)/model_$$corner > $(DATASHEET)/model_$$corner.txt 2>&1; \
+	  status=$$?; cat $(DATASHEET)/model_$$corner.txt; echo "signoff sim exited with $$status"; \
+	done
+
+# No row reads the trace benches, so any failure of theirs is a broken run.
+calibration-trace: rtl layout merged
+	@mkdir -p $(DATASHEET)
+	signoff sim signoff/zarect.toml calibration_trace --corner tt --samples 0 --at coil=0.9 \
+	  --at pav_dbm=-18 --out $(DATASHEET)/calibration > $(DATASHEET)/calibration.txt 2>&1 || \
+	  { cat $(DATASHEET)/calibration.txt; exit 1; }
+	@cat $(DATASHEET)/calibration.txt
+
+uvlo-trace:
+	@mkdir -p $(DATASHEET)
+	signoff sim signoff/zarect.toml uvlo_trace --corner tt --samples 0 --out $(DATASHEET)/uvlo \
+	  > $(DATASHEET)/uvlo.txt 2>&1 || { cat $(DATASHEET)/uvlo.txt; exit 1; }
+	@cat $(DATASHEET)/uvlo.txt
+
+datasheet-runs: datasheet-sweep datasheet-model calibration-trace uvlo-trace
+
+datasheet-figures: layout $(BUILD)/rtl/zarect_model.vvp
+	tclsh tools/datasheet_figures.tcl $(DATASHEET) doc/figures
 
 # ---------------------------------------------------------------- sign-off
 # The configurations run side by side, each into its own log, which is

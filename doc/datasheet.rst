@@ -200,39 +200,39 @@ are listed below.
      - 2.01 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
    * - Delivered current, slow_cold
      - coil 1.0, frozen at code 12 after 5 trials, trim code 16
      -
-     - 1.22 uA
+     - 1.23 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
    * - Delivered current, fast_hot
      - coil 1.0, frozen at code 16 after 2 trials, trim code 16
      -
-     - 2.82 uA
+     - 2.84 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
    * - Delivered current, mismatch
-     - tt, 3 samples, frozen at code 14, trim codes 14, 27 and 23
+     - tt, 3 samples, frozen at code 14, trim codes 16, 12 and 17
      - 1.99 uA
      -
      - 2.02 uA
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
    * - Delivered current, detuned
      - tt, coil 0.9, frozen at code 22 after 8 trials, trim code 16
      -
-     - 1.57 uA
+     - 1.58 uA
      -
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
    * - Delivered current, detuned
      - slow_cold, coil 1.1, frozen at code 5 after 12 trials, trim code 16
@@ -240,39 +240,39 @@ are listed below.
      - 1.61 uA
      -
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
    * - Delivered current, detuned
      - coil 0.9 and 1.1 at tt and fast_hot (codes 22, 6, 25 and 8)
-     - 1.57 uA
+     - 1.58 uA
      -
-     - 3.01 uA
+     - 3.03 uA
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
    * - Delivered current, detuned
      - slow_cold, coil 0.9, frozen at code 20 after 6 trials, trim code 16
      -
-     - 0.753 uA
+     - 0.755 uA
      -
      - at least 0.9 uA (missed)
-     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
    * - Calibration time
      - every system run at -18 dBm, trim search included
-     - 2.79 us (fast_hot, coil 1.0)
-     - 3.19 us (tt, coil 1.0)
-     - 6.80 us (slow_cold, coil 1.1)
+     - 2.89 us (fast_hot, coil 1.0)
+     - 3.28 us (tt, coil 1.0)
+     - 6.90 us (slow_cold, coil 1.1)
      - at most 12 us
-     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
    * - Held start level minus vsense
      - coil 1.0, -18 dBm, three corners
-     - 0.0005 mV
+     - 0.0051 mV
      -
-     - 0.073 mV
+     - 0.029 mV
      - within 0.3 mV (R13)
-     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
    * - clk_g rises while uvlo_ok is low
      - coil 1.0, -18 dBm, three corners
@@ -280,15 +280,15 @@ are listed below.
      - 0
      -
      - none (R16)
-     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
    * - Efficiency, stretch
-     - tt, coil 1.0, -10 dBm, 17.3 uA at code 12
+     - tt, coil 1.0, -10 dBm, 17.3 uA at code 11
      -
      - 17.3%
      -
      - 30% (stretch, missed; gates nothing)
-     - system, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
 
 3.2 Start-up, UVLO and storage draw
@@ -325,19 +325,19 @@ table gives their figures with the storage draw once frozen.
      - positive (missed)
      - make startup, extracted rectifier, schematic bank, 116 nH
    * - UVLO rising threshold
-     - three corners, 30 samples each (first cut)
-     - 0.892 V
+     - three corners, 30 samples each
+     - 0.894 V
      - 0.903 V
-     - 0.911 V
+     - 0.912 V
      - 0.86 to 0.94 V
-     - uvlo, schematic
+     - uvlo, clean-clone .ci/run of commit b052b9a, schematic
    * - UVLO hysteresis
-     - three corners, 30 samples each (first cut)
-     - 97.0 mV
+     - three corners, 30 samples each
+     - 97.2 mV
      - 97.8 mV
-     - 105.8 mV
+     - 103.9 mV
      - 60 to 120 mV
-     - uvlo, schematic
+     - uvlo, clean-clone .ci/run of commit b052b9a, schematic
    * - UVLO threshold, dynamic part
      - 0.05 against 0.25 mV/us, three corners
      - 1.7 mV
@@ -355,10 +355,10 @@ table gives their figures with the storage draw once frozen.
    * - Storage draw once frozen
      - tt, RF off, 2 to 4 us after the freeze
      -
-     - 60.0 nA
+     - 59.5 nA
      -
      - at most 150 nA
-     - idle, clean-clone .ci/run of commit 5184284, extracted rectifier and
+     - idle, clean-clone .ci/run of commit b052b9a, extracted rectifier and
        bank
 
 3.3 Rectifier, bank and code map
@@ -384,7 +384,7 @@ whole front end at fixed codes. Their figures are listed below.
      -
      -
      - at least 1.0 uA
-     - rectifier_match, clean-clone .ci/run of commit 5184284, extracted
+     - rectifier_match, clean-clone .ci/run of commit b052b9a, extracted
    * - Rectifier input capacitance
      - three corners, 0.57 V at rf
      - 88.9 fF
@@ -419,7 +419,7 @@ whole front end at fixed codes. Their figures are listed below.
      -
      - 0.030 LSB
      - within 0.1 LSB (R14)
-     - bank_step, clean-clone .ci/run of commit 5184284, extracted bank and
+     - bank_step, clean-clone .ci/run of commit b052b9a, extracted bank and
        rectifier
    * - Code map, coil 1.0, -18 dBm
      - tt codes 10 to 20, slow_cold codes 10 to 15, fast_hot codes 13 to 23
@@ -464,21 +464,21 @@ table gives their figures.
      -
      - 55.5 ns
      - at most 60 ns (R22)
-     - sense_step, clean-clone .ci/run of commit 5184284, schematic
+     - sense_step, clean-clone .ci/run of commit b052b9a, schematic
    * - Sense ripple, peak to peak
      - each corner's tuned amplitude
      - 0.093 mV
      -
      - 0.267 mV
      - at most 0.3 mV (R17)
-     - sense_step, clean-clone .ci/run of commit 5184284, schematic
+     - sense_step, clean-clone .ci/run of commit b052b9a, schematic
    * - Sense load change, en high to low
      - each corner's tuned amplitude
      - 0.24 LSB
      -
      - 0.46 LSB
      - at most 0.3 LSB (missed at fast_hot)
-     - sense_step, clean-clone .ci/run of commit 5184284, schematic
+     - sense_step, clean-clone .ci/run of commit b052b9a, schematic
    * - Compare decisions at the error limit
      - +1.5 mV, -1.5 mV, a tie and a tracked tie at the logic's held ages;
        vsense 0.2, 0.4 and 0.6 V; vstore at vctl; three corners, no mismatch
@@ -503,25 +503,25 @@ table gives their figures.
      - compare, signoff sim, schematic
    * - Compare decision time at the error limit
      - same runs
-     - 1.4 ns
+     - 1.3 ns
      -
-     - 8.0 ns
+     - 7.7 ns
      - at most 20 ns
-     - compare, clean-clone .ci/run of commit 5184284, schematic
+     - compare, clean-clone .ci/run of commit b052b9a, schematic
    * - Compare tracking error after one clock
      - 3 mV step, same runs
-     - 0.06 mV
+     - 0.05 mV
      -
      - 1.52 mV (slow_cold, 0.78 V, 0.4 V)
      - within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V)
-     - compare, clean-clone .ci/run of commit 5184284, schematic
+     - compare, clean-clone .ci/run of commit b052b9a, schematic
    * - Compare input-referred error, trimmed
      - tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included
      -
-     - 1.22 mV
+     - 1.27 mV
      -
      - at most 1.5 mV
-     - compare, clean-clone .ci/run of commit 5184284, schematic
+     - compare, clean-clone .ci/run of commit b052b9a, schematic
 
 3.5 Search logic and model
 --------------------------
@@ -543,18 +543,18 @@ front end. Their figures are listed below.
      - Source
    * - Search logic, worst slack
      - stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock
-     - 0.051 ns hold (fast)
+     - 0.062 ns hold (fast)
      -
-     - 77.06 ns setup (slow)
+     - 76.74 ns setup (slow)
      - at least 0 ns
-     - flow, clean-clone .ci/run of commit 5184284, routed gate netlist
+     - flow, clean-clone .ci/run of commit b052b9a, routed gate netlist
    * - Search logic, routing violations
      - same run
      -
      - 0
      -
      - none
-     - flow, clean-clone .ci/run of commit 5184284, routed gate netlist
+     - flow, clean-clone .ci/run of commit b052b9a, routed gate netlist
    * - Logic bench around the model
      - peaks above, below and at both ends, a flat response, a brown-out and
        the trial limit
@@ -562,7 +562,7 @@ front end. Their figures are listed below.
      - 0 failures of 197 checks
      -
      - no failure
-     - logic, clean-clone .ci/run of commit 5184284, model with typed-in tt
+     - logic, clean-clone .ci/run of commit b052b9a, model with typed-in tt
        parameters
    * - Model, calibrated code against its own 32-code sweep
      - coil 0.9, 1.0 and 1.1, -18 dBm, three corners, six fitted diodes and
@@ -572,7 +572,7 @@ front end. Their figures are listed below.
      -
      - 100%
      - at least 85%
-     - model, clean-clone .ci/run of commit 300858d, fitted to the extracted
+     - model, clean-clone .ci/run of commit b052b9a, fitted to the extracted
        rectifier and bank
    * - Model current lost with the compare error forced to +2.5 mV and -2.5 mV
      - coil 0.9, 1.0 and 1.1, -18 dBm, three corners
@@ -580,15 +580,15 @@ front end. Their figures are listed below.
      - 2.5% (tt, coil 1.0)
      - 6.4% (fast_hot, coil 1.0)
      - recorded (R4), no limit
-     - model, clean-clone .ci/run of commit 300858d
+     - model, clean-clone .ci/run of commit b052b9a
    * - Model against the front end at its code
      - coil 1.0, -18 and -20 dBm, three corners
-     - +2.95% (tt, -18 dBm)
-     - +5.72% (fast_hot, -18 dBm)
-     - +13.41% (fast_hot, -20 dBm)
+     - +2.93% (tt, -18 dBm)
+     - +5.18% (fast_hot, -18 dBm)
+     - +11.99% (fast_hot, -20 dBm)
      - within 15% (missed at slow_cold, -20 dBm, where the front end delivers
        -17 nA against the model's 98 nA)
-     - model, clean-clone .ci/run of commit 300858d, fitted to the extracted
+     - model, clean-clone .ci/run of commit b052b9a, fitted to the extracted
        rectifier and bank
 
 4. Figures
@@ -792,10 +792,9 @@ lists them. Each is printed by CI and none is waived.
    * - Row or part
      - State and best figure
    * - Detuned, slow_cold, coil 0.9 (specification row)
-     - The system run froze at code 20 with 0.722 uA before the trim
-       (clean-clone CI run, 113 nH, drawn bank and rectifier, Gear) and with
-       0.751 uA with the trim (clean-clone CI run of commit de0a9a7,
-       trapezoidal rule, 40 ps step) against 0.9 uA. The code map's
+     - The system run froze at code 20 with 0.755 uA (clean-clone CI run
+       of commit b052b9a, extracted rectifier and bank) against 0.9 uA. The
+       code map's
        0.632 uA at code 19 was made at ngspice's default trtol of 7, which
        reads about 10% low, so the best code there is not yet measured at
        trtol 1. The coil that the extracted rectifier's load on rf forced
@@ -805,13 +804,14 @@ lists them. Each is printed by CI and none is waived.
    * - Model against the transistors, slow_cold, -20 dBm (specification
        row)
      - The front end delivers -17 nA against the model's 98 nA, so that
-       point has no figure (signoff sim of the model bench, extracted
-       rectifier and bank). Every other point is within 15%, from +2.95% at
-       tt and -18 dBm to +13.41% at fast_hot and -20 dBm. The front end at
+       point has no figure (clean-clone CI run of commit b052b9a, model
+       bench, extracted rectifier and bank). Every other point is within
+       15%, from +2.93% at tt and -18 dBm to +11.99% at fast_hot and
+       -20 dBm. The front end at
        -20 dBm is still charging at the end of its window.
    * - Efficiency at -10 dBm (stretch row)
      - 17.3% at tt against 30% (system, clean-clone .ci/run of commit
-       5184284). The row is printed and gates nothing.
+       b052b9a). The row is printed and gates nothing.
    * - Start-up from zero (R23)
      - make startup is a record out of CI and is not met. At trtol 1 tt gave
        +25 nA at 0.4 V and fast_hot +1.51 uA at 0.3 V. The slow_cold run at
@@ -824,17 +824,17 @@ lists them. Each is printed by CI and none is waived.
        coil 1.0, 132 us at 1.1) and fast_hot (37 to 255 us), but stalls at
        slow_cold (0.348 V at coil 1.0, 0.473 V at 1.1, 0.003 V at 0.9) and
        at tt with the coil at 0.9 (0.228 V), with 100 pF of storage and a
-       40 nA draw assumed (clean-clone CI run of commit 300858d, model). The
+       40 nA draw assumed (clean-clone CI run of commit b052b9a, model). The
        step does not carry the logic's clocked current yet.
    * - Compare tracking, slow_cold
      - After one clock of tracking a 3 mV step the held level is 1.52 mV
        off at 0.78 V with vsense at 0.4 V and 0.37 mV at 0.6 V (clean-clone
-       CI run of commit de0a9a7) against 0.3 mV, because both halves of the
+       CI run of commit b052b9a) against 0.3 mV, because both halves of the
        track switch are in deep subthreshold there (R26). Three attempts are
        recorded in the design notes (section 2, track switch at 0.78 V).
    * - Sense load change, fast_hot
      - 0.38 LSB at 0.5 V and 0.46 LSB at 0.6 V (clean-clone CI run of
-       commit de0a9a7) against 0.3 LSB. Most of it is the rectifying
+       commit b052b9a) against 0.3 LSB. Most of it is the rectifying
        diode's channel charge while it conducts.
    * - Bank range row of the drawn bank
      - Met at every corner (3.6 LSB at slow_cold to 5.3 LSB at fast_hot,
@@ -864,9 +864,3 @@ lists them. Each is printed by CI and none is waived.
    * - On-arm Q of the bank (R36)
      - The bank bench does not print the on-arm Q at slow_cold yet (at
        least 80).
-   * - Model fault
-     - The circuit fault that moves a figure of the model is not built yet.
-   * - CI time
-     - make test is at the edge of its CPU budget of 200 CPU-minutes, with
-       222.1 CPU-minutes on 8 cores and 200.2 on two cores for commit
-       5184284 (census, design notes, section 2).

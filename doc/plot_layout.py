@@ -5,7 +5,7 @@
 # Run with KLayout from the project root, for example
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz \
 #       -rd gds=build/layout/zarect_rectifier.gds \
-#       -rd png=doc/zarect_rectifier_layout.png -r doc/plot_layout.py
+#       -rd png=doc/figures/zarect_rectifier_layout.png -r doc/plot_layout.py
 # The picture is a generated file and is made again by this script.
 
 import os

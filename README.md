@@ -57,71 +57,37 @@ code and gates its own clock and sense path.
 
 ## 2. Results
 
-The table gives each figure with the run that made it and whether it comes
-from the schematic (kit devices with junction areas and estimated wire
-loads) or an extracted layout. The rectifier and the bank are drawn, so
-every bench that carries them simulates their extraction, with the sense
-detector, compare and UVLO still schematic. The whole-circuit benches take
-the extraction with the fingers that Magic splits merged back into copies
-of one finger (tools/merge_fingers.tcl), which reads every figure of the
-bank bench as Magic's netlist does. The system figures come from the
-clean-clone `.ci/run` of commit b052b9a (empty HOME, 8 cores, nothing
-else running), whose build and `make test` took 1118 s of wall-clock time.
-Its system run at tt with the coil at nominal took 5.8 CPU-minutes on one
-thread, and the longest, slow_cold with the coil at 1.1, 9.9. The system
-bench integrates with the trapezoidal rule, which reads the match's
-amplitude without the numerical damping of Gear's, at reltol 2e-4 with a
-40 ps step. Against reference runs of the same decks at reltol 1e-4 and
-trtol 1 it froze at the same code after the same trials and read the
-delivered current 0.6% high at tt and 1.3% high at slow_cold, with the
-coil at nominal (design notes, section 2, CI time by block).
-No figure includes the search logic's own supply current,
-because its gate netlist does not run on the kit's cell SPICE yet.
+The table gives one headline figure for each row of the specification, with
+the run that made it and whether it comes from the model, the schematic (kit
+devices with junction areas and estimated wire loads) or an extracted
+layout. The rectifier and the bank are drawn, so every bench that carries
+them simulates their extraction, with the fingers that Magic splits merged
+back into copies of one finger (tools/merge_fingers.tcl), and the sense
+detector, compare and UVLO are still schematic. The system figures come
+from the clean-clone `.ci/run` of commit b052b9a (empty HOME, 8 cores,
+nothing else running). The system bench integrates with the trapezoidal
+rule at reltol 2e-4 with a 40 ps step. Against reference runs of the same
+decks at reltol 1e-4 and trtol 1 it froze at the same code after the same
+trials and read the delivered current 0.6% high at tt and 1.3% high at
+slow_cold, with the coil at nominal (design notes, section 2, CI time by
+block). No figure includes the search logic's own supply current, because
+its gate netlist does not run on the kit's cell SPICE yet. The zarect
+datasheet (doc/datasheet.rst) gives every other figure (section 3), the
+figures of delivered current against power and coil, a calibration trace,
+the UVLO's loop and the layouts (section 4), and the limitations (section
+5).
 
-| Figure | Condition | Min | Typ | Max | Limit | Source |
+| Row | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current, typical | tt, coil 1.0, -18 dBm, frozen at code 14 after 3 trials, trim code 16 | | 2.01 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Delivered current, fast_hot | coil 1.0, frozen at code 16 after 2 trials, trim code 16 | | 2.84 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Delivered current, detuned | tt, coil 0.9, frozen at code 22 after 8 trials, trim code 16 | | 1.58 uA | | at least 0.9 uA | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.3 uA at code 11 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Delivered current, slow_cold | coil 1.0, frozen at code 12 after 5 trials, trim code 16 | | 1.23 uA | | at least 1.0 uA | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
+| Delivered current | -18 dBm, coil 1.0, three corners, after calibration | 1.23 uA (slow_cold, code 12) | 2.01 uA (tt, code 14) | 2.84 uA (fast_hot, code 16) | at least 1.0 uA | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
+| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 0.755 uA (slow_cold, coil 0.9) | | 3.03 uA | at least 0.9 uA (missed at slow_cold, coil 0.9) | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
 | Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 6.90 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Held start level minus vsense | coil 1.0, -18 dBm, three corners | 0.0051 mV | | 0.029 mV | within 0.3 mV (R13) | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| clk_g rises while uvlo_ok is low | coil 1.0, -18 dBm, three corners | | 0 | | none (R16) | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Delivered current, detuned | slow_cold, coil 1.1, frozen at code 5 after 12 trials, trim code 16 | | 1.61 uA | | at least 0.9 uA | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Delivered current, detuned | coil 0.9 and 1.1 at tt and fast_hot (codes 22, 6, 25 and 8) | 1.58 uA | | 3.03 uA | at least 0.9 uA | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Delivered current, detuned | slow_cold, coil 0.9, frozen at code 20 after 6 trials, trim code 16 | | 0.755 uA | | at least 0.9 uA (missed) | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Delivered current, mismatch | tt, 3 samples, frozen at code 14, trim codes 16, 12 and 17 | 1.99 uA | | 2.02 uA | at least 1.0 uA | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Code map, coil 1.0, -18 dBm | tt codes 10 to 20, slow_cold codes 10 to 15, fast_hot codes 13 to 23 | 1.179 uA peak (slow_cold, code 12) | 1.951 uA peak (tt, code 14) | 2.779 uA peak (fast_hot, code 16) | compare error limit: 2.45 mV (slow_cold, code 10), 14.71 mV (tt, code 20), none at fast_hot | make codemap's script and signoff sim at fixed codes, trtol 1, extracted rectifier and bank |
-| Best code, detuned | slow_cold, coil 0.9, code 19 | | 0.632 uA | | at least 0.9 uA (missed) | codemap, signoff sim at fixed codes, extracted rectifier and bank, at ngspice's default trtol, which reads about 10% low; the system run froze at code 20 with 0.722 uA |
-| Start-up, net current into vstore | 0.1 V to 0.9 V on vstore, logic in reset, coil 1.0 | -128 nA (slow_cold, 0.5 V, trtol 7, schematic bank, 116 nH) | +25 nA (tt, 0.4 V) | +1.51 uA (fast_hot, 0.3 V) | positive (missed at slow_cold) | make startup's runs, signoff sim, extracted rectifier and bank, trtol 1 unless named |
-| Start-up, detuned | slow_cold, coil 0.9 and 1.1 | -160 nA | | -154 nA | positive (missed) | make startup, extracted rectifier, schematic bank, 116 nH |
-| UVLO rising threshold | three corners, 30 samples each (first cut) | 0.892 V | 0.903 V | 0.911 V | 0.86 to 0.94 V | uvlo, schematic |
-| UVLO hysteresis | three corners, 30 samples each (first cut) | 97.0 mV | 97.8 mV | 105.8 mV | 60 to 120 mV | uvlo, schematic |
-| UVLO threshold, dynamic part | 0.05 against 0.25 mV/us, three corners | 1.7 mV | | 1.9 mV | 3 mV budget | make uvlo-slow, schematic |
-| uvlo_ok at vstore 1.3 V | three corners | 1.0 of vstore | | | at least 0.9 | uvlo, signoff sim, schematic |
+| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit b052b9a, schematic |
+| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit b052b9a, schematic |
 | Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 59.5 nA | | at most 150 nA | idle, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Drawn rectifier alone, tuned shunt | -18 dBm, 113 nH, slow_cold | 1.50 uA | | | at least 1.0 uA | rectifier_match, clean-clone .ci/run of commit b052b9a, extracted |
-| Rectifier input capacitance | three corners, 0.57 V at rf | 88.9 fF | | 90.0 fF | at most 100 fF (R1) | rectifier, signoff sim, extracted |
-| Bank margins around the tuned node | 113 nH, three corners | 12.7 LSB | | 18.3 LSB | at least 12 LSB (R8) | bank, signoff sim, extracted bank and rectifier |
-| Bank range, coil at 0.9 and 1.1 | 113 nH, three corners | 2.5 LSB | | 6.4 LSB | at least 1 LSB | bank, signoff sim, extracted bank and rectifier |
-| Lowest off-arm Q | slow_cold, code 0 | | 296 | | at least 200 (R25) | bank, signoff sim, extracted bank and rectifier |
-| Bank capacitance 200 ns after the MSB turns off | -18 and -10 dBm, three corners | 0.0040 LSB | | 0.030 LSB | within 0.1 LSB (R14) | bank_step, clean-clone .ci/run of commit b052b9a, extracted bank and rectifier |
-| Sense fall time constant | each corner's tuned amplitude | 44.1 ns | | 55.5 ns | at most 60 ns (R22) | sense_step, clean-clone .ci/run of commit b052b9a, schematic |
-| Sense ripple, peak to peak | each corner's tuned amplitude | 0.093 mV | | 0.267 mV | at most 0.3 mV (R17) | sense_step, clean-clone .ci/run of commit b052b9a, schematic |
-| Sense load change, en high to low | each corner's tuned amplitude | 0.24 LSB | | 0.46 LSB | at most 0.3 LSB (missed at fast_hot) | sense_step, clean-clone .ci/run of commit b052b9a, schematic |
-| Compare decisions at the error limit | +1.5 mV, -1.5 mV, a tie and a tracked tie at the logic's held ages; vsense 0.2, 0.4 and 0.6 V; vstore at vctl; three corners, no mismatch | all right | | | every decision right | compare, signoff sim, schematic |
-| Compare trip point above a tie, first trial, trimmed | same runs, trim search ending at code 16 | 0.06 mV | | 0.69 mV (fast_hot, 1.3 V, 0.2 V) | positive, so a tie reads not better | compare, signoff sim, schematic |
-| Compare trim step per code | vsense 0.4 V, codes 0 to 31 | 0.17 mV (slow_cold) | 0.53 mV (tt) | 0.96 mV (fast_hot) | | compare, signoff sim, schematic |
-| Compare decision time at the error limit | same runs | 1.3 ns | | 7.7 ns | at most 20 ns | compare, clean-clone .ci/run of commit b052b9a, schematic |
-| Compare tracking error after one clock | 3 mV step, same runs | 0.05 mV | | 1.52 mV (slow_cold, 0.78 V, 0.4 V) | within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V) | compare, clean-clone .ci/run of commit b052b9a, schematic |
-| Compare input-referred error, trimmed | tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included | | 1.27 mV | | at most 1.5 mV | compare, clean-clone .ci/run of commit b052b9a, schematic |
-| Search logic, worst slack | stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock | 0.062 ns hold (fast) | | 76.74 ns setup (slow) | at least 0 ns | flow, clean-clone .ci/run of commit b052b9a, routed gate netlist |
-| Search logic, routing violations | same run | | 0 | | none | flow, clean-clone .ci/run of commit b052b9a, routed gate netlist |
-| Logic bench around the model | peaks above, below and at both ends, a flat response, a brown-out and the trial limit | | 0 failures of 197 checks | | no failure | logic, clean-clone .ci/run of commit b052b9a, model with typed-in tt parameters |
-| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners, six fitted diodes and the bank (codes 23, 14, 6 at tt, 20, 12, 5 at slow_cold, 26, 16, 8 at fast_hot) | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit b052b9a, fitted to the extracted rectifier and bank |
-| Model current lost with the compare error forced to +2.5 mV and -2.5 mV | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 1.3% (slow_cold, coil 1.0) | 2.5% (tt, coil 1.0) | 6.4% (fast_hot, coil 1.0) | recorded (R4), no limit | model, clean-clone .ci/run of commit b052b9a |
+| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit b052b9a, fitted to the extracted rectifier and bank |
 | Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners | +2.93% (tt, -18 dBm) | +5.18% (fast_hot, -18 dBm) | +11.99% (fast_hot, -20 dBm) | within 15% (missed at slow_cold, -20 dBm, where the front end delivers -17 nA against the model's 98 nA) | model, clean-clone .ci/run of commit b052b9a, fitted to the extracted rectifier and bank |
+| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.3 uA at code 11 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -161,7 +127,11 @@ the model's parameter reader, the flow's figures and the CPU census), then
 `signoff run` on every configuration in `signoff/`, then prints the census
 and `signoff/pending`. `make startup`, `make uvlo-slow` and `make codemap` run
 records too long or too wide for CI, whose results are kept in the design
-notes. `make flow-figures` takes the search logic through the kit's stock
+notes. `make datasheet-runs` makes the runs behind the datasheet's figures
+under build/datasheet (nine system runs at tt, the model bench at each
+corner and the two trace benches, about 86 CPU-minutes), and
+`make datasheet-figures` draws them into doc/figures with ImageMagick and
+KLayout. `make flow-figures` takes the search logic through the kit's stock
 OpenROAD flow (flow/, one thread, into build/flow) and prints its worst
 setup and hold slack over the slow and fast corners and its routing
 violations, which the bench flow of signoff/zarect.toml judges.
