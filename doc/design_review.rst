@@ -383,16 +383,16 @@ figure from the runs named. Those whose test does not exist yet stand in
        slow_cold.
      - The census of ``make test`` (tools/census.tcl, printed by every CI
        run) and the notes' reference runs. The clean-clone CI run of
-       commit 5184284 on 8 cores took 1773 s and 222.1 CPU-minutes, with
-       the longest run 16.9 (the two runs before it, with the same
-       benches, 201.4 and 199.3), against 5235 s and about 700 for commit
-       ac565d1, every row judged as before and every system run frozen at
-       the same code. The 35 minutes on 8 cores are met, the 200
-       CPU-minutes and 15 CPU-minutes a system run are not met with any
-       margin. The clean-clone run of the same commit on two cores
-       passed in 6218 s, inside 120 minutes, with a census of 200.2
-       CPU-minutes and a longest run of 15.02, both just above their
-       budgets, so the finding stays in ``signoff/pending``.
+       commit b052b9a on 8 cores took 1118 s and 135.9 CPU-minutes, with
+       the longest run 9.9, against 5235 s and about 700 for commit
+       ac565d1, every row judged as before and every system run but tt at
+       -10 dBm (one code further, 17.32 against 17.29 uA) frozen at the
+       same code. Reference runs at reltol 1e-4 and trtol 1 froze at the
+       same codes, with the landed setting 0.6% high at tt and 1.3% high at
+       slow_cold. The clean-clone run of the same commit on two cores
+       passed in 4834 s, inside 120 minutes, with a census of 154.5
+       CPU-minutes and a longest run of 11.7 while other simulations ran on
+       the other cores. Met.
    * - R31
      - medium
      - The drawn bank's locked range row is met but stays open, because
@@ -438,15 +438,17 @@ figure from the runs named. Those whose test does not exist yet stand in
        microsecond, and the cost is cut where it is spent.
      - The census by bench in section 2 of the design notes. The drawn
        blocks' fingers are merged back into copies of one finger (60 to 30
-       devices in the bank, 12 to 6 in the rectifier, 13% less CPU on the
-       same steps), the start code is the bank's tuned code at tt (81
-       trials in the 13 runs against 87), and the compare block has four
-       fewer buffer stages (100 transistors against 108). The system bench
-       runs 70.0 us at about 2.2 CPU-minutes a microsecond under CI's
-       sharing (157.2 of 222.1), and the other benches 65 CPU-minutes
-       (about 300 before the census). The compare block still takes more
-       than half of a system run's CPU, so the budget does not close with
-       margin, and the finding stands in ``signoff/pending``.
+       devices in the bank, 12 to 6 in the rectifier), the start code is
+       the bank's tuned code at tt, the compare block lost four buffer
+       stages and then its ten trim buffers and an output stage (78
+       transistors against 108), since the logic drives both polarities of
+       the trim, and the UVLO divider's 81 rhigh units are drawn as 17
+       serpentines. The compare block alone was about half of a system
+       run's CPU and the UVLO a quarter, measured by replacing each for the
+       measurement only. The system bench runs 71.6 us at 1.31 CPU-minutes
+       a microsecond under CI's sharing (94.0 of 135.9), against 2.2 for
+       commit 5184284, which leaves 64 CPU-minutes for the startup bench at
+       its lowest-margin levels and the logic's gate netlist. Met.
    * - R36
      - high
      - The 25 fF cut cannot all come from the bank's off capacitance,

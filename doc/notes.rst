@@ -1515,6 +1515,17 @@ CI time by block
        - 16.9
        - 9.9
 
+  The clean-clone ``.ci/run`` of the same commit restricted to two cores
+  (taskset -c 0,1, so two sign-off jobs for each configuration) passed and
+  printed 4834 s, 81 minutes, inside CI's 120. Up to six other
+  single-thread simulations ran on the other six cores meanwhile. Its
+  census came to 154.5 CPU-minutes: system 108.7, model 10.2, compare 7.7,
+  bank_step 6.4, sense_step 5.8, sense 5.6, uvlo 5.4, idle 2.2,
+  rectifier_match 2.0 and 0.6 for the rest, with the longest run 11.7
+  CPU-minutes (fast_hot with the coil at 0.9). Every system run froze at
+  the same code after the same trials, at the same trim code and with the
+  same delivered current to the printed digits as on 8 cores.
+
   The system bench now costs 1.31 CPU-minutes a simulated microsecond
   under CI's sharing, against 2.2 for commit 5184284. The benches that are still to
   come are budgeted on that figure and on the 64 CPU-minutes of headroom:

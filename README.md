@@ -148,21 +148,18 @@ merged fingers and CI time by block). `make census`
 prints ngspice's CPU time for every run of the last sign-off, summed by
 bench, and `make test` prints it after the sign-off.
 
-The CI time meets its wall-clock targets but not its CPU budget of 200
-CPU-minutes. The
-clean-clone CI run of commit 5184284 on 8 cores took 1773 s from its build
-to its end, and its census came to 222.1 CPU-minutes of ngspice, 157.2 of
-them in the 13 system runs, with the longest run 16.9 CPU-minutes (system,
-slow_cold, coil 1.1). The two runs before it, with the same benches,
-came to 201.4 and 199.3, and the same deck reads its CPU up to 15% apart
-from one run to the next with eight runs sharing the cores. The census by
-bench is in the design notes, section 2, and whole in doc/census.txt.
-A clean-clone run of the same commit restricted to two cores (taskset -c
-0,1, so two sign-off jobs) passed and printed 6218 s (104 minutes), inside
-CI's 120. Its census came to 200.2 CPU-minutes, 138.3 of them in the system
-runs, and its longest run to 15.02 (slow_cold, coil 1.1), both just above
-their budgets, with other work on the other six cores (design notes,
-section 2).
+The CI time meets its targets. The clean-clone CI run of commit b052b9a on
+8 cores took 1118 s from its build to its end, and its census came to
+135.9 CPU-minutes of ngspice, 94.0 of them in the 13 system runs, with the
+longest run 9.9 CPU-minutes (system, slow_cold, coil 1.1), against budgets
+of 35 minutes, 200 CPU-minutes and 15 CPU-minutes a system run. A
+clean-clone run of the same commit restricted to two cores (taskset -c 0,1,
+two sign-off jobs) passed and printed 4834 s (81 minutes), inside CI's 120,
+with a census of 154.5 CPU-minutes (system 108.7, longest run 11.7,
+fast_hot with the coil at 0.9). Up to six other single-thread simulations
+ran on the other six cores meanwhile, and its runs read 14% more CPU than
+those of the 8-core run. The census by bench is in the design notes,
+section 2, and whole in doc/census.txt.
 `make test` runs one sign-off job a core for each configuration
 (SIGNOFF_JOBS in the Makefile), because more jobs than cores read each
 run's CPU 20% to 30% higher.
