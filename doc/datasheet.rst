@@ -837,8 +837,9 @@ lists them. Each is printed by CI and none is waived.
        commit b052b9a) against 0.3 LSB. Most of it is the rectifying
        diode's channel charge while it conducts.
    * - Bank range row of the drawn bank
-     - Met at every corner (3.6 LSB at slow_cold to 5.3 LSB at fast_hot,
-       extracted bank and rectifier), but the bank bench carries the sense
+     - Met at every corner (2.5 LSB at fast_hot to 6.4 LSB at tt,
+       clean-clone CI run of commit b052b9a, extracted bank and rectifier),
+       but the bank bench carries the sense
        detector on rf, which is not drawn yet, and the row cannot pass
        until it is.
    * - Code map
