@@ -175,13 +175,14 @@ SIGNOFF OPEN means that everything that failed is listed in
 
 Planted faults are patches in tests/faults/ that the sign-off applies to a
 copy of the project, and each must be caught by the row that the table
-names.
+names. The catches named are from `signoff run signoff/zarect.toml --only
+faults` on commit 42f0d2c.
 
 | Fault | Kind | Planted | Caught by |
 |---|---|---|---|
 | search_direction | logic | the climb tests for the downward direction before it turns | logic_bench |
-| compare_latch_swap | circuit | the SR latch takes the StrongARM's outputs the wrong way round | compare_down |
-| bank_msb_weight | circuit, a figure of the model | the bank's most significant arm has eight units, in the schematic and the layout | model_code (13.8% at tt with the coil at 0.9, signoff sim on a patched copy) |
+| compare_latch_swap | circuit | the SR latch takes the StrongARM's outputs the wrong way round | compare_down, at every corner and level |
+| bank_msb_weight | circuit, a figure of the model | the bank's most significant arm has eight units, in the schematic and the layout | model_code, with the coil at 0.9 at every corner (down to 8.6% at slow_cold) |
 | bank_msb_half | layout | the schematic's most significant arm has eight units, the layout sixteen | LVS of zarect_bank |
 | rectifier_pump_quarter | layout | the pump capacitors are drawn at a quarter of their area | LVS of zarect_rectifier |
 
