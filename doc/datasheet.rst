@@ -854,9 +854,12 @@ lists them. Each is printed by CI and none is waived.
        current in reset. The clocked current between release and freeze,
        estimated at 1 to 2 uA against the rectifier's 1.22 uA at slow_cold,
        is not measured, so the storage capacitance that holds vstore above
-       the UVLO's fall threshold over the longest calibration (7.20 us,
-       slow_cold, coil 1.1) is not stated. Every bench holds vstore by a
-       source.
+       the UVLO's fall threshold over the longest calibration (6.90 us,
+       slow_cold, coil 1.1) is not stated. The front end alone already
+       draws 0.39 to 1.53 uA from vstore between release and freeze at
+       -18 dBm (system bench, clean-clone CI run of commit b59f4bc), which
+       needs up to 133 pF to stay within 77 mV of the release level. Every
+       bench holds vstore by a source.
    * - Device voltages (R38)
      - No bench prints the largest drain-gate and drain-source voltages of
        the bank's switches and the rectifier's diodes against the kit's

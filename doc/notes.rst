@@ -1560,6 +1560,19 @@ Release one clock early under d_cosim
   better low and with it high, and checks that the logic leaves reset two
   clk_g rises after rst_n. The wrapper before the fix fails both cases.
 
+Storage node falling during the calibration
+  The system bench now prints cal_iout_ua, the mean current into the load
+  from the release to the freeze. In the clean-clone CI run of commit
+  b59f4bc it is negative at -18 dBm at every corner and coil, -0.86 uA at
+  tt with the coil at 1.0 and -0.39 to -1.53 uA in the other runs, and
+  +12.5 uA at -10 dBm. With the replica on and the compare block clocked,
+  the front end takes more from vstore than the rectifier gives, before
+  the logic's own clocked current, which d_cosim does not draw. Held within
+  77 mV of the release level (the hysteresis less 20 mV), the storage must
+  then be at least 37 pF at tt and 133 pF at slow_cold with the coil at 1.1
+  (1.49 uA for 6.90 us), where the model assumes 100 pF. The storage
+  capacitance is stated once the logic's clocked current is measured.
+
 Census cases left out of the repository
   The census's known-answer cases are run folders whose logs end in .log,
   which .gitignore ignores, so the first clean-clone CI run of the census
