@@ -87,4 +87,6 @@ test merge-missing "a missing file fails" -body {
     merge::main [list [file join $cases absent.spice] [file join [temporaryDirectory] out.spice]]
 } -returnCodes error -match glob -result "couldn't open*"
 
+set failed $tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]
