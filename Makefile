@@ -16,7 +16,7 @@ FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*)
 MODEL        := model/zarect_model.sv rtl/zarect_search.sv
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all rtl layout merged flow flow-figures sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup model-bench \
+.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup model-bench \
         datasheet-sweep datasheet-model calibration-trace uvlo-trace datasheet-runs datasheet-figures clean
 
 all: rtl
@@ -79,6 +79,38 @@ $(FLOW_DONE): $(FLOW_SRC)
 flow-figures: flow
 	@FLOW_HOME=$(FLOW_HOME) tclsh tools/flow_figures.tcl $(FLOW_WORK)
 
+# ---------------------------------------------------------------- gate netlist
+# The routed netlist on the kit's cell SPICE with its routed wiring, and its
+# leakage equivalent in reset and frozen, summed from the cells' levels in an
+# Icarus run of the netlist flattened onto the Liberty's functions.
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/zarect_search/base
+CELL_SPICE   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CELL_LIB     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+GATES        := $(BUILD)/logic/zarect_search_gates.sp $(BUILD)/logic/zarect_search_leak.sp \
+                $(BUILD)/logic/zarect_search_frozen.sp $(BUILD)/logic/zarect_search_frozen_ic.sp
+
+gates: $(GATES)
+
+$(BUILD)/logic/zarect_search_gates.sp: $(FLOW_DONE) tools/gate_netlist.tcl
+	@mkdir -p $(@D)
+	tclsh tools/gate_netlist.tcl $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $(CELL_SPICE) $@
+
+$(BUILD)/logic/zarect_search_flat.v: $(FLOW_DONE)
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -p "read_liberty -ignore_miss_func $(CELL_LIB); read_verilog $(FLOW_RESULTS)/6_final.v; \
+	  hierarchy -top zarect_search; flatten; write_verilog -noattr $@" > $(BUILD)/logic/flat.log 2>&1 || \
+	  { cat $(BUILD)/logic/flat.log; exit 1; }
+
+$(BUILD)/logic/states.vcd: $(BUILD)/logic/zarect_search_flat.v tools/logic_states_tb.sv
+	$(IVERILOG) -o $(BUILD)/logic/states.vvp tools/logic_states_tb.sv $(BUILD)/logic/zarect_search_flat.v
+	vvp -n $(BUILD)/logic/states.vvp +vcd=$@ | tee $(BUILD)/logic/states.log
+	@grep -q 'frozen at code' $(BUILD)/logic/states.log || { rm -f $@; exit 1; }
+
+$(BUILD)/logic/zarect_search_leak.sp: $(BUILD)/logic/states.vcd tools/logic_leak.tcl tools/gate_netlist.tcl
+	tclsh tools/logic_leak.tcl $(FLOW_RESULTS)/6_final.v $(CELL_SPICE) $< $@ $(BUILD)/logic/zarect_search_frozen.sp
+
+$(BUILD)/logic/zarect_search_frozen.sp $(BUILD)/logic/zarect_search_frozen_ic.sp: $(BUILD)/logic/zarect_search_leak.sp
+
 # ---------------------------------------------------------------- layout
 layout: $(LAYOUTS)
 
@@ -112,6 +144,7 @@ test-measure: $(BUILD)/rtl/zarect_model.vvp
 	tclsh tests/flow_tests.tcl
 	tclsh tests/census_tests.tcl
 	tclsh tests/merge_tests.tcl
+	tclsh tests/gate_tests.tcl
 	tclsh tests/datasheet_tests.tcl
 
 # The logic bench of signoff/zarect.toml: the reset test in Icarus, whose
@@ -126,7 +159,7 @@ logic-figures: $(BUILD)/rtl/reset_tb.vvp $(BUILD)/rtl/model_tb.vvp
 # ---------------------------------------------------------------- simulation
 # The system bench at tt with the coil at nominal and -18 dBm, one run, with
 # the frozen code and the delivered current.
-sim: rtl layout merged
+sim: rtl layout merged gates
 	signoff sim signoff/zarect.toml system --corner tt --samples 0 --at coil=1.0 --at pav_dbm=-18 | \
 	  tee $(BUILD)/sim_system_tt.txt
 	@grep -E 'frozen_code|iout_ua' $(BUILD)/sim_system_tt.txt
@@ -144,7 +177,7 @@ uvlo-slow:
 # held at 0.1 V steps, at every corner and with the coil at 0.9 and 1.1 at
 # slow_cold. Five runs of about an hour of CPU each at trtol 1, too long for
 # CI, so the results are kept in the design notes.
-startup: rtl layout merged
+startup: rtl layout merged gates
 	@mkdir -p $(BUILD)
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/zarect.toml startup --corner $$corner --samples 0 --at coil=1.0 | grep '^startup'; \
@@ -152,16 +185,26 @@ startup: rtl layout merged
 	@signoff sim signoff/zarect.toml startup --corner slow_cold --samples 0 --at coil=0.9,1.1 | \
 	  grep '^startup' | tee -a $(BUILD)/startup.txt
 
+# The routed logic clocked through a climb at every corner, about 20
+# CPU-minutes a corner at one thread, too long for CI, so its results are
+# kept in the design notes and used by the model and the datasheet.
+logic-clocked: rtl gates
+	@mkdir -p $(BUILD)/records
+	@for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/zarect.toml logic_clocked --corner $$corner --samples 0 \
+	    --out $(BUILD)/records/clocked_$$corner | grep '^logic_clocked'; \
+	done | tee $(BUILD)/records/logic_clocked.txt
+
 # The whole front end at fixed codes from the expected peak minus 5 to plus 5,
 # coil 0.9, 1.0 and 1.1, every corner, and the compare error limit that
 # follows. Too long for CI, so its results are kept in the design notes.
-codemap: rtl layout merged
+codemap: rtl layout merged gates
 	@mkdir -p $(BUILD)
 	tclsh tools/codemap.tcl | tee $(BUILD)/codemap.txt
 
 # The model bench at every corner with the coil at nominal and -18 dBm: the
 # fit, the model's code and current, and the front end held at that code.
-model-bench: rtl layout merged $(BUILD)/rtl/zarect_model.vvp
+model-bench: rtl layout merged gates $(BUILD)/rtl/zarect_model.vvp
 	@mkdir -p $(BUILD)
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/zarect.toml model --corner $$corner --samples 0 --at coil=1.0 \
@@ -179,7 +222,7 @@ DATASHEET        := $(BUILD)/datasheet
 DATASHEET_POWERS := -22,-20,-18,-16,-14,-12,-10
 DATASHEET_JOBS   ?= 1
 
-datasheet-sweep: rtl layout merged
+datasheet-sweep: rtl layout merged gates
 	@mkdir -p $(DATASHEET)
 	signoff sim signoff/zarect.toml system -j $(DATASHEET_JOBS) --corner tt --samples 0 \
 	  --at coil=1.0 --at pav_dbm=$(DATASHEET_POWERS) --out $(DATASHEET)/power > $(DATASHEET)/power.txt 2>&1; \
@@ -188,7 +231,7 @@ datasheet-sweep: rtl layout merged
 	  --at coil=0.9,1.1 --at pav_dbm=-18 --out $(DATASHEET)/coil > $(DATASHEET)/coil.txt 2>&1; \
 	  status=$$?; cat $(DATASHEET)/coil.txt; echo "signoff sim exited with $$status"
 
-datasheet-model: rtl layout merged $(BUILD)/rtl/zarect_model.vvp
+datasheet-model: rtl layout merged gates $(BUILD)/rtl/zarect_model.vvp
 	@mkdir -p $(DATASHEET)
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/zarect.toml model -j $(DATASHEET_JOBS) --corner $$corner --samples 0 \
@@ -197,7 +240,7 @@ datasheet-model: rtl layout merged $(BUILD)/rtl/zarect_model.vvp
 	done
 
 # No row reads the trace benches, so any failure of theirs is a broken run.
-calibration-trace: rtl layout merged
+calibration-trace: rtl layout merged gates
 	@mkdir -p $(DATASHEET)
 	signoff sim signoff/zarect.toml calibration_trace --corner tt --samples 0 --at coil=0.9 \
 	  --at pav_dbm=-18 --out $(DATASHEET)/calibration > $(DATASHEET)/calibration.txt 2>&1 || \
@@ -224,7 +267,7 @@ datasheet-figures: layout $(BUILD)/rtl/zarect_model.vvp
 CORES        := $(shell nproc)
 SIGNOFF_JOBS ?= $(CORES)
 
-signoff: rtl layout merged
+signoff: rtl layout merged gates
 	@mkdir -p $(BUILD)/logs
 	@for config in $(CONFIGS); do \
 	  ( signoff run -j $(SIGNOFF_JOBS) $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1; \
@@ -242,7 +285,13 @@ pending:
 census:
 	@tclsh tools/census.tcl $(BUILD)/signoff
 
-test: rtl layout merged test-logic test-measure
+# The flow runs beside the layouts, because the logic benches need its routed
+# netlist before the sign-off starts.
+build-all:
+	@$(MAKE) --no-print-directory -j4 rtl layout merged gates
+
+test: build-all
+	@$(MAKE) --no-print-directory test-logic test-measure
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory census || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
