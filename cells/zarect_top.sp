@@ -2,6 +2,25 @@
 * zarect_top.sp    zarect front end, five blocks, clock gate and search
 * ----------------------------------------------------------------------------
 
+* ---------------------------------------------------------------- clock gate
+* NAND3 of clk, run and uvlo_ok. run changes on the falling edge of clk, while
+* clk is low, so the gated clock never glitches and stays high once frozen.
+* uvlo_ok holds clk_g high below the release, so the logic draws only its
+* leakage while the storage node charges or after a brown-out.
+* Below about 0.35 V the pull-ups are subthreshold and clk_g lagged a fast
+* vstore ramp, so the 1 V bench clock's kick made it cross half of vstore.
+* uvlo_ok therefore sits next to the output, which keeps the clock's channel
+* charge off clk_g while locked, and XCpre presets clk_g to vstore on a ramp.
+.subckt zarect_clock_gate clk run uvlo_ok clk_g vstore vss
+XMgn1   clk_g    uvlo_ok  gate_n1  vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ stack of three, 1.5x for the fall edge
+XMgn2   gate_n1  run      gate_n2  vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgn3   gate_n2  clk      vss      vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMgp1   clk_g    clk      vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMgp2   clk_g    run      vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMgp3   clk_g    uvlo_ok  vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XCpre   vstore   clk_g    cap_cmim  w=2.6u  l=2.6u  $ 10 fF, five times the node
+.ends zarect_clock_gate
+
 * zarect_core is the analog front end alone, with the logic's signals as
 * ports, so that the start-up and code map benches can drive them at
 * vstore's own level.
@@ -20,21 +39,7 @@ Xcompare  vsense  track  strobe  better  trim4 trim3 trim2 trim1 trim0
 +         trim_n4 trim_n3 trim_n2 trim_n1 trim_n0  vstore  vss  zarect_compare
 
 * ---------------------------------------------------------------- clock gate
-* NAND3 of clk, run and uvlo_ok. run changes on the falling edge of clk, while
-* clk is low, so the gated clock never glitches and stays high once frozen.
-* uvlo_ok holds clk_g high below the release, so the logic draws only its
-* leakage while the storage node charges or after a brown-out.
-* Below about 0.35 V the pull-ups are subthreshold and clk_g lagged a fast
-* vstore ramp, so the 1 V bench clock's kick made it cross half of vstore.
-* uvlo_ok therefore sits next to the output, which keeps the clock's channel
-* charge off clk_g while locked, and XCpre presets clk_g to vstore on a ramp.
-XMgn1   clk_g    uvlo_ok  gate_n1  vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ stack of three, 1.5x for the fall edge
-XMgn2   gate_n1  run      gate_n2  vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMgn3   gate_n2  clk      vss      vss     sg13_lv_nmos  w=1.5u l=0.13u ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMgp1   clk_g    clk      vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMgp2   clk_g    run      vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMgp3   clk_g    uvlo_ok  vstore   vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCpre   vstore   clk_g    cap_cmim  w=2.6u  l=2.6u  $ 10 fF, five times the node
+Xclock    clk  run  uvlo_ok  clk_g  vstore  vss                 zarect_clock_gate
 
 * ---------------------------------------------------------------- wire loads
 * Top-level wiring between the blocks, estimated from the floorplan until the
@@ -61,6 +66,11 @@ Cwire_trimn0  trim_n0 vss  2f
 Xcore     rf vstore vss clk vref ibias code4 code3 code2 code1 code0
 +         trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 +         sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
+
+* ---------------------------------------------------------------- logic leakage
+* d_cosim draws no current, so the routed logic's frozen leakage stands beside
+* it as its generated equivalent (build/logic/zarect_search_leak.sp).
+Xleak     vstore  vss  zarect_search_leak_frozen
 
 * ---------------------------------------------------------------- search logic
 * Bridges have no unknown band (in_low equal to in_high), because Icarus would

@@ -10,6 +10,7 @@ zarect calibration trace, the system bench with its waveforms kept
 
 .include cells/zarect_top.sp
 .include tb/bench_bias.sp
+.include build/logic/zarect_search_leak.sp
 
 .options klu
 

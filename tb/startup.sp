@@ -6,6 +6,7 @@ zarect start-up bench, net storage current with the logic in reset
 
 .include cells/zarect_top.sp
 .include tb/bench_bias.sp
+.include build/logic/zarect_search_leak.sp
 
 .param coil=1.0 pav_dbm=-18
 .param frf=915e6
@@ -35,8 +36,9 @@ Rhold   hold     vstore   10
 
 * ---------------------------------------------------------------- logic in reset
 * The reset state holds the start code 15, the trim search's first bit and
-* run at vstore's own level, and every other output low, each through the logic's output resistance. The
-* logic's own leakage is not in this figure.
+* run at vstore's own level, and every other output low, each through the
+* logic's output resistance. The logic's own leakage in reset is its
+* generated equivalent on vstore.
 Rcode4  code4    0        1k
 Rcode3  vstore   code3    1k
 Rcode2  vstore   code2    1k
@@ -56,6 +58,7 @@ Rrun    vstore   run      1k
 Rsense  sense_en 0        1k
 Rtrack  track    0        1k
 Rstrobe strobe   0        1k
+Xleak   vstore   0        zarect_search_leak_reset
 
 * ---------------------------------------------------------------- bench clock, reference, bias
 Vclk    clk_src  0        pulse(0 1.0 50n 2n 2n 48.15n 100.3n)

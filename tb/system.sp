@@ -6,6 +6,7 @@ zarect system bench, release, search and delivered current
 
 .include cells/zarect_top.sp
 .include tb/bench_bias.sp
+.include build/logic/zarect_search_leak.sp
 
 * KLU factors the matrix in half the time of the default solver and gives
 * the same steps; the bench runs no .noise, which KLU breaks.

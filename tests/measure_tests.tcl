@@ -30,13 +30,33 @@ set expected {
     }
     system_measure_nofreeze  {}
     system_measure_norelease {}
-    idle_measure_freeze {
-        istore_na 85 0.2  freeze_us 2.401 0.2  clkg_locked_rises 10 0.2
+    idle_measure_frozen {
+        istore_na 86.642 0.2  settle_pct -1.8948 2  logic_na 40 0.2
+        frozen_code 15 0  frozen_trim 1 0
     }
-    idle_measure_nofreeze {}
-    idle_measure_ramp {
-        istore_na 85 0.2  clkg_locked_rises 0 0
+    idle_measure_running {}
+    idle_measure_drifting {}
+    powerup_measure_locked {
+        clkg_locked_rises 10 0  release_us 1.001 0.2
     }
+    powerup_measure_ramp {
+        clkg_locked_rises 0 0  release_us 1.001 0.2
+    }
+    powerup_measure_norelease {}
+    logic_leak_measure_known {
+        reset_na 40 0.2  frozen_na 43 0.2  equiv_reset_na 32 0.2  equiv_frozen_na 45 0.2
+        reset_error_pct -20 0.5  frozen_error_pct 4.651 1  frozen_code 15 0  frozen_trim 1 0
+    }
+    logic_leak_measure_state {
+        reset_error_pct -20 0.5  frozen_code 17 0
+    }
+    logic_leak_measure_norun {
+        frozen_error_pct 4.651 1
+    }
+    logic_clocked_measure_known {
+        clocked_ua 12.0 0.5  cal_us 3.175 0.2  clocks 32 0  clock_pc 1.1906 0.5
+    }
+    logic_clocked_measure_nofreeze {}
     rectifier_measure_rc {
         rp_kohm 20 1  cp_ff 60 1  q_rect 6.899 1.5  iout_ua 2 0.2
     }
@@ -111,7 +131,12 @@ set expected {
 set absent {
     system_measure_nofreeze  {iout_ua cal_us cal_iout_ua frozen_code start_error_mv clkg_locked_rises}
     system_measure_norelease {iout_ua cal_us cal_iout_ua frozen_code start_error_mv clkg_locked_rises}
-    idle_measure_nofreeze    {istore_na clkg_locked_rises}
+    idle_measure_running     {istore_na logic_na settle_pct}
+    idle_measure_drifting    {istore_na logic_na settle_pct}
+    powerup_measure_norelease {clkg_locked_rises release_us}
+    logic_leak_measure_state {frozen_error_pct}
+    logic_leak_measure_norun {reset_error_pct}
+    logic_clocked_measure_nofreeze {clocked_ua clock_pc clocks cal_us}
     bank_measure_nodrain     {c_code0_ff lsb_ff off_q_min range_margin_lsb low_margin_lsb}
     bank_step_measure_nocurrent {settle_error_lsb c_early_ff c_late_ff}
     startup_measure_norf     {net_na worst_vstore_v}

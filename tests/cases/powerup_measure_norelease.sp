@@ -1,27 +1,23 @@
-idle measurement case, no freeze
+power-up measurement case, uvlo_ok never rising
 
 * ----------------------------------------------------------------------------
-* idle_measure_nofreeze.sp    run never falls
+* powerup_measure_norelease.sp    no release, so no figure
 * ----------------------------------------------------------------------------
 
-.param tstop=5u
+.param tstop=1.6u
 .csparam tstop_c={tstop}
 
 * ---------------------------------------------------------------- stand-in front end
-* 85 nA standing draw, with a 2 uA burst at the freeze that the average must
-* leave out.
 .subckt fake_top vstore vss
-Vuvlo    uvlo_ok  vss  pwl(0 0 1.0u 0 1.002u 1.0)
-Vrun     run      vss  pwl(0 0 10n 0 12n 1.0)
+Vuvlo    uvlo_ok  vss  0
 Vclkg    clk_g    vss  pulse(0 1.0 50n 2n 2n 48n 100n)
 Idraw    vstore   vss  85n
-Iburst   vstore   vss  pwl(0 0 2.4u 0 2.41u 2u 2.6u 2u 2.61u 0)
 .ends fake_top
 
 Vstore  supply   0        1.0
 Rstore  supply   vstore   10
 Xdut    vstore   0        fake_top
 
-.include ../../tb/idle_measure.sp
+.include ../../tb/powerup_measure.sp
 
 .end

@@ -1,27 +1,24 @@
-idle measurement case, freeze at 2.4 us and 85 nA drawn
+power-up measurement case, ten clk_g edges before the release at 1 us
 
 * ----------------------------------------------------------------------------
-* idle_measure_freeze.sp    known freeze and storage draw
+* powerup_measure_locked.sp    known locked edges and release
 * ----------------------------------------------------------------------------
 
-.param tstop=12u
+.param tstop=1.6u
 .csparam tstop_c={tstop}
 
 * ---------------------------------------------------------------- stand-in front end
-* 85 nA standing draw, with a 2 uA burst at the freeze that the average must
-* leave out. clk_g rises ten times before uvlo_ok does.
+* clk_g rises ten times before uvlo_ok does, once vstore is above 0.2 V.
 .subckt fake_top vstore vss
 Vuvlo    uvlo_ok  vss  pwl(0 0 1.0u 0 1.002u 1.0)
-Vrun     run      vss  pwl(0 0 10n 0 12n 1.0 2.400u 1.0 2.402u 0)
 Vclkg    clk_g    vss  pulse(0 1.0 50n 2n 2n 48n 100n)
 Idraw    vstore   vss  85n
-Iburst   vstore   vss  pwl(0 0 2.4u 0 2.41u 2u 2.6u 2u 2.61u 0)
 .ends fake_top
 
 Vstore  supply   0        1.0
 Rstore  supply   vstore   10
 Xdut    vstore   0        fake_top
 
-.include ../../tb/idle_measure.sp
+.include ../../tb/powerup_measure.sp
 
 .end
