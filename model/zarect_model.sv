@@ -6,16 +6,17 @@
 package zarect_model_pkg;
 
   // --------------------------------------------------------------- constants
-  localparam real BOLTZMANN  = 1.380649e-23;
-  localparam real CHARGE     = 1.602176634e-19;
-  localparam real PI         = 3.14159265358979;
-  localparam real FREQUENCY  = 915.0e6;
-  localparam real OMEGA      = 2.0 * PI * FREQUENCY;
-  localparam real SOURCE_OHM = 50.0;
-  localparam real RELEASE_V  = 0.90;
-  localparam int  CODES      = 32;
-  localparam int  BITS       = 5;
-  localparam int  MAX_DIODES = 16;
+  localparam real BOLTZMANN      = 1.380649e-23;
+  localparam real CHARGE         = 1.602176634e-19;
+  localparam real PI             = 3.14159265358979;
+  localparam real FREQUENCY      = 915.0e6;
+  localparam real OMEGA          = 2.0 * PI * FREQUENCY;
+  localparam real SOURCE_OHM     = 50.0;
+  localparam real RELEASE_V      = 0.90;
+  localparam real FALL_MARGIN_MV = 20.0;
+  localparam int  CODES          = 32;
+  localparam int  BITS           = 5;
+  localparam int  MAX_DIODES     = 16;
 
   // --------------------------------------------------------------- parameters
   real temp_c;
@@ -46,6 +47,8 @@ package zarect_model_pkg;
   real trim_step_mv;
   real store_pf;
   real draw_na;
+  real logic_na;
+  real hyst_mv;
   real sense_scale;
   real bleed_kohm;
   real switch_vth_v;
@@ -74,6 +77,8 @@ package zarect_model_pkg;
   //   trim_step_mv   compare trim step per code
   //   store_pf       storage capacitance charged from zero
   //   draw_na        UVLO and bias draw from vstore
+  //   logic_na       logic's mean supply current between release and freeze
+  //   hyst_mv        UVLO hysteresis, the falling threshold below RELEASE_V
   //   sense_scale    replica diodes' width over the rectifier diode's
   //   bleed_kohm     replica bleed with its switch
   //   switch_vth_v   bank switch threshold, with switch_n its slope factor
@@ -159,6 +164,8 @@ package zarect_model_pkg;
     trim_step_mv = positive("trim_step_mv");
     store_pf     = positive("store_pf");
     draw_na      = value_of("draw_na");
+    logic_na     = value_of("logic_na");
+    hyst_mv      = value_of("hyst_mv");
     sense_scale  = positive("sense_scale");
     bleed_kohm   = positive("bleed_kohm");
     switch_vth_v = value_of("switch_vth_v");
@@ -169,6 +176,9 @@ package zarect_model_pkg;
     end
 
     if (temp_c <= -273.15) $fatal(1, "zarect_model: temp_c %g is below absolute zero", temp_c);
+    if (!(hyst_mv > FALL_MARGIN_MV))
+      $fatal(1, "zarect_model: hyst_mv must be above the %.0f mV margin that cal_store_pf keeps over the falling threshold in %s, not %g",
+             FALL_MARGIN_MV, path, hyst_mv);
     if (stages != value_of("stages"))
       $fatal(1, "zarect_model: stages must be a whole number in %s", path);
     if (2 * stages > MAX_DIODES)
@@ -541,6 +551,14 @@ package zarect_model_pkg;
     return 1.0e9 * chain_current(va, v) - draw_na;
   endfunction
 
+  // Net current into vstore at level v between release and freeze: the
+  // search's code at vstore's own level with the replica on, and the logic
+  // clocked.
+  function automatic real search_current_na(input int code, input real v);
+    real va = rf_amplitude(code, v, v, 1'b1);
+    return 1.0e9 * chain_current(va, v) - draw_na - logic_na;
+  endfunction
+
 endpackage
 
 // ------------------------------------------------------------------ compare path
@@ -588,6 +606,7 @@ module zarect_model;
   localparam real        PERIOD       = 100.0;
   localparam real        FREEZE_LIMIT = 40000.0;
   localparam real        CHARGE_STEP  = 0.005;
+  localparam real        STORE_STEP   = 10.0;
   localparam real        FORCED_MV    = 2.5;
 
   logic [4:0] code;
@@ -663,6 +682,37 @@ module zarect_model;
     cal_us = (freeze_time - release_time) / 1000.0;
   endtask
 
+  // --------------------------------------------------------------- storage node
+  // vstore on store_pf from RELEASE_V at the release, each step taken at the
+  // code and level of its start and the last one ending at the freeze. The
+  // level is a figure of the trajectory and is not fed back, so the climb
+  // still decides on the sense levels at vstore_v.
+  bit  store_traced = 1'b0;
+  real store_v;
+  real store_min_v;
+
+  task automatic trace_store();
+    real net_na;
+    real step_start;
+    store_v     = RELEASE_V;
+    store_min_v = RELEASE_V;
+    while (run === 1'b1) begin
+      net_na     = search_current_na(code, store_v);
+      step_start = $realtime;
+      fork
+        #(STORE_STEP);
+        @(negedge run);
+      join_any
+      disable fork;
+
+      // nA ns over pF is uV
+      store_v = store_v + 1.0e-6 * net_na * ($realtime - step_start) / store_pf;
+      if (store_v < store_min_v) store_min_v = store_v;
+    end
+  endtask
+
+  always @(posedge rst_n) if (store_traced) trace_store();
+
   // --------------------------------------------------------------- run
   initial begin
     string path;
@@ -681,6 +731,10 @@ module zarect_model;
     real   min_na;
     real   min_v;
     real   stall_v;
+    real   fall_v;
+    real   droop_mv;
+    real   margin_mv;
+    real   sized_pf;
 
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "zarect_model: no parameter file, run with +params=FILE");
@@ -734,8 +788,10 @@ module zarect_model;
       $display("  code %2d  va %6.1f mV  vsense %6.2f mV  iout %7.3f uA", k,
                1.0e3 * va_frozen[k], vsense_code[k], iout_code[k]);
 
-    // climb
+    // climb, with the storage node traced
+    store_traced = 1'b1;
     climb(frozen_code, cal_us);
+    store_traced = 1'b0;
     trials = strobes - 5;
 
     // climbs with the compare error forced after the trim
@@ -760,6 +816,13 @@ module zarect_model;
         else time_us = time_us + 1.0e6 * store_pf * 1.0e-12 * CHARGE_STEP / (net_na * 1.0e-9);
       end
     end
+
+    // storage node over the climb
+    fall_v    = RELEASE_V - 1.0e-3 * hyst_mv;
+    droop_mv  = 1.0e3 * (RELEASE_V - store_min_v);
+    margin_mv = 1.0e3 * (store_min_v - fall_v);
+    // The droop goes as 1 / store_pf while the net current barely depends on the level.
+    sized_pf  = store_pf * droop_mv / (hyst_mv - FALL_MARGIN_MV);
 
     // figures
     $display("code = %0d", frozen_code);
@@ -790,6 +853,10 @@ module zarect_model;
       $display("vstore stalls at %.3f V from zero, where the net current is not positive, so release is never reached",
                stall_v);
     end
+    $display("cal_min_v = %.4f", store_min_v);
+    $display("cal_droop_mv = %.2f", droop_mv);
+    $display("cal_margin_mv = %.2f", margin_mv);
+    $display("cal_store_pf = %.1f", sized_pf);
     $finish(0);
   end
 

@@ -33,6 +33,23 @@ proc variant {name text} {
 
 set tt [read_text [file join $cases model_tt.params]]
 
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return ""
+    }
+    return $value
+}
+
+# The tt set at -60 dBm, where the chain carries picoamperes against the
+# draw's and the logic's microamperes, so vstore falls at their constant
+# rate. 1 nF keeps the node near its release level at twice the logic.
+proc starved {name logic_na} {
+    global tt
+    set text [regsub -line {^pav_dbm .*$} $tt {pav_dbm -60}]
+    set text [regsub -line {^store_pf .*$} $text {store_pf 1000}]
+    variant $name [regsub -line {^logic_na .*$} $text "logic_na $logic_na"]
+}
+
 source [file join $root model fit.tcl]
 
 # the typed-in diodes and drives of the tt set, in chain order
@@ -129,6 +146,57 @@ test model-forced {the forced climbs print their codes and the loss} -body {
         [regexp -line {^forced_minus_code = \d+$} $output] \
         [regexp -line {^forced_loss_pct = -?[0-9.]+$} $output]
 } -result {0 1 1 1}
+
+# ---------------------------------------------------------------- storage node
+test model-droop-figures {the tt set prints the storage node over the climb} -body {
+    lassign [run_model [file join $cases model_tt.params]] status output
+    set droop [figure $output cal_droop_mv]
+    list $status \
+        [regexp -line {^cal_min_v = \d\.\d{4}$} $output] \
+        [expr {abs([figure $output cal_min_v] - (0.9 - 1e-3 * $droop)) < 1e-4}] \
+        [expr {abs([figure $output cal_margin_mv] - (97.2 - $droop)) < 0.02}] \
+        [expr {abs([figure $output cal_store_pf] - 100.0 * $droop / 77.2) < 0.1}]
+} -result {0 1 1 1 1}
+
+# nA us over pF is mV
+test model-droop-known {with nothing delivered vstore falls by the draw and the logic over cal_us} -body {
+    lassign [run_model [starved model_starved.params 14714]] status output
+    set expected [expr {(40 + 14714) * [figure $output cal_us] / 1000.0}]
+    list $status [expr {abs([figure $output cal_droop_mv] / $expected - 1.0) < 0.01}]
+} -result {0 1}
+
+test model-droop-logic {twice the logic current gives about twice the droop} -body {
+    lassign [run_model [starved model_starved.params 14714]] single_status single
+    lassign [run_model [starved model_doubled.params 29428]] double_status double
+    set single [figure $single cal_droop_mv]
+    set double [figure $double cal_droop_mv]
+    list $single_status $double_status \
+        [expr {abs($double / $single - 2.0) < 0.1}] \
+        [expr {abs($single / $double - 0.5) < 0.025}]
+} -result {0 0 1 1}
+
+test model-missing-logic {a set without logic_na stops the model} -body {
+    set path [variant model_no_logic.params [regsub -line {^logic_na .*$} $tt {}]]
+    lassign [run_model $path] status output
+    list $status [string match {*gives no value for logic_na*} $output]
+} -result {1 1}
+
+test model-missing-hysteresis {a set without hyst_mv stops the model} -body {
+    set path [variant model_no_hyst.params [regsub -line {^hyst_mv .*$} $tt {}]]
+    lassign [run_model $path] status output
+    list $status [string match {*gives no value for hyst_mv*} $output]
+} -result {1 1}
+
+test model-hysteresis-margin {a hysteresis of 20 mV or less stops the model} -body {
+    set results {}
+    foreach hysteresis {20 12.5} {
+        set path [variant model_hyst.params [regsub -line {^hyst_mv .*$} $tt "hyst_mv $hysteresis"]]
+        lassign [run_model $path] status output
+        lappend results $status \
+            [string match "*hyst_mv must be above the 20 mV margin*, not $hysteresis\n*" $output]
+    }
+    set results
+} -result {1 1 1 1}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

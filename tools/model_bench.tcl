@@ -467,7 +467,8 @@ proc bench::run_model {params {mode full}} {
     }
     set names [expr {$mode eq "full"
                      ? {code code_pct iout_ua best_code va_mv forced_plus_code forced_plus_pct
-                        forced_minus_code forced_minus_pct forced_loss_pct}
+                        forced_minus_code forced_minus_pct forced_loss_pct cal_min_v cal_droop_mv
+                        cal_margin_mv cal_store_pf}
                      : {code va_mv iout_ua}}]
     foreach name $names {
         if {![dict exists $figures $name]} {
@@ -606,8 +607,8 @@ if {[dict get $model code] != [dict get $point code]} {
 
 # ---------------------------------------------------------------- figures
 # The diode, drive and bank figures are fitted from the blocks' transistors,
-# and the store levels, the code, current and release figures are the
-# model's own.
+# and the store levels, the code, current, release and droop figures are
+# the model's own.
 puts "fitted from the blocks: [bench::views]"
 set k 0
 foreach diode $diodes drive $drives {
@@ -637,6 +638,11 @@ if {[dict exists $model release_us]} {
 } else {
     puts "stall_v = [dict get $model stall_v]"
     puts "the model's vstore stalls at [dict get $model stall_v] V from zero and never releases"
+}
+
+# storage node over the first climb
+foreach name {cal_min_v cal_droop_mv cal_margin_mv cal_store_pf} {
+    puts "$name = [dict get $model $name]"
 }
 
 # ---------------------------------------------------------------- against the transistors
