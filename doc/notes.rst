@@ -1592,6 +1592,53 @@ Diode fit from the whole rectifier chain
   other five holding no voltage, and the six currents are combined by
   their geometric mean at each voltage.
 
+Clocked logic stopped on the time step
+  The routed logic clocked from its release stopped on "timestep too
+  small" at a clock edge between 0.03 us and 1.4 us after the release in
+  every first run. Fed through the bench's usual 10 ohm, ngspice named the
+  supply node, with Gear or the trapezoidal rule, at reltol 1e-4 or 1e-3,
+  and with 10 pF, 100 pF or 1 nF on the node. From ideal sources it named
+  a logic net, the clock or the clock gate's stack instead. Held in reset
+  with its clock tree running, the same netlist ran through. The bench now
+  feeds the netlist and the clock gate from ideal sources and integrates
+  with the trapezoidal rule at trtol 1, reltol 1e-4 and a 1 ns step limit,
+  which ran at every corner. At reltol 1e-3 and a 5 ns limit the tt and
+  slow_cold runs went through and read tt 0.14% above the reference, but
+  fast_hot stopped at 1.40 us; with abstol 1e-8 and vntol 1e-4 added,
+  fast_hot went through and tt stopped at 1.05 us.
+
+Leakage equivalent of off devices alone
+  The first equivalent summed only the off devices with the supply across
+  them and the stacks, and read 33% low at tt (28.3 nA against 42.3 nA in
+  reset, 29.3 nA against 43.1 nA frozen). The gate oxide of every on
+  device whose gate sees the supply leaks about as much: an inverter with
+  its input low draws 24.8 pA, of which its off nMOS alone draws 15.4 pA.
+  The equivalent now carries those on devices as well.
+
+Equivalent with every leak path
+  With every leak path of every cell (68 devices, stacks included), a tt
+  system run took 312 s against 226 s without it, side by side. Four kinds
+  at two lengths carry about 98% of the leakage at every corner, so the
+  equivalent keeps only those, eight devices. Side by side the tt system
+  run then took 242.9 s against 240.9 s, and the leak bench holds the
+  compact form within 2.2% of the netlist at every corner.
+
+Frozen state lost in gmin stepping
+  The idle bench's first operating point started the routed logic from
+  node sets of its frozen state. Plain Newton failed, gmin stepping dropped
+  the node sets, and the logic settled with its release flip-flops cleared
+  (code 15, trim code 16, run high). The logic now starts from initial
+  conditions of the same state in a short static transient, and plain
+  Newton given 1000 iterations settles its operating point in 40 s, where
+  gmin stepping took 122 s to the same draw.
+
+Compare latch balanced at the idle operating point
+  Started from the operating point, the compare block's SR latch settled
+  with both sides at 0.54 V and drew 12.7 uA through its gates, so the
+  frozen draw read 12.8 uA. A latch holds its last decision, which in a
+  climb with no RF is "not better", and the idle deck now starts it there
+  by an initial condition. The draw is then 98 nA.
+
 3. Revision 2 records
 =====================
 
