@@ -72,7 +72,7 @@ flow: $(FLOW_DONE)
 $(FLOW_DONE): $(FLOW_SRC)
 	@rm -rf $(FLOW_WORK)
 	@mkdir -p $(FLOW_WORK)
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
 	  ZARECT_ROOT=$(CURDIR) NUM_CORES=1 > $(FLOW_WORK)/flow.log 2>&1 || \
 	  { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
 
@@ -286,7 +286,8 @@ census:
 	@tclsh tools/census.tcl $(BUILD)/signoff
 
 # The flow runs beside the layouts, because the logic benches need its routed
-# netlist before the sign-off starts.
+# netlist before the sign-off starts. The stock flow's own steps race when
+# made in parallel, so it is made with one job.
 build-all:
 	@$(MAKE) --no-print-directory -j4 rtl layout merged gates
 
