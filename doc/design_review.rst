@@ -418,7 +418,12 @@ figure from the runs named. Those whose test does not exist yet stand in
      - The idle bench runs the gate netlist, and the system and startup
        benches carry a generated leakage equivalent, held within 25% of
        the netlist at every corner.
-     - Not built yet: ``idle_gate_netlist`` in ``signoff/pending``.
+     - The idle bench runs the routed netlist on the kit's cell SPICE,
+       frozen, and the system and startup benches carry its generated
+       equivalent of eight devices. logic_leak_reset and logic_leak_frozen
+       hold the equivalent against the netlist at every corner: -2.2% to
+       -0.25% (logic_leak, signoff sim runs of this revision, section 3 of
+       the design notes). Met.
    * - R34
      - high
      - Between release and freeze the clocked logic draws an estimated 1
@@ -428,7 +433,14 @@ figure from the runs named. Those whose test does not exist yet stand in
      - The logic's clocked current measured from its gate netlist at
        every corner, and the storage capacitance that holds vstore above
        the fall threshold stated.
-     - Not built yet: ``logic_clocked_current`` in ``signoff/pending``.
+     - make logic-clocked, recorded at every corner (section 3 of the
+       design notes): 14.7 uA at tt, 10.9 uA at slow_cold and 22.5 uA at
+       fast_hot from release to freeze at vctl, far above the estimate.
+       The datasheet states the storage capacitance from these figures and
+       the system bench's cal_iout_ua, and the model's charging step
+       carries the current through the calibration. The calibration on
+       the capacitor itself is not run: ``calibration_storage`` in
+       ``signoff/pending``.
    * - R35
      - high
      - The budget does not close on its own figures: 13 system runs of
@@ -474,3 +486,81 @@ figure from the runs named. Those whose test does not exist yet stand in
        and drain-source voltages of the bank's switches and the
        rectifier's diodes against the kit's stated maximum. Not built
        yet: ``device_voltages`` in ``signoff/pending``.
+
+   * - R39
+     - high
+     - Between release and freeze the front end draws more from vstore
+       than it gives (-0.86 uA at tt, -0.39 to -1.53 uA elsewhere, before
+       the logic), the compare block 1.445 uA of it, and on a patch the
+       storage capacitor alone carries the calibration.
+     - The compare's charge a decision budgeted, with at most 0.5 uA mean
+       draw at tt, and a bench that runs the calibration on the stated
+       capacitor.
+     - Not built yet: ``compare_charge`` and ``calibration_storage`` in
+       ``signoff/pending``.
+   * - R40
+     - high
+     - model_error's transistor side is read 0.72 us after a cold start,
+       while the stores still charge, so the pending -17 nA at slow_cold
+       and -20 dBm is an unsettled bench.
+     - Every front-end run behind model_error reaches its settled figure
+       inside the CPU budget and says how close it is.
+     - Not built yet: ``zarect:spec:model_error`` in ``signoff/pending``.
+   * - R41
+     - high
+     - A falling vstore lowers vsense at a fixed code, so each trial, and
+       more so each reversal, is biased towards "not better".
+     - The code map prints d(vsense)/d(vstore), which enters the error
+       limit and the model's search, and the storage is sized by droop
+       rate too, or the logic tracks again before a reversal.
+     - Not built yet: ``codemap`` and ``calibration_storage`` in
+       ``signoff/pending``.
+   * - R42
+     - high
+     - Every calibration on a patch runs at 0.79 to 0.94 V, while the
+       compare rows run at 0.78, 1.0 and 1.3 V by corner, so 70 C at 0.8 V
+       is never judged.
+     - The compare path judged at vstore 0.80 and 0.94 V at every corner,
+       with the trim covering 4 sigma of the offset there.
+     - Not built yet: ``compare_supply`` in ``signoff/pending``.
+   * - R43
+     - medium
+     - The 0.5 uA target is 0.2 pC a decision, of which the boost takes
+       0.12 pC, and the cheap cuts each break another limit.
+     - The compare's charge budgeted item by item under its constraints,
+       the rest given to the storage capacitance.
+     - Not built yet: ``compare_charge`` in ``signoff/pending``.
+   * - R44
+     - medium
+     - A limit on the drift between the halves of one window does not
+       bound what is left to settle.
+     - Three windows a time constant apart and an extrapolation to the
+       settled figure, with known-answer cases.
+     - The idle bench's settled draw uses the extrapolation on three
+       samples, with a known-answer case and a drift that fits no settling
+       curve, which must give no figure. The model_error runs do not yet:
+       ``zarect:spec:model_error`` in ``signoff/pending``.
+   * - R45
+     - medium
+     - The new runs do not fit the CPU budget as planned.
+     - Every new run enters the census before it lands.
+     - The census of this revision's CI run in section 2 of the design
+       notes, with the logic benches' runs.
+   * - R46
+     - high
+     - On two cores of a busy host the census read 60% above the quiet
+       8-core run, six minutes inside CI's 120.
+     - The quiet 8-core census at most 150 CPU-minutes, every added run
+       paid for by a cut elsewhere.
+     - The census printed by every CI run (section 2 of the design notes).
+       The idle bench's operating point cut 76 s of the 161 s that the
+       logic benches add.
+   * - R47
+     - high
+     - The start state cannot be fixed by gate drive alone: the reset code
+       barely matters at low vstore, while an ideal lossless 90 fF in
+       place of the bank starts every coil.
+     - The bank at the reset code specified as a lossless capacitor near
+       90 fF from vstore 0.1 V, and its C and Q measured at low vstore
+       first.
+     - Not built yet: ``startup`` in ``signoff/pending``.
