@@ -185,15 +185,20 @@ startup: rtl layout merged gates
 	@signoff sim signoff/zarect.toml startup --corner slow_cold --samples 0 --at coil=0.9,1.1 | \
 	  grep '^startup' | tee -a $(BUILD)/startup.txt
 
-# The routed logic clocked through a climb at every corner, about 20
+# The routed logic clocked through a climb at every corner, about 30
 # CPU-minutes a corner at one thread, too long for CI, so its results are
-# kept in the design notes and used by the model and the datasheet.
+# kept in the design notes and used by the model and the datasheet. The
+# three corners run side by side, each into its own folder.
 logic-clocked: rtl gates
 	@mkdir -p $(BUILD)/records
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/zarect.toml logic_clocked --corner $$corner --samples 0 \
-	    --out $(BUILD)/records/clocked_$$corner | grep '^logic_clocked'; \
-	done | tee $(BUILD)/records/logic_clocked.txt
+	    --out $(BUILD)/records/clocked_$$corner > $(BUILD)/records/clocked_$$corner.txt 2>&1 & \
+	done; wait
+	@cat $(BUILD)/records/clocked_tt.txt $(BUILD)/records/clocked_slow_cold.txt \
+	  $(BUILD)/records/clocked_fast_hot.txt | grep '^logic_clocked' | tee $(BUILD)/records/logic_clocked.txt
+	@test $$(grep -c 'clocked_ua=' $(BUILD)/records/logic_clocked.txt) = 3 || \
+	  { echo "logic-clocked: a corner gave no clocked current"; exit 1; }
 
 # The whole front end at fixed codes from the expected peak minus 5 to plus 5,
 # coil 0.9, 1.0 and 1.1, every corner, and the compare error limit that

@@ -213,23 +213,23 @@ test leak-canonical-up "the same stack written from vss up reads alike" -body {
 
 # ---------------------------------------------------------------- VCD
 test leak-vcd-reset "the dut's levels at the reset mark, bit by bit" -body {
-    levels [dict get [leak::vcd [text states.vcd] {reset_mark frozen_mark}] reset_mark]
+    levels [dict get [leak::vcd [text states.vcd.txt] {reset_mark frozen_mark}] reset_mark]
 } -result {held[0]=1 rst_n=0 step[0]=1 step[1]=0 step[2]=0}
 
 test leak-vcd-frozen "the dut's levels at the frozen mark, bit by bit" -body {
-    levels [dict get [leak::vcd [text states.vcd] {reset_mark frozen_mark}] frozen_mark]
+    levels [dict get [leak::vcd [text states.vcd.txt] {reset_mark frozen_mark}] frozen_mark]
 } -result {held[0]=0 rst_n=1 step[0]=0 step[1]=1 step[2]=1}
 
 test leak-vcd-no-rise "a mark that never rises fails" -body {
-    leak::vcd [text states_norise.vcd] {reset_mark frozen_mark}
+    leak::vcd [text states_norise.vcd.txt] {reset_mark frozen_mark}
 } -returnCodes error -result "mark frozen_mark never rises in the VCD"
 
 test leak-vcd-twice "a mark that rises twice fails" -body {
-    leak::vcd [text states_twice.vcd] {reset_mark frozen_mark}
+    leak::vcd [text states_twice.vcd.txt] {reset_mark frozen_mark}
 } -returnCodes error -result "mark reset_mark rises twice"
 
 test leak-vcd-garbled "a value line that does not parse fails" -body {
-    leak::vcd [text states_garbled.vcd] {reset_mark frozen_mark}
+    leak::vcd [text states_garbled.vcd.txt] {reset_mark frozen_mark}
 } -returnCodes error -result "unparsed VCD line: b120 '"
 
 # ---------------------------------------------------------------- writer
