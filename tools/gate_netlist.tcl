@@ -8,6 +8,8 @@
 # the kit's cell SPICE, with each net's routed capacitance from the SPEF as
 # one capacitor to vss. The cells' supplies are vstore and vss.
 
+source [file join [file dirname [info script]] merge_fingers.tcl]
+
 namespace eval gates {}
 
 # ---------------------------------------------------------------- names
@@ -149,19 +151,11 @@ proc gates::cells {text} {
       if {![regexp {^(\w+)=(\S+)$} $word -> key value]} {
         error "unparsed parameter '$word' in $cell"
       }
-      dict set params [string tolower $key] [gates::value $value]
+      dict set params [string tolower $key] [merge::value $value]
     }
     lappend devices [list $device $d $g $s $b $model $params]
   }
   return $cells
-}
-
-proc gates::value {text} {
-  set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1}
-  if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)$} $text -> number unit]} {
-    error "not a number: $text"
-  }
-  return [expr {$number * [dict get $scale [string tolower $unit]]}]
 }
 
 # ---------------------------------------------------------------- ports

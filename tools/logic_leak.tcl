@@ -2,14 +2,14 @@
 # logic_leak.tcl    leakage equivalent of the routed search logic
 # ----------------------------------------------------------------------------
 #
-# tclsh tools/logic_leak.tcl NETLIST.v CELLS.spice STATES.vcd OUT.sp
+# tclsh tools/logic_leak.tcl NETLIST.v CELLS.spice STATES.vcd OUT.sp NODESET.sp
 #
 # Every cell of the routed netlist is solved at switch level from its pin
-# levels at the two marked instants of STATES.vcd (in reset, and frozen).
-# An off device with one side high and the other low leaks alone. Off
-# devices that meet at a floating node leak as a stack. Each distinct leak
-# path is written once, with m copies, its gates tied off and its bulk on
-# the cell's own supply, as zarect_search_leak_reset and _frozen.
+# levels at the two marked instants of STATES.vcd (in reset, and frozen),
+# and its biased devices are summed by kind into zarect_search_leak_reset
+# and _frozen. The frozen state is also written as node sets (NODESET.sp)
+# and as initial conditions (beside it, _ic.sp) for the benches that start
+# the netlist frozen.
 
 source [file join [file dirname [info script]] gate_netlist.tcl]
 
@@ -223,11 +223,8 @@ proc leak::solve {cell devices known} {
     set held 1
     foreach node $free {
       # a guessed node must also be driven by the devices it turns on
-      set others [dict remove $guess {*}$free]
-      foreach other $free {
-        if {$other ne $node} { dict set others $other [dict get $guess $other] }
-      }
       if {[leak::settles $devices $node [dict get $guess $node]]} { continue }
+      set others [dict remove $guess $node]
       if {[catch {leak::propagate $devices $others} driven] ||
           ![dict exists $driven $node] ||
           [dict get $driven $node] != [dict get $guess $node]} {
@@ -429,11 +426,11 @@ proc leak::netlist {netlist cells levels} {
 # as parameters, so that a deck can check the state that it settled in.
 proc leak::nodesets {netlist inside levels} {
   set buses {}
-  set ports {}
   foreach port [dict get $netlist ports] {
     lappend buses [lindex $port 1]
   }
   set lines {}
+  set nets [dict create]
   foreach instance [dict get $netlist instances] {
     foreach {pin net} [lindex $instance 2] {
       dict set nets $net 1
