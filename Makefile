@@ -185,7 +185,7 @@ startup: rtl layout merged gates
 	@signoff sim signoff/zarect.toml startup --corner slow_cold --samples 0 --at coil=0.9,1.1 | \
 	  grep '^startup' | tee -a $(BUILD)/startup.txt
 
-# The routed logic clocked through a climb at every corner, about 30
+# The routed logic clocked through a climb at every corner, 26 to 51
 # CPU-minutes a corner at one thread, too long for CI, so its results are
 # kept in the design notes and used by the model and the datasheet. The
 # three corners run side by side, each into its own folder.

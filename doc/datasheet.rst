@@ -99,7 +99,8 @@ supply from vstore.
      - RF node after the off-chip coil, on a bond pad
    * - vstore
      - inout
-     - rectifier output and supply of every control block
+     - rectifier output and supply of every control block, with a 2.2 nF
+       storage capacitor to vss off the chip (section 3.2)
    * - vss
      - ground
      - ground and substrate
@@ -167,9 +168,12 @@ loads) or an extracted layout. The rectifier and the bank are drawn, so
 every bench that carries them simulates their extraction, while the sense
 detector, the compare block and the UVLO are still schematic. The
 whole-circuit benches take the extraction with the fingers that Magic
-splits merged back into copies of one finger. No figure includes the search
-logic's own supply current, because its gate netlist does not run on the
-kit's cell SPICE yet (section 5). The system bench integrates with the
+splits merged back into copies of one finger. The search logic's routed
+netlist runs on the kit's cell SPICE in the idle and logic benches, and the
+system and startup benches carry its generated leakage equivalent, so the
+delivered figures are net of its frozen leakage. The system bench runs the
+logic itself through d_cosim, which draws nothing, so no system figure
+includes the logic's clocked current (section 3.2). The system bench integrates with the
 trapezoidal rule at reltol 2e-4 with a 40 ps step. Before the fingers were
 merged, the start code moved and the compare lost four buffer stages, it
 read the delivered current 0.3% above a reference run at reltol 1e-4 and
@@ -197,42 +201,43 @@ are listed below.
    * - Delivered current, typical
      - tt, coil 1.0, -18 dBm, frozen at code 14 after 3 trials, trim code 16
      -
-     - 2.01 uA
+     - 1.96 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
+     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
        bank
    * - Delivered current, slow_cold
      - coil 1.0, frozen at code 12 after 5 trials, trim code 16
      -
-     - 1.23 uA
+     - 1.22 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
+     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
        bank
    * - Delivered current, fast_hot
-     - coil 1.0, frozen at code 16 after 2 trials, trim code 16
+     - coil 1.0, frozen at code 16 after 2 trials, trim code 16, 1.44 uA of
+       the logic's frozen leakage drawn
      -
-     - 2.84 uA
+     - 1.43 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
+     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
        bank
    * - Delivered current, mismatch
      - tt, 3 samples, frozen at code 14, trim codes 16, 12 and 17
-     - 1.99 uA
+     - 1.94 uA
      -
-     - 2.02 uA
+     - 1.98 uA
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
+     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
        bank
    * - Delivered current, detuned
      - tt, coil 0.9, frozen at code 22 after 8 trials, trim code 16
      -
-     - 1.58 uA
+     - 1.53 uA
      -
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
+     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
        bank
    * - Delivered current, detuned
      - slow_cold, coil 1.1, frozen at code 5 after 12 trials, trim code 16
@@ -240,23 +245,23 @@ are listed below.
      - 1.61 uA
      -
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
+     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
        bank
    * - Delivered current, detuned
      - coil 0.9 and 1.1 at tt and fast_hot (codes 22, 6, 25 and 8)
-     - 1.58 uA
+     - 1.11 uA (fast_hot, coil 0.9)
      -
-     - 3.03 uA
+     - 2.27 uA (tt, coil 1.1)
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
+     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
        bank
    * - Delivered current, detuned
      - slow_cold, coil 0.9, frozen at code 20 after 6 trials, trim code 16
      -
-     - 0.755 uA
+     - 0.752 uA
      -
      - at least 0.9 uA (missed)
-     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
+     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
        bank
    * - Calibration time
      - every system run at -18 dBm, trim search included
@@ -264,15 +269,15 @@ are listed below.
      - 3.28 us (tt, coil 1.0)
      - 6.90 us (slow_cold, coil 1.1)
      - at most 12 us
-     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
+     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
        bank
    * - Held start level minus vsense
      - coil 1.0, -18 dBm, three corners
      - 0.0051 mV
      -
-     - 0.029 mV
+     - 0.030 mV
      - within 0.3 mV (R13)
-     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
+     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
        bank
    * - clk_g rises while uvlo_ok is low
      - coil 1.0, -18 dBm, three corners
@@ -280,15 +285,15 @@ are listed below.
      - 0
      -
      - none (R16)
-     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
+     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
        bank
    * - Efficiency, stretch
-     - tt, coil 1.0, -10 dBm, 17.3 uA at code 11
+     - tt, coil 1.0, -10 dBm, 17.28 uA at code 11 after 6 trials
      -
      - 17.3%
      -
      - 30% (stretch, missed; gates nothing)
-     - system, clean-clone .ci/run of commit b052b9a, extracted rectifier and
+     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
        bank
 
 3.2 Start-up, UVLO and storage draw
@@ -296,7 +301,9 @@ are listed below.
 
 The start-up figures hold vstore at 0.1 V steps with the logic in reset,
 and the UVLO bench ramps vstore at 0.25 mV/us through both thresholds. The
-table gives their figures with the storage draw once frozen.
+table gives their figures with the storage draw once frozen, the search
+logic's own current and the storage capacitance that the calibration
+needs.
 
 .. list-table::
    :header-rows: 1
@@ -353,13 +360,65 @@ table gives their figures with the storage draw once frozen.
      - at least 0.9
      - uvlo, signoff sim, schematic
    * - Storage draw once frozen
-     - tt, RF off, 2 to 4 us after the freeze
+     - tt, RF off, routed logic frozen at code 15, 42.7 nA of it the
+       logic's, 0.65% below the settled draw
      -
-     - 59.5 nA
+     - 98.3 nA
      -
      - at most 150 nA
-     - idle, clean-clone .ci/run of commit b052b9a, extracted rectifier and
-       bank
+     - idle, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+       bank, routed logic on the kit's cells
+   * - Logic leakage, frozen
+     - routed netlist at vctl, code 15, trim code 1
+     - 1.44 nA (slow_cold, 0.78 V)
+     - 43.2 nA (tt, 1.0 V)
+     - 1.89 uA (fast_hot, 1.3 V)
+     - recorded
+     - logic_leak, clean-clone .ci/run of commit 5fa9b37, kit's cells with
+       routed wiring
+   * - Logic leakage, in reset
+     - routed netlist at vctl
+     - 1.46 nA (slow_cold)
+     - 42.3 nA (tt)
+     - 1.83 uA (fast_hot)
+     - recorded
+     - logic_leak, same run
+   * - Leakage equivalent against the netlist
+     - reset and frozen, three corners
+     - -2.21% (slow_cold, reset)
+     -
+     - -0.25% (fast_hot, frozen)
+     - within 25% (R33)
+     - logic_leak, same run
+   * - Logic current, release to freeze
+     - routed netlist at vctl, 33 clocks at 10 MHz, five trim decisions and
+       three trials
+     - 10.92 uA (slow_cold, 0.78 V)
+     - 14.69 uA (tt, 1.0 V)
+     - 22.30 uA (fast_hot, 1.3 V)
+     - recorded (R34)
+     - make logic-clocked, signoff sim, kit's cells with routed wiring
+   * - Storage capacitance needed
+     - calibration from release to freeze on the capacitor alone, lowest
+       vstore 20 mV above the falling threshold, every system run
+     -
+     - 1.34 nF (tt, coil 1.1)
+     - 2.09 nF (fast_hot, coil 0.9)
+     - 2.2 nF stated
+     - system, clean-clone .ci/run of commit 5fa9b37, with make logic-clocked
+
+A patch carries the calibration on its storage capacitor alone. Between
+the release and the freeze the routed logic draws 10.9 to 22.3 uA at vctl,
+seven times what the frozen front end delivers at tt, and the front end
+takes a further 0.90 to 2.57 uA (the system bench's cal_iout_ua). From the
+release, vstore may fall by the UVLO's smallest hysteresis, 97.2 mV, less
+20 mV of margin. The largest calibration charge, 161.6 pC at fast_hot with
+the coil at 0.9 over 6.50 us, needs 2.09 nF, so a 2.2 nF capacitor from
+vstore to vss is stated. The logic's figure there is taken at 1.3 V, above
+the calibration's 0.80 to 0.94 V, and the frozen equivalent's leakage is
+counted in both terms, so the figure errs high. With 2.2 nF the start from
+zero takes milliseconds (7.9 ms at tt with the coil at nominal, model), and
+no bench runs the calibration on the capacitor itself (section 5).
 
 3.3 Rectifier, bank and code map
 --------------------------------
@@ -599,7 +658,10 @@ datasheet-runs, which keeps the waveforms and sweep data under build/. The
 runs shown were made on the circuit of commit b052b9a, one thread a run,
 with the rectifier and the bank extracted and the sense detector, the
 compare block and the UVLO schematic. The transistor sweeps were run at tt
-alone, and the other corners are shown by the model.
+alone, and the other corners are shown by the model. That circuit did not
+yet carry the logic's leakage equivalent, which lowers the tt transistor
+points by about 43 nA (section 3.1), and the model leaves the logic's
+leakage out.
 
 4.1 Delivered current against available power
 ---------------------------------------------
@@ -820,12 +882,14 @@ lists them. Each is printed by CI and none is waived.
        0.5 V), with -154 nA and -160 nA at coil 0.9 and 1.1. The MSB arm is
        half on and lossy between 0.4 V and 0.5 V.
    * - Model charging step
-     - From zero at -18 dBm the model reaches the release at tt (360 us at
-       coil 1.0, 132 us at 1.1) and fast_hot (37 to 255 us), but stalls at
-       slow_cold (0.348 V at coil 1.0, 0.473 V at 1.1, 0.003 V at 0.9) and
-       at tt with the coil at 0.9 (0.228 V), with 100 pF of storage and a
-       40 nA draw assumed (clean-clone CI run of commit b052b9a, model). The
-       step does not carry the logic's clocked current yet.
+     - On the stated 2.2 nF and a 40 nA draw, from zero at -18 dBm the
+       model reaches the release at tt (7.93 ms at coil 1.0, 2.91 ms at 1.1)
+       and fast_hot (0.81 to 5.61 ms), but stalls at slow_cold (0.348 V at
+       coil 1.0, 0.473 V at 1.1, 0.003 V at 0.9) and at tt with the coil at
+       0.9 (0.228 V). From the release to the freeze it carries the logic's
+       clocked current and keeps the lowest vstore 30 mV (fast_hot, coil
+       0.9) to 77 mV above the falling threshold (clean-clone CI run of
+       commit 5fa9b37, model), but it leaves the compare block's draw out.
    * - Compare tracking, slow_cold
      - After one clock of tracking a 3 mV step the held level is 1.52 mV
        off at 0.78 V with vsense at 0.4 V and 0.37 mV at 0.6 V (clean-clone
@@ -847,19 +911,20 @@ lists them. Each is printed by CI and none is waived.
        3.3). The detuned coils and slow_cold codes 7 to 9 are not run, so
        the compare error limit over all corners and coils has no measured
        figure, and the compare bench keeps 1.5 mV (R15, R24).
-   * - Logic supply current (R12, R18, R34)
-     - The logic's current from its gate netlist on the kit's cell SPICE is
-       not built, so the storage draw and the delivered current leave out
-       its leakage, and the net current below the release leaves out its
-       current in reset. The clocked current between release and freeze,
-       estimated at 1 to 2 uA against the rectifier's 1.22 uA at slow_cold,
-       is not measured, so the storage capacitance that holds vstore above
-       the UVLO's fall threshold over the longest calibration (6.90 us,
-       slow_cold, coil 1.1) is not stated. The front end alone already
-       draws 0.39 to 1.53 uA from vstore between release and freeze at
-       -18 dBm (system bench, clean-clone CI run of commit b59f4bc), which
-       needs up to 133 pF to stay within 77 mV of the release level. Every
-       bench holds vstore by a source.
+   * - Calibration on the storage capacitor (R34, R39, R41)
+     - The routed logic draws 10.9 to 22.3 uA between release and freeze
+       (make logic-clocked, section 3.2), but every bench holds vstore by a
+       source, and the system bench runs the logic through d_cosim, which
+       draws nothing. The 2.2 nF storage capacitance is stated from the
+       clocked runs and the system bench's calibration draw, not from a run
+       on the capacitor, and the droop's bias on each comparison is not
+       judged. The clocked runs take 26 to 51 CPU-minutes a corner, so CI
+       does not run them.
+   * - Logic leakage at 70 C
+     - Frozen, the routed logic draws 1.44 uA at fast_hot and 1.0 V, half
+       of what the rectifier gives there, so the fast_hot runs deliver
+       1.43 uA (coil 1.0) and 1.11 uA (coil 0.9). No power gating of the
+       logic is drawn.
    * - Device voltages (R38)
      - No bench prints the largest drain-gate and drain-source voltages of
        the bank's switches and the rectifier's diodes against the kit's

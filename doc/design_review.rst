@@ -434,7 +434,7 @@ figure from the runs named. Those whose test does not exist yet stand in
        every corner, and the storage capacitance that holds vstore above
        the fall threshold stated.
      - make logic-clocked, recorded at every corner (section 3 of the
-       design notes): 14.7 uA at tt, 10.9 uA at slow_cold and 22.5 uA at
+       design notes): 14.7 uA at tt, 10.9 uA at slow_cold and 22.3 uA at
        fast_hot from release to freeze at vctl, far above the estimate.
        The datasheet states the storage capacitance from these figures and
        the system bench's cal_iout_ua, and the model's charging step

@@ -1639,6 +1639,32 @@ Compare latch balanced at the idle operating point
   climb with no RF is "not better", and the idle deck now starts it there
   by an initial condition. The draw is then 98 nA.
 
+VCD cases left out of the repository
+  The switch-level solve's cases read hand-written VCD files, which the
+  ignore rule for waveforms kept out of the repository, so the first
+  clean-clone CI run failed those five cases. The cases are now named
+  .vcd.txt, and the next clean-clone run passed them.
+
+CI time with the logic benches
+  The clean-clone ``.ci/run`` of commit 5fa9b37 (8 cores, empty HOME, up
+  to two other single-thread simulations on the machine) passed and
+  printed 1217 s, with the stock flow now in the build beside the
+  layouts. Its census (doc/census.txt, generated from this run) is 110.1
+  CPU-minutes over 211 runs, system 74.7, longest run 8.4 (slow_cold,
+  coil 1.1). The same decks read lower than in the b052b9a census, whose
+  system runs took 94.0 CPU-minutes on the same codes and steps, so only
+  side-by-side runs compare. The new runs cost 2.0 CPU-minutes (logic_leak,
+  three corners, 35 to 46 s) and 0.25 (powerup, 15 s), and the
+  equivalent in the system runs cost 0.8% side by side (tt, 242.9 s
+  against 240.9 s), about 0.6 CPU-minutes over the thirteen runs. The idle
+  bench lost its climb: side by side on pinned cores, its operating point
+  and static run took 49.7 s against the old run's 72.7 s. That cut pays
+  0.4 of the 2.9 CPU-minutes added, so the rest is not paid for by a cut
+  yet, and the census stays inside its 150 CPU-minutes. Every system run froze at the code, after the trials
+  and at the trim code of the b052b9a run, with the same count of accepted
+  steps to within 7. The clocked bench is not in CI: a corner takes 26 to
+  51 CPU-minutes (make logic-clocked).
+
 3. Revision 2 records
 =====================
 
@@ -2679,3 +2705,139 @@ Model bench
   the diodes' own capacitance, which the model leaves out, and a forward
   window that reaches moderate inversion (21 uA at 0.3 V) are the likely
   causes of the error, and model_error stays in signoff/pending.
+
+Logic current from the routed netlist
+  tools/gate_netlist.tcl writes the flow's routed netlist (361 cells, 35
+  registers and 92 hold buffers) as a subcircuit on the kit's cell SPICE,
+  with each net's routed capacitance from the SPEF. tools/logic_leak.tcl
+  solves every cell at switch level from its pin levels in an Icarus run of
+  the netlist flattened onto the Liberty's functions (tools/logic_states_tb.sv,
+  reset, then a climb in which every trial reads not better, which freezes
+  at code 15 and trim code 1), and sums each leak path's devices. The
+  leakage equivalent keeps the four kinds that carry about 98% of it: off
+  devices with the supply across them and on devices whose gate oxide sees
+  the supply, each at the minimum length and at the hold buffers' 0.5 um,
+  because the long devices leak more for their width. The table gives the
+  netlist and the equivalent at vctl (logic_leak, operating points, in the
+  clean-clone CI run of commit 5fa9b37, schematic cells with routed wiring).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, vctl
+       - Reset, netlist
+       - Reset, equivalent
+       - Frozen, netlist
+       - Frozen, equivalent
+     * - tt, 1.0 V
+       - 42.34 nA
+       - 41.80 nA (-1.29%)
+       - 43.19 nA
+       - 42.94 nA (-0.58%)
+     * - slow_cold, 0.78 V
+       - 1.461 nA
+       - 1.428 nA (-2.21%)
+       - 1.440 nA
+       - 1.414 nA (-1.76%)
+     * - fast_hot, 1.3 V
+       - 1828 nA
+       - 1814 nA (-0.76%)
+       - 1894 nA
+       - 1889 nA (-0.25%)
+
+  At vstore 1.0 V the frozen equivalent draws 1.44 uA at fast_hot
+  (operating point of the equivalent alone), and the system runs there
+  deliver 1.41 uA less than before it was added: 1.434 uA at code 16
+  against 2.842 uA, and 1.111 uA with the coil at 0.9 against 2.518 uA.
+  The logic's leakage at 70 C is now the largest draw on the frozen front
+  end at fast_hot. At tt the runs deliver 43 nA less and at slow_cold
+  3.6 nA less. The idle bench reads 98.3 nA at tt, 42.7 nA of it the
+  logic's, with the last of three samples 0.65% from the settled draw.
+
+  make logic-clocked clocks the netlist from its release through a climb
+  of five trim decisions and three trials (code 15 to 17, 33 clocks),
+  fed from ideal sources at vctl, with the clock gate and estimated loads
+  of the next stages on its outputs. The runs below use the deck's setting,
+  the trapezoidal rule at trtol 1, reltol 1e-4 and a 1 ns step limit
+  (signoff sim, one thread each, schematic cells with routed wiring).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, vctl
+       - Release to freeze
+       - Mean current
+       - Charge a clock
+       - CPU
+     * - tt, 1.0 V
+       - 3.289 us
+       - 14.69 uA
+       - 1.464 pC
+       - 1710 s
+     * - slow_cold, 0.78 V
+       - 3.293 us
+       - 10.92 uA
+       - 1.090 pC
+       - 3060 s
+     * - fast_hot, 1.3 V
+       - 3.288 us
+       - 22.30 uA
+       - 2.222 pC
+       - 1563 s
+
+  At reltol 1e-3 and a 5 ns limit tt read 14.71 uA (+0.14%) and slow_cold
+  10.92 uA (-0.04%), and with abstol 1e-8 and vntol 1e-4 added fast_hot read
+  22.45 uA (+0.7%). With its flip-flops held in reset and its clock tree
+  running, the netlist drew 9.8 uA at tt, so the clock tree and the
+  registers' clock pins take about two thirds of the calibration's logic
+  current. It is seven times what the frozen front end delivers at tt.
+
+Storage capacitor
+  A patch carries the calibration on its storage capacitor alone. From the
+  release, vstore may fall by the UVLO's smallest hysteresis (97.2 mV over
+  the three corners and 30 samples) less 20 mV of margin, 77.2 mV. The
+  charge that the calibration takes is the logic's clocked current plus
+  the front end's net draw (the system bench's cal_iout_ua) over the
+  calibration time, for every system run of the clean-clone CI run of
+  commit 5fa9b37. The logic's figure is taken at vctl, which is above the
+  calibration's 0.80 to 0.94 V at tt and fast_hot, and at slow_cold it is
+  scaled from 0.78 V to 0.94 V with the charge a clock, an estimate. At
+  fast_hot the frozen equivalent's 1.44 uA is also inside cal_iout_ua, so
+  that corner counts the logic's leakage twice.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, coil
+       - Calibration
+       - Logic
+       - Front end
+       - Charge
+       - Capacitance
+     * - tt, 1.1
+       - 6.49 us
+       - 14.69 uA
+       - -1.30 uA
+       - 103.8 pC
+       - 1.34 nF
+     * - slow_cold, 1.1
+       - 6.90 us
+       - 13.16 uA (10.92 uA at 0.78 V)
+       - -1.49 uA
+       - 101.0 pC
+       - 1.31 nF
+     * - fast_hot, 0.9
+       - 6.50 us
+       - 22.30 uA
+       - -2.57 uA
+       - 161.6 pC
+       - 2.09 nF
+
+  The datasheet states 2.2 nF. On it the model's charging step, which
+  follows the storage node from the release to the freeze with the
+  logic's clocked current at each corner (model bench, same CI run), keeps
+  the lowest vstore 30 mV above the falling threshold at fast_hot with the
+  coil at 0.9 and 55 to 77 mV above it elsewhere. The model leaves out the
+  compare block's draw, which the transistor figures above include. With
+  2.2 nF the start from zero takes 7.9 ms at tt with the coil at nominal
+  (model), and no bench runs the calibration on the capacitor itself.

@@ -32,7 +32,7 @@ Rstore  supply   vstore   10
 * ---------------------------------------------------------------- bench clock, reference, bias
 * The clock is held low. Once frozen, run low holds clk_g high whatever clk
 * does, so the logic and the blocks see no clock edge, and a static run takes
-* steps of 100 ns.
+* steps of 500 ns.
 Vclk    clk_src  0        0
 Rclk    clk_src  clk      1k
 Vref    vref_src 0        0.5
@@ -50,7 +50,6 @@ Vlogic  vstore   vlogic   0
 Xlogic  better clk_g uvlo_ok run sense_en strobe track code4 code3 code2 code1 code0
 +       trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 +       vlogic 0                                                 zarect_search_gates
-
 
 * The compare block's SR latch holds the last decision, "not better". Left to
 * the operating point it settles balanced, both sides near half of vstore,

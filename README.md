@@ -50,6 +50,12 @@ code and gates its own clock and sense path.
   (three clocks a bit), climbs, freezes and gates its
   clock. A NAND3 with uvlo_ok next to its output and a preset capacitor to
   vstore keeps the logic unclocked below the release.
+- The logic's routed netlist from the kit's stock OpenROAD flow (361
+  cells) runs on the kit's cell SPICE: frozen in the idle bench, and
+  through a climb in a recorded run, where it draws 14.7 uA at tt from
+  release to freeze. The system and startup benches carry its generated
+  leakage equivalent of eight devices, within 2.3% of the netlist at every
+  corner. A 2.2 nF storage capacitor carries the calibration.
 - Real-number SystemVerilog model of the stage equilibrium, the input
   resistance, the L-match with the bank, the climb through the product
   logic and the charging step from zero, fitted at each corner from the
@@ -63,15 +69,19 @@ devices with junction areas and estimated wire loads) or an extracted
 layout. The rectifier and the bank are drawn, so every bench that carries
 them simulates their extraction, with the fingers that Magic splits merged
 back into copies of one finger (tools/merge_fingers.tcl), and the sense
-detector, compare and UVLO are still schematic. The system figures come
-from the clean-clone `.ci/run` of commit b052b9a (empty HOME, 8 cores,
-nothing else running). The system bench integrates with the trapezoidal
-rule at reltol 2e-4 with a 40 ps step. Against reference runs of the same
-decks at reltol 1e-4 and trtol 1 it froze at the same code after the same
-trials and read the delivered current 0.6% high at tt and 1.3% high at
-slow_cold, with the coil at nominal (design notes, section 2, CI time by
-block). No figure includes the search logic's own supply current, because
-its gate netlist does not run on the kit's cell SPICE yet. The zarect
+detector, compare and UVLO are still schematic. The figures come from the
+clean-clone `.ci/run` of commit 5fa9b37 (empty HOME, 8 cores, up to two
+other single-thread simulations on the machine). The system bench
+integrates with the trapezoidal rule at reltol 2e-4 with a 40 ps step.
+Against reference runs of the b052b9a decks at reltol 1e-4 and trtol 1 it
+froze at the same code after the same trials and read the delivered
+current 0.6% high at tt and 1.3% high at slow_cold, with the coil at
+nominal (design notes, section 2, CI time by block). The delivered
+figures are net of the search logic's frozen leakage, through its
+equivalent, and the storage draw includes its routed netlist. The logic's
+clocked current between release and freeze is in no system figure,
+because the system bench runs it through d_cosim, which draws nothing
+(datasheet, section 3.2). The zarect
 datasheet (doc/datasheet.rst) gives every other figure (section 3), the
 figures of delivered current against power and coil, a calibration trace,
 the UVLO's loop and the layouts (section 4), and the limitations (section
@@ -79,15 +89,15 @@ the UVLO's loop and the layouts (section 4), and the limitations (section
 
 | Row | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current | -18 dBm, coil 1.0, three corners, after calibration | 1.23 uA (slow_cold, code 12) | 2.01 uA (tt, code 14) | 2.84 uA (fast_hot, code 16) | at least 1.0 uA | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 0.755 uA (slow_cold, coil 0.9) | | 3.03 uA | at least 0.9 uA (missed at slow_cold, coil 0.9) | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 6.90 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit b052b9a, schematic |
-| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit b052b9a, schematic |
-| Storage draw once frozen | tt, RF off, 2 to 4 us after the freeze | | 59.5 nA | | at most 150 nA | idle, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
-| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit b052b9a, fitted to the extracted rectifier and bank |
-| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners | +2.93% (tt, -18 dBm) | +5.18% (fast_hot, -18 dBm) | +11.99% (fast_hot, -20 dBm) | within 15% (missed at slow_cold, -20 dBm, where the front end delivers -17 nA against the model's 98 nA) | model, clean-clone .ci/run of commit b052b9a, fitted to the extracted rectifier and bank |
-| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.3 uA at code 11 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit b052b9a, extracted rectifier and bank |
+| Delivered current | -18 dBm, coil 1.0, three corners, after calibration | 1.22 uA (slow_cold, code 12) | 1.96 uA (tt, code 14) | 1.96 uA (tt; fast_hot 1.43 uA at code 16, where the logic's leakage takes 1.44 uA) | at least 1.0 uA | system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and bank |
+| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 0.752 uA (slow_cold, coil 0.9) | | 2.27 uA (tt, coil 1.1) | at least 0.9 uA (missed at slow_cold, coil 0.9) | system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and bank |
+| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 6.90 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and bank |
+| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit 5fa9b37, schematic |
+| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit 5fa9b37, schematic |
+| Storage draw once frozen | tt, RF off, routed logic frozen (42.7 nA of it) | | 98.3 nA | | at most 150 nA | idle, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and bank, routed logic on the kit's cells |
+| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit 5fa9b37, fitted to the extracted rectifier and bank |
+| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners | +2.93% (tt, -18 dBm) | +5.18% (fast_hot, -18 dBm) | +11.99% (fast_hot, -20 dBm) | within 15% (missed at slow_cold, -20 dBm, where the front end delivers -17 nA against the model's 98 nA) | model, clean-clone .ci/run of commit 5fa9b37, fitted to the extracted rectifier and bank |
+| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.28 uA at code 11 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and bank |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -100,7 +110,7 @@ supply from vstore.
 | Port | Direction | Description |
 |---|---|---|
 | rf | in | RF node after the off-chip coil, on a bond pad (60 fF stated for pad, bond and board terminal) |
-| vstore | inout | rectifier output, supply of every control block |
+| vstore | inout | rectifier output, supply of every control block, with a 2.2 nF storage capacitor to vss |
 | vss | - | ground and substrate |
 | clk | in | 10 MHz clock, 0 to 1.0 V, 2 ns edges |
 | vref | in | 0.50 V reference through 10 kohm |
@@ -111,7 +121,11 @@ The start code is the parameter START_CODE of `rtl/zarect_search.sv` (15, the ba
 ## 4. Use
 
 `make layout` draws the rectifier and the bank in Magic from the kit's device generators
-(build/layout). `make sim` runs the system bench at tt with the coil at
+(build/layout). `make gates` takes the search logic through the kit's stock
+OpenROAD flow and writes its routed netlist on the kit's cell SPICE with
+the routed wiring (tools/gate_netlist.tcl), and its leakage equivalent in
+reset and frozen with the frozen state's initial conditions
+(tools/logic_leak.tcl), all under build/logic. `make sim` runs the system bench at tt with the coil at
 nominal and -18 dBm, and prints the frozen code and the delivered current.
 `make model` runs the real-number model (model/zarect_model.sv) on a
 parameter file, with its 32-code sweep, its climb through the product logic
@@ -123,9 +137,12 @@ error forced to +2.5 mV and -2.5 mV, and runs the front end at the model's
 code for model_error. `make test` runs the project's own tests
 (the logic benches in Icarus, one of them around the model, and the
 known-answer cases of the bench measurements, the code map, the diode fit,
-the model's parameter reader, the flow's figures and the CPU census), then
+the model's parameter reader, the flow's figures, the gate netlist and
+its leakage solve, and the CPU census), then
 `signoff run` on every configuration in `signoff/`, then prints the census
-and `signoff/pending`. `make startup`, `make uvlo-slow` and `make codemap` run
+and `signoff/pending`. `make startup`, `make uvlo-slow`, `make codemap` and
+`make logic-clocked` (the routed logic clocked through a climb at every
+corner, 26 to 51 CPU-minutes a corner, the three side by side) run
 records too long or too wide for CI, whose results are kept in the design
 notes. `make datasheet-runs` makes the runs behind the datasheet's figures
 under build/datasheet (nine system runs at tt, the model bench at each
@@ -148,18 +165,21 @@ merged fingers and CI time by block). `make census`
 prints ngspice's CPU time for every run of the last sign-off, summed by
 bench, and `make test` prints it after the sign-off.
 
-The CI time meets its targets. The clean-clone CI run of commit b052b9a on
-8 cores took 1118 s from its build to its end, and its census came to
-135.9 CPU-minutes of ngspice, 94.0 of them in the 13 system runs, with the
-longest run 9.9 CPU-minutes (system, slow_cold, coil 1.1), against budgets
-of 35 minutes, 200 CPU-minutes and 15 CPU-minutes a system run. A
-clean-clone run of the same commit restricted to two cores (taskset -c 0,1,
-two sign-off jobs) passed and printed 4834 s (81 minutes), inside CI's 120,
-with a census of 154.5 CPU-minutes (system 108.7, longest run 11.7,
-fast_hot with the coil at 0.9). Up to six other single-thread simulations
-ran on the other six cores meanwhile, and its runs read 14% more CPU than
-those of the 8-core run. The census by bench is in the design notes,
-section 2, and whole in doc/census.txt.
+The CI time meets its targets. The clean-clone CI run of commit 5fa9b37 on
+8 cores took 1217 s from its build to its end, with the stock flow now in
+the build, and its census came to 110.1 CPU-minutes of ngspice, 74.7 of
+them in the 13 system runs, with the longest run 8.4 CPU-minutes (system,
+slow_cold, coil 1.1), against budgets of 35 minutes, 150 CPU-minutes and
+15 CPU-minutes a system run. Up to two other single-thread simulations ran
+on the machine. The same decks read lower than in the census of commit
+b052b9a (135.9, system 94.0) at the same codes and steps, so only
+side-by-side runs compare: there the leakage equivalent cost the tt system
+run 0.8%, and the idle bench on the frozen netlist took 49.7 s against the
+old idle run's 72.7 s. The logic benches add 2.3 CPU-minutes (logic_leak
+2.0, powerup 0.25), so of the new runs' 2.9 CPU-minutes with the
+equivalent only 0.4 are paid by a cut, and the census stays inside its
+budget. TWOCORE The census by bench
+is in the design notes, section 2, and whole in doc/census.txt.
 `make test` runs one sign-off job a core for each configuration
 (SIGNOFF_JOBS in the Makefile), because more jobs than cores read each
 run's CPU 20% to 30% higher.
