@@ -552,9 +552,11 @@ figure from the runs named. Those whose test does not exist yet stand in
        8-core run, six minutes inside CI's 120.
      - The quiet 8-core census at most 150 CPU-minutes, every added run
        paid for by a cut elsewhere.
-     - The census printed by every CI run (section 2 of the design notes).
-       The idle bench's operating point cut 76 s of the 161 s that the
-       logic benches add.
+     - The census printed by every CI run (section 2 of the design notes):
+       110.1 CPU-minutes on 8 cores and 102.2 on two cores (3348 s) for
+       commit 5fa9b37. The idle bench's operating point pays 0.4 of the 2.9
+       CPU-minutes that the logic benches and the equivalent add, so the
+       rest is not paid for by a cut yet.
    * - R47
      - high
      - The start state cannot be fixed by gate drive alone: the reset code

@@ -1660,10 +1660,21 @@ CI time with the logic benches
   bench lost its climb: side by side on pinned cores, its operating point
   and static run took 49.7 s against the old run's 72.7 s. That cut pays
   0.4 of the 2.9 CPU-minutes added, so the rest is not paid for by a cut
-  yet, and the census stays inside its 150 CPU-minutes. Every system run froze at the code, after the trials
-  and at the trim code of the b052b9a run, with the same count of accepted
-  steps to within 7. The clocked bench is not in CI: a corner takes 26 to
-  51 CPU-minutes (make logic-clocked).
+  yet, and the census stays inside its 150 CPU-minutes. Every system run
+  froze at the code, after the trials and at the trim code of the b052b9a
+  run, with the same count of accepted steps to within 7. The slow_cold
+  system runs reach their operating point through ngspice's transient
+  fallback, with and without the equivalent (checked on the slow_cold
+  deck's first nanosecond). The clocked bench is not in CI: a corner takes
+  26 to 51 CPU-minutes (make logic-clocked).
+
+  The clean-clone run of the same commit restricted to two cores
+  (taskset -c 0,1, two sign-off jobs, nothing else on those cores) passed
+  and printed 3348 s, 56 minutes, inside CI's 120. Its census came to
+  102.2 CPU-minutes: system 69.0, compare 6.0, model 5.6, logic_leak 2.1
+  and idle 0.9 among them, with the longest run 7.2 CPU-minutes (slow_cold,
+  coil 1.1). Every system run printed the same code, trials, trim code and
+  delivered current as on 8 cores.
 
 3. Revision 2 records
 =====================

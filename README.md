@@ -58,8 +58,9 @@ code and gates its own clock and sense path.
   corner. A 2.2 nF storage capacitor carries the calibration.
 - Real-number SystemVerilog model of the stage equilibrium, the input
   resistance, the L-match with the bank, the climb through the product
-  logic and the charging step from zero, fitted at each corner from the
-  rectifier's own diodes and the bank's AC run.
+  logic and the charging step from zero and on through the calibration with
+  the logic's clocked current, fitted at each corner from the rectifier's
+  own diodes and the bank's AC run.
 
 ## 2. Results
 
@@ -178,7 +179,11 @@ run 0.8%, and the idle bench on the frozen netlist took 49.7 s against the
 old idle run's 72.7 s. The logic benches add 2.3 CPU-minutes (logic_leak
 2.0, powerup 0.25), so of the new runs' 2.9 CPU-minutes with the
 equivalent only 0.4 are paid by a cut, and the census stays inside its
-budget. TWOCORE The census by bench
+budget. A clean-clone run of the same commit restricted to two cores
+(taskset -c 0,1, two sign-off jobs) passed and printed 3348 s (56
+minutes), inside CI's 120, with a census of 102.2 CPU-minutes (system
+69.0, longest run 7.2) and every system run at the same code, trials,
+trim code and delivered current as on 8 cores. The census by bench
 is in the design notes, section 2, and whole in doc/census.txt.
 `make test` runs one sign-off job a core for each configuration
 (SIGNOFF_JOBS in the Makefile), because more jobs than cores read each
