@@ -1643,7 +1643,9 @@ VCD cases left out of the repository
   The switch-level solve's cases read hand-written VCD files, which the
   ignore rule for waveforms kept out of the repository, so the first
   clean-clone CI run failed those five cases. The cases are now named
-  .vcd.txt, and the next clean-clone run passed them.
+  .vcd.txt, and the next clean-clone run passed them. The hand-written SPEF
+  cases are named .spef.txt for the same reason, since the project keeps
+  no extraction output.
 
 CI time with the logic benches
   The clean-clone ``.ci/run`` of commit 5fa9b37 (8 cores, empty HOME, up

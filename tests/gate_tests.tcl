@@ -83,25 +83,25 @@ test gates-instances "escaped names are read bare and every pin keeps its net" -
 } -result {3 {sg13g2_nand2_1 _102_ B=code[0] A=code[1] Y=held[0]} {sg13g2_dfrbpq_1 name[0]$x RESET_B=clear D=held[0] Q=ready CLK=hold} {sg13g2_inv_1 clkload0 A=hold}}
 
 test gates-spef "a net's total comes back in farads under its bare name" -body {
-    set caps [gates::spef [text three_cells.spef]]
+    set caps [gates::spef [text three_cells.spef.txt]]
     list [lsort [dict keys $caps]] [format %.6g [dict get $caps held\[0\]]]
 } -result {{clear {code[0]} {code[1]} {held[0]} hold ready} 1.42127e-15}
 
 # ---------------------------------------------------------------- subcircuit
 test gates-header "the ports run in module order, buses high bit first, then the supplies" -body {
-    lindex [written three_cells.v three_cells.spef] 0
+    lindex [written three_cells.v three_cells.spef.txt] 0
 } -result {.subckt zarect_search_gates code1 code0 clear hold ready vstore vss}
 
 test gates-cells "each cell takes its nodes in the kit's pin order on vstore and vss" -body {
-    lsearch -all -inline -regexp [written three_cells.v three_cells.spef] {^X}
+    lsearch -all -inline -regexp [written three_cells.v three_cells.spef.txt] {^X}
 } -result {{X_102_ held_0_ code1 code0 vstore vss sg13g2_nand2_1} {Xname_0__x ready hold held_0_ clear vstore vss sg13g2_dfrbpq_1} {Xclkload0 clkload0_Y_open hold vstore vss sg13g2_inv_1}}
 
 test gates-wiring "each net gets one capacitor to vss in femtofarads" -body {
-    lsearch -all -inline -regexp [written three_cells.v three_cells.spef] {^Cw}
+    lsearch -all -inline -regexp [written three_cells.v three_cells.spef.txt] {^Cw}
 } -result {{Cw1 clear vss 2.318f} {Cw2 code0 vss 0.8744f} {Cw3 code1 vss 1.055f} {Cw4 held_0_ vss 1.421f} {Cw5 hold vss 3.762f} {Cw6 ready vss 0.6184f}}
 
 test gates-ends "the subcircuit is closed" -body {
-    lindex [written three_cells.v three_cells.spef] end
+    lindex [written three_cells.v three_cells.spef.txt] end
 } -result {.ends zarect_search_gates}
 
 # ---------------------------------------------------------------- bad input
@@ -114,31 +114,31 @@ test gates-unparsed "two ports in one declaration fail" -body {
 } -returnCodes error -result "unparsed statement: input clear, hold"
 
 test gates-input-empty "an input written as an empty connection fails" -body {
-    written input_empty.v three_cells.spef
+    written input_empty.v three_cells.spef.txt
 } -returnCodes error -match glob -result "input B of _102_ (*) is not connected"
 
 test gates-input-missing "an input left out of the instance fails" -body {
-    written input_missing.v three_cells.spef
+    written input_missing.v three_cells.spef.txt
 } -returnCodes error -result "input B of _102_ (sg13g2_nand2_1) is not connected"
 
 test gates-missing-cell "a cell the cell SPICE does not hold fails" -body {
-    written missing_cell.v three_cells.spef
+    written missing_cell.v three_cells.spef.txt
 } -returnCodes error -result "cell sg13g2_buf_99 is not in the kit's cell SPICE"
 
 test gates-no-cap "a net the SPEF leaves out fails" -body {
-    written three_cells.v nocap.spef
+    written three_cells.v nocap.spef.txt
 } -returnCodes error -result "net hold has no capacitance in the SPEF"
 
 test gates-no-unit "a SPEF with no capacitance unit fails" -body {
-    gates::spef [text nounit.spef]
+    gates::spef [text nounit.spef.txt]
 } -returnCodes error -result "the SPEF has no C_UNIT"
 
 test gates-bad-index "a net index outside the name map fails" -body {
-    gates::spef [text badindex.spef]
+    gates::spef [text badindex.spef.txt]
 } -returnCodes error -result "SPEF net *12 is not in the name map"
 
 test gates-clash "two nets that read alike in SPICE fail" -body {
-    written clash.v three_cells.spef
+    written clash.v three_cells.spef.txt
 } -returnCodes error -result "nets held\[0\] and held_0_ both become node held_0_"
 
 # ---------------------------------------------------------------- switch level
@@ -277,15 +277,15 @@ test leak-nodesets-unknown "a net with no level fails" -body {
 # ngspice folds node names to lower case, and the SPEF format lets a port be
 # named by its index.
 test gates-case-clash "two nets that differ only in case fail" -body {
-    written case_clash.v case_clash.spef
+    written case_clash.v case_clash.spef.txt
 } -returnCodes error -match glob -result "nets * both become node *"
 
 test gates-empty-output "an output written as .Y() is open, as one left out" -body {
-    lsearch -inline -regexp [written output_empty.v three_cells.spef] {^Xclkload0 }
+    lsearch -inline -regexp [written output_empty.v three_cells.spef.txt] {^Xclkload0 }
 } -result {Xclkload0 clkload0_Y_open hold vstore vss sg13g2_inv_1}
 
 test gates-port-index "ports listed by index leave the name map as it was" -body {
-    lsort [dict keys [gates::spef [text ports_index.spef]]]
+    lsort [dict keys [gates::spef [text ports_index.spef.txt]]]
 } -result {clear hold ready}
 
 set failed $tcltest::numTests(Failed)
