@@ -1678,6 +1678,14 @@ CI time with the logic benches
   coil 1.1). Every system run printed the same code, trials, trim code and
   delivered current as on 8 cores.
 
+  The last clean-clone run, of commit 17a68ae (the model's clocked
+  currents at the deck's own setting, the gate tools' reader shared with
+  the finger merge, and the SPEF cases renamed), ran on 8 cores with
+  nothing else on the machine and printed 1045 s. Its census is 108.1
+  CPU-minutes (system 75.6, longest run 8.1), with the same verdicts, the
+  same system figures to the printed digits, and the model's lowest
+  calibration margin 30.5 mV (fast_hot, coil 0.9).
+
 3. Revision 2 records
 =====================
 

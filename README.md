@@ -183,7 +183,11 @@ budget. A clean-clone run of the same commit restricted to two cores
 (taskset -c 0,1, two sign-off jobs) passed and printed 3348 s (56
 minutes), inside CI's 120, with a census of 102.2 CPU-minutes (system
 69.0, longest run 7.2) and every system run at the same code, trials,
-trim code and delivered current as on 8 cores. The census by bench
+trim code and delivered current as on 8 cores. The last clean-clone run,
+of commit 17a68ae, whose later commits change only documents, ran with
+nothing else on the machine and printed 1045 s, with a census of 108.1
+CPU-minutes (system 75.6, longest run 8.1) and the same verdicts and
+system figures. The census by bench
 is in the design notes, section 2, and whole in doc/census.txt.
 `make test` runs one sign-off job a core for each configuration
 (SIGNOFF_JOBS in the Makefile), because more jobs than cores read each
