@@ -1686,6 +1686,86 @@ CI time with the logic benches
   same system figures to the printed digits, and the model's lowest
   calibration margin 30.5 mV (fast_hot, coil 0.9).
 
+Model error read on a charging front end
+  The model bench read the front end's delivered current over 200 RF
+  cycles ending 0.72 us after a cold start, while the rectifier's stores
+  still charged, and at slow_cold and -20 dBm it read -17 nA against the
+  model's 98 nA (clean-clone CI run of commit 5fa9b37, extracted rectifier
+  and bank). A limit on the drift between the two halves of one window
+  would not have bounded what was left, because the halves are 109 ns
+  apart against a time constant near 0.44 us. Each front-end run now
+  reads three windows 0.45 us apart and gives a figure only where they fit
+  a settling curve with the correction I3 + (I3 - I2)^2 / ((I2 - I1) -
+  (I3 - I2)) - I3 within 1% of the settled figure (tools/settle.tcl, with
+  tcltest cases for a rising and a falling exponential, a flat record in
+  both orders, a reversed and a turning record, a short and a garbled
+  one). The judged run of 1.15 us starts from the inner nodes' levels that a
+  7 us cold run of the same netlist reached (make front-end-levels,
+  tb/front_end_levels.txt), not from the model's. Section 3 (settled
+  front end for the model) has the runs.
+
+Averaging windows against the bench clock and the time points
+  The first 3.5 us cold records (signoff sim, model_record, extracted
+  rectifier and bank, three windows of 200 RF cycles 0.45 us apart) read
+  the middle window 4.5 to 5.9 nA above the mean of the outer two at every
+  corner and power, 2.0191, 2.0245 and 2.0203 uA at tt and -18 dBm, so
+  none fitted a settling curve. 200 RF cycles are 2.18 periods of the
+  bench clock, whose edges couple charge into vstore through the clock
+  gate's inputs, and the outer windows lie 8.97 clock periods apart. The
+  windows became two clock periods of the current first averaged over one
+  RF cycle. Made with meas avg, that average left a pattern that repeated
+  every four windows at slow_cold and -20 dBm (98.16, 96.69, 95.20, 96.84
+  and 98.49 nA), because 0.45 us is 411.75 RF cycles and meas avg extends
+  its interval to the next time point: on a 1 GHz sine at a 30 ps step it
+  moved the end of a 1 ns average from 6.2 ns to 6.218 ns and read 4.0% of
+  the amplitude. meas also keeps its results to about seven digits, so a
+  difference of two charge integrals read a mean of 1.5 as 1.501. The
+  window ends are now interpolated on the charge's integral in vector
+  arithmetic, in the model bench and in the system bench. The stand-in
+  case with 2 uA clock pulses and 5 uA of carrier on 1.5 uA
+  (tests/cases/system_measure_ripple.sp) reads 1.88006 uA against the
+  stated 1.88006 uA, where the former window read 2.01313 uA. The code map
+  and the rectifier bench still average with meas avg over 200 RF cycles
+  or more, where the extension is at most one 30 ps to 40 ps step.
+
+Replica hold drawn down at the start of a judged run
+  The first judged runs from recorded levels kept the code map's sense
+  enable high for 10 ns, long enough for the replica's bleed to draw its
+  hold from the recorded 0.489 V to 0.414 V at slow_cold and -20 dBm. The
+  hold then recharged through the replica's diode for microseconds, and
+  the three windows (96.86, 95.91 and 95.01 nA) gave a correction of
+  22.5%. The judged run now holds sense_en and run low from the start,
+  as they are in the frozen state, and the hold keeps its level.
+
+Transistor reference against the step
+  The front end's delivered current at a held trapezoidal step is high by
+  an error that goes as the square of the step. From the recorded levels,
+  with the window ending 0.85 us, 15 ps read 0.40% (fast_hot, -18 dBm),
+  0.94% (tt, -18 dBm), 1.23% (fast_hot, -20 dBm), 1.6% (slow_cold,
+  -18 dBm), 2.9% (tt, -20 dBm) and 7.4% (slow_cold, -20 dBm) below 30 ps,
+  and at slow_cold and -20 dBm 7.5 ps read 2.3% below 15 ps (96.71, 89.49
+  and 87.43 nA over a window ending 0.95 us). The 30 ps of the earlier
+  model bench therefore read its reference up to about 11% high there.
+  Gear at 30 ps read the same point 34% low. The model bench now runs the
+  front end at 15 ps, which reads about 3% high at slow_cold and -20 dBm
+  and about 1% or less elsewhere, and doubles its runs' CPU. The system
+  bench's 40 ps step is not checked against a finer step at -18 dBm yet,
+  and its delivered figures may read high by a few percent on the same
+  account: ``step_error`` in ``signoff/pending``.
+
+System delivered current read before it settled
+  The system bench read its delivered current over 200 RF cycles 0.35 us
+  after the freeze. Run on past it (tb/system_settled.sp, make
+  system-settled, coil 1.0, -18 dBm), with the old windows it read 1.9641,
+  1.9784 and 1.9853 uA at tt at 0.45 us spacings, so the figure was about
+  1.3% short of its settled value there, 1.4% at fast_hot and 2.0% at
+  slow_cold (five windows, the settled value fitted to the last three).
+  After the freeze, where the replica is disabled, the delivered current
+  rises with a time constant of 0.7 to 0.9 us in the record below; which
+  node sets it was not isolated. The bench now reads it 1.25 us after the freeze,
+  over the two-clock window, and section 3 (system bench settled) has the
+  record that puts it within 0.5% of settled at every corner.
+
 3. Revision 2 records
 =====================
 
@@ -2862,3 +2942,48 @@ Storage capacitor
   compare block's draw, which the transistor figures above include. With
   2.2 nF the start from zero takes 7.9 ms at tt with the coil at nominal
   (model), and no bench runs the calibration on the capacitor itself.
+
+System bench settled
+  ``make system-settled`` runs the system bench (tb/system_settled.sp, the
+  system deck's circuit line for line) at each corner with the coil at 1.0
+  and -18 dBm, and after the bench's own measurement runs on by two
+  spacings of 0.45 us and reads two more windows in the bench's way (two
+  clock periods of the current averaged over one RF cycle). The table gives
+  the bench's own figure, 1.25 us after the freeze, the settled value that
+  tools/settle.tcl fits to the three windows, the bench figure's offset
+  from it and the fitted time constant (signoff sim, extracted rectifier
+  and bank, schematic sense, compare and UVLO, with the logic's frozen
+  leakage equivalent). Every run froze at the code and after the trials of
+  the system bench's CI runs.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Windows
+       - Settled
+       - Bench figure
+       - Time constant
+     * - tt, code 14
+       - 1.98519, 1.98775, 1.98928 uA
+       - 1.99155 uA
+       - -0.32%
+       - 0.87 us
+     * - slow_cold, code 12
+       - 1.24394, 1.24642, 1.24786 uA
+       - 1.24985 uA
+       - -0.47%
+       - 0.83 us
+     * - fast_hot, code 16
+       - 1.45424, 1.45646, 1.45763 uA
+       - 1.45893 uA
+       - -0.32%
+       - 0.70 us
+
+  The bench's figure is therefore settled to within 0.5% at every corner
+  with the coil at nominal. The detuned coils were not run on. Each
+  settled run took 357 to 419 CPU-seconds with nine simulations on the
+  eight cores, 51 to 54 s of it the 0.9 us added, so the record is kept
+  out of CI. At 0.35 us after the freeze, as the bench read it before, the
+  figure was 1.3% to 2.0% short (section 2, system delivered current read
+  before it settled).

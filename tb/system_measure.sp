@@ -13,12 +13,22 @@
 * failed for a mismatch draw at tt, so every corner runs at 2e-4, which
 * takes about 1% more iterations.
 option method=trap reltol=2e-4 xtrtol=7
-let settle = 0.35u
+* The delivered current settles after the freeze with a time constant of
+* 0.3 to 0.6 us, so it is read 1.25 us after the freeze, where the settled
+* record put it within 0.51% of its settled value at every corner (design
+* notes, section 3, system bench settled). The window is two periods of the
+* bench clock, 100.3 ns as in the decks, with the current first averaged
+* over one RF cycle, so that neither the carrier nor the clock's
+* feedthrough into vstore leaves a remainder.
+let settle = 1.25u
+let t_clock = 100.3n
+let avg_window = 2*t_clock
+let trf = 1/frf_c
 save i(Vload) v(vstore) v(rf) v(xdut.uvlo_ok) v(xdut.run) v(xdut.strobe) v(xdut.clk_g)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.vsense)
 + v(xdut.track) v(xdut.xcore.xcompare.held)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-* The run stops 0.35 us plus 200 RF cycles after the freeze, or at tstop when
+* The run stops 1.25 us plus the window after the freeze, or at tstop when
 * no freeze comes. Breakpoints are set in turn, because run is low for the
 * first nanoseconds while the bridges start. One stop for both conditions
 * ended every corner on "timestep too small" at a dac_bridge output at
@@ -32,7 +42,7 @@ resume
 * The stop can land a few picoseconds before the interpolated freeze, which
 * once put the window 24 ps short of its settling time, so 1 ns is added.
 let t_stop = time[length(time) - 1]
-let t_end = t_stop + settle + 200/frf_c + 1n
+let t_end = t_stop + settle + avg_window + 1n
 delete all
 stop when time > $&t_end
 resume
@@ -46,11 +56,40 @@ meas tran t_release when v(xdut.uvlo_ok)=$&vhalf rise=1
 let t_crossing = -1
 meas tran t_crossing when v(vstore)=0.9 rise=1
 meas tran t_freeze when v(xdut.run)=0.5 fall=1
-let t_avg_start = t_end - 200/frf_c
+let t_avg_start = t_end - avg_window
 let t_settled = t_freeze + settle
 
 if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start gt t_settled)
-  meas tran iload avg i(Vload) from=$&t_avg_start to=$&t_end
+* The window's mean is the mean of the charge over the RF cycle that ends at
+* each of its two ends, differenced and over its length. A cycle's mean of
+* the charge is the difference of the charge's integral across it, each end
+* interpolated here between the two time points around it. meas is not used
+* for it: meas avg extends its interval to the next time point, which on a
+* 40 ps step leaves up to 4% of a cycle's ripple in a one-cycle average,
+* and meas keeps its results to about seven digits, too few for a
+* difference of two integrals.
+  let qload = integ(i(Vload))
+  let pload = integ(qload)
+  let at_times = vector(4)
+  let at_times[0] = t_avg_start - trf
+  let at_times[1] = t_avg_start
+  let at_times[2] = t_end - trf
+  let at_times[3] = t_end
+  let at_p = vector(4)*0 + 1
+  let k = 0
+  while k lt 4
+    let x = at_times[k]
+    let n = mean(time lt x)*length(time)
+    let n = n - (n gt length(time) - 1)
+    let n0 = n - 1
+    let t1 = time[n0]
+    let t2 = time[n]
+    let p1 = pload[n0]
+    let p2 = pload[n]
+    let at_p[k] = p1 + (p2 - p1)*(x - t1)/(t2 - t1)
+    let k = k + 1
+  end
+  let iload = ((at_p[3] - at_p[2]) - (at_p[1] - at_p[0]))/(trf*avg_window)
   let iout_ua = iload*1e6
 
 * mean current into the load from the release to the freeze, with the
@@ -108,8 +147,11 @@ if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start
     echo "start_error_mv = $&start_error_mv"
   end
 
-  echo "iout_ua = $&iout_ua"
-  echo "eff_pct = $&eff_pct"
+* an interpolation that could not be made keeps the preset 1
+  if (abs(at_p[0]) lt 0.5) & (abs(at_p[1]) lt 0.5) & (abs(at_p[2]) lt 0.5) & (abs(at_p[3]) lt 0.5)
+    echo "iout_ua = $&iout_ua"
+    echo "eff_pct = $&eff_pct"
+  end
   echo "cal_us = $&cal_us"
   if abs(ical) lt 0.5
     let cal_iout_ua = ical*1e6

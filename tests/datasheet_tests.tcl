@@ -197,7 +197,8 @@ test crossing-order "the first crossing in the asked direction" -body {
 } -result {0.5 1.5 2.5 -1}
 
 # ---------------------------------------------------------------- trace deck
-# The trace deck repeats the system bench's circuit, which must not drift.
+# The trace deck and the settled record repeat the system bench's circuit,
+# which must not drift.
 proc circuit_lines {path} {
     set lines {}
     set inside 0
@@ -221,6 +222,18 @@ test trace-deck-circuit "the trace deck's circuit is the system bench's" -body {
     set trace [circuit_lines $root/tb/calibration_trace.sp]
     list [expr {[llength $system] > 20}] [string equal $system $trace]
 } -result {1 1}
+
+test settled-deck-circuit "the settled record's circuit is the system bench's" -body {
+    set system [circuit_lines $root/tb/system.sp]
+    set settled [circuit_lines $root/tb/system_settled.sp]
+    list [expr {[llength $system] > 20}] [string equal $system $settled]
+} -result {1 1}
+
+test measure-clock "the system measurement's window is read in the decks' own clock periods" -body {
+    regexp {pulse\([^)]* ([0-9.]+n)\)} [figures::read_file $root/tb/system.sp] -> period
+    regexp -line {^let t_clock = ([0-9.]+n)$} [figures::read_file $root/tb/system_measure.sp] -> clock
+    list $period [string equal $period $clock]
+} -result {100.3n 1}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

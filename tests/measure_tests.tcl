@@ -28,6 +28,9 @@ set expected {
         clkg_rises 24 0.2  logic_clocks 28 0.2  trim_code 19 0
         clkg_locked_rises 10 0.2  start_error_mv 0.5 0.2
     }
+    system_measure_ripple {
+        iout_ua 1.88006 0.2  eff_pct 11.8622 0.2  frozen_code 21 0
+    }
     system_measure_nofreeze  {}
     system_measure_norelease {}
     idle_measure_frozen {

@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model fit.tcl]
+source [file join $root tools settle.tcl]
 
 namespace eval bench {
     variable frequency 915e6
@@ -13,15 +14,27 @@ namespace eval bench {
     variable codemap   [file join $::root tb codemap.sp]
     variable model     [file join $::root build rtl zarect_model.vvp]
 
-    # front-end transient: sense off from the start, then settling and
-    # the averaging window of 200 RF cycles. The current still rises at
-    # 0.5 us, because the replica's hold charges with its bleed off and at
-    # -20 dBm the stores are still charging (the window's second half reads
-    # 6% above its first at tt), so a shorter run, or one started from
-    # settled levels, moves the figure by more than 2%.
+    # front-end transient: sense off from 10 ns on, and three windows
+    # spaced by more than the stores' time constant (near 0.44 us at
+    # slow_cold and -20 dBm), whose settled figure is judged by
+    # tools/settle.tcl. Each window is two periods of the bench clock long,
+    # and the current in it is first averaged over one RF cycle, so neither
+    # the carrier nor the clock's feedthrough into vstore leaves a
+    # remainder: windows of 200 RF cycles, 2.18 clock periods, read the
+    # middle of three 0.45 us apart 4.5 to 5.9 nA above the outer two at
+    # every corner and power. The judged run starts from the levels that
+    # the record run of the same netlist reached (make front-end-levels),
+    # and its first window from 49 ns, after the match has rung up; the
+    # record run starts cold and runs 7 us.
     variable t_freeze  10n
-    variable settle    0.5e-6
-    variable max_step  30p
+    variable clocks    2
+    variable cycles    200
+    variable spacing   0.45e-6
+    variable t_judged  1.15e-6
+    variable t_record  7e-6
+    variable max_step  15p
+    variable levels    [file join $::root tb front_end_levels.txt]
+    variable blocks    {xrect zarect_rectifier xbank zarect_bank xsense zarect_sense}
 
     # diode sweep and its fit around each diode's conduction peak
     variable sweep_top    0.60
@@ -482,62 +495,186 @@ proc bench::run_model {params {mode full}} {
 }
 
 # ---------------------------------------------------------------- front end
+# The inner nodes of the blocks on rf, from the netlist that the run
+# simulates: every node of a device line in their subcircuits that is not a
+# port. These are the stores, pump plates, off drains and the replica's hold
+# that charge slower than the match.
+proc bench::inner_nodes {} {
+    variable blocks
+    set text [read_file $::env(SIGNOFF_NETLIST)]
+    set nodes {}
+    foreach {instance cell} $blocks {
+        if {![regexp -line "^\\.subckt $cell (.*)\$" $text -> ports]} {
+            fail "the netlist has no subcircuit $cell"
+        }
+        set from [string first "\n.subckt $cell " "\n$text"]
+        set to [string first "\n.ends" $text $from]
+        set body [string range $text $from $to]
+        set inner {}
+        foreach line [split $body \n] {
+            set words [regexp -all -inline {\S+} $line]
+            switch -regexp -- [string index [lindex $words 0] 0] {
+                {[Xx]} {
+                    set terminals {}
+                    foreach word [lrange $words 1 end] {
+                        if {[string first = $word] >= 0} break
+                        lappend terminals $word
+                    }
+                    set terminals [lrange $terminals 0 end-1]
+                }
+                {[CcRrMm]} { set terminals [lrange $words 1 2] }
+                default    { set terminals {} }
+            }
+            foreach node $terminals {
+                if {$node ni $ports && $node ne "0" && $node ni $inner} {
+                    lappend inner $node
+                }
+            }
+        }
+        if {![llength $inner]} {
+            fail "the subcircuit $cell has no inner node"
+        }
+        foreach node [lsort $inner] {
+            lappend nodes xdut.$instance.$node
+        }
+    }
+    return $nodes
+}
+
+# The recorded levels of one corner and power as .ic lines, with the code
+# they were recorded at. A missing file, corner or node fails.
+proc bench::recorded_levels {corner pav_dbm nodes} {
+    variable levels
+    set ic {}
+    set code ""
+    foreach line [split [read_file $levels] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} continue
+        if {[llength $words] != 5} {
+            fail "$levels: a line that is not corner, power, code, node and level: $line"
+        }
+        lassign $words at_corner at_pav at_code node value
+        if {$at_corner ne $corner || $at_pav != $pav_dbm} continue
+        number "recorded level of $node" $value
+        set code $at_code
+        dict set ic $node $value
+    }
+    if {![dict size $ic]} {
+        fail "$levels has no levels for $corner at $pav_dbm dBm (make front-end-levels)"
+    }
+    foreach node $nodes {
+        if {![dict exists $ic $node]} {
+            fail "$levels has no level for $node at $corner, so it is older than the netlist (make front-end-levels)"
+        }
+    }
+    foreach node [dict keys $ic] {
+        if {$node ni $nodes} {
+            fail "$levels holds $node, which the netlist no longer has (make front-end-levels)"
+        }
+    }
+    set lines {}
+    dict for {node value} $ic {
+        lappend lines ".ic v($node)=$value"
+    }
+    return [list $code [join $lines \n]]
+}
+
 # The code map's front end, taken from tb/codemap.sp up to its measurement,
-# held at the model's code. sense_en falls 10 ns in, so the whole run is
-# the frozen state that the model's delivered current describes.
-proc bench::front_end {code} {
+# held at the model's code. In the record run sense_en falls 10 ns in, so
+# the rest of the run is the frozen state that the model's delivered current
+# describes. The judged run replaces the code map's start levels of the two
+# stores by the recorded levels of every inner node, and holds sense_en and
+# run low from the start, because 10 ns of the replica's bleed drew its hold
+# 75 mV down from its recorded level at slow_cold, to recharge over
+# microseconds. Returns the three windows in uA, the inner nodes' means over
+# the last 200 RF cycles (record only) and the CPU time.
+proc bench::front_end {code mode {ic ""}} {
     variable codemap
     variable t_freeze
-    variable settle
+    variable clocks
+    variable cycles
+    variable spacing
+    variable t_judged
+    variable t_record
     variable max_step
     set body {}
     set found 0
+    set frozen 0
     foreach line [lrange [split [read_file $codemap] \n] 1 end] {
         if {[string match {.include tb/codemap_measure.sp*} $line]} {
             set found 1
             break
+        }
+        if {$mode eq "judged" && [string match {.ic *} $line]} {
+            continue
+        }
+        if {$mode eq "judged" && [regexp {^Vfreeze\s+(\S+)\s+(\S+)\s} $line -> plus minus]} {
+            set line "Vfreeze $plus $minus 0"
+            incr frozen
         }
         lappend body $line
     }
     if {!$found} {
         fail "$codemap no longer includes tb/codemap_measure.sp, so its circuit cannot be taken"
     }
+    if {$mode eq "judged" && $frozen != 1} {
+        fail "$codemap has no single Vfreeze source to hold low from the start"
+    }
+    set clock ""
+    foreach line $body {
+        if {[regexp -nocase {^Vclk\s.*pulse\(([^)]*)\)} $line -> fields]} {
+            set clock [lindex $fields end]
+        }
+    }
+    if {![regexp {^([0-9.]+)n$} $clock -> clock_ns]} {
+        fail "$codemap has no bench clock pulse whose period reads in ns: $clock"
+    }
+    set t_clock [expr {1e-9 * $clock_ns}]
+    set t_stop [expr {$mode eq "record" ? $t_record : $t_judged}]
+    set nodes [expr {$mode eq "record" ? [inner_nodes] : {}}]
     set deck [deck_head "zarect model bench, front end at the model's code"]
     append deck [join $body \n] "\n"
+    append deck $ic "\n"
     append deck ".param coil=[setting COIL 1.0] pav_dbm=[setting PAV_DBM -18] code=$code\n"
     append deck ".param t_freeze=$t_freeze\n"
+    set saves "i(Vload)"
+    set level_lines ""
+    set k 0
+    foreach node $nodes {
+        incr k
+        append saves " v($node)"
+        append level_lines "let level$k = -9\n"
+        append level_lines "meas tran level$k avg v($node) from=\$&level_from to=\$&t_stop\n"
+        append level_lines "echo \"level $node \$&level$k\"\n"
+    }
+    # three windows in vector arithmetic (tools/settle.tcl)
+    set window_text [settle::window_control i(Vload) 1/frf_c [expr {$clocks * $t_clock}] \
+                         $spacing $t_stop]
     # The trapezoidal rule adds no damping to the match, and the step is
     # held at max_step, inside what the truncation error control allows at
-    # the default trtol. Against the same rule at reltol 1e-4 and trtol 1
-    # it read the current 0.5% to 1.8% high at tt and slow_cold, where Gear
-    # at 22 ps read it 1.7% to 3.0% low, and a 40 ps step read it 4.1%
-    # high at tt and -20 dBm (design notes, section 2).
+    # the default trtol. Its error goes as the square of the step: from the
+    # recorded levels the current fell by 0.4% (fast_hot, -18 dBm) to 7.4%
+    # (slow_cold, -20 dBm) from 30 ps to 15 ps, and at slow_cold and
+    # -20 dBm by a further 2.3% at 7.5 ps, so 15 ps reads about 3% high
+    # there and about 1% or less at the other points. Gear at 30 ps read it
+    # 34% low (design notes, section 2, transistor reference against the
+    # step).
     append deck "
 .control
 option num_threads=1
 option method=trap reltol=2e-4
-save i(Vload)
-let period = 1/frf_c
-let window = 200*period
-let t_stop = $settle + window
+save $saves
+let trf = 1/frf_c
+let t_stop = $t_stop
 tran 50p \$&t_stop 0 $max_step
 rusage accept rejected
-let load_from = t_stop - window
-let load_half = t_stop - window/2
-let iload = -1
-let ifirst = -1
-let isecond = -1
-meas tran iload avg i(Vload) from=\$&load_from to=\$&t_stop
-meas tran ifirst avg i(Vload) from=\$&load_from to=\$&load_half
-meas tran isecond avg i(Vload) from=\$&load_half to=\$&t_stop
 let t_end = time\[length(time) - 1\]
-if (t_end gt t_stop - 1n) & (iload gt -0.5) & (ifirst gt -0.5) & (isecond gt -0.5)
-  let iout_ua = iload*1e6
-  let drift_ua = (isecond - ifirst)*1e6
-  echo \"delivered \$&iout_ua\"
-  echo \"drift \$&drift_ua\"
+if t_end gt t_stop - 1n
+  let level_from = t_stop - $cycles*trf
+$window_text
+$level_lines
 else
-  echo \"front end: the run stopped early or the current was not measured\"
+  echo \"front end: the run stopped early\"
 end
 [cpu_line]
 .endc
@@ -545,11 +682,22 @@ end
 .end
 "
     lassign [spice front_end $deck] log cpu
-    if {![regexp -line {^delivered (\S+)$} $log -> iout]
-        || ![regexp -line {^drift (\S+)$} $log -> drift]} {
-        fail "the front-end transient printed no delivered current"
+    if {![regexp -line {^windows (\S+) (\S+) (\S+)$} $log -> w1 w2 w3]} {
+        fail "the front-end transient printed no windows of delivered current"
     }
-    return [list [number "front-end current" $iout] [number "front-end drift" $drift] $cpu]
+    set windows {}
+    foreach w [list $w1 $w2 $w3] {
+        lappend windows [number "front-end window" $w]
+    }
+    set means {}
+    foreach node $nodes {
+        if {![regexp -line "^level [string map {. \\.} $node] (\\S+)\$" $log -> value]
+            || $value == -9} {
+            fail "the record run printed no level for $node"
+        }
+        dict set means $node [number "level of $node" $value]
+    }
+    return [list $windows $means $cpu]
 }
 
 # ---------------------------------------------------------------- main
@@ -648,18 +796,49 @@ foreach name {cal_min_v cal_droop_mv cal_margin_mv cal_store_pf} {
 # ---------------------------------------------------------------- against the transistors
 # The transient is run only where the power is given, which is at the
 # model_error rows' points. The model_code rows' coil points read no
-# transistor figure, and each transient costs about two CPU-minutes.
+# transistor figure. The judged run starts from the recorded levels; the
+# record run (argument record, make front-end-levels) starts cold, runs
+# 7 us and writes the inner nodes' levels into its run folder. Either
+# gives a figure only where the three windows fit a settling curve and the
+# correction is within 1% of the settled figure; otherwise the windows are
+# printed and error_pct is not, so the row has no figure.
 if {![info exists env(SIGNOFF_PAV_DBM)]} {
     exit 0
 }
-lassign [bench::front_end [dict get $model code]] iout drift cpu
-puts "front end at code [dict get $model code]: [bench::views]"
-puts "transistor_iout_ua = $iout"
-puts "transistor_drift_ua = $drift"
+set mode [expr {[lindex $argv 0] eq "record" ? "record" : "judged"}]
+set code [dict get $model code]
+set pav_dbm $env(SIGNOFF_PAV_DBM)
+set ic ""
+if {$mode eq "judged"} {
+    lassign [bench::recorded_levels $corner $pav_dbm [bench::inner_nodes]] level_code ic
+    puts "front end started from the levels recorded at code $level_code (tb/front_end_levels.txt)"
+}
+lassign [bench::front_end $code $mode $ic] windows means cpu
+puts "front end at code $code: [bench::views]"
+foreach k {1 2 3} value $windows {
+    puts [format "transistor_w%d_ua = %.6g" $k $value]
+}
 if {$cpu ne ""} {
     puts "front_end_cpu_s = $cpu"
 }
+if {$mode eq "record"} {
+    set lines {}
+    dict for {node value} $means {
+        lappend lines [format "%-10s %4s %3d  %-24s %.6f" $corner $pav_dbm $code $node $value]
+    }
+    bench::write_file [file join $bench::dir front_end_levels.txt] "[join $lines \n]\n"
+}
+set judged [settle::judge $windows]
+if {![dict get $judged ok]} {
+    puts "the front end at code $code has no settled figure: [dict get $judged reason]"
+    exit 0
+}
+set iout [dict get $judged settled]
+puts [format "transistor_iout_ua = %.6g" $iout]
+puts [format "transistor_correction_pct = %.3f" [dict get $judged correction_pct]]
+puts [format "transistor_tau_us = %.3f" [expr {1e6 * [settle::time_constant $judged $bench::spacing]}]]
 if {!($iout > 0)} {
-    bench::fail "the front end delivered no current at code [dict get $model code], so the model's error has no reference"
+    puts "the front end delivered no current at code $code, so the model's error has no reference"
+    exit 0
 }
 puts [format "error_pct = %.2f" [expr {100.0 * ([dict get $model iout_ua] - $iout) / $iout}]]

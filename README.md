@@ -135,15 +135,23 @@ and its charging step from zero. The bench model of signoff/zarect.toml
 rectifier's six diodes, each at its own store levels, the pump capacitors'
 division and the bank's AC run, runs the model's climb with the compare
 error forced to +2.5 mV and -2.5 mV, and runs the front end at the model's
-code for model_error. `make test` runs the project's own tests
+code for model_error. That run starts from the inner nodes' levels that a
+7 us cold run of the same netlist recorded (`make front-end-levels`, which
+writes tb/front_end_levels.txt), and gives a figure only where three
+windows 0.45 us apart fit a settling curve with a correction within 1% of
+the settled figure (tools/settle.tcl). `make test` runs the project's own tests
 (the logic benches in Icarus, one of them around the model, and the
 known-answer cases of the bench measurements, the code map, the diode fit,
-the model's parameter reader, the flow's figures, the gate netlist and
-its leakage solve, and the CPU census), then
+the settling extrapolation and its windows, the model's parameter reader,
+the flow's figures, the gate netlist and its leakage solve, and the CPU
+census), then
 `signoff run` on every configuration in `signoff/`, then prints the census
-and `signoff/pending`. `make startup`, `make uvlo-slow`, `make codemap` and
+and `signoff/pending`. `make startup`, `make uvlo-slow`, `make codemap`,
 `make logic-clocked` (the routed logic clocked through a climb at every
-corner, 26 to 51 CPU-minutes a corner, the three side by side) run
+corner, 26 to 51 CPU-minutes a corner, the three side by side),
+`make front-end-levels` and `make system-settled` (the system bench run on
+by two more windows at every corner, with the settled value of its
+delivered current) run
 records too long or too wide for CI, whose results are kept in the design
 notes. `make datasheet-runs` makes the runs behind the datasheet's figures
 under build/datasheet (nine system runs at tt, the model bench at each
