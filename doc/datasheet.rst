@@ -184,8 +184,11 @@ trtol 1, at the same codes, and no reference run has been made since
 -----------------
 
 The system bench runs the whole front end with the search logic from the
-release to the freeze and then averages the delivered current. Its figures
-are listed below.
+release to the freeze and then averages the delivered current from 1.25 us
+after the freeze, over two bench clock periods of the current averaged over
+one RF cycle. A run on past that window put each figure within 0.5% under
+its settled value at every corner with the coil at 1.0 (make
+system-settled, design notes, section 3). Its figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -199,69 +202,71 @@ are listed below.
      - Limit
      - Source
    * - Delivered current, typical
-     - tt, coil 1.0, -18 dBm, frozen at code 14 after 3 trials, trim code 16
+     - tt, coil 1.0, -18 dBm, frozen at code 14 after 3 trials, trim code 16,
+       read 1.25 us after the freeze, 0.32% under its settled value
      -
-     - 1.96 uA
+     - 1.99 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
        bank
    * - Delivered current, slow_cold
-     - coil 1.0, frozen at code 12 after 5 trials, trim code 16
+     - coil 1.0, frozen at code 12 after 5 trials, trim code 16, 0.47% under
+       its settled value
      -
-     - 1.22 uA
+     - 1.24 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
        bank
    * - Delivered current, fast_hot
      - coil 1.0, frozen at code 16 after 2 trials, trim code 16, 1.44 uA of
-       the logic's frozen leakage drawn
+       the logic's frozen leakage drawn, 0.32% under its settled value
      -
-     - 1.43 uA
+     - 1.45 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
        bank
    * - Delivered current, mismatch
      - tt, 3 samples, frozen at code 14, trim codes 16, 12 and 17
-     - 1.94 uA
+     - 1.97 uA
      -
-     - 1.98 uA
+     - 2.00 uA
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
        bank
    * - Delivered current, detuned
      - tt, coil 0.9, frozen at code 22 after 8 trials, trim code 16
      -
-     - 1.53 uA
+     - 1.55 uA
      -
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
        bank
    * - Delivered current, detuned
      - slow_cold, coil 1.1, frozen at code 5 after 12 trials, trim code 16
      -
-     - 1.61 uA
+     - 1.63 uA
      -
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
        bank
    * - Delivered current, detuned
      - coil 0.9 and 1.1 at tt and fast_hot (codes 22, 6, 25 and 8)
-     - 1.11 uA (fast_hot, coil 0.9)
+     - 1.13 uA (fast_hot, coil 0.9)
      -
-     - 2.27 uA (tt, coil 1.1)
+     - 2.30 uA (tt, coil 1.1)
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
        bank
    * - Delivered current, detuned
      - slow_cold, coil 0.9, frozen at code 20 after 6 trials, trim code 16
      -
-     - 0.752 uA
+     - 0.768 uA
      -
      - at least 0.9 uA (missed)
-     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
        bank
    * - Calibration time
      - every system run at -18 dBm, trim search included
@@ -269,7 +274,7 @@ are listed below.
      - 3.28 us (tt, coil 1.0)
      - 6.90 us (slow_cold, coil 1.1)
      - at most 12 us
-     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
        bank
    * - Held start level minus vsense
      - coil 1.0, -18 dBm, three corners
@@ -277,7 +282,7 @@ are listed below.
      -
      - 0.030 mV
      - within 0.3 mV (R13)
-     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
        bank
    * - clk_g rises while uvlo_ok is low
      - coil 1.0, -18 dBm, three corners
@@ -285,15 +290,15 @@ are listed below.
      - 0
      -
      - none (R16)
-     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
        bank
    * - Efficiency, stretch
-     - tt, coil 1.0, -10 dBm, 17.28 uA at code 11 after 6 trials
+     - tt, coil 1.0, -10 dBm, 17.30 uA at code 11 after 6 trials
      -
      - 17.3%
      -
      - 30% (stretch, missed; gates nothing)
-     - system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
        bank
 
 3.2 Start-up, UVLO and storage draw
@@ -641,14 +646,15 @@ front end. Their figures are listed below.
      - recorded (R4), no limit
      - model, clean-clone .ci/run of commit b052b9a
    * - Model against the front end at its code
-     - coil 1.0, -18 and -20 dBm, three corners
-     - +2.93% (tt, -18 dBm)
-     - +5.18% (fast_hot, -18 dBm)
-     - +11.99% (fast_hot, -20 dBm)
-     - within 15% (missed at slow_cold, -20 dBm, where the front end delivers
-       -17 nA against the model's 98 nA)
-     - model, clean-clone .ci/run of commit b052b9a, fitted to the extracted
-       rectifier and bank
+     - coil 1.0, -18 and -20 dBm, three corners, the front end settled
+       within 0.02% of its extrapolated figure (15 ps step, about 3% high
+       at slow_cold and -20 dBm)
+     - +2.02% (slow_cold, -18 dBm)
+     - +2.28% (tt, -18 dBm)
+     - +11.32% (fast_hot, -20 dBm)
+     - within 15%
+     - model, clean-clone .ci/run of commit 1c8e4c4, fitted to the extracted
+       rectifier and bank, against the extracted rectifier and bank
 
 4. Figures
 ==========
@@ -854,8 +860,9 @@ lists them. Each is printed by CI and none is waived.
    * - Row or part
      - State and best figure
    * - Detuned, slow_cold, coil 0.9 (specification row)
-     - The system run froze at code 20 with 0.755 uA (clean-clone CI run
-       of commit b052b9a, extracted rectifier and bank) against 0.9 uA. The
+     - The system run froze at code 20 with 0.768 uA, read 1.25 us after
+       the freeze (clean-clone CI run of commit 1c8e4c4, extracted rectifier
+       and bank), against 0.9 uA. The
        code map's
        0.632 uA at code 19 was made at ngspice's default trtol of 7, which
        reads about 10% low, so the best code there is not yet measured at
@@ -863,14 +870,13 @@ lists them. Each is printed by CI and none is waived.
        lies below the match's optimum. The row is met at every other corner
        and coil, and three attempts are recorded in the design notes
        (section 3, detuned attempts).
-   * - Model against the transistors, slow_cold, -20 dBm (specification
-       row)
-     - The front end delivers -17 nA against the model's 98 nA, so that
-       point has no figure (clean-clone CI run of commit b052b9a, model
-       bench, extracted rectifier and bank). Every other point is within
-       15%, from +2.93% at tt and -18 dBm to +11.99% at fast_hot and
-       -20 dBm. The front end at
-       -20 dBm is still charging at the end of its window.
+   * - Step of the system bench (measurement)
+     - The system bench's 40 ps trapezoidal step was checked against
+       reference runs at reltol 1e-4 and trtol 1, not against a finer held
+       step. The model bench's front end read 0.4% to 7.4% lower at 15 ps
+       than at 30 ps, an error that goes as the square of the step, so the
+       delivered figures of section 3.1 may read a few percent high
+       (design notes, section 2, transistor reference against the step).
    * - Efficiency at -10 dBm (stretch row)
      - 17.3% at tt against 30% (system, clean-clone .ci/run of commit
        b052b9a). The row is printed and gates nothing.
@@ -923,7 +929,7 @@ lists them. Each is printed by CI and none is waived.
    * - Logic leakage at 70 C
      - Frozen, the routed logic draws 1.44 uA at fast_hot and 1.0 V, half
        of what the rectifier gives there, so the fast_hot runs deliver
-       1.43 uA (coil 1.0) and 1.11 uA (coil 0.9). No power gating of the
+       1.45 uA (coil 1.0) and 1.13 uA (coil 0.9). No power gating of the
        logic is drawn.
    * - Device voltages (R38)
      - No bench prints the largest drain-gate and drain-source voltages of

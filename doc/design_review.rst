@@ -505,7 +505,19 @@ figure from the runs named. Those whose test does not exist yet stand in
        and -20 dBm is an unsettled bench.
      - Every front-end run behind model_error reaches its settled figure
        inside the CPU budget and says how close it is.
-     - Not built yet: ``zarect:spec:model_error`` in ``signoff/pending``.
+     - Exists and passes. The model bench's front end starts from the
+       levels of a 7 us cold run of the same netlist (make
+       front-end-levels) and gives a figure only where three windows
+       0.45 us apart fit a settling curve with a correction within 1%.
+       Every point now has one, with corrections of -0.019% to 0.000% in
+       the signoff sim runs and model_error +2.02% to +11.32% (design
+       notes, section 3, settled front end for the model); the -17 nA at
+       slow_cold and -20 dBm became 89.8 nA. The runs also showed that the
+       30 ps step read the reference up to about 11% high, so the bench
+       runs at 15 ps (section 2, transistor reference against the step).
+       The system bench's delivered figure, read 1.25 us after the freeze,
+       is within 0.5% of its settled value at every corner with the coil
+       at 1.0 (make system-settled, section 3, system bench settled).
    * - R41
      - high
      - A falling vstore lowers vsense at a fixed code, so each trial, and
@@ -536,16 +548,27 @@ figure from the runs named. Those whose test does not exist yet stand in
        bound what is left to settle.
      - Three windows a time constant apart and an extrapolation to the
        settled figure, with known-answer cases.
-     - The idle bench's settled draw uses the extrapolation on three
-       samples, with a known-answer case and a drift that fits no settling
-       curve, which must give no figure. The model_error runs do not yet:
-       ``zarect:spec:model_error`` in ``signoff/pending``.
+     - Exists and passes. The idle bench's settled draw uses the
+       extrapolation on three samples, with a known-answer case and a
+       drift that fits no settling curve, which must give no figure. The
+       model_error runs and the system bench's settled record use
+       tools/settle.tcl, whose tcltest cases (tests/settle_tests.tcl, 20)
+       hold a rising and a falling exponential with stated settled values,
+       a flat record in both orders, a reversed and a turning record, a
+       record of two windows and a garbled and a NaN window, which fail,
+       and the windows themselves on a stand-in ramp with clock and
+       carrier ripple.
    * - R45
      - medium
      - The new runs do not fit the CPU budget as planned.
      - Every new run enters the census before it lands.
      - The census of this revision's CI run in section 2 of the design
-       notes, with the logic benches' runs.
+       notes, with the logic benches' runs, and since commit 1c8e4c4 with
+       the model bench's settled front-end runs (six runs of 154 to 171 s
+       at 15 ps from recorded levels, 16.5 CPU-minutes for the bench) and
+       the system runs read 1.25 us after the freeze (91.5). The records
+       behind them (make front-end-levels, about 17 CPU-minutes a run, and
+       make system-settled) stay out of CI.
    * - R46
      - high
      - On two cores of a busy host the census read 60% above the quiet
@@ -554,9 +577,12 @@ figure from the runs named. Those whose test does not exist yet stand in
        paid for by a cut elsewhere.
      - The census printed by every CI run (section 2 of the design notes):
        110.1 CPU-minutes on 8 cores and 102.2 on two cores (3348 s) for
-       commit 5fa9b37. The idle bench's operating point pays 0.4 of the 2.9
-       CPU-minutes that the logic benches and the equivalent add, so the
-       rest is not paid for by a cut yet.
+       commit 5fa9b37, and 134.7 on 8 cores with nothing else on the
+       machine for commit 1c8e4c4 (1252 s), inside 150. Not met as stated:
+       the idle bench's operating point pays 0.4 of the 2.9 CPU-minutes
+       that the logic benches and the equivalent add, and no cut pays for
+       the 26.6 CPU-minutes of the settled figures. No two-core run of
+       commit 1c8e4c4 or later has been made yet.
    * - R47
      - high
      - The start state cannot be fixed by gate drive alone: the reset code

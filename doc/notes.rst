@@ -1766,6 +1766,24 @@ System delivered current read before it settled
   over the two-clock window, and section 3 (system bench settled) has the
   record that puts it within 0.5% of settled at every corner.
 
+CI time with the settled figures
+  The clean-clone ``.ci/run`` of commit 1c8e4c4 (8 cores, empty HOME,
+  nothing else on the machine) passed and printed 1252 s. Its census
+  (doc/census.txt, generated from this run) is 134.7 CPU-minutes over 211
+  runs: system 91.5 (13 runs, 83.1 us simulated, longest 9.6 CPU-minutes
+  at tt with the coil at 1.1), model 16.5 (the six front-end runs 154 to
+  171 s each), compare 5.5, bank_step 4.6, sense_step 3.5, uvlo 3.3, sense
+  3.2. Against the last census, of commit 17a68ae (108.1, system 75.6),
+  the settled figures cost 26.6 CPU-minutes: the system runs read 0.88 us
+  later, 11.5 us more of simulated time over the 13 runs, and the model
+  bench's front-end runs went from 0.72 us at 30 ps to 1.15 us at 15 ps.
+  No cut elsewhere was made to pay for them, so the census stands 15.3
+  CPU-minutes under its 150. Every system run froze at the code, after
+  the trials and at the trim code of the 5fa9b37 run, and every delivered
+  figure rose, by about 1.1% to 2.1% (0.752 to 0.768 uA at slow_cold with the
+  coil at 0.9). model_error is met at every point (+2.02% to +11.32%).
+  No two-core run of this census has been made.
+
 3. Revision 2 records
 =====================
 
@@ -2987,3 +3005,79 @@ System bench settled
   out of CI. At 0.35 us after the freeze, as the bench read it before, the
   figure was 1.3% to 2.0% short (section 2, system delivered current read
   before it settled).
+
+Settled front end for the model
+  ``make front-end-levels`` runs the model bench's front end (the code
+  map's circuit at the model's code, extracted rectifier and bank,
+  schematic sense, compare and UVLO, trapezoidal rule at a held 15 ps)
+  from a cold start for 7 us at each corner and at -20 and -18 dBm, and
+  writes every inner node of the rectifier, the bank and the replica (26
+  nodes: stores, pump plates, off drains, the replica's hold and filter),
+  averaged over its last 200 RF cycles, into tb/front_end_levels.txt. Its
+  three windows end at 6.1, 6.55 and 7.0 us. The judged runs of the model
+  bench start from those levels with sense_en and run low, and read their
+  windows at 0.25, 0.70 and 1.15 us. The table gives both (signoff sim at
+  coil 1.0, nine simulations on the eight cores).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Point
+       - Record windows
+       - Judged windows
+       - Settled
+       - Model
+       - Error
+     * - tt, -18 dBm, code 14
+       - 2.00314, 2.00323, 2.00330 uA
+       - 2.00394, 2.00358, 2.00346 uA
+       - 2.00340 uA
+       - 2.049 uA
+       - +2.28%
+     * - tt, -20 dBm, code 14
+       - 0.517609, 0.517663, 0.517705 uA
+       - 0.518409, 0.517836, 0.517684 uA
+       - 0.517629 uA
+       - 0.545 uA
+       - +5.29%
+     * - slow_cold, -18 dBm, code 12
+       - 1.22111, 1.22118, 1.22124 uA
+       - 1.22184, 1.22131, 1.22134 uA
+       - 1.22134 uA (flat)
+       - 1.246 uA
+       - +2.02%
+     * - slow_cold, -20 dBm, code 12
+       - 89.677, 89.716, 89.746 nA
+       - 90.133, 89.913, 89.859 nA
+       - 89.842 nA
+       - 98 nA
+       - +9.08%
+     * - fast_hot, -18 dBm, code 16
+       - 2.84896, 2.84903, 2.84909 uA
+       - 2.84944, 2.84914, 2.84924 uA
+       - 2.84924 uA (flat)
+       - 2.982 uA
+       - +4.66%
+     * - fast_hot, -20 dBm, code 16
+       - 1.15684, 1.15689, 1.15694 uA
+       - 1.15726, 1.15697, 1.15705 uA
+       - 1.15705 uA (flat)
+       - 1.288 uA
+       - +11.32%
+
+  The record runs' corrections are 0.000% to 0.115% (slow_cold, -20 dBm),
+  and the judged runs' -0.019% to 0.000%: the judged windows fall by at
+  most 0.3 nA from a start disturbance with a time constant of 0.32 to
+  0.41 us, under the 0.45 us spacing. Against the record's own settled
+  figure the judged one is within 0.05% (-0.043% at tt and -20 dBm,
+  -0.008% at slow_cold and -20 dBm).
+  So every point of model_error has a settled figure and is within 15%.
+  Three recorded attempts came before (section 2): the cold start read
+  over 0.72 us, which gave -17 nA at slow_cold and -20 dBm; a 3.5 us
+  record at 30 ps, whose judged windows there fell by 22.5% of the figure
+  while the replica's hold recharged; and the same with sense_en low from
+  the start, whose windows 96.60, 96.66 and 96.77 nA did not fit a
+  settling curve and read 7% to 11% high for the 30 ps step. Each judged
+  run took 161 to 171 CPU-seconds (15 ps, 1.15 us), against about 60 s for
+  the 0.72 us runs at 30 ps, and each record 999 to 1030 s, so the records
+  stay out of CI.

@@ -60,7 +60,9 @@ code and gates its own clock and sense path.
   resistance, the L-match with the bank, the climb through the product
   logic and the charging step from zero and on through the calibration with
   the logic's clocked current, fitted at each corner from the rectifier's
-  own diodes and the bank's AC run.
+  own diodes and the bank's AC run, and judged against the front end
+  settled from recorded levels, within 2% to 11.3% at every corner and
+  power.
 
 ## 2. Results
 
@@ -71,13 +73,18 @@ layout. The rectifier and the bank are drawn, so every bench that carries
 them simulates their extraction, with the fingers that Magic splits merged
 back into copies of one finger (tools/merge_fingers.tcl), and the sense
 detector, compare and UVLO are still schematic. The figures come from the
-clean-clone `.ci/run` of commit 5fa9b37 (empty HOME, 8 cores, up to two
-other single-thread simulations on the machine). The system bench
+clean-clone `.ci/run` of commit 1c8e4c4 (empty HOME, 8 cores, nothing
+else on the machine). The system bench
 integrates with the trapezoidal rule at reltol 2e-4 with a 40 ps step.
 Against reference runs of the b052b9a decks at reltol 1e-4 and trtol 1 it
 froze at the same code after the same trials and read the delivered
 current 0.6% high at tt and 1.3% high at slow_cold, with the coil at
-nominal (design notes, section 2, CI time by block). The delivered
+nominal (design notes, section 2, CI time by block); no finer held step
+has been run (`step_error` in `signoff/pending`). It reads the delivered
+current 1.25 us after the freeze, over two bench clock periods of the
+current averaged over one RF cycle, where a run on past it put the figure
+within 0.5% of its settled value at every corner (make system-settled,
+design notes, section 3, system bench settled). The delivered
 figures are net of the search logic's frozen leakage, through its
 equivalent, and the storage draw includes its routed netlist. The logic's
 clocked current between release and freeze is in no system figure,
@@ -90,15 +97,15 @@ the UVLO's loop and the layouts (section 4), and the limitations (section
 
 | Row | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current | -18 dBm, coil 1.0, three corners, after calibration | 1.22 uA (slow_cold, code 12) | 1.96 uA (tt, code 14) | 1.96 uA (tt; fast_hot 1.43 uA at code 16, where the logic's leakage takes 1.44 uA) | at least 1.0 uA | system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and bank |
-| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 0.752 uA (slow_cold, coil 0.9) | | 2.27 uA (tt, coil 1.1) | at least 0.9 uA (missed at slow_cold, coil 0.9) | system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and bank |
-| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 6.90 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and bank |
-| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit 5fa9b37, schematic |
-| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit 5fa9b37, schematic |
-| Storage draw once frozen | tt, RF off, routed logic frozen (42.7 nA of it) | | 98.3 nA | | at most 150 nA | idle, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and bank, routed logic on the kit's cells |
-| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit 5fa9b37, fitted to the extracted rectifier and bank |
-| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners | +2.93% (tt, -18 dBm) | +5.18% (fast_hot, -18 dBm) | +11.99% (fast_hot, -20 dBm) | within 15% (missed at slow_cold, -20 dBm, where the front end delivers -17 nA against the model's 98 nA) | model, clean-clone .ci/run of commit 5fa9b37, fitted to the extracted rectifier and bank |
-| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.28 uA at code 11 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and bank |
+| Delivered current | -18 dBm, coil 1.0, three corners, after calibration, read 1.25 us after the freeze (within 0.5% of settled) | 1.24 uA (slow_cold, code 12) | 1.99 uA (tt, code 14) | 1.99 uA (tt; fast_hot 1.45 uA at code 16, where the logic's leakage takes 1.44 uA) | at least 1.0 uA | system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and bank |
+| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 0.768 uA (slow_cold, coil 0.9) | | 2.30 uA (tt, coil 1.1) | at least 0.9 uA (missed at slow_cold, coil 0.9) | system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and bank |
+| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 6.90 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and bank |
+| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit 1c8e4c4, schematic |
+| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit 1c8e4c4, schematic |
+| Storage draw once frozen | tt, RF off, routed logic frozen (42.7 nA of it) | | 98.3 nA | | at most 150 nA | idle, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and bank, routed logic on the kit's cells |
+| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit 1c8e4c4, fitted to the extracted rectifier and bank |
+| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled within 0.02% | +2.02% (slow_cold, -18 dBm) | +2.28% (tt, -18 dBm) | +11.32% (fast_hot, -20 dBm) | within 15% | model, clean-clone .ci/run of commit 1c8e4c4, fitted to the extracted rectifier and bank |
+| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.30 uA at code 11 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and bank |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -163,7 +170,7 @@ setup and hold slack over the slow and fast corners and its routing
 violations, which the bench flow of signoff/zarect.toml judges.
 
 The system bench is the longest run. The configuration has 13 system runs
-of 3.8 to 7.8 us of simulated time, 71.6 us in all. The bench keeps
+of 4.7 to 8.7 us of simulated time, 83.1 us in all. The bench keeps
 ngspice's own trtol of 7 with xtrtol, which the XSPICE instances would
 lower to 1, and holds the step at 40 ps, where the trapezoidal rule's
 frequency warping moves the match by less than a code (at 50 ps it moved
@@ -174,28 +181,24 @@ merged fingers and CI time by block). `make census`
 prints ngspice's CPU time for every run of the last sign-off, summed by
 bench, and `make test` prints it after the sign-off.
 
-The CI time meets its targets. The clean-clone CI run of commit 5fa9b37 on
-8 cores took 1217 s from its build to its end, with the stock flow now in
-the build, and its census came to 110.1 CPU-minutes of ngspice, 74.7 of
-them in the 13 system runs, with the longest run 8.4 CPU-minutes (system,
-slow_cold, coil 1.1), against budgets of 35 minutes, 150 CPU-minutes and
-15 CPU-minutes a system run. Up to two other single-thread simulations ran
-on the machine. The same decks read lower than in the census of commit
-b052b9a (135.9, system 94.0) at the same codes and steps, so only
-side-by-side runs compare: there the leakage equivalent cost the tt system
-run 0.8%, and the idle bench on the frozen netlist took 49.7 s against the
-old idle run's 72.7 s. The logic benches add 2.3 CPU-minutes (logic_leak
-2.0, powerup 0.25), so of the new runs' 2.9 CPU-minutes with the
-equivalent only 0.4 are paid by a cut, and the census stays inside its
-budget. A clean-clone run of the same commit restricted to two cores
-(taskset -c 0,1, two sign-off jobs) passed and printed 3348 s (56
-minutes), inside CI's 120, with a census of 102.2 CPU-minutes (system
-69.0, longest run 7.2) and every system run at the same code, trials,
-trim code and delivered current as on 8 cores. The last clean-clone run,
-of commit 17a68ae, whose later commits change only documents, ran with
-nothing else on the machine and printed 1045 s, with a census of 108.1
-CPU-minutes (system 75.6, longest run 8.1) and the same verdicts and
-system figures. The census by bench
+The CI time meets its targets. The clean-clone CI run of commit 1c8e4c4 on
+8 cores, with nothing else on the machine, took 1252 s from its build to
+its end, and its census came to 134.7 CPU-minutes of ngspice, 91.5 of them
+in the 13 system runs and 16.5 in the model bench, with the longest run
+9.6 CPU-minutes (system, tt, coil 1.1), against budgets of 35 minutes,
+150 CPU-minutes and 15 CPU-minutes a system run. The settled figures
+cost 26.6 CPU-minutes against the last census, of commit 17a68ae (108.1,
+system 75.6; model 6.0 in that of commit 5fa9b37): the system runs read
+0.88 us later (83.1 us of
+simulated time in all, against 71.6), and the model bench's six
+front-end runs went from 0.72 us at 30 ps to 1.15 us at 15 ps (154 to
+171 s each, against about 60 s). No cut elsewhere pays for them, so the
+census is 15 CPU-minutes under its budget, and the 2.9 CPU-minutes that
+the logic benches added before are not paid for either (design notes,
+section 2, CI time with the settled figures). The two-core run of commit
+5fa9b37 (taskset -c 0,1, two sign-off jobs) printed 3348 s (56 minutes)
+with a census of 102.2 CPU-minutes; no two-core run of the settled
+figures has been made. The census by bench
 is in the design notes, section 2, and whole in doc/census.txt.
 `make test` runs one sign-off job a core for each configuration
 (SIGNOFF_JOBS in the Makefile), because more jobs than cores read each
