@@ -581,8 +581,8 @@ figure from the runs named. Those whose test does not exist yet stand in
        machine for commit 1c8e4c4 (1252 s), inside 150. Not met as stated:
        the idle bench's operating point pays 0.4 of the 2.9 CPU-minutes
        that the logic benches and the equivalent add, and no cut pays for
-       the 26.6 CPU-minutes of the settled figures. No two-core run of
-       commit 1c8e4c4 or later has been made yet.
+       the 26.6 CPU-minutes of the settled figures. On two cores commit
+       1e3c963 (the same benches) passed in 4111 s with a census of 127.6.
    * - R47
      - high
      - The start state cannot be fixed by gate drive alone: the reset code

@@ -1746,7 +1746,7 @@ Transistor reference against the step
   and at slow_cold and -20 dBm 7.5 ps read 2.3% below 15 ps (96.71, 89.49
   and 87.43 nA over a window ending 0.95 us). The 30 ps of the earlier
   model bench therefore read its reference up to about 11% high there.
-  Gear at 30 ps read the same point 34% low. The model bench now runs the
+  Gear at 30 ps read the same point 34% below the trapezoidal rule at 30 ps. The model bench now runs the
   front end at 15 ps, which reads about 3% high at slow_cold and -20 dBm
   and about 1% or less elsewhere, and doubles its runs' CPU. The system
   bench's 40 ps step is not checked against a finer step at -18 dBm yet,
@@ -1782,7 +1782,14 @@ CI time with the settled figures
   the trials and at the trim code of the 5fa9b37 run, and every delivered
   figure rose, by about 1.1% to 2.1% (0.752 to 0.768 uA at slow_cold with the
   coil at 0.9). model_error is met at every point (+2.02% to +11.32%).
-  No two-core run of this census has been made.
+
+  The clean-clone run of commit 1e3c963 (the same circuits and benches,
+  with the documents of this run) restricted to two cores (taskset -c 0,1,
+  two sign-off jobs, nothing else on those cores) passed and printed
+  4111 s, 69 minutes, inside CI's 120. Its census came to 127.6
+  CPU-minutes: system 83.7, model 16.7, compare 5.5 among them, with the
+  longest run 8.9 CPU-minutes (slow_cold, coil 1.1). Every figure that the
+  sign-off printed equals the 8-core run's.
 
 3. Revision 2 records
 =====================

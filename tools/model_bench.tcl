@@ -657,8 +657,8 @@ proc bench::front_end {code mode {ic ""}} {
     # (slow_cold, -20 dBm) from 30 ps to 15 ps, and at slow_cold and
     # -20 dBm by a further 2.3% at 7.5 ps, so 15 ps reads about 3% high
     # there and about 1% or less at the other points. Gear at 30 ps read it
-    # 34% low (design notes, section 2, transistor reference against the
-    # step).
+    # 34% below this rule at 30 ps (design notes, section 2, transistor
+    # reference against the step).
     append deck "
 .control
 option num_threads=1

@@ -61,7 +61,7 @@ code and gates its own clock and sense path.
   logic and the charging step from zero and on through the calibration with
   the logic's clocked current, fitted at each corner from the rectifier's
   own diodes and the bank's AC run, and judged against the front end
-  settled from recorded levels, within 2% to 11.3% at every corner and
+  settled from recorded levels, within +2.0% to +11.3% at every corner and
   power.
 
 ## 2. Results
@@ -195,10 +195,12 @@ front-end runs went from 0.72 us at 30 ps to 1.15 us at 15 ps (154 to
 171 s each, against about 60 s). No cut elsewhere pays for them, so the
 census is 15 CPU-minutes under its budget, and the 2.9 CPU-minutes that
 the logic benches added before are not paid for either (design notes,
-section 2, CI time with the settled figures). The two-core run of commit
-5fa9b37 (taskset -c 0,1, two sign-off jobs) printed 3348 s (56 minutes)
-with a census of 102.2 CPU-minutes; no two-core run of the settled
-figures has been made. The census by bench
+section 2, CI time with the settled figures). A clean-clone run of
+commit 1e3c963 (the same circuits and benches, documents only after)
+restricted to two cores (taskset -c 0,1, two sign-off jobs, nothing else
+on those cores) passed and printed 4111 s (69 minutes), inside CI's 120,
+with a census of 127.6 CPU-minutes (system 83.7, model 16.7, longest run
+8.9) and every figure of the sign-off equal to the 8-core run's. The census by bench
 is in the design notes, section 2, and whole in doc/census.txt.
 `make test` runs one sign-off job a core for each configuration
 (SIGNOFF_JOBS in the Makefile), because more jobs than cores read each
