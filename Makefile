@@ -16,7 +16,7 @@ FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*)
 MODEL        := model/zarect_model.sv rtl/zarect_search.sv
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked front-end-levels system-settled sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start model-bench \
+.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked front-end-levels system-settled step-error sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start model-bench stage-budget \
         datasheet-sweep datasheet-model calibration-trace uvlo-trace datasheet-runs datasheet-figures clean
 
 all: rtl
@@ -141,6 +141,8 @@ test-measure: $(BUILD)/rtl/zarect_model.vvp
 	tclsh tests/measure_tests.tcl
 	tclsh tests/codemap_tests.tcl
 	tclsh tests/fit_tests.tcl
+	tclsh tests/stage_tests.tcl
+	tclsh tests/spice_log_tests.tcl
 	tclsh tests/settle_tests.tcl
 	tclsh tests/flow_tests.tcl
 	tclsh tests/census_tests.tcl
@@ -268,6 +270,24 @@ system-settled: rtl layout merged gates
 	  { echo "windows $$windows uA"; echo "$$fit"; } | sed "s/^/$$corner: /" >> $(BUILD)/records/system_settled.txt; \
 	done; cat $(BUILD)/records/system_settled.txt
 
+# The system bench at slow_cold with the coil at 0.9 and -18 dBm at the CI
+# step limit and at about half of it, side by side, for the delivered
+# figure's step error: a record outside CI, whose results are kept in the
+# design notes. A 20 ps limit stopped on "timestep too small" at a
+# dac_bridge output at the first clock edge, where 19 ps and 21 ps ran.
+step-error: rtl layout merged gates
+	@mkdir -p $(BUILD)/records
+	@for step in 40p 19p; do \
+	  rm -rf $(BUILD)/records/step_$$step; \
+	  signoff sim signoff/zarect.toml system --corner slow_cold --samples 0 --at coil=0.9 \
+	    --at pav_dbm=-18 --at tmax=$$step --out $(BUILD)/records/step_$$step > $(BUILD)/records/step_$$step.txt 2>&1 & \
+	done; wait
+	@for step in 40p 19p; do \
+	  log=$$(ls $(BUILD)/records/step_$$step/spec/system/*/run.log 2>/dev/null); \
+	  test -n "$$log" && grep -q '^iout_ua = ' $$log || { echo "step-error: the $$step run gave no delivered current"; exit 1; }; \
+	  echo "step limit $$step: $$(grep -E '^(frozen_code|iout_ua) = ' $$log | tr '\n' ' ')"; \
+	done | tee $(BUILD)/records/step_error.txt
+
 # The whole front end at fixed codes from the expected peak minus 5 to plus 5,
 # coil 0.9, 1.0 and 1.1, every corner, and the compare error limit that
 # follows. Too long for CI, so its results are kept in the design notes.
@@ -283,6 +303,17 @@ model-bench: rtl layout merged gates $(BUILD)/rtl/zarect_model.vvp
 	  signoff sim signoff/zarect.toml model --corner $$corner --samples 0 --at coil=1.0 \
 	    --at pav_dbm=-18 | grep '^model'; \
 	done | tee $(BUILD)/model_bench.txt
+
+# The rectifier's stage count and diode width at equal node budget: each
+# candidate's capacitance on rf, the coil that leaves the node 12 LSB above
+# code 0 at slow_cold, and the model fitted to its own diodes at every
+# corner (tools/stage_budget.tcl), two runs at a time. The results are kept
+# in the design notes.
+stage-budget: layout merged $(BUILD)/rtl/zarect_model.vvp
+	@mkdir -p $(BUILD)
+	tclsh tools/stage_budget.tcl $(BUILD)/stage_budget > $(BUILD)/stage_budget.txt 2>&1 || \
+	  { cat $(BUILD)/stage_budget.txt; exit 1; }
+	@cat $(BUILD)/stage_budget.txt
 
 # ---------------------------------------------------------------- datasheet
 # The runs behind the datasheet's figures, kept under build/datasheet, and

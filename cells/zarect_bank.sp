@@ -8,13 +8,14 @@
 * trough.
 *
 * Node budget at tt, small signal (the bank bench prints the corners):
-*   pad, bond and board terminal     60 fF (bench)
-*   rectifier input, extracted       about 89 fF
-*   sense detector                   about 15 fF
-*   top-level wiring on rf           10 fF (estimate)
-*   bank at code 0, extracted        off arms, drains, clamps and wiring
-* Code 0 is 222.5 fF in all. The coil is 113 nH, so the node tunes at
-* 268 fF, near code 14.9.
+*   pad, bond and board terminal     60.0 fF (bench)
+*   rectifier input, extracted       72.4 fF
+*   sense detector, schematic        10.9 fF
+*   top-level wiring on rf           10.0 fF (estimate)
+*   bank at code 0, extracted        49.4 fF (off arms, drains, clamps, wiring)
+* Code 0 is 202.8 fF in all. The coil is 125 nH, so the node tunes at
+* 242.0 fF, near code 14.2. The slow_cold corner holds the coil there,
+* because code 0 must stay 12 LSB below the node at the MIM wcs corner.
 
 .subckt zarect_bank rf code4 code3 code2 code1 code0 vstore vss
 
@@ -44,19 +45,21 @@ XMbn4b  gate4   code4b  vss     vss     sg13_lv_nmos  w=8u    l=0.13u ng=4  ad=1
 XMbp4b  gate4   code4b  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ---------------------------------------------------------------- arms
-* Unit: 1.6 um MIM (4.1 fF) with 2 um of switch, arm Q near 100 at slow_cold.
+* Unit: 1.54 um MIM (3.8 fF) with 2.1 um of switch, on-arm Q near 84 at
+* slow_cold. 1.54 um is the smallest unit whose TopVia1 array the kit's
+* generator keeps inside the MIM (rule MIM.h).
 * The top plates are rf and the metal5 bottom plates the drains, so that the
 * plates' substrate capacitance falls on the switch side of each arm.
-XCarm0  rf  drain0  cap_cmim  w=1.6u l=1.6u m=1
-XCarm1  rf  drain1  cap_cmim  w=1.6u l=1.6u m=2
-XCarm2  rf  drain2  cap_cmim  w=1.6u l=1.6u m=4
-XCarm3  rf  drain3  cap_cmim  w=1.6u l=1.6u m=8
-XCarm4  rf  drain4  cap_cmim  w=1.6u l=1.6u m=16
-XMsw0   drain0  gate0  vss  vss  sg13_lv_nmos  w=2u   l=0.13u ng=1   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ short channel, lowest off capacitance
-XMsw1   drain1  gate1  vss  vss  sg13_lv_nmos  w=4u   l=0.13u ng=2   ad=0.68p  as=1.36p  pd=4.68u  ps=9.36u
-XMsw2   drain2  gate2  vss  vss  sg13_lv_nmos  w=8u   l=0.13u ng=4   ad=1.36p  as=2.04p  pd=9.36u  ps=14.0u
-XMsw3   drain3  gate3  vss  vss  sg13_lv_nmos  w=16u  l=0.13u ng=8   ad=2.72p  as=3.4p   pd=18.7u  ps=23.4u
-XMsw4   drain4  gate4  vss  vss  sg13_lv_nmos  w=32u  l=0.13u ng=16  ad=5.44p  as=6.12p  pd=37.4u  ps=42.1u
+XCarm0  rf  drain0  cap_cmim  w=1.54u l=1.54u m=1
+XCarm1  rf  drain1  cap_cmim  w=1.54u l=1.54u m=2
+XCarm2  rf  drain2  cap_cmim  w=1.54u l=1.54u m=4
+XCarm3  rf  drain3  cap_cmim  w=1.54u l=1.54u m=8
+XCarm4  rf  drain4  cap_cmim  w=1.54u l=1.54u m=16
+XMsw0   drain0  gate0  vss  vss  sg13_lv_nmos  w=2.1u  l=0.13u ng=1   ad=0.714p as=0.714p pd=4.88u  ps=4.88u   $ short channel, lowest off capacitance
+XMsw1   drain1  gate1  vss  vss  sg13_lv_nmos  w=4.2u  l=0.13u ng=2   ad=0.714p as=1.43p  pd=4.88u  ps=9.76u
+XMsw2   drain2  gate2  vss  vss  sg13_lv_nmos  w=8.4u  l=0.13u ng=4   ad=1.43p  as=2.14p  pd=9.76u  ps=14.6u
+XMsw3   drain3  gate3  vss  vss  sg13_lv_nmos  w=16.8u l=0.13u ng=8   ad=2.86p  as=3.57p  pd=19.5u  ps=24.4u
+XMsw4   drain4  gate4  vss  vss  sg13_lv_nmos  w=33.6u l=0.13u ng=16  ad=5.71p  as=6.43p  pd=39.0u  ps=43.9u
 
 * ---------------------------------------------------------------- off-drain clamp
 * A diode-connected pMOS from the arm's complementary gate signal clamps the

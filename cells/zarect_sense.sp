@@ -20,7 +20,7 @@ XMen2p   engate  enb     vstore  vstore  sg13_lv_pmos  w=1u   l=0.13u ng=1  ad=0
 
 * ---------------------------------------------------------------- pump stage
 XCpump   pump    rf      cap_cmim      w=18u  l=18u                                               $ 0.49 pF, keeps 98% of the swing on pump
-XMclamp  vss     vss     pump    vss     sg13_lv_nmos  w=5u   l=0.3u  ng=1  ad=1.7p  as=1.7p  pd=10.68u ps=10.68u  $ drop sets vsense near 0.22 V at 5 uA
+XMclamp  vss     vss     pump    vss     sg13_lv_nmos  w=5u   l=0.3u  ng=2  ad=1.7p  as=0.95p pd=11.36u ps=5.76u   $ drop sets vsense near 0.22 V, pump on the middle diffusion
 XMrect   pump    pump    hold    vss     sg13_lv_nmos  w=2.5u l=0.3u  ng=1  ad=0.85p as=0.85p pd=5.68u  ps=5.68u   $ half width, its channel charge is most of the load change
 
 * ---------------------------------------------------------------- hold and bleed

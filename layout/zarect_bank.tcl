@@ -25,8 +25,9 @@ proc cut {x y lower} {
 
 # ---------------------------------------------------------------- devices
 # The generator widens a cap_cmim under 2 um to 2 um unless its own lower
-# limit is set. The kit's rule (MIM.a) allows 1.14 um.
-set unit [magic::gencell_makecell sg13g2::cap_cmim w 1.6 l 1.6 wmin 1.6 lmin 1.6]
+# limit is set. The kit's rule (MIM.a) allows 1.14 um, but below 1.54 um the
+# generator's TopVia1 array leaves the MIM (MIM.h).
+set unit [magic::gencell_makecell sg13g2::cap_cmim w 1.54 l 1.54 wmin 1.54 lmin 1.54]
 
 # Switches have their gates contacted at the bottom, towards the drivers,
 # so that the sources rise to the vss rail and the drains pass over it in
@@ -36,7 +37,7 @@ set unit [magic::gencell_makecell sg13g2::cap_cmim w 1.6 l 1.6 wmin 1.6 lmin 1.6
 set switch_options {l 0.13 topc 0 botc 1 conn_gates 1 viagate 0 viasrc 50 viadrn 0 diffcov 50 guard 0}
 foreach bit {0 1 2 3 4} fingers {1 2 4 8 16} {
     set switch($bit) [magic::gencell_makecell sg13g2::sg13_lv_nmos \
-        w 2 nf $fingers {*}$switch_options]
+        w 2.1 nf $fingers {*}$switch_options]
 }
 
 set driver_options {l 0.13 viagate 0 viasrc 0 viadrn 0 guard 0}
@@ -60,7 +61,7 @@ set pitch      3.42
 set row_zero   16.62
 set pmos_base  1.0
 set nmos_top   5.6
-set switch_y   8.1
+set switch_y   8.05                 ;# 2.1 um fingers keep pSD.j to the rail's tap
 set vstore_rail {0.0 0.7}
 set rail_a     {5.85 6.45}
 set rail_b     {9.4 10.1}

@@ -6,7 +6,7 @@
 // The start code is the bank's computed tuned code at tt with the coil at
 // nominal (14.85), so that the typical part climbs least.
 module zarect_search #(
-  parameter logic [4:0] START_CODE = 5'd15,
+  parameter logic [4:0] START_CODE = 5'd14,
   parameter logic [4:0] TRIM_SKEW  = 5'd1
 ) (
   input  logic       clk_g,

@@ -4,7 +4,7 @@
 // ----------------------------------------------------------------------------
 
 module zarect_search_cosim #(
-  parameter logic [4:0] START_CODE = 5'd15,
+  parameter logic [4:0] START_CODE = 5'd14,
   parameter logic [4:0] TRIM_SKEW  = 5'd1
 ) (
   input  logic [2:0]  i,

@@ -5,7 +5,8 @@ zarect bank bench, tuned node bracketed by codes 0 and 31
 * ----------------------------------------------------------------------------
 
 .param frf=915e6
-.param lcoil=113n
+.include tb/coil.sp
+.param lcoil={lnom}
 .csparam frf_c={frf}
 .csparam lcoil_c={lcoil}
 .csparam vdd_c={vdd}

@@ -17,10 +17,12 @@ zarect calibration trace, the system bench with its waveforms kept
 .param coil=1.0 pav_dbm=-18
 .param frf=915e6
 .param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
-.param lcoil={113n*coil}
+.include tb/coil.sp
+.param lcoil={lnom*coil}
 .param rcoil={2*3.14159265*frf*lcoil/30}
-.param tstop=13u
+.param tstop=13u tmax=40p
 .csparam tstop_c={tstop}
+.csparam tmax_c={tmax}
 .csparam frf_c={frf}
 .csparam vdd_c={vdd}
 .csparam pav_dbm_c={pav_dbm}

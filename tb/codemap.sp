@@ -11,7 +11,8 @@ zarect code map bench, delivered current and vsense at a fixed code
 .param t_freeze=0.8u
 .param frf=915e6
 .param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
-.param lcoil={113n*coil}
+.include tb/coil.sp
+.param lcoil={lnom*coil}
 .param rcoil={2*3.14159265*frf*lcoil/30}
 .csparam frf_c={frf}
 .csparam pav_dbm_c={pav_dbm}

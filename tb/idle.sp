@@ -9,7 +9,8 @@ zarect idle bench, storage draw once frozen with the RF off
 .include build/logic/zarect_search_gates.sp
 .include build/logic/zarect_search_frozen_ic.sp
 
-.param lcoil=113n
+.include tb/coil.sp
+.param lcoil={lnom}
 .param rcoil={2*3.14159265*915e6*lcoil/30}
 .param vnodeset={vdd}
 .param tstop=10u

@@ -8,7 +8,8 @@ zarect power-up bench, gated clock on a storage ramp from zero
 .include tb/bench_bias.sp
 .include build/logic/zarect_search_leak.sp
 
-.param lcoil=113n
+.include tb/coil.sp
+.param lcoil={lnom}
 .param rcoil={2*3.14159265*915e6*lcoil/30}
 .param tstop=1.6u
 .csparam tstop_c={tstop}

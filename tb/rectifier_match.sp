@@ -7,7 +7,8 @@ zarect rectifier match bench, drawn rectifier behind the coil with a tuned shunt
 .param coil=1.0 pav_dbm=-18
 .param frf=915e6
 .param vpeak={sqrt(8*50*1e-3*pwr(10,pav_dbm/10))}
-.param lcoil={113n*coil}
+.include tb/coil.sp
+.param lcoil={lnom*coil}
 .param rcoil={2*3.14159265*frf*lcoil/30}
 .param ctune=50f
 .csparam frf_c={frf}

@@ -17,7 +17,8 @@ zarect start-up bench, net storage current with the logic in reset
 .param coil=1.0 pav_dbm=-18 vhold=0.5 tstop=2.0u
 .param frf=915e6
 .param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
-.param lcoil={113n*coil}
+.include tb/coil.sp
+.param lcoil={lnom*coil}
 .param rcoil={2*3.14159265*frf*lcoil/30}
 .csparam frf_c={frf}
 .csparam tstop_c={tstop}

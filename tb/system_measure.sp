@@ -5,8 +5,8 @@
 .control
 * Trapezoidal integration adds no damping to the resonant match (design
 * notes, section 2, CI time with the trim). With the XSPICE instances present
-* ngspice would lower trtol to 1; xtrtol keeps its own 7, and the 40 ps step
-* limit then sets the step. The rule's frequency warping at 50 ps moved the
+* ngspice would lower trtol to 1; xtrtol keeps its own 7, and the step limit
+* (tmax, 40 ps in the decks) then sets the step. The rule's frequency warping at 50 ps moved the
 * match by about one code, so the climb froze one code low at tt (design
 * notes, section 2, CI time on two cores). At a reltol of 4e-4 the
 * operating point ran for minutes on singular matrices at slow_cold and
@@ -35,7 +35,7 @@ save i(Vload) v(vstore) v(rf) v(xdut.uvlo_ok) v(xdut.run) v(xdut.strobe) v(xdut.
 * 1.909 us, where the runs with a resume at 0.5 us passed (design notes,
 * section 2, CI time on two cores).
 stop when time > 0.5u
-tran 25p $&tstop_c 0 40p
+tran 25p $&tstop_c 0 $&tmax_c
 delete all
 stop when v(xdut.run) < 0.5
 resume

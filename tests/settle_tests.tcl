@@ -63,6 +63,17 @@ test flat-record {differences within 0.1% of the figure in either order are a le
         [dict get $down shape] [dict get $down settled]
 } -result {flat 89.21 0.0 flat 89.22}
 
+test settled-record {a noise-level last step after a larger first step is settled, in both orders} -body {
+    set down [settle::fit {0.195223 0.194869 0.194896}]
+    set up [settle::fit {0.194500 0.194869 0.194850}]
+    list [dict get $down shape] [dict get $down settled] [dict get $down correction] \
+        [dict get $up shape] [dict get $up settled]
+} -result {settled 0.194896 0.0 settled 0.19485}
+
+test settled-over-floor {a last step just over the floor after a larger first step does not fit} -body {
+    settle::fit {0.195223 0.194869 0.195090}
+} -returnCodes error -match glob -result {*do not fit a settling curve}
+
 # ---------------------------------------------------------------- records that do not fit
 test reversed-record {a rising record read back to front does not fit} -body {
     settle::fit [lreverse [windows 89.2 -120.0 0.44 0.2186 $ends]]

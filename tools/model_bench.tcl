@@ -94,15 +94,28 @@ proc bench::spice {name deck} {
     if {$status} {
         fail "ngspice stopped on $name.sp ($message), see $log"
     }
-    foreach pattern {{\merror\M} aborted {timestep too small} {no such vector}
-                     {singular matrix}} {
-        if {[regexp -nocase -line "^.*$pattern.*\$" $text line]} {
-            fail "ngspice on $name.sp: [string trim $line] (see $log)"
-        }
+    set line [log_failure $text]
+    if {$line ne ""} {
+        fail "ngspice on $name.sp: $line (see $log)"
     }
     set cpu ""
     regexp -line {^ngspice cpu: ([0-9.]+) s} $text -> cpu
     return [list $text $cpu]
+}
+
+# The first line of an ngspice log that marks a failed run, or nothing. A
+# singular matrix that the operating point's dynamic gmin stepping then
+# resolves is ngspice's own recovery, so it passes when the log says that
+# the stepping completed.
+proc bench::log_failure {text} {
+    foreach pattern {{\merror\M} aborted {timestep too small} {no such vector}
+                     {singular matrix}} {
+        if {![regexp -nocase -line "^.*$pattern.*\$" $text line]} continue
+        if {$pattern eq {singular matrix}
+            && [regexp -line {^Note: Dynamic gmin stepping completed} $text]} continue
+        return [string trim $line]
+    }
+    return ""
 }
 
 proc bench::cpu_line {} {
@@ -116,13 +129,23 @@ proc bench::deck_head {title} {
 }
 
 # ---------------------------------------------------------------- diode sweep
-# A sweep of vstore against vss through all six diodes does not give one
+# The chain's nodes from vss to vstore: each stage's pump node, then its
+# store, the last store being vstore.
+proc bench::chain_nodes {stages} {
+    set chain {0}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        lappend chain p$stage [expr {$stage == $stages ? "vstore" : "v$stage"}]
+    }
+    return $chain
+}
+
+# A sweep of vstore against vss through all the diodes does not give one
 # diode. Forward bias puts every inner node below the substrate, whose
 # junctions then carry most of the current beyond 0.1 V a diode, and the body
 # effect splits the voltage unevenly. Each diode of the rectifier instance is
 # therefore swept in place instead, in its own copy of the cell, with the
-# nodes on either side of it tied in two groups so that the other five hold
-# no voltage. Its source is held where it sits while it conducts in the
+# nodes on either side of it tied in two groups so that the others hold no
+# voltage. Its source is held where it sits while it conducts in the
 # running rectifier: a clamp's anode at its stage's lower store level, with
 # its pump node moving down, and a rectifying diode's cathode at its stage's
 # output level, with its pump node moving up. Every bulk is on vss, so each
@@ -131,8 +154,9 @@ proc bench::deck_head {title} {
 proc bench::diode_sweep {name levels step {division ""}} {
     variable dir
     variable sweep_top
-    set chain {0 p1 v1 p2 v2 p3 vstore}
-    set diodes [expr {2 * ([llength $levels] - 1)}]
+    set stages [expr {[llength $levels] - 1}]
+    set chain [chain_nodes $stages]
+    set diodes [expr {2 * $stages}]
     set deck [deck_head "zarect model bench, rectifier diodes swept in place"]
     append deck "\nVsweep  sweep  0  0\n"
     for {set k 1} {$k <= $diodes} {incr k} {
@@ -172,7 +196,7 @@ dc Vsweep -0.40 $sweep_top $step
     }
     append deck "wrdata ${name}_raw.txt $names\n"
     if {$division ne ""} {
-        lassign [division_deck $division] circuit control
+        lassign [division_deck $division $stages] circuit control
         set deck [string map [list "\n.control\n" "$circuit\n.control\n"] $deck]
         append deck $control
     }
@@ -215,7 +239,7 @@ dc Vsweep -0.40 $sweep_top $step
         lappend sweeps $sweep
     }
     if {$division ne ""} {
-        return [list $sweeps [division_drives $log]]
+        return [list $sweeps [division_drives $log $stages]]
     }
     return [list $sweeps]
 }
@@ -276,29 +300,33 @@ proc bench::operating_point {diodes drives amplitude vdd temp_c} {
 # leakage levels, which moves the ratios by less than 0.3% against the
 # running levels, and the running rectifier's fundamentals match them to
 # 0.1% at tt.
-proc bench::division_deck {vdd} {
+proc bench::division_deck {vdd stages} {
     set circuit "
 * pump division
 Vrfdiv     rfdiv     0        dc 0 ac 1
 Vstorediv  storediv  0        $vdd
 Xdivision  rfdiv     storediv 0  zarect_rectifier
 "
-    set control "
-ac lin 1 915e6 915e6
-let drive1 = mag(v(xdivision.p1))
-let drive2 = mag(v(xdivision.p1) - v(xdivision.v1))
-let drive3 = mag(v(xdivision.p2) - v(xdivision.v1))
-let drive4 = mag(v(xdivision.p2) - v(xdivision.v2))
-let drive5 = mag(v(xdivision.p3) - v(xdivision.v2))
-let drive6 = mag(v(xdivision.p3) - v(storediv))
-echo \"drives \$&drive1 \$&drive2 \$&drive3 \$&drive4 \$&drive5 \$&drive6\"
-"
+    set control "\nac lin 1 915e6 915e6\n"
+    set nodes [lreplace [chain_nodes $stages] end end storediv]
+    set names {}
+    for {set k 1} {$k <= 2 * $stages} {incr k} {
+        set pump [lindex $nodes [expr {2 * (($k + 1) / 2) - 1}]]
+        set other [lindex $nodes [expr {$k % 2 ? $k - 1 : $k}]]
+        set pump "v(xdivision.$pump)"
+        set other [expr {$other eq "0" ? "" : $other eq "storediv" ? " - v(storediv)"
+                         : " - v(xdivision.$other)"}]
+        append control "let drive$k = mag($pump$other)\n"
+        lappend names "\$&drive$k"
+    }
+    append control "echo \"drives [join $names]\"\n"
     list $circuit $control
 }
 
-proc bench::division_drives {log} {
-    if {![regexp -line {^drives (.*)$} $log -> values] || [llength $values] != 6} {
-        fail "the pump division run printed no six drives"
+proc bench::division_drives {log stages} {
+    set count [expr {2 * $stages}]
+    if {![regexp -line {^drives (.*)$} $log -> values] || [llength $values] != $count} {
+        fail "the pump division run printed no $count drives"
     }
     foreach value $values {
         number "pump division" $value
@@ -701,6 +729,11 @@ end
 }
 
 # ---------------------------------------------------------------- main
+# A driver that sources this file for its procedures stops here.
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
 set bench::dir [bench::setting DIR]
 set corner     [bench::setting CORNER]
 set temp_c     [bench::number SIGNOFF_TEMP [bench::setting TEMP]]

@@ -13,7 +13,10 @@
 # d2 have one sign and d2 is the smaller, that is 0 < r < 1. Differences that
 # both lie within flat_pct of the last window are the solver's noise around a
 # level, whatever their signs, and the figure is then the last window with
-# no correction. The time constant is spacing / ln(1 / r).
+# no correction. So is a d2 within flat_pct after a larger d1: the record has
+# settled by its second window, and what can be left is at most
+# flat_pct r / (1 - r) with r below flat_pct / |d1|. The time constant is
+# spacing / ln(1 / r).
 
 namespace eval settle {
     variable flat_pct  0.1
@@ -21,7 +24,7 @@ namespace eval settle {
 }
 
 # Returns a dict of settled, correction, correction_pct, ratio and shape
-# (settling or flat). Fails on a record that is not three numbers or that
+# (settling, flat or settled). Fails on a record that is not three numbers or that
 # does not fit a settling curve.
 proc settle::fit {windows} {
     variable flat_pct
@@ -48,6 +51,10 @@ proc settle::fit {windows} {
         set correction 0.0
         set ratio 0.0
         set shape flat
+    } elseif {abs($d2) <= $floor} {
+        set correction 0.0
+        set ratio 0.0
+        set shape settled
     } else {
         error "the windows $i1, $i2, $i3 do not fit a settling curve"
     }
