@@ -7,7 +7,8 @@ zarect plan review
 
 The plan was reviewed before any design work by reviewers who had no part in
 it and were given only the requirements and the plan. They worked concrete
-cases through it by hand and reported only faults that they could show. Every
+cases through it by reading and arithmetic, with no simulation, and reported
+only faults that they could show. Every
 finding was accepted and the plan was fixed. No requirement was eased.
 
 2. Findings
@@ -361,10 +362,15 @@ figure from the runs named. Those whose test does not exist yet stand in
        nH.
      - At least 25 fF less fixed capacitance at tt and a coil of at least
        125 nH, with the bank's margins and range kept.
-     - detuned at every corner and coil. Not built yet: the fixed
-       capacitance and the coil are unchanged, 0.768 uA in the clean-clone
-       CI run of commit 1c8e4c4, ``zarect:spec:detuned`` in
-       ``signoff/pending``.
+     - detuned at every corner and coil. The fixed part fell by 19.7 fF at
+       tt (222.5 to 202.8 fF at code 0), short of the 25 fF asked, and the
+       bank's LSB fell from 3.05 to 2.76 fF, which pays for the rest of the
+       12 LSB margin, so the coil is 125 nH with every margin and the range
+       row kept (design notes, section 3, node capacitance and coil). The
+       system bench gives 1.013 uA at slow_cold with the coil at 0.9, the
+       lowest detuned figure, and 1.44 uA with the coil at 1.0 (signoff
+       sim, extracted rectifier and bank; the README's run for the CI
+       figures). Met.
    * - R29
      - high
      - The model reads the delivered current 21 to 85% high, because one
@@ -479,8 +485,12 @@ figure from the runs named. Those whose test does not exist yet stand in
        because less off capacitance at the same range costs on-arm Q.
      - The cut budgeted item by item from the extraction, the bank last,
        with its on-arm Q at least 80 at slow_cold.
-     - The bank bench's on-arm Q at slow_cold. Not built yet, because
-       the cut was not made: ``bank_on_q`` in ``signoff/pending``.
+     - Row ``bank_on_q`` on the bank bench. The cut came from the
+       rectifier (90.9 to 72.4 fF) and the replica (12.3 to 10.9 fF); the
+       bank at code 0 stayed at 49.4 fF, because the landed bank's on-arm
+       Q was 74.2 at slow_cold, under 80 before any cut, and its smaller
+       units and wider switches restore it to 83.7 at the same off
+       capacitance (design notes, sections 2 and 3). Met.
    * - R37
      - medium
      - The startup bench stops at 0.90 V, while the rising threshold may
@@ -496,15 +506,15 @@ figure from the runs named. Those whose test does not exist yet stand in
        against 1.2 V devices, and no row checks device voltages.
      - The off-drain level chosen for both the trough and the peak, and
        any rail above vstore clamped.
-     - A bench that runs at -18 and -10 dBm prints the largest drain-gate
-       and drain-source voltages of the bank's switches and the
-       rectifier's diodes against the kit's stated maximum. The bank step
-       bench now holds vstore at vctl and prints them against the 1.65 V
-       of the kit's process specification (row ``device_voltage``): the
-       off arms' drains reach 1.962 V at fast_hot and -10 dBm, 1.796 V at
-       -18 dBm and 1.650 V at tt and -10 dBm, the diodes at most 1.04 V.
-       The off-drain level is not changed yet: ``zarect:spec:device_voltage`` in
-       ``signoff/pending``.
+     - Row ``device_voltage`` on the bank step bench, vstore at vctl,
+       against the 1.65 V of the kit's process specification: 1.957 V at
+       fast_hot and -10 dBm and 1.796 V at -18 dBm on the 125 nH node, met
+       at tt (1.645 V) and slow_cold (signoff sim, extracted bank). Five
+       clamp designs were run on the schematic bank (design notes, section
+       3, off-drain level attempts); the best, nMOS followers on a level of
+       three thick-oxide diodes, reads 1.504 V but its level at slow_cold
+       is set by leakage and it is not drawn. Not met:
+       ``zarect:spec:device_voltage`` in ``signoff/pending``.
 
    * - R39
      - high
@@ -618,3 +628,106 @@ figure from the runs named. Those whose test does not exist yet stand in
        to about 85 fF, so one start capacitance does not serve all three
        coils near the release (design notes, section 2). Not met:
        ``startup`` in ``signoff/pending``.
+5. Revision 3.2
+===============
+
+The plan's revision 3.2 puts the coil first, chooses the stage count with
+it and sets how a start state is judged. The reviewers again worked by
+reading and arithmetic on figures from the landed runs. The table lists
+the findings with their fixes and the state of each test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R48
+     - high
+     - With three stages and the 113 nH coil the detuned coils cannot both
+       start near the release at slow_cold, and the coil at 0.9 delivers
+       0.77 uA after calibration.
+     - The fixed capacitance cut and the coil raised to at least 125 nH
+       first, the stage count and diode width then chosen at equal node
+       budget.
+     - detuned at every corner: 1.013 uA at slow_cold with the coil at 0.9
+       on the 125 nH node, met (R28). ``make stage-budget`` keeps three
+       stages of 10 um (design notes, section 3, stage count at equal node
+       budget). The startup row is not run on the new node: ``startup`` in
+       ``signoff/pending``.
+   * - R49
+     - high
+     - The bank's half-driven arms are lossy while vstore passes 0.3 to
+       0.7 V, and a start rail that rises through that state lowers the
+       amplitude that pumps it; both rails tried were judged on runs of 3
+       to 5 us.
+     - Every arm fully off until its drive makes it low-loss, or driven
+       from a rail that is already high, switching with hysteresis; each
+       start state judged over a real start's time.
+     - Not built yet: ``startup`` in ``signoff/pending``.
+   * - R50
+     - high
+     - At fast_hot and 0.9 V the logic's reset leakage draws 1.39 uA, more
+       than the coil at 0.9 gives near the release.
+     - The logic's supply held off until the release, the start code held
+       by the bank's own start circuit.
+     - Not built yet: ``startup`` in ``signoff/pending``.
+   * - R51
+     - low
+     - A DC operating point of the reset state leaves the compare's SR
+       latch metastable (534 nA at slow_cold, 22.4 uA at fast_hot).
+     - Draws read from transients, and a defined latch state in reset.
+     - The startup and idle benches read their draws from transients. The
+       latch's reset state is not built yet: ``startup`` in
+       ``signoff/pending``.
+   * - R52
+     - high
+     - With the logic's supply held off, a release synchroniser that powers
+       up at 1 resets nothing, run stays low and the search never starts;
+       after a brown-out the switched-off rail falls slower than vstore
+       recharges.
+     - The logic's reset held until a power-good of its own rail and
+       uvlo_ok, its outputs held by gates on vstore, the rail pulled to
+       vss.
+     - Not built yet, because the supply switch is not built:
+       ``startup`` in ``signoff/pending``.
+   * - R53
+     - high
+     - A fourth stage adds about 30 fF on rf, so with a 25 fF cut and
+       125 nH the coil at 1.1 tunes below code 0, and the detuned row is
+       not shown to gain from four stages at equal budget.
+     - The stage count, diode width, coil and fixed part chosen together
+       at equal node budget with the drawn stage's capacitance, by the
+       model first.
+     - ``make stage-budget``: at the coil that each candidate's capacitance
+       allows, four stages of 7.5 um deliver 1.7% less than three of
+       10 um at slow_cold with the coil at 0.9 and 7.6% to 13.4% less
+       elsewhere, four of 10 um 6.9% to 9.9% less (model fitted to each
+       candidate's diodes). Three stages of 10 um are kept, and the system
+       bench confirms them on the extracted core (R28). Met.
+   * - R54
+     - high
+     - All arms off is 48 fF, which does not reach the release on its own,
+       and a switched start circuit must draw less than the margin that
+       the node leaves.
+     - A staircase of both states at slow_cold before a switch-over level
+       is chosen, the start code otherwise driven from a rail that is
+       already high, the start circuit's draw budgeted.
+     - Not built yet: ``startup`` in ``signoff/pending``.
+   * - R55
+     - medium
+     - Inside a start state's hysteresis band both states are stable, and
+       a held run settles into either.
+     - The switching levels printed from the start circuit's own ramp, each
+       level judged in the state that a rising vstore meets.
+     - Not built yet: ``startup`` in ``signoff/pending``.
+   * - R56
+     - medium
+     - Each startup level is a 2 us run of about 6 CPU-minutes, and the
+       census has about 15 CPU-minutes of room.
+     - CI's startup levels as short runs from recorded levels at the
+       limiting configurations only, the paying cut named first.
+     - Not built yet: ``startup`` in ``signoff/pending``.

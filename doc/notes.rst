@@ -1891,6 +1891,65 @@ Off drains above the thin oxide's rating
   for the peak as well as the trough. The clamps are unchanged, and the row
   is listed as missed.
 
+Pump plates turned over, on their own
+  Turning the rectifier's pump capacitors over (top plate on rf, metal5
+  bottom plate on the pump node) takes the plates' substrate capacitance
+  off rf, but the pump node passes it back to rf through the pump, at
+  about 95% with the 0.6 pF pump. Magic gives a lone 20 um cap_cmim
+  2.80 fF from its top plate and 5.54 fF from its bottom plate to
+  substrate, so the turned-over plates saved about 0.6 fF on rf in a
+  schematic estimate with the extraction's plate and wiring loads (87.5
+  against 88.1 fF at slow_cold, scratch AC deck, not kept). The saving
+  came from the smaller pump that the turned-over plates allow, from the
+  clamps' pump node moved onto the middle diffusion, and from the shorter
+  pump-node wiring of the redrawn layout (section 3, node capacitance and
+  coil).
+
+On-arm Q below 80 at slow_cold
+  The bank bench's new on-arm figure read 74.2 at slow_cold on the landed
+  bank (1.6 um units, 2 um of switch a unit), against the 80 that the plan
+  asks, and 79.3 with 1.54 um units. The switch's on-resistance against
+  the unit's capacitance sets it. The switch fingers are now 2.1 um, which
+  gives 83.7 (signoff sim, bank bench, extracted bank and rectifier). Their
+  drains add 1.1 fF to code 0 at slow_cold.
+
+Bank unit under 1.54 um
+  1.50 um and 1.52 um units failed DRC (MIM.h, "TopVia1 must be over MIM"
+  at every unit), because the kit's generator keeps its TopVia1 array at
+  one size as the MIM shrinks. 1.54 um passes.
+
+Switch fingers against the substrate tap
+  With 2.1 um fingers the switch row's gates came within 0.3 um of the vss
+  rail's pSD (rule pSD.j, 31 errors). The row now sits 0.05 um lower.
+
+Coil of 125 nH with 16 um pumps
+  With 16 um pumps, and then 15 um, code 0 was 205.5 fF at slow_cold
+  (extracted), which left the node 11.88 LSB above code 0 at 125 nH,
+  under the 12 of the bank's margin row. 14.5 um pumps give 204.9 fF and
+  12.11 LSB (signoff sim, bank bench).
+
+A 20 ps step in the system bench
+  The system bench at slow_cold with a 20 ps step limit stopped on
+  "timestep too small" at a dac_bridge output at the first clock edge
+  (100 ns). 19 ps and 21 ps ran past it, so the step error is measured at
+  19 ps (section 3, step error of the system bench).
+
+Model bench's front end on the new node
+  With the levels recorded again for the 125 nH node, the model bench
+  gave no figure at two points. At slow_cold and -20 dBm the windows read
+  0.195223, 0.194869 and 0.194896 uA: a first step of 0.18% and then a
+  rebound of 0.014%, within the solver's noise, which the settling fit
+  took for a turning record. A last step within the 0.1% floor after a
+  larger first one is now read as settled at the last window, with what
+  can be left bounded by the floor (tools/settle.tcl, two known-answer
+  cases and one just over the floor). At fast_hot and -20 dBm the operating
+  point printed a singular matrix at two UVLO divider nodes and then
+  completed by dynamic gmin stepping; the bench took the warning as a
+  failed run. A singular matrix that the log shows resolved by gmin
+  stepping now passes, and every other failure line still fails
+  (tests/spice_log_tests.tcl). Both points then gave +1.59% and +8.66%
+  (signoff sim of the model bench).
+
 3. Revision 2 records
 =====================
 
@@ -2340,6 +2399,10 @@ Detuned attempts
      low, so even a best code about 10% above it stays under 0.9 uA; the
      row stays open until the rectifier's pump capacitors are turned over
      and the coil raised.
+  4. The node re-budgeted for a 125 nH coil (node capacitance and coil,
+     below): the system run at slow_cold with the coil at 0.9 froze at
+     code 19 with 1.013 uA (signoff sim, extracted rectifier and bank),
+     over the 0.9 uA of the row.
 
 Compare at low vsense
   An earlier staircase version of the compare bench, since replaced by the
@@ -3386,3 +3449,259 @@ Start state at low vstore
   What the detuned coils need near the release is a start state that tunes
   itself or a release at a lower vstore for the search, together with the
   logic's leakage held off until the release (fast_hot). Neither is built.
+
+Node capacitance and coil
+  The coil is held by the node's fixed capacitance, because the bank's code
+  0 must stay 12 LSB below the tuned node at the MIM wcs corner
+  (slow_cold) and code 31 must reach the node with the coil at 0.9 at the
+  bcs corner (fast_hot). The landed node held the coil at 113 nH. The cut
+  was budgeted item by item from the extraction, each block driven alone
+  on rf in AC at 915 MHz at code 0 with vstore at 1.0 V (scratch AC deck
+  on the bank bench's netlist, not kept), and is listed in the table below
+  at tt.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Item on rf at code 0, tt
+       - 113 nH node
+       - 125 nH node
+       - Change
+     * - Pad, bond and board terminal (stated)
+       - 60.0 fF
+       - 60.0 fF
+       - none
+     * - Rectifier, extracted
+       - 90.9 fF
+       - 72.4 fF
+       - pumps turned over and cut from 20 um to 14.5 um, clamps' pump
+         node on the middle diffusion, pump-node wiring redrawn
+     * - Sense detector, schematic
+       - 12.3 fF
+       - 10.9 fF
+       - clamp in two fingers with the pump node on the middle diffusion
+     * - Top-level wiring (estimate)
+       - 10.0 fF
+       - 10.0 fF
+       - none
+     * - Bank at code 0, extracted
+       - 49.4 fF
+       - 49.4 fF
+       - 1.54 um units, 2.1 um of switch a unit
+     * - Code 0
+       - 222.5 fF
+       - 202.8 fF
+       - -19.7 fF
+
+  The drawn rectifier's wiring to vss fell from 14.55 to 4.81 fF on rf
+  (the top plates' edges, joined in TopMetal1) and is 6.61, 5.05 and
+  5.39 fF on the pump nodes, about 3.5 fF of each the metal5 plate itself
+  (extracted netlist). Turning the plates over saves little on its own,
+  because the pump node passes its plate back to rf (section 2, pump
+  plates turned over). The replica's pump plate was not turned over: its
+  18 um plate is estimated at 2 fF on rf, below the 4.7 fF that the
+  extraction's coefficients give a plate of that size, and turned over it
+  would reach rf through the 0.49 pF pump all the same; the drawn detector
+  will show its real share. The cut is 19.7 fF at tt, short of the 25 fF
+  that the review asked, and the bank's smaller unit takes the rest: its
+  LSB fell from 3.05 to 2.76 fF at tt, so 12 LSB of margin cost 3.5 fF
+  less. The bank bench then gives the figures below with the 125 nH coil
+  (signoff sim, extracted bank and rectifier, schematic sense detector).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Code 0
+       - LSB
+       - Tuned code
+       - Margin below
+       - Margin above
+       - Range with the coil at 0.9 and 1.1
+       - On-arm Q
+       - Off-arm Q
+     * - tt
+       - 202.8 fF
+       - 2.76 fF
+       - 14.2
+       - 14.2 LSB
+       - 16.8 LSB
+       - 6.3 LSB
+       - 97.4
+       - 298
+     * - slow_cold
+       - 204.9 fF
+       - 3.07 fF
+       - 12.1
+       - 12.1 LSB
+       - 18.9 LSB
+       - 4.9 LSB
+       - 83.7
+       - 288
+     * - fast_hot
+       - 200.5 fF
+       - 2.45 fF
+       - 16.9
+       - 16.9 LSB
+       - 14.1 LSB
+       - 3.1 LSB
+       - 106.6
+       - 178
+
+  The coil may lie between 122.6 nH, where the range row runs out with the
+  coil at 0.9 at fast_hot, and 125.2 nH, where slow_cold's margin below
+  falls under 12 LSB. It is 125 nH, 0.1 LSB (0.3 fF) inside that margin,
+  and the start code is 14, the tuned code at tt.
+
+  The pump's size trades the node's capacitance against its division of
+  the drive, which raises the rectifier's resistance as seen from rf.
+  Scratch runs at slow_cold and -18 dBm with the coil at 0.9 (schematic
+  rectifier with the extraction's plate and wiring loads, disabled sense
+  detector, an ideal shunt capacitor stepped by 5 fF, vstore held at
+  1.0 V, the rectifier's current after 2.4 us, within 0.2% of the window
+  0.4 us earlier; a deck that is not kept) gave the best current at the
+  coil that each variant's capacitance allows with the landed bank: 1.10 uA
+  for the landed rectifier at 102.6 nH, 1.20 uA with the clamps' pump node
+  moved at 104.6 nH, 1.25 uA with 16 um pumps as well at 108.3 nH, and
+  1.23 uA with 14 um pumps at 110.1 nH. So the optimum lies near 15 um, and
+  14.5 um gives the margin that 125 nH needs.
+
+Stage count at equal node budget
+  ``make stage-budget`` (tools/stage_budget.tcl) models four rectifiers
+  at equal node budget: each candidate's capacitance on rf in AC at each
+  corner (schematic devices with the drawn stage's plate and wiring loads
+  per stage), the largest coil that leaves the node 12 LSB above code 0 at
+  slow_cold with the rest of the node as drawn, and the model fitted at
+  every corner to the candidate's own diodes, each swept in place at its
+  stage's bias as the model bench does. The table below gives the model's
+  delivered current after calibration at vstore 1.0 V and -18 dBm.
+  Its capacitance reads about 6 fF below the extracted rectifier's 72.4 fF
+  for candidate (a), so every coil is about 3.5 nH above the one that the
+  drawn bank allows, equally for every candidate.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Candidate
+       - Capacitance on rf, slow_cold
+       - Coil
+       - slow_cold, coil 0.9, 1.0, 1.1
+       - tt, coil 0.9, 1.0, 1.1
+       - fast_hot, coil 0.9, 1.0, 1.1
+     * - (a) 3 stages of 10 um
+       - 66.9 fF
+       - 128.5 nH
+       - 1.158, 1.559, 1.880 uA
+       - 1.947, 2.291, 2.517 uA
+       - 2.875, 3.103, 3.222 uA
+     * - (b) 4 stages of 7.5 um
+       - 74.9 fF
+       - 124.3 nH
+       - 1.138, 1.439, 1.656 uA
+       - 1.799, 2.022, 2.164 uA
+       - 2.559, 2.687, 2.737 uA
+     * - (c) 4 stages of 10 um
+       - 89.3 fF
+       - 117.3 nH
+       - 1.078, 1.413, 1.659 uA
+       - 1.795, 2.064, 2.243 uA
+       - 2.649, 2.805, 2.880 uA
+     * - (d) 3 stages of 12 um
+       - 75.3 fF
+       - 124.1 nH
+       - 1.074, 1.527, 1.869 uA
+       - 1.923, 2.294, 2.543 uA
+       - 2.916, 3.168, 3.301 uA
+
+  Three stages of 10 um give the most current in every case but the
+  widest diode at fast_hot (+1.4% at its lowest coil, +2.1% at 1.0), and
+  four stages of 7.5 um give 1.7% less at slow_cold with the coil at 0.9
+  and 7.6% to 13.4% less elsewhere, because their extra capacitance costs
+  4 nH of coil. Near the release four stages do better when detuned. The
+  same run evaluates the model's charging-step equation with a lossless
+  100 fF start capacitance in place of the bank, the 40 nA of the UVLO
+  drawn, the logic held off: at 0.9 V and slow_cold it gives +1290, +1049
+  and -38 nA for (a) with the coil at 0.9, 1.0 and 1.1, and +1211, +1076
+  and -35 nA for (b), so 100 fF stalls the coil at 1.1 for every
+  candidate. The start state is chosen with its own capacitance. The
+  rectifier stays at three stages of 10 um.
+
+Step error of the system bench
+  ``make step-error`` runs the system bench at slow_cold with the coil at
+  0.9 and -18 dBm at the CI bench's 40 ps step limit and at a finer one.
+  At 20 ps the run stopped at its first clock edge (section 2, a 20 ps
+  step in the system bench), so the finer run is at 19 ps, started by hand
+  with the target's own command after that stop. At 40 ps the climb froze
+  at code 19 after six trials with 1.013 uA; at 19 ps it went one code
+  further, to code 20 after seven trials, with 0.992 uA, 2.0% lower, a
+  neighbour at the edge of the 2% that the solver settings are held to
+  (signoff sim, extracted rectifier and bank). Both meet the 0.9 uA of the
+  detuned row. The finer step moves a near-tie between codes 19 and 20,
+  so the 2.0% holds the step's own error and the code's together.
+
+Off-drain level attempts
+  Each off drain sits at its clamp level and swings up from there, so the
+  level was lowered for the peak. The designs below were run on the
+  schematic bank (1.5 um units, 2 um of switch a unit, 113 nH, the
+  rectifier and its extraction of commit 9ff25a4) on the bank step bench
+  with vstore at vctl and on the bank bench (signoff sim, the bank's
+  layout keys taken out for the runs). The voltage is the largest
+  drain-gate or drain-source voltage at -10 and -18 dBm, against 1.65 V.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Design
+       - fast_hot
+       - tt
+       - slow_cold
+       - Settling
+       - Off-arm and on-arm Q, slow_cold
+       - Result
+     * - Landed pMOS diode from the complementary code line
+       - 2.036 / 1.772 V
+       - 1.744 / 1.538 V
+       - 1.461 / 1.243 V
+       - 0.044 LSB
+       - 190 / 91
+       - over the rating
+     * - Two pMOS diodes in series
+       - 1.853 / 1.588 V
+       - 1.451 / 1.387 V
+       - 1.113 / 0.996 V
+       - 0.107 LSB
+       - 187 / 91
+       - over the rating, settling missed
+     * - Three pMOS diodes in series
+       - 1.679 / 1.614 V
+       - 1.436 / 1.404 V
+       - 0.998 / 0.900 V
+       - 0.108 LSB
+       - 185 / 91
+       - over the rating, troughs to -0.2 V at slow_cold
+     * - nMOS follower from the code line, gate on a two-diode level fed by
+         leakage
+       - 1.610 / 1.620 V
+       - 1.435 / 1.407 V
+       - 1.144 / 1.069 V
+       - 0.075 LSB
+       - 179 / 91
+       - the level sat at 0.065 V, troughs to -0.2 V
+     * - nMOS followers, gate on three thick-oxide diodes from vstore
+         (about 0.6 of vstore), gate inverters' nMOS at half the switch
+       - 1.504 / 1.377 V
+       - 1.354 / 1.171 V
+       - 1.117 / 0.984 V
+       - 0.039 LSB
+       - 379 / 91
+       - inside the rating, not drawn
+
+  The last design keeps every voltage inside 1.65 V and every bank row,
+  and its stack draws 2.8 nA at 1.3 V at fast_hot. At slow_cold the stack
+  passes femtoamps, so its level (0.455 V at the operating point, 0.393 V
+  in the transient, 0.22 V with a MIM hold) is set by leakage, and the
+  troughs there sit at +0.02 to +0.07 V; a level that holds over a
+  millisecond at the cold corner needs a bias current. It also adds
+  1.7 fF to code 0 at slow_cold, which the 125 nH coil has no margin for
+  (section 3, node capacitance and coil). It is not drawn, and the row
+  stays open with its best figure.

@@ -8,7 +8,8 @@ zarect sense step bench, fall, settling, ripple and an antenna with no DC return
 .param vrf=0.57
 .param vstep=0.05
 .param rsrc=10
-.param lsb=2.99e-15
+* lsb is the drawn bank's LSB at tt, in which the rf load change is judged.
+.param lsb=2.76e-15
 .param dc_path=1
 .csparam frf_c={frf}
 .csparam vrf_c={vrf}
