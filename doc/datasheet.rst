@@ -12,8 +12,10 @@ every start-up, because on a body the coil and the antenna drift by about
 =========
 
 A three-stage Dickson rectifier of diode-connected sg13_lv nMOS (10 um by
-0.3 um, bulk to vss) with cap_cmim pump capacitors charges the storage node
-vstore. It sits behind an L-match of an off-chip coil and an on-chip 5-bit
+0.3 um, bulk to vss) with 14.5 um cap_cmim pump capacitors charges the
+storage node vstore. The pumps' top plates are on rf and each pump node
+sits on the middle diffusion of both its diodes, which keeps the node's
+fixed capacitance low enough for a 125 nH coil. It sits behind an L-match of an off-chip coil and an on-chip 5-bit
 bank of binary-weighted MIM units with nMOS switches, which forms the shunt
 arm. Each off arm's drain is clamped near vstore by a diode-connected pMOS,
 so that its capacitance does not drift after a code change. The rectifier
@@ -35,7 +37,7 @@ search runs again at the next release.
 
 .. code-block:: text
 
-    antenna 50R   coil 113 nH, Q 30   pad 60 fF   rf
+    antenna 50R   coil 125 nH, Q 30   pad 60 fF   rf
      (bench) --------/\/\/\-------------+--------------------+---------------+
                                         |                    |               |
                                  zarect_bank         zarect_rectifier   zarect_sense
@@ -59,7 +61,7 @@ d_cosim with Icarus. Its parameters and timing are listed below.
      - Value
      - Meaning
    * - START_CODE
-     - 15
+     - 14
      - bank code at release, the computed tuned code at tt with the coil at
        nominal
    * - Trim search
@@ -147,7 +149,7 @@ of section 3 unless a row names others.
      - 915 MHz, 50 ohm, available power pav_dbm
      - sine source through 50 ohm
    * - Coil
-     - 113 nH times the coil factor (0.9 to 1.1), Q 30 at 915 MHz
+     - 125 nH times the coil factor (0.9 to 1.1), Q 30 at 915 MHz
      - inductor and series resistor
    * - Pad
      - 60 fF on rf, stated for the bond pad, the bond and the coil's board
@@ -178,7 +180,9 @@ trapezoidal rule at reltol 2e-4 with a 40 ps step. Before the fingers were
 merged, the start code moved and the compare lost four buffer stages, it
 read the delivered current 0.3% above a reference run at reltol 1e-4 and
 trtol 1, at the same codes, and no reference run has been made since
-(design notes, section 2).
+(design notes, section 2). A run at a 19 ps step at slow_cold with the coil
+at 0.9 read the delivered current 2.0% lower, one code further (section
+3.1).
 
 3.1 Whole circuit
 -----------------
@@ -187,8 +191,9 @@ The system bench runs the whole front end with the search logic from the
 release to the freeze and then averages the delivered current from 1.25 us
 after the freeze, over two bench clock periods of the current averaged over
 one RF cycle. A run on past that window put each figure within 0.5% under
-its settled value at every corner with the coil at 1.0 (make
-system-settled, design notes, section 3). Its figures are listed below.
+its settled value at every corner with the coil at 1.0 on the 113 nH core
+(make system-settled, design notes, section 3), which has not been run
+again on the 125 nH node. Its figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -202,87 +207,78 @@ system-settled, design notes, section 3). Its figures are listed below.
      - Limit
      - Source
    * - Delivered current, typical
-     - tt, coil 1.0, -18 dBm, frozen at code 14 after 3 trials, trim code 16,
-       read 1.25 us after the freeze, 0.32% under its settled value
+     - tt, coil 1.0, -18 dBm, frozen at code 13 after 3 trials, trim code 16,
+       read 1.25 us after the freeze
      -
-     - 1.99 uA
+     - 2.13 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
+     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
        bank
    * - Delivered current, slow_cold
-     - coil 1.0, frozen at code 12 after 5 trials, trim code 16, 0.47% under
-       its settled value
+     - coil 1.0, frozen at code 11 after 5 trials, trim code 16
      -
-     - 1.24 uA
+     - 1.44 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
+     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
        bank
    * - Delivered current, fast_hot
-     - coil 1.0, frozen at code 16 after 2 trials, trim code 16, 1.44 uA of
-       the logic's frozen leakage drawn, 0.32% under its settled value
+     - coil 1.0, frozen at code 15 after 2 trials, trim code 16, 1.44 uA of
+       the logic's frozen leakage drawn
      -
-     - 1.45 uA
+     - 1.51 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
+     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
        bank
    * - Delivered current, mismatch
-     - tt, 3 samples, frozen at code 14, trim codes 16, 12 and 17
-     - 1.97 uA
+     - tt, 3 samples, frozen at code 13, trim codes 16, 12 and 17
+     - 2.11 uA
      -
-     - 2.00 uA
+     - 2.15 uA
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
+     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
        bank
    * - Delivered current, detuned
-     - tt, coil 0.9, frozen at code 22 after 8 trials, trim code 16
+     - slow_cold, coil 0.9, frozen at code 19 after 6 trials, trim code 16
      -
-     - 1.55 uA
+     - 1.01 uA
      -
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
+     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
        bank
    * - Delivered current, detuned
-     - slow_cold, coil 1.1, frozen at code 5 after 12 trials, trim code 16
+     - slow_cold, coil 1.1, frozen at code 4 after 12 trials, trim code 16
      -
-     - 1.63 uA
+     - 1.78 uA
      -
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
+     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
        bank
    * - Delivered current, detuned
-     - coil 0.9 and 1.1 at tt and fast_hot (codes 22, 6, 25 and 8)
-     - 1.13 uA (fast_hot, coil 0.9)
+     - coil 0.9 and 1.1 at tt and fast_hot (codes 22, 5, 25 and 7)
+     - 1.29 uA (fast_hot, coil 0.9)
      -
-     - 2.30 uA (tt, coil 1.1)
+     - 2.37 uA (tt, coil 1.1)
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
-       bank
-   * - Delivered current, detuned
-     - slow_cold, coil 0.9, frozen at code 20 after 6 trials, trim code 16
-     -
-     - 0.768 uA
-     -
-     - at least 0.9 uA (missed)
-     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
+     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
        bank
    * - Calibration time
      - every system run at -18 dBm, trim search included
      - 2.89 us (fast_hot, coil 1.0)
      - 3.28 us (tt, coil 1.0)
-     - 6.90 us (slow_cold, coil 1.1)
+     - 6.90 us (fast_hot, coil 0.9)
      - at most 12 us
-     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
+     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
        bank
    * - Held start level minus vsense
      - coil 1.0, -18 dBm, three corners
-     - 0.0051 mV
+     - 0.0044 mV
      -
-     - 0.030 mV
+     - 0.031 mV
      - within 0.3 mV (R13)
-     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
+     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
        bank
    * - clk_g rises while uvlo_ok is low
      - coil 1.0, -18 dBm, three corners
@@ -290,16 +286,24 @@ system-settled, design notes, section 3). Its figures are listed below.
      - 0
      -
      - none (R16)
-     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
+     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
        bank
    * - Efficiency, stretch
-     - tt, coil 1.0, -10 dBm, 17.30 uA at code 11 after 6 trials
+     - tt, coil 1.0, -10 dBm, 16.64 uA at code 10 after 6 trials
      -
-     - 17.3%
+     - 16.6%
      -
      - 30% (stretch, missed; gates nothing)
-     - system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and
+     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
        bank
+   * - Step error, detuned
+     - slow_cold, coil 0.9, 19 ps step against the bench's 40 ps
+     -
+     - -2.0%
+     -
+     - recorded
+     - make step-error, signoff sim, extracted rectifier and bank; the 19 ps
+       run froze at code 20 after 7 trials with 0.992 uA
 
 3.2 Start-up, UVLO and storage draw
 -----------------------------------
@@ -342,14 +346,14 @@ needs.
      - 0.903 V
      - 0.912 V
      - 0.86 to 0.94 V
-     - uvlo, clean-clone .ci/run of commit b052b9a, schematic
+     - uvlo, clean-clone .ci/run of commit d6752f1, schematic
    * - UVLO hysteresis
      - three corners, 30 samples each
      - 97.2 mV
      - 97.8 mV
      - 103.9 mV
      - 60 to 120 mV
-     - uvlo, clean-clone .ci/run of commit b052b9a, schematic
+     - uvlo, clean-clone .ci/run of commit d6752f1, schematic
    * - UVLO threshold, dynamic part
      - 0.05 against 0.25 mV/us, three corners
      - 1.7 mV
@@ -365,34 +369,34 @@ needs.
      - at least 0.9
      - uvlo, signoff sim, schematic
    * - Storage draw once frozen
-     - tt, RF off, routed logic frozen at code 15, 42.7 nA of it the
-       logic's, 0.65% below the settled draw
+     - tt, RF off, routed logic frozen at code 14, 42.0 nA of it the
+       logic's, 0.27% below the settled draw
      -
-     - 98.3 nA
+     - 97.7 nA
      -
      - at most 150 nA
-     - idle, clean-clone .ci/run of commit 5fa9b37, extracted rectifier and
+     - idle, clean-clone .ci/run of commit d6752f1, extracted rectifier and
        bank, routed logic on the kit's cells
    * - Logic leakage, frozen
-     - routed netlist at vctl, code 15, trim code 1
-     - 1.44 nA (slow_cold, 0.78 V)
-     - 43.2 nA (tt, 1.0 V)
-     - 1.89 uA (fast_hot, 1.3 V)
+     - routed netlist at vctl, code 14, trim code 1
+     - 1.42 nA (slow_cold, 0.78 V)
+     - 42.3 nA (tt, 1.0 V)
+     - 1.86 uA (fast_hot, 1.3 V)
      - recorded
-     - logic_leak, clean-clone .ci/run of commit 5fa9b37, kit's cells with
+     - logic_leak, clean-clone .ci/run of commit d6752f1, kit's cells with
        routed wiring
    * - Logic leakage, in reset
      - routed netlist at vctl
-     - 1.46 nA (slow_cold)
-     - 42.3 nA (tt)
-     - 1.83 uA (fast_hot)
+     - 1.44 nA (slow_cold)
+     - 41.5 nA (tt)
+     - 1.80 uA (fast_hot)
      - recorded
      - logic_leak, same run
    * - Leakage equivalent against the netlist
      - reset and frozen, three corners
-     - -2.21% (slow_cold, reset)
+     - -1.98% (slow_cold, reset)
      -
-     - -0.25% (fast_hot, frozen)
+     - +0.38% (fast_hot, frozen)
      - within 25% (R33)
      - logic_leak, same run
    * - Logic current, release to freeze
@@ -408,21 +412,22 @@ needs.
        vstore 20 mV above the falling threshold, every system run
      -
      - 1.34 nF (tt, coil 1.1)
-     - 2.09 nF (fast_hot, coil 0.9)
-     - 2.2 nF stated
-     - system, clean-clone .ci/run of commit 5fa9b37, with make logic-clocked
+     - 2.23 nF (fast_hot, coil 0.9)
+     - 2.2 nF stated (missed at fast_hot, coil 0.9)
+     - system, clean-clone .ci/run of commit d6752f1, with make logic-clocked
 
 A patch carries the calibration on its storage capacitor alone. Between
 the release and the freeze the routed logic draws 10.9 to 22.3 uA at vctl,
 seven times what the frozen front end delivers at tt, and the front end
-takes a further 0.90 to 2.57 uA (the system bench's cal_iout_ua). From the
-release, vstore may fall by the UVLO's smallest hysteresis, 97.2 mV, less
-20 mV of margin. The largest calibration charge, 161.6 pC at fast_hot with
-the coil at 0.9 over 6.50 us, needs 2.09 nF, so a 2.2 nF capacitor from
-vstore to vss is stated. The logic's figure there is taken at 1.3 V, above
+takes a further 0.76 to 2.60 uA on the 125 nH node (the system bench's
+cal_iout_ua). From the release, vstore may fall by the UVLO's smallest
+hysteresis, 97.2 mV, less 20 mV of margin. The largest calibration charge,
+171.8 pC at fast_hot with the coil at 0.9 over 6.90 us, needs 2.23 nF,
+1.3% over the 2.2 nF capacitor from vstore to vss that is stated, which
+was sized on the 113 nH node (161.6 pC over 6.50 us, 2.09 nF). The logic's figure there is taken at 1.3 V, above
 the calibration's 0.80 to 0.94 V, and the frozen equivalent's leakage is
 counted in both terms, so the figure errs high. With 2.2 nF the start from
-zero takes milliseconds (7.9 ms at tt with the coil at nominal, model), and
+zero takes milliseconds (6.5 ms at tt with the coil at nominal, model), and
 no bench runs the calibration on the capacitor itself (section 5).
 
 3.3 Rectifier, bank and code map
@@ -443,59 +448,72 @@ whole front end at fixed codes. Their figures are listed below.
      - Limit
      - Source
    * - Drawn rectifier alone, tuned shunt
-     - -18 dBm, 113 nH, slow_cold
-     - 1.50 uA
-     -
-     -
+     - -18 dBm, 125 nH, three corners
+     - 1.69 uA (slow_cold)
+     - 2.40 uA (tt)
+     - 3.25 uA (fast_hot)
      - at least 1.0 uA
-     - rectifier_match, clean-clone .ci/run of commit b052b9a, extracted
+     - rectifier_match, clean-clone .ci/run of commit d6752f1, extracted
    * - Rectifier input capacitance
      - three corners, 0.57 V at rf
-     - 88.9 fF
+     - 70.8 fF
      -
-     - 90.0 fF
+     - 71.7 fF
      - at most 100 fF (R1)
-     - rectifier, signoff sim, extracted
+     - rectifier, clean-clone .ci/run of commit d6752f1, extracted
    * - Bank margins around the tuned node
-     - 113 nH, three corners
-     - 12.7 LSB
+     - 125 nH, three corners
+     - 12.1 LSB (slow_cold, below)
      -
-     - 18.3 LSB
+     - 18.9 LSB
      - at least 12 LSB (R8)
-     - bank, signoff sim, extracted bank and rectifier
+     - bank, clean-clone .ci/run of commit d6752f1, extracted bank and rectifier
    * - Bank range, coil at 0.9 and 1.1
-     - 113 nH, three corners
-     - 2.5 LSB
+     - 125 nH, three corners
+     - 3.1 LSB
      -
-     - 6.4 LSB
+     - 6.3 LSB
      - at least 1 LSB
-     - bank, signoff sim, extracted bank and rectifier
+     - bank, clean-clone .ci/run of commit d6752f1, extracted bank and rectifier
    * - Lowest off-arm Q
      - slow_cold, code 0
      -
-     - 296
+     - 288
      -
      - at least 200 (R25)
-     - bank, signoff sim, extracted bank and rectifier
+     - bank, clean-clone .ci/run of commit d6752f1, extracted bank and rectifier
+   * - Lowest on-arm Q
+     - slow_cold, code 31, 1.0 V of gate drive
+     -
+     - 83.7
+     -
+     - at least 80 (R6, R36)
+     - bank, clean-clone .ci/run of commit d6752f1, extracted bank and rectifier
    * - Bank capacitance 200 ns after the MSB turns off
      - -18 and -10 dBm, three corners, vstore at vctl
-     - 0.0032 LSB
+     - 0.0013 LSB
      -
      - 0.033 LSB
      - within 0.1 LSB (R14)
-     - bank_step, clean-clone .ci/run of commit ccc7ba5, extracted bank and
+     - bank_step, clean-clone .ci/run of commit d6752f1, extracted bank and
        rectifier
    * - Largest drain voltage of the bank's switches and the rectifier's
        diodes
      - -18 and -10 dBm, three corners, vstore at vctl
-     - 1.139 V (slow_cold, -18 dBm)
-     - 1.478 V (tt, -18 dBm)
-     - 1.962 V (fast_hot, -10 dBm)
-     - at most 1.65 V, the thin oxide's rating (missed at fast_hot and at tt
-       and -10 dBm, R38)
-     - bank_step, clean-clone .ci/run of commit ccc7ba5, extracted bank and
+     - 1.135 V (slow_cold, -18 dBm)
+     - 1.477 V (tt, -18 dBm)
+     - 1.957 V (fast_hot, -10 dBm)
+     - at most 1.65 V, the thin oxide's rating (missed at fast_hot, R38)
+     - bank_step, clean-clone .ci/run of commit d6752f1, extracted bank and
        rectifier
-   * - Code map, coil 1.0, -18 dBm
+   * - Front end at the frozen code, coil 1.0, -18 dBm
+     - codes 13, 11 and 16 at tt, slow_cold and fast_hot, 125 nH
+     - 1.366 uA, rf 0.608 V (slow_cold)
+     - 2.084 uA, rf 0.560 V (tt)
+     - 2.829 uA, rf 0.500 V (fast_hot)
+     - recorded; the sense rows' amplitudes
+     - codemap, signoff sim at fixed codes, extracted rectifier and bank
+   * - Code map, coil 1.0, -18 dBm, 113 nH core
      - tt codes 10 to 20, slow_cold codes 10 to 15, fast_hot codes 13 to 23
      - 1.179 uA peak (slow_cold, code 12)
      - 1.951 uA peak (tt, code 14)
@@ -503,16 +521,8 @@ whole front end at fixed codes. Their figures are listed below.
      - compare error limit: 2.45 mV (slow_cold, code 10), 14.71 mV (tt, code
        20), none at fast_hot
      - make codemap's script and signoff sim at fixed codes, trtol 1,
-       extracted rectifier and bank
-   * - Best code, detuned
-     - slow_cold, coil 0.9, code 19
-     -
-     - 0.632 uA
-     -
-     - at least 0.9 uA (missed)
-     - codemap, signoff sim at fixed codes, extracted rectifier and bank, at
-       ngspice's default trtol, which reads about 10% low; the system run
-       froze at code 20 with 0.722 uA
+       extracted rectifier and bank of the 113 nH core; not run on the
+       125 nH node
 
 3.4 Sense detector and compare block
 ------------------------------------
@@ -532,27 +542,34 @@ table gives their figures.
      - Max
      - Limit
      - Source
+   * - Sense level
+     - each corner's tuned amplitude (0.56, 0.61, 0.5 and 0.6 V)
+     - 199.1 mV (slow_cold)
+     - 206.7 mV (tt)
+     - 313.3 mV (fast_hot, 0.6 V)
+     - 200 to 600 mV (missed at slow_cold)
+     - sense_step, clean-clone .ci/run of commit d6752f1, schematic
    * - Sense fall time constant
      - each corner's tuned amplitude
-     - 44.1 ns
+     - 43.8 ns
      -
-     - 55.5 ns
+     - 55.1 ns
      - at most 60 ns (R22)
-     - sense_step, clean-clone .ci/run of commit b052b9a, schematic
+     - sense_step, clean-clone .ci/run of commit d6752f1, schematic
    * - Sense ripple, peak to peak
      - each corner's tuned amplitude
-     - 0.093 mV
+     - 0.084 mV
      -
-     - 0.267 mV
+     - 0.264 mV
      - at most 0.3 mV (R17)
-     - sense_step, clean-clone .ci/run of commit b052b9a, schematic
+     - sense_step, clean-clone .ci/run of commit d6752f1, schematic
    * - Sense load change, en high to low
-     - each corner's tuned amplitude
-     - 0.24 LSB
+     - each corner's tuned amplitude, in the bank's 2.76 fF LSB at tt
+     - 0.23 LSB
      -
-     - 0.46 LSB
+     - 0.48 LSB
      - at most 0.3 LSB (missed at fast_hot)
-     - sense_step, clean-clone .ci/run of commit b052b9a, schematic
+     - sense_step, clean-clone .ci/run of commit d6752f1, schematic
    * - Compare decisions at the error limit
      - +1.5 mV, -1.5 mV, a tie and a tracked tie at the logic's held ages;
        vsense 0.2, 0.4 and 0.6 V; vstore at vctl; three corners, no mismatch
@@ -581,21 +598,21 @@ table gives their figures.
      -
      - 7.7 ns
      - at most 20 ns
-     - compare, clean-clone .ci/run of commit b052b9a, schematic
+     - compare, clean-clone .ci/run of commit d6752f1, schematic
    * - Compare tracking error after one clock
      - 3 mV step, same runs
      - 0.05 mV
      -
      - 1.52 mV (slow_cold, 0.78 V, 0.4 V)
      - within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V)
-     - compare, clean-clone .ci/run of commit b052b9a, schematic
+     - compare, clean-clone .ci/run of commit d6752f1, schematic
    * - Compare input-referred error, trimmed
      - tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included
      -
      - 1.27 mV
      -
      - at most 1.5 mV
-     - compare, clean-clone .ci/run of commit b052b9a, schematic
+     - compare, clean-clone .ci/run of commit d6752f1, schematic
 
 3.5 Search logic and model
 --------------------------
@@ -617,18 +634,18 @@ front end. Their figures are listed below.
      - Source
    * - Search logic, worst slack
      - stock OpenROAD flow, slow and fast corners, 5% derate, 100 ns clock
-     - 0.062 ns hold (fast)
+     - 0.067 ns hold (fast)
      -
-     - 76.74 ns setup (slow)
+     - 77.42 ns setup (slow)
      - at least 0 ns
-     - flow, clean-clone .ci/run of commit b052b9a, routed gate netlist
+     - flow, clean-clone .ci/run of commit d6752f1, routed gate netlist
    * - Search logic, routing violations
      - same run
      -
      - 0
      -
      - none
-     - flow, clean-clone .ci/run of commit b052b9a, routed gate netlist
+     - flow, clean-clone .ci/run of commit d6752f1, routed gate netlist
    * - Logic bench around the model
      - peaks above, below and at both ends, a flat response, a brown-out and
        the trial limit
@@ -636,34 +653,34 @@ front end. Their figures are listed below.
      - 0 failures of 197 checks
      -
      - no failure
-     - logic, clean-clone .ci/run of commit b052b9a, model with typed-in tt
+     - logic, clean-clone .ci/run of commit d6752f1, model with typed-in tt
        parameters
    * - Model, calibrated code against its own 32-code sweep
      - coil 0.9, 1.0 and 1.1, -18 dBm, three corners, six fitted diodes and
-       the bank (codes 23, 14, 6 at tt, 20, 12, 5 at slow_cold, 26, 16, 8 at
+       the bank (codes 23, 14, 6 at tt, 20, 12, 5 at slow_cold, 26, 16, 7 at
        fast_hot)
      - 100%
      -
      - 100%
      - at least 85%
-     - model, clean-clone .ci/run of commit b052b9a, fitted to the extracted
+     - model, clean-clone .ci/run of commit d6752f1, fitted to the extracted
        rectifier and bank
    * - Model current lost with the compare error forced to +2.5 mV and -2.5 mV
      - coil 0.9, 1.0 and 1.1, -18 dBm, three corners
-     - 1.3% (slow_cold, coil 1.0)
-     - 2.5% (tt, coil 1.0)
-     - 6.4% (fast_hot, coil 1.0)
+     - 0.3% (slow_cold, coil 1.1)
+     - 1.3% (tt, coil 1.0)
+     - 5.6% (fast_hot, coil 0.9)
      - recorded (R4), no limit
-     - model, clean-clone .ci/run of commit b052b9a
+     - model, clean-clone .ci/run of commit d6752f1
    * - Model against the front end at its code
      - coil 1.0, -18 and -20 dBm, three corners, the front end settled
-       within 0.02% of its extrapolated figure (15 ps step, about 3% high
-       at slow_cold and -20 dBm)
-     - +2.02% (slow_cold, -18 dBm)
-     - +2.28% (tt, -18 dBm)
-     - +11.32% (fast_hot, -20 dBm)
+       within 0.01% of its extrapolated figure (15 ps step, about 3% high
+       at slow_cold and -20 dBm on the 113 nH core)
+     - +1.09% (slow_cold, -18 dBm)
+     - +1.86% (tt, -18 dBm)
+     - +8.66% (fast_hot, -20 dBm)
      - within 15%
-     - model, clean-clone .ci/run of commit 1c8e4c4, fitted to the extracted
+     - model, clean-clone .ci/run of commit d6752f1, fitted to the extracted
        rectifier and bank, against the extracted rectifier and bank
 
 4. Figures
@@ -671,13 +688,12 @@ front end. Their figures are listed below.
 
 The figures are drawn by tools/datasheet_figures.tcl from the runs of make
 datasheet-runs, which keeps the waveforms and sweep data under build/. The
-runs shown were made on the circuit of commit b052b9a, one thread a run,
-with the rectifier and the bank extracted and the sense detector, the
-compare block and the UVLO schematic. The transistor sweeps were run at tt
-alone, and the other corners are shown by the model. That circuit did not
-yet carry the logic's leakage equivalent, which lowers the tt transistor
-points by about 43 nA (section 3.1), and the model leaves the logic's
-leakage out.
+runs shown were made on the circuit of commit d6752f1, the 125 nH node,
+one thread a run, with the rectifier and the bank extracted and the sense
+detector, the compare block and the UVLO schematic. The transistor sweeps
+were run at tt alone, and the other corners are shown by the model. The
+circuit carries the logic's leakage equivalent, about 42 nA at tt, which
+the model leaves out.
 
 4.1 Delivered current against available power
 ---------------------------------------------
@@ -688,7 +704,7 @@ the release (make datasheet-sweep). The model curves are the real-number
 model at each corner on the parameters that the model bench fitted there
 with the coil at 1.0 and -18 dBm (make datasheet-model), with only the
 power changed. Away from -18 dBm they extrapolate the fit. At -22 dBm the
-transistors deliver -0.043 uA and the model at slow_cold -0.035 uA, both a
+transistors deliver -0.016 uA and the model at slow_cold -0.031 uA, both a
 net draw, and those points lie below the axis.
 
 .. figure:: figures/delivered_power.png
@@ -712,59 +728,59 @@ The transistor points are listed below.
      - Efficiency
      - CPU
    * - -22 dBm
-     - 14
+     - 13
      - 3
      - 3.28 us
-     - -0.043 uA
-     - -0.68%
-     - 6.3 min
+     - -0.016 uA
+     - -0.25%
+     - 5.0 min
    * - -20 dBm
-     - 14
+     - 13
      - 3
      - 3.28 us
-     - 0.525 uA
-     - 5.25%
-     - 6.8 min
+     - 0.636 uA
+     - 6.36%
+     - 5.0 min
    * - -18 dBm
-     - 14
+     - 13
      - 3
      - 3.28 us
-     - 2.007 uA
-     - 12.7%
-     - 6.7 min
+     - 2.125 uA
+     - 13.4%
+     - 5.4 min
    * - -16 dBm
      - 13
-     - 4
-     - 3.68 us
-     - 4.310 uA
-     - 17.2%
-     - 7.2 min
+     - 3
+     - 3.28 us
+     - 4.341 uA
+     - 17.3%
+     - 5.4 min
    * - -14 dBm
-     - 13
+     - 12
      - 4
      - 3.68 us
-     - 7.502 uA
-     - 18.8%
-     - 6.7 min
+     - 7.359 uA
+     - 18.5%
+     - 5.9 min
    * - -12 dBm
      - 12
-     - 5
-     - 4.09 us
-     - 11.747 uA
-     - 18.6%
-     - 7.6 min
+     - 4
+     - 3.68 us
+     - 11.354 uA
+     - 18.0%
+     - 6.0 min
    * - -10 dBm
-     - 11
+     - 10
      - 6
      - 4.49 us
-     - 17.319 uA
-     - 17.3%
-     - 8.5 min
+     - 16.641 uA
+     - 16.6%
+     - 7.0 min
 
-The trim code was 16 in all nine runs. The frozen code falls from 14 to 11
-as the power rises, where the model's climb holds code 14 to 15 at tt. At
--10 dBm the model reads 17.63 uA against the transistors' 17.32 uA, and at
--20 dBm 0.524 uA against 0.525 uA.
+The trim code was 16 in all nine runs. The frozen code falls from 13 to 10
+as the power rises, where the model's climb holds code 14 at tt. At
+-10 dBm the model reads 16.84 uA against the transistors' 16.64 uA, and at
+-20 dBm 0.667 uA against 0.636 uA.
 
 4.2 Delivered current against the coil
 --------------------------------------
@@ -772,12 +788,12 @@ as the power rises, where the model's climb holds code 14 to 15 at tt. At
 The model curves take the same fitted parameters with the coil factor
 stepped from 0.85 to 1.15 in steps of 0.025 at -18 dBm. The transistor
 points are the system bench at tt with the coil at 0.9, 1.0 and 1.1 (make
-datasheet-sweep). At 0.9 and 1.1 the transistors froze at codes 22 and 6,
-after 8 and 11 trials, with 1.575 uA and 2.318 uA, where the model's climb
-gives codes 23 and 6 with 1.595 uA and 2.376 uA. The model bench's own rows
+datasheet-sweep). At 0.9 and 1.1 the transistors froze at codes 22 and 5,
+after 9 and 11 trials, with 1.769 uA and 2.374 uA, where the model's climb
+gives codes 23 and 6 with 1.819 uA and 2.460 uA. The model bench's own rows
 fit the model again at each coil, which this figure does not. At slow_cold
-the model falls below 0.9 uA for a coil factor under about 0.93, in line
-with the unmet detuned row there (section 5).
+the model falls below 0.9 uA for a coil factor under about 0.88, and the
+system bench delivers 1.01 uA there with the coil at 0.9 (section 3.1).
 
 .. figure:: figures/delivered_coil.png
    :alt: delivered current against the coil factor
@@ -797,9 +813,9 @@ of v(rf) in each 10 ns. The logic is released at 0.33 us, and vsense charges
 to the replica's unbled level until sense_en turns the bleed on once the
 release is synchronised. The trim search tries 16, 8, 12, 14 and 15, and the
 skew then adds one code to its result, which leaves the trim at 16. The
-climb steps from code 15 up to 23, finds 23 not better and freezes at 22 at
-5.62 us, 5.29 us after the release, with 1.575 uA delivered. The run took
-10.2 CPU-minutes.
+climb steps from code 14 up to 23, finds 23 not better and freezes at 22 at
+6.02 us, 5.69 us after the release, with 1.769 uA delivered. The run took
+7.6 CPU-minutes.
 
 .. figure:: figures/calibration_trace.png
    :alt: calibration trace
@@ -834,7 +850,8 @@ them.
    :alt: rectifier layout
 
    zarect_rectifier, drawn layout. The six diodes of the three Dickson
-   stages sit in one row between their MIM capacitors.
+   stages sit in one row between the pump capacitors above, whose top
+   plates are joined as rf, and the storage capacitors below.
 
 .. figure:: figures/zarect_bank_layout.png
    :alt: bank layout
@@ -869,27 +886,9 @@ lists them. Each is printed by CI and none is waived.
 
    * - Row or part
      - State and best figure
-   * - Detuned, slow_cold, coil 0.9 (specification row)
-     - The system run froze at code 20 with 0.768 uA, read 1.25 us after
-       the freeze (clean-clone CI run of commit 1c8e4c4, extracted rectifier
-       and bank), against 0.9 uA. The
-       code map's
-       0.632 uA at code 19 was made at ngspice's default trtol of 7, which
-       reads about 10% low, so the best code there is not yet measured at
-       trtol 1. The coil that the extracted rectifier's load on rf forced
-       lies below the match's optimum. The row is met at every other corner
-       and coil, and three attempts are recorded in the design notes
-       (section 3, detuned attempts).
-   * - Step of the system bench (measurement)
-     - The system bench's 40 ps trapezoidal step was checked against
-       reference runs at reltol 1e-4 and trtol 1, not against a finer held
-       step. The model bench's front end read 0.4% to 7.4% lower at 15 ps
-       than at 30 ps, an error that goes as the square of the step, so the
-       delivered figures of section 3.1 may read a few percent high
-       (design notes, section 2, transistor reference against the step).
    * - Efficiency at -10 dBm (stretch row)
-     - 17.3% at tt against 30% (system, clean-clone .ci/run of commit
-       b052b9a). The row is printed and gates nothing.
+     - 16.6% at tt against 30% (system, clean-clone .ci/run of commit
+       d6752f1). The row is printed and gates nothing.
    * - Start-up from zero (R23, R27, R47)
      - The startup bench is a record out of CI and is not met. At slow_cold
        the front end stalls near 0.5 V at every coil (-36.8, -32.1 and
@@ -899,35 +898,44 @@ lists them. Each is printed by CI and none is waived.
        because from zero its rail stayed in a low, lossy state. No fixed
        start state serves both detuned coils at slow_cold at 0.9 V, and at
        fast_hot the logic's reset leakage draws 1.39 uA (design notes,
-       sections 2 and 3).
+       sections 2 and 3). These figures are from the 113 nH core of commit
+       9ff25a4, and the startup bench has not been run on the 125 nH
+       node.
    * - Model charging step
      - On the stated 2.2 nF and a 40 nA draw, from zero at -18 dBm the
-       model reaches the release at tt (7.93 ms at coil 1.0, 2.91 ms at 1.1)
-       and fast_hot (0.81 to 5.61 ms), but stalls at slow_cold (0.348 V at
+       model reaches the release at tt (6.54 ms at coil 1.0, 3.16 ms at 1.1)
+       and fast_hot (0.84 to 5.61 ms), but stalls at slow_cold (0.373 V at
        coil 1.0, 0.473 V at 1.1, 0.003 V at 0.9) and at tt with the coil at
-       0.9 (0.228 V). From the release to the freeze it carries the logic's
+       0.9 (0.233 V). From the release to the freeze it carries the logic's
        clocked current and keeps the lowest vstore 30 mV (fast_hot, coil
-       0.9) to 77 mV above the falling threshold (clean-clone CI run of
-       commit 5fa9b37, model), but it leaves the compare block's draw out.
+       0.9) to 77 mV above the falling threshold (signoff sim of the model
+       bench on the 125 nH node, model), but it leaves the compare block's
+       draw out.
    * - Compare tracking, slow_cold
      - After one clock of tracking a 3 mV step the held level is 1.52 mV
        off at 0.78 V with vsense at 0.4 V and 0.37 mV at 0.6 V (clean-clone
-       CI run of commit b052b9a) against 0.3 mV, because both halves of the
+       CI run of commit d6752f1) against 0.3 mV, because both halves of the
        track switch are in deep subthreshold there (R26). Three attempts are
        recorded in the design notes (section 2, track switch at 0.78 V).
    * - Sense load change, fast_hot
-     - 0.38 LSB at 0.5 V and 0.46 LSB at 0.6 V (clean-clone CI run of
-       commit b052b9a) against 0.3 LSB. Most of it is the rectifying
-       diode's channel charge while it conducts.
+     - 0.387 LSB at 0.5 V and 0.482 LSB at 0.6 V of the drawn bank's
+       2.76 fF LSB at tt (clean-clone CI run of commit d6752f1) against 0.3 LSB. Most of it is the
+       rectifying diode's channel charge while it conducts.
+   * - Sense level, slow_cold
+     - At the tuned amplitude of the 125 nH node, 0.61 V at code 11 by the
+       code map, vsense is 199.1 mV (clean-clone CI run of commit d6752f1) against the compare
+       block's 200 mV. The compare bench decides steps from 20 mV of
+       vsense, so the climb is not stopped by it.
    * - Bank range row of the drawn bank
-     - Met at every corner (2.5 LSB at fast_hot to 6.4 LSB at tt,
-       clean-clone CI run of commit b052b9a, extracted bank and rectifier),
-       but the bank bench carries the sense
+     - Met at every corner with the 125 nH coil (3.1 LSB at fast_hot to
+       6.3 LSB at tt, clean-clone CI run of commit d6752f1, extracted bank and rectifier), but the
+       bank bench carries the sense
        detector on rf, which is not drawn yet, and the row cannot pass
        until it is.
    * - Code map
-     - Not run whole. At trtol 1 it ran coil 1.0 at every corner (section
-       3.3). The detuned coils and slow_cold codes 7 to 9 are not run, so
+     - Not run whole. At trtol 1 it ran coil 1.0 at every corner on the
+       113 nH core (section 3.3), and on the 125 nH node only the frozen
+       codes at coil 1.0. The detuned coils and slow_cold codes 7 to 9 are not run, so
        the compare error limit over all corners and coils has no measured
        figure, and the compare bench keeps 1.5 mV (R15, R24).
    * - Calibration on the storage capacitor (R34, R39, R41)
@@ -940,15 +948,15 @@ lists them. Each is printed by CI and none is waived.
        judged. The clocked runs take 26 to 51 CPU-minutes a corner, so CI
        does not run them.
    * - Logic leakage at 70 C
-     - Frozen, the routed logic draws 1.44 uA at fast_hot and 1.0 V, half
-       of what the rectifier gives there, so the fast_hot runs deliver
-       1.45 uA (coil 1.0) and 1.13 uA (coil 0.9). No power gating of the
+     - Frozen, the routed logic draws 1.44 uA at fast_hot and 1.0 V, about
+       half of what the rectifier gives there, so the fast_hot runs deliver
+       1.51 uA (coil 1.0) and 1.29 uA (coil 0.9). No power gating of the
        logic is drawn.
    * - Device voltages (R38)
-     - No bench prints the largest drain-gate and drain-source voltages of
-       the bank's switches and the rectifier's diodes against the kit's
-       stated maximum yet. The MSB's off drain was measured at 1.94 V at
-       fast_hot, 1.3 V and -10 dBm against 1.2 V devices.
-   * - On-arm Q of the bank (R36)
-     - The bank bench does not print the on-arm Q at slow_cold yet (at
-       least 80).
+     - The off arms' drains reach 1.957 V at fast_hot and -10 dBm and
+       1.796 V at -18 dBm with vstore at 1.3 V (bank_step, clean-clone CI run of commit d6752f1,
+       extracted bank) against the 1.65 V that the kit's process
+       specification states for the thin oxide. Five clamp designs are
+       recorded (design notes, section 3, off-drain level attempts); the
+       best reads 1.504 V on the schematic bank but its level at slow_cold
+       is set by leakage, and it is not drawn.

@@ -628,6 +628,7 @@ figure from the runs named. Those whose test does not exist yet stand in
        to about 85 fF, so one start capacitance does not serve all three
        coils near the release (design notes, section 2). Not met:
        ``startup`` in ``signoff/pending``.
+
 5. Revision 3.2
 ===============
 

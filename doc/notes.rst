@@ -3501,12 +3501,13 @@ Node capacitance and coil
   plates turned over). The replica's pump plate was not turned over: its
   18 um plate is estimated at 2 fF on rf, below the 4.7 fF that the
   extraction's coefficients give a plate of that size, and turned over it
-  would reach rf through the 0.49 pF pump all the same; the drawn detector
+  would reach rf through the 0.49 pF pump all the same. The drawn detector
   will show its real share. The cut is 19.7 fF at tt, short of the 25 fF
   that the review asked, and the bank's smaller unit takes the rest: its
   LSB fell from 3.05 to 2.76 fF at tt, so 12 LSB of margin cost 3.5 fF
   less. The bank bench then gives the figures below with the 125 nH coil
-  (signoff sim, extracted bank and rectifier, schematic sense detector).
+  (clean-clone CI run of commit d6752f1, extracted bank and rectifier,
+  schematic sense detector).
 
   .. list-table::
      :header-rows: 1
@@ -3565,6 +3566,21 @@ Node capacitance and coil
   moved at 104.6 nH, 1.25 uA with 16 um pumps as well at 108.3 nH, and
   1.23 uA with 14 um pumps at 110.1 nH. So the optimum lies near 15 um, and
   14.5 um gives the margin that 125 nH needs.
+
+  On the 125 nH node every system run meets its row (clean-clone CI run of
+  commit d6752f1, extracted rectifier and bank): 1.44, 2.13 and 1.51 uA at
+  slow_cold, tt and fast_hot with the coil at 1.0 (codes 11, 13 and 15),
+  and 1.01 uA at slow_cold with the coil at 0.9, the lowest detuned figure,
+  against 1.24, 1.99, 1.45 and 0.768 uA on the 113 nH core. The tuned rf
+  amplitude at the frozen code fell to 0.560 V at tt and 0.608 V at
+  slow_cold (code map at codes 13 and 11), where the sense rows had been
+  judged at 0.57 and 0.63 V, so they are judged there now, and vsense at
+  slow_cold reads 199.1 mV against the 200 mV of the sense row. The
+  bank's smaller LSB also raises the sense load change in LSB (0.290 at tt
+  against 0.3). The calibration draws more on the larger node (cal_iout_ua
+  -0.76 to -2.60 uA): at fast_hot with the coil at 0.9 it takes 171.8 pC
+  over 6.90 us with the routed logic's clocked 22.3 uA, which needs
+  2.23 nF against the stated 2.2 nF (datasheet, section 3.2).
 
 Stage count at equal node budget
   ``make stage-budget`` (tools/stage_budget.tcl) models four rectifiers

@@ -68,11 +68,12 @@ set expected {
     bank_measure_minfirst {
         c_code0_ff 162 0.2  c_code31_ff 410 0.2  lsb_ff 8 0.2  off_q_min 150 0.5
         q_off0 150 0.5  q_off4 360 0.5  low_margin_lsb 7.558 0.5  high_margin_lsb 23.44 0.5
-        range_margin_lsb 5.030 0.5
+        range_margin_lsb 5.030 0.5  on_q_min 90 0.5  q_on0 90 0.5  q_on4 140 0.5
     }
     bank_measure_minlast {
         c_code0_ff 82 0.2  c_code31_ff 330 0.2  off_q_min 150 0.5  q_off0 360 0.5
-        q_off4 150 0.5  range_margin_lsb 10.35 0.5
+        q_off4 150 0.5  range_margin_lsb 10.35 0.5  on_q_min 90 0.5  q_on0 140 0.5
+        q_on4 90 0.5
     }
     bank_measure_nodrain {}
     bank_start_measure_known {
@@ -168,7 +169,7 @@ set absent {
     logic_leak_measure_state {frozen_error_pct}
     logic_leak_measure_norun {reset_error_pct}
     logic_clocked_measure_nofreeze {clocked_ua clock_pc clocks cal_us}
-    bank_measure_nodrain     {c_code0_ff lsb_ff off_q_min range_margin_lsb low_margin_lsb}
+    bank_measure_nodrain     {c_code0_ff lsb_ff off_q_min on_q_min range_margin_lsb low_margin_lsb}
     bank_step_measure_nocurrent {settle_error_lsb c_early_ff c_late_ff}
     bank_step_measure_nopump {rect_vdg_max_v rect_vds_max_v device_v_max_v}
     bank_start_measure_noprobe {c_node_at_ff c_bank_at_ff q_bank_at q_rect_at}

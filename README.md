@@ -11,7 +11,7 @@ the last. It stops when neither neighbouring code is better, then freezes the
 code and gates its own clock and sense path.
 
 ```
- antenna 50R   coil 113 nH, Q 30   pad 60 fF   rf
+ antenna 50R   coil 125 nH, Q 30   pad 60 fF   rf
   (bench) --------/\/\/\-------------+--------------------+---------------+
                                      |                    |               |
                               zarect_bank         zarect_rectifier   zarect_sense
@@ -29,11 +29,15 @@ code and gates its own clock and sense path.
 
 - Three-stage Dickson rectifier of 10 um by 0.3 um diode-connected nMOS, with
   bulk to vss and no isolation well, drawn in Magic from the kit's device
-  generators and simulated from its extraction.
-- 5-bit binary-weighted bank of 1.6 um MIM units (4.1 fF) with nMOS switches,
-  drawn in one array inside a ring of dummy units and simulated from its
-  extraction, LSB 2.7 to 3.4 fF over the corners, tuned code 14.9 at tt
-  with the stated 60 fF pad and the 113 nH coil. Each off drain is clamped near vstore by a diode-connected pMOS, so
+  generators and simulated from its extraction. Its 14.5 um pump
+  capacitors have their top plates on rf, and each pump node sits on the
+  middle diffusion of both its diodes, so the rectifier puts 72.4 fF on rf
+  at tt.
+- 5-bit binary-weighted bank of 1.54 um MIM units (3.8 fF) with 2.1 um nMOS
+  switches a unit, drawn in one array inside a ring of dummy units and
+  simulated from its extraction, LSB 2.45 to 3.07 fF over the corners,
+  on-arm Q 83.7 at slow_cold, tuned code 14.2 at tt with the stated 60 fF
+  pad and the 125 nH coil. Each off drain is clamped near vstore by a diode-connected pMOS, so
   no arm's capacitance drifts after a code change.
 - Replica detector with a 50 ns bleed and a 20 ns ripple filter, enabled only
   during the search.
@@ -55,13 +59,15 @@ code and gates its own clock and sense path.
   through a climb in a recorded run, where it draws 14.7 uA at tt from
   release to freeze. The system and startup benches carry its generated
   leakage equivalent of eight devices, within 2.3% of the netlist at every
-  corner. A 2.2 nF storage capacitor carries the calibration.
+  corner. A 2.2 nF storage capacitor is stated for the calibration,
+  sized on the 113 nH node; on the 125 nH node the same estimate needs
+  2.23 nF (datasheet, section 3.2).
 - Real-number SystemVerilog model of the stage equilibrium, the input
   resistance, the L-match with the bank, the climb through the product
   logic and the charging step from zero and on through the calibration with
   the logic's clocked current, fitted at each corner from the rectifier's
   own diodes and the bank's AC run, and judged against the front end
-  settled from recorded levels, within +2.0% to +11.3% at every corner and
+  settled from recorded levels, within +1.1% to +8.7% at every corner and
   power.
 
 ## 2. Results
@@ -73,15 +79,18 @@ layout. The rectifier and the bank are drawn, so every bench that carries
 them simulates their extraction, with the fingers that Magic splits merged
 back into copies of one finger (tools/merge_fingers.tcl), and the sense
 detector, compare and UVLO are still schematic. The figures come from the
-clean-clone `.ci/run` of commit 1c8e4c4 (empty HOME, 8 cores, nothing
-else on the machine), and the clean-clone run of commit ccc7ba5 gave every
-one of them again. The system bench
+clean-clone `.ci/run` of commit d6752f1 (empty HOME, 8 cores, nothing
+else on the machine), the first on the node re-budgeted for the 125 nH
+coil. The system bench
 integrates with the trapezoidal rule at reltol 2e-4 with a 40 ps step.
 Against reference runs of the b052b9a decks at reltol 1e-4 and trtol 1 it
 froze at the same code after the same trials and read the delivered
 current 0.6% high at tt and 1.3% high at slow_cold, with the coil at
-nominal (design notes, section 2, CI time by block); no finer held step
-has been run (`step_error` in `signoff/pending`). It reads the delivered
+nominal (design notes, section 2, CI time by block). At slow_cold with
+the coil at 0.9 a run at a 19 ps step froze one code further (code 20
+against 19, after seven trials against six) and read 0.992 against
+1.013 uA, 2.0% lower (make step-error, design notes, section 3, step
+error of the system bench). It reads the delivered
 current 1.25 us after the freeze, over two bench clock periods of the
 current averaged over one RF cycle, where a run on past it put the figure
 within 0.5% of its settled value at every corner (make system-settled,
@@ -98,15 +107,15 @@ the UVLO's loop and the layouts (section 4), and the limitations (section
 
 | Row | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current | -18 dBm, coil 1.0, three corners, after calibration, read 1.25 us after the freeze (within 0.5% of settled) | 1.24 uA (slow_cold, code 12) | 1.99 uA (tt, code 14) | 1.99 uA (tt; fast_hot 1.45 uA at code 16, where the logic's leakage takes 1.44 uA) | at least 1.0 uA | system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and bank |
-| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 0.768 uA (slow_cold, coil 0.9) | | 2.30 uA (tt, coil 1.1) | at least 0.9 uA (missed at slow_cold, coil 0.9) | system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and bank |
-| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 6.90 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and bank |
-| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit 1c8e4c4, schematic |
-| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit 1c8e4c4, schematic |
-| Storage draw once frozen | tt, RF off, routed logic frozen (42.7 nA of it) | | 98.3 nA | | at most 150 nA | idle, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and bank, routed logic on the kit's cells |
-| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit 1c8e4c4, fitted to the extracted rectifier and bank |
-| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled within 0.02% | +2.02% (slow_cold, -18 dBm) | +2.28% (tt, -18 dBm) | +11.32% (fast_hot, -20 dBm) | within 15% | model, clean-clone .ci/run of commit 1c8e4c4, fitted to the extracted rectifier and bank |
-| Efficiency, stretch | tt, coil 1.0, -10 dBm, 17.30 uA at code 11 | | 17.3% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit 1c8e4c4, extracted rectifier and bank |
+| Delivered current | -18 dBm, coil 1.0, three corners, after calibration, read 1.25 us after the freeze | 1.44 uA (slow_cold, code 11) | 2.13 uA (tt, code 13) | 2.13 uA (tt; fast_hot 1.51 uA at code 15, where the logic's leakage takes 1.44 uA) | at least 1.0 uA | system, clean-clone .ci/run of commit d6752f1, extracted rectifier and bank |
+| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 1.01 uA (slow_cold, coil 0.9) | | 2.37 uA (tt, coil 1.1) | at least 0.9 uA | system, clean-clone .ci/run of commit d6752f1, extracted rectifier and bank |
+| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 6.90 us (fast_hot, coil 0.9) | at most 12 us | system, clean-clone .ci/run of commit d6752f1, extracted rectifier and bank |
+| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit d6752f1, schematic |
+| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit d6752f1, schematic |
+| Storage draw once frozen | tt, RF off, routed logic frozen (42.0 nA of it) | | 97.7 nA | | at most 150 nA | idle, clean-clone .ci/run of commit d6752f1, extracted rectifier and bank, routed logic on the kit's cells |
+| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit d6752f1, fitted to the extracted rectifier and bank |
+| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled within 0.01% | +1.09% (slow_cold, -18 dBm) | +1.86% (tt, -18 dBm) | +8.66% (fast_hot, -20 dBm) | within 15% | model, clean-clone .ci/run of commit d6752f1, fitted to the extracted rectifier and bank |
+| Efficiency, stretch | tt, coil 1.0, -10 dBm, 16.64 uA at code 10 | | 16.6% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit d6752f1, extracted rectifier and bank |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -125,7 +134,7 @@ supply from vstore.
 | vref | in | 0.50 V reference through 10 kohm |
 | ibias | in | 10 nA bias current, drawn from vstore |
 
-The start code is the parameter START_CODE of `rtl/zarect_search.sv` (15, the bank's computed tuned code at tt with the coil at nominal).
+The start code is the parameter START_CODE of `rtl/zarect_search.sv` (14, the bank's computed tuned code at tt with the coil at nominal).
 
 ## 4. Use
 
@@ -154,7 +163,7 @@ the settling extrapolation and its windows, the model's parameter reader,
 the flow's figures, the gate netlist and its leakage solve, and the CPU
 census), then
 `signoff run` on every configuration in `signoff/`, then prints the census
-and `signoff/pending`. `make startup` (the start-up staircase, each level its own run), `make bank-start` (the bank's start state in AC at low vstore), `make uvlo-slow`, `make codemap`,
+and `signoff/pending`. `make startup` (the start-up staircase, each level its own run), `make bank-start` (the bank's start state in AC at low vstore), `make stage-budget` (the rectifier's stage count and diode width at equal node budget, by the model), `make step-error` (the system bench at slow_cold with the coil at 0.9 at the CI step and a finer one), `make uvlo-slow`, `make codemap`,
 `make logic-clocked` (the routed logic clocked through a climb at every
 corner, 26 to 51 CPU-minutes a corner, the three side by side),
 `make front-end-levels` and `make system-settled` (the system bench run on
@@ -182,33 +191,27 @@ merged fingers and CI time by block). `make census`
 prints ngspice's CPU time for every run of the last sign-off, summed by
 bench, and `make test` prints it after the sign-off.
 
-The CI time meets its targets. The clean-clone CI run of commit 1c8e4c4 on
-8 cores, with nothing else on the machine, took 1252 s from its build to
-its end, and its census came to 134.7 CPU-minutes of ngspice, 91.5 of them
+The CI time meets its targets. The clean-clone CI run of commit d6752f1 on
+8 cores, with nothing else on the machine, took 1119 s from its build to
+its end, and its census came to 120.3 CPU-minutes of ngspice, 78.5 of them
 in the 13 system runs and 16.5 in the model bench, with the longest run
-9.6 CPU-minutes (system, tt, coil 1.1), against budgets of 35 minutes,
-150 CPU-minutes and 15 CPU-minutes a system run. The settled figures
-cost 26.6 CPU-minutes against the last census, of commit 17a68ae (108.1,
-system 75.6; model 6.0 in that of commit 5fa9b37): the system runs read
-0.88 us later (83.1 us of
-simulated time in all, against 71.6), and the model bench's six
-front-end runs went from 0.72 us at 30 ps to 1.15 us at 15 ps (154 to
-171 s each, against about 60 s). No cut elsewhere pays for them, so the
-census is 15 CPU-minutes under its budget, and the 2.9 CPU-minutes that
-the logic benches added before are not paid for either (design notes,
-section 2, CI time with the settled figures). A clean-clone run of
-commit 1e3c963 (the same circuits and benches, documents only after)
-restricted to two cores (taskset -c 0,1, two sign-off jobs, nothing else
-on those cores) passed and printed 4111 s (69 minutes), inside CI's 120,
-with a census of 127.6 CPU-minutes (system 83.7, model 16.7, longest run
-8.9) and every figure of the sign-off equal to the 8-core run's. The census by bench
-is in the design notes, section 2. The clean-clone run of commit ccc7ba5
-(8 cores, nothing else on the machine) took 1049 s with a census of 110.7
-CPU-minutes (system 72.0, model 15.1, longest run 7.4 CPU-minutes) for the
-same runs, about 18% less CPU a run than the 1c8e4c4 run read for the same
-decks, which is the host's own variation and not a cut, the bank step bench's now holding vstore at vctl for the
-device-voltage row; the startup and bank start benches are make targets.
-Its census is whole in doc/census.txt.
+8.0 CPU-minutes (system, fast_hot, coil 0.9), against budgets of 35
+minutes, 150 CPU-minutes and 15 CPU-minutes a system run. The re-budgeted
+node adds no run to CI: the on-arm Q is read from the bank bench's own AC
+runs, and the stage-count comparison and the step-error pair are make
+targets. Against the clean-clone run of commit ccc7ba5 (1049 s, 110.7
+CPU-minutes, system 72.0, model 15.1, longest run 7.4) the same benches
+read 9.6 CPU-minutes more, 6.5 of them in the system runs, which this
+census does not split between the new node and the host, whose quiet
+runs of the same decks have read up to 18% apart (commits 1c8e4c4 and
+ccc7ba5). The settled figures of commit 1c8e4c4 cost 26.6 CPU-minutes
+that no cut elsewhere pays for (design notes, section 2, CI time with the
+settled figures). No two-core run has been made of this commit; a
+clean-clone run of commit 1e3c963 restricted to two cores (taskset -c 0,1,
+two sign-off jobs, nothing else on those cores) passed in 4111 s (69
+minutes), inside CI's 120, with a census of 127.6 CPU-minutes and every
+figure of the sign-off equal to its 8-core run's. The census by bench is
+in the design notes, section 2. Its census is whole in doc/census.txt.
 `make test` runs one sign-off job a core for each configuration
 (SIGNOFF_JOBS in the Makefile), because more jobs than cores read each
 run's CPU 20% to 30% higher.
@@ -224,14 +227,14 @@ SIGNOFF OPEN means that everything that failed is listed in
 
 Planted faults are patches in tests/faults/ that the sign-off applies to a
 copy of the project, and each must be caught by the row that the table
-names. The catches named are from `signoff run signoff/zarect.toml --only
-faults` on commit 42f0d2c.
+names. The catches named are from the clean-clone CI run of commit
+d6752f1.
 
 | Fault | Kind | Planted | Caught by |
 |---|---|---|---|
 | search_direction | logic | the climb tests for the downward direction before it turns | logic_bench |
 | compare_latch_swap | circuit | the SR latch takes the StrongARM's outputs the wrong way round | compare_down, at every corner and level |
-| bank_msb_weight | circuit, a figure of the model | the bank's most significant arm has eight units, in the schematic and the layout | model_code, with the coil at 0.9 at every corner (down to 8.6% at slow_cold) |
+| bank_msb_weight | circuit, a figure of the model | the bank's most significant arm has eight units, in the schematic and the layout | model_code, with the coil at 0.9 at every corner (down to 15.3% at slow_cold) |
 | bank_msb_half | layout | the schematic's most significant arm has eight units, the layout sixteen | LVS of zarect_bank |
 | rectifier_pump_quarter | layout | the pump capacitors are drawn at a quarter of their area | LVS of zarect_rectifier |
 
