@@ -210,8 +210,12 @@ settled figures). No two-core run has been made of this commit; a
 clean-clone run of commit 1e3c963 restricted to two cores (taskset -c 0,1,
 two sign-off jobs, nothing else on those cores) passed in 4111 s (69
 minutes), inside CI's 120, with a census of 127.6 CPU-minutes and every
-figure of the sign-off equal to its 8-core run's. The census by bench is
-in the design notes, section 2. Its census is whole in doc/census.txt.
+figure of the sign-off equal to its 8-core run's. The clean-clone run of
+commit 6d81c1f (documents and test cases since, 8 cores, nothing else on
+the machine) took 1189 s with a census of 128.6 CPU-minutes (system 85.0,
+model 17.2) and gave every figure again, so a quiet host varies by about
+7% between runs of the same decks. The census by bench is in the design
+notes, section 2. Its census is whole in doc/census.txt.
 `make test` runs one sign-off job a core for each configuration
 (SIGNOFF_JOBS in the Makefile), because more jobs than cores read each
 run's CPU 20% to 30% higher.
