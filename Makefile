@@ -16,7 +16,7 @@ FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*)
 MODEL        := model/zarect_model.sv rtl/zarect_search.sv
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked front-end-levels system-settled step-error sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start model-bench stage-budget \
+.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked logic-release front-end-levels system-settled step-error sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start model-bench stage-budget \
         datasheet-sweep datasheet-model calibration-trace uvlo-trace datasheet-runs datasheet-figures clean
 
 all: rtl
@@ -44,6 +44,10 @@ $(BUILD)/rtl/zarect_model.vvp: $(MODEL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $(MODEL) -s zarect_model
 
+$(BUILD)/rtl/power_good_tb.vvp: $(RTL) tests/logic/power_good_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $(RTL) tests/logic/power_good_tb.sv -s power_good_tb
+
 $(BUILD)/rtl/model_tb.vvp: $(MODEL) tests/logic/model_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $(MODEL) tests/logic/model_tb.sv -s model_tb
@@ -57,10 +61,11 @@ logic-model: $(BUILD)/rtl/model_tb.vvp
 	vvp -n $(BUILD)/rtl/model_tb.vvp +params=$(MODEL_PARAMS)
 
 test-logic: $(BUILD)/rtl/search_tb.vvp $(BUILD)/rtl/reset_tb.vvp $(BUILD)/rtl/release_tb.vvp \
-            $(BUILD)/rtl/model_tb.vvp $(BUILD)/rtl/zarect_model.vvp
+            $(BUILD)/rtl/power_good_tb.vvp $(BUILD)/rtl/model_tb.vvp $(BUILD)/rtl/zarect_model.vvp
 	vvp -n $(BUILD)/rtl/search_tb.vvp
 	vvp -n $(BUILD)/rtl/reset_tb.vvp
 	vvp -n $(BUILD)/rtl/release_tb.vvp
+	vvp -n $(BUILD)/rtl/power_good_tb.vvp
 	vvp -n $(BUILD)/rtl/model_tb.vvp +params=$(MODEL_PARAMS)
 	tclsh tests/model_tests.tcl
 
@@ -225,6 +230,28 @@ logic-clocked: rtl gates
 	  $(BUILD)/records/clocked_fast_hot.txt | grep '^logic_clocked' | tee $(BUILD)/records/logic_clocked.txt
 	@test $$(grep -c 'clocked_ua=' $(BUILD)/records/logic_clocked.txt) = 3 || \
 	  { echo "logic-clocked: a corner gave no clocked current"; exit 1; }
+
+# The routed logic and its supply switch through a release at every corner
+# (R52): vstore from below the UVLO's falling threshold through the release,
+# the rail's and the reset's timing, the held lines while locked and the
+# first clocks after the reset. One run a corner, two side by side at most,
+# too long for CI, so its results are kept in the design notes.
+# LOGIC_RELEASE_CORNERS picks a part of it. A corner whose run printed no
+# failure count, or a nonzero one, fails.
+LOGIC_RELEASE_CORNERS ?= tt slow_cold fast_hot
+logic-release: rtl gates
+	@mkdir -p $(BUILD)/records
+	@for corner in $(LOGIC_RELEASE_CORNERS); do echo $$corner; done | \
+	  xargs -P 2 -L 1 sh -c 'rm -rf $(BUILD)/records/release_$$0; \
+	    signoff sim signoff/zarect.toml logic_release --corner $$0 --samples 0 \
+	      --out $(BUILD)/records/release_$$0 > $(BUILD)/records/release_$$0.txt 2>&1; true'
+	@rm -f $(BUILD)/records/logic_release.txt; status=0; for corner in $(LOGIC_RELEASE_CORNERS); do \
+	  log=$$(ls $(BUILD)/records/release_$$corner/spec/logic_release/*/run.log 2>/dev/null); \
+	  failures=$$(test -n "$$log" && sed -n 's/^release_failures = //p' $$log); \
+	  if test -z "$$failures"; then echo "$$corner: the run printed no figures" >> $(BUILD)/records/logic_release.txt; status=1; \
+	  else echo "$$corner: $$(grep -E '^[a-z_]+ = ' $$log | tr '\n' ' ')" >> $(BUILD)/records/logic_release.txt; \
+	    test "$$failures" = 0 || status=1; fi; \
+	done; cat $(BUILD)/records/logic_release.txt; exit $$status
 
 # The model bench's front end started cold and run 7 us at every corner
 # and both of model_error's powers, six runs of about 20 CPU-minutes side by

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt zarect_compare vsense track strobe better trim4 trim3 trim2 trim1 trim0
-+                      trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vstore vss
++                      trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 uvlo_ok vstore vss
 
 * ---------------------------------------------------------------- track buffers
 * The hold switch is driven through the same gates and loads as the live
@@ -93,10 +93,15 @@ XC0Q  trim0    q  trim0    vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=1   ad=0
 * ---------------------------------------------------------------- SR latch and output
 * Inverters isolate x and y from the latch, whose input load depends on the
 * last decision and would otherwise add hysteresis.
+* While uvlo_ok is low, lock clears better_q, and the precharged StrongARM
+* then sets better_n, so the latch rests at "not better" and never at its
+* balanced point. The third input of XL2 is tied off to give both sides
+* the same load.
+XU1   lock      uvlo_ok    vstore vss  zarect_compare_inv
 XI1   x_b       x          vstore vss  zarect_compare_inv
 XI2   y_b       y          vstore vss  zarect_compare_inv
-XL1   better_q  y_b  better_n  vstore vss  zarect_compare_nor
-XL2   better_n  x_b  better_q  vstore vss  zarect_compare_nor
+XL1   better_q  y_b  better_n  lock  vstore vss  zarect_compare_nor3
+XL2   better_n  x_b  better_q  vss   vstore vss  zarect_compare_nor3
 XO1   spare_b   better_q   vstore vss  zarect_compare_inv  $ equal load on the latch
 XO2   better    better_n   vstore vss  zarect_compare_inv  $ drives the logic's input and wire
 
@@ -138,3 +143,14 @@ XN2   y    b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  
 XP1   mid  a  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XP2   y    b  mid  vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 .ends zarect_compare_nor
+
+* Input c is held static while the latch runs, so its pMOS sits at the
+* supply end, out of the switching path.
+.subckt zarect_compare_nor3 y a b c vdd vss
+XN1   y     a  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XN2   y     b  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XN3   y     c  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XP3   mid2  c  vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u  $ twice as wide, so the stack pulls up nearly as the two-input gate
+XP1   mid1  a  mid2  vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XP2   y     b  mid1  vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+.ends zarect_compare_nor3

@@ -1,12 +1,15 @@
 * ----------------------------------------------------------------------------
-* zarect_top.sp    zarect front end, five blocks, clock gate and search
+* zarect_top.sp    zarect front end, five blocks, clock gate, logic supply
+*                  and search
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- clock gate
 * NAND3 of clk, run and uvlo_ok. run changes on the falling edge of clk, while
 * clk is low, so the gated clock never glitches and stays high once frozen.
-* uvlo_ok holds clk_g high below the release, so the logic draws only its
-* leakage while the storage node charges or after a brown-out.
+* uvlo_ok holds clk_g high below the release, so no clock edge reaches the
+* blocks or the logic, whose rail is off, while the storage node charges or
+* after a brown-out. run is the supply switch's held copy, which is high
+* while locked, as the logic's reset state is.
 * Below about 0.35 V the pull-ups are subthreshold and clk_g lagged a fast
 * vstore ramp, so the 1 V bench clock's kick made it cross half of vstore.
 * uvlo_ok therefore sits next to the output, which keeps the clock's channel
@@ -23,23 +26,36 @@ XCpre   vstore   clk_g    cap_cmim  w=2.6u  l=2.6u  $ 10 fF, five times the node
 
 * zarect_core is the analog front end alone, with the logic's signals as
 * ports, so that the start-up and code map benches can drive them at
-* vstore's own level.
+* vstore's own level. It holds the logic's supply switch as well, so that
+* those benches see the lines that the blocks see: held while locked, the
+* logic's own once released. The logic's lines enter the switch, and the
+* switch's held copies (_h) enter the blocks. vlogic is the logic's
+* switched rail and rst_n its reset.
 .subckt zarect_core rf vstore vss clk vref ibias code4 code3 code2 code1 code0
 +                   trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-+                   sense_en track strobe run uvlo_ok clk_g better vsense
++                   sense_en track strobe run uvlo_ok clk_g better vsense vlogic rst_n
 
 * ---------------------------------------------------------------- power path
 Xrect     rf  vstore  vss                                       zarect_rectifier
-Xbank     rf  code4 code3 code2 code1 code0  vstore  vss        zarect_bank
-Xsense    rf  sense_en  vsense  vstore  vss                     zarect_sense
+Xbank     rf  code4_h code3_h code2_h code1_h code0_h  vstore  vss  zarect_bank
+Xsense    rf  sense_en_h  vsense  vstore  vss                   zarect_sense
 
 * ---------------------------------------------------------------- control
 Xuvlo     vstore  vref  ibias  uvlo_ok  vss                     zarect_uvlo
-Xcompare  vsense  track  strobe  better  trim4 trim3 trim2 trim1 trim0
-+         trim_n4 trim_n3 trim_n2 trim_n1 trim_n0  vstore  vss  zarect_compare
+Xcompare  vsense  track_h  strobe_h  better  trim4_h trim3_h trim2_h trim1_h trim0_h
++         trim_n4_h trim_n3_h trim_n2_h trim_n1_h trim_n0_h  uvlo_ok  vstore  vss  zarect_compare
+
+* ---------------------------------------------------------------- logic supply
+Xsupply   uvlo_ok  rst_n  vlogic
++         code4 code3 code2 code1 code0
++         trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
++         run strobe track sense_en
++         code4_h code3_h code2_h code1_h code0_h
++         trim4_h trim3_h trim2_h trim1_h trim0_h trim_n4_h trim_n3_h trim_n2_h trim_n1_h trim_n0_h
++         run_h strobe_h track_h sense_en_h  vstore  vss        zarect_logic_supply
 
 * ---------------------------------------------------------------- clock gate
-Xclock    clk  run  uvlo_ok  clk_g  vstore  vss                 zarect_clock_gate
+Xclock    clk  run_h  uvlo_ok  clk_g  vstore  vss               zarect_clock_gate
 
 * ---------------------------------------------------------------- wire loads
 * Top-level wiring between the blocks, estimated from the floorplan until the
@@ -49,33 +65,62 @@ Cwire_clkg    clk_g   vss  2f
 Cwire_uvlo    uvlo_ok vss  2f
 Cwire_better  better  vss  3f
 Cwire_vsense  vsense  vss  3f
-Cwire_trim4   trim4   vss  2f
-Cwire_trim3   trim3   vss  2f
-Cwire_trim2   trim2   vss  2f
-Cwire_trim1   trim1   vss  2f
-Cwire_trim0   trim0   vss  2f
-Cwire_trimn4  trim_n4 vss  2f
-Cwire_trimn3  trim_n3 vss  2f
-Cwire_trimn2  trim_n2 vss  2f
-Cwire_trimn1  trim_n1 vss  2f
-Cwire_trimn0  trim_n0 vss  2f
+Cwire_trim4   trim4_h   vss  2f
+Cwire_trim3   trim3_h   vss  2f
+Cwire_trim2   trim2_h   vss  2f
+Cwire_trim1   trim1_h   vss  2f
+Cwire_trim0   trim0_h   vss  2f
+Cwire_trimn4  trim_n4_h vss  2f
+Cwire_trimn3  trim_n3_h vss  2f
+Cwire_trimn2  trim_n2_h vss  2f
+Cwire_trimn1  trim_n1_h vss  2f
+Cwire_trimn0  trim_n0_h vss  2f
+Cwire_code4   code4_h   vss  2f
+Cwire_code3   code3_h   vss  2f
+Cwire_code2   code2_h   vss  2f
+Cwire_code1   code1_h   vss  2f
+Cwire_code0   code0_h   vss  2f
+* The switch sits beside the logic, so each line from the logic to it is short.
+Cwire_ltrim4  trim4     vss  1f
+Cwire_ltrim3  trim3     vss  1f
+Cwire_ltrim2  trim2     vss  1f
+Cwire_ltrim1  trim1     vss  1f
+Cwire_ltrim0  trim0     vss  1f
+Cwire_ltrimn4 trim_n4   vss  1f
+Cwire_ltrimn3 trim_n3   vss  1f
+Cwire_ltrimn2 trim_n2   vss  1f
+Cwire_ltrimn1 trim_n1   vss  1f
+Cwire_ltrimn0 trim_n0   vss  1f
+Cwire_lrun    run       vss  1f
+Cwire_lstrobe strobe    vss  1f
+Cwire_ltrack  track     vss  1f
+Cwire_lsense  sense_en  vss  1f
+Cwire_lcode4  code4     vss  1f
+Cwire_lcode3  code3     vss  1f
+Cwire_lcode2  code2     vss  1f
+Cwire_lcode1  code1     vss  1f
+Cwire_lcode0  code0     vss  1f
+Cwire_rst     rst_n     vss  2f
 
 .ends zarect_core
 
 .subckt zarect_top rf vstore vss clk vref ibias
 Xcore     rf vstore vss clk vref ibias code4 code3 code2 code1 code0
 +         trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-+         sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
++         sense_en track strobe run uvlo_ok clk_g better vsense vlogic rst_n    zarect_core
 
 * ---------------------------------------------------------------- logic leakage
 * d_cosim draws no current, so the routed logic's frozen leakage stands beside
-* it as its generated equivalent (build/logic/zarect_search_leak.sp).
-Xleak     vstore  vss  zarect_search_leak_frozen
+* it as its generated equivalent (build/logic/zarect_search_leak.sp), on the
+* logic's switched rail, where it draws nothing while locked.
+Xleak     vlogic  vss  zarect_search_leak_frozen
 
 * ---------------------------------------------------------------- search logic
 * Bridges have no unknown band (in_low equal to in_high), because Icarus would
-* see a posedge on 0 to x and another on x to 1 at every clock edge.
-Aadc      [better uvlo_ok clk_g]  [better_d rst_d clkg_d]        search_adc
+* see a posedge on 0 to x and another on x to 1 at every clock edge. The
+* reset is the supply switch's rst_n, uvlo_ok and the rail's power-good. The
+* dac_bridge drives the logic's lines, which the switch holds until rst_n.
+Aadc      [better rst_n clk_g]  [better_d rst_d clkg_d]          search_adc
 Acosim    [better_d rst_d clkg_d]
 +         [trim4_d trim3_d trim2_d trim1_d trim0_d trim_n4_d trim_n3_d trim_n2_d trim_n1_d trim_n0_d
 +          run_d strobe_d track_d sense_en_d code4_d code3_d code2_d code1_d code0_d]  search_logic

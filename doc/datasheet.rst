@@ -61,9 +61,10 @@ d_cosim with Icarus. Its parameters and timing are listed below.
      - Value
      - Meaning
    * - START_CODE
-     - 14
-     - bank code at release, the computed tuned code at tt with the coil at
-       nominal
+     - 12
+     - bank code below and at the release, held on the bank by the logic's
+       supply switch while the logic is off, the one code run that keeps
+       every coil charging at 0.9 V at every corner
    * - Trim search
      - 3 clocks a bit
      - binary search of the five trim bits, bit 4 first, before the climb
@@ -889,18 +890,19 @@ lists them. Each is printed by CI and none is waived.
    * - Efficiency at -10 dBm (stretch row)
      - 16.6% at tt against 30% (system, clean-clone .ci/run of commit
        d6752f1). The row is printed and gates nothing.
-   * - Start-up from zero (R23, R27, R47)
-     - The startup bench is a record out of CI and is not met. At slow_cold
-       the front end stalls near 0.5 V at every coil (-36.8, -32.1 and
-       -18.2 nA with the coil at 0.9, 1.0 and 1.1), where the start code's
-       arms are half driven and lossy. A start block that ran the bank's
-       drivers from the rectifier's own output was tried and not kept,
-       because from zero its rail stayed in a low, lossy state. No fixed
-       start state serves both detuned coils at slow_cold at 0.9 V, and at
-       fast_hot the logic's reset leakage draws 1.39 uA (design notes,
-       sections 2 and 3). These figures are from the 113 nH core of commit
-       9ff25a4, and the startup bench has not been run on the 125 nH
-       node.
+   * - Start-up from zero (R23, R27, R47, R49, R54)
+     - The startup bench is a record out of CI and is not met. With the
+       start code 12 held by the logic's supply switch and the logic
+       unpowered, slow_cold stalls between about 0.3 V and 0.6 V
+       (-35.3 nA at 0.5 V with the coil at 0.9, -3.2 nA with the coil at
+       1.0), where all arms off detune the node and the driven start code
+       is half on and lossy, while tt charges at every level run (+54.5 nA
+       at 0.3 V with the coil at 0.9) and every coil run charges at the
+       release level (+35.2 nA at slow_cold and 0.9 V, +270 nA at fast_hot
+       and 0.94 V, both with the coil at 0.9). The slow_cold band needs the
+       start code driven from a rail that is already high, and neither
+       rail tried holds one (``make startup`` and signoff sim, extracted
+       rectifier and bank; design notes, sections 2 and 3).
    * - Model charging step
      - On the stated 2.2 nF and a 40 nA draw, from zero at -18 dBm the
        model reaches the release at tt (6.54 ms at coil 1.0, 3.16 ms at 1.1)

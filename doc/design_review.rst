@@ -353,8 +353,12 @@ figure from the runs named. Those whose test does not exist yet stand in
        high level, but from zero its rail stayed at 0.27 to 0.43 V at
        slow_cold, and the detuned coils stalled near the release, so it was
        not kept (design notes, sections 2 and 3, start state at low
-       vstore). Not met, and the bench is not in CI: ``startup`` in
-       ``signoff/pending``.
+       vstore). On the 125 nH node with the start code 12 held and the
+       logic unpowered, slow_cold gives -35.3 nA at 0.5 V with the coil at
+       0.9 and -3.2 nA with the coil at 1.0, tt charges at every level run
+       (``make startup`` at 0.3, 0.5 and 0.7 V), and two more rails were
+       tried and not kept (R49). Not met, and the bench is not in CI:
+       ``startup`` in ``signoff/pending``.
    * - R28
      - high
      - detuned misses at slow_cold with the coil at 0.9 (0.760 uA),
@@ -498,8 +502,13 @@ figure from the runs named. Those whose test does not exist yet stand in
      - A startup level at 0.94 V.
      - The startup bench has a level at 0.94 V, read with the UVLO's
        reference 10% high so that the level is below the release. On the
-       landed core the coil at 1.1 gives -257 nA there at slow_cold. Not
-       met, and not in CI: ``startup`` in ``signoff/pending``.
+       113 nH core the coil at 1.1 gave -257 nA there at slow_cold. On the
+       125 nH node with the start code 12 it gives +13.3, +1538 and +128 nA
+       at 0.94 V at slow_cold with the coil at 0.9, 1.0 and 1.1 (the first
+       a fit whose last window reads -12.3 nA, and a 3 us run of a scratch copy
+       in the same state +19.6 nA with its last window at +11.1 nA), +99.6 nA at tt
+       and +270 nA at fast_hot with the coil at 0.9 (signoff sim). Not met over the whole staircase, and not in CI: ``startup``
+       in ``signoff/pending``.
    * - R38
      - medium
      - An off drain swings to 1.94 V at fast_hot, 1.3 V and -10 dBm
@@ -668,22 +677,39 @@ the findings with their fixes and the state of each test.
      - Every arm fully off until its drive makes it low-loss, or driven
        from a rail that is already high, switching with hysteresis; each
        start state judged over a real start's time.
-     - Not built yet: ``startup`` in ``signoff/pending``.
+     - Two rails were judged over longer runs: a four-stage pump from rf
+       reached 72 mV in 54 us at slow_cold, still rising by about
+       0.5 mV/us, and a clocked pump from vstore did not hold its level at
+       tt and collapsed under the bank's leakage at fast_hot (design notes,
+       section 2). Neither is kept, so no start circuit has a run to its
+       high state. Not met: ``startup`` in ``signoff/pending``.
    * - R50
      - high
      - At fast_hot and 0.9 V the logic's reset leakage draws 1.39 uA, more
        than the coil at 0.9 gives near the release.
      - The logic's supply held off until the release, the start code held
        by the bank's own start circuit.
-     - Not built yet: ``startup`` in ``signoff/pending``.
+     - Built: the logic's rail is switched from vstore at the release and
+       held at vss below it, and the switch's holds keep the start code on
+       the bank (zarect_logic_supply, 2.49 nA locked at 0.94 V at
+       fast_hot). The startup bench at fast_hot with the coil at 0.9 gives
+       +270 nA at 0.94 V, idle reads 99.9 nA and powerup no locked clock
+       edge (signoff sim; design notes, section 3, logic supply held off).
+       Met at the release level. The rest of the startup row is not:
+       ``startup`` in ``signoff/pending``.
    * - R51
      - low
      - A DC operating point of the reset state leaves the compare's SR
        latch metastable (534 nA at slow_cold, 22.4 uA at fast_hot).
      - Draws read from transients, and a defined latch state in reset.
-     - The startup and idle benches read their draws from transients. The
-       latch's reset state is not built yet: ``startup`` in
-       ``signoff/pending``.
+     - The startup and idle benches read their draws from transients. An
+       inverter of uvlo_ok drives a third input of the latch's NOR, so
+       while locked the latch rests at "not better". The block alone,
+       locked at 0.9 V, reads the latch split from its operating point and
+       after 2 us alike (0.188 nA at slow_cold, 39.4 nA at fast_hot), and
+       the compare bench reads the same decisions, trim and trip points as
+       before (design notes, section 2, compare latch balanced in the
+       reset state). Met.
    * - R52
      - high
      - With the logic's supply held off, a release synchroniser that powers
@@ -693,8 +719,16 @@ the findings with their fixes and the state of each test.
      - The logic's reset held until a power-good of its own rail and
        uvlo_ok, its outputs held by gates on vstore, the rail pulled to
        vss.
-     - Not built yet, because the supply switch is not built:
-       ``startup`` in ``signoff/pending``.
+     - Built in zarect_logic_supply: rst_n is uvlo_ok and a power-good of
+       the logic's rail, every line into a block on vstore is held while
+       rst_n is low (run at 1, the code lines at the start code, the
+       others at 0), and the rail is pulled to vss. The Icarus case starts
+       every register at x with rst_n high: with the power-good's reset
+       the climb freezes with no unknown output, and without it code and
+       trim stay unknown and no strobe comes (tests/logic/power_good_tb.sv,
+       ``make test-logic``). ``make logic-release`` runs the routed netlist
+       and its switch through a release (design notes, section 3, logic
+       supply held off). Met.
    * - R53
      - high
      - A fourth stage adds about 30 fF on rf, so with a 25 fF cut and
@@ -717,18 +751,29 @@ the findings with their fixes and the state of each test.
      - A staircase of both states at slow_cold before a switch-over level
        is chosen, the start code otherwise driven from a rail that is
        already high, the start circuit's draw budgeted.
-     - Not built yet: ``startup`` in ``signoff/pending``.
+     - The staircase of both states is recorded (design notes, section 3,
+       two start states on the 125 nH node). All off carries the coil at
+       0.9 only to about 0.27 V, and the start code driven from vstore
+       charges only from about 0.6 V, so no switch-over level serves it,
+       and the nominal coil leaves a band of about 20 mV. With the bank on
+       an ideal 1.0 V rail the start code charges the coils at 0.9 and 1.0
+       at every level run. The start code is now 12, the only code run
+       that charges all three coils at 0.9 V at every corner. No rail
+       that is already high is built. Not met: ``startup`` in
+       ``signoff/pending``.
    * - R55
      - medium
      - Inside a start state's hysteresis band both states are stable, and
        a held run settles into either.
      - The switching levels printed from the start circuit's own ramp, each
        level judged in the state that a rising vstore meets.
-     - Not built yet: ``startup`` in ``signoff/pending``.
+     - Not built, because no switched start state is kept (R54):
+       ``startup`` in ``signoff/pending``.
    * - R56
      - medium
      - Each startup level is a 2 us run of about 6 CPU-minutes, and the
        census has about 15 CPU-minutes of room.
      - CI's startup levels as short runs from recorded levels at the
        limiting configurations only, the paying cut named first.
-     - Not built yet: ``startup`` in ``signoff/pending``.
+     - Not built, because the startup row is not met and does not enter
+       CI: ``startup`` in ``signoff/pending``.

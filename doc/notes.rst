@@ -1819,6 +1819,47 @@ No single start code near the release
   those two coils is out of reach for a start state that does not tune
   before the release.
 
+Start rail pumped from rf over a longer run
+  The pump of the second rf-pumped rail was run on its own for longer,
+  because a start takes milliseconds on the stated 2.2 nF and the earlier
+  runs lasted 5 us. Four stages of 0.5 um by 0.5 um diodes with about 2 fF
+  pump capacitors and 6 fF stores, rf driven by a 0.30 V sine (the rf peak
+  of the all-off bank with the coil at 0.9) and a 37 fF load, reached
+  14 mV after 6 us and 72 mV after 54 us at slow_cold, still rising by
+  about 0.5 mV/us and slowing, and settled at 0.647 V at fast_hot (scratch
+  decks on the schematic pump, not kept). A rail that must reach about 1 V
+  in a millisecond cannot come from rf through capacitors that the node's
+  budget leaves room for, so the start rail is not pumped from rf.
+
+Start rail pumped from vstore by the clock
+  A start rail for the bank's supply was drawn as a clocked charge pump
+  from vstore: five cross-coupled stages with 150 fF plates, their phases
+  paced by clk (the bench's 10 MHz, 0 to 1.0 V) through inverters on
+  vstore, a 1 pF rail, a detector for the start code and a hand-over
+  switch to vstore at the release (schematic, scratch decks of the block
+  alone with the extracted bank on its rail, 20 us each, vstore held).
+  From a rail started at 1.1 V it held 1.07 V at slow_cold but still fell
+  by about 18 mV in 5 us, at tt it held 0.78 to 0.85 V for vstore 0.1 to
+  0.3 V, drawing 55 nA at 0.3 V, and at fast_hot it collapsed to 0.14 to
+  0.59 V while drawing up to 563 nA, because the bank alone leaks 51 to
+  71 nA from a 1 V supply there (0.11 nA at slow_cold). Each stage added
+  about 0.15 V instead of the 0.27 V that 0.3 V of swing allows, since the
+  self-paced phases overlap and both halves of each stage conduct back on
+  every edge, and most of the draw was the drivers' crowbar current. The
+  start code never switched on, and vstore at 0.6 V and 0.94 V stopped on
+  "timestep too small". The block was not kept. A reference taken from
+  the clock's high level would also make the rail depend on the clock's
+  amplitude.
+
+Model's start code left behind
+  When the logic's start code moved from 15 to 14 on the 125 nH node, the
+  model kept its own copy at 15, so the model's climb and charging step in
+  the clean-clone CI run of commit d6752f1 started one code off the logic.
+  Both are 12 now, and a model test reads the logic's START_CODE, the
+  model's and the code that the supply switch holds on the bank, and
+  fails unless the three agree (tests/model_tests.tcl, start-code, which
+  fails with the logic's set to 13).
+
 Reset draw at fast_hot
   At fast_hot and vstore 0.9 V with no RF, the front end in its reset state
   draws 1.394 uA (startup bench at -60 dBm, landed core, signoff sim,
@@ -1949,6 +1990,36 @@ Model bench's front end on the new node
   stepping now passes, and every other failure line still fails
   (tests/spice_log_tests.tcl). Both points then gave +1.59% and +8.66%
   (signoff sim of the model bench).
+
+Compare latch balanced in the reset state
+  An operating point of the reset state at vstore 0.9 V left the compare
+  block's SR latch at its balanced point, where it drew 534 nA at slow_cold
+  and 22.4 uA at fast_hot, against 0.05 nA and 40 nA after a 2 us
+  transient from the same point (design review, R51). Nothing set the
+  latch while the UVLO held the front end locked, so a draw read from an
+  operating point depended on where the solver left it. An inverter of
+  uvlo_ok on vstore now drives a third input of the NOR that gives
+  better_q, and with the StrongARM precharged the latch rests at "not
+  better" while uvlo_ok is low. The other NOR has the same input tied to
+  vss, so both sides keep equal load, and the third pMOS of each stack is
+  twice as wide and sits at the supply end. The compare block is simulated
+  from its schematic in every run below.
+  Locked at 0.9 V, the block alone (a scratch deck that is not kept, signoff
+  sim at slow_cold and fast_hot) read better at vss with the latch fully
+  split, both from the operating point and after 2 us, and drew 0.188 nA
+  at slow_cold and 39.4 nA at fast_hot from both. With uvlo_ok high it also
+  settled split (0.194 nA and 42.6 nA), so the block alone does not
+  reproduce the balanced point, which was found in the whole reset state.
+  The compare bench (signoff sim at tt, slow_cold and fast_hot, vsense at
+  0.2, 0.4 and 0.6 V) read the same decisions, trim code 16 and trip
+  points as before, the tracking errors within 0.004 mV, and decisions up
+  to 1.7% slower (6.899 ns against 6.785 ns at slow_cold and 0.6 V). Its
+  trip point at fast_hot first moved by one 0.125 mV grid step at 0.4 V
+  and 0.6 V (0.4375 against 0.3125 mV at 0.4 V), because the first strobe
+  found the latch in whatever state the operating point left. The bench
+  now holds uvlo_ok low for its first 150 ns, as at power-up, and the trip
+  points read as before. The sense step bench (signoff sim at tt, 0.56 V)
+  printed the same figures to the last digit.
 
 3. Revision 2 records
 =====================
@@ -3446,9 +3517,315 @@ Start state at low vstore
      to 51% correction), because the half-driven arms are lossy again. Not
      kept.
 
+  5. A four-stage pump from rf for the start rail, run on its own for
+     54 us (section 2, start rail pumped from rf over a longer run): 72 mV
+     at slow_cold, still rising by about 0.5 mV/us. Not kept.
+  6. A clocked charge pump from vstore for the bank's supply (section 2,
+     start rail pumped from vstore by the clock): too weak at tt and
+     collapsed by the bank's leakage at fast_hot. Not kept.
+
   What the detuned coils need near the release is a start state that tunes
-  itself or a release at a lower vstore for the search, together with the
-  logic's leakage held off until the release (fast_hot). Neither is built.
+  itself or a release at a lower vstore for the search. The logic's
+  leakage is now held off until the release (design notes, section 3, two
+  start states on the 125 nH node).
+
+Two start states on the 125 nH node
+  Before a switch-over level was chosen, both start states were run as a
+  staircase at slow_cold and -18 dBm: every arm off, and the start code
+  with its drivers on vstore (scratch copy of the startup bench, 1.4 us a
+  level, signoff sim, extracted rectifier and bank, schematic control
+  blocks, the logic's reset leakage left out as with its supply held off).
+  A third column ran the whole bank from an ideal 1.0 V rail at the same
+  code, a probe of what a rail that is already high would give. Each
+  figure is the settled net current into vstore from the three windows,
+  or the last window, marked with an asterisk, where they fit no settling
+  curve.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - vstore
+       - Coil 0.9, off
+       - Coil 0.9, code 16
+       - Coil 0.9, rail
+       - Coil 1.0, off
+       - Coil 1.0, code 16
+       - Coil 1.0, rail
+       - Coil 1.1, off
+       - Coil 1.1, code 16
+       - Coil 1.1, rail
+     * - 0.1 V
+       - +45.8 nA
+       -
+       -
+       - +1147 nA*
+       -
+       -
+       -
+       -
+       -
+     * - 0.2 V
+       - +11.5 nA
+       -
+       -
+       - +648 nA*
+       -
+       -
+       -
+       -
+       -
+     * - 0.3 V
+       - -2.6 nA
+       - -2.5 nA
+       - +2981 nA
+       - +307 nA*
+       - +305 nA
+       - +2426 nA
+       - +2793 nA
+       - +2704 nA
+       - +143 nA
+     * - 0.5 V
+       - -36.0 nA*
+       - -36.3 nA
+       -
+       - +18.2 nA
+       - -31.6 nA*
+       -
+       - +1604 nA
+       - -32.8 nA
+       -
+     * - 0.6 V
+       -
+       -
+       - +1814 nA*
+       - -10.9 nA*
+       -
+       - +1882 nA
+       -
+       -
+       - -44.8 nA*
+     * - 0.7 V
+       - -54.6 nA
+       - +992 nA
+       -
+       - -41.8 nA
+       - +856 nA
+       -
+       - +1585 nA
+       - -53.6 nA
+       -
+     * - 0.9 V
+       - -70.5 nA
+       - +776 nA
+       - +828 nA
+       - -69.8 nA
+       - +774 nA
+       - +843 nA
+       - +944 nA
+       - -69.7 nA
+       - -69.9 nA
+
+  All arms off carries the coil at 0.9 only to about 0.27 V and the
+  nominal coil to about 0.57 V (+11.1 nA at 0.55 V), while the start code
+  with its drivers on vstore is half on and loses at every coil near
+  0.5 V and is positive from 0.6 V at the nominal coil (code 12: +1126,
+  +1528 and +1702 nA at 0.6, 0.65 and 0.7 V). So no switch-over level
+  serves the coil at 0.9, where the off state stops 0.3 V below the level
+  at which the driven code starts, and the nominal coil leaves a band of
+  about 20 mV (0.55 to 0.57 V) in which both states charge, narrower than
+  any level detector's spread over corners. From a rail near 1 V the
+  start code charges the coils at 0.9 and 1.0 at every level run, so the
+  start code must be driven from a rail that is already high, and neither
+  rail tried delivers one (start-state designs 5 and 6).
+
+  Near the release the code matters as much as its drive. At 0.9 V,
+  with the drivers on vstore, the net currents were as follows (the same
+  runs, at slow_cold and then at tt and fast_hot).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Start code
+       - slow_cold, coil 0.9
+       - slow_cold, coil 1.1
+       - tt, coil 0.9
+       - tt, coil 1.1
+       - fast_hot, coil 0.9
+       - fast_hot, coil 1.1
+     * - 10
+       - -64.2 nA
+       - +700 nA (rail)
+       -
+       -
+       -
+       -
+     * - 12
+       - +47.1 nA
+       - +148.7 nA
+       - +134.7 nA
+       - +1475 nA
+       - +420 nA
+       - +2885 nA
+     * - 14
+       - +254 nA
+       - -66.8 nA
+       - +445 nA
+       - +799 nA
+       - +809 nA
+       - +2452 nA
+     * - 16
+       - +776 nA
+       - -69.7 nA
+       -
+       -
+       -
+       -
+
+  Code 12 is the only code of those run that keeps all three coils
+  charging at 0.9 V at every corner, so it is the start code and the
+  logic's reset code, and the climb finds the tuned code after the
+  release. Its slow_cold figure with the coil at 0.9 was not settled in
+  1.4 us (the last window -7.2 nA and the fit +47.1 nA, a correction of
+  115%, and at 0.94 V -45.2 nA and +30.2 nA), so both levels were run for
+  3 us: the last windows read +37.8 nA and +11.1 nA and the fits +44.4 nA
+  and +19.6 nA. The product's startup bench, with the logic's supply
+  switch holding code 12, gave +35.2 nA at 0.9 V and +13.3 nA at 0.94 V
+  there (last windows +19.1 nA and -12.3 nA, signoff sim), the thinnest
+  margin of any coil and corner at the release level.
+  With the logic's supply held off, fast_hot with the coil at 0.9 no
+  longer stalls near the release (+420 nA at code 12, against the
+  1.39 uA of reset leakage that the landed logic drew there).
+
+Startup staircase with the start code 12
+  With the logic's supply switch holding the start code 12 on the bank
+  and the logic unpowered, the startup bench gave the net currents below
+  (``make startup`` at 0.3, 0.5 and 0.7 V, and signoff sim at 0.9 and
+  0.94 V, 2 us a level, extracted rectifier and bank, schematic control
+  blocks and switch; the settled figure, or the last window, marked with
+  an asterisk, where the windows fit no settling curve). 0.1, 0.2, 0.4,
+  0.6 and 0.8 V were not run, nor the empty cells.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner and coil
+       - 0.3 V
+       - 0.5 V
+       - 0.7 V
+       - 0.9 V
+       - 0.94 V
+     * - slow_cold, 0.9
+       - +0.8 nA
+       - -35.3 nA
+       - +217 nA
+       - +35.2 nA
+       - +13.3 nA
+     * - slow_cold, 1.0
+       - +308 nA*
+       - -3.2 nA
+       - +1719 nA
+       -
+       - +1538 nA
+     * - slow_cold, 1.1
+       - +2749 nA
+       - +50.7 nA
+       - +284 nA
+       - +160 nA
+       - +128 nA
+     * - tt, 0.9
+       - +54.5 nA
+       - +429 nA
+       - +564 nA
+       -
+       - +99.6 nA
+     * - tt, 1.0
+       - +902 nA*
+       - +1729 nA
+       - +2718 nA
+       -
+       -
+     * - tt, 1.1
+       - +3020 nA
+       - +1273 nA
+       - +1802 nA
+       -
+       -
+     * - fast_hot, 0.9
+       - +540 nA
+       - +1950 nA
+       - +1138 nA
+       -
+       - +270 nA
+     * - fast_hot, 1.0
+       - +1779 nA
+       - +3847 nA
+       - +3537 nA
+       -
+       -
+     * - fast_hot, 1.1
+       - +2716 nA
+       - +3437 nA
+       - +3272 nA
+       -
+       -
+
+  tt and fast_hot charge at every level run, and every coil charges at
+  the release level. slow_cold stalls at 0.5 V with the coils at 0.9 and
+  1.0, where the start code is half driven, and with the coil at 0.9 its
+  0.3 V figure is a fit of +0.8 nA on windows that read -2.75 nA at the
+  last, so a rising vstore can stop there too.
+
+Logic supply held off
+  The routed logic runs from its own rail vlogic, which a pMOS header of
+  10 um by 0.5 um connects to vstore once uvlo_ok is high and an nMOS holds
+  at vss below the release (zarect_logic_supply). The header drops under
+  20 mV at the clocked logic's mean current (22.6 uA at fast_hot and
+  0.94 V, 14.6 uA at slow_cold and 0.78 V), and a 4.1 pF capacitor on the
+  rail carries the clock edges. The logic's reset rst_n is uvlo_ok and a
+  power-good of vlogic, and while it is low every line into a block on
+  vstore is held: run at 1, the code lines at the start code 12 and the
+  others at 0. The block's own draw while locked at 0.94 V (logic_supply
+  bench, signoff sim, schematic) is listed below.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Locked draw at 0.94 V
+     * - slow_cold
+       - 0.011 nA
+     * - tt
+       - 0.089 nA
+     * - fast_hot
+       - 2.49 nA
+
+  ``make logic-release`` runs the routed netlist on vlogic through the
+  switch, the real UVLO and the bench's bias and clock, with vstore ramped
+  through the release (signoff sim, schematic switch and UVLO, the kit's
+  cell SPICE). With the start code still at 14, tt and fast_hot gave the
+  rail at 90% of vstore 33.4 and 30.8 ns after the release, rst_n 72.2 and
+  55.9 ns after it, the start code and run high from the reset, sense_en
+  and track rising on the third clock after the reset, the first strobe on
+  the seventh, and every held line within 13.2 and 7.7 mV of its level
+  while locked. The rail's mean drop while clocked was 11.9 and 13.3 mV,
+  with peaks of 104 and 117 mV at the clock edges, through which the
+  power-good's hysteresis rides. At slow_cold, with the start code
+  at 12, the rail reached 90% of vstore 39.1 ns after the release and
+  rst_n rose 100.4 ns after it, the logic's reset held code 12 with run
+  high, sense_en and track rose on the third clock and the first strobe
+  came on the seventh, every held line stayed within 36.8 mV of its level
+  while locked, and the rail's mean drop was 12.8 mV with peaks of
+  108 mV (no failure).
+
+  The system bench at tt (coil 1.0, -18 dBm) then gave 2.123 uA at code
+  13 with a 3.28 us calibration, and at slow_cold and fast_hot with the
+  coil at 0.9 1.013 uA and 1.232 uA (signoff sim, extracted rectifier and
+  bank, start code 12). The idle bench gave 99.9 nA at tt (43.6 nA of it
+  the logic's) and the powerup bench no clk_g rise while locked at any
+  corner. The calibration at fast_hot with the coil at 0.9 now reads
+  cal_iout_ua -3.60 uA against -2.60 uA, about half of it the rail's
+  capacitor charged from vstore at the release (3.7 pC over the 6.90 us
+  calibration).
 
 Node capacitance and coil
   The coil is held by the node's fixed capacitance, because the bank's code

@@ -602,7 +602,7 @@ endmodule
 module zarect_model;
   import zarect_model_pkg::*;
 
-  localparam logic [4:0] START_CODE   = 5'd15;
+  localparam logic [4:0] START_CODE   = 5'd12;
   localparam real        PERIOD       = 100.0;
   localparam real        FREEZE_LIMIT = 40000.0;
   localparam real        CHARGE_STEP  = 0.005;

@@ -3,10 +3,11 @@
 // zarect_search.sv    start-up hill-climb over the bank code
 // ----------------------------------------------------------------------------
 
-// The start code is the bank's computed tuned code at tt with the coil at
-// nominal (14.85), so that the typical part climbs least.
+// Code 12 is the one start code that keeps every coil charging near the
+// release at every corner. The supply switch's holds keep it on the bank
+// while the logic is unpowered, so the two must agree.
 module zarect_search #(
-  parameter logic [4:0] START_CODE = 5'd14,
+  parameter logic [4:0] START_CODE = 5'd12,
   parameter logic [4:0] TRIM_SKEW  = 5'd1
 ) (
   input  logic       clk_g,

@@ -72,7 +72,7 @@ Xbias   vstore   ibias    0   bench_bias
 * ---------------------------------------------------------------- front end
 Xdut    rf vstore 0 clk vref ibias code4 code3 code2 code1 code0
 +       trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-+       sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
++       sense_en track strobe run uvlo_ok clk_g better vsense vlogic rst_n    zarect_core
 .ic v(xdut.xrect.v1)=0.333 v(xdut.xrect.v2)=0.667
 
 * ---------------------------------------------------------------- measurement

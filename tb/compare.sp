@@ -66,9 +66,14 @@ XCfilt   vsense    0          cap_cmim w=8.1u l=8.1u
 Cwire_vs vsense    0          3f
 
 * ---------------------------------------------------------------- logic drive
-* The search logic's track and strobe, through 1 kohm with 2 ns edges.
+* The search logic's track and strobe, through 1 kohm with 2 ns edges, and
+* the UVLO's output. uvlo_ok is low for the first 150 ns, as at power-up,
+* so the first strobe finds the latch at "not better". Left to the operating
+* point, its state moved the trip point at fast_hot by a grid step.
 Rtrack   track_src   track   1k
 Rstrobe  strobe_src  strobe  1k
+Ruvlo    uvlo_src    uvlo_ok 1k
+Vuvlo    uvlo_src    0  pwl(0 0  150n 0  152n {vctl})
 Vtrack   track_src   0  pwl(0 0  200n 0  202n {vctl}  800n {vctl}
 +                         802n {(1-trimpass)*vctl}  1000n {(1-trimpass)*vctl}  1002n 0
 +                         1700n 0  1702n {vctl}  1800n {vctl}  1802n 0
@@ -107,7 +112,7 @@ Vtrim_n0 trim_n0_src  0  {(1-b0)*vctl}
 * The output drives 5 fF of wire and an inverter sized like the kit's
 * smallest, the input of the logic's synchroniser.
 Xdut      vsense  track  strobe  better  trim4 trim3 trim2 trim1 trim0
-+         trim_n4 trim_n3 trim_n2 trim_n1 trim_n0  vstore  0  zarect_compare
++         trim_n4 trim_n3 trim_n2 trim_n1 trim_n0  uvlo_ok  vstore  0  zarect_compare
 XMnext_n  better_next  better  0       0       sg13_lv_nmos  w=0.74u  l=0.13u  ng=1  ad=0.252p  as=0.252p  pd=2.16u  ps=2.16u
 XMnext_p  better_next  better  vstore  vstore  sg13_lv_pmos  w=1.12u  l=0.13u  ng=1  ad=0.381p  as=0.381p  pd=2.92u  ps=2.92u
 Cwire     better  0  5f

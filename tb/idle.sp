@@ -41,16 +41,17 @@ Rref    vref_src vref     10k
 Xbias   vstore   ibias    0   bench_bias
 
 * ---------------------------------------------------------------- front end and logic
-* The routed netlist in place of d_cosim, on vstore through a 0 V source that
-* reads its share. Its initial conditions start it in the state that a climb
-* with no RF, where every trial reads not better, freezes at.
+* The routed netlist in place of d_cosim, on the supply switch's rail vlogic
+* through a 0 V source that reads its share, with the switch's rst_n as its
+* reset. Its initial conditions start it in the state that a climb with no
+* RF, where every trial reads not better, freezes at.
 Xdut    rf vstore 0 clk vref ibias code4 code3 code2 code1 code0
 +       trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-+       sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
-Vlogic  vstore   vlogic   0
-Xlogic  better clk_g uvlo_ok run sense_en strobe track code4 code3 code2 code1 code0
++       sense_en track strobe run uvlo_ok clk_g better vsense vlogic rst_n    zarect_core
+Vlogic  vlogic   lrail    0
+Xlogic  better clk_g rst_n run sense_en strobe track code4 code3 code2 code1 code0
 +       trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-+       vlogic 0                                                 zarect_search_gates
++       lrail 0                                                  zarect_search_gates
 
 * The compare block's SR latch holds the last decision, "not better". Left to
 * the operating point it settles balanced, both sides near half of vstore,

@@ -44,12 +44,14 @@ Vtrack   track_src  0      pwl(0 {vctl} 0.50u {vctl} 0.502u 0)
 Rtrack   track_src  track  1k
 Vstrobe  strobe_src 0      0
 Rstrobe  strobe_src strobe 1k
+Vuvlo    uvlo_src   0      {vctl}
+Ruvlo    uvlo_src   uvlo_ok 1k
 
 * ---------------------------------------------------------------- device and load
 * Vprobe reads the charge that the compare block takes from vsense.
 Xsense       rf     en  vsense     vstore  0  zarect_sense
 Vprobe       vsense vsense_load 0
-Xcompare     vsense_load  track  strobe  better  0 0 0 0 0  vstore vstore vstore vstore vstore  vstore  0  zarect_compare
+Xcompare     vsense_load  track  strobe  better  0 0 0 0 0  vstore vstore vstore vstore vstore  uvlo_ok  vstore  0  zarect_compare
 
 * ---------------------------------------------------------------- measurement
 .include tb/sense_step_measure.sp

@@ -1,14 +1,15 @@
-zarect start-up bench, net storage current with the logic in reset
+zarect start-up bench, net storage current with the logic unpowered
 
 * ----------------------------------------------------------------------------
-* startup.sp    net current into a held vstore, reset state, -18 dBm
+* startup.sp    net current into a held vstore, logic unpowered, -18 dBm
 * ----------------------------------------------------------------------------
 
 * One level of the quasi-static start: vstore held at vhold through the
-* bench's 10 ohm, the logic's reset state applied at vstore's own level, and
-* the net current into vstore (the rectifier's less every block's draw, the
-* logic's reset leakage included) read in three windows 0.45 us apart. Each
-* level is its own run, so that the levels run side by side.
+* bench's 10 ohm, the logic unpowered behind its supply switch, which holds the
+* start code at vstore's own level, and the net current into vstore (the
+* rectifier's less every block's draw, the switch's locked draw included)
+* read in three windows 0.45 us apart. Each level is its own run, so that
+* the levels run side by side.
 
 .include cells/zarect_top.sp
 .include tb/bench_bias.sp
@@ -38,31 +39,33 @@ Cpad    rf       0        60f
 Vhold   hold     0        pwl(0 {min(vhold, 0.5)} 0.2u {vhold})
 Rhold   hold     vstore   10
 
-* ---------------------------------------------------------------- logic in reset
-* The reset state holds the start code 15, the trim search's first bit and
-* run at vstore's own level, and every other output low, each through the
-* logic's output resistance. The logic's own leakage in reset is its
-* generated equivalent on vstore.
+* ---------------------------------------------------------------- logic unpowered
+* Below the release the supply switch holds the logic's rail at vss, so
+* every output of the logic sits at vss through its output resistance, and
+* the switch holds the lines into the blocks at their locked levels, the
+* code lines at the start code 12. The logic's reset leakage equivalent
+* sits on the switched rail, where the switch's leakage is all that reaches
+* it.
 Rcode4  code4    0        1k
-Rcode3  vstore   code3    1k
-Rcode2  vstore   code2    1k
-Rcode1  vstore   code1    1k
-Rcode0  vstore   code0    1k
-Rtrim4  vstore   trim4    1k
+Rcode3  code3    0        1k
+Rcode2  code2    0        1k
+Rcode1  code1    0        1k
+Rcode0  code0    0        1k
+Rtrim4  trim4    0        1k
 Rtrim3  trim3    0        1k
 Rtrim2  trim2    0        1k
 Rtrim1  trim1    0        1k
 Rtrim0  trim0    0        1k
 Rtrimn4 trim_n4  0        1k
-Rtrimn3 vstore   trim_n3  1k
-Rtrimn2 vstore   trim_n2  1k
-Rtrimn1 vstore   trim_n1  1k
-Rtrimn0 vstore   trim_n0  1k
-Rrun    vstore   run      1k
+Rtrimn3 trim_n3  0        1k
+Rtrimn2 trim_n2  0        1k
+Rtrimn1 trim_n1  0        1k
+Rtrimn0 trim_n0  0        1k
+Rrun    run      0        1k
 Rsense  sense_en 0        1k
 Rtrack  track    0        1k
 Rstrobe strobe   0        1k
-Xleak   vstore   0        zarect_search_leak_reset
+Xleak   vlogic   0        zarect_search_leak_reset
 
 * ---------------------------------------------------------------- bench clock and reference
 Vclk    clk_src  0        pulse(0 1.0 50n 2n 2n 48.15n 100.3n)
@@ -80,7 +83,7 @@ Xbias   vstore   ibias    0   bench_bias_limited
 * ---------------------------------------------------------------- front end
 Xdut    rf vstore 0 clk vref ibias code4 code3 code2 code1 code0
 +       trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-+       sense_en track strobe run uvlo_ok clk_g better vsense    zarect_core
++       sense_en track strobe run uvlo_ok clk_g better vsense vlogic rst_n    zarect_core
 .ic v(xdut.xrect.v1)={vhold/3} v(xdut.xrect.v2)={2*vhold/3}
 
 * ---------------------------------------------------------------- measurement

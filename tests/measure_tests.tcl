@@ -62,6 +62,32 @@ set expected {
         clocked_ua 12.0 0.5  cal_us 3.175 0.2  clocks 32 0  clock_pc 1.1906 0.5
     }
     logic_clocked_measure_nofreeze {}
+    logic_supply_measure_known {
+        locked_na 2 0.2  held_error_mv 3 0.2  vlogic_mv 1 0.2  rst_n_mv 0.5 0.2
+    }
+    logic_supply_measure_drifting {
+        held_error_mv 3 0.2  drift_pct 13.333 0.5
+    }
+    logic_supply_measure_unlocked {
+        held_error_mv 50 0.2
+    }
+    logic_supply_measure_code {
+        held_error_mv 940 0.2
+    }
+    logic_release_measure_known {
+        release_us 1.2001 0.2  rail_ns 36.502 0.2  rst_ns 80 0.2  rail_at_rst_pct 98.333 0.2
+        held_locked_mv 4 0.2  held_ramp_mv 20 0.2  vlogic_locked_mv 2 0.2  rst_locked_mv 1 0.2
+        reset_code 14 0  reset_run 1 0  clocks_after_reset 12 0
+        sense_en_clocks 3 0  track_clocks 3 0  track_fall_clocks 6 0  strobe_clocks 7 0
+        vlogic_drop_mv 15.022 0.2  vlogic_droop_mv 40 0.2  switch_ua 10 0.2
+        release_failures 0 0
+    }
+    logic_release_measure_late {
+        sense_en_clocks 4 0  track_clocks 3 0  track_fall_clocks 6 0  strobe_clocks 7 0
+        release_failures 1 0
+    }
+    logic_release_measure_norelease {}
+    logic_release_measure_noreset {}
     rectifier_measure_rc {
         rp_kohm 20 1  cp_ff 60 1  q_rect 6.899 1.5  iout_ua 2 0.2
     }
@@ -169,6 +195,11 @@ set absent {
     logic_leak_measure_state {frozen_error_pct}
     logic_leak_measure_norun {reset_error_pct}
     logic_clocked_measure_nofreeze {clocked_ua clock_pc clocks cal_us}
+    logic_supply_measure_drifting {locked_na}
+    logic_supply_measure_unlocked {locked_na}
+    logic_supply_measure_code  {locked_na}
+    logic_release_measure_norelease {release_us rail_ns rst_ns held_locked_mv held_ramp_mv reset_code sense_en_clocks track_clocks strobe_clocks vlogic_drop_mv switch_ua release_failures}
+    logic_release_measure_noreset {release_us rail_ns rst_ns held_locked_mv held_ramp_mv reset_code sense_en_clocks track_clocks strobe_clocks vlogic_drop_mv switch_ua release_failures}
     bank_measure_nodrain     {c_code0_ff lsb_ff off_q_min on_q_min range_margin_lsb low_margin_lsb}
     bank_step_measure_nocurrent {settle_error_lsb c_early_ff c_late_ff}
     bank_step_measure_nopump {rect_vdg_max_v rect_vds_max_v device_v_max_v}

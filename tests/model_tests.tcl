@@ -198,6 +198,34 @@ test model-hysteresis-margin {a hysteresis of 20 mV or less stops the model} -bo
     set results
 } -result {1 1 1 1}
 
+# ---------------------------------------------------------------- start code
+# The logic's reset code, the model's start code and the code that the
+# supply switch holds on the bank below the release must be one code.
+proc start_codes {} {
+    global root
+    regexp {parameter logic \[4:0\] START_CODE = 5'd(\d+)} \
+        [read_text [file join $root rtl zarect_search.sv]] -> logic
+    regexp {localparam logic \[4:0\] START_CODE += 5'd(\d+)} \
+        [read_text [file join $root model zarect_model.sv]] -> model
+    set held 0
+    foreach {-> bit kind} [regexp -all -inline {\nXh_code(\d) +code\d +code\d_h +rst_n rstb vstore vss +zarect_logic_hold(\d)} \
+                              [read_text [file join $root cells zarect_logic_supply.sp]]] {
+        if {$kind} {incr held [expr {1 << $bit}]}
+    }
+    list $logic $model $held
+}
+
+test start-code "the logic, the model and the held code agree" -body {
+    lassign [start_codes] logic model held
+    expr {$logic == $model && $model == $held}
+} -result 1
+
+test start-code-read "five code holds and both start codes are read" -body {
+    global root
+    set text [read_text [file join $root cells zarect_logic_supply.sp]]
+    list [llength [regexp -all -inline {\nXh_code\d } $text]] [llength [start_codes]]
+} -result {5 3}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

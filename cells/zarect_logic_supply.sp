@@ -1,0 +1,131 @@
+* ----------------------------------------------------------------------------
+* zarect_logic_supply.sp    the search logic's switched rail, power-good and
+*                           output holds
+* ----------------------------------------------------------------------------
+
+* The logic's rail vlogic is switched from vstore by a pMOS header that
+* opens at the release and is held at vss below it, because the routed
+* logic's reset leakage (1.39 uA at fast_hot and 0.9 V) is more than the
+* front end gives near the release. Its registers then power up anywhere,
+* so the reset rst_n stays low until a power-good of vlogic as well as
+* uvlo_ok. While rst_n is low every line into a block on vstore is held:
+* run at 1, the code lines at the start code, the others at 0. A line held
+* at 0 has vss on both sides of its switch while locked, so it draws
+* nothing there.
+
+.subckt zarect_logic_supply uvlo_ok rst_n vlogic
++       code4 code3 code2 code1 code0
++       trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
++       run strobe track sense_en
++       code4_h code3_h code2_h code1_h code0_h
++       trim4_h trim3_h trim2_h trim1_h trim0_h trim_n4_h trim_n3_h trim_n2_h trim_n1_h trim_n0_h
++       run_h strobe_h track_h sense_en_h vstore vss
+
+* ---------------------------------------------------------------- lock
+* lock is uvlo_ok inverted. Its nMOS side is a stack of two, which leaks a
+* third of one device while locked.
+XMlkp    lock     uvlo_ok  vstore   vstore  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u  $ turns the header off within a few ns of a brown-out
+XMlkn1   lock     uvlo_ok  lock_s   vss     sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ stacked for leakage, 0.3u turns the header on within 3 ns at slow_cold
+XMlkn2   lock_s   uvlo_ok  vss      vss     sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u
+
+* ---------------------------------------------------------------- rail
+* The header is sized for the clocked logic's mean current, 22.3 uA at
+* fast_hot and 10.9 uA at slow_cold, within 20 mV: at 20 mV it passes 22.6 uA
+* at fast_hot and 0.94 V and 14.6 uA at slow_cold and 0.78 V. L=0.5u gives
+* the least leakage for that conductance (75 pA of leakage per uA at 20 mV at
+* fast_hot, against 207 pA at 0.13u), 1.7 nA at fast_hot and 0.94 V. Two
+* fingers, vlogic on the shared drain.
+XMhd     vlogic   lock     vstore   vstore  sg13_lv_pmos  w=10u    l=0.5u   ng=2  ad=1.9p   as=3.4p   pd=10.76u ps=21.36u $ 20 mV at the clocked logic's mean current
+XMpd     vlogic   lock     vss      vss     sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ empties the rail in about 0.2 us (estimate), leaks picoamps once off
+* The clock tree's edges draw their charge from the rail within a
+* nanosecond, faster than the header; the capacitor carries them.
+XCdec    vlogic   vss      cap_cmim  w=52u  l=52u                            $ 4.1 pF, three times the logic's own rail, about 1.4 pF (R53)
+
+* ---------------------------------------------------------------- power-good
+* pgb is forced high by uvlo_ok low. Once uvlo_ok is high, the long keeper
+* holds pgb high until the stack on vlogic overcomes it, near 0.6 of vstore,
+* and pg then turns the keeper off, so a dip of vlogic at a clock edge does
+* not reset the logic. pgs rises through a starved pMOS into XCpg, which
+* holds the reset for some tens of nanoseconds more while the rail settles,
+* and falls at once. Two inverters square its edge, so that the holds hand
+* over within a nanosecond of rst_n's rise.
+XMgs     pgb      uvlo_ok  vstore   vstore  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ resets the detector at a brown-out
+XMgk     pgb      pg       vstore   vstore  sg13_lv_pmos  w=0.15u  l=1u     ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  $ weak keeper, sets the trip level against the stack
+XMgn1    pgb      vlogic   pg_s     vss     sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  $ stacked for leakage while vlogic is at vss
+XMgn2    pg_s     vlogic   vss      vss     sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMpgp    pgs      pgb      vstore   vstore  sg13_lv_pmos  w=0.15u  l=4u     ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  $ starved, with XCpg holds the reset while the rail settles
+XCpg     pgs      vss      cap_cmim  w=5.8u  l=5.8u                          $ 50 fF
+XMpgn    pgs      pgb      vss      vss     sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ pulls pgs low at a brown-out
+XMq1p    pgq      pgs      vstore   vstore  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ on while locked
+XMq1n1   pgq      pgs      pgq_s    vss     sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ stacked for leakage while locked
+XMq1n2   pgq_s    pgs      vss      vss     sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u
+XMq2p    pg       pgq      vstore   vstore  sg13_lv_pmos  w=0.5u   l=0.5u   ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u  $ off while locked, long for leakage, edge in 1 ns
+XMq2n    pg       pgq      vss      vss     sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ holds pg low
+
+* ---------------------------------------------------------------- reset
+* rstb is NAND(uvlo_ok, pg), so a brown-out takes rst_n low at once, without
+* waiting for the detector. rst_n and rstb drive the hold switches.
+XMrp1    rstb     uvlo_ok  vstore   vstore  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u  $ opens the holds within a few ns of a brown-out
+XMrp2    rstb     pg       vstore   vstore  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XMrn1    rstb     uvlo_ok  rst_s    vss     sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ stack of two, off while locked
+XMrn2    rst_s    pg       vss      vss     sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u
+XMsp     rst_n    rstb     vstore   vstore  sg13_lv_pmos  w=0.5u   l=0.5u   ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u  $ off while locked, long for leakage
+XMsn     rst_n    rstb     vss      vss     sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ holds rst_n low
+
+* ---------------------------------------------------------------- holds
+* The code lines are held at the start code 12 (01100), the logic's
+* START_CODE, so the bank keeps its start state while the logic is off and
+* the reset hands the same code over.
+Xh_code4    code4    code4_h    rst_n rstb vstore vss  zarect_logic_hold0
+Xh_code3    code3    code3_h    rst_n rstb vstore vss  zarect_logic_hold1
+Xh_code2    code2    code2_h    rst_n rstb vstore vss  zarect_logic_hold1
+Xh_code1    code1    code1_h    rst_n rstb vstore vss  zarect_logic_hold0
+Xh_code0    code0    code0_h    rst_n rstb vstore vss  zarect_logic_hold0
+Xh_trim4    trim4    trim4_h    rst_n rstb vstore vss  zarect_logic_hold0
+Xh_trim3    trim3    trim3_h    rst_n rstb vstore vss  zarect_logic_hold0
+Xh_trim2    trim2    trim2_h    rst_n rstb vstore vss  zarect_logic_hold0
+Xh_trim1    trim1    trim1_h    rst_n rstb vstore vss  zarect_logic_hold0
+Xh_trim0    trim0    trim0_h    rst_n rstb vstore vss  zarect_logic_hold0
+Xh_trimn4   trim_n4  trim_n4_h  rst_n rstb vstore vss  zarect_logic_hold0
+Xh_trimn3   trim_n3  trim_n3_h  rst_n rstb vstore vss  zarect_logic_hold0
+Xh_trimn2   trim_n2  trim_n2_h  rst_n rstb vstore vss  zarect_logic_hold0
+Xh_trimn1   trim_n1  trim_n1_h  rst_n rstb vstore vss  zarect_logic_hold0
+Xh_trimn0   trim_n0  trim_n0_h  rst_n rstb vstore vss  zarect_logic_hold0
+Xh_strobe   strobe   strobe_h   rst_n rstb vstore vss  zarect_logic_hold0
+Xh_track    track    track_h    rst_n rstb vstore vss  zarect_logic_hold0
+Xh_sense    sense_en sense_en_h rst_n rstb vstore vss  zarect_logic_hold0
+Xh_run      run      run_h      rst_n rstb vstore vss  zarect_logic_hold1
+
+* ---------------------------------------------------------------- wire loads
+* Estimated from the floorplan; removed once the block is drawn. rst_n and
+* rstb run past all fourteen holds.
+Cw1   lock     vss  3f
+Cw2   pgb      vss  1f
+Cw3   pg       vss  1f
+Cw7   pgs      vss  1f
+Cw8   pgq      vss  1f
+Cw4   rstb     vss  6f
+Cw5   rst_n    vss  6f
+Cw6   vlogic   vss  20f  $ the rail across the logic's rows
+
+.ends zarect_logic_supply
+
+* ---------------------------------------------------------------- hold at 0
+* A transmission gate from the logic's line, and a pull-down while rst_n is
+* low. The gate passes the logic's line at full swing once released.
+.subckt zarect_logic_hold0 in out en en_n vstore vss
+XMn   out  en    in   vss     sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  $ passes the low level
+XMp   out  en_n  in   vstore  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ passes the high level, no voltage across it while locked
+XMd   out  en_n  vss  vss     sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  $ holds the line at vss while locked
+.ends zarect_logic_hold0
+
+* ---------------------------------------------------------------- hold at 1
+* The same with a pull-up. While locked the line is at vstore and the dead
+* logic's line near vss, so the nMOS side is a stack of two and the pMOS
+* side is long.
+.subckt zarect_logic_hold1 in out en en_n vstore vss
+XMn1  out  en    mid  vss     sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  $ stacked for leakage while locked
+XMn2  mid  en    in   vss     sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMp   out  en_n  in   vstore  sg13_lv_pmos  w=0.3u   l=0.5u   ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ long, leaks a tenth of 0.13u while locked
+XMu   out  en    vstore vstore sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ holds run at vstore while locked
+.ends zarect_logic_hold1

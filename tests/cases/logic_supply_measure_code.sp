@@ -1,0 +1,41 @@
+logic supply measurement case, a start code held wrong
+
+* ----------------------------------------------------------------------------
+* logic_supply_measure_code.sp    2 nA locked draw, code2_h left low
+* ----------------------------------------------------------------------------
+
+.param tstop=4u
+.csparam tstop_c={tstop}
+
+* ---------------------------------------------------------------- stand-in switch
+* The switch draws 2 nA from vstore, and every held line sits at its locked
+* level but code2_h, which sits at vss, as a hold of the wrong start code
+* would leave it, so the run must give no locked draw.
+Vstore  supply   0        0.94
+Rstore  supply   vstore   10
+Idraw   vstore   0        2n
+Vrun    vstore   run_h    0
+Vvlogic vlogic   0        1m
+Vrst    rst_n    0        0.5m
+Vt4     trim4_h  0        0
+Vt3     trim3_h  0        0
+Vt2     trim2_h  0        0
+Vt1     trim1_h  0        0
+Vt0     trim0_h  0        0
+Vtn4    trim_n4_h 0       0
+Vtn3    trim_n3_h 0       0
+Vtn2    trim_n2_h 0       0
+Vtn1    trim_n1_h 0       0
+Vtn0    trim_n0_h 0       0
+Vstrobe strobe_h 0        0
+Vtrack  track_h  0        0
+Vsense  sense_en_h 0      0
+Vc4     code4_h  0        0
+Vc3     vstore   code3_h  0
+Vc2     code2_h  0        0
+Vc1     code1_h  0        0
+Vc0     code0_h  0        0
+
+.include ../../tb/logic_supply_measure.sp
+
+.end

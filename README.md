@@ -54,6 +54,10 @@ code and gates its own clock and sense path.
   (three clocks a bit), climbs, freezes and gates its
   clock. A NAND3 with uvlo_ok next to its output and a preset capacitor to
   vstore keeps the logic unclocked below the release.
+- Logic supply switch: a pMOS header gives the logic its own rail from
+  the release on and holds it at vss below it, the logic's reset waits
+  for a power-good of that rail, and while it is low every line into a
+  block on vstore is held, the code lines at the start code.
 - The logic's routed netlist from the kit's stock OpenROAD flow (361
   cells) runs on the kit's cell SPICE: frozen in the idle bench, and
   through a climb in a recorded run, where it draws 14.7 uA at tt from
@@ -134,7 +138,7 @@ supply from vstore.
 | vref | in | 0.50 V reference through 10 kohm |
 | ibias | in | 10 nA bias current, drawn from vstore |
 
-The start code is the parameter START_CODE of `rtl/zarect_search.sv` (14, the bank's computed tuned code at tt with the coil at nominal).
+The start code is the parameter START_CODE of `rtl/zarect_search.sv` (12, the one code run that keeps every coil charging at 0.9 V at every corner). The supply switch holds the same code on the bank below the release (`cells/zarect_logic_supply.sp`), and a model test fails unless the logic, the model and the switch agree.
 
 ## 4. Use
 
@@ -165,7 +169,7 @@ census), then
 `signoff run` on every configuration in `signoff/`, then prints the census
 and `signoff/pending`. `make startup` (the start-up staircase, each level its own run), `make bank-start` (the bank's start state in AC at low vstore), `make stage-budget` (the rectifier's stage count and diode width at equal node budget, by the model), `make step-error` (the system bench at slow_cold with the coil at 0.9 at the CI step and a finer one), `make uvlo-slow`, `make codemap`,
 `make logic-clocked` (the routed logic clocked through a climb at every
-corner, 26 to 51 CPU-minutes a corner, the three side by side),
+corner, 26 to 51 CPU-minutes a corner, the three side by side), `make logic-release` (the routed logic and its supply switch through a release, one run a corner),
 `make front-end-levels` and `make system-settled` (the system bench run on
 by two more windows at every corner, with the settled value of its
 delivered current) run
