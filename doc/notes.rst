@@ -1851,6 +1851,20 @@ Start rail pumped from vstore by the clock
   the clock's high level would also make the rail depend on the clock's
   amplitude.
 
+Latch-swap fault lost to a step failure
+  With the latch's third input in place, the planted latch-swap fault
+  stopped the compare bench at slow_cold and vsense 0.4 V on "timestep too
+  small" at 0.907 us, at a strobe of the trim search, so the fault's row
+  gave no value there and the clean-clone CI run of commit c3709f8 failed
+  its faults item (2 of 3). The bench's current tolerance, abstol 1e-13,
+  is ten times tighter than ngspice's default. At 1e-12 the fault ran at
+  every corner and level and failed compare_down at all nine. The
+  unpatched bench at 1e-12 (signoff sim, nine points at the three corners
+  and the 30 samples of compare_error at tt, schematic block) read the
+  same decisions and trim codes as that CI run at 1e-13, with the
+  tracking error within 0.0021 mV, the decision time within 8 ps and the
+  steps within 0.1 uV, so the bench runs at 1e-12.
+
 Model's start code left behind
   When the logic's start code moved from 15 to 14 on the 125 nH node, the
   model kept its own copy at 15, so the model's climb and charging step in

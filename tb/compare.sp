@@ -20,7 +20,7 @@ zarect compare bench, decisions at the error limit, tracking, decision time and 
 * holds floating nodes between strobes at 1.3 V. The operating point's
 * plain Newton iteration always ends in NaN at vstore, so it starts with gmin
 * stepping (noopiter), which moves the floating held side by 11 uV.
-.option method=gear reltol=1e-4 abstol=1e-13 rshunt=1e12 noopiter
+.option method=gear reltol=1e-4 abstol=1e-12 rshunt=1e12 noopiter
 
 * ---------------------------------------------------------------- supply
 * The storage node with its capacitor, at the corner's control level.
