@@ -8,18 +8,12 @@
 * logic's reset leakage (1.39 uA at fast_hot and 0.9 V) is more than the
 * front end gives near the release. Its registers then power up anywhere,
 * so the reset rst_n stays low until a power-good of vlogic as well as
-* uvlo_ok. While rst_n is low every line into a block on vstore is held:
-* run at 1, the code lines at the start code, the others at 0. A line held
-* at 0 has vss on both sides of its switch while locked, so it draws
-* nothing there.
+* uvlo_ok. While it is locked, every line into a block's inverters is held:
+* run at 1, the code lines at the start code, the others at 0.
 
 .subckt zarect_logic_supply uvlo_ok rst_n vlogic
-+       code4 code3 code2 code1 code0
-+       trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-+       run strobe track sense_en
-+       code4_h code3_h code2_h code1_h code0_h
-+       trim4_h trim3_h trim2_h trim1_h trim0_h trim_n4_h trim_n3_h trim_n2_h trim_n1_h trim_n0_h
-+       run_h strobe_h track_h sense_en_h vstore vss
++       code3 code2 run code3_h code2_h run_h
++       code4 code1 code0 strobe track sense_en vstore vss
 
 * ---------------------------------------------------------------- lock
 * lock is uvlo_ok inverted. Its nMOS side is a stack of two, which leaks a
@@ -73,32 +67,25 @@ XMsp     rst_n    rstb     vstore   vstore  sg13_lv_pmos  w=0.5u   l=0.5u   ng=1
 XMsn     rst_n    rstb     vss      vss     sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ holds rst_n low
 
 * ---------------------------------------------------------------- holds
-* The code lines are held at the start code 12 (01100), the logic's
-* START_CODE, so the bank keeps its start state while the logic is off and
-* the reset hands the same code over.
-Xh_code4    code4    code4_h    rst_n rstb vstore vss  zarect_logic_hold0
+* Lines held at 1 (run, and code3 and code2 of the start code 12) pass a
+* transmission gate with a pull-up, because a pull-up on the dead logic's
+* own line would forward-bias its output's drain into the dead rail. Lines
+* held at 0 need only a pull-down on the line itself, since the dead logic
+* drives them low as well. Every hold lets go as rst_n rises. The trim lines are not held, because they drive only the
+* source and drain of the compare's trim capacitors, where a mid level
+* draws nothing.
 Xh_code3    code3    code3_h    rst_n rstb vstore vss  zarect_logic_hold1
 Xh_code2    code2    code2_h    rst_n rstb vstore vss  zarect_logic_hold1
-Xh_code1    code1    code1_h    rst_n rstb vstore vss  zarect_logic_hold0
-Xh_code0    code0    code0_h    rst_n rstb vstore vss  zarect_logic_hold0
-Xh_trim4    trim4    trim4_h    rst_n rstb vstore vss  zarect_logic_hold0
-Xh_trim3    trim3    trim3_h    rst_n rstb vstore vss  zarect_logic_hold0
-Xh_trim2    trim2    trim2_h    rst_n rstb vstore vss  zarect_logic_hold0
-Xh_trim1    trim1    trim1_h    rst_n rstb vstore vss  zarect_logic_hold0
-Xh_trim0    trim0    trim0_h    rst_n rstb vstore vss  zarect_logic_hold0
-Xh_trimn4   trim_n4  trim_n4_h  rst_n rstb vstore vss  zarect_logic_hold0
-Xh_trimn3   trim_n3  trim_n3_h  rst_n rstb vstore vss  zarect_logic_hold0
-Xh_trimn2   trim_n2  trim_n2_h  rst_n rstb vstore vss  zarect_logic_hold0
-Xh_trimn1   trim_n1  trim_n1_h  rst_n rstb vstore vss  zarect_logic_hold0
-Xh_trimn0   trim_n0  trim_n0_h  rst_n rstb vstore vss  zarect_logic_hold0
-Xh_strobe   strobe   strobe_h   rst_n rstb vstore vss  zarect_logic_hold0
-Xh_track    track    track_h    rst_n rstb vstore vss  zarect_logic_hold0
-Xh_sense    sense_en sense_en_h rst_n rstb vstore vss  zarect_logic_hold0
 Xh_run      run      run_h      rst_n rstb vstore vss  zarect_logic_hold1
+XMh_code4   code4    rstb  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  $ holds the line while the logic's cells power up
+XMh_code1   code1    rstb  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMh_code0   code0    rstb  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMh_strobe  strobe   rstb  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMh_track   track    rstb  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMh_sense   sense_en rstb  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
 
 * ---------------------------------------------------------------- wire loads
-* Estimated from the floorplan; removed once the block is drawn. rst_n and
-* rstb run past all fourteen holds.
+* Estimated from the floorplan; removed once the block is drawn.
 Cw1   lock     vss  3f
 Cw2   pgb      vss  1f
 Cw3   pg       vss  1f
@@ -110,19 +97,10 @@ Cw6   vlogic   vss  20f  $ the rail across the logic's rows
 
 .ends zarect_logic_supply
 
-* ---------------------------------------------------------------- hold at 0
-* A transmission gate from the logic's line, and a pull-down while rst_n is
-* low. The gate passes the logic's line at full swing once released.
-.subckt zarect_logic_hold0 in out en en_n vstore vss
-XMn   out  en    in   vss     sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  $ passes the low level
-XMp   out  en_n  in   vstore  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ passes the high level, no voltage across it while locked
-XMd   out  en_n  vss  vss     sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  $ holds the line at vss while locked
-.ends zarect_logic_hold0
-
 * ---------------------------------------------------------------- hold at 1
-* The same with a pull-up. While locked the line is at vstore and the dead
-* logic's line near vss, so the nMOS side is a stack of two and the pMOS
-* side is long.
+* A transmission gate from the logic's line and a pull-up while rst_n is
+* low. While locked the line is at vstore and the dead logic's line near
+* vss, so the nMOS side is a stack of two and the pMOS side is long.
 .subckt zarect_logic_hold1 in out en en_n vstore vss
 XMn1  out  en    mid  vss     sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  $ stacked for leakage while locked
 XMn2  mid  en    in   vss     sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u

@@ -28,31 +28,28 @@ XCpre   vstore   clk_g    cap_cmim  w=2.6u  l=2.6u  $ 10 fF, five times the node
 * ports, so that the start-up and code map benches can drive them at
 * vstore's own level. It holds the logic's supply switch as well, so that
 * those benches see the lines that the blocks see: held while locked, the
-* logic's own once released. The logic's lines enter the switch, and the
-* switch's held copies (_h) enter the blocks. vlogic is the logic's
-* switched rail and rst_n its reset.
+* logic's own once released. run, code3 and code2 pass the switch's holds
+* (the _h copies), and the switch pulls the other lines into the blocks'
+* inverters down while locked. vlogic is the logic's switched rail and
+* rst_n its reset.
 .subckt zarect_core rf vstore vss clk vref ibias code4 code3 code2 code1 code0
 +                   trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 +                   sense_en track strobe run uvlo_ok clk_g better vsense vlogic rst_n
 
 * ---------------------------------------------------------------- power path
 Xrect     rf  vstore  vss                                       zarect_rectifier
-Xbank     rf  code4_h code3_h code2_h code1_h code0_h  vstore  vss  zarect_bank
-Xsense    rf  sense_en_h  vsense  vstore  vss                   zarect_sense
+Xbank     rf  code4 code3_h code2_h code1 code0  vstore  vss    zarect_bank
+Xsense    rf  sense_en  vsense  vstore  vss                     zarect_sense
 
 * ---------------------------------------------------------------- control
 Xuvlo     vstore  vref  ibias  uvlo_ok  vss                     zarect_uvlo
-Xcompare  vsense  track_h  strobe_h  better  trim4_h trim3_h trim2_h trim1_h trim0_h
-+         trim_n4_h trim_n3_h trim_n2_h trim_n1_h trim_n0_h  uvlo_ok  vstore  vss  zarect_compare
+Xcompare  vsense  track  strobe  better  trim4 trim3 trim2 trim1 trim0
++         trim_n4 trim_n3 trim_n2 trim_n1 trim_n0  uvlo_ok  vstore  vss  zarect_compare
 
 * ---------------------------------------------------------------- logic supply
 Xsupply   uvlo_ok  rst_n  vlogic
-+         code4 code3 code2 code1 code0
-+         trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-+         run strobe track sense_en
-+         code4_h code3_h code2_h code1_h code0_h
-+         trim4_h trim3_h trim2_h trim1_h trim0_h trim_n4_h trim_n3_h trim_n2_h trim_n1_h trim_n0_h
-+         run_h strobe_h track_h sense_en_h  vstore  vss        zarect_logic_supply
++         code3 code2 run code3_h code2_h run_h
++         code4 code1 code0 strobe track sense_en  vstore  vss  zarect_logic_supply
 
 * ---------------------------------------------------------------- clock gate
 Xclock    clk  run_h  uvlo_ok  clk_g  vstore  vss               zarect_clock_gate
@@ -65,41 +62,26 @@ Cwire_clkg    clk_g   vss  2f
 Cwire_uvlo    uvlo_ok vss  2f
 Cwire_better  better  vss  3f
 Cwire_vsense  vsense  vss  3f
-Cwire_trim4   trim4_h   vss  2f
-Cwire_trim3   trim3_h   vss  2f
-Cwire_trim2   trim2_h   vss  2f
-Cwire_trim1   trim1_h   vss  2f
-Cwire_trim0   trim0_h   vss  2f
-Cwire_trimn4  trim_n4_h vss  2f
-Cwire_trimn3  trim_n3_h vss  2f
-Cwire_trimn2  trim_n2_h vss  2f
-Cwire_trimn1  trim_n1_h vss  2f
-Cwire_trimn0  trim_n0_h vss  2f
-Cwire_code4   code4_h   vss  2f
-Cwire_code3   code3_h   vss  2f
-Cwire_code2   code2_h   vss  2f
-Cwire_code1   code1_h   vss  2f
-Cwire_code0   code0_h   vss  2f
-* The switch sits beside the logic, so each line from the logic to it is short.
-Cwire_ltrim4  trim4     vss  1f
-Cwire_ltrim3  trim3     vss  1f
-Cwire_ltrim2  trim2     vss  1f
-Cwire_ltrim1  trim1     vss  1f
-Cwire_ltrim0  trim0     vss  1f
-Cwire_ltrimn4 trim_n4   vss  1f
-Cwire_ltrimn3 trim_n3   vss  1f
-Cwire_ltrimn2 trim_n2   vss  1f
-Cwire_ltrimn1 trim_n1   vss  1f
-Cwire_ltrimn0 trim_n0   vss  1f
-Cwire_lrun    run       vss  1f
-Cwire_lstrobe strobe    vss  1f
-Cwire_ltrack  track     vss  1f
-Cwire_lsense  sense_en  vss  1f
-Cwire_lcode4  code4     vss  1f
+Cwire_trim4   trim4     vss  2f
+Cwire_trim3   trim3     vss  2f
+Cwire_trim2   trim2     vss  2f
+Cwire_trim1   trim1     vss  2f
+Cwire_trim0   trim0     vss  2f
+Cwire_trimn4  trim_n4   vss  2f
+Cwire_trimn3  trim_n3   vss  2f
+Cwire_trimn2  trim_n2   vss  2f
+Cwire_trimn1  trim_n1   vss  2f
+Cwire_trimn0  trim_n0   vss  2f
+Cwire_code4   code4     vss  2f
+Cwire_code1   code1     vss  2f
+Cwire_code0   code0     vss  2f
+* The holds of code3, code2 and run sit beside the logic, so each line from
+* the logic to its hold is short.
 Cwire_lcode3  code3     vss  1f
 Cwire_lcode2  code2     vss  1f
-Cwire_lcode1  code1     vss  1f
-Cwire_lcode0  code0     vss  1f
+Cwire_lrun    run       vss  1f
+Cwire_code3   code3_h   vss  2f
+Cwire_code2   code2_h   vss  2f
 Cwire_rst     rst_n     vss  2f
 
 .ends zarect_core

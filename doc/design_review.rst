@@ -691,7 +691,7 @@ the findings with their fixes and the state of each test.
        by the bank's own start circuit.
      - Built: the logic's rail is switched from vstore at the release and
        held at vss below it, and the switch's holds keep the start code on
-       the bank (zarect_logic_supply, 2.49 nA locked at 0.94 V at
+       the bank (zarect_logic_supply, 2.44 nA locked at 0.94 V at
        fast_hot). The startup bench at fast_hot with the coil at 0.9 gives
        +270 nA at 0.94 V, idle reads 99.9 nA and powerup no locked clock
        edge (signoff sim; design notes, section 3, logic supply held off).
@@ -720,9 +720,11 @@ the findings with their fixes and the state of each test.
        uvlo_ok, its outputs held by gates on vstore, the rail pulled to
        vss.
      - Built in zarect_logic_supply: rst_n is uvlo_ok and a power-good of
-       the logic's rail, every line into a block on vstore is held while
-       rst_n is low (run at 1, the code lines at the start code, the
-       others at 0), and the rail is pulled to vss. The Icarus case starts
+       the logic's rail, run and the start code's high lines are held
+       through a gate and a pull-up while rst_n is low, the other lines
+       into the blocks' inverters are pulled down while rst_n is low
+       (the trim lines, which drive no gate, are not held), and the rail
+       is pulled to vss. The Icarus case starts
        every register at x with rst_n high: with the power-good's reset
        the climb freezes with no unknown output, and without it code and
        trim stay unknown and no strobe comes (tests/logic/power_good_tb.sv,

@@ -1865,6 +1865,28 @@ Latch-swap fault lost to a step failure
   tracking error within 0.0021 mV, the decision time within 8 ps and the
   steps within 0.1 uV, so the bench runs at 1e-12.
 
+Holds that raised the system bench's CPU
+  The supply switch first held all nineteen lines into the blocks, each
+  through a transmission gate with a pull to its level (61 devices), and
+  the clean-clone CI run of commit c3709f8 read a census of
+  192.9 CPU-minutes, 129.7 of them in the system runs, against 120.3 and
+  78.5 for commit d6752f1, at the same number of time points (218297
+  against 218303 at fast_hot with the coil at 0.9). Run three at a time on
+  this host, the tt system deck took 552 s with every hold, 468 s with the
+  ten trim lines passed through and 412 s with no hold, and the landed
+  deck of commit a0ab3a5 360 s, so the holds were most of the cost and the
+  host itself ran about a quarter slower than at the earlier census. Lines
+  held at 0 now get only a pull-down on the line itself, because the dead
+  logic drives them low as well. Released at uvlo_ok, the pull-downs let
+  a line rise by 79.3 mV while the logic's cells powered up (make
+  logic-release at tt, against the bench's 50 mV), so they let go as
+  rst_n rises, as the gates do. Only run, code3 and code2 keep a gate and
+  a pull-up, since a
+  pull-up on the dead logic's own line would forward-bias its output into
+  the dead rail. The trim lines are not held, because they drive only the
+  source and drain of the compare's trim capacitors. That leaves 18
+  devices of holds.
+
 Model's start code left behind
   When the logic's start code moved from 15 to 14 on the 125 nH node, the
   model kept its own copy at 15, so the model's climb and charging step in
@@ -3796,10 +3818,12 @@ Logic supply held off
   20 mV at the clocked logic's mean current (22.6 uA at fast_hot and
   0.94 V, 14.6 uA at slow_cold and 0.78 V), and a 4.1 pF capacitor on the
   rail carries the clock edges. The logic's reset rst_n is uvlo_ok and a
-  power-good of vlogic, and while it is low every line into a block on
-  vstore is held: run at 1, the code lines at the start code 12 and the
-  others at 0. The block's own draw while locked at 0.94 V (logic_supply
-  bench, signoff sim, schematic) is listed below.
+  power-good of vlogic. run and the start code's high lines (code3 and
+  code2) pass a transmission gate with a pull-up while rst_n is low, and
+  the other lines into the blocks' inverters are pulled down, until rst_n
+  rises (section 2, holds that raised the system bench's CPU). The block's
+  own draw while locked at 0.94 V (logic_supply bench, signoff sim,
+  schematic) is listed below.
 
   .. list-table::
      :header-rows: 1
@@ -3807,29 +3831,39 @@ Logic supply held off
      * - Corner
        - Locked draw at 0.94 V
      * - slow_cold
-       - 0.011 nA
+       - 0.009 nA
      * - tt
-       - 0.089 nA
+       - 0.082 nA
      * - fast_hot
-       - 2.49 nA
+       - 2.44 nA
 
   ``make logic-release`` runs the routed netlist on vlogic through the
   switch, the real UVLO and the bench's bias and clock, with vstore ramped
   through the release (signoff sim, schematic switch and UVLO, the kit's
-  cell SPICE). With the start code still at 14, tt and fast_hot gave the
+  cell SPICE). With every line held through a gate as first drawn (section
+  2, holds that raised the system bench's CPU) and the start code still at
+  14, tt and fast_hot gave the
   rail at 90% of vstore 33.4 and 30.8 ns after the release, rst_n 72.2 and
   55.9 ns after it, the start code and run high from the reset, sense_en
   and track rising on the third clock after the reset, the first strobe on
   the seventh, and every held line within 13.2 and 7.7 mV of its level
   while locked. The rail's mean drop while clocked was 11.9 and 13.3 mV,
   with peaks of 104 and 117 mV at the clock edges, through which the
-  power-good's hysteresis rides. At slow_cold, with the start code
-  at 12, the rail reached 90% of vstore 39.1 ns after the release and
+  power-good's hysteresis rides. At slow_cold, with the same holds and
+  the start code at 12, the rail reached 90% of vstore 39.1 ns after the release and
   rst_n rose 100.4 ns after it, the logic's reset held code 12 with run
   high, sense_en and track rose on the third clock and the first strobe
   came on the seventh, every held line stayed within 36.8 mV of its level
   while locked, and the rail's mean drop was 12.8 mV with peaks of
-  108 mV (no failure).
+  108 mV (no failure). With the holds as they are now and the start code
+  12, tt and fast_hot gave the rail at 90% 34.2 and 31.3 ns after the
+  release, rst_n 72.6 and 56.1 ns after it, code 12 and run high from the
+  reset, the same clocks to sense_en, track and the first strobe, the
+  held lines within 10.3 and 7.6 mV while locked and 30.6 and 21.9 mV
+  over the rail's rise, and no failure.
+  At slow_cold the rail reached 90% in 39.2 ns, rst_n rose 100.0 ns after
+  the release, and the held lines stayed within 36.8 mV while locked and
+  34.4 mV over the rail's rise (no failure).
 
   The system bench at tt (coil 1.0, -18 dBm) then gave 2.123 uA at code
   13 with a 3.28 us calibration, and at slow_cold and fast_hot with the

@@ -47,16 +47,14 @@ Xuvlo   vstore  vref  ibias  uvlo_ok  0                         zarect_uvlo
 Xclock  clk  run_h  uvlo_ok  clk_g  vstore  0                   zarect_clock_gate
 Vsw     vstore   vsw      0
 Xsupply uvlo_ok  rst_n  vlogic
-+       code4 code3 code2 code1 code0
-+       trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-+       run strobe track sense_en
-+       code4_h code3_h code2_h code1_h code0_h
-+       trim4_h trim3_h trim2_h trim1_h trim0_h trim_n4_h trim_n3_h trim_n2_h trim_n1_h trim_n0_h
-+       run_h strobe_h track_h sense_en_h  vsw  0                zarect_logic_supply
++       code3 code2 run code3_h code2_h run_h
++       code4 code1 code0 strobe_h track_h sense_en_h  vsw  0  zarect_logic_supply
 
 * ---------------------------------------------------------------- logic
-Xlogic  better clk_g rst_n run sense_en strobe track code4 code3 code2 code1 code0
-+       trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
+* The lines that the switch holds at 0 and the unheld trim lines are the
+* blocks' inputs themselves, so the logic drives the _h names directly.
+Xlogic  better clk_g rst_n run sense_en_h strobe_h track_h code4 code3 code2 code1 code0
++       trim4_h trim3_h trim2_h trim1_h trim0_h trim_n4_h trim_n3_h trim_n2_h trim_n1_h trim_n0_h
 +       vlogic 0                                                 zarect_search_gates
 
 * ---------------------------------------------------------------- next stages and wiring
@@ -64,17 +62,14 @@ Xlogic  better clk_g rst_n run sense_en strobe track code4 code3 code2 code1 cod
 * bank's code inverters, the sense detector's enable inverter, the compare
 * block's track and strobe inverters and its trim gate units, and the top
 * level's wire estimates of zarect_core.
-Ccode4   code4      0  2f
+Ccode4   code4      0  5f
 Ccode3   code3      0  2f
 Ccode2   code2      0  2f
-Ccode1   code1      0  2f
-Ccode0   code0      0  2f
+Ccode1   code1      0  5f
+Ccode0   code0      0  5f
 Csense   sense_en_h 0  3f
-Cheld4   code4_h   0  3f
 Cheld3   code3_h   0  3f
 Cheld2   code2_h   0  3f
-Cheld1   code1_h   0  3f
-Cheld0   code0_h   0  3f
 Ctrack   track_h    0  3f
 Cstrobe  strobe_h   0  3f
 Ctrim4   trim4_h    0  6f
@@ -91,20 +86,7 @@ Cwclkg   clk_g      0  2f
 Cwuvlo   uvlo_ok    0  2f
 Cwbetter better     0  3f
 Cwrst    rst_n      0  2f
-Cwltrim4  trim4     0  1f
-Cwltrim3  trim3     0  1f
-Cwltrim2  trim2     0  1f
-Cwltrim1  trim1     0  1f
-Cwltrim0  trim0     0  1f
-Cwltrimn4 trim_n4   0  1f
-Cwltrimn3 trim_n3   0  1f
-Cwltrimn2 trim_n2   0  1f
-Cwltrimn1 trim_n1   0  1f
-Cwltrimn0 trim_n0   0  1f
 Cwlrun    run       0  1f
-Cwlstrobe strobe    0  1f
-Cwltrack  track     0  1f
-Cwlsense  sense_en  0  1f
 
 * ---------------------------------------------------------------- measurement
 .include tb/logic_release_measure.sp

@@ -7,11 +7,12 @@
 * reaches 0.9 of vstore, and the reset ends at rst_n's rise through half of
 * vstore. The holds hand over as rst_n starts to rise, at a tenth of
 * vstore, and until then every held line must sit at its fixed level,
-* run_h at vstore and the others at vss: its largest error is read while
-* locked and, apart, over the rail's rise from the release to the
-* hand-over. The code lines and run are read at the end of the reset, and
-* the clocks to each output's first edge are the clk_g rises after it, the
-* edge's own included.
+* run_h at vstore and sense_en_h, track_h and strobe_h at vss. The trim
+* lines are not held and take the reset's trim code as the rail rises.
+* The largest error is read while locked and, apart, over the rail's rise
+* from the release to the hand-over. The code lines and run are read at
+* the end of the reset, and the clocks to each output's first edge are the
+* clk_g rises after it, the edge's own included.
 .control
 * The trapezoidal rule at trtol 1, reltol 1e-4 and a 1 ns step limit, as
 * the logic clocked bench runs the netlist.
@@ -19,8 +20,6 @@ option method=trap reltol=1e-4 trtol=1
 save v(vstore) v(uvlo_ok) v(vlogic) v(rst_n) v(clk_g) v(run) i(Vsw)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(run_h) v(sense_en_h) v(track_h) v(strobe_h)
-+ v(trim4_h) v(trim3_h) v(trim2_h) v(trim1_h) v(trim0_h)
-+ v(trim_n4_h) v(trim_n3_h) v(trim_n2_h) v(trim_n1_h) v(trim_n0_h)
 tran 1n $&tstop_c 0 1n
 
 * Sentinels first, because a failed meas keeps its old value.
@@ -63,16 +62,6 @@ if (t_release gt 0) & (t_rail gt t_release) & (t_hand gt t_release) & (t_rst ge 
   let low_err = abs(v(sense_en_h))
   let low_err = max(low_err, abs(v(track_h)))
   let low_err = max(low_err, abs(v(strobe_h)))
-  let low_err = max(low_err, abs(v(trim4_h)))
-  let low_err = max(low_err, abs(v(trim3_h)))
-  let low_err = max(low_err, abs(v(trim2_h)))
-  let low_err = max(low_err, abs(v(trim1_h)))
-  let low_err = max(low_err, abs(v(trim0_h)))
-  let low_err = max(low_err, abs(v(trim_n4_h)))
-  let low_err = max(low_err, abs(v(trim_n3_h)))
-  let low_err = max(low_err, abs(v(trim_n2_h)))
-  let low_err = max(low_err, abs(v(trim_n1_h)))
-  let low_err = max(low_err, abs(v(trim_n0_h)))
   let held_err = max(low_err, abs(v(vstore) - v(run_h)))
   let held_locked_mv = vecmax(held_err*locked)*1e3
   let held_ramp_mv = vecmax(held_err*rising)*1e3

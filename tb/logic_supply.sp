@@ -28,37 +28,35 @@ Ruvlo   uvlo_src uvlo_ok  1k
 
 * ---------------------------------------------------------------- dead logic
 * Every output of the unpowered logic at vss through 1 kohm, and its reset
-* leakage equivalent on the switched rail.
-Rtrim4  trim4    0  1k
-Rtrim3  trim3    0  1k
-Rtrim2  trim2    0  1k
-Rtrim1  trim1    0  1k
-Rtrim0  trim0    0  1k
-Rtrimn4 trim_n4  0  1k
-Rtrimn3 trim_n3  0  1k
-Rtrimn2 trim_n2  0  1k
-Rtrimn1 trim_n1  0  1k
-Rtrimn0 trim_n0  0  1k
+* leakage equivalent on the switched rail. The lines that the switch holds
+* at 0, and the unheld trim lines, are the blocks' inputs themselves, so
+* they carry the _h names here.
+Rtrim4  trim4_h  0  1k
+Rtrim3  trim3_h  0  1k
+Rtrim2  trim2_h  0  1k
+Rtrim1  trim1_h  0  1k
+Rtrim0  trim0_h  0  1k
+Rtrimn4 trim_n4_h 0  1k
+Rtrimn3 trim_n3_h 0  1k
+Rtrimn2 trim_n2_h 0  1k
+Rtrimn1 trim_n1_h 0  1k
+Rtrimn0 trim_n0_h 0  1k
 Rrun    run      0  1k
-Rstrobe strobe   0  1k
-Rtrack  track    0  1k
-Rsense  sense_en 0  1k
-Rcode4  code4    0  1k
+Rstrobe strobe_h 0  1k
+Rtrack  track_h  0  1k
+Rsense  sense_en_h 0 1k
+Rcode4  code4_h  0  1k
 Rcode3  code3    0  1k
 Rcode2  code2    0  1k
-Rcode1  code1    0  1k
-Rcode0  code0    0  1k
+Rcode1  code1_h  0  1k
+Rcode0  code0_h  0  1k
 Xleak   vlogic   0  zarect_search_leak_reset
 Crst    rst_n    0  2f  $ the logic's rst_n input
 
 * ---------------------------------------------------------------- switch
 Xsupply uvlo_ok rst_n vlogic
-+       code4 code3 code2 code1 code0
-+       trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-+       run strobe track sense_en
-+       code4_h code3_h code2_h code1_h code0_h
-+       trim4_h trim3_h trim2_h trim1_h trim0_h trim_n4_h trim_n3_h trim_n2_h trim_n1_h trim_n0_h
-+       run_h strobe_h track_h sense_en_h vstore 0   zarect_logic_supply
++       code3 code2 run code3_h code2_h run_h
++       code4_h code1_h code0_h strobe_h track_h sense_en_h vstore 0   zarect_logic_supply
 
 * ---------------------------------------------------------------- next stages
 * The blocks' input inverters and trim units with their wiring, as in the

@@ -207,10 +207,10 @@ proc start_codes {} {
         [read_text [file join $root rtl zarect_search.sv]] -> logic
     regexp {localparam logic \[4:0\] START_CODE += 5'd(\d+)} \
         [read_text [file join $root model zarect_model.sv]] -> model
+    set text [read_text [file join $root cells zarect_logic_supply.sp]]
     set held 0
-    foreach {-> bit kind} [regexp -all -inline {\nXh_code(\d) +code\d +code\d_h +rst_n rstb vstore vss +zarect_logic_hold(\d)} \
-                              [read_text [file join $root cells zarect_logic_supply.sp]]] {
-        if {$kind} {incr held [expr {1 << $bit}]}
+    foreach {-> bit} [regexp -all -inline {\nXh_code(\d) +code\d +code\d_h +rst_n rstb vstore vss +zarect_logic_hold1} $text] {
+        incr held [expr {1 << $bit}]
     }
     list $logic $model $held
 }
@@ -220,11 +220,15 @@ test start-code "the logic, the model and the held code agree" -body {
     expr {$logic == $model && $model == $held}
 } -result 1
 
-test start-code-read "five code holds and both start codes are read" -body {
+# Every code line is held exactly once, high by a hold or low by a pull-down.
+test start-code-read "each code line has one hold and both start codes are read" -body {
     global root
     set text [read_text [file join $root cells zarect_logic_supply.sp]]
-    list [llength [regexp -all -inline {\nXh_code\d } $text]] [llength [start_codes]]
-} -result {5 3}
+    set bits {}
+    foreach {-> bit} [regexp -all -inline {\nXh_code(\d) } $text] {lappend bits $bit}
+    foreach {-> bit} [regexp -all -inline {\nXMh_code(\d) +code\d +rstb +vss} $text] {lappend bits $bit}
+    list [lsort $bits] [llength [start_codes]]
+} -result {{0 1 2 3 4} 3}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

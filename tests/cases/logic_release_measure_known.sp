@@ -13,7 +13,7 @@ logic release measurement case, known rail, reset and clock timing
 * from 1.2 us to 0.885 V at 1.24 us, so it reaches 0.81 V 36.602 ns after
 * 1.2 us, and dips to 0.86 V at 1.6 us for 2 ns. rst_n sits at 1 mV and
 * rises at 1.2801 us, 80 ns after the release. The code lines hold 14 and
-* run is high. trim2_h is 4 mV above vss while rst_n is low, trim_n1_h
+* run is high. track_h is 4 mV above vss while rst_n is low, strobe_h
 * rises to 20 mV for 10 ns from 1.21 us, on the rail's rise, run_h is at
 * vstore, every other held line at vss. clk_g falls at 1.3 us and rises
 * every 100 ns from 1.3501 us. sense_en_h and track_h rise 5 ns after the
@@ -34,17 +34,17 @@ Vrun    run      0        0.9
 Vrunh   run_h    0        0.9
 Vclkg   clk_g    0        pulse(0.9 0 1.3u 0.1n 0.1n 49.9n 100n)
 Vsense  sense_en_h 0      pwl(0 0 1.5552u 0 1.5554u 0.9)
-Vtrack  track_h  0        pwl(0 0 1.5552u 0 1.5554u 0.9 1.8552u 0.9 1.8554u 0)
-Vstrobe strobe_h 0        pwl(0 0 1.9552u 0 1.9554u 0.9)
+Vtrack  track_h  0        pwl(0 4m 1.2801u 4m 1.2803u 0 1.5552u 0 1.5554u 0.9 1.8552u 0.9 1.8554u 0)
+Vstrobe strobe_h 0        pwl(0 0 1.21u 0 1.2101u 20m 1.22u 20m 1.2201u 0 1.9552u 0 1.9554u 0.9)
 Vt4     trim4_h  0        0
 Vt3     trim3_h  0        0
-Vt2     trim2_h  0        pwl(0 4m 1.2801u 4m 1.2803u 0)
+Vt2     trim2_h  0        0
 Vt1     trim1_h  0        0
 Vt0     trim0_h  0        0
 Vtn4    trim_n4_h 0       0
 Vtn3    trim_n3_h 0       0
 Vtn2    trim_n2_h 0       0
-Vtn1    trim_n1_h 0       pwl(0 0 1.21u 0 1.2101u 20m 1.22u 20m 1.2201u 0)
+Vtn1    trim_n1_h 0       0
 Vtn0    trim_n0_h 0       0
 
 .include ../../tb/logic_release_measure.sp

@@ -56,16 +56,17 @@ code and gates its own clock and sense path.
   vstore keeps the logic unclocked below the release.
 - Logic supply switch: a pMOS header gives the logic its own rail from
   the release on and holds it at vss below it, the logic's reset waits
-  for a power-good of that rail, and while it is low every line into a
-  block on vstore is held, the code lines at the start code.
+  for a power-good of that rail, and while the front end is locked every
+  line into a block's inverters is held, the code lines at the start
+  code.
 - The logic's routed netlist from the kit's stock OpenROAD flow (361
   cells) runs on the kit's cell SPICE: frozen in the idle bench, and
   through a climb in a recorded run, where it draws 14.7 uA at tt from
   release to freeze. The system and startup benches carry its generated
   leakage equivalent of eight devices, within 2.3% of the netlist at every
   corner. A 2.2 nF storage capacitor is stated for the calibration,
-  sized on the 113 nH node; on the 125 nH node the same estimate needs
-  2.23 nF (datasheet, section 3.2).
+  sized on the 113 nH node; on the 125 nH node with the logic's supply
+  switch the same estimate needs 2.32 nF (datasheet, section 3.2).
 - Real-number SystemVerilog model of the stage equilibrium, the input
   resistance, the L-match with the bank, the climb through the product
   logic and the charging step from zero and on through the calibration with
@@ -111,15 +112,15 @@ the UVLO's loop and the layouts (section 4), and the limitations (section
 
 | Row | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current | -18 dBm, coil 1.0, three corners, after calibration, read 1.25 us after the freeze | 1.44 uA (slow_cold, code 11) | 2.13 uA (tt, code 13) | 2.13 uA (tt; fast_hot 1.51 uA at code 15, where the logic's leakage takes 1.44 uA) | at least 1.0 uA | system, clean-clone .ci/run of commit d6752f1, extracted rectifier and bank |
-| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 1.01 uA (slow_cold, coil 0.9) | | 2.37 uA (tt, coil 1.1) | at least 0.9 uA | system, clean-clone .ci/run of commit d6752f1, extracted rectifier and bank |
-| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 6.90 us (fast_hot, coil 0.9) | at most 12 us | system, clean-clone .ci/run of commit d6752f1, extracted rectifier and bank |
-| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit d6752f1, schematic |
-| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit d6752f1, schematic |
-| Storage draw once frozen | tt, RF off, routed logic frozen (42.0 nA of it) | | 97.7 nA | | at most 150 nA | idle, clean-clone .ci/run of commit d6752f1, extracted rectifier and bank, routed logic on the kit's cells |
-| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit d6752f1, fitted to the extracted rectifier and bank |
-| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled within 0.01% | +1.09% (slow_cold, -18 dBm) | +1.86% (tt, -18 dBm) | +8.66% (fast_hot, -20 dBm) | within 15% | model, clean-clone .ci/run of commit d6752f1, fitted to the extracted rectifier and bank |
-| Efficiency, stretch | tt, coil 1.0, -10 dBm, 16.64 uA at code 10 | | 16.6% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit d6752f1, extracted rectifier and bank |
+| Delivered current | -18 dBm, coil 1.0, three corners, after calibration, read 1.25 us after the freeze | 1.44 uA (slow_cold, code 11) | 2.12 uA (tt, code 13) | 2.12 uA (tt; fast_hot 1.46 uA at code 15, where the logic's frozen leakage is largest) | at least 1.0 uA | system, clean-clone .ci/run of commit c3709f8, extracted rectifier and bank |
+| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 1.01 uA (slow_cold, coil 0.9) | | 2.37 uA (tt, coil 1.1) | at least 0.9 uA | system, clean-clone .ci/run of commit c3709f8, extracted rectifier and bank |
+| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 7.00 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit c3709f8, extracted rectifier and bank |
+| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit c3709f8, schematic |
+| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit c3709f8, schematic |
+| Storage draw once frozen | tt, RF off, routed logic frozen at code 12 (43.6 nA of it) | | 99.9 nA | | at most 150 nA | idle, clean-clone .ci/run of commit c3709f8, extracted rectifier and bank, routed logic on the kit's cells |
+| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit c3709f8, fitted to the extracted rectifier and bank |
+| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled within 0.01% | +1.10% (slow_cold, -18 dBm) | +1.88% (tt, -18 dBm) | +9.71% (fast_hot, -20 dBm) | within 15% | model, clean-clone .ci/run of commit c3709f8, fitted to the extracted rectifier and bank |
+| Efficiency, stretch | tt, coil 1.0, -10 dBm, 16.60 uA at code 11 | | 16.6% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit c3709f8, extracted rectifier and bank |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
