@@ -1885,7 +1885,10 @@ Holds that raised the system bench's CPU
   pull-up on the dead logic's own line would forward-bias its output into
   the dead rail. The trim lines are not held, because they drive only the
   source and drain of the compare's trim capacitors. That leaves 18
-  devices of holds.
+  devices of holds, and the clean-clone CI run of commit ac1da08 read a
+  census of 156.7 CPU-minutes (system 108.9, model 20.7, idle 1.7), still
+  over the 150 of the budget, with no cut elsewhere yet to pay for the
+  switch (``census`` in ``signoff/pending``).
 
 Model's start code left behind
   When the logic's start code moved from 15 to 14 on the 125 nH node, the

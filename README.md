@@ -84,9 +84,9 @@ layout. The rectifier and the bank are drawn, so every bench that carries
 them simulates their extraction, with the fingers that Magic splits merged
 back into copies of one finger (tools/merge_fingers.tcl), and the sense
 detector, compare and UVLO are still schematic. The figures come from the
-clean-clone `.ci/run` of commit d6752f1 (empty HOME, 8 cores, nothing
-else on the machine), the first on the node re-budgeted for the 125 nH
-coil. The system bench
+clean-clone `.ci/run` of commit ac1da08 (empty HOME, 8 cores, nothing
+else on the machine), the first with the logic's supply switch and the
+start code 12. The system bench
 integrates with the trapezoidal rule at reltol 2e-4 with a 40 ps step.
 Against reference runs of the b052b9a decks at reltol 1e-4 and trtol 1 it
 froze at the same code after the same trials and read the delivered
@@ -112,15 +112,15 @@ the UVLO's loop and the layouts (section 4), and the limitations (section
 
 | Row | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current | -18 dBm, coil 1.0, three corners, after calibration, read 1.25 us after the freeze | 1.44 uA (slow_cold, code 11) | 2.12 uA (tt, code 13) | 2.12 uA (tt; fast_hot 1.46 uA at code 15, where the logic's frozen leakage is largest) | at least 1.0 uA | system, clean-clone .ci/run of commit c3709f8, extracted rectifier and bank |
-| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 1.01 uA (slow_cold, coil 0.9) | | 2.37 uA (tt, coil 1.1) | at least 0.9 uA | system, clean-clone .ci/run of commit c3709f8, extracted rectifier and bank |
-| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 7.00 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit c3709f8, extracted rectifier and bank |
-| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit c3709f8, schematic |
-| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit c3709f8, schematic |
-| Storage draw once frozen | tt, RF off, routed logic frozen at code 12 (43.6 nA of it) | | 99.9 nA | | at most 150 nA | idle, clean-clone .ci/run of commit c3709f8, extracted rectifier and bank, routed logic on the kit's cells |
-| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit c3709f8, fitted to the extracted rectifier and bank |
-| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled within 0.01% | +1.10% (slow_cold, -18 dBm) | +1.88% (tt, -18 dBm) | +9.71% (fast_hot, -20 dBm) | within 15% | model, clean-clone .ci/run of commit c3709f8, fitted to the extracted rectifier and bank |
-| Efficiency, stretch | tt, coil 1.0, -10 dBm, 16.60 uA at code 11 | | 16.6% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit c3709f8, extracted rectifier and bank |
+| Delivered current | -18 dBm, coil 1.0, three corners, after calibration, read 1.25 us after the freeze | 1.44 uA (slow_cold, code 11) | 2.12 uA (tt, code 13) | 2.12 uA (tt; fast_hot 1.46 uA at code 15, where the logic's frozen leakage is largest) | at least 1.0 uA | system, clean-clone .ci/run of commit ac1da08, extracted rectifier and bank |
+| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 1.01 uA (slow_cold, coil 0.9) | | 2.37 uA (tt, coil 1.1) | at least 0.9 uA | system, clean-clone .ci/run of commit ac1da08, extracted rectifier and bank |
+| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 7.00 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit ac1da08, extracted rectifier and bank |
+| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit ac1da08, schematic |
+| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit ac1da08, schematic |
+| Storage draw once frozen | tt, RF off, routed logic frozen at code 12 (43.6 nA of it) | | 99.9 nA | | at most 150 nA | idle, clean-clone .ci/run of commit ac1da08, extracted rectifier and bank, routed logic on the kit's cells |
+| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit ac1da08, fitted to the extracted rectifier and bank |
+| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled within 0.01% | +1.10% (slow_cold, -18 dBm) | +1.88% (tt, -18 dBm) | +9.71% (fast_hot, -20 dBm) | within 15% | model, clean-clone .ci/run of commit ac1da08, fitted to the extracted rectifier and bank |
+| Efficiency, stretch | tt, coil 1.0, -10 dBm, 16.64 uA at code 11 | | 16.6% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit ac1da08, extracted rectifier and bank |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -196,30 +196,24 @@ merged fingers and CI time by block). `make census`
 prints ngspice's CPU time for every run of the last sign-off, summed by
 bench, and `make test` prints it after the sign-off.
 
-The CI time meets its targets. The clean-clone CI run of commit d6752f1 on
-8 cores, with nothing else on the machine, took 1119 s from its build to
-its end, and its census came to 120.3 CPU-minutes of ngspice, 78.5 of them
-in the 13 system runs and 16.5 in the model bench, with the longest run
-8.0 CPU-minutes (system, fast_hot, coil 0.9), against budgets of 35
-minutes, 150 CPU-minutes and 15 CPU-minutes a system run. The re-budgeted
-node adds no run to CI: the on-arm Q is read from the bank bench's own AC
-runs, and the stage-count comparison and the step-error pair are make
-targets. Against the clean-clone run of commit ccc7ba5 (1049 s, 110.7
-CPU-minutes, system 72.0, model 15.1, longest run 7.4) the same benches
-read 9.6 CPU-minutes more, 6.5 of them in the system runs, which this
-census does not split between the new node and the host, whose quiet
-runs of the same decks have read up to 18% apart (commits 1c8e4c4 and
-ccc7ba5). The settled figures of commit 1c8e4c4 cost 26.6 CPU-minutes
-that no cut elsewhere pays for (design notes, section 2, CI time with the
-settled figures). No two-core run has been made of this commit; a
-clean-clone run of commit 1e3c963 restricted to two cores (taskset -c 0,1,
-two sign-off jobs, nothing else on those cores) passed in 4111 s (69
-minutes), inside CI's 120, with a census of 127.6 CPU-minutes and every
-figure of the sign-off equal to its 8-core run's. The clean-clone run of
-commit 6d81c1f (documents and test cases since, 8 cores, nothing else on
-the machine) took 1189 s with a census of 128.6 CPU-minutes (system 85.0,
-model 17.2) and gave every figure again, so a quiet host varies by about
-7% between runs of the same decks. The census by bench is in the design
+The CI time misses its CPU target. The clean-clone CI run of commit ac1da08
+on 8 cores, with nothing else on the machine, took 1418 s from its build to
+its end, and its census came to 156.7 CPU-minutes of ngspice, 108.9 of them
+in the 13 system runs and 20.7 in the model bench, with the longest run
+11.0 CPU-minutes (system, tt, coil 1.1), against budgets of 35 minutes,
+150 CPU-minutes and 15 CPU-minutes a system run. The logic's supply switch
+and the compare latch's reset input add devices to every system run and
+to the model bench's front end, and no cut elsewhere pays for them yet.
+The host also ran slower than at the census of commit d6752f1 (120.3
+CPU-minutes, system 78.5): the landed tt system deck of commit a0ab3a5
+took 360 s on it this time against 288.6 s in that census (design notes,
+section 2, holds that raised the system bench's CPU), and the clean-clone
+run of commit c3709f8, with the switch's first holds, read 192.9. The
+overrun is listed in `signoff/pending`. No two-core run has been made of
+this commit; a clean-clone run of commit 1e3c963 restricted to two cores
+(taskset -c 0,1, two sign-off jobs, nothing else on those cores) passed in
+4111 s (69 minutes), inside CI's 120, with a census of 127.6 CPU-minutes.
+The census by bench is in the design
 notes, section 2. Its census is whole in doc/census.txt.
 `make test` runs one sign-off job a core for each configuration
 (SIGNOFF_JOBS in the Makefile), because more jobs than cores read each
@@ -237,7 +231,7 @@ SIGNOFF OPEN means that everything that failed is listed in
 Planted faults are patches in tests/faults/ that the sign-off applies to a
 copy of the project, and each must be caught by the row that the table
 names. The catches named are from the clean-clone CI run of commit
-d6752f1.
+ac1da08.
 
 | Fault | Kind | Planted | Caught by |
 |---|---|---|---|
