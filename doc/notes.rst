@@ -1820,84 +1820,46 @@ No single start code near the release
   before the release.
 
 Start rail pumped from rf over a longer run
-  The pump of the second rf-pumped rail was run on its own for longer,
-  because a start takes milliseconds on the stated 2.2 nF and the earlier
-  runs lasted 5 us. Four stages of 0.5 um by 0.5 um diodes with about 2 fF
-  pump capacitors and 6 fF stores, rf driven by a 0.30 V sine (the rf peak
-  of the all-off bank with the coil at 0.9) and a 37 fF load, reached
-  14 mV after 6 us and 72 mV after 54 us at slow_cold, still rising by
-  about 0.5 mV/us and slowing, and settled at 0.647 V at fast_hot (scratch
-  decks on the schematic pump, not kept). A rail that must reach about 1 V
-  in a millisecond cannot come from rf through capacitors that the node's
-  budget leaves room for, so the start rail is not pumped from rf.
+  The rf-pumped start rail was judged on 5 us runs, while a start takes
+  milliseconds. Run alone for 54 us (four stages, 2 fF pumps, rf a 0.30 V
+  sine), it reached 72 mV at slow_cold, still rising by 0.5 mV/us, and
+  settled at 0.647 V at fast_hot (scratch decks, schematic pump). Pumps
+  small enough for the node's budget cannot lift the rail to 1 V in a
+  millisecond, so the rail is not pumped from rf.
 
 Start rail pumped from vstore by the clock
-  A start rail for the bank's supply was drawn as a clocked charge pump
-  from vstore: five cross-coupled stages with 150 fF plates, their phases
-  paced by clk (the bench's 10 MHz, 0 to 1.0 V) through inverters on
-  vstore, a 1 pF rail, a detector for the start code and a hand-over
-  switch to vstore at the release (schematic, scratch decks of the block
-  alone with the extracted bank on its rail, 20 us each, vstore held).
-  From a rail started at 1.1 V it held 1.07 V at slow_cold but still fell
-  by about 18 mV in 5 us, at tt it held 0.78 to 0.85 V for vstore 0.1 to
-  0.3 V, drawing 55 nA at 0.3 V, and at fast_hot it collapsed to 0.14 to
-  0.59 V while drawing up to 563 nA, because the bank alone leaks 51 to
-  71 nA from a 1 V supply there (0.11 nA at slow_cold). Each stage added
-  about 0.15 V instead of the 0.27 V that 0.3 V of swing allows, since the
-  self-paced phases overlap and both halves of each stage conduct back on
-  every edge, and most of the draw was the drivers' crowbar current. The
-  start code never switched on, and vstore at 0.6 V and 0.94 V stopped on
-  "timestep too small". The block was not kept. A reference taken from
-  the clock's high level would also make the rail depend on the clock's
-  amplitude.
+  A clocked five-stage pump from vstore for the bank's supply held 0.78
+  to 0.85 V at tt while drawing 55 nA at 0.3 V, and collapsed to 0.14 to
+  0.59 V at fast_hot, where the bank alone leaks 51 to 71 nA at 1 V
+  (scratch decks of the block alone, schematic, 20 us). Its self-paced
+  phases overlap, so each stage conducts back on every edge. Not kept.
 
 Latch-swap fault lost to a step failure
-  With the latch's third input in place, the planted latch-swap fault
-  stopped the compare bench at slow_cold and vsense 0.4 V on "timestep too
-  small" at 0.907 us, at a strobe of the trim search, so the fault's row
-  gave no value there and the clean-clone CI run of commit c3709f8 failed
-  its faults item (2 of 3). The bench's current tolerance, abstol 1e-13,
-  is ten times tighter than ngspice's default. At 1e-12 the fault ran at
-  every corner and level and failed compare_down at all nine. The
-  unpatched bench at 1e-12 (signoff sim, nine points at the three corners
-  and the 30 samples of compare_error at tt, schematic block) read the
-  same decisions and trim codes as that CI run at 1e-13, with the
-  tracking error within 0.0021 mV, the decision time within 8 ps and the
-  steps within 0.1 uV, so the bench runs at 1e-12.
+  With the latch's third input, the latch-swap fault stopped the compare
+  bench at slow_cold and 0.4 V on "timestep too small", and the faults
+  item of the clean-clone CI run of commit c3709f8 failed. The bench's
+  abstol of 1e-13 is ten times ngspice's default. At 1e-12 the fault
+  fails compare_down at all nine points, and the unpatched bench matches
+  that CI run (same decisions and trims, tracking within 0.0021 mV;
+  signoff sim, nine points and 30 samples, schematic block).
 
 Holds that raised the system bench's CPU
-  The supply switch first held all nineteen lines into the blocks, each
-  through a transmission gate with a pull to its level (61 devices), and
-  the clean-clone CI run of commit c3709f8 read a census of
-  192.9 CPU-minutes, 129.7 of them in the system runs, against 120.3 and
-  78.5 for commit d6752f1, at the same number of time points (218297
-  against 218303 at fast_hot with the coil at 0.9). Run three at a time on
-  this host, the tt system deck took 552 s with every hold, 468 s with the
-  ten trim lines passed through and 412 s with no hold, and the landed
-  deck of commit a0ab3a5 360 s, so the holds were most of the cost and the
-  host itself ran about a quarter slower than at the earlier census. Lines
-  held at 0 now get only a pull-down on the line itself, because the dead
-  logic drives them low as well. Released at uvlo_ok, the pull-downs let
-  a line rise by 79.3 mV while the logic's cells powered up (make
-  logic-release at tt, against the bench's 50 mV), so they let go as
-  rst_n rises, as the gates do. Only run, code3 and code2 keep a gate and
-  a pull-up, since a
-  pull-up on the dead logic's own line would forward-bias its output into
-  the dead rail. The trim lines are not held, because they drive only the
-  source and drain of the compare's trim capacitors. That leaves 18
-  devices of holds, and the clean-clone CI run of commit ac1da08 read a
-  census of 156.7 CPU-minutes (system 108.9, model 20.7, idle 1.7), still
-  over the 150 of the budget, with no cut elsewhere yet to pay for the
-  switch (``census`` in ``signoff/pending``).
+  The supply switch first held all nineteen lines through transmission
+  gates (61 devices), and the clean-clone CI run of commit c3709f8 read
+  192.9 CPU-minutes against 120.3 for commit d6752f1. A tt system run
+  took 552 s with every hold and 412 s with none (signoff sim, three at a
+  time). Lines held at 0 now get only a pull-down until rst_n rises, only
+  run, code3 and code2 keep a gate, and the trim lines, which drive no
+  gate, are not held. A pull-down released at uvlo_ok let a line rise by
+  79.3 mV at tt (make logic-release, limit 50 mV), hence rst_n. The run of
+  commit ac1da08 read 156.7 CPU-minutes, still over 150 (``census`` in
+  ``signoff/pending``).
 
 Model's start code left behind
-  When the logic's start code moved from 15 to 14 on the 125 nH node, the
-  model kept its own copy at 15, so the model's climb and charging step in
-  the clean-clone CI run of commit d6752f1 started one code off the logic.
-  Both are 12 now, and a model test reads the logic's START_CODE, the
-  model's and the code that the supply switch holds on the bank, and
-  fails unless the three agree (tests/model_tests.tcl, start-code, which
-  fails with the logic's set to 13).
+  The logic's start code moved from 15 to 14, but the model kept 15, so
+  the model bench of commit d6752f1 climbed from the wrong code. Both are
+  12 now, and tests/model_tests.tcl (start-code) fails unless the logic,
+  the model and the switch's holds agree (checked with the logic at 13).
 
 Reset draw at fast_hot
   At fast_hot and vstore 0.9 V with no RF, the front end in its reset state
@@ -2031,34 +1993,13 @@ Model bench's front end on the new node
   (signoff sim of the model bench).
 
 Compare latch balanced in the reset state
-  An operating point of the reset state at vstore 0.9 V left the compare
-  block's SR latch at its balanced point, where it drew 534 nA at slow_cold
-  and 22.4 uA at fast_hot, against 0.05 nA and 40 nA after a 2 us
-  transient from the same point (design review, R51). Nothing set the
-  latch while the UVLO held the front end locked, so a draw read from an
-  operating point depended on where the solver left it. An inverter of
-  uvlo_ok on vstore now drives a third input of the NOR that gives
-  better_q, and with the StrongARM precharged the latch rests at "not
-  better" while uvlo_ok is low. The other NOR has the same input tied to
-  vss, so both sides keep equal load, and the third pMOS of each stack is
-  twice as wide and sits at the supply end. The compare block is simulated
-  from its schematic in every run below.
-  Locked at 0.9 V, the block alone (a scratch deck that is not kept, signoff
-  sim at slow_cold and fast_hot) read better at vss with the latch fully
-  split, both from the operating point and after 2 us, and drew 0.188 nA
-  at slow_cold and 39.4 nA at fast_hot from both. With uvlo_ok high it also
-  settled split (0.194 nA and 42.6 nA), so the block alone does not
-  reproduce the balanced point, which was found in the whole reset state.
-  The compare bench (signoff sim at tt, slow_cold and fast_hot, vsense at
-  0.2, 0.4 and 0.6 V) read the same decisions, trim code 16 and trip
-  points as before, the tracking errors within 0.004 mV, and decisions up
-  to 1.7% slower (6.899 ns against 6.785 ns at slow_cold and 0.6 V). Its
-  trip point at fast_hot first moved by one 0.125 mV grid step at 0.4 V
-  and 0.6 V (0.4375 against 0.3125 mV at 0.4 V), because the first strobe
-  found the latch in whatever state the operating point left. The bench
-  now holds uvlo_ok low for its first 150 ns, as at power-up, and the trip
-  points read as before. The sense step bench (signoff sim at tt, 0.56 V)
-  printed the same figures to the last digit.
+  An operating point of the reset state left the compare's SR latch
+  balanced (534 nA at slow_cold, 22.4 uA at fast_hot, against 0.05 nA and
+  40 nA after 2 us), because nothing set it while locked. An inverter of
+  uvlo_ok now drives a third input of one NOR, with a dummy input on the
+  other. The compare bench holds uvlo_ok low for 150 ns and reads the same
+  decisions, trims and trip points (signoff sim at three corners,
+  schematic block).
 
 3. Revision 2 records
 =====================
@@ -3843,30 +3784,13 @@ Logic supply held off
   ``make logic-release`` runs the routed netlist on vlogic through the
   switch, the real UVLO and the bench's bias and clock, with vstore ramped
   through the release (signoff sim, schematic switch and UVLO, the kit's
-  cell SPICE). With every line held through a gate as first drawn (section
-  2, holds that raised the system bench's CPU) and the start code still at
-  14, tt and fast_hot gave the
-  rail at 90% of vstore 33.4 and 30.8 ns after the release, rst_n 72.2 and
-  55.9 ns after it, the start code and run high from the reset, sense_en
-  and track rising on the third clock after the reset, the first strobe on
-  the seventh, and every held line within 13.2 and 7.7 mV of its level
-  while locked. The rail's mean drop while clocked was 11.9 and 13.3 mV,
-  with peaks of 104 and 117 mV at the clock edges, through which the
-  power-good's hysteresis rides. At slow_cold, with the same holds and
-  the start code at 12, the rail reached 90% of vstore 39.1 ns after the release and
-  rst_n rose 100.4 ns after it, the logic's reset held code 12 with run
-  high, sense_en and track rose on the third clock and the first strobe
-  came on the seventh, every held line stayed within 36.8 mV of its level
-  while locked, and the rail's mean drop was 12.8 mV with peaks of
-  108 mV (no failure). With the holds as they are now and the start code
-  12, tt and fast_hot gave the rail at 90% 34.2 and 31.3 ns after the
-  release, rst_n 72.6 and 56.1 ns after it, code 12 and run high from the
-  reset, the same clocks to sense_en, track and the first strobe, the
-  held lines within 10.3 and 7.6 mV while locked and 30.6 and 21.9 mV
-  over the rail's rise, and no failure.
-  At slow_cold the rail reached 90% in 39.2 ns, rst_n rose 100.0 ns after
-  the release, and the held lines stayed within 36.8 mV while locked and
-  34.4 mV over the rail's rise (no failure).
+  cell SPICE). At tt, slow_cold and fast_hot rst_n rose 72.6, 100.0 and
+  56.1 ns after the release, the reset held code 12 with run high,
+  sense_en and track rose on the third clock and the first strobe came on
+  the seventh, the held lines stayed within 10.3, 36.8 and 7.6 mV while
+  locked and 30.6, 34.4 and 21.9 mV over the rail's rise, and no run
+  failed. The rail's mean drop while clocked was 12.7 to 14.1 mV, with
+  peaks of 108 to 135 mV at the clock edges.
 
   The system bench at tt (coil 1.0, -18 dBm) then gave 2.123 uA at code
   13 with a 3.28 us calibration, and at slow_cold and fast_hot with the
