@@ -71,9 +71,9 @@ XMsn     rst_n    rstb     vss      vss     sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
 * transmission gate with a pull-up, because a pull-up on the dead logic's
 * own line would forward-bias its output's drain into the dead rail. Lines
 * held at 0 need only a pull-down on the line itself, since the dead logic
-* drives them low as well. Every hold lets go as rst_n rises. The trim lines are not held, because they drive only the
-* source and drain of the compare's trim capacitors, where a mid level
-* draws nothing.
+* drives them low as well. Every hold lets go as rst_n rises. The trim
+* lines are not held, because they drive only the source and drain of the
+* compare's trim capacitors, where a mid level draws nothing.
 Xh_code3    code3    code3_h    rst_n rstb vstore vss  zarect_logic_hold1
 Xh_code2    code2    code2_h    rst_n rstb vstore vss  zarect_logic_hold1
 Xh_run      run      run_h      rst_n rstb vstore vss  zarect_logic_hold1
@@ -105,5 +105,5 @@ Cw6   vlogic   vss  20f  $ the rail across the logic's rows
 XMn1  out  en    mid  vss     sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  $ stacked for leakage while locked
 XMn2  mid  en    in   vss     sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
 XMp   out  en_n  in   vstore  sg13_lv_pmos  w=0.3u   l=0.5u   ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ long, leaks a tenth of 0.13u while locked
-XMu   out  en    vstore vstore sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ holds run at vstore while locked
+XMu   out  en    vstore vstore sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ holds the line at vstore while locked
 .ends zarect_logic_hold1
