@@ -2001,6 +2001,20 @@ Compare latch balanced in the reset state
   decisions, trims and trip points (signoff sim at three corners,
   schematic block).
 
+Code map read before it settled
+  The code map read its delivered current 0.5 us after the freeze with
+  Gear at a 50 ps step, where the system bench reads it 1.25 us after the
+  freeze with the trapezoidal rule at 40 ps. At tt with the coil at 1.0 and
+  code 13 it gave 2.084 uA and vsense 205.54 mV, against 2.167 uA and
+  206.29 mV with the system bench's integration, step and window. That
+  window read again at 1.70 us and 2.15 us gave 2.169 uA and 2.171 uA,
+  which puts the settled value at 2.173 uA with a time constant of
+  0.86 us, so the old figure was 4.1% low. The code map now reads as the
+  system bench does, 0.8 us after the freeze (section 3, system bench
+  settled), where the same code gave 2.162 uA, 0.53% low, and a run took
+  149 s of CPU in place of 319 s (signoff sim, extracted rectifier and
+  bank, schematic sense, compare, UVLO and supply switch).
+
 3. Revision 2 records
 =====================
 
@@ -3188,12 +3202,13 @@ System bench settled
   and -18 dBm, and after the bench's own measurement runs on by two
   spacings of 0.45 us and reads two more windows in the bench's way (two
   clock periods of the current averaged over one RF cycle). The table gives
-  the bench's own figure, 1.25 us after the freeze, the settled value that
+  the bench's own figure, 0.8 us after the freeze, the settled value that
   tools/settle.tcl fits to the three windows, the bench figure's offset
   from it and the fitted time constant (signoff sim, extracted rectifier
-  and bank, schematic sense, compare and UVLO, with the logic's frozen
-  leakage equivalent). Every run froze at the code and after the trials of
-  the system bench's CI runs.
+  and bank, schematic sense, compare, UVLO and supply switch, with the
+  logic's frozen leakage equivalent, start code 12). Every run froze at the
+  code, trials and trim code of the system bench's clean-clone CI run of
+  commit 43f9eed.
 
   .. list-table::
      :header-rows: 1
@@ -3203,29 +3218,31 @@ System bench settled
        - Settled
        - Bench figure
        - Time constant
-     * - tt, code 14
-       - 1.98519, 1.98775, 1.98928 uA
-       - 1.99155 uA
-       - -0.32%
-       - 0.87 us
-     * - slow_cold, code 12
-       - 1.24394, 1.24642, 1.24786 uA
-       - 1.24985 uA
-       - -0.47%
-       - 0.83 us
-     * - fast_hot, code 16
-       - 1.45424, 1.45646, 1.45763 uA
-       - 1.45893 uA
-       - -0.32%
-       - 0.70 us
+     * - tt, code 13
+       - 2.11846, 2.12343, 2.12573 uA
+       - 2.12771 uA
+       - -0.43%
+       - 0.58 us
+     * - slow_cold, code 11
+       - 1.43493, 1.43985, 1.44209 uA
+       - 1.44396 uA
+       - -0.63%
+       - 0.57 us
+     * - fast_hot, code 15
+       - 1.45317, 1.4577, 1.45985 uA
+       - 1.46179 uA
+       - -0.59%
+       - 0.60 us
 
-  The bench's figure is therefore settled to within 0.5% at every corner
-  with the coil at nominal. The detuned coils were not run on. Each
-  settled run took 357 to 419 CPU-seconds with nine simulations on the
-  eight cores, 51 to 54 s of it the 0.9 us added, so the record is kept
-  out of CI. At 0.35 us after the freeze, as the bench read it before, the
-  figure was 1.3% to 2.0% short (section 2, system delivered current read
-  before it settled).
+  The bench's figure is therefore settled to within 0.63% at every corner
+  with the coil at nominal, and reads low. The detuned coils were not run
+  on. The bench read its figure 1.25 us after the freeze before, 0.20% to
+  0.29% short in these runs (the second window), and 0.8 us saves 0.45 us
+  of each of the 13 system runs in CI, about 7% of their CPU. At 0.35 us,
+  as the bench read it earlier still, the figure was 1.3% to 2.0% short
+  (section 2, system delivered current read before it settled). Each
+  settled run took 353 to 453 CPU-seconds with eight simulations on the
+  eight cores, so the record is kept out of CI.
 
 Settled front end for the model
   ``make front-end-levels`` runs the model bench's front end (the code
@@ -3754,6 +3771,13 @@ Startup staircase with the start code 12
   1.0, where the start code is half driven, and with the coil at 0.9 its
   0.3 V figure is a fit of +0.8 nA on windows that read -2.75 nA at the
   last, so a rising vstore can stop there too.
+
+  At tt with the coil at 0.9 the bench was also run at 0.2 V and 0.25 V
+  (signoff sim, the same blocks), where the model's charging step stalls
+  at 0.253 V. It gave +111.7 nA at 0.25 V (settled fit, correction 0.02%)
+  and a last window of +181.6 nA at 0.2 V, whose windows fit no settling
+  curve, so the transistors charge there and the model reads low at low
+  vstore.
 
 Logic supply held off
   The routed logic runs from its own rail vlogic, which a pMOS header of

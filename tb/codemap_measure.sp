@@ -3,28 +3,59 @@
 * ----------------------------------------------------------------------------
 
 .control
-* trtol=1 is what ngspice sets in the system bench, where the d_cosim
-* instance lowers it from 7; at 7 the delivered current read about 10% low.
-option method=gear reltol=1e-4 trtol=1
+* The system bench's integration and step, so that the map and the climb see
+* the same match (design notes, section 2, CI time on two cores). No XSPICE
+* device is present, so ngspice keeps its own trtol and the 40 ps limit sets
+* the step.
+option method=trap reltol=2e-4
 save i(Vload) v(vsense) v(rf)
 
-* As in the system bench, the current is averaged over 200 RF cycles that
-* end 0.5 us plus those cycles after the freeze.
+* vsense is averaged over the 200 RF cycles before the freeze. The delivered
+* current is read as in the system bench, 0.8 us after the freeze over two
+* bench clock periods, with the current first averaged over one RF cycle.
 let period = 1/frf_c
-let window = 200*period
-let t_stop = t_freeze_c + 0.5u + window
-tran 50p $&t_stop 0 50p
+let sense_window = 200*period
+let settle = 0.8u
+let t_clock = 100.3n
+let avg_window = 2*t_clock
+let t_stop = t_freeze_c + settle + avg_window + 1n
+tran 25p $&t_stop 0 40p
 
-let sense_from = t_freeze_c - window
-let load_from = t_stop - window
-let iload = -1
+let sense_from = t_freeze_c - sense_window
 let vsense_level = -1
 let rf_peak = -1
 meas tran vsense_level avg v(vsense) from=$&sense_from to=$&t_freeze_c
 meas tran rf_peak max v(rf) from=$&sense_from to=$&t_freeze_c
-meas tran iload avg i(Vload) from=$&load_from to=$&t_stop
 let t_end = time[length(time) - 1]
-if (t_end gt t_stop - 1n) & (vsense_level gt 0) & (rf_peak gt 0) & (iload gt -0.5)
+
+* window ends interpolated between the time points around them, as in the
+* system bench; an end that cannot be placed keeps the preset 1
+let qload = integ(i(Vload))
+let pload = integ(qload)
+let t_avg_start = t_end - avg_window
+let at_times = vector(4)
+let at_times[0] = t_avg_start - period
+let at_times[1] = t_avg_start
+let at_times[2] = t_end - period
+let at_times[3] = t_end
+let at_p = vector(4)*0 + 1
+let k = 0
+while k lt 4
+  let x = at_times[k]
+  let n = mean(time lt x)*length(time)
+  let n = n - (n gt length(time) - 1)
+  let n0 = n - 1
+  let t1 = time[n0]
+  let t2 = time[n]
+  let p1 = pload[n0]
+  let p2 = pload[n]
+  let at_p[k] = p1 + (p2 - p1)*(x - t1)/(t2 - t1)
+  let k = k + 1
+end
+let iload = ((at_p[3] - at_p[2]) - (at_p[1] - at_p[0]))/(period*avg_window)
+let placed = (abs(at_p[0]) lt 0.5) & (abs(at_p[1]) lt 0.5) & (abs(at_p[2]) lt 0.5) & (abs(at_p[3]) lt 0.5)
+
+if (t_end gt t_stop - 1n) & (vsense_level gt 0) & (rf_peak gt 0) & placed
   let iout_ua = iload*1e6
   let vsense_mv = vsense_level*1e3
   echo "iout_ua = $&iout_ua"

@@ -13,14 +13,14 @@
 * failed for a mismatch draw at tt, so every corner runs at 2e-4, which
 * takes about 1% more iterations.
 option method=trap reltol=2e-4 xtrtol=7
-* The delivered current settles after the freeze with a time constant of
-* 0.3 to 0.6 us, so it is read 1.25 us after the freeze, where the settled
-* record put it within 0.51% of its settled value at every corner (design
+* The delivered current settles after the freeze with a time constant near
+* 0.8 us, and it is read 0.8 us after the freeze, where the settled record
+* puts it within 0.63% of its settled value at every corner (design
 * notes, section 3, system bench settled). The window is two periods of the
 * bench clock, 100.3 ns as in the decks, with the current first averaged
 * over one RF cycle, so that neither the carrier nor the clock's
 * feedthrough into vstore leaves a remainder.
-let settle = 1.25u
+let settle = 0.8u
 let t_clock = 100.3n
 let avg_window = 2*t_clock
 let trf = 1/frf_c
@@ -28,7 +28,7 @@ save i(Vload) v(vstore) v(rf) v(xdut.uvlo_ok) v(xdut.run) v(xdut.strobe) v(xdut.
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.vsense)
 + v(xdut.track) v(xdut.xcore.xcompare.held)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-* The run stops 1.25 us plus the window after the freeze, or at tstop when
+* The run stops 0.8 us plus the window after the freeze, or at tstop when
 * no freeze comes. Breakpoints are set in turn, because run is low for the
 * first nanoseconds while the bridges start. One stop for both conditions
 * ended every corner on "timestep too small" at a dac_bridge output at

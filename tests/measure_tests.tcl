@@ -142,6 +142,9 @@ set expected {
     codemap_measure_fixed {
         iout_ua 1.2 0.2  vsense_mv 310 0.2  rf_peak_v 0.5 0.5  code 13 0.2
     }
+    codemap_measure_ripple {
+        iout_ua 1.58006 0.2  vsense_mv 310 0.2  code 13 0.2
+    }
     codemap_measure_nosense {}
     rectifier_match_peak {
         iout_ua 1.9133 0.5  c_tune_ff 39.16 3

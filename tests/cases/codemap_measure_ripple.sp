@@ -1,0 +1,32 @@
+code map measurement case, the known levels with clock and carrier ripple on the load
+
+* ----------------------------------------------------------------------------
+* codemap_measure_ripple.sp    known levels with ripple at the clock and carrier
+* ----------------------------------------------------------------------------
+
+.param frf=915e6 code=13 vdd=1.0 t_freeze=0.8u
+.csparam frf_c={frf}
+.csparam code_c={code}
+.csparam t_freeze_c={t_freeze}
+
+* ---------------------------------------------------------------- stand-in front end
+* Before the freeze 0.4 uA into the 1.0 V load, vsense at 310 mV and rf
+* swinging 0.5 V; after it 1.2 uA, vsense at 50 mV and rf at 0.3 V. Reading
+* either window from the wrong side of the freeze gives other figures. On top
+* of that the load takes 2 uA pulses 19.06 ns wide (half height) every
+* 100.3 ns, a mean of 0.38006 uA, and 5 uA of carrier, so the delivered
+* current is 1.58006 uA only where the window spans whole clock periods and
+* whole RF cycles.
+Iout    0        vstore   pwl(0 0.4u {t_freeze} 0.4u {t_freeze + 1n} 1.2u)
+Iclk    0        vstore   pulse(0 2u 0 1n 1n 18.06n 100.3n)
+Icarrier 0       vstore   sin(0 5u 915meg)
+Vsense  vsense   0        pwl(0 0.31 {t_freeze} 0.31 {t_freeze + 1n} 0.05)
+Vamp    amp      0        pwl(0 0.5 {t_freeze} 0.5 {t_freeze + 1n} 0.3)
+Brf     rf       0        v = v(amp)*sin(2*3.14159265*{frf}*time)
+Rrf     rf       0        1k
+Vload   load     0        {vdd}
+Rload   load     vstore   10
+
+.include ../../tb/codemap_measure.sp
+
+.end
