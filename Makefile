@@ -6,8 +6,8 @@ BUILD    := build
 RTL      := rtl/zarect_search.sv rtl/zarect_search_cosim.sv
 IVERILOG := iverilog -g2012
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS  := $(BUILD)/layout/zarect_rectifier.gds $(BUILD)/layout/zarect_bank.gds
-MERGED   := $(BUILD)/merged/zarect_rectifier.spice $(BUILD)/merged/zarect_bank.spice
+LAYOUTS  := $(BUILD)/layout/zarect_rectifier.gds $(BUILD)/layout/zarect_bank.gds $(BUILD)/layout/zarect_sense.gds
+MERGED   := $(BUILD)/merged/zarect_rectifier.spice $(BUILD)/merged/zarect_bank.spice $(BUILD)/merged/zarect_sense.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(CURDIR)/$(BUILD)/flow
@@ -121,12 +121,17 @@ layout: $(LAYOUTS)
 
 merged: $(MERGED)
 
-$(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
+# Magic leaves the rppd resistors' EXTBlock out of the GDS, so it is added
+# after Magic has written the file; a layout with no resistor is left as
+# written.
+$(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl tools/resistor_blocks.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > $(BUILD)/layout/$*.log 2>&1 || \
 	  { cat $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; cat $(BUILD)/layout/$*.log; exit 1; }
+	klayout -zz -rd gds=$@ -r tools/resistor_blocks.py >> $(BUILD)/layout/$*.log 2>&1 || \
+	  { cat $(BUILD)/layout/$*.log; rm -f $@; exit 1; }
 
 # Magic writes each finger as a device of its own, which doubles the compact
 # models that every system run evaluates, so the whole-circuit benches take

@@ -36,12 +36,4 @@ XCmid    mid     vss     cap_cmim      w=9.6u l=9.6u                            
 XRfilt2  mid     vsense  vss     rppd    w=0.5u l=35u                                             $ 18 kohm
 XCfilt   vsense  vss     cap_cmim      w=8.1u l=8.1u                                              $ 100 fF, 2 ns section
 
-* ---------------------------------------------------------------- wire loads
-* Estimated from the floorplan; removed once the block is drawn.
-Cwire_rf      rf      vss  2f
-Cwire_pump    pump    vss  2f
-Cwire_hold    hold    vss  2f
-Cwire_mid     mid     vss  1f
-Cwire_vsense  vsense  vss  3f
-
 .ends zarect_sense

@@ -173,6 +173,13 @@ set expected {
         tau_ns 50 0.5  vsense_mv 250 0.2  settle_error_mv 0.2 1  ripple_mv 0.2 1
     }
     sense_step_missing {}
+    sense_settle_known {
+        vsense_mv 250 0.2  step_mv 50 0.5  settle_error_mv 0.2 1
+    }
+    sense_settle_under {
+        vsense_mv 200 0.2  step_mv 40 0.5  settle_error_mv 0.3 1
+    }
+    sense_settle_missing {}
     compare_measure_known {
         step_up_mv 1.2 0.5  step_down_mv -1.4 0.5  track_error_mv 0.2 1
         up_better 1 0  down_better 0 0  tie_better 0 0  tracked_tie_better 0 0
@@ -215,6 +222,7 @@ set absent {
     sense_measure_missing    {vsense_mv vsense_drift_mv}
     sense_step_noprobe       {c_compare_ff dc_return_mv}
     sense_step_missing       {tau_ns c_compare_ff dc_return_mv c_on_ff c_off_ff load_change_lsb rf_power_uw}
+    sense_settle_missing     {vsense_mv step_mv settle_error_mv}
     compare_measure_nostrobe {up_better down_better tie_better tracked_tie_better t_decide_ns trip_mv error_mv trim_code}
 }
 
