@@ -857,7 +857,7 @@ proc figures::layout_figures {output} {
     variable root
     variable scratch
     set technology [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    foreach cell {zarect_rectifier zarect_bank} {
+    foreach cell {zarect_rectifier zarect_bank zarect_sense} {
         set gds [file join $root build layout $cell.gds]
         if {![file exists $gds]} {
             error "$gds is missing; make layout draws it"
