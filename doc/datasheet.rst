@@ -167,9 +167,10 @@ passives).
 
 Each figure names the run that made it and whether it comes from the
 model, the schematic (kit devices with junction areas and estimated wire
-loads) or an extracted layout. The rectifier and the bank are drawn, so
-every bench that carries them simulates their extraction, while the sense
-detector, the compare block and the UVLO are still schematic. The
+loads) or an extracted layout. The rectifier, the bank and the sense
+detector are drawn, so every bench that carries them simulates their
+extraction, while the compare block, the UVLO and the supply switch are
+still schematic. The
 whole-circuit benches take the extraction with the fingers that Magic
 splits merged back into copies of one finger. The search logic's routed
 netlist runs on the kit's cell SPICE in the idle and logic benches, and the
@@ -842,10 +843,10 @@ falls at 0.805 V, 97.8 mV of hysteresis (tt, schematic, no mismatch).
 4.5 Layouts
 -----------
 
-The drawn rectifier and bank are shown below from the GDS that make layout
-writes, with devices, wiring and MIM plates visible and implants hidden.
-Both blocks are simulated from their extraction in the benches that carry
-them.
+The drawn rectifier, bank and sense detector are shown below from the GDS
+that make layout writes, with devices, wiring and MIM plates visible and
+implants hidden. Every block on rf is simulated from its extraction in the
+benches that carry it.
 
 .. figure:: figures/zarect_rectifier_layout.png
    :alt: rectifier layout
@@ -860,6 +861,15 @@ them.
    zarect_bank, drawn layout. The array of MIM units inside a ring of
    dummy units, with the switches below it.
 
+.. figure:: figures/zarect_sense_layout.png
+   :alt: sense detector layout
+
+   zarect_sense, drawn layout, 51.4 um by 47.2 um. The pump capacitor
+   stands with the two diodes and the enable buffer above a channel that
+   carries hold, mid and vsense, and the hold capacitor, the bleed, the two
+   filter resistors and the two filter capacitors stand below it in one
+   row. The resistors are straight rppd segments in series.
+
 5. Limitations
 ==============
 
@@ -873,9 +883,10 @@ capacitance of 60 fF on rf in every bench that carries the coil (about
 the bond and a coil placed at the pad). The pad is not drawn, and a larger
 capacitance moves the tuned code down and takes from the bank's margin.
 
-The sense detector, the compare block and the UVLO are still schematic,
-with estimated wire loads, in all benches. The rectifier and the bank are
-simulated from their extraction, which holds capacitance only. The search
+The compare block, the UVLO and the supply switch are still schematic,
+with estimated wire loads, in all benches. The rectifier, the bank and the
+sense detector are simulated from their extraction, which holds
+capacitance only. The search
 logic runs as RTL through d_cosim, and no bench carries its supply current.
 
 The rows and parts below are not met or not built yet, as signoff/pending

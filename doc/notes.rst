@@ -2015,6 +2015,47 @@ Code map read before it settled
   149 s of CPU in place of 319 s (signoff sim, extracted rectifier and
   bank, schematic sense, compare, UVLO and supply switch).
 
+Snaked rppd not extracted from GDS
+  The kit generator's snaked rppd came back from Magic's GDS input as
+  shorted 0.25 um slivers with both ends on one net, so LVS and the
+  extraction saw a wrong device. The sense detector's resistors are now
+  straight segments of at most 20 um in series, which LVS merges. Each
+  joint adds two 70 ohm heads, so the bleed reads 41.19 kohm against
+  40.77 kohm for one 80 um bar at tt (+1.0%), and the fall time constant
+  went from 48.08 ns to 48.51 ns (sense_step, signoff sim, extracted
+  detector).
+
+rppd without EXTBlock
+  Magic writes rppd with no EXTBlock (111/0). The kit's deck then flags
+  Rppd.d, and Magic's own GDS input finds no resistor. tools/resistor_blocks.py,
+  run by the Makefile after Magic, adds the block over each resistor's
+  body (PolyRes) and heads grown by 0.18 um, in the resistor's own cell,
+  because Magic reads a GDS cell by cell. A block grown from GatPoly
+  covered the heads alone, and Magic extracted the 0.43 um head pieces as
+  shorted resistors.
+
+Ripple from the sense detector's first floorplan
+  The first floorplan put the pump over the filter end of the row. The
+  extraction coupled 0.25 fF from pump and 0.13 fF from rf onto vsense,
+  which sits on about 100 fF at 915 MHz, and sense_step read 2.73 mV of
+  ripple at tt against 0.3 mV. The pump now stands over the hold end,
+  18 um from the vsense bus, and the ripple is 0.111 mV at tt (signoff
+  sim, extracted detector).
+
+Plate capacitance of the drawn sense detector
+  The schematic carried 2 fF on rf and 2 fF on pump as wire loads. The
+  drawn detector puts 4.84 fF from rf to vss, 4.74 fF of it the pump's
+  metal5 plate, and 4.89 fF from pump to vss, which reaches rf almost
+  whole through the 0.49 pF pump, so swapping the plates moves the
+  capacitance and removes none. The bank bench's code 0 node rose from
+  202.79 fF to 208.77 fF at tt (+5.98 fF, 2.2 LSB), and the tuned node's
+  margin above code 0 fell to 10.14 LSB at slow_cold against the 12 of
+  bank_low_margin, with every frozen code two lower (signoff sim, extracted
+  rectifier, bank and detector). The coil came down from 125 nH to
+  122 nH, which puts the node back where the schematic detector had it
+  (low margin 14.21, 12.08 and 16.93 LSB at tt, slow_cold and fast_hot,
+  range 6.04, 4.74 and 2.84 LSB, bank bench, signoff sim).
+
 3. Revision 2 records
 =====================
 
