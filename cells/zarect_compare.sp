@@ -6,44 +6,55 @@
 +                      trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 uvlo_ok vstore vss
 
 * ---------------------------------------------------------------- track buffers
-* The hold switch is driven through the same gates and loads as the live
-* switch, so that the two switch pedestals match.
+* Both kicks take their supply from the tail, so that a track gate rises
+* only as the latch reset recharges the tail. A switch that closes while the
+* pair's gates are still pulled below vsense takes charge that the sense
+* network returns too slowly for the held side.
 XT0   track_b      track        vstore vss  zarect_compare_inv
-XT1   hold_on_n    track_b  vss    vstore vss  zarect_compare_nor
-XT2   hold_on_p    hold_on_n    vstore vss  zarect_compare_inv
-XT3   track_spare  track_b      vstore vss  zarect_compare_inv  $ load equal to the clock chain on strobe_1
+XT1   hold_kick    clock  track_b  tail vss  zarect_compare_nor
 
 * ---------------------------------------------------------------- strobe buffers
 * The live switch opens before the latch is clocked and closes only after the
-* latch is reset, so that no decision charge reaches vsense.
+* latch is reset, so that no decision charge reaches vsense. Its kick stays
+* low while uvlo_ok is low, and the live gate is lifted from vsense when
+* uvlo_ok rises.
+* park sets both track gates to vsense at each strobe, after the live switch
+* has opened and before the latch clock rises. The slow first clock stage
+* and its capacitor hold the clock back for that time.
 XS0   strobe_b     strobe       vstore vss  zarect_compare_inv
 XS1   strobe_1     strobe_b     vstore vss  zarect_compare_inv
-XS2   live_on_n    strobe_1  clock  vstore vss  zarect_compare_nor
-XS3   live_on_p    live_on_n    vstore vss  zarect_compare_inv
-XS4   clock_1      strobe_1     vstore vss  zarect_compare_inv  $ clock rises two gates after the live switch opens
+XS2   live_kick    strobe_1  clock  lock  tail vss  zarect_compare_nor3
+XS3   park         strobe_b  live_kick  clock_2  vstore vss  zarect_compare_nor3
+XS4   clock_1      strobe_1     vstore vss  zarect_compare_slow
 XS5   clock_2      clock_1      vstore vss  zarect_compare_inv
 XS6   clock_b      clock_2      vstore vss  zarect_compare_inv
 XS7   clock        clock_b      vstore vss  zarect_compare_drive
 XS8   boost        clock_b      vstore vss  zarect_compare_drive
+XCS   clock_1      vss          cap_cmim  w=3u    l=3u     $ 14 fF, 0.4 ns of park at fast_hot, 1.3 ns at slow_cold
 
 * ---------------------------------------------------------------- hold switch
-* Half-size dummies on the vsense side keep the switch charge off vsense, so
-* that vsense has recovered when track falls. An nMOS dummy on the hold side
-* would leak through its gate oxide, so only the pMOS has one there.
-XMH1  vsense  hold_on_n  held    vss     sg13_lv_nmos  w=1u     l=0.5u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u  $ on below 0.45 V at 0.78 V
-XMH2  vsense  hold_on_p  held    vstore  sg13_lv_pmos  w=1.2u   l=0.3u  ng=1  ad=0.408p as=0.408p pd=3.08u  ps=3.08u  $ on above 0.4 V, short for low charge
-XMH3  held    hold_on_n  held    vstore  sg13_lv_pmos  w=0.6u   l=0.3u  ng=1  ad=0.204p as=0.204p pd=1.88u  ps=1.88u  $ half-size dummy
-XMH4  vsense  hold_on_p  vsense  vss     sg13_lv_nmos  w=0.5u   l=0.5u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u  $ half-size dummy
-XMH5  vsense  hold_on_n  vsense  vstore  sg13_lv_pmos  w=0.6u   l=0.3u  ng=1  ad=0.204p as=0.204p pd=1.88u  ps=1.88u  $ half-size dummy
+* A single nMOS whose gate rests at vsense and is lifted by about three
+* quarters of vstore while track is high, so that it conducts alike from
+* 20 mV to 0.6 V. The gate also sits on the tail, so that it falls with the
+* pair's gates while the latch decides and the switch stays off when they
+* are pulled below vsense. The start switch holds the gate at vsense while
+* uvlo_ok is low, and park resets it at each strobe.
+XMH1  vsense     hold_gate  held     vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ 45 kohm at slow_cold and 0.6 V, shortest for least leakage
+XMH2  hold_gate  park       vsense   vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u  $ resets the gate within the park time at fast_hot
+XMH3  hold_gate  lock       vsense   vss  sg13_lv_nmos  w=0.15u  l=1u     ng=1  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u  $ long for a low threshold, sets the gate within 4 mV at slow_cold
+XMH4  vsense     track_b    vsense   vss  sg13_lv_nmos  w=0.15u  l=0.6u   ng=1  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u  $ dummy, long so that it takes back channel charge at fast corners
+XCKH  hold_gate  hold_kick  cap_cmim  w=4u    l=4u     $ 24 fF, lift of 0.75 vstore, gate at most 1.58 V at fast_hot
+XCTH  hold_gate  tail       cap_cmim  w=1.9u  l=1.9u   $ 5 fF, falls with the tail as far as the pair's gates
 
 * ---------------------------------------------------------------- live switch
 * The live level is sampled at the strobe edge onto a copy of the hold side,
 * so that both latch inputs see the same capacitance, switch and kickback.
-XML1  vsense  live_on_n  live    vss     sg13_lv_nmos  w=1u     l=0.5u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XML2  vsense  live_on_p  live    vstore  sg13_lv_pmos  w=1.2u   l=0.3u  ng=1  ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-XML3  live    live_on_n  live    vstore  sg13_lv_pmos  w=0.6u   l=0.3u  ng=1  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
-XML4  vsense  live_on_p  vsense  vss     sg13_lv_nmos  w=0.5u   l=0.5u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XML5  vsense  live_on_n  vsense  vstore  sg13_lv_pmos  w=0.6u   l=0.3u  ng=1  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
+XML1  vsense     live_gate  live     vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XML2  live_gate  park       vsense   vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XML3  live_gate  lock       vsense   vss  sg13_lv_nmos  w=0.15u  l=1u     ng=1  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XML4  vsense     strobe_1   vsense   vss  sg13_lv_nmos  w=0.15u  l=0.6u   ng=1  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XCKL  live_gate  live_kick  cap_cmim  w=4u    l=4u
+XCTL  live_gate  tail       cap_cmim  w=1.9u  l=1.9u
 
 * ---------------------------------------------------------------- hold capacitors
 * The larger part of each capacitor sits on boost, which rises with the
@@ -117,12 +128,13 @@ Cw7   live      vss  2f
 Cw8   clock     vss  4f
 Cw9   boost     vss  6f
 Cw10  vsense    vss  3f
-Cw11  hold_on_n vss  1f
-Cw12  hold_on_p vss  1f
-Cw13  live_on_n vss  1f
-Cw14  live_on_p vss  1f
+Cw11  hold_gate vss  0.5f
+Cw12  hold_kick vss  1f
+Cw13  live_gate vss  0.5f
+Cw14  live_kick vss  1f
 Cw15  p         vss  2f  $ trim gates beside the pair
 Cw16  q         vss  2f
+Cw17  park      vss  1f
 
 .ends zarect_compare
 
@@ -131,6 +143,11 @@ Cw16  q         vss  2f
 XN    y    a  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 XP    y    a  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 .ends zarect_compare_inv
+
+.subckt zarect_compare_slow y a vdd vss
+XN    y    a  vss  vss  sg13_lv_nmos  w=0.3u  l=1u    ng=1  ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ long and narrow for a slow edge
+XP    y    a  vdd  vdd  sg13_lv_pmos  w=0.6u  l=1u    ng=1  ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ twice the nMOS for equal edges
+.ends zarect_compare_slow
 
 .subckt zarect_compare_drive y a vdd vss
 XN    y    a  vss  vss  sg13_lv_nmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u

@@ -117,6 +117,15 @@ XMnext_n  better_next  better  0       0       sg13_lv_nmos  w=0.74u  l=0.13u  n
 XMnext_p  better_next  better  vstore  vstore  sg13_lv_pmos  w=1.12u  l=0.13u  ng=1  ad=0.381p  as=0.381p  pd=2.92u  ps=2.92u
 Cwire     better  0  5f
 
+* ---------------------------------------------------------------- noise bias
+* The boosted track gates have no DC level, so the noise pass holds them at
+* their tracking levels through these resistors. At 1e15 ohm in every other
+* pass they carry about a femtoampere, a thousandth of the shunt's.
+Vgate_hold  gate_hold  0  0
+Rgate_hold  gate_hold  xdut.hold_gate  1e15
+Vgate_live  gate_live  0  0
+Rgate_live  gate_live  xdut.live_gate  1e15
+
 * ---------------------------------------------------------------- measurement
 .include tb/compare_measure.sp
 

@@ -14,7 +14,7 @@
 * the accuracy.
 
 .control
-save v(better) v(strobe) v(vsense) v(xdut.held) v(xdut.live)
+save v(better) v(strobe) v(vsense) v(xdut.held) v(xdut.live) v(xdut.hold_gate) v(xdut.live_gate)
 
 let unset = -1e3
 let half = 0.5*vctl_c
@@ -158,6 +158,15 @@ let d_start = h_start - l_start
 let d_track = h_track - l_track
 let tracked = (h_start gt 0) & (l_start gt 0) & (h_track gt 0) & (l_track gt 0)
 
+* Gate levels while tracking, for the noise pass: the hold gate at the end
+* of trial 5's track and the live gate before the last strobe.
+let gate_h = unset
+let gate_l = unset
+meas tran gate_h find v(xdut.hold_gate) at=2995n
+meas tran gate_l find v(xdut.live_gate) at=3195n
+set gate_h = "$&gate_h"
+set gate_l = "$&gate_l"
+
 if complete & (v_ref gt 0) & (v_up gt 0) & (v_down gt 0) & tracked
   let step_up_mv = (v_up - v_ref)*1e3
   let step_down_mv = (v_down - v_up)*1e3
@@ -259,13 +268,23 @@ end
 * ---------------------------------------------------------------- noise
 * An estimate, since ngspice has no periodic noise analysis: the integrated
 * noise on the held side with both switches closed, as each side samples it,
-* from .noise at the operating point with track high and strobe low. The two
-* sides sample at different instants, so their difference carries it twice.
-* The input pair's noise while the latch decides is not in this estimate.
-alter @vtrack[pwl] = [ 0 $&vctl_c 1n $&vctl_c ]
-noise v(xdut.held) Vlevel dec 10 1k 100g
-
-let held_noise = onoise_total
+* from .noise at the operating point with track high, strobe low and
+* uvlo_ok high. The two sides sample at different instants, so their
+* difference carries it twice. The input pair's noise while the latch
+* decides is not in this estimate.
+* An operating point cannot boost a gate, so the pass holds both track gates
+* at the levels read in pass 1. Without those levels no noise is printed.
+let held_noise = 0
+if ($gate_h gt 0) & ($gate_l gt 0)
+  alter vgate_hold = $gate_h
+  alter vgate_live = $gate_l
+  alter rgate_hold = 1
+  alter rgate_live = 1
+  alter @vtrack[pwl] = [ 0 $&vctl_c 1n $&vctl_c ]
+  alter @vuvlo[pwl] = [ 0 $&vctl_c 1n $&vctl_c ]
+  noise v(xdut.held) Vlevel dec 10 1k 100g
+  let held_noise = onoise_total
+end
 if held_noise gt 0
   let noise_mv = sqrt(2)*held_noise*1e3
   echo "noise_mv = $&noise_mv"
