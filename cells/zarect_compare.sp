@@ -11,7 +11,7 @@
 * pair's gates are still pulled below vsense takes charge that the sense
 * network returns too slowly for the held side.
 XT0   track_b      track        vstore vss  zarect_compare_inv
-XT1   hold_kick    clock  track_b  tail vss  zarect_compare_nor
+XT1   hold_kick    clock  track_b  tail vstore vss  zarect_compare_kick
 
 * ---------------------------------------------------------------- strobe buffers
 * The live switch opens before the latch is clocked and closes only after the
@@ -20,11 +20,14 @@ XT1   hold_kick    clock  track_b  tail vss  zarect_compare_nor
 * uvlo_ok rises.
 * park sets both track gates to vsense at each strobe, after the live switch
 * has opened and before the latch clock rises. The slow first clock stage
-* and its capacitor hold the clock back for that time.
+* and its capacitor hold the clock back for that time. The park gate's
+* inputs are kept in this order: in the other orders one to three of thirty
+* mismatch runs stopped on "timestep too small" at a strobe edge, and in
+* this one none of ninety (three seeds).
 XS0   strobe_b     strobe       vstore vss  zarect_compare_inv
 XS1   strobe_1     strobe_b     vstore vss  zarect_compare_inv
-XS2   live_kick    strobe_1  clock  lock  tail vss  zarect_compare_nor3
-XS3   park         strobe_b  live_kick  clock_2  vstore vss  zarect_compare_nor3
+XS2   live_kick    strobe_1  clock  lock  tail vstore vss  zarect_compare_kick3
+XS3   park         live_kick  clock_2  strobe_b  vstore vss  zarect_compare_nor3
 XS4   clock_1      strobe_1     vstore vss  zarect_compare_slow
 XS5   clock_2      clock_1      vstore vss  zarect_compare_inv
 XS6   clock_b      clock_2      vstore vss  zarect_compare_inv
@@ -153,6 +156,25 @@ XP    y    a  vdd  vdd  sg13_lv_pmos  w=0.6u  l=1u    ng=1  ad=0.204p as=0.204p 
 XN    y    a  vss  vss  sg13_lv_nmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XP    y    a  vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 .ends zarect_compare_drive
+
+* The kick gates draw their pull-up current from the tail, and their wells
+* sit on vstore, so that no node inside them is forward biased to the well
+* while the tail is low.
+.subckt zarect_compare_kick y a b supply vdd vss
+XN1   y    a  vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XN2   y    b  vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XP1   mid  a  supply  vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XP2   y    b  mid     vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+.ends zarect_compare_kick
+
+.subckt zarect_compare_kick3 y a b c supply vdd vss
+XN1   y     a  vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XN2   y     b  vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XN3   y     c  vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XP3   mid2  c  supply  vdd  sg13_lv_pmos  w=4u    l=0.13u ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u  $ static input at the supply end, as in the three-input gate
+XP1   mid1  a  mid2    vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XP2   y     b  mid1    vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+.ends zarect_compare_kick3
 
 .subckt zarect_compare_nor y a b vdd vss
 XN1   y    a  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
