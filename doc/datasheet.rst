@@ -924,12 +924,6 @@ lists them. Each is printed by CI and none is waived.
        0.9) to 77 mV above the falling threshold (signoff sim of the model
        bench on the 125 nH node, model), but it leaves the compare block's
        draw out.
-   * - Compare tracking, slow_cold
-     - After one clock of tracking a 3 mV step the held level is 1.52 mV
-       off at 0.78 V with vsense at 0.4 V and 0.37 mV at 0.6 V (clean-clone
-       CI run of commit d6752f1) against 0.3 mV, because both halves of the
-       track switch are in deep subthreshold there (R26). Three attempts are
-       recorded in the design notes (section 2, track switch at 0.78 V).
    * - Sense load change, fast_hot
      - 0.387 LSB at 0.5 V and 0.482 LSB at 0.6 V of the drawn bank's
        2.76 fF LSB at tt (clean-clone CI run of commit d6752f1) against 0.3 LSB. Most of it is the
@@ -939,12 +933,6 @@ lists them. Each is printed by CI and none is waived.
        code map, vsense is 199.1 mV (clean-clone CI run of commit d6752f1) against the compare
        block's 200 mV. The compare bench decides steps from 20 mV of
        vsense, so the climb is not stopped by it.
-   * - Bank range row of the drawn bank
-     - Met at every corner with the 125 nH coil (3.1 LSB at fast_hot to
-       6.3 LSB at tt, clean-clone CI run of commit d6752f1, extracted bank and rectifier), but the
-       bank bench carries the sense
-       detector on rf, which is not drawn yet, and the row cannot pass
-       until it is.
    * - Code map
      - Not run whole. At trtol 1 it ran coil 1.0 at every corner on the
        113 nH core (section 3.3), and on the 125 nH node only the frozen

@@ -421,17 +421,26 @@ figure from the runs named. Those whose test does not exist yet stand in
        its bench carries the sense detector, which is not drawn.
      - The sense detector is drawn, so that every block on rf is
        extracted.
-     - signoff run on the bank's and the sense detector's configurations.
-       Not built yet: ``zarect_bank:spec:bank_range`` in
-       ``signoff/pending``.
+     - signoff run on the bank's and the sense detector's configurations,
+       with DRC and LVS of the drawn detector. Met: both configurations
+       pass, bank_range is met on a bench whose blocks on rf are all drawn,
+       and the detector's own settling row is met at every corner. The
+       drawn detector's plates put 6 fF more on rf than its estimated
+       wiring, which took the node's margin above code 0 to 10.14 LSB at
+       slow_cold, so the coil came down from 125 nH to 122 nH (design
+       notes, section 2, plate capacitance of the drawn sense detector).
    * - R32
      - medium
      - At 0.78 V the track switch leaves the held level 1.53 mV off after
        one clock (0.3 mV allowed).
      - A track switch whose gate is boosted above vstore while it tracks.
-     - compare_track at every corner and level. Not built yet: 1.52 mV in
-       the clean-clone CI run of commit de0a9a7,
-       ``zarect:spec:compare_track`` in ``signoff/pending``.
+     - compare_track at every corner and level, with the tie rows and the
+       30-sample error. Met: one nMOS a side whose gate is lifted by about
+       three quarters of vstore while it tracks reads -0.032 to +0.165 mV
+       at the nine points (1.52 mV before at slow_cold and 0.4 V), every
+       tie row holds, and the 30-sample error is 1.124 mV (signoff sim,
+       schematic block; design notes, section 2, track switch at
+       0.78 V).
    * - R33
      - medium
      - The logic's own current is missing from idle and delivered, and

@@ -406,7 +406,72 @@ Track switch at 0.78 V
      this is a five-clock trial, 25% more search time on every system run,
      which the CI time limit does not hold now (README, section 4).
 
-  The row stays unmet at slow_cold with its present figures (signoff/pending).
+  The fourth attempt is in the block. Each side's transmission gate and its
+  three dummies became one nMOS of 1 um by 0.13 um, about 45 kohm at
+  slow_cold and 0.6 V, whose gate rests at vsense and is lifted by about
+  three quarters of vstore through a 24 fF kick capacitor while the side
+  tracks, so the switch conducts alike from 20 mV to 0.6 V. compare_track
+  then read -0.032 to +0.046 mV at tt and slow_cold and at most 0.165 mV
+  (fast_hot, 0.2 V), every other compare row was met, the 30-sample error
+  at tt and 0.4 V was 1.124 mV, and the block kept its 84 devices (signoff
+  sim at the nine points and the 30 samples, schematic block). Four details
+  keep the resting gate at vsense and the held level still:
+
+  - A 5 fF capacitor from each gate to the StrongARM tail pulls the gate
+    down with the tail while the latch decides. Without it the pair's gates
+    fell 0.1 V to 0.19 V below vsense, the switch turned on, and the held
+    level moved by 4 mV in one decision at fast_hot.
+  - The kick gates take their pull-up current from the tail, so a switch
+    closes only as the latch reset recharges the tail. Kicked from vstore,
+    the switches closed while the pair's gates were still low, vsense
+    dipped by 57 mV, and the tracking error was 0.9 mV at slow_cold and
+    0.6 V.
+  - A start switch of 0.15 um by 1 um on lock holds each gate at vsense
+    while uvlo_ok is low, and the live kick stays low until uvlo_ok rises.
+    At minimum length the operating point left the gate 80 mV below vsense
+    at slow_cold, and the first track's pedestal differed from the later
+    ones by 1 mV.
+  - park resets both gates to vsense at each strobe, between the live
+    switch opening and the latch clock. In the system bench vsense falls
+    from 0.51 V at the release to 0.21 V once sense_en rises, and without
+    the reset the hold gate would rest 0.3 V above vsense with the switch
+    on. A slow first clock stage with 14 fF gives park 0.4 ns (fast_hot)
+    to 1.3 ns (slow_cold), and the decision time at slow_cold grew from
+    7.8 ns to 9.6 ns.
+
+  Dummies of 0.15 um by 0.6 um on vsense take back the switches' channel
+  charge at fast corners. Minimum-length half-size dummies left the error
+  0.08 mV negative at slow_cold, where the trimmed trip point lies 0.06 mV
+  above a tie, and the tracked tie read better at 0.2 V. The park gate's
+  inputs stay in the order drawn: in the other orders one to three of
+  thirty mismatch runs stopped on "timestep too small" 0.6 ns into a strobe
+  edge, and in this order none of ninety did (seeds 1, 2 and 3). No cause
+  was found. The largest gate-to-terminal voltage in the block at fast_hot,
+  1.3 V and vsense 0.6 V is 1.58 V (the live park switch), under 1.65 V.
+
+  Attempts on the way to this circuit:
+
+  1. A capacitor charged to vstore with its bottom plate switched from vss
+     to vsense. Each switch took 2.6 fC from vsense as it closed (tt,
+     0.4 V), the tracking errors were -0.7 to -1.5 mV, and ties read
+     better.
+  2. A park gate boosted through its own capacitor and precharged to
+     vsense. The precharge closed before the park gate had recovered with
+     the tail and passed 0.8 fC to vsense (0.34 mV at fast_hot and 0.2 V).
+  3. A kick capacitor of 4.4 um by 4.4 um, which put the live gate at
+     1.63 V at fast_hot and 0.6 V. 4 um by 4 um gives 1.58 V.
+  4. The compare bench's noise pass read 0.16 mV in place of 0.27 mV at
+     tt, because at the operating point the open gates sit at vsense. For
+     that pass only the bench now holds both gates at their tracking levels
+     from the first pass, through bench resistors of 1 ohm that are
+     1e15 ohm in every other pass.
+  5. The sense and sense_step benches started with uvlo_ok and track high
+     and never strobed, so the gates were never lifted and the compare
+     loaded vsense with 6.5 fF in place of 365 fF (tt). They now start the
+     block as at power-up, uvlo_ok rising at 20 ns, track at 25 ns and one
+     strobe from 100 ns to 120 ns, which moved the fall time constant at
+     slow_cold from 55.1 ns to 56.3 ns and the DC return from -0.075 mV to
+     -0.139 mV.
 
 Code map read low at the default time-step tolerance
   The code map bench holds the code with sources and has no d_cosim

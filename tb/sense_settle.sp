@@ -29,24 +29,24 @@ Xsense   rf       en       vsense   vstore   0   zarect_sense
 
 * ---------------------------------------------------------------- compare block's load
 * The compare block's input while both of its sides track, as drawn in its
-* schematic: each side's switch pair on, its dummies off, its two hold
-* capacitors with boost held low, and its StrongARM input gate with drain
-* and source precharged to vstore. Its buffers and precharge switches are
-* replaced by the rails they hold, and its estimated wire loads are kept.
-XMH1     vsense   vstore   held     0        sg13_lv_nmos  w=1u   l=0.5u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMH2     vsense   0        held     vstore   sg13_lv_pmos  w=1.2u l=0.3u  ng=1  ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-XMH3     held     vstore   held     vstore   sg13_lv_pmos  w=0.6u l=0.3u  ng=1  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
-XMH4     vsense   0        vsense   0        sg13_lv_nmos  w=0.5u l=0.5u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XMH5     vsense   vstore   vsense   vstore   sg13_lv_pmos  w=0.6u l=0.3u  ng=1  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
+* schematic: each side's switch on, its dummy, park and start switches off,
+* its two hold capacitors with boost held low, and its StrongARM input gate
+* with drain and source precharged to vstore. Each switch's boosted gate is
+* held at vstore, about its tracking level with vsense near 0.2 V, and the
+* buffers and precharge switches are replaced by the rails they hold. The
+* block's estimated wire loads are kept.
+XMH1     vsense   vstore   held     0        sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMH2     vstore   0        vsense   0        sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMH3     vstore   0        vsense   0        sg13_lv_nmos  w=0.15u l=1u    ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMH4     vsense   0        vsense   0        sg13_lv_nmos  w=0.15u l=0.6u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
 XCH      held     0        cap_cmim      w=4.8u l=4.8u
 XCHB     held     0        cap_cmim      w=6.4u l=6.4u
 XM2      vstore   held     vstore   0        sg13_lv_nmos  w=32u  l=1u    ng=4  ad=6.08p  as=8.48p  pd=33.5u  ps=50.1u
 
-XML1     vsense   vstore   live     0        sg13_lv_nmos  w=1u   l=0.5u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XML2     vsense   0        live     vstore   sg13_lv_pmos  w=1.2u l=0.3u  ng=1  ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-XML3     live     vstore   live     vstore   sg13_lv_pmos  w=0.6u l=0.3u  ng=1  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
-XML4     vsense   0        vsense   0        sg13_lv_nmos  w=0.5u l=0.5u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XML5     vsense   vstore   vsense   vstore   sg13_lv_pmos  w=0.6u l=0.3u  ng=1  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
+XML1     vsense   vstore   live     0        sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XML2     vstore   0        vsense   0        sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XML3     vstore   0        vsense   0        sg13_lv_nmos  w=0.15u l=1u    ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XML4     vsense   0        vsense   0        sg13_lv_nmos  w=0.15u l=0.6u  ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
 XCL      live     0        cap_cmim      w=4.8u l=4.8u
 XCLB     live     0        cap_cmim      w=6.4u l=6.4u
 XM1      vstore   live     vstore   0        sg13_lv_nmos  w=32u  l=1u    ng=4  ad=6.08p  as=8.48p  pd=33.5u  ps=50.1u

@@ -11,7 +11,7 @@ the last. It stops when neither neighbouring code is better, then freezes the
 code and gates its own clock and sense path.
 
 ```
- antenna 50R   coil 125 nH, Q 30   pad 60 fF   rf
+ antenna 50R   coil 122 nH, Q 30   pad 60 fF   rf
   (bench) --------/\/\/\-------------+--------------------+---------------+
                                      |                    |               |
                               zarect_bank         zarect_rectifier   zarect_sense
@@ -37,10 +37,12 @@ code and gates its own clock and sense path.
   switches a unit, drawn in one array inside a ring of dummy units and
   simulated from its extraction, LSB 2.45 to 3.07 fF over the corners,
   on-arm Q 83.7 at slow_cold, tuned code 14.2 at tt with the stated 60 fF
-  pad and the 125 nH coil. Each off drain is clamped near vstore by a diode-connected pMOS, so
+  pad and the 122 nH coil. Each off drain is clamped near vstore by a diode-connected pMOS, so
   no arm's capacitance drifts after a code change.
 - Replica detector with a 50 ns bleed and a 20 ns ripple filter, enabled only
-  during the search.
+  during the search, drawn in Magic and simulated from its extraction. Its
+  pump capacitor's plates put about 6 fF more on rf than the schematic's
+  estimated wiring, so the coil is 122 nH.
 - Track-and-hold with a StrongARM comparator and SR latch with no bias
   current. Its leakage is 1.5 nA at tt and 1.0 V and 72 nA at fast_hot and
   1.3 V (the compare bench's earlier version, run by hand, schematic). The hold capacitors sit mostly on a
@@ -80,10 +82,10 @@ code and gates its own clock and sense path.
 The table gives one headline figure for each row of the specification, with
 the run that made it and whether it comes from the model, the schematic (kit
 devices with junction areas and estimated wire loads) or an extracted
-layout. The rectifier and the bank are drawn, so every bench that carries
-them simulates their extraction, with the fingers that Magic splits merged
-back into copies of one finger (tools/merge_fingers.tcl), and the sense
-detector, compare and UVLO are still schematic. The figures come from the
+layout. The rectifier, the bank and the sense detector are drawn, so every
+bench that carries them simulates their extraction, with the fingers that
+Magic splits merged back into copies of one finger (tools/merge_fingers.tcl),
+and the compare block, the UVLO and the supply switch are still schematic. The figures come from the
 clean-clone `.ci/run` of commit ac1da08 (empty HOME, 8 cores, nothing
 else on the machine), the first with the logic's supply switch and the
 start code 12. The system bench
@@ -96,10 +98,10 @@ the coil at 0.9 a run at a 19 ps step froze one code further (code 20
 against 19, after seven trials against six) and read 0.992 against
 1.013 uA, 2.0% lower (make step-error, design notes, section 3, step
 error of the system bench). It reads the delivered
-current 1.25 us after the freeze, over two bench clock periods of the
+current 0.8 us after the freeze, over two bench clock periods of the
 current averaged over one RF cycle, where a run on past it put the figure
-within 0.5% of its settled value at every corner (make system-settled,
-design notes, section 3, system bench settled). The delivered
+within 0.63% of its settled value at every corner, below it (make
+system-settled, design notes, section 3, system bench settled). The delivered
 figures are net of the search logic's frozen leakage, through its
 equivalent, and the storage draw includes its routed netlist. The logic's
 clocked current between release and freeze is in no system figure,
@@ -143,7 +145,7 @@ The start code is the parameter START_CODE of `rtl/zarect_search.sv` (12, the on
 
 ## 4. Use
 
-`make layout` draws the rectifier and the bank in Magic from the kit's device generators
+`make layout` draws the rectifier, the bank and the sense detector in Magic from the kit's device generators
 (build/layout). `make gates` takes the search logic through the kit's stock
 OpenROAD flow and writes its routed netlist on the kit's cell SPICE with
 the routed wiring (tools/gate_netlist.tcl), and its leakage equivalent in
@@ -160,7 +162,7 @@ error forced to +2.5 mV and -2.5 mV, and runs the front end at the model's
 code for model_error. That run starts from the inner nodes' levels that a
 7 us cold run of the same netlist recorded (`make front-end-levels`, which
 writes tb/front_end_levels.txt), and gives a figure only where three
-windows 0.45 us apart fit a settling curve with a correction within 1% of
+windows 0.3 us apart fit a settling curve with a correction within 1% of
 the settled figure (tools/settle.tcl). `make test` runs the project's own tests
 (the logic benches in Icarus, one of them around the model, and the
 known-answer cases of the bench measurements, the code map, the diode fit,
