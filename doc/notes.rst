@@ -2121,6 +2121,23 @@ Plate capacitance of the drawn sense detector
   (low margin 14.21, 12.08 and 16.93 LSB at tt, slow_cold and fast_hot,
   range 6.04, 4.74 and 2.84 LSB, bank bench, signoff sim).
 
+Operating point with the extracted sense detector
+  With the drawn detector's extraction in the front end, the operating
+  point at slow_cold failed where it had passed: the model bench's cold
+  record runs at -20 and -18 dBm ended in NaN and "timestep too small" at
+  the initial time point, and the code map at coil 1.0 stopped on
+  "Transient op failed" at codes 12, 13 and 14. With ngspice's DC
+  iteration limit raised from 100 to 1000 (itl1) the record run at
+  slow_cold and -20 dBm converged, and at tt and -18 dBm the operating
+  point and the first 2 ns read the same to the last printed digit with
+  either limit (plain ngspice on the record's deck). The model bench's
+  front end and the code map now set itl1=1000. The code map's tt runs and
+  its slow_cold runs with the coil at 0.9 ran before the change and
+  converged, so they stand. The same map point (tt, coil 1.0, code 13) run
+  again on the compare block with the boosted track switches read
+  2.1091 uA and 202.934 mV against 2.1078 uA and 202.94 mV, so the map's
+  runs before and after that block are one map.
+
 3. Revision 2 records
 =====================
 
@@ -4203,3 +4220,91 @@ Off-drain level attempts
   1.7 fF to code 0 at slow_cold, which the 125 nH coil has no margin for
   (section 3, node capacitance and coil). It is not drawn, and the row
   stays open with its best figure.
+
+Code map, whole
+  ``make codemap``'s script (tools/codemap.tcl) ran the whole front end at
+  fixed codes from the bank bench's tuned code less 5 to plus 5 at every
+  corner with the coil at 0.9, 1.0 and 1.1 and -18 dBm (drawn rectifier,
+  bank and sense detector extracted, 122 nH, schematic compare, UVLO and
+  supply switch, the system bench's integration and window, 0.53% low at
+  tt and code 13). The tt runs and the slow_cold runs with the coil at 0.9
+  ran on the compare block before the boosted track switches, and every
+  run at tt, at fast_hot and at slow_cold with the coil at 0.9 without the
+  replica's start levels (section 2, operating point with the extracted
+  sense detector); both changes moved a map point by at most 0.06% and
+  0.4 mV. The code map carries no logic, so fast_hot reads about 1.4 uA
+  above the system bench. The table gives each map's peak, the code where
+  vsense peaks, and the compare error limit that the map sets, the
+  smallest vsense step towards a better neighbour from a code under the
+  floor (1.1 uA at the nominal coil, 1.0 uA detuned).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, coil
+       - Codes
+       - Peak, delivered
+       - vsense peak
+       - Error limit
+     * - tt, 0.9
+       - 19 to 29
+       - code 22, 1.729 uA
+       - code 22, 193.65 mV
+       - 7.38 mV from code 29
+     * - tt, 1.0
+       - 9 to 19
+       - code 13, 2.108 uA
+       - code 13, 202.94 mV
+       - none under the floor next to a better code
+     * - tt, 1.1
+       - 1 to 11
+       - code 5, 2.378 uA
+       - code 5, 208.77 mV
+       - none
+     * - slow_cold, 0.9
+       - 16 to 26
+       - code 19, 0.926 uA
+       - code 19, 174.48 mV
+       - 1.26 mV from code 20 (0.911 uA)
+     * - slow_cold, 1.0
+       - 7 to 17
+       - code 11, 1.371 uA
+       - code 11, 190.47 mV
+       - 6.60 mV from code 8
+     * - slow_cold, 1.1
+       - 0 to 10
+       - code 4, 1.724 uA
+       - code 4, 201.13 mV
+       - 11.48 mV from code 0
+     * - fast_hot, 0.9
+       - 23 to 31
+       - code 26, 2.612 uA
+       - code 25, 205.08 mV
+       - none
+     * - fast_hot, 1.0
+       - 12 to 22
+       - code 15, 2.862 uA
+       - code 15, 209.52 mV
+       - none
+     * - fast_hot, 1.1
+       - 3 to 13
+       - code 7, 3.024 uA
+       - code 6, 211.99 mV
+       - none
+
+  The compare error limit over every corner and coil is therefore
+  1.26 mV, set by slow_cold with the coil at 0.9, where every code is
+  under the detuned floor and code 20 lies 1.26 mV below the peak's
+  vsense. The compare bench now steps by 1.26 mV in place of 1.5 mV, and
+  compare_error is held to 1.26 mV. At fast_hot with the coil at 0.9 and
+  1.1 vsense peaks one code below the delivered peak, which costs 0.2% and
+  0.03% of the delivered current. The tuned amplitudes of the sense rows
+  hold: 0.562 V at tt and code 13, 0.609 V at slow_cold and code 11 and
+  0.503 V at fast_hot and code 15. With the coil down from 125 nH to
+  122 nH the slow_cold map with the coil at 0.9 peaks at 0.926 uA, where
+  the schematic detector on 125 nH gave 1.013 uA at code 19, and the
+  schematic detector on 122 nH gave 0.912 uA at code 21 (signoff sim of
+  the code map), so the 10% is the coil's and not the detector's. The
+  detuned row's margin at slow_cold is therefore thin, and the coil can
+  return to 125 nH only once the detector's plates or the bank's code 0
+  give back about 6 fF.

@@ -73,7 +73,10 @@ Xbias   vstore   ibias    0   bench_bias
 Xdut    rf vstore 0 clk vref ibias code4 code3 code2 code1 code0
 +       trim4 trim3 trim2 trim1 trim0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 +       sense_en track strobe run uvlo_ok clk_g better vsense vlogic rst_n    zarect_core
-.ic v(xdut.xrect.v1)=0.333 v(xdut.xrect.v2)=0.667
+* The replica's pump and hold rest on diode leakage alone, and with the
+* detector extracted the operating point at slow_cold failed at some codes
+* until both were given a start.
+.ic v(xdut.xrect.v1)=0.333 v(xdut.xrect.v2)=0.667 v(xdut.xsense.pump)=0 v(xdut.xsense.hold)=0.2
 
 * ---------------------------------------------------------------- measurement
 .include tb/codemap_measure.sp

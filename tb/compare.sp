@@ -4,16 +4,18 @@ zarect compare bench, decisions at the error limit, tracking, decision time and 
 * compare.sp    compare path at vctl: decisions, tracking, timing, trip, noise
 * ----------------------------------------------------------------------------
 * vlevel is the held level, at the bottom, middle or top of the sense row's
-* 0.2 V to 0.6 V range. elimit is the compare error limit, 1.5 mV until the
-* code map gives a measured one. s1 is the first trial's step. b4 to b0 are
-* the trim code, set by the trim search of the measurement, and trimpass
-* adds the search's strobe at 900 ns. The trim search's passes, the trip
-* search and the noise pass change the trim sources, Vlevel and Vtrack in
-* place (alter), because each reset reloads the circuit (about 0.2 s of CPU).
+* 0.2 V to 0.6 V range. elimit is the compare error limit, 1.26 mV, the
+* smallest vsense step of the code map towards a better code from a code
+* under its floor (slow_cold, coil 0.9, code 20). s1 is the first trial's
+* step. b4 to b0 are the trim code, set by the trim search of the
+* measurement, and trimpass adds the search's strobe at 900 ns. The trim
+* search's passes, the trip search and the noise pass change the trim
+* sources, Vlevel and Vtrack in place (alter), because each reset reloads
+* the circuit (about 0.2 s of CPU).
 
 .include cells/zarect_compare.sp
 
-.param vlevel=0.4 elimit=1.5m s1=-1.5m
+.param vlevel=0.4 elimit=1.26m s1=-1.26m
 .param b4=1 b3=0 b2=0 b1=0 b0=0 trimpass=0
 .csparam vctl_c={vctl} vlevel_c={vlevel}
 * In the netlist, so that every pass after a reset keeps them. The shunt
@@ -41,7 +43,7 @@ Cstore   vstore   0        1n
 *   0 to 1000 ns   vlevel, tracked from 200 to 1000 ns (start phase); a
 *                  trim search pass tracks to 800 ns and strobes from 900 ns,
 *                  as the logic's trim search does
-*   trial 1        vlevel + s1 from 1000 ns (-1.5 mV), strobe 1200 to 1300 ns
+*   trial 1        vlevel + s1 from 1000 ns (-1.26 mV), strobe 1200 to 1300 ns
 *   trial 2        vlevel + elimit from 1400 ns, strobe 1600 to 1700 ns, then
 *                  tracked for one clock, 1700 to 1800 ns, as an accepted code
 *   trial 3        vlevel from 1800 ns (-elimit against the tracked level),
