@@ -15,7 +15,7 @@ A three-stage Dickson rectifier of diode-connected sg13_lv nMOS (10 um by
 0.3 um, bulk to vss) with 14.5 um cap_cmim pump capacitors charges the
 storage node vstore. The pumps' top plates are on rf and each pump node
 sits on the middle diffusion of both its diodes, which keeps the node's
-fixed capacitance low enough for a 125 nH coil. It sits behind an L-match of an off-chip coil and an on-chip 5-bit
+fixed capacitance low enough for a 122 nH coil. It sits behind an L-match of an off-chip coil and an on-chip 5-bit
 bank of binary-weighted MIM units with nMOS switches, which forms the shunt
 arm. Each off arm's drain is clamped near vstore by a diode-connected pMOS,
 so that its capacitance does not drift after a code change. The rectifier
@@ -37,7 +37,7 @@ search runs again at the next release.
 
 .. code-block:: text
 
-    antenna 50R   coil 125 nH, Q 30   pad 60 fF   rf
+    antenna 50R   coil 122 nH, Q 30   pad 60 fF   rf
      (bench) --------/\/\/\-------------+--------------------+---------------+
                                         |                    |               |
                                  zarect_bank         zarect_rectifier   zarect_sense
@@ -150,7 +150,7 @@ of section 3 unless a row names others.
      - 915 MHz, 50 ohm, available power pav_dbm
      - sine source through 50 ohm
    * - Coil
-     - 125 nH times the coil factor (0.9 to 1.1), Q 30 at 915 MHz
+     - 122 nH times the coil factor (0.9 to 1.1), Q 30 at 915 MHz
      - inductor and series resistor
    * - Pad
      - 60 fF on rf, stated for the bond pad, the bond and the coil's board
@@ -508,23 +508,24 @@ whole front end at fixed codes. Their figures are listed below.
      - at most 1.65 V, the thin oxide's rating (missed at fast_hot, R38)
      - bank_step, clean-clone .ci/run of commit d6752f1, extracted bank and
        rectifier
-   * - Front end at the frozen code, coil 1.0, -18 dBm
-     - codes 13, 11 and 16 at tt, slow_cold and fast_hot, 125 nH
-     - 1.366 uA, rf 0.608 V (slow_cold)
-     - 2.084 uA, rf 0.560 V (tt)
-     - 2.829 uA, rf 0.500 V (fast_hot)
-     - recorded; the sense rows' amplitudes
-     - codemap, signoff sim at fixed codes, extracted rectifier and bank
-   * - Code map, coil 1.0, -18 dBm, 113 nH core
-     - tt codes 10 to 20, slow_cold codes 10 to 15, fast_hot codes 13 to 23
-     - 1.179 uA peak (slow_cold, code 12)
-     - 1.951 uA peak (tt, code 14)
-     - 2.779 uA peak (fast_hot, code 16)
-     - compare error limit: 2.45 mV (slow_cold, code 10), 14.71 mV (tt, code
-       20), none at fast_hot
-     - make codemap's script and signoff sim at fixed codes, trtol 1,
-       extracted rectifier and bank of the 113 nH core; not run on the
-       125 nH node
+   * - Code map, peak delivered current
+     - -18 dBm, codes from the tuned code less 5 to plus 5, coil 0.9, 1.0
+       and 1.1, three corners, no logic on vstore
+     - 0.926 uA (slow_cold, coil 0.9, code 19)
+     - 2.108 uA (tt, coil 1.0, code 13)
+     - 3.024 uA (fast_hot, coil 1.1, code 7)
+     - recorded; sets the sense rows' amplitudes, 0.562, 0.609 and 0.503 V
+       at coil 1.0
+     - make codemap's script, extracted rectifier, bank and sense detector
+       (design notes, section 3, code map, whole)
+   * - Compare error limit from the code map
+     - smallest vsense step towards a better code from a code under 1.1 uA
+       (coil 1.0) or 1.0 uA (detuned)
+     - 1.26 mV (slow_cold, coil 0.9, code 20)
+     -
+     - 11.48 mV (slow_cold, coil 1.1, code 0)
+     - the compare bench's step and compare_error's limit
+     - make codemap's script, extracted rectifier, bank and sense detector
 
 3.4 Sense detector and compare block
 ------------------------------------
@@ -933,12 +934,6 @@ lists them. Each is printed by CI and none is waived.
        code map, vsense is 199.1 mV (clean-clone CI run of commit d6752f1) against the compare
        block's 200 mV. The compare bench decides steps from 20 mV of
        vsense, so the climb is not stopped by it.
-   * - Code map
-     - Not run whole. At trtol 1 it ran coil 1.0 at every corner on the
-       113 nH core (section 3.3), and on the 125 nH node only the frozen
-       codes at coil 1.0. The detuned coils and slow_cold codes 7 to 9 are not run, so
-       the compare error limit over all corners and coils has no measured
-       figure, and the compare bench keeps 1.5 mV (R15, R24).
    * - Calibration on the storage capacitor (R34, R39, R41)
      - The routed logic draws 10.9 to 22.3 uA between release and freeze
        (make logic-clocked, section 3.2), but every bench holds vstore by a

@@ -198,8 +198,11 @@ where one exists.
        a few of its codes were run by hand at slow_cold (design notes,
        section 3). Bench ``compare``, row ``compare_error``: 7.7 mV at
        3 sigma over 30 samples at tt before the trim, and 1.27 mV with it
-       (trim codes 5 to 27). The code map over every corner and coil is not
-       run whole and stands in ``signoff/pending``.
+       (trim codes 5 to 27). The code map was run whole, every corner and
+       coil from the tuned code less 5 to plus 5, and sets the compare
+       error limit to 1.26 mV (slow_cold, coil 0.9, code 20), which the
+       compare bench now steps by and compare_error is held to (design
+       notes, section 3, code map, whole).
    * - R16
      - high
      - Below release the NAND2 clocks the logic from the bench clock, and
@@ -291,9 +294,10 @@ where one exists.
      - medium
      - The plan's power chain did not close on its own numbers.
      - The first cut's schematic figures replace it.
-     - The code map (``make codemap``, runs at slow_cold recorded in
-       section 3 of the design notes) and the drawn rectifier's
-       ``rectifier_match`` row.
+     - The code map (``make codemap``, run whole and recorded in section 3
+       of the design notes, peaks from 0.926 uA at slow_cold with the coil
+       at 0.9 to 3.024 uA at fast_hot with the coil at 1.1, no logic on
+       vstore) and the drawn rectifier's ``rectifier_match`` row.
    * - R25
      - medium
      - A single-speed off-arm bias gives Q near 40 to 60, so the off arms take

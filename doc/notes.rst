@@ -2138,6 +2138,16 @@ Operating point with the extracted sense detector
   2.1091 uA and 202.934 mV against 2.1078 uA and 202.94 mV, so the map's
   runs before and after that block are one map.
 
+Compare measurement cases without the track gates
+  The clean-clone CI run of commit 74ba7b1 stopped at the measurement
+  tests: the compare cases printed no noise and no error, because the
+  measurement now holds the boosted track gates at their transient levels
+  for the noise pass and reads those levels from the block, and the
+  cases' stand-in block had no track gates. The stand-ins now carry two
+  gate nodes at 1.15 V with the bench's gate sources and resistors, and the
+  cases read 0.2874, 0.4063 and 0.2874 mV of noise against their known
+  0.2879, 0.4071 and 0.2879 mV (make test-measure).
+
 3. Revision 2 records
 =====================
 

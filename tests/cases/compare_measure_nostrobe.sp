@@ -15,6 +15,13 @@ compare measurement case, no strobe and an output that never resolves
 Vlevel   vsense   0  ac 1 pwl(0 0.4  2600n 0.4  2602n 0.403)
 Vstrobe  strobe   0  0
 Vtrack   track    0  pwl(0 0  1n 0)
+Vuvlo    uvlo_ok  0  pwl(0 0  1n 0)
+* The block's boosted track gates, which the noise pass holds at the levels
+* read in the transient through the bench's resistors.
+Vgate_hold  gate_hold  0  0
+Rgate_hold  gate_hold  xdut.hold_gate  1e15
+Vgate_live  gate_live  0  0
+Rgate_live  gate_live  xdut.live_gate  1e15
 Vtrim4   trim4    0  {b4*vctl}
 Vtrim3   trim3    0  {b3*vctl}
 Vtrim2   trim2    0  {b2*vctl}
@@ -28,6 +35,9 @@ Vtrim_n0 trim_n0  0  {(1-b0)*vctl}
 Xdut     vsense  better  standin
 
 .subckt standin vsense better
+* track gates at a lifted level, about vsense plus three quarters of vctl
+Vhold_gate  hold_gate  0  1.15
+Vlive_gate  live_gate  0  1.15
 Bheld    hsrc     0  V = v(vsense) - 0.007
 Rheld    hsrc     held  10k
 Cheld    held     0     100f

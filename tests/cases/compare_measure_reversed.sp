@@ -29,6 +29,13 @@ Vshape   shape    0  pwl(0 0  1610n 0  1611n 1  2004n 1  2005n 0)
 Vt1      t1win    0  pwl(0 0  1205n 0  1206n 1  1300n 1  1301n 0)
 Vt0      t0win    0  pwl(0 0  905n 0  906n 1  1000n 1  1001n 0)
 Vtrack   track    0  pwl(0 0  1n 0)
+Vuvlo    uvlo_ok  0  pwl(0 0  1n 0)
+* The block's boosted track gates, which the noise pass holds at the levels
+* read in the transient through the bench's resistors.
+Vgate_hold  gate_hold  0  0
+Rgate_hold  gate_hold  xdut.hold_gate  1e15
+Vgate_live  gate_live  0  0
+Rgate_live  gate_live  xdut.live_gate  1e15
 Vtrim4   trim4    0  {b4*vctl}
 Vtrim3   trim3    0  {b3*vctl}
 Vtrim2   trim2    0  {b2*vctl}
@@ -43,6 +50,9 @@ Vtrim_n0 trim_n0  0  {(1-b0)*vctl}
 Xdut     vsense  strobe  shape  t1win  t0win  trim4 trim3 trim2 trim1 trim0  better  standin
 
 .subckt standin vsense strobe shape t1win t0win trim4 trim3 trim2 trim1 trim0 better
+* track gates at a lifted level, about vsense plus three quarters of vctl
+Vhold_gate  hold_gate  0  1.15
+Vlive_gate  live_gate  0  1.15
 * held: 7 mV under live after the start track, 7.25 mV under it after the
 * one-clock track of the 3 mV step.
 Bheld    hsrc     0  V = 0.393 + (time > 2950n ? 0.00275 : 0)
