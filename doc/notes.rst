@@ -2138,6 +2138,16 @@ Operating point with the extracted sense detector
   2.1091 uA and 202.934 mV against 2.1078 uA and 202.94 mV, so the map's
   runs before and after that block are one map.
 
+  With the boosted track gates, which rest on leakage at DC, the model
+  bench's judged runs from the recorded levels failed their operating point
+  at tt (-18 and -20 dBm), slow_cold (-18 dBm) and fast_hot (-18 dBm) in
+  the clean-clone CI run of commit 8e714ed. Start levels for vsense and the
+  gates fixed some points and broke others, and ngspice's shunt of 1e12 ohm
+  on every node, as the compare bench has, let all six converge. Against
+  the two points that had converged without it the settled current moved
+  by -0.009% (fast_hot, -20 dBm) and -0.10% (slow_cold, -20 dBm), signoff
+  sim of the model bench.
+
 Compare measurement cases without the track gates
   The clean-clone CI run of commit 74ba7b1 stopped at the measurement
   tests: the compare cases printed no noise and no error, because the

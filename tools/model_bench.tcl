@@ -687,11 +687,14 @@ proc bench::front_end {code mode {ic ""}} {
     # cold record at slow_cold and -20 dBm ended its operating point in NaN
     # with ngspice's 100 DC iterations and converged with 1000, and the
     # operating point at tt and -18 dBm was the same to the last digit with
-    # either.
+    # either. With the boosted track gates of the compare block, which rest
+    # on leakage at DC, the judged runs' operating point from the recorded
+    # levels failed at four of the six points, and a 1e12 ohm shunt on every
+    # node, as the compare bench has, lets all six converge.
     append deck "
 .control
 option num_threads=1
-option method=trap reltol=2e-4 itl1=1000
+option method=trap reltol=2e-4 itl1=1000 rshunt=1e12
 save $saves
 let trf = 1/frf_c
 let t_stop = $t_stop
