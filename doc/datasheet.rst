@@ -190,12 +190,12 @@ at 0.9 read the delivered current 2.0% lower, one code further (section
 -----------------
 
 The system bench runs the whole front end with the search logic from the
-release to the freeze and then averages the delivered current from 1.25 us
+release to the freeze and then averages the delivered current from 0.8 us
 after the freeze, over two bench clock periods of the current averaged over
-one RF cycle. A run on past that window put each figure within 0.5% under
-its settled value at every corner with the coil at 1.0 on the 113 nH core
-(make system-settled, design notes, section 3), which has not been run
-again on the 125 nH node. Its figures are listed below.
+one RF cycle. A run on past that window put each figure within 0.63% under
+its settled value at every corner with the coil at 1.0 (make
+system-settled, design notes, section 3, system bench settled, on the
+125 nH node with the schematic detector). Its figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -210,94 +210,94 @@ again on the 125 nH node. Its figures are listed below.
      - Source
    * - Delivered current, typical
      - tt, coil 1.0, -18 dBm, frozen at code 13 after 3 trials, trim code 16,
-       read 1.25 us after the freeze
+       read 0.8 us after the freeze
      -
-     - 2.13 uA
+     - 2.06 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
-       bank
+     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
+       and sense detector
    * - Delivered current, slow_cold
-     - coil 1.0, frozen at code 11 after 5 trials, trim code 16
+     - coil 1.0, frozen at code 11 after 5 trials, trim code 17
      -
-     - 1.44 uA
+     - 1.37 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
-       bank
+     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
+       and sense detector
    * - Delivered current, fast_hot
-     - coil 1.0, frozen at code 15 after 2 trials, trim code 16, 1.44 uA of
-       the logic's frozen leakage drawn
+     - coil 1.0, frozen at code 15 after 2 trials, trim code 16, the logic's
+       frozen leakage drawn
      -
-     - 1.51 uA
+     - 1.42 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
-       bank
+     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
+       and sense detector
    * - Delivered current, mismatch
-     - tt, 3 samples, frozen at code 13, trim codes 16, 12 and 17
-     - 2.11 uA
+     - tt, 3 samples, frozen at code 13, trim codes 11, 20 and 18
+     - 2.04 uA
      -
-     - 2.15 uA
+     - 2.09 uA
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
-       bank
+     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
+       and sense detector
    * - Delivered current, detuned
-     - slow_cold, coil 0.9, frozen at code 19 after 6 trials, trim code 16
+     - slow_cold, coil 0.9, frozen at code 19 after 6 trials, trim code 17
      -
-     - 1.01 uA
+     - 0.92 uA
      -
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
-       bank
+     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
+       and sense detector
    * - Delivered current, detuned
-     - slow_cold, coil 1.1, frozen at code 4 after 12 trials, trim code 16
+     - slow_cold, coil 1.1, frozen at code 4 after 12 trials, trim code 17
      -
-     - 1.78 uA
+     - 1.72 uA
      -
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
-       bank
+     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
+       and sense detector
    * - Delivered current, detuned
      - coil 0.9 and 1.1 at tt and fast_hot (codes 22, 5, 25 and 7)
-     - 1.29 uA (fast_hot, coil 0.9)
+     - 1.17 uA (fast_hot, coil 0.9)
      -
-     - 2.37 uA (tt, coil 1.1)
+     - 2.34 uA (tt, coil 1.1)
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
-       bank
+     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
+       and sense detector
    * - Calibration time
      - every system run at -18 dBm, trim search included
      - 2.89 us (fast_hot, coil 1.0)
      - 3.28 us (tt, coil 1.0)
-     - 6.90 us (fast_hot, coil 0.9)
+     - 7.00 us (slow_cold, coil 1.1)
      - at most 12 us
-     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
-       bank
+     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
+       and sense detector
    * - Held start level minus vsense
      - coil 1.0, -18 dBm, three corners
-     - 0.0044 mV
+     - 0.018 mV
      -
-     - 0.031 mV
+     - 0.032 mV
      - within 0.3 mV (R13)
-     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
-       bank
+     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
+       and sense detector
    * - clk_g rises while uvlo_ok is low
      - coil 1.0, -18 dBm, three corners
      -
      - 0
      -
      - none (R16)
-     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
-       bank
+     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
+       and sense detector
    * - Efficiency, stretch
-     - tt, coil 1.0, -10 dBm, 16.64 uA at code 10 after 6 trials
+     - tt, coil 1.0, -10 dBm, 16.85 uA at code 10 after 6 trials
      -
-     - 16.6%
+     - 16.9%
      -
      - 30% (stretch, missed; gates nothing)
-     - system, clean-clone .ci/run of commit d6752f1, extracted rectifier and
-       bank
+     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
+       and sense detector
    * - Step error, detuned
      - slow_cold, coil 0.9, 19 ps step against the bench's 40 ps
      -
@@ -530,9 +530,11 @@ whole front end at fixed codes. Their figures are listed below.
 3.4 Sense detector and compare block
 ------------------------------------
 
-The sense and compare benches judge the two schematic blocks of the sense
-path at each corner's tuned amplitude and at vstore equal to vctl. The
-table gives their figures.
+The sense and compare benches judge the drawn sense detector and the
+schematic compare block at each corner's tuned amplitude and at vstore
+equal to vctl. The detector's own configuration judges its settling on a
+bench that carries it alone, with a load of kit devices equal to the
+compare block's tracking input. The table gives their figures.
 
 .. list-table::
    :header-rows: 1
@@ -547,75 +549,83 @@ table gives their figures.
      - Source
    * - Sense level
      - each corner's tuned amplitude (0.56, 0.61, 0.5 and 0.6 V)
-     - 199.1 mV (slow_cold)
-     - 206.7 mV (tt)
-     - 313.3 mV (fast_hot, 0.6 V)
+     - 195.3 mV (slow_cold)
+     - 203.2 mV (tt)
+     - 309.3 mV (fast_hot, 0.6 V)
      - 200 to 600 mV (missed at slow_cold)
-     - sense_step, clean-clone .ci/run of commit d6752f1, schematic
+     - sense_step, clean-clone .ci/run of commit c073abe, extracted detector, schematic compare
+   * - Sense settling, 300 ns after a 50 mV fall
+     - each corner's tuned amplitude
+     - 0.0003 mV
+     -
+     - 0.0011 mV
+     - at most 0.3 mV (R22)
+     - sense_step, clean-clone .ci/run of commit c073abe, extracted detector, schematic compare
    * - Sense fall time constant
      - each corner's tuned amplitude
-     - 43.8 ns
+     - 43.0 ns
      -
-     - 55.1 ns
+     - 57.1 ns
      - at most 60 ns (R22)
-     - sense_step, clean-clone .ci/run of commit d6752f1, schematic
+     - sense_step, clean-clone .ci/run of commit c073abe, extracted detector, schematic compare
    * - Sense ripple, peak to peak
      - each corner's tuned amplitude
-     - 0.084 mV
+     - 0.088 mV
      -
-     - 0.264 mV
+     - 0.192 mV
      - at most 0.3 mV (R17)
-     - sense_step, clean-clone .ci/run of commit d6752f1, schematic
+     - sense_step, clean-clone .ci/run of commit c073abe, extracted detector, schematic compare
    * - Sense load change, en high to low
      - each corner's tuned amplitude, in the bank's 2.76 fF LSB at tt
-     - 0.23 LSB
+     - 0.20 LSB
      -
-     - 0.48 LSB
+     - 0.43 LSB
      - at most 0.3 LSB (missed at fast_hot)
-     - sense_step, clean-clone .ci/run of commit d6752f1, schematic
+     - sense_step, clean-clone .ci/run of commit c073abe, extracted detector, schematic compare
    * - Compare decisions at the error limit
-     - +1.5 mV, -1.5 mV, a tie and a tracked tie at the logic's held ages;
-       vsense 0.2, 0.4 and 0.6 V; vstore at vctl; three corners, no mismatch
+     - +1.26 mV, -1.26 mV, a tie and a tracked tie at the logic's held
+       ages; vsense 0.2, 0.4 and 0.6 V; vstore at vctl; three corners, no
+       mismatch
      - all right
      -
      -
      - every decision right
-     - compare, signoff sim, schematic
+     - compare, clean-clone .ci/run of commit c073abe, schematic
    * - Compare trip point above a tie, first trial, trimmed
      - same runs, trim search ending at code 16
-     - 0.06 mV
-     -
-     - 0.69 mV (fast_hot, 1.3 V, 0.2 V)
+     - 0.06 mV (slow_cold)
+     - 0.31 mV (tt, 0.4 V)
+     - 0.56 mV (fast_hot, 1.3 V, 0.6 V)
      - positive, so a tie reads not better
-     - compare, signoff sim, schematic
-   * - Compare trim step per code
-     - vsense 0.4 V, codes 0 to 31
-     - 0.17 mV (slow_cold)
-     - 0.53 mV (tt)
-     - 0.96 mV (fast_hot)
-     -
-     - compare, signoff sim, schematic
+     - compare, clean-clone .ci/run of commit c073abe, schematic
    * - Compare decision time at the error limit
      - same runs
-     - 1.3 ns
+     - 1.9 ns
      -
-     - 7.7 ns
+     - 9.7 ns (slow_cold, 0.2 V)
      - at most 20 ns
-     - compare, clean-clone .ci/run of commit d6752f1, schematic
+     - compare, clean-clone .ci/run of commit c073abe, schematic
    * - Compare tracking error after one clock
      - 3 mV step, same runs
-     - 0.05 mV
+     - -0.033 mV
      -
-     - 1.52 mV (slow_cold, 0.78 V, 0.4 V)
-     - within 0.3 mV (missed at slow_cold, 0.4 and 0.6 V)
-     - compare, clean-clone .ci/run of commit d6752f1, schematic
+     - 0.168 mV (fast_hot, 0.2 V)
+     - within 0.3 mV
+     - compare, clean-clone .ci/run of commit c073abe, schematic
    * - Compare input-referred error, trimmed
      - tt, 0.4 V, 30 samples, 3 sigma, sampling noise estimate included
      -
-     - 1.27 mV
+     - 1.12 mV
      -
-     - at most 1.5 mV
-     - compare, clean-clone .ci/run of commit d6752f1, schematic
+     - at most 1.26 mV, the code map's error limit
+     - compare, clean-clone .ci/run of commit c073abe, schematic
+
+Each side of the track-and-hold tracks through one nMOS of 1 um by
+0.13 um whose gate rests at vsense and is lifted by about three quarters
+of vstore while it tracks. The largest gate-to-terminal voltage in the
+block at fast_hot, 1.3 V and 0.6 V of vsense is 1.58 V (signoff sim,
+schematic). The compare error limit comes from the whole code map
+(section 3.3).
 
 3.5 Search logic and model
 --------------------------
@@ -926,14 +936,18 @@ lists them. Each is printed by CI and none is waived.
        bench on the 125 nH node, model), but it leaves the compare block's
        draw out.
    * - Sense load change, fast_hot
-     - 0.387 LSB at 0.5 V and 0.482 LSB at 0.6 V of the drawn bank's
-       2.76 fF LSB at tt (clean-clone CI run of commit d6752f1) against 0.3 LSB. Most of it is the
-       rectifying diode's channel charge while it conducts.
+     - 0.344 LSB at 0.5 V and 0.431 LSB at 0.6 V of the drawn bank's
+       2.76 fF LSB at tt (clean-clone CI run of commit c073abe, extracted
+       detector) against 0.3 LSB. Most of it is the rectifying diode's
+       channel charge while it conducts. At fast_hot the climb froze at
+       code 25 with the coil at 0.9, where the code map's delivered peak is
+       code 26, 0.2% more.
    * - Sense level, slow_cold
-     - At the tuned amplitude of the 125 nH node, 0.61 V at code 11 by the
-       code map, vsense is 199.1 mV (clean-clone CI run of commit d6752f1) against the compare
-       block's 200 mV. The compare bench decides steps from 20 mV of
-       vsense, so the climb is not stopped by it.
+     - At the tuned amplitude, 0.61 V at code 11 by the code map, vsense is
+       195.3 mV on the drawn detector (clean-clone CI run of commit
+       c073abe) against the compare block's 200 mV. The compare bench
+       decides steps from 20 mV of vsense, so the climb is not stopped by
+       it.
    * - Calibration on the storage capacitor (R34, R39, R41)
      - The routed logic draws 10.9 to 22.3 uA between release and freeze
        (make logic-clocked, section 3.2), but every bench holds vstore by a

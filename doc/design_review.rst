@@ -634,6 +634,12 @@ figure from the runs named. Those whose test does not exist yet stand in
        that the logic benches and the equivalent add, and no cut pays for
        the 26.6 CPU-minutes of the settled figures. On two cores commit
        1e3c963 (the same benches) passed in 4111 s with a census of 127.6.
+       The clean-clone CI run of commit c073abe on 8 cores, with the logic's
+       supply switch, the drawn detector's configuration and the boosted
+       track switches, read 138.2 CPU-minutes (1286 s), inside 150, after
+       the system bench's window moved to 0.8 us after the freeze and the
+       model bench's windows to 0.3 us apart (design notes, section 2, CI
+       time with the drawn detector).
    * - R47
      - high
      - The start state cannot be fixed by gate drive alone: the reset code

@@ -2158,6 +2158,22 @@ Compare measurement cases without the track gates
   cases read 0.2874, 0.4063 and 0.2874 mV of noise against their known
   0.2879, 0.4071 and 0.2879 mV (make test-measure).
 
+CI time with the drawn detector
+  The clean-clone CI run of commit 43f9eed read a census of 164.4
+  CPU-minutes against the 150 that CI's two-core limit allows (system
+  112.4, model 22.5), because the logic's supply switch and the compare
+  latch's reset input add devices to every system run. Two readings were
+  moved, each against its settled record: the system bench reads its
+  delivered current 0.8 us after the freeze in place of 1.25 us, 0.43% to
+  0.63% short of its settled value in place of 0.20% to 0.29% (section 3,
+  system bench settled), which takes 0.45 us off each of the 13 runs, and
+  the model bench's three windows stand 0.3 us apart in place of 0.45 us,
+  which moved every judged figure by under 0.02% and took its front-end
+  runs from 1.15 us to 0.85 us. The drawn detector's own configuration adds
+  three runs of about 7 CPU-seconds. The clean-clone CI run of commit
+  c073abe then read 138.2 CPU-minutes (system 94.7, model
+  15.2) and took 1286 s.
+
 3. Revision 2 records
 =====================
 

@@ -89,9 +89,9 @@ layout. The rectifier, the bank and the sense detector are drawn, so every
 bench that carries them simulates their extraction, with the fingers that
 Magic splits merged back into copies of one finger (tools/merge_fingers.tcl),
 and the compare block, the UVLO and the supply switch are still schematic. The figures come from the
-clean-clone `.ci/run` of commit ac1da08 (empty HOME, 8 cores, nothing
-else on the machine), the first with the logic's supply switch and the
-start code 12. The system bench
+clean-clone `.ci/run` of commit c073abe (empty HOME, 8 cores, nothing
+else on the machine), the first with the drawn sense detector, the
+122 nH coil and the boosted track switches. The system bench
 integrates with the trapezoidal rule at reltol 2e-4 with a 40 ps step.
 Against reference runs of the b052b9a decks at reltol 1e-4 and trtol 1 it
 froze at the same code after the same trials and read the delivered
@@ -117,15 +117,15 @@ the UVLO's loop and the layouts (section 4), and the limitations (section
 
 | Row | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current | -18 dBm, coil 1.0, three corners, after calibration, read 1.25 us after the freeze | 1.44 uA (slow_cold, code 11) | 2.12 uA (tt, code 13) | 2.12 uA (tt; fast_hot 1.46 uA at code 15, where the logic's frozen leakage is largest) | at least 1.0 uA | system, clean-clone .ci/run of commit ac1da08, extracted rectifier and bank |
-| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 1.01 uA (slow_cold, coil 0.9) | | 2.37 uA (tt, coil 1.1) | at least 0.9 uA | system, clean-clone .ci/run of commit ac1da08, extracted rectifier and bank |
-| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 7.00 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit ac1da08, extracted rectifier and bank |
-| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit ac1da08, schematic |
-| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit ac1da08, schematic |
-| Storage draw once frozen | tt, RF off, routed logic frozen at code 12 (43.6 nA of it) | | 99.9 nA | | at most 150 nA | idle, clean-clone .ci/run of commit ac1da08, extracted rectifier and bank, routed logic on the kit's cells |
-| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit ac1da08, fitted to the extracted rectifier and bank |
-| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled within 0.01% | +1.10% (slow_cold, -18 dBm) | +1.88% (tt, -18 dBm) | +9.71% (fast_hot, -20 dBm) | within 15% | model, clean-clone .ci/run of commit ac1da08, fitted to the extracted rectifier and bank |
-| Efficiency, stretch | tt, coil 1.0, -10 dBm, 16.64 uA at code 11 | | 16.6% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit ac1da08, extracted rectifier and bank |
+| Delivered current | -18 dBm, coil 1.0, three corners, after calibration, read 0.8 us after the freeze | 1.37 uA (slow_cold, code 11) | 2.06 uA (tt, code 13) | 2.06 uA (tt; fast_hot 1.42 uA at code 15, where the logic's frozen leakage is largest) | at least 1.0 uA | system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector |
+| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 0.92 uA (slow_cold, coil 0.9, code 19) | | 2.34 uA (tt, coil 1.1) | at least 0.9 uA | system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector |
+| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 7.00 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector |
+| UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit c073abe, schematic |
+| UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit c073abe, schematic |
+| Storage draw once frozen | tt, RF off, routed logic frozen at code 12 | | 99.9 nA | | at most 150 nA | idle, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector, routed logic on the kit's cells |
+| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit c073abe, fitted to the extracted rectifier and bank |
+| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled from recorded levels | +1.18% (slow_cold, -18 dBm) | +1.80% (tt, -18 dBm) | +10.36% (fast_hot, -20 dBm) | within 15% | model, clean-clone .ci/run of commit c073abe, fitted to the extracted rectifier and bank |
+| Efficiency, stretch | tt, coil 1.0, -10 dBm, 16.85 uA at code 10 | | 16.9% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -190,7 +190,7 @@ setup and hold slack over the slow and fast corners and its routing
 violations, which the bench flow of signoff/zarect.toml judges.
 
 The system bench is the longest run. The configuration has 13 system runs
-of 4.7 to 8.7 us of simulated time, 83.1 us in all. The bench keeps
+of 4.2 to 8.3 us of simulated time, 78.4 us in all. The bench keeps
 ngspice's own trtol of 7 with xtrtol, which the XSPICE instances would
 lower to 1, and holds the step at 40 ps, where the trapezoidal rule's
 frequency warping moves the match by less than a code (at 50 ps it moved
@@ -201,21 +201,18 @@ merged fingers and CI time by block). `make census`
 prints ngspice's CPU time for every run of the last sign-off, summed by
 bench, and `make test` prints it after the sign-off.
 
-The CI time misses its CPU target. The clean-clone CI run of commit ac1da08
-on 8 cores, with nothing else on the machine, took 1418 s from its build to
-its end, and its census came to 156.7 CPU-minutes of ngspice, 108.9 of them
-in the 13 system runs and 20.7 in the model bench, with the longest run
-11.0 CPU-minutes (system, tt, coil 1.1), against budgets of 35 minutes,
-150 CPU-minutes and 15 CPU-minutes a system run. The logic's supply switch
-and the compare latch's reset input add devices to every system run and
-to the model bench's front end, and no cut elsewhere pays for them yet.
-The host also ran slower than at the census of commit d6752f1 (120.3
-CPU-minutes, system 78.5): the landed tt system deck of commit a0ab3a5
-took 360 s on it this time against 288.6 s in that census (design notes,
-section 2, holds that raised the system bench's CPU), and the clean-clone
-run of commit c3709f8, with the switch's first holds, read 192.9. The
-overrun is listed in `signoff/pending`. No two-core run has been made of
-this commit; a clean-clone run of commit 1e3c963 restricted to two cores
+The clean-clone CI run of commit c073abe on 8 cores, with nothing else on
+the machine, took 1286 s from its build to its end, and its census came
+to 138.2 CPU-minutes of ngspice, 94.7 of them in the 13
+system runs and 15.2 in the model bench, with the longest run
+9.8 (system, fast_hot, coil 0.9) CPU-minutes, against budgets of 35 minutes, 150 CPU-minutes
+and 15 CPU-minutes a system run. The system bench reads its delivered
+current 0.8 us after the freeze in place of 1.25 us, and the model bench's
+windows stand 0.3 us apart in place of 0.45 us, each against its settled
+record, which pays for the logic's supply switch, the compare latch's
+reset input and the drawn detector's own configuration (design notes,
+section 2, CI time with the drawn detector). No two-core run has been made
+of this commit; a clean-clone run of commit 1e3c963 restricted to two cores
 (taskset -c 0,1, two sign-off jobs, nothing else on those cores) passed in
 4111 s (69 minutes), inside CI's 120, with a census of 127.6 CPU-minutes.
 The census by bench is in the design
