@@ -29,6 +29,14 @@ proc stack {x y from to} {
     }
 }
 
+# One cut between metal "lower" and the metal above it, with 0.3 um pads.
+proc cut {x y lower} {
+    set upper [expr {$lower + 1}]
+    rect m$lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m$upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via$lower [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer

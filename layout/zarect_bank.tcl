@@ -15,14 +15,6 @@ units microns
 # ---------------------------------------------------------------- helpers
 source layout/procs.tcl
 
-# One cut between metal "lower" and the metal above it, with 0.3 um pads.
-proc cut {x y lower} {
-    set upper [expr {$lower + 1}]
-    rect m$lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m$upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via$lower [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # ---------------------------------------------------------------- devices
 # The generator widens a cap_cmim under 2 um to 2 um unless its own lower
 # limit is set. The kit's rule (MIM.a) allows 1.14 um, but below 1.54 um the

@@ -17,13 +17,6 @@ units microns
 # ---------------------------------------------------------------- helpers
 source layout/procs.tcl
 
-proc cut {x y lower} {
-    set upper [expr {$lower + 1}]
-    rect m$lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m$upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via$lower [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # Cuts from a metal1 strip up to metal3 on a 0.2 um metal2 pad.
 proc strip_up {x y} {
     rect m2 [expr {$x - 0.10}] [expr {$y - 0.36}] [expr {$x + 0.10}] [expr {$y + 0.36}]
