@@ -406,72 +406,17 @@ Track switch at 0.78 V
      this is a five-clock trial, 25% more search time on every system run,
      which the CI time limit does not hold now (README, section 4).
 
-  The fourth attempt is in the block. Each side's transmission gate and its
-  three dummies became one nMOS of 1 um by 0.13 um, about 45 kohm at
-  slow_cold and 0.6 V, whose gate rests at vsense and is lifted by about
-  three quarters of vstore through a 24 fF kick capacitor while the side
-  tracks, so the switch conducts alike from 20 mV to 0.6 V. compare_track
-  then read -0.032 to +0.046 mV at tt and slow_cold and at most 0.165 mV
-  (fast_hot, 0.2 V), every other compare row was met, the 30-sample error
-  at tt and 0.4 V was 1.124 mV, and the block kept its 84 devices (signoff
-  sim at the nine points and the 30 samples, schematic block). Four details
-  keep the resting gate at vsense and the held level still:
-
-  - A 5 fF capacitor from each gate to the StrongARM tail pulls the gate
-    down with the tail while the latch decides. Without it the pair's gates
-    fell 0.1 V to 0.19 V below vsense, the switch turned on, and the held
-    level moved by 4 mV in one decision at fast_hot.
-  - The kick gates take their pull-up current from the tail, so a switch
-    closes only as the latch reset recharges the tail. Kicked from vstore,
-    the switches closed while the pair's gates were still low, vsense
-    dipped by 57 mV, and the tracking error was 0.9 mV at slow_cold and
-    0.6 V.
-  - A start switch of 0.15 um by 1 um on lock holds each gate at vsense
-    while uvlo_ok is low, and the live kick stays low until uvlo_ok rises.
-    At minimum length the operating point left the gate 80 mV below vsense
-    at slow_cold, and the first track's pedestal differed from the later
-    ones by 1 mV.
-  - park resets both gates to vsense at each strobe, between the live
-    switch opening and the latch clock. In the system bench vsense falls
-    from 0.51 V at the release to 0.21 V once sense_en rises, and without
-    the reset the hold gate would rest 0.3 V above vsense with the switch
-    on. A slow first clock stage with 14 fF gives park 0.4 ns (fast_hot)
-    to 1.3 ns (slow_cold), and the decision time at slow_cold grew from
-    7.8 ns to 9.6 ns.
-
-  Dummies of 0.15 um by 0.6 um on vsense take back the switches' channel
-  charge at fast corners. Minimum-length half-size dummies left the error
-  0.08 mV negative at slow_cold, where the trimmed trip point lies 0.06 mV
-  above a tie, and the tracked tie read better at 0.2 V. The park gate's
-  inputs stay in the order drawn: in the other orders one to three of
-  thirty mismatch runs stopped on "timestep too small" 0.6 ns into a strobe
-  edge, and in this order none of ninety did (seeds 1, 2 and 3). No cause
-  was found. The largest gate-to-terminal voltage in the block at fast_hot,
-  1.3 V and vsense 0.6 V is 1.58 V (the live park switch), under 1.65 V.
-
-  Attempts on the way to this circuit:
-
-  1. A capacitor charged to vstore with its bottom plate switched from vss
-     to vsense. Each switch took 2.6 fC from vsense as it closed (tt,
-     0.4 V), the tracking errors were -0.7 to -1.5 mV, and ties read
-     better.
-  2. A park gate boosted through its own capacitor and precharged to
-     vsense. The precharge closed before the park gate had recovered with
-     the tail and passed 0.8 fC to vsense (0.34 mV at fast_hot and 0.2 V).
-  3. A kick capacitor of 4.4 um by 4.4 um, which put the live gate at
-     1.63 V at fast_hot and 0.6 V. 4 um by 4 um gives 1.58 V.
-  4. The compare bench's noise pass read 0.16 mV in place of 0.27 mV at
-     tt, because at the operating point the open gates sit at vsense. For
-     that pass only the bench now holds both gates at their tracking levels
-     from the first pass, through bench resistors of 1 ohm that are
-     1e15 ohm in every other pass.
-  5. The sense and sense_step benches started with uvlo_ok and track high
-     and never strobed, so the gates were never lifted and the compare
-     loaded vsense with 6.5 fF in place of 365 fF (tt). They now start the
-     block as at power-up, uvlo_ok rising at 20 ns, track at 25 ns and one
-     strobe from 100 ns to 120 ns, which moved the fall time constant at
-     slow_cold from 55.1 ns to 56.3 ns and the DC return from -0.075 mV to
-     -0.139 mV.
+  The fourth attempt is in the block: one nMOS of 1 um by 0.13 um a side,
+  whose gate rests at vsense and is lifted by about 0.75 vstore through a
+  24 fF kick capacitor while the side tracks. compare_track read -0.033 to
+  +0.168 mV at the nine points and the 30-sample error 1.124 mV, with 84
+  devices as before (signoff sim, schematic block). On the way a charged
+  bootstrap capacitor took 2.6 fC from vsense (ties read better), kicks
+  from vstore closed the switches while the pair's gates were low (0.9 mV
+  at slow_cold), and without a 5 fF gate-to-tail capacitor, start
+  switches on lock and a park reset each strobe the resting gate drifted
+  off vsense. In two of three park-gate input orders some mismatch runs
+  stopped on "timestep too small"; the order drawn gave none in 90.
 
 Code map read low at the default time-step tolerance
   The code map bench holds the code with sources and has no d_cosim
@@ -2067,112 +2012,61 @@ Compare latch balanced in the reset state
   schematic block).
 
 Code map read before it settled
-  The code map read its delivered current 0.5 us after the freeze with
-  Gear at a 50 ps step, where the system bench reads it 1.25 us after the
-  freeze with the trapezoidal rule at 40 ps. At tt with the coil at 1.0 and
-  code 13 it gave 2.084 uA and vsense 205.54 mV, against 2.167 uA and
-  206.29 mV with the system bench's integration, step and window. That
-  window read again at 1.70 us and 2.15 us gave 2.169 uA and 2.171 uA,
-  which puts the settled value at 2.173 uA with a time constant of
-  0.86 us, so the old figure was 4.1% low. The code map now reads as the
-  system bench does, 0.8 us after the freeze (section 3, system bench
-  settled), where the same code gave 2.162 uA, 0.53% low, and a run took
-  149 s of CPU in place of 319 s (signoff sim, extracted rectifier and
-  bank, schematic sense, compare, UVLO and supply switch).
+  The code map read its current 0.5 us after the freeze with Gear at
+  50 ps, 4.1% under the settled value at tt and code 13 (2.084 against
+  2.173 uA from windows at 1.25, 1.70 and 2.15 us). It now reads as the
+  system bench does, 0.53% low, in 149 s of CPU in place of 319 s (signoff
+  sim, extracted rectifier and bank).
 
 Snaked rppd not extracted from GDS
-  The kit generator's snaked rppd came back from Magic's GDS input as
-  shorted 0.25 um slivers with both ends on one net, so LVS and the
-  extraction saw a wrong device. The sense detector's resistors are now
-  straight segments of at most 20 um in series, which LVS merges. Each
-  joint adds two 70 ohm heads, so the bleed reads 41.19 kohm against
-  40.77 kohm for one 80 um bar at tt (+1.0%), and the fall time constant
-  went from 48.08 ns to 48.51 ns (sense_step, signoff sim, extracted
-  detector).
+  The kit's snaked rppd came back from Magic's GDS input as shorted
+  slivers, so LVS saw a wrong device. The detector's resistors are now
+  straight segments of at most 20 um in series, about 1% high from the
+  extra heads (signoff run of the sense configuration).
 
 rppd without EXTBlock
-  Magic writes rppd with no EXTBlock (111/0). The kit's deck then flags
-  Rppd.d, and Magic's own GDS input finds no resistor. tools/resistor_blocks.py,
-  run by the Makefile after Magic, adds the block over each resistor's
-  body (PolyRes) and heads grown by 0.18 um, in the resistor's own cell,
-  because Magic reads a GDS cell by cell. A block grown from GatPoly
-  covered the heads alone, and Magic extracted the 0.43 um head pieces as
-  shorted resistors.
+  Magic writes rppd with no EXTBlock, so DRC flagged Rppd.d and the
+  extraction found no resistor. tools/resistor_blocks.py adds the block
+  over each resistor's body and heads in its own cell after Magic (signoff
+  run of the sense configuration).
 
 Ripple from the sense detector's first floorplan
-  The first floorplan put the pump over the filter end of the row. The
-  extraction coupled 0.25 fF from pump and 0.13 fF from rf onto vsense,
-  which sits on about 100 fF at 915 MHz, and sense_step read 2.73 mV of
-  ripple at tt against 0.3 mV. The pump now stands over the hold end,
-  18 um from the vsense bus, and the ripple is 0.111 mV at tt (signoff
-  sim, extracted detector).
+  With the pump over the filter end, 0.38 fF of coupling onto vsense gave
+  2.73 mV of ripple at tt against 0.3 mV. The pump now stands over the hold
+  end, 0.111 mV (sense_step, signoff sim, extracted detector).
 
 Plate capacitance of the drawn sense detector
-  The schematic carried 2 fF on rf and 2 fF on pump as wire loads. The
-  drawn detector puts 4.84 fF from rf to vss, 4.74 fF of it the pump's
-  metal5 plate, and 4.89 fF from pump to vss, which reaches rf almost
-  whole through the 0.49 pF pump, so swapping the plates moves the
-  capacitance and removes none. The bank bench's code 0 node rose from
-  202.79 fF to 208.77 fF at tt (+5.98 fF, 2.2 LSB), and the tuned node's
-  margin above code 0 fell to 10.14 LSB at slow_cold against the 12 of
-  bank_low_margin, with every frozen code two lower (signoff sim, extracted
-  rectifier, bank and detector). The coil came down from 125 nH to
-  122 nH, which puts the node back where the schematic detector had it
-  (low margin 14.21, 12.08 and 16.93 LSB at tt, slow_cold and fast_hot,
-  range 6.04, 4.74 and 2.84 LSB, bank bench, signoff sim).
+  The pump's plates put 6 fF more on rf than the schematic's wire loads,
+  which took the node's margin above code 0 to 10.14 LSB at slow_cold
+  against 12 (bank bench, signoff sim). The coil came down from 125 nH to
+  122 nH, margins 14.21, 12.08 and 16.93 LSB, at the cost of 10% of the
+  delivered current at slow_cold with the coil at 0.9 (section 3, code
+  map, whole).
 
 Operating point with the extracted sense detector
-  With the drawn detector's extraction in the front end, the operating
-  point at slow_cold failed where it had passed: the model bench's cold
-  record runs at -20 and -18 dBm ended in NaN and "timestep too small" at
-  the initial time point, and the code map at coil 1.0 stopped on
-  "Transient op failed" at codes 12, 13 and 14. With ngspice's DC
-  iteration limit raised from 100 to 1000 (itl1) the record run at
-  slow_cold and -20 dBm converged, and at tt and -18 dBm the operating
-  point and the first 2 ns read the same to the last printed digit with
-  either limit (plain ngspice on the record's deck). The model bench's
-  front end and the code map now set itl1=1000. The code map's tt runs and
-  its slow_cold runs with the coil at 0.9 ran before the change and
-  converged, so they stand. The same map point (tt, coil 1.0, code 13) run
-  again on the compare block with the boosted track switches read
-  2.1091 uA and 202.934 mV against 2.1078 uA and 202.94 mV, so the map's
-  runs before and after that block are one map.
-
-  With the boosted track gates, which rest on leakage at DC, the model
-  bench's judged runs from the recorded levels failed their operating point
-  at tt (-18 and -20 dBm), slow_cold (-18 dBm) and fast_hot (-18 dBm) in
-  the clean-clone CI run of commit 8e714ed. Start levels for vsense and the
-  gates fixed some points and broke others, and ngspice's shunt of 1e12 ohm
-  on every node, as the compare bench has, let all six converge. Against
-  the two points that had converged without it the settled current moved
-  by -0.009% (fast_hot, -20 dBm) and -0.10% (slow_cold, -20 dBm), signoff
-  sim of the model bench.
+  With the detector extracted, the operating point at slow_cold failed in
+  the model bench's cold record runs and at three code-map codes, and with
+  the boosted track gates the model bench's runs from recorded levels
+  failed at four of six points (clean-clone CI run of commit 8e714ed), on
+  nodes that rest on leakage at DC. The fix is 1000 DC iterations in both
+  benches, start levels for the replica's pump and hold in the code map,
+  and a 1e12 ohm shunt in the model bench's front end. A converged
+  operating point was unchanged by the first, and the shunt moved the two
+  points that had converged by -0.009% and -0.10% (signoff sim).
 
 Compare measurement cases without the track gates
-  The clean-clone CI run of commit 74ba7b1 stopped at the measurement
-  tests: the compare cases printed no noise and no error, because the
-  measurement now holds the boosted track gates at their transient levels
-  for the noise pass and reads those levels from the block, and the
-  cases' stand-in block had no track gates. The stand-ins now carry two
-  gate nodes at 1.15 V with the bench's gate sources and resistors, and the
-  cases read 0.2874, 0.4063 and 0.2874 mV of noise against their known
-  0.2879, 0.4071 and 0.2879 mV (make test-measure).
+  The clean-clone CI run of commit 74ba7b1 stopped in make test-measure:
+  the compare cases printed no noise, because the noise pass now needs the
+  block's track gate levels and the stand-ins had none. The stand-ins now
+  carry two gate nodes, and the cases read their known noise within 0.2%.
 
 CI time with the drawn detector
-  The clean-clone CI run of commit 43f9eed read a census of 164.4
-  CPU-minutes against the 150 that CI's two-core limit allows (system
-  112.4, model 22.5), because the logic's supply switch and the compare
-  latch's reset input add devices to every system run. Two readings were
-  moved, each against its settled record: the system bench reads its
-  delivered current 0.8 us after the freeze in place of 1.25 us, 0.43% to
-  0.63% short of its settled value in place of 0.20% to 0.29% (section 3,
-  system bench settled), which takes 0.45 us off each of the 13 runs, and
-  the model bench's three windows stand 0.3 us apart in place of 0.45 us,
-  which moved every judged figure by under 0.02% and took its front-end
-  runs from 1.15 us to 0.85 us. The drawn detector's own configuration adds
-  three runs of about 7 CPU-seconds. The clean-clone CI run of commit
-  c073abe then read 138.2 CPU-minutes (system 94.7, model
-  15.2) and took 1286 s.
+  The census of the clean-clone CI run of commit 43f9eed read 164.4
+  CPU-minutes against 150. The system bench now reads 0.8 us after the
+  freeze (0.43% to 0.63% short of settled, section 3, system bench
+  settled) and the model bench's windows stand 0.3 us apart (judged
+  figures moved under 0.02%). The clean-clone CI run of commit c073abe read
+  138.2 CPU-minutes (system 94.7, model 15.2) in 1286 s.
 
 3. Revision 2 records
 =====================
