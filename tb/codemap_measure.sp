@@ -31,30 +31,16 @@ meas tran vsense_level avg v(vsense) from=$&sense_from to=$&t_freeze_c
 meas tran rf_peak max v(rf) from=$&sense_from to=$&t_freeze_c
 let t_end = time[length(time) - 1]
 
-* window ends interpolated between the time points around them, as in the
-* system bench; an end that cannot be placed keeps the preset 1
+* window ends placed by the system bench's own arithmetic
 let qload = integ(i(Vload))
-let pload = integ(qload)
+let window_p = integ(qload)
 let t_avg_start = t_end - avg_window
 let at_times = vector(4)
 let at_times[0] = t_avg_start - period
 let at_times[1] = t_avg_start
 let at_times[2] = t_end - period
 let at_times[3] = t_end
-let at_p = vector(4)*0 + 1
-let k = 0
-while k lt 4
-  let x = at_times[k]
-  let n = mean(time lt x)*length(time)
-  let n = n - (n gt length(time) - 1)
-  let n0 = n - 1
-  let t1 = time[n0]
-  let t2 = time[n]
-  let p1 = pload[n0]
-  let p2 = pload[n]
-  let at_p[k] = p1 + (p2 - p1)*(x - t1)/(t2 - t1)
-  let k = k + 1
-end
+source $ROOT/tb/window_ends.sp
 let iload = ((at_p[3] - at_p[2]) - (at_p[1] - at_p[0]))/(period*avg_window)
 let placed = (abs(at_p[0]) lt 0.5) & (abs(at_p[1]) lt 0.5) & (abs(at_p[2]) lt 0.5) & (abs(at_p[3]) lt 0.5)
 

@@ -19,7 +19,7 @@ tran 15p $&tstop_c 0 15p
 let win_trf = 1/frf_c
 let win_length = 200.6e-9
 let win_q = integ(i(Vhold))
-let win_p = integ(win_q)
+let window_p = integ(win_q)
 let at_times = vector(12)
 let k = 0
 while k lt 3
@@ -30,20 +30,7 @@ while k lt 3
   let at_times[4*k + 3] = to
   let k = k + 1
 end
-let at_p = vector(12)*0 + 1
-let k = 0
-while k lt 12
-  let x = at_times[k]
-  let n = mean(time lt x)*length(time)
-  let n = n - (n gt length(time) - 1)
-  let n0 = n - 1
-  let t1 = time[n0]
-  let t2 = time[n]
-  let p1 = win_p[n0]
-  let p2 = win_p[n]
-  let at_p[k] = p1 + (p2 - p1)*(x - t1)/(t2 - t1)
-  let k = k + 1
-end
+source $ROOT/tb/window_ends.sp
 let t_end = time[length(time) - 1]
 let made = (at_times[0] gt 0)*(t_end gt tstop_c*0.999)
 let k = 0

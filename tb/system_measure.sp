@@ -69,26 +69,13 @@ if (t_crossing gt 0) & (t_release gt 0) & (t_freeze gt t_release) & (t_avg_start
 * and meas keeps its results to about seven digits, too few for a
 * difference of two integrals.
   let qload = integ(i(Vload))
-  let pload = integ(qload)
+  let window_p = integ(qload)
   let at_times = vector(4)
   let at_times[0] = t_avg_start - trf
   let at_times[1] = t_avg_start
   let at_times[2] = t_end - trf
   let at_times[3] = t_end
-  let at_p = vector(4)*0 + 1
-  let k = 0
-  while k lt 4
-    let x = at_times[k]
-    let n = mean(time lt x)*length(time)
-    let n = n - (n gt length(time) - 1)
-    let n0 = n - 1
-    let t1 = time[n0]
-    let t2 = time[n]
-    let p1 = pload[n0]
-    let p2 = pload[n]
-    let at_p[k] = p1 + (p2 - p1)*(x - t1)/(t2 - t1)
-    let k = k + 1
-  end
+  source $ROOT/tb/window_ends.sp
   let iload = ((at_p[3] - at_p[2]) - (at_p[1] - at_p[0]))/(trf*avg_window)
   let iout_ua = iload*1e6
 

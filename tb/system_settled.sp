@@ -80,30 +80,17 @@ resume
 let t_last = time[length(time) - 1]
 if t_last gt w2_to - 1n
   let qload = integ(i(Vload))
-  let pload = integ(qload)
+  let window_p = integ(qload)
   let windows = vector(3)*0 - 1e9
   let j = 0
   while j lt 3
     let to = w0_to + j*spacing
-    let at_p = vector(4)*0 + 1
     let at_times = vector(4)
     let at_times[0] = to - avg_window - trf
     let at_times[1] = to - avg_window
     let at_times[2] = to - trf
     let at_times[3] = to
-    let k = 0
-    while k lt 4
-      let x = at_times[k]
-      let n = mean(time lt x)*length(time)
-      let n = n - (n gt length(time) - 1)
-      let n0 = n - 1
-      let t1 = time[n0]
-      let t2 = time[n]
-      let p1 = pload[n0]
-      let p2 = pload[n]
-      let at_p[k] = p1 + (p2 - p1)*(x - t1)/(t2 - t1)
-      let k = k + 1
-    end
+    source $ROOT/tb/window_ends.sp
     if (abs(at_p[0]) lt 0.5) & (abs(at_p[1]) lt 0.5) & (abs(at_p[2]) lt 0.5) & (abs(at_p[3]) lt 0.5)
       let windows[j] = 1e6*((at_p[3] - at_p[2]) - (at_p[1] - at_p[0]))/(trf*avg_window)
     end
