@@ -195,7 +195,7 @@ where one exists.
        climb, and the tie skew is one trim code added after it.
      - The one-stage replica is built (rows ``sense_range_*``, vsense 214 to
        316 mV at the tuned amplitudes). The code map target is built, and
-       a few of its codes were run by hand at slow_cold (design notes,
+       a few of its codes were run once at slow_cold with signoff sim outside CI (design notes,
        section 3). Bench ``compare``, row ``compare_error``: 7.7 mV at
        3 sigma over 30 samples at tt before the trim, and 1.27 mV with it
        (trim codes 5 to 27). The code map was run whole, every corner and

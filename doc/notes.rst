@@ -2422,8 +2422,8 @@ Code map at slow_cold
   first version read the current with the replica still enabled, which
   took 0.8 to 1.0 uA of it (code 4 at coil 1.1 gave 0.51 uA enabled and
   1.49 uA disabled). Code 20 at coil 0.9 read 0.561 uA with the freeze at
-  0.8 us and 0.562 uA with it at 2.0 us, so the runs are settled. The runs below were made by
-  hand with signoff sim at slow_cold and -18 dBm with the extracted
+  0.8 us and 0.562 uA with it at 2.0 us, so the runs are settled. The runs below were made once
+  with signoff sim outside CI at slow_cold and -18 dBm with the extracted
   rectifier, not through make codemap, and cover only the codes shown.
 
   With the coil at 1.1 (116 nH nominal, schematic bank) the best code is 4
@@ -2524,7 +2524,7 @@ Detuned attempts
 
 Compare at low vsense
   An earlier staircase version of the compare bench, since replaced by the
-  bench of the next record, was run by hand with the kit's corner models
+  bench of the next record, was run once outside CI as a plain ngspice deck with the kit's corner models
   on the schematic block, with no mismatch. It found the trip point of a
   step about a held level and timed the decision. With the hold capacitors mostly on boost it gave
   the figures below. The previous split found no trip point at 30 mV at
@@ -4075,8 +4075,8 @@ Step error of the system bench
   ``make step-error`` runs the system bench at slow_cold with the coil at
   0.9 and -18 dBm at the CI bench's 40 ps step limit and at a finer one.
   At 20 ps the run stopped at its first clock edge (section 2, a 20 ps
-  step in the system bench), so the finer run is at 19 ps, started by hand
-  with the target's own command after that stop. At 40 ps the climb froze
+  step in the system bench), so the finer run is at 19 ps, run once with the
+  target's own signoff sim command after that stop. At 40 ps the climb froze
   at code 19 after six trials with 1.013 uA; at 19 ps it went one code
   further, to code 20 after seven trials, with 0.992 uA, 2.0% lower, a
   neighbour at the edge of the 2% that the solver settings are held to

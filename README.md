@@ -48,7 +48,7 @@ code and gates its own clock and sense path.
   three quarters of vstore while it tracks, so the held level follows
   vsense within 0.17 mV after one clock from 20 mV to 0.6 V at every
   corner. Its leakage is 1.5 nA at tt and 1.0 V and 72 nA at fast_hot and
-  1.3 V (the compare bench's earlier version, run by hand, schematic). The hold capacitors sit mostly on a
+  1.3 V (an earlier version of the compare bench, run once outside CI as a plain ngspice deck on the kit's corner models, schematic). The hold capacitors sit mostly on a
   boost node, so that the pair decides from 20 mV of vsense, where a
   detuned start code leaves it. A five-bit trim of gate-capacitor units on
   the pair's drains cancels its offset. The logic sets it before the climb
