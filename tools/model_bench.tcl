@@ -355,7 +355,7 @@ Ren     en_src  en       1k
         append deck "Vbit$bit   bit$bit    0        0\n"
         append deck "Rcode$bit  bit$bit    code$bit    1k\n"
     }
-    append deck "Xbank   rf code4 code3 code2 code1 code0 vstore 0  zarect_bank
+    append deck "Xbank   rf code4 code3 code2 code1 code0 vstore vstore 0  zarect_bank
 Xsense  rf en vsense vstore 0                    zarect_sense
 Cwire   rf 0 10f
 
