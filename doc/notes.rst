@@ -2068,6 +2068,42 @@ CI time with the drawn detector
   figures moved under 0.02%). The clean-clone CI run of commit c073abe read
   138.2 CPU-minutes (system 94.7, model 15.2) in 1286 s.
 
+Start rail pump short of its loads
+  The four-stage rf pump of the first start rail (0.15 um by 0.13 um
+  diodes, 3 um pump capacitors, 0.5 pF store) gives 0.11 pA into vrail
+  at 0.8 V at slow_cold with the 0.31 V rf peak where vstore waits, while
+  the start switch alone draws 0.40 pA there and the tripped start arms
+  21 pA, so the rail stops near 0.71 V, short of the 0.83 V trip. A
+  pump of eight stages gives 1.16 pA for 8.3 fF on rf. Not placed in the
+  core (section 3, start rail judged by its DC balance; start_balance and
+  start_loads, signoff sim, schematic).
+
+Start arms' gates on the rail
+  With the start arms' gate inverters on vstart, the extracted bank draws
+  16.1 pA from a 0.8 V rail at slow_cold, 13.1 pA of it the switches'
+  gate tunnelling, and 5.68 nA at fast_hot, 5.30 nA of it the off
+  inverter nMOS (6 um at vds 0.8 V). Neither fits a rail pumped from rf.
+  The tunnelling sets a floor for any start rail at slow_cold, and the
+  inverter nMOS must be stacked or thick oxide for one at fast_hot
+  (bank_vstart, a scratch deck run with signoff sim, extracted bank).
+
+Start rail clamp at -10 dBm
+  The pump's clamp (three thick-oxide diodes driving a thick-oxide shunt)
+  holds vrail at about 1.50 V at fast_hot and 1.64 V at tt with vstore at
+  0.9 V at -10 dBm, but at slow_cold its shunt's gate charges on
+  picoamperes and vrail reaches about 1.67 to 1.72 V against 1.65 V
+  (start_pump_clamp at the rf peak of the startup bench at -10 dBm,
+  signoff sim, schematic). A wider shunt doubles the clamp's leakage.
+
+Start trip rising with temperature
+  The start switch's trip compares two subthreshold currents of a
+  thick-oxide pMOS divider, and its edges rise with temperature, 0.83,
+  0.94 and 1.11 V at slow_cold, tt and fast_hot, with the switch's own
+  draw at the upper edge 1.03 pA, 80.8 pA and 9.18 nA. On a slow falling
+  rail at slow_cold the detector never untrips above 0.55 V, and at tt
+  the start gates' charge takes vrail 244 mV down, below the lower edge
+  (start_loads and start_ramp, signoff sim, schematic).
+
 3. Revision 2 records
 =====================
 
@@ -4238,3 +4274,139 @@ Code map, whole
   detuned row's margin at slow_cold is therefore thin, and the coil can
   return to 125 nH only once the detector's plates or the bank's code 0
   give back about 6 fF.
+
+Start rail judged by its DC balance
+  The first start rail is a four-stage pump from rf stacked on vstore
+  (zarect_start_pump: 3 um MIM pump capacitors, diode-connected nMOS of
+  0.15 um by 0.13 um, 2 um inner stores, a 0.5 pF store on vrail, a
+  clamp of three thick-oxide diodes driving a thick-oxide shunt) and a
+  start switch (zarect_start_switch: a trip detector of thick-oxide
+  devices that compares two subthreshold currents of a diode divider,
+  with hysteresis from a switched mirror, and a break-before-make pair of
+  pass devices that puts vstart on vrail while locked and tripped and on
+  vstore otherwise, with trip as a vstore level for the start code's
+  holds). Both are schematics, run alone, and neither is placed in the
+  core.
+
+  The waiting points come first. A scratch copy of the startup bench with
+  every arm off (signoff sim, extracted rectifier, bank and sense
+  detector, schematic control blocks, 122 nH) gave the net current into
+  a held vstore and the rf peak below.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, coil
+       - vstore
+       - Net current, all arms off
+       - rf peak
+     * - slow_cold, 0.9
+       - 0.27 V
+       - +4.5 nA
+       - 0.309 V
+     * - slow_cold, 1.0
+       - 0.57 V
+       - +23.4 nA
+       - 0.441 V
+     * - tt, 0.9
+       - 0.3 V and 0.6 V
+       - +66.1 nA and -39.6 nA
+       - 0.299 V and 0.309 V
+     * - tt, 1.0
+       - 0.8 V
+       - +32.1 nA
+       - 0.426 V
+     * - fast_hot, 0.9
+       - 0.3 V and 0.6 V
+       - +575 nA and -8.4 nA
+       - 0.284 V and 0.299 V
+     * - fast_hot, 1.0
+       - 0.8 V
+       - +322 nA
+       - 0.401 V
+
+  So vstore waits near 0.28 V at slow_cold with the coil at 0.9, between
+  0.3 and 0.6 V at tt and just below 0.6 V at fast_hot, every one of them
+  at an rf peak near 0.30 V, lower than the 0.33 to 0.37 V assumed in the
+  plan. The nominal coil waits near 0.58 V at slow_cold, at 0.44 V.
+
+  The pump's output comes from the stage equations of the model's fit
+  (model/fit.tcl), fitted to the pump's own eight diodes at their stage
+  levels at each corner (start_balance, signoff sim, schematic). A
+  transistor check at about 1.5 nA reads the fit 16.2% to 23.0% high
+  (slow_cold at vrail 0.55 V and a 0.55 V peak, tt at 0.65 V and
+  0.45 V, fast_hot at 1.00 V and 0.40 V, 8 us runs). The loads come from
+  operating points at an abstol of 1e-15 A and a gmin of 1e-17 S
+  (start_loads, signoff sim, schematic switch with copies of the bank's
+  start-arm devices). The table gives each at the trip's upper edge and
+  the waiting point's rf peak.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Upper, lower edge
+       - Pump at the upper edge
+       - Switch before the trip
+       - Clamp
+       - Tripped load
+     * - slow_cold, 0.31 V, vstore 0.27 V
+       - 0.830 V, 0.673 V
+       - 0.09 pA
+       - 1.03 pA
+       - 0.04 pA
+       - 21.4 pA
+     * - tt, 0.30 V, vstore 0.57 V
+       - 0.943 V, 0.763 V
+       - 8 pA
+       - 80.8 pA
+       - 3 pA
+       - 404 pA
+     * - fast_hot, 0.30 V, vstore 0.27 V
+       - 1.108 V, 0.858 V
+       - 84 pA
+       - 9180 pA
+       - 1007 pA
+       - 14600 pA
+
+  The rule that every DC load stays below a third of the pump's current
+  at the upper edge fails at every corner, by a factor of 30 to 330, and
+  the tripped state's load is 50 to 240 times the pump's current. At
+  slow_cold the pump and the switch meet near 0.71 V, so the rail never
+  trips. Larger pumps do not close the gap within the node's budget: at
+  slow_cold, 0.35 V and 0.85 V, four stages with 1.14 um pump capacitors
+  give 0.026 pA for 2.43 fF on rf, four with 3 um 0.30 pA for 4.16 fF,
+  four with 0.6 um diodes 0.65 pA for 6.93 fF and eight stages 1.16 pA
+  for 8.32 fF. The start arms' gate tunnelling alone (13.1 pA at 0.8 V)
+  is eleven times the best of them, at an rf peak above the one where
+  vstore waits. The pump puts 4.17, 4.12 and
+  4.08 fF on rf at slow_cold, tt and fast_hot by AC (start_pump_ac,
+  1.28 fF of it the devices and 2.9 fF the estimated plate and strap
+  wiring), against about 1.4 fF of margin in the detuned row.
+
+  The start time follows from the integral of C dV over the net current:
+  0.24 s from zero to 0.8 V into the store and 80 fF at slow_cold with a
+  0.35 V peak, 2.6 ms at tt and 73 us at fast_hot, 16% to 23% short by
+  the fit's error, with the pump's clamp its only load.
+
+  At -10 dBm the clamp holds vrail at about 1.50 V at fast_hot and 1.64 V
+  at tt with vstore at 0.9 V, and at slow_cold it lets vrail reach about
+  1.67 to 1.72 V (start_pump_clamp at the startup bench's rf peaks of
+  0.480 to 0.759 V, signoff sim, schematic).
+
+  On the switch's own ramp (start_ramp, 1 mV/ms through 10 Mohm into the
+  0.5 pF store, signoff sim, schematic) vstart followed the trip in 21.1,
+  6.6 and 4.9 us (10% to 90%) and handed back to vstore within 0.1 us of
+  the release, with a dip of 17.8 to 20.2 mV. The lower edge was not
+  reached at slow_cold down to 0.55 V, and at tt the start gates' charge
+  took vrail 244 mV down, to 0.634 V, below its lower edge.
+
+  So a rail pumped from rf at the waiting amplitude cannot carry the
+  start arms' gates, whose tunnelling and driver leakage alone exceed its
+  current at every corner, and the multiplier clocked from vstore, which
+  puts nothing on rf, is the next design. Its plain ring oscillator of
+  minimum devices (five stages, 2 fF a node) ran at 371 kHz and 2.4 nA
+  at tt and 0.27 V, did not complete ten periods in 200 us at slow_cold
+  at 0.2 or 0.27 V, and drew 15 to 32 uA at 0.9 V (scratch deck, signoff
+  sim), so it needs a supply-independent starved bias before it can
+  serve; it is not built.

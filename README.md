@@ -37,7 +37,9 @@ code and gates its own clock and sense path.
   switches a unit, drawn in one array inside a ring of dummy units and
   simulated from its extraction, LSB 2.45 to 3.07 fF over the corners,
   on-arm Q 83.7 at slow_cold, tuned code 14.2 at tt with the stated 60 fF
-  pad and the 122 nH coil. Each off drain is clamped near vstore by a diode-connected pMOS, so
+  pad and the 122 nH coil. The start code's two arms take their gate drive
+  from a vstart port of their own well, which the core ties to vstore
+  until a start rail drives it. Each off drain is clamped near vstore by a diode-connected pMOS, so
   no arm's capacitance drifts after a code change.
 - Replica detector with a 50 ns bleed and a 20 ns ripple filter, enabled only
   during the search, drawn in Magic and simulated from its extraction. Its
@@ -126,6 +128,7 @@ the UVLO's loop and the layouts (section 4), and the limitations (section
 | Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit c073abe, fitted to the extracted rectifier and bank |
 | Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled from recorded levels | +1.18% (slow_cold, -18 dBm) | +1.80% (tt, -18 dBm) | +10.36% (fast_hot, -20 dBm) | within 15% | model, clean-clone .ci/run of commit c073abe, fitted to the extracted rectifier and bank |
 | Efficiency, stretch | tt, coil 1.0, -10 dBm, 16.85 uA at code 10 | | 16.9% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector |
+| Start from zero | -18 dBm, three corners, coil 0.9, 1.0 and 1.1, vstore held from 0.1 V to 0.94 V, logic unpowered | not met: -35.3 nA (slow_cold, coil 0.9, 0.5 V, start code driven from vstore, 125 nH node) | with every arm off vstore waits near 0.28 V (slow_cold, coil 0.9, rf peak 0.309 V), between 0.3 and 0.6 V (tt) and just below 0.6 V (fast_hot); the start rail that would drive the start code from there is not built (signoff/pending) | | net current into vstore positive at every level (project row, not in CI) | startup bench (make startup) and a copy of it with every arm off, signoff sim outside CI, extracted rectifier, bank and sense detector |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
