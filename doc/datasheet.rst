@@ -912,7 +912,7 @@ lists them. Each is printed by CI and none is waived.
    * - Efficiency at -10 dBm (stretch row)
      - 16.6% at tt against 30% (system, clean-clone .ci/run of commit
        d6752f1). The row is printed and gates nothing.
-   * - Start-up from zero (R23, R27, R47, R49, R54)
+   * - Start-up from zero (R23, R27, R47, R49, R54, R57)
      - The startup bench is a record out of CI and is not met. With the
        start code 12 held by the logic's supply switch and the logic
        unpowered, slow_cold stalls between about 0.3 V and 0.6 V
@@ -922,9 +922,15 @@ lists them. Each is printed by CI and none is waived.
        at 0.3 V with the coil at 0.9) and every coil run charges at the
        release level (+35.2 nA at slow_cold and 0.9 V, +270 nA at fast_hot
        and 0.94 V, both with the coil at 0.9). The slow_cold band needs the
-       start code driven from a rail that is already high, and neither
-       rail tried holds one (``make startup`` and signoff sim, extracted
-       rectifier and bank; design notes, sections 2 and 3).
+       start code driven from a rail that is already high, and no rail
+       tried holds one (``make startup`` and signoff sim, extracted
+       rectifier and bank; design notes, sections 2 and 3). With every
+       arm off vstore waits at an rf peak near 0.30 V at every corner,
+       where a rail pumped from rf (four stages, 4.1 fF on rf, schematic)
+       gives 0.09 pA at its 0.83 V trip at slow_cold against 1.03 pA of
+       its switch's draw, so it does not trip and is not placed in the
+       core (R57 to R60; design notes, section 3, start rail judged by its
+       DC balance).
    * - Model charging step
      - On the stated 2.2 nF and a 40 nA draw, from zero at -18 dBm the
        model reaches the release at tt (6.54 ms at coil 1.0, 3.16 ms at 1.1)

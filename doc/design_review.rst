@@ -700,8 +700,14 @@ the findings with their fixes and the state of each test.
        reached 72 mV in 54 us at slow_cold, still rising by about
        0.5 mV/us, and a clocked pump from vstore did not hold its level at
        tt and collapsed under the bank's leakage at fast_hot (design notes,
-       section 2). Neither is kept, so no start circuit has a run to its
-       high state. Not met: ``startup`` in ``signoff/pending``.
+       section 2). Neither is kept. A third rail, pumped from rf and
+       switched by a trip detector with hysteresis (zarect_start_pump and
+       zarect_start_switch, schematic), was judged by its DC balance and
+       fails it at every corner (R57 to R59), so it is not placed in the
+       core and no start circuit has a run to its high state. The start
+       code's arms take their gate drive from a vstart port of the drawn
+       bank, tied to vstore in the core. Not met: ``startup`` in
+       ``signoff/pending``.
    * - R50
      - high
      - At fast_hot and 0.9 V the logic's reset leakage draws 1.39 uA, more
@@ -779,16 +785,21 @@ the findings with their fixes and the state of each test.
        and the nominal coil leaves a band of about 20 mV. With the bank on
        an ideal 1.0 V rail the start code charges the coils at 0.9 and 1.0
        at every level run. The start code is now 12, the only code run
-       that charges all three coils at 0.9 V at every corner. No rail
-       that is already high is built. Not met: ``startup`` in
-       ``signoff/pending``.
+       that charges all three coils at 0.9 V at every corner. The rail
+       pumped from rf that was built to drive it fails its DC balance at
+       every corner (R57), so no rail that is already high is placed. Not
+       met: ``startup`` in ``signoff/pending``.
    * - R55
      - medium
      - Inside a start state's hysteresis band both states are stable, and
        a held run settles into either.
      - The switching levels printed from the start circuit's own ramp, each
        level judged in the state that a rising vstore meets.
-     - Not built, because no switched start state is kept (R54):
+     - The start switch's trip edges from its own ramp are recorded
+       (start_ramp, schematic switch alone: 0.893 V up at slow_cold, 0.878
+       and 0.736 V at tt, 1.101 and 0.856 V at fast_hot, with no lower
+       edge down to 0.55 V at slow_cold), but the switch is not placed in
+       the core, so no level of the startup row is run in a forced state:
        ``startup`` in ``signoff/pending``.
    * - R56
      - medium
@@ -798,3 +809,91 @@ the findings with their fixes and the state of each test.
        limiting configurations only, the paying cut named first.
      - Not built, because the startup row is not met and does not enter
        CI: ``startup`` in ``signoff/pending``.
+   * - R57
+     - high
+     - The rf-pumped rail was dropped on a race with vstore, while vstore
+       waits where the all-off state stops and the rail only has to win
+       its DC balance at the amplitude there.
+     - The rail judged by its DC balance at the waiting amplitude, its
+       time to trip stated, the gates switched on at once with
+       hysteresis.
+     - Built as a first attempt and judged (design notes, section 3, start
+       rail judged by its DC balance). With every arm off vstore waits near
+       0.28 V at slow_cold with the coil at 0.9, between 0.3 and 0.6 V at
+       tt and just below 0.6 V at fast_hot, each at an rf peak near
+       0.30 V (a copy of the startup bench with every arm off, signoff sim,
+       extracted rectifier, bank and sense detector). There the pump gives
+       0.09, 8 and 84 pA at the trip's upper edge against 1.03, 80.8 and
+       9180 pA of switch draw, so the rail does not trip, and its time to
+       trip is not defined. Not met: ``startup`` in ``signoff/pending``.
+   * - R58
+     - high
+     - Near its trip the pump has picoamperes to give, and a 1 nA detector
+       holds the rail near 0.33 V.
+     - Every DC load on the rail below a third of the pump's current at
+       the upper edge at every corner, with no resistive sensing.
+     - The switch senses through a thick-oxide diode divider and draws
+       0.40 pA at 0.80 V and 1.03 pA at its 0.830 V edge at slow_cold, the
+       pump's clamp 0.03 pA (start_loads and start_balance, operating
+       points at an abstol of 1e-15 A and a gmin of 1e-17 S, schematic).
+       The pump gives 0.09 pA there, and at tt and fast_hot the switch's
+       draw is 30 and 330 times the third. The start arms, once tripped,
+       draw 16.1 pA from 0.8 V at slow_cold (13.1 pA gate tunnelling) and
+       5.68 nA at fast_hot (the off inverter nMOS), from the extracted bank
+       through its new vstart port. Not met: ``startup`` in
+       ``signoff/pending``.
+   * - R59
+     - medium
+     - A held-rail transient cannot resolve picoamperes against the
+       microamperes of RF current in the pump capacitors.
+     - The balance in DC: loads from operating points at a small abstol,
+       the pump's output from the model's stage equations fitted to its
+       own diodes, checked on transistors where it gives at least 1 nA.
+     - Built for the first attempt (tools/start_balance.tcl on
+       model/fit.tcl): the fit of the pump's eight diodes at their stage
+       levels reads 16.2% to 23.0% above transistor runs of the pump at
+       about 1.5 nA at the three corners. No long run from near the trip
+       is made, because the rail does not reach it.
+   * - R60
+     - high
+     - The pump's load on rf uses up the detuned row's margin of about
+       1.4 fF.
+     - Diodes as small as the balance allows, the load measured in the
+       front end and paid at equal node budget.
+     - The first attempt's pump (minimum diodes, 3 um pumps) puts 4.17 fF
+       on rf at slow_cold by AC on its schematic (start_pump_ac), 1.28 fF
+       of it the devices and the rest estimated wiring, and smaller pumps
+       give less current still (2.43 fF for 0.026 pA). It is not placed on
+       rf, so nothing is paid and detuned, the bank's margins and its range
+       row stand as before. Not built: ``startup`` in ``signoff/pending``.
+   * - R61
+     - high
+     - The stated 2.2 nF does not carry the longest calibration that the
+       logic allows at fast_hot.
+     - The capacitance sized for the longest climb at the worst draw, or
+       the clocked draw cut; the storage bench runs it.
+     - Not built: ``calibration_storage`` in ``signoff/pending``.
+   * - R62
+     - medium
+     - The README's results table has no row for the start from zero.
+     - A results row with its state and run.
+     - The README's results table has a row for the start from zero,
+       marked not met, with its waiting levels and its runs.
+   * - R63
+     - low
+     - The extracted sense detector has conductors coupled only through
+       capacitance, and the benches gained solver aids for them.
+     - The floating metal removed from the layout, each aid kept only
+       where a run shows it is needed.
+     - The eight nodes are the bodies of the detector's rppd bars, which
+       Magic extracts as nodes on no device. The finger merge folds their
+       capacitance onto each resistor's terminals, so the merged netlist
+       that the whole-circuit benches simulate has none, and a node that no
+       resistor owns fails the build (tests/merge_tests.tcl). itl1=1000 is
+       removed from the model bench and the code map, and the shunt and
+       the replica's start levels stay, each by a run at slow_cold without
+       it. The system bench at tt reaches its operating point by gmin
+       stepping with no transient fallback; at slow_cold it still falls
+       back, after singular matrices in the supply switch's header and the
+       compare's latch. Partly met: ``operating_point`` in
+       ``signoff/pending``.

@@ -2054,6 +2054,21 @@ Operating point with the extracted sense detector
   operating point was unchanged by the first, and the shunt moved the two
   points that had converged by -0.009% and -0.10% (signoff sim).
 
+Resistor bodies in the extracted sense detector
+  The eight nets of the extracted sense detector that sat on capacitors
+  alone are the bodies of its rppd bars, which Magic 8.3.629 extracts as
+  nodes of their own on no device, not loose metal, so the GDS is left as
+  drawn. The finger merge now folds each body's capacitance onto its
+  resistor's two terminals, half to each (vsense 3.65 to 4.95 fF and hold
+  5.71 to 8.13 fF to everything), and fails on a node that no resistor
+  owns (tests/merge_tests.tcl). Without itl1=1000 the model bench and the
+  code map reached their operating points at slow_cold by dynamic gmin
+  stepping with the same figures (1.36388 uA, and 1.2583 uA at code 13),
+  so it is removed. Without the 1e12 ohm shunt the model bench's front
+  end, and without the replica's start levels the code map, failed their
+  operating points at slow_cold, so both stay (signoff sim, coil 1.0,
+  -18 dBm).
+
 Compare measurement cases without the track gates
   The clean-clone CI run of commit 74ba7b1 stopped in make test-measure:
   the compare cases printed no noise, because the noise pass now needs the
