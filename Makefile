@@ -16,7 +16,7 @@ FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*)
 MODEL        := model/zarect_model.sv rtl/zarect_search.sv
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked logic-release front-end-levels system-settled step-error sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start model-bench stage-budget \
+.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked logic-release front-end-levels system-settled step-error sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start start-rail model-bench stage-budget \
         datasheet-sweep datasheet-model calibration-trace uvlo-trace datasheet-runs datasheet-figures clean
 
 all: rtl
@@ -156,6 +156,7 @@ test-measure: $(BUILD)/rtl/zarect_model.vvp
 	tclsh tests/stage_tests.tcl
 	tclsh tests/spice_log_tests.tcl
 	tclsh tests/settle_tests.tcl
+	tclsh tests/start_balance_tests.tcl
 	tclsh tests/flow_tests.tcl
 	tclsh tests/census_tests.tcl
 	tclsh tests/merge_tests.tcl
@@ -208,6 +209,33 @@ startup: rtl layout merged gates
 	    last=$$(test -n "$$log" && sed -n "s/^net_last_na = //p" $$log); \
 	    echo "$$0 coil $$1 vstore $$2 V: net $${net:-none} nA (last window $${last:-none} nA)"' | \
 	  sort | tee $(BUILD)/records/startup.txt
+
+# The first start rail alone, each bench at every corner, into build/records:
+# the pump's load on rf, its DC balance and start time, the switch's draw
+# from vrail and its ramp, and the pump's clamp at the rf peaks of -10 dBm
+# with vstore at 0.9 V, with the clamp gate's level from a DC run at
+# slow_cold and tt. Two runs at a time; about 40 CPU-minutes in all.
+START_CLAMP := fast_hot:vhold=0.9,vpeak=0.645,vtest=1.55 fast_hot:vhold=0.9,vpeak=0.645,vtest=1.65 \
+               tt:vhold=0.9,vpeak=0.705,vtest=1.65,vgate=0.399,tstop=1.2e-06 \
+               slow_cold:vhold=0.9,vpeak=0.759,vtest=1.65,vgate=0.459,tstop=1.8e-06
+
+start-rail: layout merged
+	@mkdir -p $(BUILD)/records
+	@for corner in tt slow_cold fast_hot; do \
+	  for bench in start_pump_ac start_balance start_loads start_ramp; do \
+	    rm -rf $(BUILD)/records/$${bench}_$$corner; \
+	    signoff sim signoff/zarect.toml $$bench --corner $$corner --samples 0 \
+	      --out $(BUILD)/records/$${bench}_$$corner > $(BUILD)/records/$${bench}_$$corner.txt 2>&1 & \
+	    test $$bench = start_balance && wait; \
+	  done; wait; \
+	done
+	@for point in $(START_CLAMP); do \
+	  corner=$${point%%:*}; args=$$(echo $${point#*:} | sed 's/,/ --at /g'); name=$$(echo $$point | tr ':,=' '___'); \
+	  signoff sim signoff/zarect.toml start_pump_clamp --corner $$corner --samples 0 --at $$args \
+	    --out $(BUILD)/records/clamp_$$name > $(BUILD)/records/clamp_$$name.txt 2>&1; \
+	done
+	@grep -h -E '^(start_|zarect)' $(BUILD)/records/start_*.txt $(BUILD)/records/clamp_*.txt | tee $(BUILD)/records/start_rail.txt
+
 
 # The bank's node at the start code and its neighbours at low vstore, from
 # AC runs at slow_cold with the code lines and gates at vstore or on a 1.0 V

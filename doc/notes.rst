@@ -4416,6 +4416,49 @@ Start rail judged by its DC balance
   reached at slow_cold down to 0.55 V, and at tt the start gates' charge
   took vrail 244 mV down, to 0.634 V, below its lower edge.
 
+  What the rail must give was probed with the start arms' gate supply of
+  the drawn bank held by a bench source in a scratch copy of the startup
+  bench (code 12 held, vstore held at the waiting level, slow_cold,
+  signoff sim, extracted rectifier, bank and sense detector; a probe, not
+  a start circuit). The start code then charges strongly from the
+  waiting points, and the mean current drawn from the held gate supply
+  over the last window, which the operating points do not show, is
+  nanoamperes, not picoamperes.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Coil, vstore
+       - Gate supply
+       - Net current into vstore
+       - rf peak
+       - Drawn from the gate supply
+     * - 0.9, 0.27 V
+       - 0.6 V
+       - +916 nA
+       - 0.449 V
+       - 2.08 nA
+     * - 0.9, 0.27 V
+       - 0.7 V
+       - +1523 nA
+       - 0.470 V
+       - 0.74 nA
+     * - 0.9, 0.27 V
+       - 0.8 V
+       - +1700 nA
+       - 0.474 V
+       - 0.20 nA
+     * - 1.0, 0.57 V
+       - 0.7 V
+       - +1854 nA
+       - 0.554 V
+       - 2.15 nA
+
+  So a trip near 0.6 V would serve the slow_cold waits, but once tripped
+  the rf swing on the start arms takes about a nanoampere from the rail,
+  a thousand times what the pump gives at the waiting amplitude, though
+  the rf peak then rises to 0.45 V and more.
+
   So a rail pumped from rf at the waiting amplitude cannot carry the
   start arms' gates, whose tunnelling and driver leakage alone exceed its
   current at every corner, and the multiplier clocked from vstore, which

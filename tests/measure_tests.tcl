@@ -21,6 +21,8 @@ set cases [file join $root tests cases]
 # The sense step cases run at that bench's 50 ps trapezoidal step, which reads
 # the stand-in capacitors 0.7% high, and its ringing after the kink of the
 # 25 ns fall puts 1% on that case's compare charge.
+# The start pump's RF cases run at that bench's 5 ps Gear step, which reads
+# each stand-in within 0.03%.
 set expected {
     system_measure_freeze {
         iout_ua 1.5 0.2  eff_pct 9.4644 0.2  cal_us 2.36 0.2  release_us 1.001 0.2
@@ -195,6 +197,65 @@ set expected {
     compare_measure_nostrobe {
         step_up_mv 0 0  step_down_mv 0 0  track_error_mv 0 0  noise_mv 0.2878 0.5
     }
+    start_loads_measure_maxfirst {
+        unconverged_points 2 0  upper_dc_v 0.9025 0.1  lower_dc_v 0.7 0.1
+        load_pa_at_upper 0.5 0.2  load_pa_max 3 0.2  tripped_pa_at_upper 25.075 0.2
+        arms_pa_at_upper 18.05 0.2  tripped_pa_at_lower 19.075 0.2  untripped_pa_at_lower 1.5 0.2
+    }
+    start_loads_measure_maxlast {
+        unconverged_points 0 0  upper_dc_v 1.1025 0.1  lower_dc_v 0.95 0.1
+        load_pa_at_upper 2.7 0.2  load_pa_max 2.7 0.2  tripped_pa_at_upper 64.1 0.2
+        arms_pa_at_upper 55.125 0.2  tripped_pa_at_lower 58.1 0.2  untripped_pa_at_lower 2.4 0.2
+    }
+    start_loads_measure_notrip  {unconverged_points 0 0}
+    start_loads_measure_swapped {unconverged_points 0 0}
+    start_loads_measure_glitch  {unconverged_points 0 0}
+    start_loads_measure_gap     {unconverged_points 18 0}
+    start_loads_measure_noidle  {}
+    start_ramp_measure_known {
+        upper_v 1.0 0.1  start_rise_ns 800 0.2  start_delay_ns 300 0.2  trip_rise_ns 160 0.2
+        share_drop_mv 39.998 0.2  rail_after_share_v 0.960002 0.1
+        lower_v 0.8 0.1  start_fall_ns 320 0.2  trip_fall_ns 40 0.2
+        handback_ns 510 0.2  handback_fall_ns 320 0.2  release_dip_mv 12 0.2
+        start_after_mv 0.5 0.2  trip_after_v 0.882 0.1
+    }
+    start_ramp_measure_late {
+        upper_v 1.1 0.1  start_rise_ns 1600 0.2  start_delay_ns -100 0.2  trip_rise_ns 400 0.2
+        share_drop_mv 29.996 0.2  rail_after_share_v 1.070004 0.1
+        lower_v 0.9 0.1  start_fall_ns 1000 0.2  trip_fall_ns 160 0.2
+        handback_ns 1200 0.2  handback_fall_ns 800 0.2  release_dip_mv 20 0.2
+        start_after_mv -0.5 0.2  trip_after_v 0.855 0.1
+    }
+    start_ramp_measure_snap {
+        upper_v 0.9999998 0.1  start_rise_ns 822.53 0.2  start_delay_ns 302.82 0.2  trip_rise_ns 160 0.2
+        share_drop_mv 59.998 0.2  rail_after_share_v 0.940002 0.1
+        lower_v 0.8000002 0.1  start_fall_ns 308.36 0.2  trip_fall_ns 40 0.2
+        handback_ns 510.78 0.2  handback_fall_ns 313.73 0.2  release_dip_mv 12 0.2
+        start_after_mv 0.5 0.2  trip_after_v 0.882 0.1
+    }
+    start_ramp_measure_notrip {}
+    start_ramp_measure_stuck {
+        handback_ns 510 0.2  handback_fall_ns 320 0.2  release_dip_mv 12 0.2
+        start_after_mv 0.5 0.2  trip_after_v 0 0
+    }
+    start_ramp_measure_norelease {
+        upper_v 1.0 0.1  start_rise_ns 800 0.2  start_delay_ns 300 0.2  trip_rise_ns 160 0.2
+        share_drop_mv 39.998 0.2  lower_v 0.8 0.1  start_fall_ns 320 0.2  trip_fall_ns 40 0.2
+    }
+    start_pump_ac_measure_rc {
+        cin_ff 4.12 0.1  gin_ns 2.5 0.1
+    }
+    start_pump_ac_measure_lossy {
+        cin_ff 1 0.1  gin_ns 100000 0.1
+    }
+    start_pump_ac_measure_noprobe {}
+    start_pump_rf_measure_rc {
+        rf_fundamental_v 0.349825 0.02  cin_ff 5 0.1  gin_ns 10000 0.1
+    }
+    start_pump_rf_measure_lossy {
+        rf_fundamental_v 0.349127 0.02  cin_ff 2 0.1  gin_ns 50000 0.1
+    }
+    start_pump_rf_measure_noprobe {}
 }
 set absent {
     system_measure_nofreeze  {iout_ua cal_us cal_iout_ua frozen_code start_error_mv clkg_locked_rises}
@@ -224,6 +285,16 @@ set absent {
     sense_step_missing       {tau_ns c_compare_ff dc_return_mv c_on_ff c_off_ff load_change_lsb rf_power_uw}
     sense_settle_missing     {vsense_mv step_mv settle_error_mv}
     compare_measure_nostrobe {up_better down_better tie_better tracked_tie_better t_decide_ns trip_mv error_mv trim_code}
+    start_loads_measure_notrip  {upper_dc_v lower_dc_v load_pa_at_upper load_pa_max tripped_pa_at_upper arms_pa_at_upper tripped_pa_at_lower untripped_pa_at_lower}
+    start_loads_measure_swapped {upper_dc_v lower_dc_v load_pa_at_upper load_pa_max tripped_pa_at_upper arms_pa_at_upper tripped_pa_at_lower untripped_pa_at_lower}
+    start_loads_measure_glitch  {upper_dc_v lower_dc_v load_pa_at_upper load_pa_max tripped_pa_at_upper arms_pa_at_upper tripped_pa_at_lower untripped_pa_at_lower}
+    start_loads_measure_gap     {upper_dc_v lower_dc_v load_pa_at_upper load_pa_max tripped_pa_at_upper arms_pa_at_upper tripped_pa_at_lower untripped_pa_at_lower}
+    start_loads_measure_noidle  {unconverged_points upper_dc_v lower_dc_v load_pa_at_upper load_pa_max tripped_pa_at_upper arms_pa_at_upper tripped_pa_at_lower untripped_pa_at_lower}
+    start_ramp_measure_notrip   {upper_v start_rise_ns start_delay_ns trip_rise_ns share_drop_mv rail_after_share_v lower_v start_fall_ns trip_fall_ns handback_ns handback_fall_ns release_dip_mv start_after_mv trip_after_v}
+    start_ramp_measure_stuck    {upper_v start_rise_ns start_delay_ns trip_rise_ns share_drop_mv rail_after_share_v lower_v start_fall_ns trip_fall_ns}
+    start_ramp_measure_norelease {handback_ns handback_fall_ns release_dip_mv start_after_mv trip_after_v}
+    start_pump_ac_measure_noprobe {cin_ff gin_ns}
+    start_pump_rf_measure_noprobe {rf_fundamental_v cin_ff gin_ns}
 }
 
 # Lines that name a case's worst devices, checked as printed text
