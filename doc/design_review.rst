@@ -796,9 +796,9 @@ the findings with their fixes and the state of each test.
      - The switching levels printed from the start circuit's own ramp, each
        level judged in the state that a rising vstore meets.
      - The start switch's trip edges from its own ramp are recorded
-       (start_ramp, schematic switch alone: 0.893 V up at slow_cold, 0.878
-       and 0.736 V at tt, 1.101 and 0.856 V at fast_hot, with no lower
-       edge down to 0.55 V at slow_cold), but the switch is not placed in
+       (start_ramp, schematic switch alone: 0.894 V up at slow_cold with
+       no lower edge on the falling ramp, 0.942 and 0.751 V at tt, 1.106
+       and 0.843 V at fast_hot), but the switch is not placed in
        the core, so no level of the startup row is run in a forced state:
        ``startup`` in ``signoff/pending``.
    * - R56

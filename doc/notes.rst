@@ -2115,9 +2115,9 @@ Start trip rising with temperature
   thick-oxide pMOS divider, and its edges rise with temperature, 0.83,
   0.94 and 1.11 V at slow_cold, tt and fast_hot, with the switch's own
   draw at the upper edge 1.03 pA, 80.8 pA and 9.18 nA. On a slow falling
-  rail at slow_cold the detector never untrips above 0.55 V, and at tt
-  the start gates' charge takes vrail 244 mV down, below the lower edge
-  (start_loads and start_ramp, signoff sim, schematic).
+  rail at slow_cold the detector never untrips, and at tt the start
+  gates' charge takes vrail 309 mV down, below the lower edge (start_loads
+  and start_ramp, signoff sim, schematic).
 
 3. Revision 2 records
 =====================
@@ -4410,11 +4410,14 @@ Start rail judged by its DC balance
   0.480 to 0.759 V, signoff sim, schematic).
 
   On the switch's own ramp (start_ramp, 1 mV/ms through 10 Mohm into the
-  0.5 pF store, signoff sim, schematic) vstart followed the trip in 21.1,
-  6.6 and 4.9 us (10% to 90%) and handed back to vstore within 0.1 us of
-  the release, with a dip of 17.8 to 20.2 mV. The lower edge was not
-  reached at slow_cold down to 0.55 V, and at tt the start gates' charge
-  took vrail 244 mV down, to 0.634 V, below its lower edge.
+  0.5 pF store, signoff sim, schematic, make start-rail) it tripped at
+  0.894, 0.942 and 1.106 V at slow_cold, tt and fast_hot, vstart rose in
+  21.2, 10.6 and 5.3 us (10% to 90%), and vstart handed back to vstore
+  15 to 17 ns after the release, with a dip of 17.8 to 20.2 mV. The
+  start gates' charge took vrail down by 94 mV at slow_cold, 309 mV at
+  tt, to 0.634 V, below its 0.751 V lower edge, and 188 mV at fast_hot.
+  The lower edge was 0.751 V at tt and 0.843 V at fast_hot, and at
+  slow_cold the detector never untripped on the falling ramp.
 
   What the rail must give was probed with the start arms' gate supply of
   the drawn bank held by a bench source in a scratch copy of the startup

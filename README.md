@@ -176,7 +176,7 @@ the settling extrapolation and its windows, the model's parameter reader,
 the flow's figures, the gate netlist and its leakage solve, and the CPU
 census), then
 `signoff run` on every configuration in `signoff/`, then prints the census
-and `signoff/pending`. `make startup` (the start-up staircase, each level its own run), `make bank-start` (the bank's start state in AC at low vstore), `make stage-budget` (the rectifier's stage count and diode width at equal node budget, by the model), `make step-error` (the system bench at slow_cold with the coil at 0.9 at the CI step and a finer one), `make uvlo-slow`, `make codemap`,
+and `signoff/pending`. `make startup` (the start-up staircase, each level its own run), `make bank-start` (the bank's start state in AC at low vstore), `make start-rail` (the first start rail, a pump from rf and its trip switch, each alone on its schematic at every corner, not placed in the core), `make stage-budget` (the rectifier's stage count and diode width at equal node budget, by the model), `make step-error` (the system bench at slow_cold with the coil at 0.9 at the CI step and a finer one), `make uvlo-slow`, `make codemap`,
 `make logic-clocked` (the routed logic clocked through a climb at every
 corner, 26 to 51 CPU-minutes a corner, the three side by side), `make logic-release` (the routed logic and its supply switch through a release, one run a corner),
 `make front-end-levels` and `make system-settled` (the system bench run on
