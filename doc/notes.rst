@@ -2104,11 +2104,11 @@ Start arms' gates on the rail
 
 Start rail clamp at -10 dBm
   The pump's clamp (three thick-oxide diodes driving a thick-oxide shunt)
-  holds vrail at about 1.50 V at fast_hot and 1.64 V at tt with vstore at
+  holds vrail below 1.55 V at fast_hot and 1.65 V at tt with vstore at
   0.9 V at -10 dBm, but at slow_cold its shunt's gate charges on
-  picoamperes and vrail reaches about 1.67 to 1.72 V against 1.65 V
-  (start_pump_clamp at the rf peak of the startup bench at -10 dBm,
-  signoff sim, schematic). A wider shunt doubles the clamp's leakage.
+  picoamperes, and a rail held at 1.65 V still gains +4.3 nA (start_pump_clamp
+  at the rf peak of the startup bench at -10 dBm, signoff sim,
+  schematic). A wider shunt doubles the clamp's leakage.
 
 Start trip rising with temperature
   The start switch's trip compares two subthreshold currents of a
@@ -4404,10 +4404,12 @@ Start rail judged by its DC balance
   0.35 V peak, 2.6 ms at tt and 73 us at fast_hot, 16% to 23% short by
   the fit's error, with the pump's clamp its only load.
 
-  At -10 dBm the clamp holds vrail at about 1.50 V at fast_hot and 1.64 V
-  at tt with vstore at 0.9 V, and at slow_cold it lets vrail reach about
-  1.67 to 1.72 V (start_pump_clamp at the startup bench's rf peaks of
-  0.480 to 0.759 V, signoff sim, schematic).
+  At -10 dBm, with vstore at 0.9 V, a rail held at 1.55 V takes -701 nA
+  at fast_hot and one held at 1.65 V -6.2 nA at tt, so the clamp holds
+  below those levels, but at slow_cold a rail held at 1.65 V still gains
+  +4.3 nA and a run of the earlier clamp put its balance near 1.70 V
+  (start_pump_clamp at the startup bench's rf peaks of 0.645 to 0.759 V,
+  signoff sim, schematic, make start-rail).
 
   On the switch's own ramp (start_ramp, 1 mV/ms through 10 Mohm into the
   0.5 pF store, signoff sim, schematic, make start-rail) it tripped at
