@@ -135,9 +135,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl tools/resistor_blocks.py
 
 # Magic writes each finger as a device of its own, which doubles the compact
 # models that every system run evaluates, so the whole-circuit benches take
-# the drawn blocks with their fingers merged back (signoff/zarect.toml).
-# Magic also leaves each poly resistor's body as a node on no device, whose
-# capacitance the same step moves onto the resistor's two terminals. The
+# the drawn blocks with their fingers merged back (signoff/zarect.toml). The
 # blocks' own configurations keep Magic's netlist, and their layout faults
 # build the GDS alone, because signoff extract refuses a layout that does
 # not match its schematic.

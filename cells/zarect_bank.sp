@@ -16,14 +16,8 @@
 * Code 0 is 202.8 fF in all. The coil is 125 nH, so the node tunes at
 * 242.0 fF, near code 14.2. The slow_cold corner holds the coil there,
 * because code 0 must stay 12 LSB below the node at the MIM wcs corner.
-*
-* The gate inverters of arms 3 and 2, the start code 12, run from vstart.
-* Below the UVLO's release the start switch puts vstart on its pumped rail,
-* so the start arms' gates see that rail while vstore is still too low to
-* turn them on. Every other driver and clamp stays on vstore, because the
-* off arms' leakage is far more than the pumped rail can supply.
 
-.subckt zarect_bank rf code4 code3 code2 code1 code0 vstart vstore vss
+.subckt zarect_bank rf code4 code3 code2 code1 code0 vstore vss
 
 * ---------------------------------------------------------------- code buffers
 * The second inverter holds an off switch's gate firmly at RF ground. A weak
@@ -40,11 +34,11 @@ XMbp1b  gate1   code1b  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0
 XMbn2a  code2b  code2   vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMbp2a  code2b  code2   vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMbn2b  gate2   code2b  vss     vss     sg13_lv_nmos  w=2u    l=0.13u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMbp2b  gate2   code2b  vstart  vstart  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ start arm, own well
+XMbp2b  gate2   code2b  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMbn3a  code3b  code3   vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMbp3a  code3b  code3   vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMbn3b  gate3   code3b  vss     vss     sg13_lv_nmos  w=4u    l=0.13u ng=2  ad=0.68p as=1.36p pd=4.68u ps=9.36u
-XMbp3b  gate3   code3b  vstart  vstart  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ start arm, own well
+XMbp3b  gate3   code3b  vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMbn4a  code4b  code4   vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMbp4a  code4b  code4   vstore  vstore  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMbn4b  gate4   code4b  vss     vss     sg13_lv_nmos  w=8u    l=0.13u ng=4  ad=1.36p as=2.04p pd=9.36u ps=14.0u  $ scaled with the arm's overlap

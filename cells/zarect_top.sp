@@ -38,7 +38,7 @@ XCpre   vstore   clk_g    cap_cmim  w=2.6u  l=2.6u  $ 10 fF, five times the node
 
 * ---------------------------------------------------------------- power path
 Xrect     rf  vstore  vss                                       zarect_rectifier
-Xbank     rf  code4 code3_h code2_h code1 code0  vstore vstore vss  zarect_bank  $ vstart on vstore until the start rail is placed
+Xbank     rf  code4 code3_h code2_h code1 code0  vstore  vss    zarect_bank
 Xsense    rf  sense_en  vsense  vstore  vss                     zarect_sense
 
 * ---------------------------------------------------------------- control

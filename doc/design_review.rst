@@ -704,10 +704,12 @@ the findings with their fixes and the state of each test.
        switched by a trip detector with hysteresis (zarect_start_pump and
        zarect_start_switch, schematic), was judged by its DC balance and
        fails it at every corner (R57 to R59), so it is not placed in the
-       core and no start circuit has a run to its high state. The start
-       code's arms take their gate drive from a vstart port of the drawn
-       bank, tied to vstore in the core. Not met: ``startup`` in
-       ``signoff/pending``.
+       core and no start circuit has a run to its high state. A drawn bank
+       whose start arms take their gate drive from a port of their own
+       passed its own sign-off, but with it the system bench's operating
+       point failed at slow_cold with the coil at 0.9 and 1.1 in the
+       clean-clone CI run of commit 3b8ba85, so it is not landed. Not met:
+       ``startup`` in ``signoff/pending``.
    * - R50
      - high
      - At fast_hot and 0.9 V the logic's reset leakage draws 1.39 uA, more
@@ -839,8 +841,8 @@ the findings with their fixes and the state of each test.
        The pump gives 0.09 pA there, and at tt and fast_hot the switch's
        draw is 30 and 330 times the third. The start arms, once tripped,
        draw 16.1 pA from 0.8 V at slow_cold (13.1 pA gate tunnelling) and
-       5.68 nA at fast_hot (the off inverter nMOS), from the extracted bank
-       through its new vstart port. Not met: ``startup`` in
+       5.68 nA at fast_hot (the off inverter nMOS), from a scratch copy of
+       the extracted bank with that supply on a port of its own. Not met: ``startup`` in
        ``signoff/pending``.
    * - R59
      - medium
@@ -886,14 +888,14 @@ the findings with their fixes and the state of each test.
      - The floating metal removed from the layout, each aid kept only
        where a run shows it is needed.
      - The eight nodes are the bodies of the detector's rppd bars, which
-       Magic extracts as nodes on no device. The finger merge folds their
-       capacitance onto each resistor's terminals, so the merged netlist
-       that the whole-circuit benches simulate has none, and a node that no
-       resistor owns fails the build (tests/merge_tests.tcl). itl1=1000 is
-       removed from the model bench and the code map, and the shunt and
-       the replica's start levels stay, each by a run at slow_cold without
-       it. The system bench at tt reaches its operating point by gmin
-       stepping with no transient fallback; at slow_cold it still falls
-       back, after singular matrices in the supply switch's header and the
-       compare's latch. Partly met: ``operating_point`` in
+       Magic extracts as nodes on no device, not loose metal, so the layout
+       has nothing to remove. A finger merge that folds their capacitance
+       onto each resistor's terminals was built and run: without itl1=1000
+       the model bench and the code map then converged at slow_cold with
+       the same figures, and without the 1e12 ohm shunt or the replica's
+       start levels they did not. It is not landed, because the model
+       bench's recorded levels would have to be recorded again on the
+       folded netlist, so every aid stays. The system bench at tt reaches
+       its operating point by gmin stepping with no transient fallback; at
+       slow_cold it still falls back. Not met: ``operating_point`` in
        ``signoff/pending``.

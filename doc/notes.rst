@@ -2055,19 +2055,29 @@ Operating point with the extracted sense detector
   points that had converged by -0.009% and -0.10% (signoff sim).
 
 Resistor bodies in the extracted sense detector
-  The eight nets of the extracted sense detector that sat on capacitors
+  The eight nets of the extracted sense detector that sit on capacitors
   alone are the bodies of its rppd bars, which Magic 8.3.629 extracts as
-  nodes of their own on no device, not loose metal, so the GDS is left as
-  drawn. The finger merge now folds each body's capacitance onto its
-  resistor's two terminals, half to each (vsense 3.65 to 4.95 fF and hold
-  5.71 to 8.13 fF to everything), and fails on a node that no resistor
-  owns (tests/merge_tests.tcl). Without itl1=1000 the model bench and the
-  code map reached their operating points at slow_cold by dynamic gmin
-  stepping with the same figures (1.36388 uA, and 1.2583 uA at code 13),
-  so it is removed. Without the 1e12 ohm shunt the model bench's front
-  end, and without the replica's start levels the code map, failed their
-  operating points at slow_cold, so both stay (signoff sim, coil 1.0,
-  -18 dBm).
+  nodes of their own on no device, not loose metal, so the layout has
+  nothing to remove. A finger merge that folds each body's capacitance
+  onto its resistor's two terminals was built: without itl1=1000 the model
+  bench and the code map then reached their operating points at slow_cold
+  by gmin stepping with the same figures, and without the 1e12 ohm shunt
+  or the replica's start levels they failed (signoff sim, coil 1.0,
+  -18 dBm and code 13). It is not landed, because the model bench's
+  recorded levels must then be recorded again on the folded netlist, which
+  this landing's last netlists do not include, so every aid stays.
+
+Bank start port and the slow_cold operating point
+  A drawn bank whose start arms (3 and 2) take their gate drive from a
+  vstart port with its own well passed its own sign-off with unchanged
+  bank figures, but in the clean-clone CI run of commit 3b8ba85 the system
+  bench's operating point failed at slow_cold with the coil at 0.9 and
+  1.1: the transient fallback itself stopped on "timestep too small" at an
+  rppd node of the sense detector, so detuned and cal_time had no value
+  there. The same deck with the earlier bank converged (signoff sim,
+  slow_cold, coil 0.9, with the folded sense detector). The operating point at slow_cold rests on that
+  fallback (``operating_point`` in ``signoff/pending``), so the port is
+  not landed until the bench has an operating point that converges.
 
 Compare measurement cases without the track gates
   The clean-clone CI run of commit 74ba7b1 stopped in make test-measure:
@@ -2100,7 +2110,8 @@ Start arms' gates on the rail
   inverter nMOS (6 um at vds 0.8 V). Neither fits a rail pumped from rf.
   The tunnelling sets a floor for any start rail at slow_cold, and the
   inverter nMOS must be stacked or thick oxide for one at fast_hot
-  (bank_vstart, a scratch deck run with signoff sim, extracted bank).
+  (bank_vstart, a scratch deck run with signoff sim on a scratch copy of
+  the extracted bank with the start arms' supply on a port of its own).
 
 Start rail clamp at -10 dBm
   The pump's clamp (three thick-oxide diodes driving a thick-oxide shunt)
@@ -4422,8 +4433,8 @@ Start rail judged by its DC balance
   slow_cold the detector never untripped on the falling ramp.
 
   What the rail must give was probed with the start arms' gate supply of
-  the drawn bank held by a bench source in a scratch copy of the startup
-  bench (code 12 held, vstore held at the waiting level, slow_cold,
+  a scratch copy of the drawn bank, on a port of its own, held by a bench
+  source in a scratch copy of the startup bench (code 12 held, vstore held at the waiting level, slow_cold,
   signoff sim, extracted rectifier, bank and sense detector; a probe, not
   a start circuit). The start code then charges strongly from the
   waiting points, and the mean current drawn from the held gate supply

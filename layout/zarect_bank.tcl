@@ -46,10 +46,9 @@ load zarect_bank
 box values 0 0 0 0
 
 # ---------------------------------------------------------------- floorplan
-# Bottom to top: the start arms' vstart rail and well, vstore rail, pMOS
-# row, nMOS row, vss rail, switches, vss rail, drain bars, the clamps'
-# well, then the capacitor array, whose bottom dummy row lies over the
-# clamps. x = 0 is the array's centre.
+# Bottom to top: vstore rail, pMOS row, nMOS row, vss rail, switches, vss
+# rail, drain bars, the clamps' well, then the capacitor array, whose
+# bottom dummy row lies over the clamps. x = 0 is the array's centre.
 set pitch      3.42
 set row_zero   16.62
 set pmos_base  1.0
@@ -63,8 +62,6 @@ set gap_stub   {2.75 3.05}
 set gap_m3     3.5
 set clamp_base 11.6
 set clamp_top  11.96
-set start_bits {2 3}
-set start_dy   -4.5                 ;# start well 1.89 um below the vstore well (NW.b1)
 
 proc column {c} { return [expr {($c - 3.5) * $::pitch}] }
 proc row {r}    { return [expr {$::row_zero + $r * $::pitch}] }
@@ -220,12 +217,6 @@ foreach bit $order {
 set driver_left  [expr {$xa(4) - 1.0}]
 set driver_right [expr {$xb(3) + 1.0}]
 
-# The start arms' gate pMOS (Mbp2b, Mbp3b) run from vstart, so they sit in
-# a well of their own start_dy below their place in the row. Below the
-# vstore rail the array, the drains and the rf mesh stay as they were. Their
-# drains rise in metal2 to the gate wires, and code_kb comes down to their
-# gates beside the code inverter's output.
-
 # Device frames: pMOS diffusions start at pmos_base, nMOS diffusions end
 # at nmos_top. The offsets are those of the kit's generator at these sizes.
 set pmos_y  [expr {$pmos_base + 0.595}]
@@ -239,8 +230,8 @@ set nb_gate {0 -0.625 1 -0.625 2 -1.125 3 -1.125 4 -1.125}
 proc source_up {x} {
     rect m1 [expr {$x - 0.13}] [expr {$::nmos_top - 0.15}] [expr {$x + 0.13}] [lindex $::rail_a 0]
 }
-proc source_down {x {dy 0}} {
-    rect m1 [expr {$x - 0.13}] [expr {[lindex $::vstore_rail 1] + $dy}] [expr {$x + 0.13}] [expr {$::pmos_base + 0.1 + $dy}]
+proc source_down {x} {
+    rect m1 [expr {$x - 0.13}] [lindex $::vstore_rail 1] [expr {$x + 0.13}] [expr {$::pmos_base + 0.1}]
 }
 proc strip_via {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -262,16 +253,14 @@ foreach bit $order {
     lassign [dict get $clamp_at $bit] clamp_x side
     set clamp_source [expr {$clamp_x - $side * 0.255}]
 
-    set start [expr {$bit in $start_bits}]
-    set dy [expr {$start ? $start_dy : 0}]
     place $pmos    Mbp${bit}a $a $pmos_y
     place $nmos_a  Mbn${bit}a $a $na_y
-    place $pmos    Mbp${bit}b $b [expr {$pmos_y + $dy}]
+    place $pmos    Mbp${bit}b $b $pmos_y
     place $nmos_b($bit) Mbn${bit}b $b $nb_y
 
     # sources to the rails
     source_down [expr {$a - 0.255}]
-    source_down [expr {$b - 0.255}] $dy
+    source_down [expr {$b - 0.255}]
     source_up [expr {$a - 0.255}]
     switch $bit {
         3 { foreach dx {-0.51 0.51} { source_up [expr {$b + $dx}] } }
@@ -302,18 +291,8 @@ foreach bit $order {
     cut $clamp_source $gap_m3 3
     rect m4 [expr {$clamp_source - 0.15}] [expr {$gap_m3 - 0.15}] [expr {$clamp_source + 0.15}] [expr {$clamp_top + 0.15}]
 
-    # start pMOS: code_kb down to its gate, its drain up to gate_k
-    if {$start} {
-        set link_y [expr {$pmos_base + $dy + 1.8}]
-        rect m2 [expr {$a + 0.155}] [expr {$link_y - 0.15}] [expr {$a + 0.355}] [expr {$pmos_base + 0.25}]
-        rect via1 [expr {$a + 0.155}] [expr {$link_y - 0.1}] [expr {$a + 0.355}] [expr {$link_y + 0.1}]
-        rect m1 [expr {$a + 0.105}] [expr {$link_y - 0.15}] [expr {$b + 0.1}] [expr {$link_y + 0.15}]
-        gate_link $b [expr {$pmos_gate + $dy}] $link_y
-        rect m2 [expr {$b + 0.155}] [expr {$pmos_base + $dy + 0.25}] [expr {$b + 0.355}] [expr {$pmos_base + 0.35}]
-    }
-
     # gate inverter output, gate_k
-    strip_via [expr {$b + 0.255}] [expr {$pmos_base + $dy + 0.4}]
+    strip_via [expr {$b + 0.255}] [expr {$pmos_base + 0.4}]
     switch $bit {
         3 {
             strip_via $b [expr {$nmos_top - 0.4}]
@@ -386,15 +365,6 @@ rect nsd [expr {$rail_left + 0.2}] 0.15 [expr {$rail_right - 0.2}] 0.55
 rect nsc [expr {$rail_left + 0.27}] 0.27 [expr {$rail_right - 0.27}] 0.43
 rect nwell [expr {$rail_left - 0.1}] -0.3 [expr {$rail_right + 0.1}] [expr {$pmos_base + 1.31}]
 
-# vstart rail and well, the vstore pair moved down by start_dy
-set start_left  [expr {$xb(2) - 1.3}]
-set start_right [expr {$xb(3) + 1.3}]
-set start_rail  [list [expr {[lindex $vstore_rail 0] + $start_dy}] [expr {[lindex $vstore_rail 1] + $start_dy}]]
-rect m1 $start_left [lindex $start_rail 0] $start_right [lindex $start_rail 1]
-rect nsd [expr {$start_left + 0.2}] [expr {0.15 + $start_dy}] [expr {$start_right - 0.2}] [expr {0.55 + $start_dy}]
-rect nsc [expr {$start_left + 0.27}] [expr {0.27 + $start_dy}] [expr {$start_right - 0.27}] [expr {0.43 + $start_dy}]
-rect nwell [expr {$start_left - 0.1}] [expr {-0.3 + $start_dy}] [expr {$start_right + 0.1}] [expr {$pmos_base + 1.31 + $start_dy}]
-
 set well_left [expr {[lindex [dict get $clamp_at 4] 0] - 1.0}]
 rect nwell $well_left [expr {$clamp_base - 0.35}] [expr {$vstore_x + 0.5}] [expr {$clamp_top + 0.95}]
 rect m1 $well_left [expr {$clamp_top + 0.3}] [expr {$vstore_x + 0.36}] [expr {$clamp_top + 0.7}]
@@ -425,7 +395,6 @@ foreach bit $order {
 }
 pin rf     m7 [expr {$rf_x - 1.0}] [expr {$top_edge - 1.0}] [expr {$rf_x + 1.0}] $top_edge
 pin vstore m1 $rail_left [lindex $vstore_rail 0] [expr {$rail_left + 1.0}] [lindex $vstore_rail 1]
-pin vstart m1 $start_left [lindex $start_rail 0] [expr {$start_left + 1.0}] [lindex $start_rail 1]
 pin vss    m1 $ring_left [lindex $rail_b 0] [expr {$ring_left + 1.0}] [lindex $rail_b 1]
 
 # ---------------------------------------------------------------- output

@@ -23,7 +23,7 @@ Vcode3  code3    0   0
 Vcode2  code2    0   0
 Vcode1  code1    0   0
 Vcode0  code0    0   0
-Xbank   rf  code4 code3 code2 code1 code0  vstore vstore  0   zarect_bank
+Xbank   rf  code4 code3 code2 code1 code0  vstore  0   zarect_bank
 Xrect   rf  vstore  0                                  zarect_rectifier
 Xsense  rf  en  vsense  vstore  0                      zarect_sense
 Cpad    rf  0   60f

@@ -9,25 +9,20 @@ zarect bank start bench, the reset code's capacitance and Q at low vstore
 * the level of the bank's own supply. vgate is that supply. At 0 it is
 * vstore, as in the core. Above 0 the bank alone runs from it, as it would
 * from a rail near 1 V, while the rectifier and the replica stay at vlow,
-* which names the part of the loss that the drivers' supply removes. vrail,
-* above 0, holds the bank's vstart pin alone, the start arms' gate supply
-* in the tripped start state. The bank's current is read through Vbk, the
-* rectifier's through Vrk.
+* which names the part of the loss that the drivers' supply removes. The bank's current is read through
+* Vbk, the rectifier's through Vrk.
 
-.param vlow=0.5 vgate=0 vrail=0 code=15
+.param vlow=0.5 vgate=0 code=15
 .param frf=915e6
 .param vbank={vgate > 0 ? vgate : vlow}
-.param vstart_level={vrail > 0 ? vrail : vbank}
 .csparam frf_c={frf}
 .csparam code_c={code}
 .csparam vbank_c={vbank}
 .csparam vlow_c={vlow}
-.csparam vstart_c={vstart_level}
 
 Vrf     rf       0   dc 0 ac 1
 Vload   vstore   0   {vlow}
 Vsup    vbank    0   {vbank}
-Vrail   vstart   0   {vstart_level}
 Ven     en       0   0
 Vcode4  code4    0   0
 Vcode3  code3    0   0
@@ -36,7 +31,7 @@ Vcode1  code1    0   0
 Vcode0  code0    0   0
 Vbk     rf       rf_bank  0
 Vrk     rf       rf_rect  0
-Xbank   rf_bank  code4 code3 code2 code1 code0  vstart vbank  0   zarect_bank
+Xbank   rf_bank  code4 code3 code2 code1 code0  vbank  0   zarect_bank
 Xrect   rf_rect  vstore  0                                 zarect_rectifier
 Xsense  rf  en  vsense  vstore  0                          zarect_sense
 Cpad    rf  0   60f

@@ -62,7 +62,6 @@ end
 if measured
   echo "vstore_v = $&vlow_c"
   echo "bank_supply_v = $&vbank_c"
-  echo "start_rail_v = $&vstart_c"
   let k = 0
   while k lt 18
     let f = figs[k]

@@ -48,7 +48,7 @@ Rcode0  low      code0    1k
 * The bank's current is read through Vbank. The sense detector is disabled,
 * as it is once frozen.
 Vbank   rf       rf_bank  0
-Xbank   rf_bank  code4 code3 code2 code1 code0  vstore vstore  0   zarect_bank
+Xbank   rf_bank  code4 code3 code2 code1 code0  vstore  0   zarect_bank
 Xrect   rf       vstore   0                                       zarect_rectifier
 Xsense  rf       0        vsense  vstore  0                       zarect_sense
 Cwire   rf       0        10f

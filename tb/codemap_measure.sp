@@ -6,8 +6,11 @@
 * The system bench's integration and step, so that the map and the climb see
 * the same match (design notes, section 2, CI time on two cores). No XSPICE
 * device is present, so ngspice keeps its own trtol and the 40 ps limit sets
-* the step.
-option method=trap reltol=2e-4
+* the step. With the sense detector extracted, the operating point failed
+* at slow_cold for some codes with ngspice's 100 DC iterations and converged
+* with 1000, which leaves a converged operating point unchanged (design
+* notes, section 2, operating point with the extracted sense detector).
+option method=trap reltol=2e-4 itl1=1000
 save i(Vload) v(vsense) v(rf)
 
 * vsense is averaged over the 200 RF cycles before the freeze. The delivered

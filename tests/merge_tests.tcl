@@ -66,49 +66,6 @@ test merge-dummies "shorted dummies go and every other element stays" -body {
          [lindex [lsearch -all -inline -not -exact $lines {}] end]
 } -result {0 2 {.ends arm}}
 
-# ---------------------------------------------------------------- resistor bodies
-proc folded {name} {
-    global cases
-    set channel [open [file join $cases $name]]
-    set text [read $channel]
-    close $channel
-    return [split [merge::bodies [merge::netlist $text]] \n]
-}
-
-proc farads {lines a b} {
-    set sum 0.0
-    foreach line $lines {
-        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> x y value] &&
-            [lsort [list $x $y]] eq [lsort [list $a $b]]} {
-            set sum [expr {$sum + [merge::value $value]}]
-        }
-    }
-    return $sum
-}
-
-test merge-body-gone "no body node, and no tie for one, is left" -body {
-    set lines [folded bodies.spice]
-    list [llength [lsearch -all -regexp $lines {body_|^Rfloat}]] \
-         [llength [lsearch -all -regexp $lines {^X[012] }]]
-} -result {0 3}
-
-test merge-body-halves "a body's capacitance goes half to each head" -body {
-    set lines [folded bodies.spice]
-    list [near [farads $lines top vss] 0.6e-15] \
-         [near [farads $lines link vss] 1.2e-15] \
-         [near [farads $lines out vss] 1.6e-15] \
-         [near [farads $lines top out] 0.11e-15]
-} -result {1 1 1 1}
-
-test merge-body-heads "a body's coupling to its own heads goes" -body {
-    set lines [folded bodies.spice]
-    list [near [farads $lines top link] 0.1e-15] [near [farads $lines link out] 0.11e-15]
-} -result {1 1}
-
-test merge-body-floating "metal that is no resistor body fails" -body {
-    folded floating.spice
-} -returnCodes error -result "island is on no device and next to no resistor body"
-
 # ---------------------------------------------------------------- bad input
 test merge-no-width "a finger with no width fails" -body {
     merged nowidth.spice

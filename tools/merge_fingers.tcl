@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# merge_fingers.tcl    extracted fingers merged, resistor bodies folded
+# merge_fingers.tcl    extracted fingers merged into multiplied devices
 # ----------------------------------------------------------------------------
 #
 # tclsh tools/merge_fingers.tcl EXTRACTED.spice MERGED.spice
@@ -11,13 +11,6 @@
 # the compact model counts the gate-side junction edges once a device, and
 # the MSB switch's drain read 14.8 fF against 20.7 fF for its sixteen
 # fingers. Two-terminal dummies shorted to one net are dropped.
-#
-# Magic 8.3.629 keeps the body of each poly resistor as a node of its own,
-# which carries the body's capacitance and sits on no device, so signoff
-# ties it to ground through 1e15 ohm. Each such node is folded onto its
-# resistor's two terminals, half to each: the pi model that later Magic
-# releases apply to a body's substrate capacitance, here applied to its
-# coupling as well.
 
 namespace eval merge {}
 
@@ -148,133 +141,6 @@ proc merge::write {group} {
   return [join $words " "]
 }
 
-# ---------------------------------------------------------------- resistor bodies
-# A body node is found by its coupling to its own resistor's heads, which
-# touch it along the bar's width. The resistor whose weaker head coupling
-# is largest owns it; a tie, a second body on one resistor, or a node that
-# couples to no resistor's two heads is an error, because floating metal
-# must not pass as a body. The body's coupling to its own heads goes, since
-# both belong to one conductor.
-proc merge::element_nodes {line} {
-  set nodes {}
-  foreach word [lrange $line 1 end] {
-    if {[string first = $word] >= 0} break
-    lappend nodes $word
-  }
-  if {[string match X* $line]} { set nodes [lrange $nodes 0 end-1] }
-  return $nodes
-}
-
-proc merge::owners {lines ports} {
-  set resistors [dict create]
-  set wired [dict create 0 1]
-  foreach port $ports { dict set wired $port 1 }
-  set coupling [dict create]
-  foreach line $lines {
-    if {[regexp {^(X\S*)\s+(\S+)\s+(\S+)\s+\S+\s+(rppd|rhigh|rsil)(\s|$)} $line -> name one two]} {
-      dict set resistors $name [list $one $two]
-    }
-    if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> a b farads]} {
-      set farads [merge::value $farads]
-      dict set coupling $a $b [expr {[merge::lookup $coupling $a $b] + $farads}]
-      dict set coupling $b $a [expr {[merge::lookup $coupling $b $a] + $farads}]
-    } elseif {[regexp {^[XR]} $line] && ![string match Rfloat* $line]} {
-      foreach node [merge::element_nodes $line] { dict set wired $node 1 }
-    }
-  }
-  set owners [dict create]
-  set owned [dict create]
-  foreach node [lsort [dict keys $coupling]] {
-    if {[dict exists $wired $node]} continue
-    set scores {}
-    dict for {name heads} $resistors {
-      lassign $heads one two
-      lappend scores [list [expr {min([merge::lookup $coupling $node $one], \
-                                      [merge::lookup $coupling $node $two])}] $name]
-    }
-    set scores [lsort -real -decreasing -index 0 $scores]
-    lassign [lindex $scores 0] best name
-    set next [expr {[llength $scores] > 1 ? [lindex $scores 1 0] : 0.0}]
-    if {$best <= 0} {
-      error "$node is on no device and next to no resistor body"
-    }
-    if {$best < 1.5 * $next} {
-      error "$node couples to the heads of more than one resistor"
-    }
-    if {[dict exists $owned $name]} {
-      error "$name has two body nodes, [dict get $owned $name] and $node"
-    }
-    dict set owned $name $node
-    dict set owners $node [dict get $resistors $name]
-  }
-  return $owners
-}
-
-proc merge::lookup {coupling a b} {
-  if {[dict exists $coupling $a $b]} { return [dict get $coupling $a $b] }
-  return 0.0
-}
-
-proc merge::bodies {text} {
-  set lines [split $text \n]
-  set starts [lsearch -all -regexp $lines {(?i)^\.subckt\s}]
-  if {[llength $starts] != 1} {
-    error "resistor bodies are folded in a netlist of one .subckt, not [llength $starts]"
-  }
-  set ports [lrange [lindex $lines [lindex $starts 0]] 2 end]
-  set owners [merge::owners $lines $ports]
-  if {[dict size $owners] == 0} { return $text }
-
-  # every capacitor's share on the nets that stay
-  set shares [dict create]
-  foreach line $lines {
-    if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> a b farads]} continue
-    set farads [merge::value $farads]
-    if {[dict exists $owners $a] && $b in [dict get $owners $a]} continue
-    if {[dict exists $owners $b] && $a in [dict get $owners $b]} continue
-    set ends {}
-    foreach node [list $a $b] {
-      if {[dict exists $owners $node]} {
-        lappend ends [lmap head [dict get $owners $node] {list $head 0.5}]
-      } else {
-        lappend ends [list [list $node 1.0]]
-      }
-    }
-    foreach left [lindex $ends 0] {
-      foreach right [lindex $ends 1] {
-        lassign $left x wx
-        lassign $right y wy
-        if {$x eq $y} continue
-        set pair [lsort [list $x $y]]
-        set sum [expr {[dict exists $shares $pair] ? [dict get $shares $pair] : 0.0}]
-        dict set shares $pair [expr {$sum + $farads * $wx * $wy}]
-      }
-    }
-  }
-
-  # capacitors rewritten in place, new pairs before .ends
-  set out {}
-  set added 0
-  foreach line $lines {
-    if {[regexp {^Rfloat\S*\s+(\S+)\s} $line -> node] && [dict exists $owners $node]} continue
-    if {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+\S+$} $line -> name a b]} {
-      set pair [lsort [list $a $b]]
-      if {![dict exists $shares $pair]} continue
-      lappend out "$name $a $b [format %.6g [dict get $shares $pair]]"
-      dict unset shares $pair
-      continue
-    }
-    if {[regexp {(?i)^\.ends} $line]} {
-      dict for {pair farads} $shares {
-        lappend out "Cb$added [join $pair] [format %.6g $farads]"
-        incr added
-      }
-    }
-    lappend out $line
-  }
-  return [join $out \n]
-}
-
 # ---------------------------------------------------------------- command
 proc merge::main {argv} {
   if {[llength $argv] != 2} {
@@ -285,7 +151,7 @@ proc merge::main {argv} {
   set text [read $channel]
   close $channel
   if {![regexp -nocase -line {^\.subckt\s} $text]} { error "$source holds no .subckt" }
-  set merged [merge::bodies [merge::netlist $text]]
+  set merged [merge::netlist $text]
   set channel [open $target w]
   puts $channel "* Generated by tools/merge_fingers.tcl from $source, do not edit"
   puts $channel $merged

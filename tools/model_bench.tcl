@@ -355,7 +355,7 @@ Ren     en_src  en       1k
         append deck "Vbit$bit   bit$bit    0        0\n"
         append deck "Rcode$bit  bit$bit    code$bit    1k\n"
     }
-    append deck "Xbank   rf code4 code3 code2 code1 code0 vstore vstore 0  zarect_bank
+    append deck "Xbank   rf code4 code3 code2 code1 code0 vstore 0  zarect_bank
 Xsense  rf en vsense vstore 0                    zarect_sense
 Cwire   rf 0 10f
 
@@ -683,15 +683,18 @@ proc bench::front_end {code mode {ic ""}} {
     # -20 dBm by a further 2.3% at 7.5 ps, so 15 ps reads about 3% high
     # there and about 1% or less at the other points. Gear at 30 ps read it
     # 34% below this rule at 30 ps (design notes, section 2, transistor
-    # reference against the step). With the boosted track gates of the
-    # compare block, which rest on leakage at DC, the judged runs' operating
-    # point from the recorded levels failed at four of the six points, and a
-    # 1e12 ohm shunt on every node, as the compare bench has, lets all six
-    # converge.
+    # reference against the step). With the sense detector extracted, the
+    # cold record at slow_cold and -20 dBm ended its operating point in NaN
+    # with ngspice's 100 DC iterations and converged with 1000, and the
+    # operating point at tt and -18 dBm was the same to the last digit with
+    # either. With the boosted track gates of the compare block, which rest
+    # on leakage at DC, the judged runs' operating point from the recorded
+    # levels failed at four of the six points, and a 1e12 ohm shunt on every
+    # node, as the compare bench has, lets all six converge.
     append deck "
 .control
 option num_threads=1
-option method=trap reltol=2e-4 rshunt=1e12
+option method=trap reltol=2e-4 itl1=1000 rshunt=1e12
 save $saves
 let trf = 1/frf_c
 let t_stop = $t_stop

@@ -9,7 +9,6 @@ bank start measurement case, known capacitors and losses
 .csparam code_c=13
 .csparam vbank_c=1.0
 .csparam vlow_c=0.5
-.csparam vstart_c=1.0
 
 * ---------------------------------------------------------------- stand-in node
 * Bank 100 fF at Q 50, rectifier 90 fF at Q 20, pad 60 fF lossless, so the

@@ -37,9 +37,7 @@ code and gates its own clock and sense path.
   switches a unit, drawn in one array inside a ring of dummy units and
   simulated from its extraction, LSB 2.45 to 3.07 fF over the corners,
   on-arm Q 83.7 at slow_cold, tuned code 14.2 at tt with the stated 60 fF
-  pad and the 122 nH coil. The start code's two arms take their gate drive
-  from a vstart port of their own well, which the core ties to vstore
-  until a start rail drives it. Each off drain is clamped near vstore by a diode-connected pMOS, so
+  pad and the 122 nH coil. Each off drain is clamped near vstore by a diode-connected pMOS, so
   no arm's capacitance drifts after a code change.
 - Replica detector with a 50 ns bleed and a 20 ns ripple filter, enabled only
   during the search, drawn in Magic and simulated from its extraction. Its
