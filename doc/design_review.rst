@@ -894,8 +894,8 @@ the findings with their fixes and the state of each test.
        the model bench and the code map then converged at slow_cold with
        the same figures, and without the 1e12 ohm shunt or the replica's
        start levels they did not. It is not landed, because the model
-       bench's recorded levels would have to be recorded again on the
-       folded netlist, so every aid stays. The system bench at tt reaches
+       bench's levels recorded on it also carried a bank change that was
+       taken back, so every aid stays. The system bench at tt reaches
        its operating point by gmin stepping with no transient fallback; at
        slow_cold it still falls back. Not met: ``operating_point`` in
        ``signoff/pending``.

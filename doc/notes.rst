@@ -2063,9 +2063,9 @@ Resistor bodies in the extracted sense detector
   bench and the code map then reached their operating points at slow_cold
   by gmin stepping with the same figures, and without the 1e12 ohm shunt
   or the replica's start levels they failed (signoff sim, coil 1.0,
-  -18 dBm and code 13). It is not landed, because the model bench's
-  recorded levels must then be recorded again on the folded netlist, which
-  this landing's last netlists do not include, so every aid stays.
+  -18 dBm and code 13). It is not landed: the model bench's levels
+  recorded on the fold also carried the bank's start port, which was taken
+  back (below), and they were not recorded again, so every aid stays.
 
 Bank start port and the slow_cold operating point
   A drawn bank whose start arms (3 and 2) take their gate drive from a
