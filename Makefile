@@ -16,7 +16,7 @@ FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*)
 MODEL        := model/zarect_model.sv rtl/zarect_search.sv
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked logic-release front-end-levels system-settled step-error sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start start-rail model-bench stage-budget \
+.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked logic-release front-end-levels system-settled step-error sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start start-rail start-mult model-bench stage-budget \
         datasheet-sweep datasheet-model calibration-trace uvlo-trace datasheet-runs datasheet-figures clean
 
 all: rtl
@@ -234,6 +234,30 @@ start-rail: layout merged
 	done
 	@grep -h -E '^(start_|zarect)' $(BUILD)/records/start_*.txt $(BUILD)/records/clamp_*.txt | tee $(BUILD)/records/start_rail.txt
 
+
+
+# The start rail clocked from vstore, into build/records/start_mult: the
+# multiplier's DC balance at held vstore and rail levels (corner:vstore:rail:
+# run length), and the rail with the switch and the start arms from near its
+# trip and at vstore 0.94 V, where the limiter holds it (corner:vstore:
+# rail start:run length). About two CPU-hours in all.
+START_MULT := slow_cold:0.2:0.83:5m slow_cold:0.24:0.83:3m slow_cold:0.27:0.3:2m slow_cold:0.27:0.45:2m \
+              slow_cold:0.27:0.55:2m slow_cold:0.27:0.673:2m slow_cold:0.27:0.83:2m slow_cold:0.57:0.6:100u \
+              slow_cold:0.57:0.83:100u slow_cold:0.57:1.0:100u tt:0.2:0.943:500u tt:0.3:0.4:200u tt:0.3:0.6:200u \
+              tt:0.3:0.763:200u tt:0.3:0.943:200u tt:0.57:0.943:100u fast_hot:0.2:1.108:200u \
+              fast_hot:0.3:0.858:100u fast_hot:0.3:1.108:100u fast_hot:0.5:0.9:50u fast_hot:0.5:1.108:50u \
+              fast_hot:0.6:0.7:50u fast_hot:0.6:0.9:50u fast_hot:0.6:1.108:50u
+START_RAIL := slow_cold:0.27:0.75:30m slow_cold:0.57:0.75:1m tt:0.3:0.85:500u slow_cold:0.94:0.6:1m tt:0.94:0.6:50u fast_hot:0.94:0.6:30u
+
+start-mult:
+	@mkdir -p $(BUILD)/records/start_mult
+	@(for p in $(START_MULT); do echo start_mult vrail_dc $$p; done; \
+	 for p in $(START_RAIL); do echo start_rail vrail_ic $$p; done) | tr ':' ' ' | \
+	  xargs -P $(JOBS) -L 1 sh -c 'name=$$0_$$2_$$3_$$4; \
+	    signoff sim signoff/zarect.toml $$0 --corner $$2 --samples 0 --at vhold=$$3 --at $$1=$$4 --at tstop=$$5 \
+	      --out $(BUILD)/records/start_mult/$$name > $(BUILD)/records/start_mult/$$name.txt 2>&1; \
+	    grep -h -E "^start_" $(BUILD)/records/start_mult/$$name.txt || echo "$$name: no figure"' | \
+	  sort | tee $(BUILD)/records/start_mult.txt
 
 # The bank's node at the start code and its neighbours at low vstore, from
 # AC runs at slow_cold with the code lines and gates at vstore or on a 1.0 V

@@ -54,15 +54,24 @@ XMcn    idle     tripped  vss    vss    sg13_hv_nmos  w=0.3u  l=0.45u ng=1  ad=0
 XCfb    idle     ready    cap_cmim  w=1.2u  l=1.2u  $ about 2 fF, near the node's own capacitance
 
 * ---------------------------------------------------------------- lock
-* start_on is idle NOR uvlo_ok. uvlo_ok is a vstore level, so once released
-* with vrail well above vstore, XMlp is only half off. It is long and XMln
-* wide, so start_on stays within millivolts of vss.
+* start_on is set by the first trip and held until the release:
+* start_on = NOT((idle AND start_off) OR uvlo_ok). Once set, start_off is
+* low, so the detector's untrip no longer clears it, and the rail can fall
+* below the lower edge when the start gates share its charge without the
+* arms turning off. uvlo_ok is a vstore level, so once released with vrail
+* well above vstore, XMlp is only half off. It is long and XMln wide, so
+* start_on stays within millivolts of vss. The preset capacitors start it
+* cleared while the rail rises from vss.
 XMlp    lk       uvlo_ok  vrail  vrail  sg13_hv_pmos  w=0.3u  l=10u   ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ weak, loses to XMln after the release
 XMlip   start_on idle     lk     vrail  sg13_hv_pmos  w=0.3u  l=1u    ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u
-XMlin   start_on idle     vss    vss    sg13_hv_nmos  w=0.3u  l=1u    ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u
+XMlsp   start_on start_off lk    vrail  sg13_hv_pmos  w=0.3u  l=1u    ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ holds the set state
+XMlin   start_on idle     ls     vss    sg13_hv_nmos  w=0.3u  l=1u    ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u
+XMlsn   ls       start_off vss   vss    sg13_hv_nmos  w=0.3u  l=1u    ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u
 XMln    start_on uvlo_ok  vss    vss    sg13_hv_nmos  w=1u    l=0.5u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMop    start_off start_on vrail vrail  sg13_hv_pmos  w=0.3u  l=1u    ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u
 XMon    start_off start_on vss   vss    sg13_hv_nmos  w=0.3u  l=1u    ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u
+XCson   start_on vss      cap_cmim  w=1.2u  l=1.2u  $ 2 fF preset
+XCsof   vrail    start_off cap_cmim w=1.2u  l=1.2u  $ 2 fF preset
 
 * ---------------------------------------------------------------- break before make
 * gate_rail = NAND(start_on, gate_store) and gate_store = NAND(start_off,
@@ -89,15 +98,15 @@ XMwr    well    vstore      vrail   well  sg13_hv_pmos  w=0.3u  l=4u      ng=1  
 XMws    well    vrail       vstore  well  sg13_hv_pmos  w=0.3u  l=4u      ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u
 
 * ---------------------------------------------------------------- trip output
-* A level shifter into vstore. An inverter on vstore would turn its pMOS on
-* whenever vrail sits less than a threshold above vstore, which leaves trip
-* high with the detector untripped. The thick-oxide pull-downs see vrail on
-* their gates, so trip follows the detector whenever vrail is above their
-* threshold, whatever vstore is. The thin-oxide pull-ups give drive at
+* A level shifter of the held start state into vstore. An inverter on
+* vstore would turn its pMOS on whenever vrail sits less than a threshold
+* above vstore, which leaves trip high with the detector untripped. The
+* thick-oxide pull-downs see vrail on their gates, so trip follows the
+* held state whenever vrail is above their threshold, whatever vstore is. The thin-oxide pull-ups give drive at
 * vstore 0.27 V and still lose to the pull-downs at vstore 0.94 V. The
 * preset capacitors start trip low while both pull-downs are off.
-XMtn    trip     idle     vss     vss     sg13_hv_nmos  w=4u    l=0.45u  ng=2  ad=0.68p  as=1.36p  pd=4.68u  ps=9.36u
-XMtnb   trip_b   tripped  vss     vss     sg13_hv_nmos  w=4u    l=0.45u  ng=2  ad=0.68p  as=1.36p  pd=4.68u  ps=9.36u
+XMtn    trip     start_off vss    vss     sg13_hv_nmos  w=4u    l=0.45u  ng=2  ad=0.68p  as=1.36p  pd=4.68u  ps=9.36u
+XMtnb   trip_b   start_on vss     vss     sg13_hv_nmos  w=4u    l=0.45u  ng=2  ad=0.68p  as=1.36p  pd=4.68u  ps=9.36u
 XMtp    trip     trip_b   vstore  vstore  sg13_lv_pmos  w=0.3u  l=1u     ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u  $ weaker than the pull-downs at vstore 0.94 V
 XMtpb   trip_b   trip     vstore  vstore  sg13_lv_pmos  w=0.3u  l=1u     ng=1  ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u
 XCtp    trip     vss      cap_cmim  w=1.2u  l=1.2u  $ 2 fF preset
@@ -120,6 +129,7 @@ Cw12  a1n         vss  0.5f
 Cw13  lk          vss  0.5f
 Cw14  rn          vss  0.5f
 Cw15  sn          vss  0.5f
+Cw25  ls          vss  0.5f
 Cw16  idle        vss  1f
 Cw17  start_on    vss  1f
 Cw18  start_off   vss  1f

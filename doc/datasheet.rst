@@ -930,7 +930,19 @@ lists them. Each is printed by CI and none is waived.
        gives 0.09 pA at its 0.83 V trip at slow_cold against 1.03 pA of
        its switch's draw, so it does not trip and is not placed in the
        core (R57 to R60; design notes, section 3, start rail judged by its
-       DC balance).
+       DC balance). The best rail so far, a multiplier clocked from vstore
+       that puts nothing on rf (schematic, not in the core), trips at
+       slow_cold with the coil at 0.9 about 15.5 ms after its rail passes
+       0.3 V with vstore waiting at 0.27 V: 3.0 ms to 0.75 V by its DC
+       balance (start_mult, signoff sim), then 12.5 ms in a run of the rail
+       with its switch and the start arms (start_rail, make start-mult).
+       With the coil at 1.0 vstore rises past 0.27 V, and at its 0.57 V
+       wait the multiplier draws 202.8 nA against a +23.4 nA margin
+       (4.90 nA into 0.83 V, start_mult), so vstore waits lower while the
+       rail trips, and that time to the trip is not yet known from a run.
+       At fast_hot it does not reach its trip where vstore waits, and at
+       slow_cold with vstore at 0.94 V its rail reaches 1.632 V (design
+       notes, section 3, start rail clocked from vstore).
    * - Model charging step
      - On the stated 2.2 nF and a 40 nA draw, from zero at -18 dBm the
        model reaches the release at tt (6.54 ms at coil 1.0, 3.16 ms at 1.1)

@@ -708,8 +708,17 @@ the findings with their fixes and the state of each test.
        whose start arms take their gate drive from a port of their own
        passed its own sign-off, but with it the system bench's operating
        point failed at slow_cold with the coil at 0.9 and 1.1 in the
-       clean-clone CI run of commit 3b8ba85, so it is not landed. Not met:
-       ``startup`` in ``signoff/pending``.
+       clean-clone CI run of commit 3b8ba85, so it is not landed. Three
+       multipliers clocked from vstore (zarect_start_mult, schematic) were
+       then judged by their DC balance (R57). The fourth, with the start
+       switch now latching its start state from the first trip to the
+       release, trips at slow_cold 12.5 ms after the rail passes 0.75 V
+       with vstore at 0.27 V and holds vstart on a 0.910 V rail, so the
+       start arms switch on at once and stay on, but it does not reach
+       fast_hot's trip where vstore waits, and at slow_cold at vstore
+       0.94 V its limiter lets the rail reach 1.632 V, 18 mV under 1.65 V
+       (design notes, section 3, start rail clocked from vstore). Not met: ``startup`` in
+       ``signoff/pending``.
    * - R50
      - high
      - At fast_hot and 0.9 V the logic's reset leakage draws 1.39 uA, more
@@ -789,8 +798,12 @@ the findings with their fixes and the state of each test.
        at every level run. The start code is now 12, the only code run
        that charges all three coils at 0.9 V at every corner. The rail
        pumped from rf that was built to drive it fails its DC balance at
-       every corner (R57), so no rail that is already high is placed. Not
-       met: ``startup`` in ``signoff/pending``.
+       every corner (R57), so no rail that is already high is placed. The
+       best multiplier clocked from vstore draws 1.63 nA at slow_cold's
+       0.27 V wait against a +4.5 nA margin and 25.8 nA at tt's 0.3 V
+       against +66.1 nA, but 512 nA at fast_hot's 0.6 V wait against
+       -8.4 nA (start_mult, signoff sim, schematic). Not met: ``startup``
+       in ``signoff/pending``.
    * - R55
      - medium
      - Inside a start state's hysteresis band both states are stable, and
@@ -827,7 +840,16 @@ the findings with their fixes and the state of each test.
        extracted rectifier, bank and sense detector). There the pump gives
        0.09, 8 and 84 pA at the trip's upper edge against 1.03, 80.8 and
        9180 pA of switch draw, so the rail does not trip, and its time to
-       trip is not defined. Not met: ``startup`` in ``signoff/pending``.
+       trip is not defined. Attempts 2 to 4 are multipliers clocked from
+       vstore, judged the same way (design notes, section 3, start rail
+       clocked from vstore): at slow_cold the fourth gives 47.1 pA at the
+       0.83 V edge with vstore at 0.27 V, and its rail climbs from 0.3 to
+       0.75 V in about 3.0 ms by that balance and then trips 12.5 ms later
+       in a run of the rail with the switch and the start arms (start_rail,
+       make start-mult), the detector's own lag; at tt no run reached the
+       trip; at fast_hot the rail does not reach the 1.108 V edge where
+       vstore waits. Not met:
+       ``startup`` in ``signoff/pending``.
    * - R58
      - high
      - Near its trip the pump has picoamperes to give, and a 1 nA detector
@@ -842,8 +864,15 @@ the findings with their fixes and the state of each test.
        draw is 30 and 330 times the third. The start arms, once tripped,
        draw 16.1 pA from 0.8 V at slow_cold (13.1 pA gate tunnelling) and
        5.68 nA at fast_hot (the off inverter nMOS), from a scratch copy of
-       the extracted bank with that supply on a port of its own. Not met: ``startup`` in
-       ``signoff/pending``.
+       the extracted bank with that supply on a port of its own. The
+       gate supply's draw in the tripped state, read over whole RF cycles
+       at slow_cold, is 1.8 to 2.2 pA at 0.6 V and 15.6 to 15.9 pA at
+       0.8 V, not the 0.2 to 2 nA that a part-cycle mean first gave. For
+       the clocked rails the switch's 1.03 pA is a 46th of what the
+       multiplier gives at slow_cold's edge and the limiter adds 0.18 pA;
+       tt's 80.8 pA is about an eighth of 624 pA; but fast_hot's 9.18 nA
+       exceeds the 5.35 nA that the multiplier gives at vstore 0.6 V. Not met:
+       ``startup`` in ``signoff/pending``.
    * - R59
      - medium
      - A held-rail transient cannot resolve picoamperes against the
@@ -855,7 +884,12 @@ the findings with their fixes and the state of each test.
        model/fit.tcl): the fit of the pump's eight diodes at their stage
        levels reads 16.2% to 23.0% above transistor runs of the pump at
        about 1.5 nA at the three corners. No long run from near the trip
-       is made, because the rail does not reach it.
+       is made, because the rail does not reach it. For the clocked rails
+       the balance is the mean current over whole ring periods with vstore
+       and vrail held (start_mult, with known-answer cases), whose solver
+       setting reads within 0.2% of runs at a tenth of the tolerances, and
+       the run from near the trip is start_rail at slow_cold (make
+       start-mult).
    * - R60
      - high
      - The pump's load on rf uses up the detuned row's margin of about
@@ -867,7 +901,8 @@ the findings with their fixes and the state of each test.
        of it the devices and the rest estimated wiring, and smaller pumps
        give less current still (2.43 fF for 0.026 pA). It is not placed on
        rf, so nothing is paid and detuned, the bank's margins and its range
-       row stand as before. Not built: ``startup`` in ``signoff/pending``.
+       row stand as before. The clocked rails of attempts 2 to 4 put
+       nothing on rf. Not built: ``startup`` in ``signoff/pending``.
    * - R61
      - high
      - The stated 2.2 nF does not carry the longest calibration that the

@@ -2130,6 +2130,84 @@ Start trip rising with temperature
   gates' charge takes vrail 309 mV down, below the lower edge (start_loads
   and start_ramp, signoff sim, schematic).
 
+Start gates' draw read over a part cycle
+  The probe of the start arms' gate supply read 2.08 nA at 0.6 V and
+  0.20 nA at 0.8 V (slow_cold, coil 0.9, vstore 0.27 V), because it took
+  a plain mean over 200.6 ns, which is not a whole number of RF cycles, so
+  the capacitive RF current in the arms' gates left a remainder. Over the
+  bench's whole-cycle windows (the interpolated charge integral that
+  tb/window_ends.sp gives) the same runs read 1.8 to 2.2 pA at 0.6 V and
+  15.6 to 15.9 pA at 0.8 V, near the operating points' tripped load
+  (scratch copy of the startup bench with the gate supply on a bench
+  source, signoff sim, extracted rectifier, bank and sense detector).
+
+Start multiplier phases overlapping
+  The first cut took phb from ph through one more inverter, so both plates
+  of each doubler stage sat high or low together for an inverter's delay
+  on 125 fF, both switches of a side were on at once and the stages gave
+  their charge back: the first stage's output sat at 0.16 V, under vstore
+  at 0.27 V. Two chains that differ only by a fast inverter with one gate
+  of load brought the stage outputs to 0.42, 0.57 and 0.72 V and 58 pA
+  into a rail held at 0.83 V at slow_cold (scratch deck, plain ngspice on
+  the kit's corner files).
+
+Start multiplier drivers at slow_cold
+  With drivers of equal strength a side the phases swung only to 48 mV at
+  slow_cold and 0.27 V, because an nMOS of 0.5 um carries about thirty
+  times a pMOS's current for each um there and the ring ran faster than
+  the last stage could charge its 125 fF. Wide short pull-ups, narrow
+  long pull-downs and 10 fF on two ring nodes (30 kHz) give full swings
+  (scratch deck, as above).
+
+Start multiplier draw at tt and fast_hot
+  Unstarved, the ring and drivers drew 85.8 nA at tt and 731.5 nA at
+  fast_hot at vstore 0.3 V (start_mult, signoff sim, schematic), against
+  net margins of +66.1 and +575 nA with every arm off. A footer of a long
+  nMOS on vstore, whose current varies least over the corners, with a
+  1 pF reservoir, cut them to 24.3 and 87.2 nA, and slow_cold from 2.10
+  to 1.49 nA, at a cost of 31% of slow_cold's rail current at 0.83 V.
+
+Start multiplier bench at the ring's operating point
+  At tt and fast_hot the bench's operating point put the ring at its
+  balanced point, and the run kept it there for 129 time points with no
+  oscillation. The bench now starts the ring from the state that uvlo_ok
+  holds, and with the default chgtol it then stopped on a 1e-18 s step at
+  vstore at tt; a chgtol of 1e-18 C runs, and reads within 0.2% of runs at
+  a tenth of reltol and abstol and a fifth or a twentieth of the step
+  (start_mult, signoff sim).
+
+Start multiplier crossings above half of vstore
+  With the footer limiting, the ring's foot sits above half of vstore at
+  fast_hot and 0.6 V, so a crossing level of half of vstore found no
+  period and the bench printed nothing. The crossing level is now the
+  middle of the ring's own swing, with a stand-in case of a lifted swing
+  (tests/cases/start_mult_measure_lifted.sp).
+
+Start limiter line kicked by the ring
+  The limiter's stop line was held high only by the 0.12 pA off current
+  of its pull-up, and the edges of the ring's first gate pumped it down,
+  so the ring ran at half rate and the rail current at 0.83 V read
+  16.9 pA with a 15.3 pA step between windows. Two inverters now buffer
+  the line and a wider pull-up holds it: 44.98 pA and 1.483 nA, as
+  without the limiter (start_mult at slow_cold, signoff sim).
+
+Start multiplier short at fast_hot
+  With its footer the multiplier does not lift the rail to the switch's
+  1.108 V upper edge at fast_hot with vstore at 0.3 or 0.5 V (-765 and
+  -1198 pA), and at 0.6 V, where vstore waits with every arm off, it
+  gives 7.7 nA for 510 nA drawn, against the switch's 9.18 nA, because
+  the starved ring's swing is small and the stages' off switches leak at
+  70 C. The switch's own draw and edge at fast_hot are the next change
+  (start_mult, signoff sim, schematic).
+
+Start limiter at slow_cold
+  With four stages the limiter held tt at 1.520 V with vstore at 0.94 V,
+  but at slow_cold its sink charges its sense node on 34 pA and the rail
+  passed its 1.54 V level to 1.692 V, over the thin oxide's 1.65 V,
+  before the ring stopped. With five stages and the wire estimates the
+  rail reaches 1.632 V there, 18 mV under it (start_rail, signoff sim,
+  schematic).
+
 3. Revision 2 records
 =====================
 
@@ -4437,9 +4515,12 @@ Start rail judged by its DC balance
   source in a scratch copy of the startup bench (code 12 held, vstore held at the waiting level, slow_cold,
   signoff sim, extracted rectifier, bank and sense detector; a probe, not
   a start circuit). The start code then charges strongly from the
-  waiting points, and the mean current drawn from the held gate supply
-  over the last window, which the operating points do not show, is
-  nanoamperes, not picoamperes.
+  waiting points. The current drawn from the held gate supply was first
+  read as a plain mean over the last 200.6 ns, which is not a whole
+  number of RF cycles, and gave nanoamperes (2.08, 0.74, 0.20 and
+  2.15 nA in the table's order); over the bench's whole-cycle windows
+  the runs give the picoamperes in the table, the three windows' range
+  (section 2, start gates' draw read over a part cycle).
 
   .. list-table::
      :header-rows: 1
@@ -4453,27 +4534,26 @@ Start rail judged by its DC balance
        - 0.6 V
        - +916 nA
        - 0.449 V
-       - 2.08 nA
+       - 1.8 to 2.2 pA
      * - 0.9, 0.27 V
        - 0.7 V
        - +1523 nA
        - 0.470 V
-       - 0.74 nA
+       - 7.2 to 7.5 pA
      * - 0.9, 0.27 V
        - 0.8 V
        - +1700 nA
        - 0.474 V
-       - 0.20 nA
+       - 15.6 to 15.9 pA
      * - 1.0, 0.57 V
        - 0.7 V
        - +1854 nA
        - 0.554 V
-       - 2.15 nA
+       - 6.9 to 7.1 pA
 
-  So a trip near 0.6 V would serve the slow_cold waits, but once tripped
-  the rf swing on the start arms takes about a nanoampere from the rail,
-  a thousand times what the pump gives at the waiting amplitude, though
-  the rf peak then rises to 0.45 V and more.
+  So a trip near 0.6 V would serve the slow_cold waits, and once tripped
+  the start arms take picoamperes from the rail, as the operating points
+  give.
 
   So a rail pumped from rf at the waiting amplitude cannot carry the
   start arms' gates, whose tunnelling and driver leakage alone exceed its
@@ -4482,5 +4562,167 @@ Start rail judged by its DC balance
   minimum devices (five stages, 2 fF a node) ran at 371 kHz and 2.4 nA
   at tt and 0.27 V, did not complete ten periods in 200 us at slow_cold
   at 0.2 or 0.27 V, and drew 15 to 32 uA at 0.9 V (scratch deck, signoff
-  sim), so it needs a supply-independent starved bias before it can
-  serve; it is not built.
+  sim), so its draw needs a limit (section 3, start rail clocked from
+  vstore).
+
+Start rail clocked from vstore
+  The second, third and fourth start rails are multipliers clocked from
+  vstore, which put nothing on rf (zarect_start_mult): a five-stage ring
+  on vstore, two tapered driver chains that differ by one fast inverter,
+  four cross-coupled doubler stages of 30 fF, the 0.5 pF store on vrail,
+  and the start switch of the first rail (zarect_start_switch). The
+  second rail has no footer; the third returns the ring and the drivers
+  to vss through a long nMOS on vstore with a 1 pF reservoir; the fourth
+  adds a fifth stage, a limiter that stops the ring near 1.5 V and a
+  latch in the switch that holds the start state from the first trip to
+  the release. Each is
+  judged by its DC balance: the mean currents over whole ring periods
+  with vstore and vrail held (start_mult, signoff sim, schematic; the
+  second and third carry no wire estimates on their pump nodes), against
+  the switch's loads from operating points (start_loads) and the net
+  margins where vstore waits with every arm off (section 3, start rail
+  judged by its DC balance).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, vstore, vrail
+       - Second rail: into vrail, from vstore
+       - Third rail: into vrail, from vstore
+       - Against
+     * - slow_cold, 0.27 V, 0.83 V (upper edge)
+       - +65.2 pA, 2.10 nA
+       - +44.9 pA, 1.49 nA
+       - switch 1.03 pA; net margin +4.5 nA
+     * - slow_cold, 0.27 V, 0.673 V (lower edge)
+       - +105.5 pA, 2.23 nA
+       - +74.7 pA, 1.57 nA
+       - tripped load 21.4 pA
+     * - slow_cold, 0.24 V, 0.83 V
+       - +17.5 pA, 0.77 nA
+       - +11.2 pA, 0.58 nA
+       -
+     * - slow_cold, 0.2 V, 0.83 V
+       - -6.7 pA, 0.18 nA
+       - -7.7 pA, 0.14 nA
+       - net margin +11.5 nA
+     * - tt, 0.3 V, 0.943 V (upper edge)
+       - +2518 pA, 85.8 nA
+       - +490 pA, 24.3 nA
+       - switch 80.8 pA; net margin +66.1 nA
+     * - tt, 0.3 V, 0.763 V (lower edge)
+       - +3901 pA, 90.9 nA
+       - +1067 pA, 25.5 nA
+       - tripped load 404 pA
+     * - tt, 0.2 V, 0.943 V
+       - -468 pA, 4.0 nA
+       - -19.5 pA, 3.8 nA
+       -
+     * - fast_hot, 0.3 V, 1.108 V (upper edge)
+       - +1104 pA, 731.5 nA
+       - -765 pA, 87.2 nA
+       - switch 9180 pA; net margin +575 nA
+     * - fast_hot, 0.6 V, 1.108 V
+       - 
+       - +7709 pA, 510 nA
+       - net margin -8.4 nA
+
+  The second rail passes slow_cold: at the waiting point it gives 63
+  times the switch's draw at the upper edge and five times the tripped
+  load at the lower edge, and draws 2.10 nA of the +4.5 nA margin. It
+  fails tt and fast_hot on its draw, 85.8 nA against +66.1 nA and
+  731.5 nA against +575 nA at 0.3 V, and at fast_hot its 1.10 nA at the
+  upper edge is an eighth of the switch's draw. The third rail's footer
+  brings tt within its margin (24.3 nA against +66.1 nA, with 6.1 times
+  the switch's draw at the upper edge), but at fast_hot it starves the
+  ring, so the rail does not reach the 1.108 V edge at vstore 0.3 or
+  0.5 V (-765 and -1198 pA), and at 0.6 V, where vstore waits, it gives
+  7.7 nA against the switch's 9.18 nA for 510 nA drawn. Without a limiter
+  it would take the rail past 1.65 V at vstore 0.94 V: +6.95 nA into a
+  rail held at 1.65 V at slow_cold for 1.10 uA, and +14.8 nA at tt for
+  1.28 uA.
+
+  The fourth rail's limiter (two thick-oxide diodes and one thin one on
+  a leakage sink, so its level tracks the corners) sits at 1.54, 1.44 and
+  1.42 V by DC at slow_cold, tt and fast_hot and takes 0.18 pA at 0.83 V
+  at slow_cold (scratch DC deck, plain ngspice on the kit's corner
+  files). The fourth rail also turns the pump capacitors over, so that
+  their bottom plates sit on the driven phases, and carries wire
+  estimates on its pump nodes. With four stages that cost the rail its
+  reach at slow_cold: with vstore at 0.27 V it gave 43.2 pA at 0.83 V
+  but -20.5 pA at 1.0 V, and a run from 0.75 V did not trip in 30 ms,
+  so a fifth stage was added. Below the limit the fourth rail gives
+  47.1 pA for 1.63 nA at slow_cold at 0.27 V and 0.83 V, 70.1 pA at 0.673 V and
+  17.7 pA at 1.05 V, 624 pA for 25.8 nA at tt at 0.3 V and 0.943 V, and 5.35 nA for 511.8 nA at
+  fast_hot at 0.6 V and 1.108 V (start_mult, signoff sim, make
+  start-mult). Runs of the
+  rail with the latched switch and the start arms (start_rail, signoff
+  sim, schematic, make start-mult) give:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, vstore, rail start
+       - Trip, rail at the trip
+       - Share drop, lowest after it
+       - Highest rail
+       - Draw, second half of the run
+     * - slow_cold, 0.27 V, 0.75 V, 30 ms
+       - 12.5 ms, 1.083 V
+       - 309 mV, 0.774 V
+       - 1.083 V
+       - 1.600 nA
+     * - slow_cold, 0.94 V, 0.6 V, 1 ms
+       - 119 us, 1.632 V
+       - 273 mV, 1.359 V
+       - 1.632 V
+       - 0.200 nA
+     * - tt, 0.94 V, 0.6 V, 50 us
+       - 28.1 us, 1.505 V
+       - 296 mV, 1.209 V
+       - 1.505 V
+       - 155.6 nA
+     * - fast_hot, 0.94 V, 0.6 V, 30 us
+       - 12.4 us, 1.214 V
+       - 105 mV, 1.109 V
+       - 1.224 V, still rising
+       - 1403 nA
+
+  At slow_cold the detector trips 12.5 ms after the rail passes 0.75 V,
+  with the rail at 1.083 V, not at its 0.83 V DC edge, because its nodes
+  charge on femtoamperes. The rail then ends at 0.910 V with vstart on
+  it, and the 309 mV share stays above the lower edge. From 0.3 to
+  0.75 V the balance points (106.5, 86.8, 75.5 and 70.1 pA at 0.3, 0.45,
+  0.55 and 0.673 V) give about 3.0 ms into 0.52 pF, so the rail trips
+  about 15.5 ms after it passes 0.3 V with vstore waiting at 0.27 V. At tt and vstore 0.3 V
+  the rail settles at 1.019 V within 500 us (1 mV in the last 100 us)
+  with no trip in the run, so tt's time to the trip is longer than the
+  run and is not known. At vstore 0.94 V the limiter holds tt at
+  1.505 V, but at slow_cold its sink charges rg on 34 pA and the rail
+  passes its 1.54 V level to 1.632 V, 18 mV under the thin oxide's
+  1.65 V, before the ring stops (the run's operating point started the
+  rail at 0.459 V, not 0.6 V). With four stages and no wire estimates it
+  reached 1.692 V. At fast_hot the rail was still rising at 1.224 V when the 30 us
+  run ended, with the ring drawing 1.40 uA, so its limited level and its
+  draw there are not known from the run.
+
+  With the latch, the switch's own ramp (start_ramp, signoff sim,
+  schematic) trips at 0.895, 0.942 and 1.106 V at slow_cold, tt and
+  fast_hot as before; the start gates' share takes the rail to 0.794,
+  0.634 and 0.777 V and vstart stays on it, and vstart hands back to
+  vstore 11 to 20 ns after the release with a dip of 37 to 42 mV. The
+  switch's DC sweep (start_loads) did not converge at 141 and 189 of its
+  points at slow_cold and tt with the latch's two states, so the loads
+  above are those of the switch without it; the latch adds two
+  thick-oxide devices and two 2 fF presets, and at fast_hot, where the
+  sweep converged, it read the same loads within 0.01%.
+
+  So the fourth rail wins its balance where slow_cold waits and trips
+  there, and holds tt, but it is short at fast_hot with the coil at 0.9,
+  where the switch's 9.18 nA at its 1.108 V edge is more than the starved
+  multiplier gives, and its limiter lets slow_cold's rail reach 1.632 V
+  at vstore 0.94 V, 18 mV under 1.65 V. The next rail needs a switch whose edge and draw fall
+  at fast_hot, and a limiter that acts faster at slow_cold. None of the
+  three is placed in the core, because the bank's start port that it
+  needs is not landed (section 2, bank start port and the slow_cold
+  operating point).

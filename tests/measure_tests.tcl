@@ -22,7 +22,9 @@ set cases [file join $root tests cases]
 # the stand-in capacitors 0.7% high, and its ringing after the kink of the
 # 25 ns fall puts 1% on that case's compare charge.
 # The start pump's RF cases run at that bench's 5 ps Gear step, which reads
-# each stand-in within 0.03%.
+# each stand-in within 0.03%. The start multiplier's cases hold whole clock
+# periods in each window, so their means are exact, and the start rail's
+# cases are piecewise linear, which the trip's interpolation reads exactly.
 set expected {
     system_measure_freeze {
         iout_ua 1.5 0.2  eff_pct 9.4644 0.2  cal_us 2.36 0.2  release_us 1.001 0.2
@@ -256,6 +258,30 @@ set expected {
         rf_fundamental_v 0.349127 0.02  cin_ff 2 0.1  gin_ns 50000 0.1
     }
     start_pump_rf_measure_noprobe {}
+    start_mult_measure_known {
+        ring_khz 50 0.1  rail_pa 60 0.2  draw_na 2 0.1
+    }
+    start_mult_measure_lifted {
+        ring_khz 50 0.1  rail_pa 60 0.2  draw_na 2 0.1
+    }
+    start_mult_measure_reverse {
+        ring_khz 20 0.1  rail_pa -30 0.2  draw_na 0.5 0.1
+    }
+    start_mult_measure_stopped {}
+    start_mult_measure_short {}
+    start_rail_measure_known {
+        trip_ms 2.0005 0.01  rail_at_trip_v 0.894972 0.01  share_drop_mv 94.972 0.05
+        rail_low_v 0.8 0.01  rail_max_v 1.0 0.01  draw_na 3 0.01  rail_end_v 0.95 0.01
+        start_end_v 0.93 0.01  trip_end_v 0.27 0.01
+    }
+    start_rail_measure_order {
+        rail_low_v 0.8 0.01  rail_max_v 1.1 0.01  draw_na 1 0.01  rail_end_v 0.6 0.01
+    }
+    start_rail_measure_low {
+        trip_ms 2.0005 0.01  rail_at_trip_v 0.894972 0.01  share_drop_mv 94.972 0.05
+    }
+    start_rail_measure_notrip {}
+    start_rail_measure_early {}
 }
 set absent {
     system_measure_nofreeze  {iout_ua cal_us cal_iout_ua frozen_code start_error_mv clkg_locked_rises}
@@ -295,6 +321,10 @@ set absent {
     start_ramp_measure_norelease {handback_ns handback_fall_ns release_dip_mv start_after_mv trip_after_v}
     start_pump_ac_measure_noprobe {cin_ff gin_ns}
     start_pump_rf_measure_noprobe {rf_fundamental_v cin_ff gin_ns}
+    start_mult_measure_stopped {ring_khz rail_pa rail_step_pa draw_na draw_step_pct}
+    start_mult_measure_short   {ring_khz rail_pa rail_step_pa draw_na draw_step_pct}
+    start_rail_measure_notrip  {trip_ms rail_at_trip_v share_drop_mv rail_low_v rail_max_v draw_na rail_end_v start_end_v trip_end_v}
+    start_rail_measure_early   {trip_ms rail_at_trip_v share_drop_mv rail_low_v rail_max_v draw_na rail_end_v start_end_v trip_end_v}
 }
 
 # Lines that name a case's worst devices, checked as printed text

@@ -126,7 +126,7 @@ the UVLO's loop and the layouts (section 4), and the limitations (section
 | Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit c073abe, fitted to the extracted rectifier and bank |
 | Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled from recorded levels | +1.18% (slow_cold, -18 dBm) | +1.80% (tt, -18 dBm) | +10.36% (fast_hot, -20 dBm) | within 15% | model, clean-clone .ci/run of commit c073abe, fitted to the extracted rectifier and bank |
 | Efficiency, stretch | tt, coil 1.0, -10 dBm, 16.85 uA at code 10 | | 16.9% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector |
-| Start from zero | -18 dBm, three corners, coil 0.9, 1.0 and 1.1, vstore held from 0.1 V to 0.94 V, logic unpowered | not met: -35.3 nA (slow_cold, coil 0.9, 0.5 V, start code driven from vstore, 125 nH node) | with every arm off vstore waits near 0.28 V (slow_cold, coil 0.9, rf peak 0.309 V), between 0.3 and 0.6 V (tt) and just below 0.6 V (fast_hot); the start rail that would drive the start code from there is not built (signoff/pending) | | net current into vstore positive at every level (project row, not in CI) | startup bench (make startup) and a copy of it with every arm off, signoff sim outside CI, extracted rectifier, bank and sense detector |
+| Start from zero | -18 dBm, three corners, coil 0.9, 1.0 and 1.1, vstore held from 0.1 V to 0.94 V, logic unpowered | not met: -35.3 nA (slow_cold, coil 0.9, 0.5 V, start code driven from vstore, 125 nH node) | with every arm off vstore waits near 0.28 V (slow_cold, coil 0.9, rf peak 0.309 V), between 0.3 and 0.6 V (tt) and just below 0.6 V (fast_hot); four start rails to drive the start code from there were judged by their DC balance, and the best, a multiplier clocked from vstore (schematic, not in the core), trips at slow_cold with the coil at 0.9 but does not reach its trip at fast_hot where vstore waits (signoff/pending) | | net current into vstore positive at every level (project row, not in CI) | startup bench (make startup) and a copy of it with every arm off, signoff sim outside CI, extracted rectifier, bank and sense detector |
 
 Rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -174,7 +174,7 @@ the settling extrapolation and its windows, the model's parameter reader,
 the flow's figures, the gate netlist and its leakage solve, and the CPU
 census), then
 `signoff run` on every configuration in `signoff/`, then prints the census
-and `signoff/pending`. `make startup` (the start-up staircase, each level its own run), `make bank-start` (the bank's start state in AC at low vstore), `make start-rail` (the first start rail, a pump from rf and its trip switch, each alone on its schematic at every corner, not placed in the core), `make stage-budget` (the rectifier's stage count and diode width at equal node budget, by the model), `make step-error` (the system bench at slow_cold with the coil at 0.9 at the CI step and a finer one), `make uvlo-slow`, `make codemap`,
+and `signoff/pending`. `make startup` (the start-up staircase, each level its own run), `make bank-start` (the bank's start state in AC at low vstore), `make start-rail` (the first start rail, a pump from rf and its trip switch, each alone on its schematic at every corner, not placed in the core), `make start-mult` (the start rail clocked from vstore: its DC balance at held levels and runs of the rail with its switch and the start arms, on schematics, not placed in the core), `make stage-budget` (the rectifier's stage count and diode width at equal node budget, by the model), `make step-error` (the system bench at slow_cold with the coil at 0.9 at the CI step and a finer one), `make uvlo-slow`, `make codemap`,
 `make logic-clocked` (the routed logic clocked through a climb at every
 corner, 26 to 51 CPU-minutes a corner, the three side by side), `make logic-release` (the routed logic and its supply switch through a release, one run a corner),
 `make front-end-levels` and `make system-settled` (the system bench run on
