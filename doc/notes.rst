@@ -4570,17 +4570,16 @@ Start rail clocked from vstore
   vstore, which put nothing on rf (zarect_start_mult): a five-stage ring
   on vstore, two tapered driver chains that differ by one fast inverter,
   four cross-coupled doubler stages of 30 fF, the 0.5 pF store on vrail,
-  and the start switch of the first rail (zarect_start_switch). The
-  second rail has no footer; the third returns the ring and the drivers
-  to vss through a long nMOS on vstore with a 1 pF reservoir; the fourth
-  adds a fifth stage, a limiter that stops the ring near 1.5 V and a
-  latch in the switch that holds the start state from the first trip to
-  the release. Each is
-  judged by its DC balance: the mean currents over whole ring periods
-  with vstore and vrail held (start_mult, signoff sim, schematic; the
-  second and third carry no wire estimates on their pump nodes), against
-  the switch's loads from operating points (start_loads) and the net
-  margins where vstore waits with every arm off (section 3, start rail
+  and the start switch of the first rail (zarect_start_switch). The second
+  rail has no footer; the third returns the ring and the drivers to vss
+  through a long nMOS on vstore with a 1 pF reservoir; the fourth adds a
+  fifth stage, a limiter that stops the ring near 1.5 V and a latch in the
+  switch that holds the start state from the first trip to the release.
+  Each is judged by its DC balance: the mean currents over whole ring
+  periods with vstore and vrail held (start_mult, signoff sim, schematic;
+  the second and third carry no wire estimates on their pump nodes),
+  against the switch's loads from operating points (start_loads) and the
+  net margins where vstore waits with every arm off (section 3, start rail
   judged by its DC balance).
 
   .. list-table::
@@ -4623,41 +4622,39 @@ Start rail clocked from vstore
        - -765 pA, 87.2 nA
        - switch 9180 pA; net margin +575 nA
      * - fast_hot, 0.6 V, 1.108 V
-       - 
+       - not run
        - +7709 pA, 510 nA
        - net margin -8.4 nA
 
-  The second rail passes slow_cold: at the waiting point it gives 63
-  times the switch's draw at the upper edge and five times the tripped
-  load at the lower edge, and draws 2.10 nA of the +4.5 nA margin. It
-  fails tt and fast_hot on its draw, 85.8 nA against +66.1 nA and
-  731.5 nA against +575 nA at 0.3 V, and at fast_hot its 1.10 nA at the
-  upper edge is an eighth of the switch's draw. The third rail's footer
-  brings tt within its margin (24.3 nA against +66.1 nA, with 6.1 times
-  the switch's draw at the upper edge), but at fast_hot it starves the
-  ring, so the rail does not reach the 1.108 V edge at vstore 0.3 or
-  0.5 V (-765 and -1198 pA), and at 0.6 V, where vstore waits, it gives
-  7.7 nA against the switch's 9.18 nA for 510 nA drawn. Without a limiter
-  it would take the rail past 1.65 V at vstore 0.94 V: +6.95 nA into a
-  rail held at 1.65 V at slow_cold for 1.10 uA, and +14.8 nA at tt for
-  1.28 uA.
+  The second rail passes slow_cold: at the waiting point it gives 63 times
+  the switch's draw at the upper edge and five times the tripped load at
+  the lower edge, and draws 2.10 nA of the +4.5 nA margin. It fails tt and
+  fast_hot on its draw, 85.8 nA against +66.1 nA and 731.5 nA against +575
+  nA at 0.3 V, and at fast_hot its 1.10 nA at the upper edge is an eighth
+  of the switch's draw. The third rail's footer brings tt within its
+  margin (24.3 nA against +66.1 nA, with 6.1 times the switch's draw at
+  the upper edge), but at fast_hot it starves the ring, so the rail does
+  not reach the 1.108 V edge at vstore 0.3 or 0.5 V (-765 and -1198 pA),
+  and at 0.6 V, where vstore waits, it gives 7.7 nA against the switch's
+  9.18 nA for 510 nA drawn. Without a limiter it would take the rail past
+  1.65 V at vstore 0.94 V: +6.95 nA into a rail held at 1.65 V at
+  slow_cold for 1.10 uA, and +14.8 nA at tt for 1.28 uA.
 
-  The fourth rail's limiter (two thick-oxide diodes and one thin one on
-  a leakage sink, so its level tracks the corners) sits at 1.54, 1.44 and
+  The fourth rail's limiter (two thick-oxide diodes and one thin one on a
+  leakage sink, so its level tracks the corners) sits at 1.54, 1.44 and
   1.42 V by DC at slow_cold, tt and fast_hot and takes 0.18 pA at 0.83 V
-  at slow_cold (scratch DC deck, plain ngspice on the kit's corner
-  files). The fourth rail also turns the pump capacitors over, so that
-  their bottom plates sit on the driven phases, and carries wire
-  estimates on its pump nodes. With four stages that cost the rail its
-  reach at slow_cold: with vstore at 0.27 V it gave 43.2 pA at 0.83 V
-  but -20.5 pA at 1.0 V, and a run from 0.75 V did not trip in 30 ms,
-  so a fifth stage was added. Below the limit the fourth rail gives
-  47.1 pA for 1.63 nA at slow_cold at 0.27 V and 0.83 V, 70.1 pA at 0.673 V and
-  17.7 pA at 1.05 V, 624 pA for 25.8 nA at tt at 0.3 V and 0.943 V, and 5.35 nA for 511.8 nA at
-  fast_hot at 0.6 V and 1.108 V (start_mult, signoff sim, make
-  start-mult). Runs of the
-  rail with the latched switch and the start arms (start_rail, signoff
-  sim, schematic, make start-mult) give:
+  at slow_cold (scratch DC deck, plain ngspice on the kit's corner files).
+  The fourth rail also turns the pump capacitors over, so that their
+  bottom plates sit on the driven phases, and carries wire estimates on
+  its pump nodes. With four stages that cost the rail its reach at
+  slow_cold: with vstore at 0.27 V it gave 43.2 pA at 0.83 V but -20.5 pA
+  at 1.0 V, and a run from 0.75 V did not trip in 30 ms, so a fifth stage
+  was added. Below the limit the fourth rail gives 47.1 pA for 1.63 nA at
+  slow_cold at 0.27 V and 0.83 V, 70.1 pA at 0.673 V and 17.7 pA at 1.05
+  V, 624 pA for 25.8 nA at tt at 0.3 V and 0.943 V, and 5.35 nA for 511.8
+  nA at fast_hot at 0.6 V and 1.108 V (start_mult, signoff sim, make
+  start-mult). Runs of the rail with the latched switch and the start arms
+  (start_rail, signoff sim, schematic, make start-mult) give:
 
   .. list-table::
      :header-rows: 1
@@ -4690,21 +4687,23 @@ Start rail clocked from vstore
 
   At slow_cold the detector trips 12.5 ms after the rail passes 0.75 V,
   with the rail at 1.083 V, not at its 0.83 V DC edge, because its nodes
-  charge on femtoamperes. The rail then ends at 0.910 V with vstart on
-  it, and the 309 mV share stays above the lower edge. From 0.3 to
-  0.75 V the balance points (106.5, 86.8, 75.5 and 70.1 pA at 0.3, 0.45,
-  0.55 and 0.673 V) give about 3.0 ms into 0.52 pF, so the rail trips
-  about 15.5 ms after it passes 0.3 V with vstore waiting at 0.27 V. At tt and vstore 0.3 V
-  the rail settles at 1.019 V within 500 us (1 mV in the last 100 us)
-  with no trip in the run, so tt's time to the trip is longer than the
-  run and is not known. At vstore 0.94 V the limiter holds tt at
-  1.505 V, but at slow_cold its sink charges rg on 34 pA and the rail
-  passes its 1.54 V level to 1.632 V, 18 mV under the thin oxide's
-  1.65 V, before the ring stops (the run's operating point started the
-  rail at 0.459 V, not 0.6 V). With four stages and no wire estimates it
-  reached 1.692 V. At fast_hot the rail was still rising at 1.224 V when the 30 us
-  run ended, with the ring drawing 1.40 uA, so its limited level and its
-  draw there are not known from the run.
+  charge on femtoamperes. The rail then ends at 0.910 V with vstart on it,
+  and the 309 mV share stays above the lower edge. From 0.3 to 0.75 V the
+  balance points (106.5, 86.8, 75.5 and 70.1 pA at 0.3, 0.45, 0.55 and
+  0.673 V) give about 3.0 ms into 0.52 pF, so the rail trips about 15.5 ms
+  after it passes 0.3 V with vstore waiting at 0.27 V. At tt and vstore
+  0.3 V the four-stage rail settled at 1.019 V within 500 us (1 mV in the
+  last 100 us) with no trip, and the five-stage run, whose operating point
+  started the rail at 0.04 V, did not trip within 500 us either, so tt's
+  time to the trip is longer than these runs and is not known. At vstore
+  0.94 V the limiter holds tt at 1.505 V, but at slow_cold its sink
+  charges rg on 34 pA and the rail passes its 1.54 V level to 1.632 V, 18
+  mV under the thin oxide's 1.65 V, before the ring stops (the run's
+  operating point started the rail at 0.459 V, not 0.6 V). With four
+  stages and no wire estimates it reached 1.692 V. At fast_hot the rail
+  was still rising at 1.224 V when the 30 us run ended, with the ring
+  drawing 1.40 uA, so its limited level and its draw there are not known
+  from the run.
 
   With the latch, the switch's own ramp (start_ramp, signoff sim,
   schematic) trips at 0.895, 0.942 and 1.106 V at slow_cold, tt and
@@ -4713,16 +4712,16 @@ Start rail clocked from vstore
   vstore 11 to 20 ns after the release with a dip of 37 to 42 mV. The
   switch's DC sweep (start_loads) did not converge at 141 and 189 of its
   points at slow_cold and tt with the latch's two states, so the loads
-  above are those of the switch without it; the latch adds two
-  thick-oxide devices and two 2 fF presets, and at fast_hot, where the
-  sweep converged, it read the same loads within 0.01%.
+  above are those of the switch without it; the latch adds two thick-oxide
+  devices and two 2 fF presets, and at fast_hot, where the sweep
+  converged, it read the same loads within 0.01%.
 
   So the fourth rail wins its balance where slow_cold waits and trips
   there, and holds tt, but it is short at fast_hot with the coil at 0.9,
   where the switch's 9.18 nA at its 1.108 V edge is more than the starved
-  multiplier gives, and its limiter lets slow_cold's rail reach 1.632 V
-  at vstore 0.94 V, 18 mV under 1.65 V. The next rail needs a switch whose edge and draw fall
-  at fast_hot, and a limiter that acts faster at slow_cold. None of the
-  three is placed in the core, because the bank's start port that it
-  needs is not landed (section 2, bank start port and the slow_cold
-  operating point).
+  multiplier gives, and its limiter lets slow_cold's rail reach 1.632 V at
+  vstore 0.94 V, 18 mV under 1.65 V. The next rail needs a switch whose
+  edge and draw fall at fast_hot, and a limiter that acts faster at
+  slow_cold. None of the three is placed in the core, because the bank's
+  start port that it needs is not landed (section 2, bank start port and
+  the slow_cold operating point).
