@@ -216,9 +216,9 @@ section 2, CI time with the drawn detector). No two-core run has been made
 of this commit; a clean-clone run of commit 1e3c963 restricted to two cores
 (taskset -c 0,1, two sign-off jobs, nothing else on those cores) passed in
 4111 s (69 minutes), inside CI's 120, with a census of 127.6 CPU-minutes.
-A clean-clone run of commit 3b8ba85 on a slower host read 278.2
-CPU-minutes, with benches that this work did not touch at 1.6 to 2.5
-times their figures of commit c073abe (``census`` in signoff/pending).
+A clean-clone run of commit 6bfc4e3 on this slower host read 387.8
+CPU-minutes in 3574 s, with the tt system run taking the same steps as
+in commit c073abe at 3.3 times the CPU (``census`` in signoff/pending).
 The census by bench is in the design
 notes, section 2. Its census is whole in doc/census.txt.
 `make test` runs one sign-off job a core for each configuration
