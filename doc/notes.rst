@@ -2131,82 +2131,48 @@ Start trip rising with temperature
   and start_ramp, signoff sim, schematic).
 
 Start gates' draw read over a part cycle
-  The probe of the start arms' gate supply read 2.08 nA at 0.6 V and
-  0.20 nA at 0.8 V (slow_cold, coil 0.9, vstore 0.27 V), because it took
-  a plain mean over 200.6 ns, which is not a whole number of RF cycles, so
-  the capacitive RF current in the arms' gates left a remainder. Over the
-  bench's whole-cycle windows (the interpolated charge integral that
-  tb/window_ends.sp gives) the same runs read 1.8 to 2.2 pA at 0.6 V and
-  15.6 to 15.9 pA at 0.8 V, near the operating points' tripped load
-  (scratch copy of the startup bench with the gate supply on a bench
-  source, signoff sim, extracted rectifier, bank and sense detector).
+  The start arms' gate supply read 0.2 to 2 nA, because a plain mean over
+  200.6 ns leaves a part RF cycle of capacitive current. Whole-cycle
+  windows give 1.8 to 15.9 pA (startup bench copy, signoff sim,
+  extracted rf blocks).
 
 Start multiplier phases overlapping
-  The first cut took phb from ph through one more inverter, so both plates
-  of each doubler stage sat high or low together for an inverter's delay
-  on 125 fF, both switches of a side were on at once and the stages gave
-  their charge back: the first stage's output sat at 0.16 V, under vstore
-  at 0.27 V. Two chains that differ only by a fast inverter with one gate
-  of load brought the stage outputs to 0.42, 0.57 and 0.72 V and 58 pA
-  into a rail held at 0.83 V at slow_cold (scratch deck, plain ngspice on
-  the kit's corner files).
+  With phb taken from ph through one more inverter, both switches of a
+  stage were on together and the first stage sat under vstore. Two chains
+  that differ by one fast inverter give 58 pA into 0.83 V at slow_cold
+  (scratch deck, schematic).
 
 Start multiplier drivers at slow_cold
-  With drivers of equal strength a side the phases swung only to 48 mV at
-  slow_cold and 0.27 V, because an nMOS of 0.5 um carries about thirty
-  times a pMOS's current for each um there and the ring ran faster than
-  the last stage could charge its 125 fF. Wide short pull-ups, narrow
-  long pull-downs and 10 fF on two ring nodes (30 kHz) give full swings
-  (scratch deck, as above).
+  The phases swung only 48 mV at 0.27 V, because the nMOS carry thirty
+  times the pMOS current there. Wide short pull-ups, long pull-downs and a
+  slower ring give full swings (scratch deck, schematic).
 
 Start multiplier draw at tt and fast_hot
-  Unstarved, the ring and drivers drew 85.8 nA at tt and 731.5 nA at
-  fast_hot at vstore 0.3 V (start_mult, signoff sim, schematic), against
-  net margins of +66.1 and +575 nA with every arm off. A footer of a long
-  nMOS on vstore, whose current varies least over the corners, with a
-  1 pF reservoir, cut them to 24.3 and 87.2 nA, and slow_cold from 2.10
-  to 1.49 nA, at a cost of 31% of slow_cold's rail current at 0.83 V.
+  Unstarved, ring and drivers drew 85.8 nA at tt and 731.5 nA at fast_hot
+  at 0.3 V, over the margins. A long-nMOS footer with a 1 pF reservoir
+  cuts them to 24.3 and 87.2 nA (start_mult, signoff sim, schematic).
 
-Start multiplier bench at the ring's operating point
-  At tt and fast_hot the bench's operating point put the ring at its
-  balanced point, and the run kept it there for 129 time points with no
-  oscillation. The bench now starts the ring from the state that uvlo_ok
-  holds, and with the default chgtol it then stopped on a 1e-18 s step at
-  vstore at tt; a chgtol of 1e-18 C runs, and reads within 0.2% of runs at
-  a tenth of reltol and abstol and a fifth or a twentieth of the step
-  (start_mult, signoff sim).
-
-Start multiplier crossings above half of vstore
-  With the footer limiting, the ring's foot sits above half of vstore at
-  fast_hot and 0.6 V, so a crossing level of half of vstore found no
-  period and the bench printed nothing. The crossing level is now the
-  middle of the ring's own swing, with a stand-in case of a lifted swing
-  (tests/cases/start_mult_measure_lifted.sp).
+Start multiplier bench settings
+  The ring sat at its operating point at tt, then the run stopped on a
+  1e-18 s step, and later found no period where the footer lifts the
+  swing. The bench starts the ring from uvlo_ok's state, runs at a chgtol
+  of 1e-18 C (within 0.2% of tighter runs) and reads crossings at the
+  swing's middle (start_mult, signoff sim).
 
 Start limiter line kicked by the ring
-  The limiter's stop line was held high only by the 0.12 pA off current
-  of its pull-up, and the edges of the ring's first gate pumped it down,
-  so the ring ran at half rate and the rail current at 0.83 V read
-  16.9 pA with a 15.3 pA step between windows. Two inverters now buffer
-  the line and a wider pull-up holds it: 44.98 pA and 1.483 nA, as
-  without the limiter (start_mult at slow_cold, signoff sim).
+  The limiter's stop line, held by 0.12 pA, was pumped down by the ring's
+  edges and halved its rate. Two buffer inverters and a wider pull-up
+  restore 44.98 pA at slow_cold (start_mult, signoff sim, schematic).
 
 Start multiplier short at fast_hot
-  With its footer the multiplier does not lift the rail to the switch's
-  1.108 V upper edge at fast_hot with vstore at 0.3 or 0.5 V (-765 and
-  -1198 pA), and at 0.6 V, where vstore waits with every arm off, it
-  gives 7.7 nA for 510 nA drawn, against the switch's 9.18 nA, because
-  the starved ring's swing is small and the stages' off switches leak at
-  70 C. The switch's own draw and edge at fast_hot are the next change
-  (start_mult, signoff sim, schematic).
+  The footer-starved ring gives 5.35 nA at the 1.108 V edge at vstore
+  0.6 V, less than the switch's 9.18 nA, so fast_hot with the coil at 0.9
+  does not trip. Not fixed (start_mult, signoff sim, schematic).
 
 Start limiter at slow_cold
-  With four stages the limiter held tt at 1.520 V with vstore at 0.94 V,
-  but at slow_cold its sink charges its sense node on 34 pA and the rail
-  passed its 1.54 V level to 1.692 V, over the thin oxide's 1.65 V,
-  before the ring stopped. With five stages and the wire estimates the
-  rail reaches 1.632 V there, 18 mV under it (start_rail, signoff sim,
-  schematic).
+  At vstore 0.94 V the limiter's sense node charges on 34 pA, so the rail
+  overshoots its 1.54 V level to 1.632 V (1.692 V with four stages).
+  Not fixed (start_rail, signoff sim, schematic).
 
 3. Revision 2 records
 =====================
