@@ -805,8 +805,7 @@ datasheet-sweep). At 0.9 and 1.1 the transistors froze at codes 22 and 5,
 after 9 and 11 trials, with 1.769 uA and 2.374 uA, where the model's climb
 gives codes 23 and 6 with 1.819 uA and 2.460 uA. The model bench's own rows
 fit the model again at each coil, which this figure does not. At slow_cold
-the model falls below 0.9 uA for a coil factor under about 0.88, and the
-system bench delivers 1.01 uA there with the coil at 0.9 (section 3.1).
+the model falls below 0.9 uA for a coil factor under about 0.88.
 
 .. figure:: figures/delivered_coil.png
    :alt: delivered current against the coil factor
