@@ -61,7 +61,8 @@ logic-model: $(BUILD)/rtl/model_tb.vvp
 	vvp -n $(BUILD)/rtl/model_tb.vvp +params=$(MODEL_PARAMS)
 
 test-logic: $(BUILD)/rtl/search_tb.vvp $(BUILD)/rtl/reset_tb.vvp $(BUILD)/rtl/release_tb.vvp \
-            $(BUILD)/rtl/power_good_tb.vvp $(BUILD)/rtl/model_tb.vvp $(BUILD)/rtl/zarect_model.vvp
+            $(BUILD)/rtl/power_good_tb.vvp $(BUILD)/rtl/model_tb.vvp $(BUILD)/rtl/zarect_model.vvp \
+            $(BUILD)/rtl/zarect_search.vvp
 	vvp -n $(BUILD)/rtl/search_tb.vvp
 	vvp -n $(BUILD)/rtl/reset_tb.vvp
 	vvp -n $(BUILD)/rtl/release_tb.vvp

@@ -199,8 +199,37 @@ test model-hysteresis-margin {a hysteresis of 20 mV or less stops the model} -bo
 } -result {1 1 1 1}
 
 # ---------------------------------------------------------------- start code
-# The logic's reset code, the model's start code and the code that the
-# supply switch holds on the bank below the release must be one code.
+# The logic's reset code, the model's start code, the code that the supply
+# switch holds on the bank below the release and the start code of the
+# d_cosim program that zarect_top loads must be one code.
+
+# The d_cosim program that zarect_top loads.
+proc loaded_program {} {
+    global root
+    set top [read_text [file join $root cells zarect_top.sp]]
+    if {![regexp {sim_args=\["\$ROOT/([^"]+\.vvp)"\]} $top -> program]} {
+        error "zarect_top.sp loads no d_cosim program"
+    }
+    file join $root $program
+}
+
+# Every START_CODE that a compiled program carries, at every level of its
+# hierarchy, as one code, or an error where none is found or two differ.
+proc program_start_code {path} {
+    set codes {}
+    foreach {-> bits} [regexp -all -inline {\.param/l "START_CODE" [^\n]*, C4<([01]+)>;} \
+                           [read_text $path]] {
+        lappend codes [expr "0b$bits"]
+    }
+    if {[llength $codes] == 0} {
+        error "$path carries no START_CODE"
+    }
+    if {[llength [lsort -unique $codes]] != 1} {
+        error "$path carries the start codes [lsort -unique $codes]"
+    }
+    lindex $codes 0
+}
+
 proc start_codes {} {
     global root
     regexp {parameter logic \[4:0\] START_CODE = 5'd(\d+)} \
@@ -212,13 +241,26 @@ proc start_codes {} {
     foreach {-> bit} [regexp -all -inline {\nXh_code(\d) +code\d +code\d_h +rst_n rstb vstore vss +zarect_logic_hold1} $text] {
         incr held [expr {1 << $bit}]
     }
-    list $logic $model $held
+    list $logic $model $held [program_start_code [loaded_program]]
 }
 
-test start-code "the logic, the model and the held code agree" -body {
-    lassign [start_codes] logic model held
-    expr {$logic == $model && $model == $held}
-} -result 1
+test start-code "the logic, the model, the held code and the d_cosim program agree" -body {
+    lsort -unique [start_codes]
+} -result 12
+
+test start-code-program "a program with two start codes or none is refused" -body {
+    set wrapper {P_0x1 .param/l "START_CODE" 0 3 7, C4<01110>;}
+    set search  {P_0x2 .param/l "START_CODE" 0 4 10, C4<01100>;}
+    set results {}
+    foreach {name text} [list two.vvp "$wrapper\n$search\n" none.vvp "P_0x3 .param/l \"TRIM_SKEW\" 0 4 11, C4<00001>;\n" \
+                             one.vvp "$search\n$search\n"] {
+        set status [catch {program_start_code [variant $name $text]} result]
+        lappend results $status $result
+    }
+    list [lindex $results 0] [string match {*carries the start codes 12 14} [lindex $results 1]] \
+        [lindex $results 2] [string match {*carries no START_CODE} [lindex $results 3]] \
+        [lindex $results 4] [lindex $results 5]
+} -result {1 1 1 1 0 12}
 
 # Every code line is held exactly once, high by a hold or low by a pull-down.
 test start-code-read "each code line has one hold and both start codes are read" -body {
@@ -228,7 +270,7 @@ test start-code-read "each code line has one hold and both start codes are read"
     foreach {-> bit} [regexp -all -inline {\nXh_code(\d) } $text] {lappend bits $bit}
     foreach {-> bit} [regexp -all -inline {\nXMh_code(\d) +code\d +rstb +vss} $text] {lappend bits $bit}
     list [lsort $bits] [llength [start_codes]]
-} -result {{0 1 2 3 4} 3}
+} -result {{0 1 2 3 4} 4}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
