@@ -3,10 +3,9 @@
 // zarect_search_cosim.sv    d_cosim wrapper of the search logic
 // ----------------------------------------------------------------------------
 
-module zarect_search_cosim #(
-  parameter logic [4:0] START_CODE = 5'd14,
-  parameter logic [4:0] TRIM_SKEW  = 5'd1
-) (
+// The search keeps its own START_CODE and TRIM_SKEW, so the program that
+// ngspice loads starts where the chip does.
+module zarect_search_cosim (
   input  logic [2:0]  i,
   output logic [18:0] o
 );
@@ -52,7 +51,7 @@ module zarect_search_cosim #(
   logic       strobe;
   logic       run;
 
-  zarect_search #(.START_CODE(START_CODE), .TRIM_SKEW(TRIM_SKEW)) search (
+  zarect_search search (
     .clk_g    (clk_g_known),
     .rst_n    (rst_n_logic),
     .better   (better_known),

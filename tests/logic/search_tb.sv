@@ -102,7 +102,7 @@ module search_harness #(
     // first decision that reads low would find better still unknown.
     initial better_line = better_plant;
 
-    zarect_search_cosim #(.START_CODE(START_CODE), .TRIM_SKEW(TRIM_SKEW)) wrapper (
+    zarect_search_cosim wrapper (
       .i ({better_line, rst_n_line, clk_g_line}),
       .o (o)
     );
@@ -529,15 +529,16 @@ module search_harness #(
         make_peak(26.2, 5.0);  run_case("peak below",              -3500,  9, 26,  6, 60.0);
       end
 
-      // start 16 through the d_cosim wrapper, every edge through x
+      // the d_cosim wrapper at the search's own start code, 12, every edge
+      // through x
       5: begin
-        make_peak(21.3, 5.0);  run_case("peak above",               7300, 31, 21,  6, 10.0);
-        make_peak(-3.0, 5.0);  run_case("peak at 0",               -2000, 12,  0, 17, 30.0);
-        make_peak(9.6, 5.0);   run_case("peak below",              -6500,  3, 10,  8, 70.0);
+        make_peak(21.3, 5.0);  run_case("peak above",               7300, 31, 21, 10, 10.0);
+        make_peak(-3.0, 5.0);  run_case("peak at 0",               -2000, 12,  0, 13, 30.0);
+        make_peak(9.6, 5.0);   run_case("peak below",              -6500,  3, 10,  4, 70.0);
         make_peak(28.0, 5.0);  run_case("brown-out mid climb",      6543, 29, 28,  0, 40.0, 3);
-        make_peak(16.5, 5.0);  run_case("tie at start",            -5250,  5, 16,  2, 80.0);
-        make_peak(16.0, 5.0);  run_case("brown-out mid trim",        250,  0, 16,  0, 50.0, 0, 1'b0, 0);
-        make_peak(16.0, 5.0);  run_case("restart after trim brown-out", 250, 16, 16, 2, 20.0);
+        make_peak(12.5, 5.0);  run_case("tie at start",            -5250,  5, 12,  2, 80.0);
+        make_peak(12.0, 5.0);  run_case("brown-out mid trim",        250,  0, 12,  0, 50.0, 0, 1'b0, 0);
+        make_peak(12.0, 5.0);  run_case("restart after trim brown-out", 250, 16, 12, 2, 20.0);
         $display("  [%s] strobe period %0.1f ns, clk_g rises %0d, logic clock rises %0d, bridge line rises %0d",
                  NAME, strobe_period, bench_rises, logic_rises, line_rises);
         check(logic_rises == bench_rises,
@@ -576,7 +577,7 @@ module search_tb;
     start0  (failures[3], checks[3], misses[3], listed_misses[3], done[3]);
   search_harness #(.START_CODE(5'd31), .CASE_SET(4), .NAME("start 31"))
     start31 (failures[4], checks[4], misses[4], listed_misses[4], done[4]);
-  search_harness #(.START_CODE(5'd16), .CASE_SET(5), .NAME("wrapper"), .THROUGH_WRAPPER(1'b1))
+  search_harness #(.START_CODE(5'd12), .CASE_SET(5), .NAME("wrapper"), .THROUGH_WRAPPER(1'b1))
     wrapped (failures[5], checks[5], misses[5], listed_misses[5], done[5]);
 
   int total_failures = 0;
