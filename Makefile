@@ -17,7 +17,7 @@ MODEL        := model/zarect_model.sv rtl/zarect_search.sv
 MODEL_PARAMS := tests/cases/model_tt.params
 
 .PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked logic-release front-end-levels system-settled step-error sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start start-rail start-mult model-bench stage-budget \
-        datasheet-sweep datasheet-model calibration-trace uvlo-trace datasheet-runs datasheet-figures clean
+        datasheet-sweep datasheet-model calibration-trace uvlo-trace datasheet-runs datasheet-figures calibration-figure clean
 
 all: rtl
 
@@ -446,6 +446,10 @@ datasheet-runs: datasheet-sweep datasheet-model calibration-trace uvlo-trace
 
 datasheet-figures: layout $(BUILD)/rtl/zarect_model.vvp
 	tclsh tools/datasheet_figures.tcl $(DATASHEET) doc/figures
+
+# The calibration trace's figure alone, from make calibration-trace.
+calibration-figure:
+	tclsh tools/datasheet_figures.tcl $(DATASHEET) doc/figures calibration
 
 # ---------------------------------------------------------------- sign-off
 # The configurations run side by side, each into its own log, which is

@@ -209,31 +209,31 @@ system-settled, design notes, section 3, system bench settled, on the
      - Limit
      - Source
    * - Delivered current, typical
-     - tt, coil 1.0, -18 dBm, frozen at code 13 after 3 trials, trim code 16,
+     - tt, coil 1.0, -18 dBm, frozen at code 13 after 2 trials, trim code 16,
        read 0.8 us after the freeze
      -
      - 2.06 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
-       and sense detector
+     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+       sense detector
    * - Delivered current, slow_cold
-     - coil 1.0, frozen at code 11 after 5 trials, trim code 17
+     - coil 1.0, frozen at code 11 after 3 trials, trim code 17
      -
      - 1.37 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
-       and sense detector
+     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+       sense detector
    * - Delivered current, fast_hot
-     - coil 1.0, frozen at code 15 after 2 trials, trim code 16, the logic's
+     - coil 1.0, frozen at code 15 after 4 trials, trim code 16, the logic's
        frozen leakage drawn
      -
      - 1.42 uA
      -
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
-       and sense detector
+     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+       sense detector
    * - Delivered current, mismatch
      - tt, 3 samples, frozen at code 13, trim codes 11, 20 and 18
      - 2.04 uA
@@ -243,61 +243,62 @@ system-settled, design notes, section 3, system bench settled, on the
      - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
        and sense detector
    * - Delivered current, detuned
-     - slow_cold, coil 0.9, frozen at code 19 after 6 trials, trim code 17
+     - slow_cold, coil 0.9, frozen at code 19 after 8 trials, trim code 17
      -
      - 0.92 uA
      -
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
-       and sense detector
+     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+       sense detector
    * - Delivered current, detuned
-     - slow_cold, coil 1.1, frozen at code 4 after 12 trials, trim code 17
+     - slow_cold, coil 1.1, frozen at code 4 after 10 trials, trim code 17
      -
      - 1.72 uA
      -
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
-       and sense detector
+     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+       sense detector
    * - Delivered current, detuned
-     - coil 0.9 and 1.1 at tt and fast_hot (codes 22, 5, 25 and 7)
+     - coil 0.9 and 1.1 at tt and fast_hot (codes 22, 5, 25 and 7 after 11,
+       9, 14 and 7 trials)
      - 1.17 uA (fast_hot, coil 0.9)
      -
      - 2.34 uA (tt, coil 1.1)
      - at least 0.9 uA
-     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
-       and sense detector
+     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+       sense detector
    * - Calibration time
      - every system run at -18 dBm, trim search included
-     - 2.89 us (fast_hot, coil 1.0)
-     - 3.28 us (tt, coil 1.0)
-     - 7.00 us (slow_cold, coil 1.1)
+     - 2.88 us (tt, coil 1.0)
+     - 2.88 us (tt, coil 1.0)
+     - 7.70 us (fast_hot, coil 0.9, 14 trials)
      - at most 12 us
-     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
-       and sense detector
+     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+       sense detector
    * - Held start level minus vsense
      - coil 1.0, -18 dBm, three corners
-     - 0.018 mV
+     - 0.022 mV
      -
-     - 0.032 mV
+     - 0.035 mV
      - within 0.3 mV (R13)
-     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
-       and sense detector
+     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+       sense detector
    * - clk_g rises while uvlo_ok is low
      - coil 1.0, -18 dBm, three corners
      -
      - 0
      -
      - none (R16)
-     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
-       and sense detector
+     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+       sense detector
    * - Efficiency, stretch
-     - tt, coil 1.0, -10 dBm, 16.85 uA at code 10 after 6 trials
+     - tt, coil 1.0, -10 dBm, 16.85 uA at code 10 after 4 trials
      -
      - 16.9%
      -
      - 30% (stretch, missed; gates nothing)
-     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
-       and sense detector
+     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+       sense detector
    * - Step error, detuned
      - slow_cold, coil 0.9, 19 ps step against the bench's 40 ps
      -
@@ -411,22 +412,24 @@ needs.
      - make logic-clocked, signoff sim, kit's cells with routed wiring
    * - Storage capacitance needed
      - calibration from release to freeze on the capacitor alone, lowest
-       vstore 20 mV above the falling threshold, every system run
-     -
-     - 1.34 nF (tt, coil 1.1)
-     - 2.23 nF (fast_hot, coil 0.9)
+       vstore 20 mV above the falling threshold, every system run at
+       -18 dBm
+     - 0.62 nF (slow_cold, coil 1.0)
+     - 0.67 nF (tt, coil 1.0)
+     - 2.59 nF (fast_hot, coil 0.9)
      - 2.2 nF stated (missed at fast_hot, coil 0.9)
-     - system, clean-clone .ci/run of commit d6752f1, with make logic-clocked
+     - system, signoff sim of commit 4fe648b, with make logic-clocked
 
 A patch carries the calibration on its storage capacitor alone. Between
 the release and the freeze the routed logic draws 10.9 to 22.3 uA at vctl,
 seven times what the frozen front end delivers at tt, and the front end
-takes a further 0.76 to 2.60 uA on the 125 nH node (the system bench's
-cal_iout_ua). From the release, vstore may fall by the UVLO's smallest
-hysteresis, 97.2 mV, less 20 mV of margin. The largest calibration charge,
-171.8 pC at fast_hot with the coil at 0.9 over 6.90 us, needs 2.23 nF,
-1.3% over the 2.2 nF capacitor from vstore to vss that is stated, which
-was sized on the 113 nH node (161.6 pC over 6.50 us, 2.09 nF). The logic's figure there is taken at 1.3 V, above
+takes a further 2.42 to 3.84 uA (the system bench's cal_iout_ua, signoff
+sim of commit 4fe648b). From the release, vstore may fall by the UVLO's
+smallest hysteresis, 97.2 mV, less 20 mV of margin. The largest calibration
+charge, 200.1 pC at fast_hot with the coil at 0.9 over 7.70 us and 14
+trials, needs 2.59 nF, 18% over the 2.2 nF capacitor from vstore to vss
+that is stated, which was sized on the 113 nH node (161.6 pC over 6.50 us,
+2.09 nF). The logic's figure there is taken at 1.3 V, above
 the calibration's 0.80 to 0.94 V, and the frozen equivalent's leakage is
 counted in both terms, so the figure errs high. With 2.2 nF the start from
 zero takes milliseconds (6.5 ms at tt with the coil at nominal, model), and
@@ -701,9 +704,9 @@ front end. Their figures are listed below.
 
 The figures are drawn by tools/datasheet_figures.tcl from the runs of make
 datasheet-runs, which keeps the waveforms and sweep data under build/. The
-runs shown were made on the circuit of commit d6752f1, the 125 nH node,
-one thread a run, with the rectifier and the bank extracted and the sense
-detector, the compare block and the UVLO schematic. The transistor sweeps
+runs shown were made on the circuit of commit 4fe648b, the 122 nH node,
+one thread a run, with the rectifier, the bank and the sense detector
+extracted and the compare block and the UVLO schematic. The transistor sweeps
 were run at tt alone, and the other corners are shown by the model. The
 circuit carries the logic's leakage equivalent, about 42 nA at tt, which
 the model leaves out.
@@ -717,15 +720,16 @@ the release (make datasheet-sweep). The model curves are the real-number
 model at each corner on the parameters that the model bench fitted there
 with the coil at 1.0 and -18 dBm (make datasheet-model), with only the
 power changed. Away from -18 dBm they extrapolate the fit. At -22 dBm the
-transistors deliver -0.016 uA and the model at slow_cold -0.031 uA, both a
+transistors deliver -0.039 uA and the model at slow_cold -0.032 uA, both a
 net draw, and those points lie below the axis.
 
 .. figure:: figures/delivered_power.png
    :alt: delivered current against available power
 
    Delivered current into 1.0 V against available power, coil 1.0.
-   Transistors at tt from the system bench with the extracted rectifier and
-   bank, and the model at every corner, fitted at -18 dBm.
+   Transistors at tt from the system bench with the extracted rectifier,
+   bank and sense detector, and the model at every corner, fitted at
+   -18 dBm.
 
 The transistor points are listed below.
 
@@ -742,58 +746,60 @@ The transistor points are listed below.
      - CPU
    * - -22 dBm
      - 13
-     - 3
-     - 3.28 us
-     - -0.016 uA
-     - -0.25%
-     - 5.0 min
+     - 2
+     - 2.88 us
+     - -0.039 uA
+     - -0.62%
+     - 13.4 min
    * - -20 dBm
      - 13
-     - 3
-     - 3.28 us
-     - 0.636 uA
-     - 6.36%
-     - 5.0 min
+     - 2
+     - 2.88 us
+     - 0.577 uA
+     - 5.77%
+     - 13.7 min
    * - -18 dBm
      - 13
-     - 3
-     - 3.28 us
-     - 2.125 uA
-     - 13.4%
-     - 5.4 min
+     - 2
+     - 2.88 us
+     - 2.064 uA
+     - 13.0%
+     - 14.3 min
    * - -16 dBm
-     - 13
-     - 3
-     - 3.28 us
-     - 4.341 uA
-     - 17.3%
-     - 5.4 min
+     - 12
+     - 2
+     - 2.88 us
+     - 4.296 uA
+     - 17.1%
+     - 14.3 min
    * - -14 dBm
      - 12
-     - 4
-     - 3.68 us
-     - 7.359 uA
+     - 2
+     - 2.88 us
+     - 7.383 uA
      - 18.5%
-     - 5.9 min
+     - 13.5 min
    * - -12 dBm
-     - 12
-     - 4
-     - 3.68 us
-     - 11.354 uA
-     - 18.0%
-     - 6.0 min
+     - 11
+     - 3
+     - 3.28 us
+     - 11.463 uA
+     - 18.2%
+     - 14.4 min
    * - -10 dBm
      - 10
-     - 6
-     - 4.49 us
-     - 16.641 uA
-     - 16.6%
-     - 7.0 min
+     - 4
+     - 3.68 us
+     - 16.852 uA
+     - 16.9%
+     - 16.1 min
 
-The trim code was 16 in all nine runs. The frozen code falls from 13 to 10
-as the power rises, where the model's climb holds code 14 at tt. At
--10 dBm the model reads 16.84 uA against the transistors' 16.64 uA, and at
--20 dBm 0.667 uA against 0.636 uA.
+The trim code was 16 or 17 in the nine runs. The frozen code falls from 13
+to 10 as the power rises, where the model's climb holds code 14 or 15 at tt
+up to -12 dBm and reaches 19 at -10 dBm. At -10 dBm the model reads
+16.48 uA against the transistors' 16.85 uA, and at -20 dBm 0.610 uA against
+0.577 uA. The runs took their CPU two at a time beside other runs on the
+host.
 
 4.2 Delivered current against the coil
 --------------------------------------
@@ -802,17 +808,19 @@ The model curves take the same fitted parameters with the coil factor
 stepped from 0.85 to 1.15 in steps of 0.025 at -18 dBm. The transistor
 points are the system bench at tt with the coil at 0.9, 1.0 and 1.1 (make
 datasheet-sweep). At 0.9 and 1.1 the transistors froze at codes 22 and 5,
-after 9 and 11 trials, with 1.769 uA and 2.374 uA, where the model's climb
-gives codes 23 and 6 with 1.819 uA and 2.460 uA. The model bench's own rows
+after 11 and 9 trials, with 1.686 uA and 2.336 uA, where the model's climb
+gives codes 23 and 6 with 1.737 uA and 2.416 uA. The model bench's own rows
 fit the model again at each coil, which this figure does not. At slow_cold
-the model falls below 0.9 uA for a coil factor under about 0.88.
+the model gives 0.910 uA with the coil at 0.9 and falls below 0.9 uA just
+under it.
 
 .. figure:: figures/delivered_coil.png
    :alt: delivered current against the coil factor
 
    Delivered current into 1.0 V at -18 dBm against the coil factor. The
    model at every corner, fitted at coil 1.0, and the transistors at tt
-   from the system bench with the extracted rectifier and bank.
+   from the system bench with the extracted rectifier, bank and sense
+   detector.
 
 4.3 Calibration trace
 ---------------------
@@ -823,18 +831,19 @@ which runs the system bench's circuit and measurement at tt with the coil at
 into its run folder under build/. The rf amplitude is the largest magnitude
 of v(rf) in each 10 ns. The logic is released at 0.33 us, and vsense charges
 to the replica's unbled level until sense_en turns the bleed on once the
-release is synchronised. The trim search tries 16, 8, 12, 14 and 15, and the
-skew then adds one code to its result, which leaves the trim at 16. The
-climb steps from code 14 up to 23, finds 23 not better and freezes at 22 at
-6.02 us, 5.69 us after the release, with 1.769 uA delivered. The run took
-7.6 CPU-minutes.
+release is synchronised. The trim search tries 16, 24, 20, 18 and 17, and
+the skew then adds one code to its result, 16, which leaves the trim at 17.
+The climb steps from the start code 12 up to 23 in eleven trials, finds 23
+not better and freezes at 22 at 6.82 us, 6.49 us after the release, with
+1.686 uA delivered (signoff sim of commit 4fe648b). The run took
+21.1 CPU-minutes.
 
 .. figure:: figures/calibration_trace.png
    :alt: calibration trace
 
    Bank code, trim code, vsense and rf amplitude against time at tt, coil
-   0.9 and -18 dBm. System bench with the extracted rectifier and bank and
-   the schematic sense detector, compare block and UVLO.
+   0.9 and -18 dBm. System bench with the extracted rectifier, bank and
+   sense detector and the schematic compare block and UVLO.
 
 4.4 UVLO hysteresis
 -------------------

@@ -2174,6 +2174,15 @@ Start limiter at slow_cold
   overshoots its 1.54 V level to 1.632 V (1.692 V with four stages).
   Not fixed (start_rail, signoff sim, schematic).
 
+Climb started at code 14 under d_cosim
+  The d_cosim wrapper set its own START_CODE of 14, so every system run
+  started its climb two codes above the chip's 12, and the start-code test
+  did not read the wrapper. The wrapper now takes the search's own
+  parameters, and the test reads every START_CODE of the program that
+  zarect_top loads. Every run froze at its earlier code after two more
+  trials upwards, the longest fast_hot with the coil at 0.9, 14 trials in
+  7.70 us (signoff sim of the system bench at every corner and coil).
+
 3. Revision 2 records
 =====================
 

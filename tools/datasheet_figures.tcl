@@ -705,7 +705,7 @@ proc figures::power_figure {path runs model} {
         [list "model, tt" $colour(tt) dash] \
         [list "model, slow_cold" $colour(slow_cold) dash] \
         [list "model, fast_hot" $colour(fast_hot) dash]]]
-    append body [text 340 372 "Transistors: extracted rectifier and bank, schematic sense, compare and UVLO. Model: fitted at -18 dBm, coil 1.0." 10 middle]
+    append body [text 340 372 "Transistors: extracted rectifier, bank and sense, schematic compare and UVLO. Model: fitted at -18 dBm, coil 1.0." 10 middle]
     render $path 640 385 $body
 }
 
@@ -743,7 +743,7 @@ proc figures::coil_figure {path runs model} {
         [list "model, tt" $colour(tt) dash] \
         [list "model, slow_cold" $colour(slow_cold) dash] \
         [list "model, fast_hot" $colour(fast_hot) dash]]]
-    append body [text 340 372 "Transistors: extracted rectifier and bank, schematic sense, compare and UVLO. Model: fitted at coil 1.0." 10 middle]
+    append body [text 340 372 "Transistors: extracted rectifier, bank and sense, schematic compare and UVLO. Model: fitted at coil 1.0." 10 middle]
     render $path 640 385 $body
 }
 
@@ -761,7 +761,7 @@ proc figures::calibration_figure {path trace} {
         }]
     }
     set xticks [ticks 0 [lindex $xrange 1] 8]
-    set body [text 340 22 [format "Calibration at %s, coil %s, %g dBm (system bench, extracted rectifier and bank)" \
+    set body [text 340 22 [format "Calibration at %s, coil %s, %g dBm (system bench, extracted rectifier, bank and sense)" \
         [dict get $trace corner] [dict get $trace coil] [dict get $trace power]] 13 middle]
 
     set panels {
@@ -948,10 +948,20 @@ proc figures::main {data output} {
     summary $runs $model $trace $uvlo
 }
 
+# The calibration trace alone, from its own run, for a change that moves only
+# the climb.
+proc figures::calibration_only {data output} {
+    variable scratch [file join $data scratch]
+    file mkdir $scratch
+    calibration_figure [file join $output calibration_trace.png] \
+        [calibration_trace [one_run $data calibration_trace]]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set data   [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/datasheet"}]
     set output [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $figures::root doc figures]}]
-    if {[catch {figures::main [file normalize $data] [file normalize $output]} message]} {
+    set entry  [expr {[lindex $argv 2] eq "calibration" ? "calibration_only" : "main"}]
+    if {[catch {figures::$entry [file normalize $data] [file normalize $output]} message]} {
         puts stderr "datasheet figures: $message"
         exit 1
     }

@@ -70,8 +70,9 @@ code and gates its own clock and sense path.
   release to freeze. The system and startup benches carry its generated
   leakage equivalent of eight devices, within 2.3% of the netlist at every
   corner. A 2.2 nF storage capacitor is stated for the calibration,
-  sized on the 113 nH node; on the 125 nH node with the logic's supply
-  switch the same estimate needs 2.32 nF (datasheet, section 3.2).
+  sized on the 113 nH node; on the 122 nH node with the logic's supply
+  switch and the climb from code 12 the same estimate needs 2.59 nF, at
+  fast_hot with the coil at 0.9 (datasheet, section 3.2).
 - Real-number SystemVerilog model of the stage equilibrium, the input
   resistance, the L-match with the bank, the climb through the product
   logic and the charging step from zero and on through the calibration with
@@ -119,7 +120,7 @@ the UVLO's loop and the layouts (section 4), and the limitations (section
 |---|---|---|---|---|---|---|
 | Delivered current | -18 dBm, coil 1.0, three corners, after calibration, read 0.8 us after the freeze | 1.37 uA (slow_cold, code 11) | 2.06 uA (tt, code 13) | 2.06 uA (tt; fast_hot 1.42 uA at code 15, where the logic's frozen leakage is largest) | at least 1.0 uA | system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector |
 | Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 0.92 uA (slow_cold, coil 0.9, code 19) | | 2.34 uA (tt, coil 1.1) | at least 0.9 uA | system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector |
-| Calibration time | every system run at -18 dBm, trim search included | 2.89 us (fast_hot, coil 1.0) | 3.28 us (tt, coil 1.0) | 7.00 us (slow_cold, coil 1.1) | at most 12 us | system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector |
+| Calibration time | every system run at -18 dBm, trim search included, climb from code 12 | 2.88 us (tt, coil 1.0) | 2.88 us (tt, coil 1.0) | 7.70 us (fast_hot, coil 0.9, 14 trials) | at most 12 us | system, signoff sim of commit 4fe648b at every corner and coil, extracted rectifier, bank and sense detector |
 | UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit c073abe, schematic |
 | UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit c073abe, schematic |
 | Storage draw once frozen | tt, RF off, routed logic frozen at code 12 | | 99.9 nA | | at most 150 nA | idle, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector, routed logic on the kit's cells |
@@ -145,7 +146,7 @@ supply from vstore.
 | vref | in | 0.50 V reference through 10 kohm |
 | ibias | in | 10 nA bias current, drawn from vstore |
 
-The start code is the parameter START_CODE of `rtl/zarect_search.sv` (12, the one code run that keeps every coil charging at 0.9 V at every corner). The supply switch holds the same code on the bank below the release (`cells/zarect_logic_supply.sp`), and a model test fails unless the logic, the model and the switch agree.
+The start code is the parameter START_CODE of `rtl/zarect_search.sv` (12, the one code run that keeps every coil charging at 0.9 V at every corner). The supply switch holds the same code on the bank below the release (`cells/zarect_logic_supply.sp`), and the d_cosim wrapper sets no start code of its own, so the program that zarect_top loads starts there too. A model test fails unless the logic, the model, the switch and that compiled program agree.
 
 ## 4. Use
 
@@ -185,7 +186,9 @@ notes. `make datasheet-runs` makes the runs behind the datasheet's figures
 under build/datasheet (nine system runs at tt, the model bench at each
 corner and the two trace benches, about 86 CPU-minutes), and
 `make datasheet-figures` draws them into doc/figures with ImageMagick and
-KLayout. `make flow-figures` takes the search logic through the kit's stock
+KLayout (`make calibration-figure` the calibration trace alone). The runs
+of commit 4fe648b took 145 CPU-minutes in their nine system runs on this
+host. `make flow-figures` takes the search logic through the kit's stock
 OpenROAD flow (flow/, one thread, into build/flow) and prints its worst
 setup and hold slack over the slow and fast corners and its routing
 violations, which the bench flow of signoff/zarect.toml judges.
