@@ -16,7 +16,7 @@ FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*)
 MODEL        := model/zarect_model.sv rtl/zarect_search.sv
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked logic-release front-end-levels system-settled step-error sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start start-rail start-mult model-bench stage-budget \
+.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked logic-release front-end-levels system-settled step-error codemap-step sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start start-rail start-mult model-bench stage-budget \
         datasheet-sweep datasheet-model calibration-trace uvlo-trace datasheet-runs datasheet-figures calibration-figure clean
 
 all: rtl
@@ -356,22 +356,35 @@ system-settled: rtl layout merged gates
 	done; cat $(BUILD)/records/system_settled.txt
 
 # The system bench at slow_cold with the coil at 0.9 and -18 dBm at the CI
-# step limit and at about half of it, side by side, for the delivered
-# figure's step error: a record outside CI, whose results are kept in the
-# design notes. A 20 ps limit stopped on "timestep too small" at a
-# dac_bridge output at the first clock edge, where 19 ps and 21 ps ran.
+# step limit and at the fine step of the code map's record, side by side,
+# each read over four periods of the clock's beat with the carrier: a
+# record outside CI, whose results are kept in the design notes. The fine
+# run takes a few CPU-hours.
+BEAT_WINDOW := 1.7791574e-6
+FINE_STEP   ?= 10p
+
 step-error: rtl layout merged gates
 	@mkdir -p $(BUILD)/records
-	@for step in 40p 19p; do \
+	@for step in 40p $(FINE_STEP); do \
 	  rm -rf $(BUILD)/records/step_$$step; \
 	  signoff sim signoff/zarect.toml system --corner slow_cold --samples 0 --at coil=0.9 \
-	    --at pav_dbm=-18 --at tmax=$$step --out $(BUILD)/records/step_$$step > $(BUILD)/records/step_$$step.txt 2>&1 & \
+	    --at pav_dbm=-18 --at tmax=$$step --at window=$(BEAT_WINDOW) --out $(BUILD)/records/step_$$step \
+	    > $(BUILD)/records/step_$$step.txt 2>&1 & \
 	done; wait
-	@for step in 40p 19p; do \
+	@for step in 40p $(FINE_STEP); do \
 	  log=$$(ls $(BUILD)/records/step_$$step/spec/system/*/run.log 2>/dev/null); \
 	  test -n "$$log" && grep -q '^iout_ua = ' $$log || { echo "step-error: the $$step run gave no delivered current"; exit 1; }; \
-	  echo "step limit $$step: $$(grep -E '^(frozen_code|iout_ua) = ' $$log | tr '\n' ' ')"; \
+	  echo "step limit $$step: $$(grep -E '^(frozen_code|trials|iout_ua) = ' $$log | tr '\n' ' ')"; \
 	done | tee $(BUILD)/records/step_error.txt
+
+# The code map at slow_cold with the coil at 0.9, codes 18 to 21, at the
+# fine step, and codes 19 and 20 at half of it, each over four beat periods
+# (tools/codemap.tcl step). Six runs of about 45 CPU-minutes at 10 ps and
+# 90 at 5 ps, side by side.
+codemap-step: rtl layout merged gates
+	@mkdir -p $(BUILD)/records
+	tclsh tools/codemap.tcl step slow_cold 0.9 {18 19 20 21} $(FINE_STEP) {19 20} $(BEAT_WINDOW) | \
+	  tee $(BUILD)/records/codemap_step.txt
 
 # The whole front end at fixed codes from the expected peak minus 5 to plus 5,
 # coil 0.9, 1.0 and 1.1, every corner, and the compare error limit that

@@ -4188,16 +4188,19 @@ Stage count at equal node budget
 
 Step error of the system bench
   ``make step-error`` runs the system bench at slow_cold with the coil at
-  0.9 and -18 dBm at the CI bench's 40 ps step limit and at a finer one.
-  At 20 ps the run stopped at its first clock edge (section 2, a 20 ps
-  step in the system bench), so the finer run is at 19 ps, run once with the
-  target's own signoff sim command after that stop. At 40 ps the climb froze
-  at code 19 after six trials with 1.013 uA; at 19 ps it went one code
-  further, to code 20 after seven trials, with 0.992 uA, 2.0% lower, a
-  neighbour at the edge of the 2% that the solver settings are held to
-  (signoff sim, extracted rectifier and bank). Both meet the 0.9 uA of the
-  detuned row. The finer step moves a near-tie between codes 19 and 20,
-  so the 2.0% holds the step's own error and the code's together.
+  0.9 and -18 dBm at the CI bench's 40 ps step limit and at the code map's
+  fine step of 10 ps (code map at the fine step, below), each read over
+  four periods of the clock's 2.25 MHz beat with the carrier (1.779 us
+  from 0.8 us after the freeze). At 40 ps the climb froze at code 19 after
+  eight trials with 0.927 uA; at 10 ps it went one code further, to code 20
+  after nine trials, with 0.909 uA, 2.0% lower (signoff sim with the
+  target's settings, one run a step, commit dd7c566, extracted rectifier,
+  bank and sense detector, 122 nH; 89.8 CPU-minutes at 10 ps). At the
+  fixed code 19 the code map at 10 ps gives 0.868 uA, 6.4% under the CI
+  step's figure there, so the CI bench reads the detuned row's worst point
+  high, and the code that the CI climb lands on misses the row at the fine
+  step. The 20 ps stop at the first clock edge (section 2, a 20 ps step in
+  the system bench) did not come back at 10 ps.
 
 Off-drain level attempts
   Each off drain sits at its clamp level and swings up from there, so the
@@ -4353,6 +4356,67 @@ Code map, whole
   detuned row's margin at slow_cold is therefore thin, and the coil can
   return to 125 nH only once the detector's plates or the bank's code 0
   give back about 6 fF.
+
+Code map at the fine step
+  ``make codemap-step`` runs the code map at slow_cold with the coil at 0.9
+  for codes 18 to 21 at a 10 ps step and for codes 19 and 20 at 5 ps, each
+  read over four periods of the clock's beat with the carrier, which a
+  window of two clock periods does not average out (tools/codemap.tcl
+  step). The figures below come from signoff sim runs with the target's
+  settings, one code a run (commit dd7c566, extracted rectifier, bank and
+  sense detector, 122 nH, 42 to 45 CPU-minutes a run at 10 ps and 71 at
+  5 ps). Halving the step to 5 ps moved code 19 by -0.45% and code 20 by
+  -0.11%, under the 0.5% that the record is held to, so 10 ps is the fine
+  step. The window's halves differ by +0.29% to +0.45%, the current still
+  rising towards its settled value, so each figure lies within about 0.5%
+  under it.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Code
+       - Delivered, 10 ps
+       - Delivered, 5 ps
+       - vsense
+       - rf peak, searching
+       - rf peak, frozen
+     * - 18
+       - 0.802 uA
+       -
+       - 169.40 mV
+       - 0.5880 V
+       - 0.6266 V
+     * - 19
+       - 0.868 uA
+       - 0.864 uA
+       - 172.04 mV
+       - 0.5906 V
+       - 0.6293 V
+     * - 20
+       - 0.912 uA
+       - 0.911 uA
+       - 173.34 mV
+       - 0.5918 V
+       - 0.6310 V
+     * - 21
+       - 0.883 uA
+       -
+       - 171.67 mV
+       - 0.5901 V
+       - 0.6298 V
+
+  A parabola through codes 19 to 21 puts the delivered peak at code 20.10
+  (0.913 uA), the frozen rf amplitude's at 20.08, and vsense's and the rf
+  amplitude's while the replica is enabled at 19.94 and 19.91. The
+  replica's optimum therefore sits 0.17 code below the load's, about the
+  detector's own load change between enabled and disabled there (0.56 fF,
+  0.18 of the 3.07 fF LSB at slow_cold, sense_step, signoff sim). The peak
+  code delivers 1.4% over the detuned row's 0.9 uA, and both neighbours
+  miss it. The smallest vsense step towards a better code is 1.30 mV, from
+  code 19, against the 1.26 mV of the whole code map at 40 ps, where the
+  warping had put the peak at code 19. These are static levels, averaged
+  over 200 RF cycles with the compare block's live side tracking, and the
+  climb reads vsense at its strobes instead.
 
 Start rail judged by its DC balance
   The first start rail is a four-stage pump from rf stacked on vstore

@@ -9,6 +9,9 @@ zarect code map bench, delivered current and vsense at a fixed code
 
 .param coil=1.0 pav_dbm=-18 code=16
 .param t_freeze=0.8u
+* The step limit and the delivered current's window. The defaults are the
+* system bench's, 40 ps and two bench clock periods.
+.param tmax=40p window={2*100.3n}
 .param frf=915e6
 .param vpeak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
 .include tb/coil.sp
@@ -18,6 +21,8 @@ zarect code map bench, delivered current and vsense at a fixed code
 .csparam pav_dbm_c={pav_dbm}
 .csparam code_c={code}
 .csparam t_freeze_c={t_freeze}
+.csparam tmax_c={tmax}
+.csparam window_c={window}
 
 * ---------------------------------------------------------------- antenna, coil and pad
 Vant    ant      0        sin(0 {vpeak} {frf})

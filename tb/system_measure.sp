@@ -16,13 +16,16 @@ option method=trap reltol=2e-4 xtrtol=7
 * The delivered current settles after the freeze with a time constant near
 * 0.8 us, and it is read 0.8 us after the freeze, where the settled record
 * puts it within 0.63% of its settled value at every corner (design
-* notes, section 3, system bench settled). The window is two periods of the
-* bench clock, 100.3 ns as in the decks, with the current first averaged
-* over one RF cycle, so that neither the carrier nor the clock's
-* feedthrough into vstore leaves a remainder.
+* notes, section 3, system bench settled). The window (window in the decks)
+* is two periods of the bench clock, 100.3 ns, with the current first
+* averaged over one RF cycle, so that neither the carrier nor the clock's
+* feedthrough into vstore leaves a remainder. The clock's 92nd harmonic
+* beats with the carrier at 2.25 MHz, which moves a two-period window by
+* up to 1.5% at slow_cold, so a run that compares two steps takes whole
+* beat periods instead.
 let settle = 0.8u
 let t_clock = 100.3n
-let avg_window = 2*t_clock
+let avg_window = window_c
 let trf = 1/frf_c
 save i(Vload) v(vstore) v(rf) v(xdut.uvlo_ok) v(xdut.run) v(xdut.strobe) v(xdut.clk_g)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.vsense)

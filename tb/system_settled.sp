@@ -24,9 +24,10 @@ zarect system settled record, the system bench run on past its window
 .include tb/coil.sp
 .param lcoil={lnom*coil}
 .param rcoil={2*3.14159265*frf*lcoil/30}
-.param tstop=13u tmax=40p
+.param tstop=13u tmax=40p window={2*100.3n}
 .csparam tstop_c={tstop}
 .csparam tmax_c={tmax}
+.csparam window_c={window}
 .csparam frf_c={frf}
 .csparam vdd_c={vdd}
 .csparam pav_dbm_c={pav_dbm}

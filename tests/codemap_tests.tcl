@@ -39,6 +39,42 @@ test limit-rejects-short-row {a row with a missing figure fails} -body {
     codemap::limit {{10 0.5} {11 1.5 305.0}} 1.1
 } -returnCodes error -match glob -result {*is not*}
 
+# ---------------------------------------------------------------- step change
+# Code 19 moves by 2.0% and code 20 by 0.5% when the step is halved, once
+# in each order, so the larger change is picked wherever it stands.
+test step-change-worst-first {the larger change on the first code} -body {
+    lassign [codemap::step_change {{19 0.918} {20 0.9246}} {{19 0.9} {20 0.92}}] change code
+    list [format %.2f $change] $code
+} -result {2.00 19}
+
+test step-change-worst-last {the larger change on the last code} -body {
+    lassign [codemap::step_change {{19 0.9045} {20 0.9384}} {{19 0.9} {20 0.92}}] change code
+    list [format %.2f $change] $code
+} -result {2.00 20}
+
+test step-change-common-codes {only codes run at both steps count, and a fall counts as a rise} -body {
+    lassign [codemap::step_change {{18 0.5} {19 0.88} {21 0.89}} {{19 0.9} {20 0.92}}] change code
+    list [format %.2f $change] $code
+} -result {2.22 19}
+
+test step-change-no-common {no code at both steps fails} -body {
+    codemap::step_change {{18 0.8}} {{19 0.9}}
+} -returnCodes error -match glob -result {*no code was run at both*}
+
+test step-change-garbled {a word for a current fails} -body {
+    codemap::step_change {{19 high}} {{19 0.9}}
+} -returnCodes error -match glob -result {*not a number*}
+
+test step-figures-missing {a log without the frozen rf amplitude fails} -body {
+    set log [makeFile "iout_ua = 0.9\niout_drift_pct = 0.3\nvsense_mv = 172.0\nrf_peak_v = 0.59\n" short.log]
+    codemap::step_figures $log
+} -returnCodes error -match glob -result {*printed no rf_frozen_v*}
+
+test step-figures-garbled {a figure that is not a number fails} -body {
+    set log [makeFile "iout_ua = 0.9\niout_drift_pct = x\nvsense_mv = 172.0\nrf_peak_v = 0.59\nrf_frozen_v = 0.63\n" garbled.log]
+    codemap::step_figures $log
+} -returnCodes error -match glob -result {*iout_drift_pct is not a number*}
+
 # ---------------------------------------------------------------- run folders
 # Folders named as signoff names them, with the code printed as 12.0 and
 # the keys in either order, beside a mismatch sample and a neighbouring code.

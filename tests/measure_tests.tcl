@@ -37,6 +37,9 @@ set expected {
     system_measure_ripple {
         iout_ua 1.88006 0.2  eff_pct 11.8622 0.2  frozen_code 21 0
     }
+    system_measure_beat {
+        iout_ua 1.5 0.2  frozen_code 21 0
+    }
     system_measure_nofreeze  {}
     system_measure_norelease {}
     idle_measure_frozen {
@@ -144,10 +147,14 @@ set expected {
         net_last_na 127.62 0.2
     }
     codemap_measure_fixed {
-        iout_ua 1.2 0.2  vsense_mv 310 0.2  rf_peak_v 0.5 0.5  code 13 0.2
+        iout_ua 1.2 0.2  vsense_mv 310 0.2  rf_peak_v 0.5 0.5  rf_frozen_v 0.3 0.5  code 13 0.2
     }
     codemap_measure_ripple {
         iout_ua 1.58006 0.2  vsense_mv 310 0.2  code 13 0.2
+    }
+    codemap_measure_beat {
+        iout_ua 1.19999 0.2  iout_drift_pct 8.328 1  vsense_mv 310 0.2  rf_frozen_v 0.3 0.5
+        code 19 0
     }
     codemap_measure_nosense {}
     rectifier_match_peak {
@@ -302,7 +309,7 @@ set absent {
     bank_step_measure_nopump {rect_vdg_max_v rect_vds_max_v device_v_max_v}
     bank_start_measure_noprobe {c_node_at_ff c_bank_at_ff q_bank_at q_rect_at}
     startup_measure_turning  {net_na net_na_correction_pct net_na_tau}
-    codemap_measure_nosense  {iout_ua vsense_mv}
+    codemap_measure_nosense  {iout_ua iout_drift_pct vsense_mv rf_frozen_v}
     rectifier_match_noload   {iout_ua c_tune_ff}
     rectifier_match_edge     {iout_ua c_tune_ff}
     rectifier_match_drift    {iout_ua c_tune_ff}

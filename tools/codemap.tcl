@@ -76,6 +76,98 @@ proc codemap::figures {log} {
     return [list [dict get $found iout_ua] [dict get $found vsense_mv]]
 }
 
+# The fine-step record prints the frozen rf amplitude and the window's
+# drift as well, and every one of them must be there.
+proc codemap::step_figures {log} {
+    set file [open $log]
+    set text [read $file]
+    close $file
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(iout_ua|iout_drift_pct|vsense_mv|rf_peak_v|rf_frozen_v) = (\S+)\s*$} \
+                $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "$log: $name is not a number: $value"
+            }
+            dict set found $name $value
+        }
+    }
+    foreach name {iout_ua iout_drift_pct vsense_mv rf_peak_v rf_frozen_v} {
+        if {![dict exists $found $name]} {
+            error "$log printed no $name"
+        }
+    }
+    return $found
+}
+
+# ---------------------------------------------------------------- step change
+# coarse and fine: lists of {code iout_ua} at a step and at half of it. The
+# change is the largest |fine - coarse| over the codes run at both, in
+# percent of the fine figure, with its code.
+proc codemap::step_change {coarse fine} {
+    foreach name {coarse fine} {
+        set table_$name [dict create]
+        foreach row [set $name] {
+            if {[llength $row] != 2} {
+                error "step row is not {code iout_ua}: $row"
+            }
+            lassign $row code iout
+            if {![string is integer -strict $code] || ![string is double -strict $iout] || $iout <= 0} {
+                error "step row has a code or a current that is not a number: $row"
+            }
+            dict set table_$name $code $iout
+        }
+    }
+    set worst ""
+    set at ""
+    foreach code [lsort -integer [dict keys $table_fine]] {
+        if {![dict exists $table_coarse $code]} continue
+        set change [expr {100.0 * abs([dict get $table_fine $code] - [dict get $table_coarse $code]) /
+                          [dict get $table_fine $code]}]
+        if {$worst eq "" || $change > $worst} {
+            set worst $change
+            set at $code
+        }
+    }
+    if {$worst eq ""} {
+        error "no code was run at both steps"
+    }
+    return [list $worst $at]
+}
+
+# The code map at one corner and coil at a step and, for some of its codes,
+# at half of it, each over whole beat periods, into build/records. Prints
+# every code's figures and the largest change that halving the step made.
+proc codemap::step_run {corner coil codes step half_codes window} {
+    set half [expr {[string trimright $step p] / 2.0}]p
+    set results [dict create]
+    foreach {tmax list} [list $step $codes $half $half_codes] {
+        set out build/records/codemap_step_$tmax
+        catch {exec signoff sim signoff/zarect.toml codemap --corner $corner --samples 0 \
+            --at coil=$coil --at code=[join $list ,] --at tmax=$tmax --at window=$window \
+            -j [llength $list] --out $out >@ stdout 2>@ stderr}
+        foreach code $list {
+            set dir [codemap::run_folder $out/spec/codemap $corner $coil $code]
+            dict set results $tmax $code [codemap::step_figures [file join $dir run.log]]
+        }
+    }
+    puts "code map at $corner, coil $coil, window [format %.4g $window] s"
+    foreach tmax [list $step $half] {
+        dict for {code found} [dict get $results $tmax] {
+            puts [format "  step %-5s code %2d  %7.4f uA  drift %+6.3f%%  vsense %8.3f mV  rf %6.4f V searching, %6.4f V frozen" \
+                $tmax $code [dict get $found iout_ua] [dict get $found iout_drift_pct] \
+                [dict get $found vsense_mv] [dict get $found rf_peak_v] [dict get $found rf_frozen_v]]
+        }
+    }
+    set coarse {}
+    set fine {}
+    dict for {code found} [dict get $results $step] {lappend coarse [list $code [dict get $found iout_ua]]}
+    dict for {code found} [dict get $results $half] {lappend fine [list $code [dict get $found iout_ua]]}
+    lassign [codemap::step_change $coarse $fine] change at
+    puts [format "  halving the step from %s moves the delivered current by at most %.2f%% (code %d)" \
+        $step $change $at]
+}
+
 # The folder of one run. signoff names it by corner and by each parameter
 # as it printed it (code 12 as 12.0), in an order of its own, so the name
 # is matched by its parts; none or more than one is an error.
@@ -138,7 +230,9 @@ proc codemap::run {corners coils} {
 }
 
 # ---------------------------------------------------------------- main
-if {[info exists argv0] && [file tail $argv0] eq "codemap.tcl"} {
+if {[info exists argv0] && [file tail $argv0] eq "codemap.tcl" && [lindex $argv 0] eq "step"} {
+    codemap::step_run {*}[lrange $argv 1 end]
+} elseif {[info exists argv0] && [file tail $argv0] eq "codemap.tcl"} {
     set corners [expr {[llength $argv] > 0 ? [lindex $argv 0] : {tt slow_cold fast_hot}}]
     set coils   [expr {[llength $argv] > 1 ? [lindex $argv 1] : {0.9 1.0 1.1}}]
     if {[llength $argv] > 2} {

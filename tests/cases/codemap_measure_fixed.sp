@@ -8,6 +8,9 @@ code map measurement case, a known delivered current and sense level
 .csparam frf_c={frf}
 .csparam code_c={code}
 .csparam t_freeze_c={t_freeze}
+.param tmax=40p window={2*100.3n}
+.csparam tmax_c={tmax}
+.csparam window_c={window}
 
 * ---------------------------------------------------------------- stand-in front end
 * Before the freeze 0.4 uA into the 1.0 V load, vsense at 310 mV and rf

@@ -9,6 +9,8 @@ system measurement case, release at 1 us and freeze after the trim and two trial
 .csparam frf_c={frf}
 .csparam vdd_c={vdd}
 .csparam pav_dbm_c={pav_dbm}
+.param window={2*100.3n}
+.csparam window_c={window}
 
 * ---------------------------------------------------------------- stand-in front end
 * vstore crosses 0.9 V at 0.15 us and the release comes at 1.001 us. clk_g

@@ -9,6 +9,8 @@ system measurement case, release but no freeze
 .csparam frf_c={frf}
 .csparam vdd_c={vdd}
 .csparam pav_dbm_c={pav_dbm}
+.param window={2*100.3n}
+.csparam window_c={window}
 
 * ---------------------------------------------------------------- stand-in front end
 * The same waveforms as the freeze case, but run never falls.
