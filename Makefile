@@ -16,7 +16,7 @@ FLOW_SRC  := rtl/zarect_search.sv $(filter-out flow/slack.tcl,$(wildcard flow/*)
 MODEL        := model/zarect_model.sv rtl/zarect_search.sv
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked logic-release front-end-levels system-settled step-error codemap-step sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start start-rail start-mult model-bench stage-budget \
+.PHONY: all rtl layout merged flow flow-figures gates build-all logic-clocked logic-release front-end-levels system-settled step-error codemap-step compare-retry sim model test test-logic logic-model test-measure logic-figures signoff pending census uvlo-slow codemap startup bank-start start-rail start-mult model-bench stage-budget \
         datasheet-sweep datasheet-model calibration-trace uvlo-trace datasheet-runs datasheet-figures calibration-figure clean
 
 all: rtl
@@ -392,6 +392,24 @@ codemap-step: rtl layout merged gates
 codemap: rtl layout merged gates
 	@mkdir -p $(BUILD)
 	tclsh tools/codemap.tcl | tee $(BUILD)/codemap.txt
+
+# The compare bench at the trim of the climb's retry, two codes under the
+# skewed one, at every corner at its control level and at 1.0 V, the
+# storage level of the system bench, with vsense at 0.2 V: the retry's trip
+# point below a tie and its decisions. No row reads it.
+compare-retry:
+	@mkdir -p $(BUILD)/records
+	@for corner in tt slow_cold fast_hot; do \
+	  for supply in vctl 1.0; do \
+	    at=$$(test $$supply = vctl || echo "--at vctl=$$supply"); \
+	    signoff sim signoff/zarect.toml compare --corner $$corner --samples 0 --at vlevel=0.2 \
+	      --at retry=1 $$at --out $(BUILD)/records/compare_retry_$${corner}_$$supply \
+	      > $(BUILD)/records/compare_retry_$${corner}_$$supply.txt 2>&1; \
+	    log=$$(ls $(BUILD)/records/compare_retry_$${corner}_$$supply/spec/compare/*/run.log 2>/dev/null); \
+	    test -n "$$log" && grep -q '^trip_mv = ' $$log || { echo "compare-retry: $$corner at $$supply printed no trip point"; exit 1; }; \
+	    echo "$$corner, vstore $$supply: $$(grep -E '^(trim_code|trip_mv|tie_better|tracked_tie_better|down_better) = ' $$log | tr '\n' ' ')"; \
+	  done; \
+	done | tee $(BUILD)/records/compare_retry.txt
 
 # The model bench at every corner with the coil at nominal and -18 dBm: the
 # fit, the model's code and current, and the front end held at that code.

@@ -32,7 +32,10 @@ a replica sense detector, one Dickson stage on rf with a 50 ns bleed and a
 comparator and an SR latch compares it with the held level of the last
 accepted code. The climb stops when neither neighbouring code is better,
 freezes the code and gates its clock and the sense path, so that only
-the UVLO and leakage draw from vstore. A brown-out resets the logic, and the
+the UVLO and leakage draw from vstore. The replica's own load on rf while
+it is enabled puts its optimum below the load's, so the climb resolves a
+near-tie at the top of a climb upwards to the upper code (the retry
+below). A brown-out resets the logic, and the
 search runs again at the next release.
 
 .. code-block:: text
@@ -71,6 +74,12 @@ d_cosim with Icarus. Its parameters and timing are listed below.
    * - TRIM_SKEW
      - 1 trim code
      - added after the trim search, so that a tie reads not better
+   * - Retry
+     - once, 2 trim codes lower
+     - a climb upwards that has accepted a step tries its first code that
+       reads not better again with the trim lowered by twice TRIM_SKEW,
+       where a near-tie reads better, and freezes at the code that trial
+       leaves; a trim under twice TRIM_SKEW gets no retry
    * - Trial
      - 4 clocks (400 ns)
      - new code, two clocks of settling, strobe, and tracking of the new

@@ -2183,6 +2183,20 @@ Climb started at code 14 under d_cosim
   trials upwards, the longest fast_hot with the coil at 0.9, 14 trials in
   7.70 us (signoff sim of the system bench at every corner and coil).
 
+System operating point lost with a new leakage equivalent
+  With the logic's leakage equivalent generated again from the routed
+  netlist of the climb's retry, the system bench at slow_cold stopped at
+  its operating point: gmin stepping, source stepping and the transient
+  fallback all failed on singular matrices in the compare's boost node and
+  the replica's resistor bodies, while the earlier equivalent had passed
+  by the transient fallback alone. Those nodes rest on the leakage of off
+  devices. The system bench now puts a 1e12 ohm shunt on every node, as
+  the model bench does, and converges by dynamic gmin stepping at tt and
+  slow_cold. On the earlier logic it read 2.0635 against 2.0636 uA at tt
+  and 1.3653 against 1.3653 uA at slow_cold with the coil at 1.0, at the
+  same codes after the same trials (signoff sim, extracted rectifier, bank
+  and sense detector).
+
 3. Revision 2 records
 =====================
 
@@ -3025,6 +3039,43 @@ Compare offset trim
   stopped with "timestep too small" at a strobe edge in a trip pass near
   the trip point with a 2 ns step limit; with a 1 ns limit on the trim and
   trip passes all thirty ran.
+
+Compare at the retry's trim
+  ``make compare-retry`` runs the compare bench with its trials at the
+  trim of the climb's retry, two codes under the skewed one, with vsense
+  at 0.2 V, at each corner's control level and at 1.0 V, the storage level
+  of the system bench (signoff sim, schematic block, no mismatch). The
+  trim search ended at code 15 every time, so the trials ran at code 14.
+  Both ties read better and both -1.26 mV steps not better at every point.
+  The table gives the trip point against a tie, with the skewed trim's
+  from the same search.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner and vstore
+       - Skewed trim, code 16
+       - Retry's trim, code 14
+     * - slow_cold, 0.78 V
+       - +0.06 mV
+       - -0.19 mV
+     * - slow_cold, 1.0 V
+       - +0.19 mV
+       - -0.44 mV
+     * - tt, 1.0 V
+       - +0.19 mV
+       - -0.56 mV
+     * - fast_hot, 1.0 V
+       - +0.19 mV
+       - -0.94 mV
+     * - fast_hot, 1.3 V
+       - +0.44 mV
+       - -1.06 mV
+
+  The retry therefore reads a fall of up to 0.44 mV as better at slow_cold
+  and up to 0.94 mV at fast_hot in the system bench, so its pull towards
+  the upper code scales with the trim step, five times larger at fast_hot
+  than at slow_cold and 0.78 V.
 
 System runs with the trim
   The trim search runs in every system run before the climb. The table

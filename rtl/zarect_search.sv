@@ -55,7 +55,12 @@ module zarect_search #(
   logic [4:0] trials;
   logic       direction;
   logic       climbing;
+  logic       retried;
   logic       finish;
+
+  // A trial counts its four clocks in the two low bits of step, so the top
+  // bit, clear when the trim search hands over, marks the retry.
+  assign retried = step[2];
 
   logic [4:0] trials_next;
   logic [4:0] candidate;
@@ -66,14 +71,35 @@ module zarect_search #(
   // --------------------------------------------------------------- trim search
   logic [4:0] trim_bit;
   logic [4:0] trim_searched;
-  logic [5:0] trim_skewed;
 
   // The q-side trim capacitors take trim and the p-side ones its
   // complement, so the comparator needs no buffers of its own on the lines.
   assign trim_n        = ~trim;
   assign trim_bit      = 5'b00001 << (step - 3'd1);
   assign trim_searched = better ? trim : trim & ~trim_bit;
-  assign trim_skewed   = {1'b0, trim_searched} + {1'b0, TRIM_SKEW};
+
+  // The skew resolves a tie away from metastability. The replica's own load
+  // on rf while it is enabled puts its optimum below the load's, so a climb
+  // upwards that has accepted a step and then finds the next code not better
+  // tries that code once more with the skew taken off twice, where a
+  // near-tie reads better. It then freezes at whichever code that trial
+  // leaves. A single retry cannot draw the climb along a flat top. A trim
+  // under twice the skew has no room to be lowered by it, which would leave
+  // a tie near the trip point, so there the climb ends without a retry.
+  function automatic logic [4:0] raised(input logic [4:0] base);
+    logic [5:0] sum;
+    sum = {1'b0, base} + {1'b0, TRIM_SKEW};
+    return sum[5] ? 5'd31 : sum[4:0];
+  endfunction
+
+  // The skew is taken off twice from the raised trim, so that no copy of
+  // the searched code is kept. Where the raised trim saturated at 31 it
+  // then ends two codes below 31.
+  logic [5:0] retry_skew;
+  logic       retry_room;
+
+  assign retry_skew = {TRIM_SKEW, 1'b0};
+  assign retry_room = {1'b0, trim} >= retry_skew;
 
   always_ff @(posedge clk_g or negedge released) begin
     if (!released) begin
@@ -122,7 +148,7 @@ module zarect_search #(
             track  <= 1'b1;
             step   <= step - 3'd1;
             if (step == 3'd1)
-              trim <= trim_skewed[5] ? 5'd31 : trim_skewed[4:0];
+              trim <= raised(trim_searched);
             else
               trim <= trim_searched | (trim_bit >> 1);
           end else if (track) begin
@@ -137,7 +163,7 @@ module zarect_search #(
         end
 
         TRIAL: begin
-          step <= {1'b0, step[1:0] + 2'd1};
+          step <= {retried, step[1:0] + 2'd1};
           case (step[1:0])
             2'd1: strobe <= 1'b1;
 
@@ -150,16 +176,21 @@ module zarect_search #(
                 best     <= code;
                 climbing <= 1'b1;
                 finish   <= (direction == UP ? code == 5'd31 : code == 5'd0)
-                            || trials_next == TRIAL_LIMIT;
+                            || trials_next == TRIAL_LIMIT || retried;
               end else if (!climbing && direction == UP && best != 5'd0) begin
                 direction <= DOWN;
                 finish    <= (trials_next == TRIAL_LIMIT);
+              end else if (climbing && direction == UP && !retried && retry_room) begin
+                step    <= 3'b111;
+                trim    <= trim - retry_skew[4:0];
+                finish  <= (trials_next == TRIAL_LIMIT);
               end else begin
                 finish <= 1'b1;
               end
             end
 
-            // next candidate, or freeze at the last accepted code
+            // next candidate, the same one again for the retry, or freeze at
+            // the last accepted code
             2'd3: begin
               track <= 1'b0;
               if (finish) begin

@@ -17,7 +17,10 @@ zarect compare bench, decisions at the error limit, tracking, decision time and 
 
 .param vlevel=0.4 elimit=1.26m s1=-1.26m
 .param b4=1 b3=0 b2=0 b1=0 b0=0 trimpass=0
-.csparam vctl_c={vctl} vlevel_c={vlevel}
+* retry=1 runs the trials at the trim of the climb's retry, two codes under
+* the skewed one (make compare-retry); CI runs retry=0.
+.param retry=0
+.csparam vctl_c={vctl} vlevel_c={vlevel} retry_c={retry}
 * In the netlist, so that every pass after a reset keeps them. The shunt
 * holds floating nodes between strobes at 1.3 V. The operating point's
 * plain Newton iteration always ends in NaN at vstore, so it starts with gmin

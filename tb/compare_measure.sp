@@ -88,6 +88,10 @@ let trim_code = $trim + 1
 if trim_code gt 31
   let trim_code = 31
 end
+* The climb's retry lowers the skewed trim by two codes where it has room.
+if (retry_c gt 0.5) & (trim_code ge 2)
+  let trim_code = trim_code - 2
+end
 let bit4 = floor(trim_code/16) - 2*floor(trim_code/32)
 let bit3 = floor(trim_code/8) - 2*floor(trim_code/16)
 let bit2 = floor(trim_code/4) - 2*floor(trim_code/8)

@@ -11,8 +11,12 @@
 * notes, section 2, CI time on two cores). At a reltol of 4e-4 the
 * operating point ran for minutes on singular matrices at slow_cold and
 * failed for a mismatch draw at tt, so every corner runs at 2e-4, which
-* takes about 1% more iterations.
-option method=trap reltol=2e-4 xtrtol=7
+* takes about 1% more iterations. The operating point at slow_cold rests on
+* the leakage of off devices (the compare's boosted track gates, the
+* replica's pump and hold) and failed after a change of the logic's
+* leakage equivalent alone, so every node carries a 1e12 ohm shunt, as in
+* the model bench, with which it converges by gmin stepping.
+option method=trap reltol=2e-4 xtrtol=7 rshunt=1e12
 * The delivered current settles after the freeze with a time constant near
 * 0.8 us, and it is read 0.8 us after the freeze, where the settled record
 * puts it within 0.63% of its settled value at every corner (design

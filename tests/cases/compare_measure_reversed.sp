@@ -14,7 +14,7 @@ compare measurement case, reversed worst edge, a negative trip point
 
 .param vctl=1.0 vlevel=0.4 elimit=1.5m s1=-1.5m trip=-2.3m
 .param b4=1 b3=0 b2=0 b1=0 b0=0 trimpass=0
-.csparam vctl_c={vctl} vlevel_c={vlevel}
+.csparam vctl_c={vctl} vlevel_c={vlevel} retry_c=0
 .option method=gear reltol=1e-4
 
 Vlevel   vsense   0  ac 1 pwl(0 {vlevel}  1000n {vlevel}  1002n {vlevel+s1}  1400n {vlevel+s1}  1402n 0.4014

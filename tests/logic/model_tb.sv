@@ -128,11 +128,38 @@ module model_harness #(
     return value;
   endfunction
 
-  // One failed trial ends an accepted run, and a first pair of failures ends
-  // the climb at the start code. Code 0 and 31 stop without a failed trial.
+  // A climb upwards that has accepted a step retries its first code that is
+  // not better with the skew taken off twice from the trim, so a climb that
+  // ends above the start code short of 31 ends with that trim.
+  function automatic int lowered_trim(input real offset);
+    return (expected_trim(offset) < 2) ? 0 : expected_trim(offset) - 2;
+  endfunction
+
+  // The retry read better where the code above the last accepted one read
+  // not better at the trim and better at the lowered trim.
+  function automatic bit retry_accepted(input int stop);
+    real step_mv;
+    if (stop <= START_CODE + 1 || stop > 31) return 1'b0;
+    step_mv = compare.level_mv[stop] - compare.level_mv[stop - 1];
+    return step_mv + compare.error_mv(expected_trim(compare.offset_mv)) <= 0.0 &&
+           step_mv + compare.error_mv(lowered_trim(compare.offset_mv)) > 0.0;
+  endfunction
+
+  // Only a climb upwards with a trial that was not better has retried; one
+  // that accepted every trial, up to 31 or the trial limit, has not.
+  function automatic int expected_final_trim(input real offset, input int stop, input int trials);
+    if (stop <= START_CODE || trials == stop - START_CODE) return expected_trim(offset);
+    return lowered_trim(offset);
+  endfunction
+
+  // One failed trial ends an accepted run downwards, and a failed trial and
+  // its retry one upwards, unless the retry reads better, which ends it one
+  // code further. A first pair of failures ends the climb at the start code.
+  // Code 0 and 31 stop without a failed trial.
   function automatic int expected_trials(input int start, input int stop);
     int trials;
-    if (stop > start)      trials = stop - start + ((stop == 31) ? 0 : 1);
+    if (stop > start && retry_accepted(stop)) trials = stop - start + 1;
+    else if (stop > start) trials = stop - start + ((stop == 31) ? 0 : 2);
     else if (stop < start) trials = ((start == 31) ? 0 : 1) + start - stop + ((stop == 0) ? 0 : 1);
     else                   trials = (start == 0 || start == 31) ? 1 : 2;
     return (trials > TRIAL_LIMIT) ? TRIAL_LIMIT : trials;
@@ -197,7 +224,11 @@ module model_harness #(
   // --------------------------------------------------------------- one case
   // want_code and want_trials below zero take the expected values from the
   // model's sweep. The climb may stop next to the sweep's peak only where the
-  // step towards the peak does not beat the compare's residual error.
+  // step towards the peak does not beat the compare's residual error, at the
+  // lowered trim where a climb upwards retried it. The model's replica has
+  // no load of its own on rf, so its sweep peaks where the delivered current
+  // does, and a retry that reads the fall past the peak as better ends one
+  // code past the best; those cases are listed.
   task automatic run_case(input string label, input real offset, input int want_code = -1,
                           input int want_trials = -1, input int abort_trial = 0,
                           input string listed = "");
@@ -207,7 +238,8 @@ module model_harness #(
     int    stop;
     int    expected;
     real   freeze_us;
-    real   residual;
+    real   raised_error;
+    real   lowered_error;
     bit    listed_miss = 1'b0;
     string verdict;
 
@@ -216,11 +248,12 @@ module model_harness #(
       repeat (3) @(posedge clk);
     end
     climb(label, offset, 0, trials, freeze_us);
-    stop     = code;
-    residual = compare.error_mv(trim);
+    stop          = code;
+    raised_error  = compare.error_mv(expected_trim(offset));
+    lowered_error = compare.error_mv(lowered_trim(offset));
 
-    check(trim == expected_trim(offset),
-          $sformatf("%s, trim %0d, expected %0d", label, trim, expected_trim(offset)));
+    check(trim == expected_final_trim(offset, stop, trials),
+          $sformatf("%s, trim %0d, expected %0d", label, trim, expected_final_trim(offset, stop, trials)));
     check(freeze_us <= FREEZE_LIMIT / 1000.0,
           $sformatf("%s, freeze %0.2f us after release", label, freeze_us));
 
@@ -229,9 +262,17 @@ module model_harness #(
       check(stop == want_code, $sformatf("%s, ended at %0d, expected %0d", label, stop, want_code));
     else
       check(stop == sense_peak ||
-            ((stop == sense_peak - 1 || stop == sense_peak + 1) &&
-             compare.level_mv[sense_peak] - compare.level_mv[stop] + residual <= 0.0),
+            (stop == sense_peak - 1 && stop > START_CODE &&
+             compare.level_mv[sense_peak] - compare.level_mv[stop] + lowered_error <= 0.0) ||
+            (stop == sense_peak - 1 && stop == START_CODE &&
+             compare.level_mv[sense_peak] - compare.level_mv[stop] + raised_error <= 0.0) ||
+            (stop == sense_peak + 1 && stop <= START_CODE &&
+             compare.level_mv[sense_peak] - compare.level_mv[stop] + raised_error <= 0.0),
             $sformatf("%s, ended at %0d, sweep peak %0d", label, stop, sense_peak));
+    if (want_code < 0)
+      check(delivered[stop] >= 0.85 * delivered[delivered_peak],
+            $sformatf("%s, code %0d delivers %0.1f%% of the sweep's best", label, stop,
+                      100.0 * delivered[stop] / delivered[delivered_peak]));
     expected = (want_trials >= 0) ? want_trials : expected_trials(START_CODE, stop);
     check(trials == expected, $sformatf("%s, %0d trials, expected %0d", label, trials, expected));
 
@@ -321,7 +362,8 @@ module model_harness #(
         coil_factor = 0.9;
         load_sweep();
         expect_sweep(sense_peak > START_CODE, "coil 0.9, peak above", "above the start code");
-        run_case("coil 0.9, peak above", offset_mv);
+        run_case("coil 0.9, peak above", offset_mv, -1, -1, 0,
+                 "the retry reads the 0.65 mV fall past the peak as better");
 
         restore_params();
         coil_factor = 1.1;
@@ -352,7 +394,8 @@ module model_harness #(
         restore_params();
         coil_factor = 0.9;
         load_sweep();
-        run_case("brown-out at 3, restart", offset_mv, -1, -1, 3);
+        run_case("brown-out at 3, restart", offset_mv, -1, -1, 3,
+                 "the retry reads the 0.65 mV fall past the peak as better");
       end
 
       // start 0, a response that keeps improving

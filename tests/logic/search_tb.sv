@@ -233,10 +233,13 @@ module search_harness #(
 
   // Largest noise that still leaves every decision between the start code
   // and one past the peak correct, so the climb must still end on the peak.
-  // The same noise moves the trim search. It leaves the offset after the
-  // search within (-noise, TRIM_STEP_UV + noise] of a tie, and so between
-  // -(TRIM_STEP_UV + noise) and +noise once the skew is added. The smallest
-  // level step must therefore cover one trim step and twice the noise.
+  // The same noise moves the trim search. It leaves the trip point after the
+  // search within (-TRIM_STEP_UV - noise, +noise] of a tie, so the skew puts
+  // it within (-noise, TRIM_STEP_UV + noise], and within (-2 TRIM_STEP_UV -
+  // noise, -TRIM_STEP_UV + noise] for the retry at the top of a climb
+  // upwards. The smallest level step must therefore cover two trim steps and
+  // twice the noise on a climb upwards, and one trim step and twice the noise
+  // on a climb downwards.
   function automatic int safe_noise(input int peak);
     int low  = (peak < START_CODE) ? peak - 1 : START_CODE;
     int high = (peak < START_CODE) ? START_CODE : peak + 1;
@@ -248,7 +251,22 @@ module search_harness #(
       if (difference < 0) difference = -difference;
       if (difference != 0 && difference < step) step = difference;
     end
-    return (step - TRIM_STEP_UV) / 2;
+    return (step - ((peak > START_CODE) ? 2 : 1) * TRIM_STEP_UV) / 2;
+  endfunction
+
+  // the logic's trim with the skew, raised for every trial but the retry,
+  // which lowers it by twice the skew; a raised trim under twice the skew
+  // gets no retry
+  function automatic logic [4:0] raised(input logic [4:0] base);
+    return (int'(base) + TRIM_SKEW > 31) ? 5'd31 : base + TRIM_SKEW;
+  endfunction
+
+  function automatic bit retry_room(input logic [4:0] base);
+    return int'(raised(base)) >= 2 * TRIM_SKEW;
+  endfunction
+
+  function automatic logic [4:0] lowered(input logic [4:0] base);
+    return raised(base) - 2 * TRIM_SKEW;
   endfunction
 
   // --------------------------------------------------------------- one climb
@@ -258,6 +276,8 @@ module search_harness #(
   // the noise, and only its residual offset is checked. A case with a listed
   // reason may end short of the best code or trial count. That result is
   // counted as a listed miss, provided every other check of the case passed.
+  // want_trim is the searched code with the skew raised, the trim of the
+  // first trial.
   task automatic run_case(input string label, input int offset, input int want_trim,
                           input int want_code, input int want_trials,
                           input real phase_offset, input int abort_trial = 0,
@@ -273,11 +293,12 @@ module search_harness #(
     int         residual;
     bit         direction;
     bit         climbing = 1'b0;
+    bit         retried = 1'b0;
     bit         stop = 1'b0;
     bit         accepted;
     bit         aborted = 1'b0;
     logic [4:0] trimmed = 5'b10000;
-    logic [5:0] skewed;
+    logic [4:0] base;
     real        release_time;
     real        first_edge;
     real        freeze_time = -1.0;
@@ -327,8 +348,8 @@ module search_harness #(
       if (bit_index > 0) begin
         trimmed[bit_index - 1] = 1'b1;
       end else begin
-        skewed  = {1'b0, trimmed} + TRIM_SKEW;
-        trimmed = skewed[5] ? 5'd31 : skewed[4:0];
+        base    = trimmed;
+        trimmed = raised(base);
       end
       expect_clock(START_CODE, trimmed, 1, 1, 0, 1,
                    $sformatf("%s, trim bit %0d decision", label, bit_index));
@@ -342,13 +363,13 @@ module search_harness #(
     end
 
     // residual in doubled microvolts, before the skew
-    residual = 2 * offset - (2 * (int'(trimmed) - TRIM_SKEW) - 31) * TRIM_STEP_UV;
+    residual = 2 * offset - (2 * int'(base) - 31) * TRIM_STEP_UV;
     if (want_trim >= 0)
-      check(trimmed == want_trim,
-            $sformatf("%s, trim %0d, expected %0d", label, trimmed, want_trim));
+      check(raised(base) == want_trim,
+            $sformatf("%s, searched trim %0d, expected %0d with the skew", label, base, want_trim - TRIM_SKEW));
     else
       check(residual > -2 * noise_uv && residual <= 2 * (TRIM_STEP_UV + noise_uv),
-            $sformatf("%s, trim %0d leaves %0.1f uV before the skew", label, trimmed,
+            $sformatf("%s, trim %0d leaves %0.1f uV before the skew", label, base,
                       residual / 2.0));
 
     best      = START_CODE;
@@ -370,17 +391,22 @@ module search_harness #(
         break;
       end
 
-      expect_clock(candidate, trimmed, 1, accepted, 0, 1, $sformatf("%s, trial %0d c3", label, trials));
-
+      // the retry lowers the trim on the decision's edge and tries the same
+      // code once more
       if (accepted) begin
         best     = candidate;
         climbing = 1'b1;
-        stop     = (direction == UP) ? best == 31 : best == 0;
+        stop     = ((direction == UP) ? best == 31 : best == 0) || retried;
       end else if (!climbing && direction == UP && best != 0) begin
         direction = DOWN;
+      end else if (climbing && direction == UP && !retried && retry_room(base)) begin
+        retried = 1'b1;
+        trimmed = lowered(base);
       end else begin
         stop = 1'b1;
       end
+
+      expect_clock(candidate, trimmed, 1, accepted, 0, 1, $sformatf("%s, trial %0d c3", label, trials));
       if (trials == TRIAL_LIMIT) stop = 1'b1;
     end
 
@@ -465,22 +491,26 @@ module search_harness #(
       // start 16, direct
       0: begin
         make_peak(16.0, 5.0);  run_case("peak at start",               0, 16, 16,  2, 10.0);
-        make_peak(21.3, 5.0);  run_case("peak above",               2000, 20, 21,  6, 50.5);
+        make_peak(21.3, 5.0);  run_case("peak above",               2000, 20, 21,  7, 50.5);
         make_peak(9.6, 5.0);   run_case("peak below",              -3000, 10, 10,  8, 51.5);
         make_peak(34.0, 5.0);  run_case("peak at 31",               4800, 26, 31, 15, 70.0);
         make_peak(-3.0, 5.0);  run_case("peak at 0",               -6000,  4,  0, 17, 90.0);
-        make_peak(23.5, 5.0);  run_case("tie at peak above",        1250, 18, 23,  8, 25.0);
+        // A climb upwards retries its first code that is not better with the
+        // skew taken off twice, which resolves a tie at its top to the upper
+        // code, and a fall of less than the lowered skew too. Every climb
+        // upwards that stops short of 31 takes that one more trial.
+        make_peak(23.5, 5.0);  run_case("tie at peak above",        1250, 18, 24,  9, 25.0);
         make_peak(12.5, 5.0);  run_case("tie at peak below",       -7250,  1, 13,  5, 45.0);
         make_peak(16.5, 5.0);  run_case("tie at start",             7250, 30, 16,  2, 65.0);
         make_peak(19.0, 5.0);
         level[18] = level[19];
         level[20] = level[19];
-        run_case("flat top 18 to 20", 3500, 23, 18, 3, 85.0);
+        run_case("flat top 18 to 20", 3500, 23, 19, 4, 85.0);
 
         make_peak(25.2, 5.0);
         noise_uv = safe_noise(25);
         $display("  [%s] noise %0d uV", NAME, noise_uv);
-        run_case("noisy peak above", 3200, -1, 25, 10, 35.0);
+        run_case("noisy peak above", 3200, -1, 25, 11, 35.0);
 
         make_peak(4.7, 5.0);
         noise_uv = safe_noise(5);
@@ -489,23 +519,31 @@ module search_harness #(
         noise_uv = 0;
 
         make_peak(28.0, 5.0);  run_case("brown-out mid climb",     -5600,  5, 28,  0, 55.0, 4);
-        make_peak(28.0, 5.0);  run_case("restart after brown-out", -5600,  5, 28, 13, 75.0);
-        make_peak(20.0, 5.0);  run_case("glitch in synchroniser",   1100, 18, 20,  5, 20.0, 0, 1'b1);
+        make_peak(28.0, 5.0);  run_case("restart after brown-out", -5600,  5, 28, 14, 75.0);
+        make_peak(20.0, 5.0);  run_case("glitch in synchroniser",   1100, 18, 20,  6, 20.0, 0, 1'b1);
 
         make_peak(16.0, 5.0);  run_case("offset below trim range", -9000,  1, 16,  2, 40.0);
-        make_peak(21.3, 5.0);  run_case("small negative offset",    -300, 15, 21,  6, 60.0);
+
+        // The rise of 469 uV from 19 to 20 lies under the trip point of 490 uV
+        // that the skew leaves, so only the retry reaches the peak.
+        make_peak(19.6, 5.0);  run_case("rise under the skew",       -240, 16, 20,  5, 35.0);
+        make_peak(21.3, 5.0);  run_case("small negative offset",    -300, 15, 21,  7, 60.0, 0, 1'b0, -1,
+                                        "the retry reads the 0.94 mV fall to 22 as better");
         make_peak(34.0, 5.0);  run_case("offset above trim range",  9000, 31, 31, 15, 30.0);
-        make_peak(21.3, 5.0);  run_case("skew saturates at 31",     8000, 31, 21,  6, 80.0);
+        // With the raised trim saturated at 31 the retry's is 29, two codes
+        // under the search's own 31.
+        make_peak(21.3, 5.0);  run_case("skew saturates at 31",     8000, 31, 21,  7, 80.0, 0, 1'b0, -1,
+                                        "the retry reads the 0.94 mV fall to 22 as better");
         make_peak(9.6, 5.0);   run_case("top trim code",            7750, 31, 10,  8, 45.5);
         make_peak(28.0, 5.0);  run_case("brown-out mid trim",      -6789,  0, 28,  0, 65.0, 0, 1'b0, 2);
-        make_peak(28.0, 5.0);  run_case("restart after trim brown-out", -6789, 2, 28, 13, 15.0);
+        make_peak(28.0, 5.0);  run_case("restart after trim brown-out", -6789, 2, 28, 14, 15.0);
       end
 
       // start 12, longest climb upwards
       1: begin
         make_peak(40.0, 5.0);  run_case("peak at 31",              -4750,  6, 31, 19, 30.0);
         make_peak(-5.0, 5.0);  run_case("peak at 0",                5555, 27,  0, 13, 60.0);
-        make_peak(14.2, 5.0);  run_case("peak above",                 -1, 16, 14,  3, 80.0);
+        make_peak(14.2, 5.0);  run_case("peak above",                 -1, 16, 14,  4, 80.0);
       end
 
       // start 19, longest climb of the allowed start codes
@@ -520,7 +558,7 @@ module search_harness #(
       3: begin
         make_peak(40.0, 5.0);  run_case("counter stop",             6250, 28, 24, 24, 30.0);
         make_peak(-5.0, 5.0);  run_case("peak at 0",               -7000,  2,  0,  1, 60.0);
-        make_peak(6.3, 5.0);   run_case("peak above",               4100, 24,  6,  7, 80.0);
+        make_peak(6.3, 5.0);   run_case("peak above",               4100, 24,  6,  8, 80.0);
       end
 
       // start 31, climb opens downwards
@@ -532,7 +570,7 @@ module search_harness #(
       // the d_cosim wrapper at the search's own start code, 12, every edge
       // through x
       5: begin
-        make_peak(21.3, 5.0);  run_case("peak above",               7300, 31, 21, 10, 10.0);
+        make_peak(21.3, 5.0);  run_case("peak above",               7300, 31, 21, 11, 10.0);
         make_peak(-3.0, 5.0);  run_case("peak at 0",               -2000, 12,  0, 13, 30.0);
         make_peak(9.6, 5.0);   run_case("peak below",              -6500,  3, 10,  4, 70.0);
         make_peak(28.0, 5.0);  run_case("brown-out mid climb",      6543, 29, 28,  0, 40.0, 3);

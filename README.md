@@ -57,7 +57,10 @@ code and gates its own clock and sense path.
 - Start-up hill-climb in SystemVerilog, run in ngspice through d_cosim with
   Icarus, that tracks the start level, searches the compare's trim code
   (three clocks a bit), climbs, freezes and gates its
-  clock. A NAND3 with uvlo_ok next to its output and a preset capacitor to
+  clock. The replica's own load on rf while it is enabled puts its optimum
+  below the load's, so a climb upwards retries its first code that reads
+  not better once with the trim two codes lower, where a near-tie reads
+  better. A NAND3 with uvlo_ok next to its output and a preset capacitor to
   vstore keeps the logic unclocked below the release.
 - Logic supply switch: a pMOS header gives the logic its own rail from
   the release on and holds it at vss below it, the logic's reset waits
