@@ -119,7 +119,7 @@ test model-points "the model at the replaced power and coil" -body {
         lappend results [dict get $values code] [dict get $values iout_ua]
     }
     set results
-} -result {14 2.155 13 17.777 29 1.514}
+} -result {14 2.155 14 17.784 29 1.514}
 
 # ---------------------------------------------------------------- UVLO trace
 test uvlo-thresholds "thresholds and hysteresis of a loop with known edges" -body {

@@ -524,6 +524,10 @@ module search_harness #(
 
         make_peak(16.0, 5.0);  run_case("offset below trim range", -9000,  1, 16,  2, 40.0);
 
+        // A trim of 1 has no room for the retry's two codes, so the climb
+        // ends on its first failed trial.
+        make_peak(21.3, 5.0);  run_case("no room for the retry",   -9000,  1, 21,  6, 55.0);
+
         // The rise of 469 uV from 19 to 20 lies under the trip point of 490 uV
         // that the skew leaves, so only the retry reaches the peak.
         make_peak(19.6, 5.0);  run_case("rise under the skew",       -240, 16, 20,  5, 35.0);
