@@ -191,9 +191,12 @@ trapezoidal rule at reltol 2e-4 with a 40 ps step. Before the fingers were
 merged, the start code moved and the compare lost four buffer stages, it
 read the delivered current 0.3% above a reference run at reltol 1e-4 and
 trtol 1, at the same codes, and no reference run has been made since
-(design notes, section 2). A run at a 19 ps step at slow_cold with the coil
-at 0.9 read the delivered current 2.0% lower, one code further (section
-3.1).
+(design notes, section 2). On a flank the 40 ps step reads high: the
+trapezoidal rule's warping moves the tuned node by about 0.8 LSB. At a
+10 ps step, where halving the step moves a fixed code by at most 0.45%
+(section 3.3), the system runs with the coil at 0.9 and 1.1 froze at CI's
+code or one above it and read 0.5% to 1.6% under CI's runs, so the
+detuned rows of section 3.1 come from the 10 ps runs.
 
 3.1 Whole circuit
 -----------------
@@ -218,13 +221,13 @@ system-settled, design notes, section 3, system bench settled, on the
      - Limit
      - Source
    * - Delivered current, typical
-     - tt, coil 1.0, -18 dBm, frozen at code 13 after 2 trials, trim code 16,
-       read 0.8 us after the freeze
+     - tt, coil 1.0, -18 dBm, frozen at code 13 after 3 trials, trim code 16
+       and 14 for the retry, read 0.8 us after the freeze
      -
      - 2.06 uA
      -
      - at least 1.0 uA
-     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+     - system, signoff sim of commit 6d60106, extracted rectifier, bank and
        sense detector
    * - Delivered current, slow_cold
      - coil 1.0, frozen at code 11 after 3 trials, trim code 17
@@ -232,16 +235,16 @@ system-settled, design notes, section 3, system bench settled, on the
      - 1.37 uA
      -
      - at least 1.0 uA
-     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+     - system, signoff sim of commit 6d60106, extracted rectifier, bank and
        sense detector
    * - Delivered current, fast_hot
-     - coil 1.0, frozen at code 15 after 4 trials, trim code 16, the logic's
-       frozen leakage drawn
+     - coil 1.0, frozen at code 16 after 5 trials, trim code 16 and 14 for
+       the retry, the logic's frozen leakage drawn
      -
-     - 1.42 uA
+     - 1.39 uA
      -
      - at least 1.0 uA
-     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+     - system, signoff sim of commit 6d60106, extracted rectifier, bank and
        sense detector
    * - Delivered current, mismatch
      - tt, 3 samples, frozen at code 13, trim codes 11, 20 and 18
@@ -249,40 +252,45 @@ system-settled, design notes, section 3, system bench settled, on the
      -
      - 2.09 uA
      - at least 1.0 uA
-     - system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank
-       and sense detector
-   * - Delivered current, detuned
-     - slow_cold, coil 0.9, frozen at code 19 after 8 trials, trim code 17
-     -
-     - 0.92 uA
-     -
-     - at least 0.9 uA
-     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+     - system, signoff sim of commit 6d60106, extracted rectifier, bank and
        sense detector
    * - Delivered current, detuned
-     - slow_cold, coil 1.1, frozen at code 4 after 10 trials, trim code 17
-     -
-     - 1.72 uA
-     -
+     - slow_cold, coil 0.9, 10 ps step, read over four periods of the
+       clock's beat with the carrier, frozen at code 20 after 10 trials,
+       trim code 17 and 15 for the retry; three mismatch samples froze at
+       code 20 after 10 trials with 0.897, 0.889 and 0.928 uA
+     - 0.889 uA (mismatch, missed)
+     - 0.909 uA
+     - 0.928 uA (mismatch)
      - at least 0.9 uA
-     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
-       sense detector
+     - system, signoff sim of commit 6d60106 with make step-error's
+       settings, extracted rectifier, bank and sense detector
    * - Delivered current, detuned
-     - coil 0.9 and 1.1 at tt and fast_hot (codes 22, 5, 25 and 7 after 11,
-       9, 14 and 7 trials)
-     - 1.17 uA (fast_hot, coil 0.9)
+     - slow_cold, coil 1.1, 10 ps step, four beat periods, frozen at code 4
+       after 10 trials, trim code 17
      -
-     - 2.34 uA (tt, coil 1.1)
+     - 1.69 uA
+     -
      - at least 0.9 uA
-     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
-       sense detector
+     - system, signoff sim of commit 6d60106 with make step-error's
+       settings, extracted rectifier, bank and sense detector
+   * - Delivered current, detuned
+     - coil 0.9 and 1.1 at tt and fast_hot, 10 ps step, four beat periods
+       (codes 23, 6, 27 and 7 after 12, 8, 16 and 7 trials)
+     - 1.14 uA (fast_hot, coil 0.9)
+     -
+     - 2.32 uA (tt, coil 1.1)
+     - at least 0.9 uA
+     - system, signoff sim of commit 6d60106 with make step-error's
+       settings, extracted rectifier, bank and sense detector
    * - Calibration time
-     - every system run at -18 dBm, trim search included
-     - 2.88 us (tt, coil 1.0)
-     - 2.88 us (tt, coil 1.0)
-     - 7.70 us (fast_hot, coil 0.9, 14 trials)
+     - every system run at -18 dBm at the 40 ps step, trim search included;
+       at 10 ps fast_hot with the coil at 0.9 took 8.50 us and 16 trials
+     - 3.28 us (tt, coil 1.0)
+     - 3.28 us (tt, coil 1.0)
+     - 8.10 us (fast_hot, coil 0.9, 15 trials)
      - at most 12 us
-     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+     - system, signoff sim of commit 6d60106, extracted rectifier, bank and
        sense detector
    * - Held start level minus vsense
      - coil 1.0, -18 dBm, three corners
@@ -290,7 +298,7 @@ system-settled, design notes, section 3, system bench settled, on the
      -
      - 0.035 mV
      - within 0.3 mV (R13)
-     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+     - system, signoff sim of commit 6d60106, extracted rectifier, bank and
        sense detector
    * - clk_g rises while uvlo_ok is low
      - coil 1.0, -18 dBm, three corners
@@ -298,7 +306,7 @@ system-settled, design notes, section 3, system bench settled, on the
      - 0
      -
      - none (R16)
-     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+     - system, signoff sim of commit 6d60106, extracted rectifier, bank and
        sense detector
    * - Efficiency, stretch
      - tt, coil 1.0, -10 dBm, 16.85 uA at code 10 after 4 trials
@@ -306,16 +314,19 @@ system-settled, design notes, section 3, system bench settled, on the
      - 16.9%
      -
      - 30% (stretch, missed; gates nothing)
-     - system, signoff sim of commit 4fe648b, extracted rectifier, bank and
+     - system, signoff sim of commit 6d60106, extracted rectifier, bank and
        sense detector
    * - Step error, detuned
-     - slow_cold, coil 0.9, 19 ps step against the bench's 40 ps
+     - slow_cold, coil 0.9, 10 ps step against the bench's 40 ps, both read
+       over four periods of the clock's beat with the carrier
      -
      - -2.0%
      -
      - recorded
-     - make step-error, signoff sim, extracted rectifier and bank; the 19 ps
-       run froze at code 20 after 7 trials with 0.992 uA
+     - make step-error, signoff sim of commit 6d60106, extracted rectifier,
+       bank and sense detector; the 40 ps run froze at code 19 after 9
+       trials with 0.928 uA, the 10 ps run at code 20 after 10 trials with
+       0.909 uA
 
 3.2 Start-up, UVLO and storage draw
 -----------------------------------
@@ -381,14 +392,14 @@ needs.
      - at least 0.9
      - uvlo, signoff sim, schematic
    * - Storage draw once frozen
-     - tt, RF off, routed logic frozen at code 14, 42.0 nA of it the
-       logic's, 0.27% below the settled draw
+     - tt, RF off, routed logic frozen at code 12, 43.9 nA of it the
+       logic's, 0.19% below the settled draw
      -
-     - 97.7 nA
+     - 100.2 nA
      -
      - at most 150 nA
-     - idle, clean-clone .ci/run of commit d6752f1, extracted rectifier and
-       bank, routed logic on the kit's cells
+     - idle, signoff sim of commit 6d60106, extracted rectifier, bank and
+       sense detector, routed logic on the kit's cells
    * - Logic leakage, frozen
      - routed netlist at vctl, code 14, trim code 1
      - 1.42 nA (slow_cold, 0.78 V)
@@ -424,21 +435,23 @@ needs.
        vstore 20 mV above the falling threshold, every system run at
        -18 dBm
      - 0.62 nF (slow_cold, coil 1.0)
-     - 0.67 nF (tt, coil 1.0)
-     - 2.59 nF (fast_hot, coil 0.9)
+     - 0.75 nF (tt, coil 1.0)
+     - 2.72 nF (fast_hot, coil 0.9)
      - 2.2 nF stated (missed at fast_hot, coil 0.9)
-     - system, signoff sim of commit 4fe648b, with make logic-clocked
+     - system, signoff sim of commit 6d60106, with make logic-clocked
 
 A patch carries the calibration on its storage capacitor alone. Between
-the release and the freeze the routed logic draws 10.9 to 22.3 uA at vctl,
+the release and the freeze the routed logic draws 10.9 to 22.3 uA at vctl
+(measured on the routed netlist before the climb's retry),
 seven times what the frozen front end delivers at tt, and the front end
-takes a further 2.42 to 3.84 uA (the system bench's cal_iout_ua, signoff
-sim of commit 4fe648b). From the release, vstore may fall by the UVLO's
+takes a further 2.43 to 3.69 uA (the system bench's cal_iout_ua, signoff
+sim of commit 6d60106). From the release, vstore may fall by the UVLO's
 smallest hysteresis, 97.2 mV, less 20 mV of margin. The largest calibration
-charge, 200.1 pC at fast_hot with the coil at 0.9 over 7.70 us and 14
-trials, needs 2.59 nF, 18% over the 2.2 nF capacitor from vstore to vss
+charge, 210.1 pC at fast_hot with the coil at 0.9 over 8.10 us and 15
+trials, needs 2.72 nF, 24% over the 2.2 nF capacitor from vstore to vss
 that is stated, which was sized on the 113 nH node (161.6 pC over 6.50 us,
-2.09 nF). The logic's figure there is taken at 1.3 V, above
+2.09 nF). At a 10 ps step the same point took 16 trials in 8.50 us,
+220.4 pC, which needs 2.85 nF. The logic's figure there is taken at 1.3 V, above
 the calibration's 0.80 to 0.94 V, and the frozen equivalent's leakage is
 counted in both terms, so the figure errs high. With 2.2 nF the start from
 zero takes milliseconds (6.5 ms at tt with the coil at nominal, model), and
@@ -521,23 +534,25 @@ whole front end at fixed codes. Their figures are listed below.
      - bank_step, clean-clone .ci/run of commit d6752f1, extracted bank and
        rectifier
    * - Code map, peak delivered current
-     - -18 dBm, codes from the tuned code less 5 to plus 5, coil 0.9, 1.0
-       and 1.1, three corners, no logic on vstore
-     - 0.926 uA (slow_cold, coil 0.9, code 19)
-     - 2.108 uA (tt, coil 1.0, code 13)
-     - 3.024 uA (fast_hot, coil 1.1, code 7)
-     - recorded; sets the sense rows' amplitudes, 0.562, 0.609 and 0.503 V
-       at coil 1.0
-     - make codemap's script, extracted rectifier, bank and sense detector
-       (design notes, section 3, code map, whole)
+     - -18 dBm, 10 ps step, read over four periods of the clock's beat with
+       the carrier, codes around the peaks, no logic on vstore
+     - 0.912 uA (slow_cold, coil 0.9, code 20)
+     - 2.093 uA (tt, coil 1.0, code 14)
+     - 3.014 uA (fast_hot, coil 1.1, code 7)
+     - recorded
+     - make codemap-step's settings, signoff sim, extracted rectifier, bank
+       and sense detector (design notes, section 3, code map at the fine
+       step)
    * - Compare error limit from the code map
-     - smallest vsense step towards a better code from a code under 1.1 uA
-       (coil 1.0) or 1.0 uA (detuned)
-     - 1.26 mV (slow_cold, coil 0.9, code 20)
+     - smallest vsense step towards a better code from a code under 1.0 uA,
+       slow_cold, coil 0.9, codes 18 to 21, 10 ps step
+     - 1.30 mV (code 19)
      -
-     - 11.48 mV (slow_cold, coil 1.1, code 0)
-     - the compare bench's step and compare_error's limit
-     - make codemap's script, extracted rectifier, bank and sense detector
+     -
+     - 1.26 mV, the compare bench's step and compare_error's limit, is
+       held
+     - make codemap-step's settings, signoff sim, extracted rectifier, bank
+       and sense detector
 
 3.4 Sense detector and compare block
 ------------------------------------
@@ -610,6 +625,15 @@ compare block's tracking input. The table gives their figures.
      - 0.56 mV (fast_hot, 1.3 V, 0.6 V)
      - positive, so a tie reads not better
      - compare, clean-clone .ci/run of commit c073abe, schematic
+   * - Compare trip point at the retry's trim
+     - vsense 0.2 V, trim two codes under the skewed one (code 14), at vctl
+       and at vstore 1.0 V, no mismatch
+     - -1.06 mV (fast_hot, 1.3 V)
+     - -0.56 mV (tt)
+     - -0.19 mV (slow_cold, 0.78 V)
+     - negative, so a tie reads better; -0.44 mV at slow_cold and -0.94 mV
+       at fast_hot at 1.0 V
+     - make compare-retry, signoff sim, schematic
    * - Compare decision time at the error limit
      - same runs
      - 1.9 ns
@@ -713,12 +737,12 @@ front end. Their figures are listed below.
 
 The figures are drawn by tools/datasheet_figures.tcl from the runs of make
 datasheet-runs, which keeps the waveforms and sweep data under build/. The
-runs shown were made on the circuit of commit 4fe648b, the 122 nH node,
+runs shown were made on the circuit of commit 6d60106, the 122 nH node,
 one thread a run, with the rectifier, the bank and the sense detector
 extracted and the compare block and the UVLO schematic. The transistor sweeps
 were run at tt alone, and the other corners are shown by the model. The
-circuit carries the logic's leakage equivalent, about 42 nA at tt, which
-the model leaves out.
+circuit carries the logic's leakage equivalent, about 44 nA at tt, which
+the model leaves out. The system runs integrate at the bench's 40 ps step.
 
 4.1 Delivered current against available power
 ---------------------------------------------
@@ -729,7 +753,7 @@ the release (make datasheet-sweep). The model curves are the real-number
 model at each corner on the parameters that the model bench fitted there
 with the coil at 1.0 and -18 dBm (make datasheet-model), with only the
 power changed. Away from -18 dBm they extrapolate the fit. At -22 dBm the
-transistors deliver -0.039 uA and the model at slow_cold -0.032 uA, both a
+transistors deliver -0.038 uA and the model at slow_cold -0.032 uA, both a
 net draw, and those points lie below the axis.
 
 .. figure:: figures/delivered_power.png
@@ -755,60 +779,62 @@ The transistor points are listed below.
      - CPU
    * - -22 dBm
      - 13
-     - 2
-     - 2.88 us
-     - -0.039 uA
-     - -0.62%
-     - 13.4 min
+     - 3
+     - 3.28 us
+     - -0.038 uA
+     - -0.60%
+     - 7.2 min
    * - -20 dBm
      - 13
-     - 2
-     - 2.88 us
+     - 3
+     - 3.28 us
      - 0.577 uA
      - 5.77%
-     - 13.7 min
+     - 6.4 min
    * - -18 dBm
      - 13
-     - 2
-     - 2.88 us
+     - 3
+     - 3.28 us
      - 2.064 uA
      - 13.0%
-     - 14.3 min
+     - 5.9 min
    * - -16 dBm
      - 12
      - 2
      - 2.88 us
-     - 4.296 uA
+     - 4.295 uA
      - 17.1%
-     - 14.3 min
+     - 5.9 min
    * - -14 dBm
      - 12
      - 2
      - 2.88 us
      - 7.383 uA
      - 18.5%
-     - 13.5 min
+     - 6.6 min
    * - -12 dBm
      - 11
      - 3
      - 3.28 us
-     - 11.463 uA
+     - 11.462 uA
      - 18.2%
-     - 14.4 min
+     - 7.4 min
    * - -10 dBm
      - 10
      - 4
      - 3.68 us
-     - 16.852 uA
+     - 16.851 uA
      - 16.9%
-     - 16.1 min
+     - 7.4 min
 
-The trim code was 16 or 17 in the nine runs. The frozen code falls from 13
-to 10 as the power rises, where the model's climb holds code 14 or 15 at tt
-up to -12 dBm and reaches 19 at -10 dBm. At -10 dBm the model reads
-16.48 uA against the transistors' 16.85 uA, and at -20 dBm 0.610 uA against
-0.577 uA. The runs took their CPU two at a time beside other runs on the
-host.
+The raised trim code was 16 or 17 in the nine runs, and a climb upwards
+that found a better code ended on its retry two trim codes lower (trim 14
+or 15 at -22 to -18 dBm and with the coil at 0.9). The frozen code falls from 13
+to 10 as the power rises, where the model's climb holds code 14 or 15 at
+tt at every power. At -10 dBm the model reads 17.09 uA against the
+transistors' 16.85 uA, and at -20 dBm 0.610 uA against 0.577 uA. The runs
+took 67.4 CPU-minutes in all, one thread a run beside seven other runs on
+the host.
 
 4.2 Delivered current against the coil
 --------------------------------------
@@ -817,7 +843,7 @@ The model curves take the same fitted parameters with the coil factor
 stepped from 0.85 to 1.15 in steps of 0.025 at -18 dBm. The transistor
 points are the system bench at tt with the coil at 0.9, 1.0 and 1.1 (make
 datasheet-sweep). At 0.9 and 1.1 the transistors froze at codes 22 and 5,
-after 11 and 9 trials, with 1.686 uA and 2.336 uA, where the model's climb
+after 12 and 9 trials, with 1.685 uA and 2.335 uA, where the model's climb
 gives codes 23 and 6 with 1.737 uA and 2.416 uA. The model bench's own rows
 fit the model again at each coil, which this figure does not. At slow_cold
 the model gives 0.910 uA with the coil at 0.9 and falls below 0.9 uA just
@@ -842,10 +868,11 @@ of v(rf) in each 10 ns. The logic is released at 0.33 us, and vsense charges
 to the replica's unbled level until sense_en turns the bleed on once the
 release is synchronised. The trim search tries 16, 24, 20, 18 and 17, and
 the skew then adds one code to its result, 16, which leaves the trim at 17.
-The climb steps from the start code 12 up to 23 in eleven trials, finds 23
-not better and freezes at 22 at 6.82 us, 6.49 us after the release, with
-1.686 uA delivered (signoff sim of commit 4fe648b). The run took
-21.1 CPU-minutes.
+The climb steps from the start code 12 up to 23 in eleven trials and finds
+23 not better; its retry tries 23 once more with the trim at 15 at
+6.72 us, finds it not better again and freezes at 22 at 7.23 us, 6.89 us
+after the release, with 1.685 uA delivered (signoff sim of commit
+6d60106). The run took 10.8 CPU-minutes.
 
 .. figure:: figures/calibration_trace.png
    :alt: calibration trace
@@ -917,8 +944,10 @@ sense detector are simulated from their extraction, which holds
 capacitance only. The search
 logic runs as RTL through d_cosim, and no bench carries its supply current.
 
-The rows and parts below are not met or not built yet, as signoff/pending
-lists them. Each is printed by CI and none is waived.
+The rows and parts below are not met or not built yet. signoff/pending
+lists them with the benches' own open items (the compare block's supply
+and charge, the system bench's operating point and CI's CPU census). Each
+is printed by CI and none is waived.
 
 .. list-table::
    :header-rows: 1
@@ -927,8 +956,15 @@ lists them. Each is printed by CI and none is waived.
    * - Row or part
      - State and best figure
    * - Efficiency at -10 dBm (stretch row)
-     - 16.6% at tt against 30% (system, clean-clone .ci/run of commit
-       d6752f1). The row is printed and gates nothing.
+     - 16.9% at tt against 30% (system, signoff sim of commit 6d60106).
+       The row is printed and gates nothing.
+   * - Delivered current, detuned, at a 10 ps step
+     - At slow_cold with the coil at 0.9 the calibrated front end delivers
+       0.909 uA at code 20, 1.0% over the 0.9 uA row, and one of three
+       mismatch samples 0.889 uA (section 3.1). CI's 40 ps bench reads
+       the point high and passes it. Three attempts are recorded (design
+       notes, section 3, detuned attempts 5 to 7), and the row is out of
+       reach on this node at the fine step.
    * - Start-up from zero (R23, R27, R47, R49, R54, R57)
      - The startup bench is a record out of CI and is not met. With the
        start code 12 held by the logic's supply switch and the logic
@@ -993,9 +1029,10 @@ lists them. Each is printed by CI and none is waived.
        judged. The clocked runs take 26 to 51 CPU-minutes a corner, so CI
        does not run them.
    * - Logic leakage at 70 C
-     - Frozen, the routed logic draws 1.44 uA at fast_hot and 1.0 V, about
+     - Frozen, the routed logic's leakage equivalent draws 1.46 uA at
+       fast_hot and 1.0 V (its operating point alone, commit 6d60106), about
        half of what the rectifier gives there, so the fast_hot runs deliver
-       1.51 uA (coil 1.0) and 1.29 uA (coil 0.9). No power gating of the
+       1.39 uA (coil 1.0, 40 ps step) and 1.14 uA (coil 0.9, 10 ps step). No power gating of the
        logic is drawn.
    * - Device voltages (R38)
      - The off arms' drains reach 1.957 V at fast_hot and -10 dBm and

@@ -934,3 +934,57 @@ the findings with their fixes and the state of each test.
        its operating point by gmin stepping with no transient fallback; at
        slow_cold it still falls back. Not met: ``operating_point`` in
        ``signoff/pending``.
+
+6. Climb retry
+==============
+
+The climb's retry, which tries the first code upwards that reads not
+better once more with the trim two codes lower, was reviewed in the same
+way by a reviewer with no part in it, given the requirements, the
+architecture, the change and the code map figures behind it. The reviewer
+read the logic and ran copies of its testbenches in Icarus. The table
+lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - medium
+     - In both logic benches' plants the replica peaks where the load
+       does, and the retry reads a fall past the peak as better (0.94 mV
+       to code 22 in search_tb, 0.65 mV to code 24 in model_tb), one code
+       past a best that the old logic found. The benches had been changed
+       to accept it, and their checks restated the rule.
+     - Those cases keep the plant's best as their expected code and are
+       listed misses with their reason; a case with a rise under the skew
+       shows the retry's gain; model_tb holds the frozen code's current
+       to 85% of its sweep's best.
+     - search_tb: three listed misses, one of them older, and the case of
+       a rise under the skew; model_tb: two listed misses (make
+       test-logic).
+   * - C2
+     - medium
+     - The retry's pull is counted in trim codes, so it grows with the
+       trim step, from 0.25 mV at slow_cold and 0.78 V to 1.5 mV at
+       fast_hot and 1.3 V, and a fall at the top under it reads better.
+     - None in the logic, because a pull in volts needs a separate offset
+       element in the compare block. The trip point at the retry's trim is
+       recorded at every corner, and the code maps at 10 ps put the load's
+       peak at or above the code that the retry reaches where it moves
+       the code (fast_hot, coil 1.0: code 16 delivers 1.7% more than 15).
+     - make compare-retry; make codemap-step's settings (design notes,
+       section 3, compare at the retry's trim and code map at the fine
+       step).
+   * - C3
+     - low
+     - With the raised trim at 1 the retry's trim is 0, one code under,
+       which can leave a tie at the trip point.
+     - The retry is taken only where the trim is at least twice the skew.
+     - search_tb's case at trim 1 ends on its first failed trial, one
+       trial before a retry would (make test-logic).

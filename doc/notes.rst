@@ -2183,6 +2183,20 @@ Climb started at code 14 under d_cosim
   trials upwards, the longest fast_hot with the coil at 0.9, 14 trials in
   7.70 us (signoff sim of the system bench at every corner and coil).
 
+Detuned row read high at the 40 ps step
+  At slow_cold with the coil at 0.9 the CI system bench froze at code 19
+  and read 0.922 uA. At a 10 ps step, where halving the step moves a fixed
+  code by at most 0.45%, code 19 delivers 0.868 uA, code 20 0.912 uA and
+  code 21 0.883 uA (section 3, code map at the fine step). The trapezoidal
+  rule's warping at 40 ps moves the tuned node by about 0.8 LSB, so code 19
+  read 6% high there, and the replica's optimum sits 0.17 code under the
+  load's, so a climb upwards that meets a near-tie at its top stops one
+  code low. The climb now retries that code once with the trim two codes
+  lower. At 10 ps the nominal run froze at code 20 with 0.909 uA, with and
+  without the retry, and three mismatch samples froze at code 20 with
+  0.889 to 0.928 uA, two of them under the row, so the row stays open at
+  the fine step (section 3, detuned attempts, 5 to 7).
+
 System operating point lost with a new leakage equivalent
   With the logic's leakage equivalent generated again from the routed
   netlist of the climb's retry, the system bench at slow_cold stopped at
@@ -2650,6 +2664,37 @@ Detuned attempts
      below): the system run at slow_cold with the coil at 0.9 froze at
      code 19 with 1.013 uA (signoff sim, extracted rectifier and bank),
      over the 0.9 uA of the row.
+  5. On the 122 nH node, read at a 10 ps step (code map at the fine step,
+     below), the peak code 20 delivers 0.912 uA and codes 19 and 21 miss
+     the row. The climb's retry resolves a near-tie at the top of a climb
+     upwards to the upper code. At 10 ps the nominal system run and three
+     mismatch samples froze at code 20 after ten trials, the retry at
+     code 21 reading not better, which is where the climb without the
+     retry also froze (0.909 uA nominal, 0.897, 0.889 and 0.928 uA for the
+     samples; signoff sim with make step-error's settings, extracted
+     rectifier, bank and sense detector). Mismatch alone takes two of the
+     three samples under the row at the peak code.
+  6. The coil at 125 nH on the same node: the code map at 10 ps gives
+     0.987, 1.019 and 1.000 uA at codes 17, 18 and 19, 12% over the 122 nH
+     node's best, but the bank's margin above code 0 falls to 10.1 LSB at
+     slow_cold against the 12 LSB of R8 (bank bench, signoff sim), so the
+     coil cannot rise until about 6 fF of fixed capacitance leaves rf.
+  7. Less draw from vstore: at code 19 the UVLO draws 26.3 nA and the
+     bench's bias 20.1 nA (a copy of the code map deck with a probe on each
+     block's supply, 40 ps, not kept). Halving the UVLO divider's current
+     would add about 1.1% to the delivered figure, less than the peak
+     code's spread under mismatch (0.021 uA at one sigma over the three
+     samples, 2.3%), so it was not built. The same copy put 1.26 uW of the
+     4.59 uW on rf into the bank and 3.31 uW into the rectifier, while the
+     coil's 21 ohm took 9.96 uW of the 14.55 uW that entered the match,
+     because the node's resistance transforms to about 9 ohm in series,
+     under the coil's own.
+
+  The detuned row at slow_cold with the coil at 0.9 is therefore out of
+  reach at the fine step on this node: the peak code delivers 1.4% over
+  the row, mismatch spreads it by 2.3% at one sigma, and the coil that
+  would give the margin breaks the bank's margin above code 0. It stands
+  in ``signoff/pending`` (detuned_fine_step).
 
 Compare at low vsense
   An earlier staircase version of the compare bench, since replaced by the
@@ -4246,12 +4291,64 @@ Step error of the system bench
   eight trials with 0.927 uA; at 10 ps it went one code further, to code 20
   after nine trials, with 0.909 uA, 2.0% lower (signoff sim with the
   target's settings, one run a step, commit dd7c566, extracted rectifier,
-  bank and sense detector, 122 nH; 89.8 CPU-minutes at 10 ps). At the
+  bank and sense detector, 122 nH; 89.8 CPU-minutes at 10 ps). With the
+  climb's retry (commit 6d60106) the 40 ps run froze at code 19 after nine
+  trials with 0.928 uA, the retry at code 20 reading not better, and the
+  10 ps run at code 20 after ten trials with 0.909 uA, again 2.0% lower
+  (make step-error, 13.0 and 47.8 CPU-minutes on a quieter host). At the
   fixed code 19 the code map at 10 ps gives 0.868 uA, 6.4% under the CI
   step's figure there, so the CI bench reads the detuned row's worst point
   high, and the code that the CI climb lands on misses the row at the fine
   step. The 20 ps stop at the first clock edge (section 2, a 20 ps step in
   the system bench) did not come back at 10 ps.
+
+Detuned rows at the fine step
+  The system bench at a 10 ps step, read over four beat periods as make
+  step-error reads it, at every corner with the coil at 0.9 and 1.1
+  (signoff sim of commit 6d60106 with make step-error's settings, one run
+  a point, extracted rectifier, bank and sense detector, 122 nH, 42 to 60
+  CPU-minutes a run), against CI's 40 ps runs of the same commit, which are
+  read over two clock periods:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, coil
+       - 40 ps: code, trials, delivered
+       - 10 ps: code, trials, delivered
+       - Change
+     * - slow_cold, 0.9
+       - 19, 9, 0.922 uA
+       - 20, 10, 0.909 uA
+       - -1.4%
+     * - slow_cold, 1.1
+       - 4, 10, 1.719 uA
+       - 4, 10, 1.692 uA
+       - -1.6%
+     * - tt, 0.9
+       - 22, 12, 1.685 uA
+       - 23, 12, 1.664 uA
+       - -1.3%
+     * - tt, 1.1
+       - 5, 9, 2.335 uA
+       - 6, 8, 2.320 uA
+       - -0.6%
+     * - fast_hot, 0.9
+       - 26, 15, 1.156 uA
+       - 27, 16, 1.143 uA
+       - -1.1%
+     * - fast_hot, 1.1
+       - 7, 7, 1.568 uA
+       - 7, 7, 1.560 uA
+       - -0.5%
+
+  Four of the six froze one code above CI's, the warping's 0.8 LSB, and
+  every one read lower, so CI's 40 ps figures stand 0.5% to 1.6% above
+  the fine step's on the detuned points. Only slow_cold with the coil at
+  0.9 lies near the row, 1.0% over it nominally and under it in one of
+  three mismatch samples (detuned attempts, section 3). Fast_hot with the
+  coil at 0.9 took 16 trials in 8.50 us at 10 ps, 0.40 us more than at
+  40 ps, inside the 12 us of the calibration time row.
 
 Off-drain level attempts
   Each off drain sits at its clamp level and swings up from there, so the
@@ -4468,6 +4565,38 @@ Code map at the fine step
   warping had put the peak at code 19. These are static levels, averaged
   over 200 RF cycles with the compare block's live side tracking, and the
   climb reads vsense at its strobes instead.
+
+  The same settings at the other corners' peaks give the table below
+  (10 ps, signoff sim, the same commit), and with the coil at 125 nH for
+  the detuned attempts.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, coil
+       - Codes
+       - Delivered
+       - vsense
+     * - tt, 1.0
+       - 12, 13, 14, 15
+       - 1.996, 2.067, 2.093, 2.072 uA
+       - 200.07, 201.59, 201.92, 201.15 mV
+     * - fast_hot, 1.0
+       - 15, 16
+       - 2.811, 2.859 uA
+       - 208.75, 209.35 mV
+     * - fast_hot, 1.1
+       - 6, 7, 8
+       - 2.988, 3.014, 3.005 uA
+       - 211.53, 211.84, 211.41 mV
+     * - slow_cold, 0.9, 125 nH
+       - 17, 18, 19
+       - 0.987, 1.019, 1.000 uA
+       - 176.83, 177.68, 176.56 mV
+
+  At tt the peak is code 14, one above the 40 ps map's 13, and at fast_hot
+  with the coil at 1.0 code 16 delivers 1.7% more than 15, where the
+  40 ps map and the system bench put the peak at 15.
 
 Start rail judged by its DC balance
   The first start rail is a four-stage pump from rf stacked on vstore

@@ -74,8 +74,9 @@ code and gates its own clock and sense path.
   leakage equivalent of eight devices, within 2.3% of the netlist at every
   corner. A 2.2 nF storage capacitor is stated for the calibration,
   sized on the 113 nH node; on the 122 nH node with the logic's supply
-  switch and the climb from code 12 the same estimate needs 2.59 nF, at
-  fast_hot with the coil at 0.9 (datasheet, section 3.2).
+  switch, the climb from code 12 and its retry the same estimate needs
+  2.72 nF, at fast_hot with the coil at 0.9, and 2.85 nF from a run at a
+  10 ps step (datasheet, section 3.2).
 - Real-number SystemVerilog model of the stage equilibrium, the input
   resistance, the L-match with the bank, the climb through the product
   logic and the charging step from zero and on through the calibration with
@@ -92,19 +93,25 @@ devices with junction areas and estimated wire loads) or an extracted
 layout. The rectifier, the bank and the sense detector are drawn, so every
 bench that carries them simulates their extraction, with the fingers that
 Magic splits merged back into copies of one finger (tools/merge_fingers.tcl),
-and the compare block, the UVLO and the supply switch are still schematic. The figures come from the
-clean-clone `.ci/run` of commit c073abe (empty HOME, 8 cores, nothing
-else on the machine), the first with the drawn sense detector, the
-122 nH coil and the boosted track switches. The system bench
-integrates with the trapezoidal rule at reltol 2e-4 with a 40 ps step.
+and the compare block, the UVLO and the supply switch are still schematic. The system and
+model figures come from signoff sim runs of commit 6d60106 at CI's own
+points and settings, the detuned figures from system runs at a 10 ps
+step, and the other figures from the clean-clone `.ci/run` of commit
+c073abe (empty HOME, 8 cores, nothing else on the machine), the first with
+the drawn sense detector, the 122 nH coil and the boosted track switches.
+The system bench integrates with the trapezoidal rule at reltol 2e-4 with
+a 40 ps step, with a 1e12 ohm shunt on every node for its operating point.
 Against reference runs of the b052b9a decks at reltol 1e-4 and trtol 1 it
 froze at the same code after the same trials and read the delivered
 current 0.6% high at tt and 1.3% high at slow_cold, with the coil at
-nominal (design notes, section 2, CI time by block). At slow_cold with
-the coil at 0.9 a run at a 19 ps step froze one code further (code 20
-against 19, after seven trials against six) and read 0.992 against
-1.013 uA, 2.0% lower (make step-error, design notes, section 3, step
-error of the system bench). It reads the delivered
+nominal (design notes, section 2, CI time by block). On a flank the
+40 ps step reads high: the trapezoidal rule's warping moves the tuned
+node by about 0.8 LSB, and at slow_cold with the coil at 0.9 code 19
+delivers 0.868 uA at 10 ps, where halving the step moves a fixed code by
+at most 0.45%, against CI's 0.922 uA there (make codemap-step and make
+step-error, design notes, section 3, code map at the fine step). The
+detuned row therefore comes from system runs at 10 ps, which froze at
+CI's code or one above it and read 0.5% to 1.6% under CI's runs. It reads the delivered
 current 0.8 us after the freeze, over two bench clock periods of the
 current averaged over one RF cycle, where a run on past it put the figure
 within 0.63% of its settled value at every corner, below it (make
@@ -121,15 +128,15 @@ the UVLO's loop and the layouts (section 4), and the limitations (section
 
 | Row | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delivered current | -18 dBm, coil 1.0, three corners, after calibration, read 0.8 us after the freeze | 1.37 uA (slow_cold, code 11) | 2.06 uA (tt, code 13) | 2.06 uA (tt; fast_hot 1.42 uA at code 15, where the logic's frozen leakage is largest) | at least 1.0 uA | system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector |
-| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners | 0.92 uA (slow_cold, coil 0.9, code 19) | | 2.34 uA (tt, coil 1.1) | at least 0.9 uA | system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector |
-| Calibration time | every system run at -18 dBm, trim search included, climb from code 12 | 2.88 us (tt, coil 1.0) | 2.88 us (tt, coil 1.0) | 7.70 us (fast_hot, coil 0.9, 14 trials) | at most 12 us | system, signoff sim of commit 4fe648b at every corner and coil, extracted rectifier, bank and sense detector |
+| Delivered current | -18 dBm, coil 1.0, three corners, after calibration, read 0.8 us after the freeze, 40 ps step | 1.37 uA (slow_cold, code 11) | 2.06 uA (tt, code 13) | 2.06 uA (tt; fast_hot 1.39 uA at code 16, where the logic's frozen leakage is largest) | at least 1.0 uA | system, signoff sim of commit 6d60106, extracted rectifier, bank and sense detector |
+| Delivered current, detuned | -18 dBm, coil 0.9 and 1.1, three corners, after calibration, 10 ps step, read over four periods of the clock's beat with the carrier | missed under mismatch: 0.889 uA in one of three samples at slow_cold, coil 0.9, code 20, where the nominal run gives 0.909 uA | | 2.32 uA (tt, coil 1.1, code 6) | at least 0.9 uA | system, signoff sim of commit 6d60106 with make step-error's settings, extracted rectifier, bank and sense detector |
+| Calibration time | every system run at -18 dBm, trim search included, climb from code 12, 40 ps step | 3.28 us (tt, coil 1.0) | 3.28 us (tt, coil 1.0) | 8.10 us (fast_hot, coil 0.9, 15 trials) | at most 12 us | system, signoff sim of commit 6d60106 at every corner and coil, extracted rectifier, bank and sense detector |
 | UVLO rising threshold | three corners, 30 samples each | 0.894 V | 0.903 V | 0.912 V | 0.86 to 0.94 V | uvlo, clean-clone .ci/run of commit c073abe, schematic |
 | UVLO hysteresis | three corners, 30 samples each | 97.2 mV | 97.8 mV | 103.9 mV | 60 to 120 mV | uvlo, clean-clone .ci/run of commit c073abe, schematic |
-| Storage draw once frozen | tt, RF off, routed logic frozen at code 12 | | 99.9 nA | | at most 150 nA | idle, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector, routed logic on the kit's cells |
-| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 100% | | 100% | at least 85% | model, clean-clone .ci/run of commit c073abe, fitted to the extracted rectifier and bank |
-| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled from recorded levels | +1.18% (slow_cold, -18 dBm) | +1.80% (tt, -18 dBm) | +10.36% (fast_hot, -20 dBm) | within 15% | model, clean-clone .ci/run of commit c073abe, fitted to the extracted rectifier and bank |
-| Efficiency, stretch | tt, coil 1.0, -10 dBm, 16.85 uA at code 10 | | 16.9% | | 30% (stretch, missed; gates nothing) | system, clean-clone .ci/run of commit c073abe, extracted rectifier, bank and sense detector |
+| Storage draw once frozen | tt, RF off, routed logic frozen at code 12 | | 100.2 nA | | at most 150 nA | idle, signoff sim of commit 6d60106, extracted rectifier, bank and sense detector, routed logic on the kit's cells |
+| Model, calibrated code against its own 32-code sweep | coil 0.9, 1.0 and 1.1, -18 dBm, three corners | 99.5% (fast_hot, coil 0.9, code 27 against 26) | | 100% | at least 85% | model, signoff sim of commit 6d60106, fitted to the extracted rectifier and bank |
+| Model against the front end at its code | coil 1.0, -18 and -20 dBm, three corners, front end settled from recorded levels | +1.18% (slow_cold, -18 dBm) | +1.80% (tt, -18 dBm) | +10.36% (fast_hot, -20 dBm) | within 15% | model, signoff sim of commit 6d60106, fitted to the extracted rectifier and bank |
+| Efficiency, stretch | tt, coil 1.0, -10 dBm, 16.85 uA at code 10 | | 16.9% | | 30% (stretch, missed; gates nothing) | system, signoff sim of commit 6d60106, extracted rectifier, bank and sense detector |
 | Start from zero | -18 dBm, three corners, coil 0.9, 1.0 and 1.1, vstore held from 0.1 V to 0.94 V, logic unpowered | not met: -35.3 nA (slow_cold, coil 0.9, 0.5 V, start code driven from vstore, 125 nH node) | with every arm off vstore waits near 0.28 V (slow_cold, coil 0.9, rf peak 0.309 V), between 0.3 and 0.6 V (tt) and just below 0.6 V (fast_hot); four start rails to drive the start code from there were judged by their DC balance, and the best, a multiplier clocked from vstore (schematic, not in the core), trips at slow_cold with the coil at 0.9 but does not reach its trip at fast_hot where vstore waits (signoff/pending) | | net current into vstore positive at every level (project row, not in CI) | startup bench (make startup) and a copy of it with every arm off, signoff sim outside CI, extracted rectifier, bank and sense detector |
 
 Rows that are not met, and every part not built yet, are listed in
@@ -178,7 +185,7 @@ the settling extrapolation and its windows, the model's parameter reader,
 the flow's figures, the gate netlist and its leakage solve, and the CPU
 census), then
 `signoff run` on every configuration in `signoff/`, then prints the census
-and `signoff/pending`. `make startup` (the start-up staircase, each level its own run), `make bank-start` (the bank's start state in AC at low vstore), `make start-rail` (the first start rail, a pump from rf and its trip switch, each alone on its schematic at every corner, not placed in the core), `make start-mult` (the start rail clocked from vstore: its DC balance at held levels and runs of the rail with its switch and the start arms, on schematics, not placed in the core), `make stage-budget` (the rectifier's stage count and diode width at equal node budget, by the model), `make step-error` (the system bench at slow_cold with the coil at 0.9 at the CI step and a finer one), `make uvlo-slow`, `make codemap`,
+and `signoff/pending`. `make startup` (the start-up staircase, each level its own run), `make bank-start` (the bank's start state in AC at low vstore), `make start-rail` (the first start rail, a pump from rf and its trip switch, each alone on its schematic at every corner, not placed in the core), `make start-mult` (the start rail clocked from vstore: its DC balance at held levels and runs of the rail with its switch and the start arms, on schematics, not placed in the core), `make stage-budget` (the rectifier's stage count and diode width at equal node budget, by the model), `make step-error` (the system bench at slow_cold with the coil at 0.9 at the CI step and a finer one), `make codemap-step` (the code map at slow_cold with the coil at 0.9, codes 18 to 21, at the fine step and half of it), `make compare-retry` (the compare bench at the trim of the climb's retry), `make uvlo-slow`, `make codemap`,
 `make logic-clocked` (the routed logic clocked through a climb at every
 corner, 26 to 51 CPU-minutes a corner, the three side by side), `make logic-release` (the routed logic and its supply switch through a release, one run a corner),
 `make front-end-levels` and `make system-settled` (the system bench run on
@@ -187,11 +194,11 @@ delivered current) run
 records too long or too wide for CI, whose results are kept in the design
 notes. `make datasheet-runs` makes the runs behind the datasheet's figures
 under build/datasheet (nine system runs at tt, the model bench at each
-corner and the two trace benches, about 86 CPU-minutes), and
+corner and the two trace benches, 96.5 CPU-minutes for commit 6d60106
+beside other runs on this host), and
 `make datasheet-figures` draws them into doc/figures with ImageMagick and
-KLayout (`make calibration-figure` the calibration trace alone). The runs
-of commit 4fe648b took 145 CPU-minutes in their nine system runs on this
-host. `make flow-figures` takes the search logic through the kit's stock
+KLayout (`make calibration-figure` the calibration trace alone). Its nine
+system runs took 67.4 CPU-minutes of that. `make flow-figures` takes the search logic through the kit's stock
 OpenROAD flow (flow/, one thread, into build/flow) and prints its worst
 setup and hold slack over the slow and fast corners and its routing
 violations, which the bench flow of signoff/zarect.toml judges.
