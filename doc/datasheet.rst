@@ -946,7 +946,7 @@ logic runs as RTL through d_cosim, and no bench carries its supply current.
 
 The rows and parts below are not met or not built yet. signoff/pending
 lists them with the benches' own open items (the compare block's supply
-and charge, the system bench's operating point and CI's CPU census). Each
+and charge and the system bench's operating point). Each
 is printed by CI and none is waived.
 
 .. list-table::

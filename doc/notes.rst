@@ -2211,6 +2211,18 @@ System operating point lost with a new leakage equivalent
   same codes after the same trials (signoff sim, extracted rectifier, bank
   and sense detector).
 
+CI time with the climb's retry
+  The retry adds a trial to every climb upwards that accepted a step. The
+  clean-clone CI run of commit
+  d8f81d1 on this host's 8 cores, with nothing else running, read 148.0
+  CPU-minutes in 1525 s against 150, with 102.9 in the 13 system runs
+  (94.7 for commit c073abe) and the longest, fast_hot with the coil at
+  0.9, 11.6 against 15 (doc/census.txt, generated from this run). The
+  compare bench read 5.6 CPU-minutes against 5.7 for commit c073abe, so
+  the host ran at that census's speed, where the run of commit 6bfc4e3
+  had read 2.0 to 2.5 times it. No cut elsewhere pays for the retry, and
+  the census stands 2.0 CPU-minutes under the budget.
+
 3. Revision 2 records
 =====================
 

@@ -215,12 +215,15 @@ merged fingers and CI time by block). `make census`
 prints ngspice's CPU time for every run of the last sign-off, summed by
 bench, and `make test` prints it after the sign-off.
 
-The clean-clone CI run of commit c073abe on 8 cores, with nothing else on
-the machine, took 1286 s from its build to its end, and its census came
-to 138.2 CPU-minutes of ngspice, 94.7 of them in the 13
-system runs and 15.2 in the model bench, with the longest run
-9.8 (system, fast_hot, coil 0.9) CPU-minutes, against budgets of 35 minutes, 150 CPU-minutes
-and 15 CPU-minutes a system run. The system bench reads its delivered
+The clean-clone CI run of commit d8f81d1 on 8 cores, with nothing else on
+the machine, took 1525 s from its build to its end, and its census came
+to 148.0 CPU-minutes of ngspice, 102.9 of them in the 13 system runs and
+15.7 in the model bench, with the longest run 11.6 (system, fast_hot,
+coil 0.9) CPU-minutes, against budgets of 35 minutes, 150 CPU-minutes
+and 15 CPU-minutes a system run. The climb's retry added a trial to every
+climb upwards that accepted a step, and no cut elsewhere pays for it: the census of commit
+c073abe was 138.2 CPU-minutes in 1286 s (design notes, section 2, CI time
+with the climb's retry). The system bench reads its delivered
 current 0.8 us after the freeze in place of 1.25 us, and the model bench's
 windows stand 0.3 us apart in place of 0.45 us, each against its settled
 record, which pays for the logic's supply switch, the compare latch's
@@ -229,9 +232,6 @@ section 2, CI time with the drawn detector). No two-core run has been made
 of this commit; a clean-clone run of commit 1e3c963 restricted to two cores
 (taskset -c 0,1, two sign-off jobs, nothing else on those cores) passed in
 4111 s (69 minutes), inside CI's 120, with a census of 127.6 CPU-minutes.
-A clean-clone run of commit 6bfc4e3 on this slower host read 387.8
-CPU-minutes in 3574 s, with the tt system run taking the same steps as
-in commit c073abe at 3.3 times the CPU (``census`` in signoff/pending).
 The census by bench is in the design
 notes, section 2. Its census is whole in doc/census.txt.
 `make test` runs one sign-off job a core for each configuration
