@@ -2221,7 +2221,10 @@ CI time with the climb's retry
   compare bench read 5.6 CPU-minutes against 5.7 for commit c073abe, so
   the host ran at that census's speed, where the run of commit 6bfc4e3
   had read 2.0 to 2.5 times it. No cut elsewhere pays for the retry, and
-  the census stands 2.0 CPU-minutes under the budget.
+  the census stands 2.0 CPU-minutes under the budget. A clean-clone run
+  of commit bf9e5f5, with the same circuits and benches, restricted to
+  two cores (taskset -c 0,1, nothing else on them) passed in 4872 s,
+  81 minutes of CI's 120, with a census of 147.7 CPU-minutes.
 
 3. Revision 2 records
 =====================

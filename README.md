@@ -228,10 +228,11 @@ current 0.8 us after the freeze in place of 1.25 us, and the model bench's
 windows stand 0.3 us apart in place of 0.45 us, each against its settled
 record, which pays for the logic's supply switch, the compare latch's
 reset input and the drawn detector's own configuration (design notes,
-section 2, CI time with the drawn detector). No two-core run has been made
-of this commit; a clean-clone run of commit 1e3c963 restricted to two cores
-(taskset -c 0,1, two sign-off jobs, nothing else on those cores) passed in
-4111 s (69 minutes), inside CI's 120, with a census of 127.6 CPU-minutes.
+section 2, CI time with the drawn detector). A clean-clone run of commit
+bf9e5f5, whose circuits and benches equal those of d8f81d1, restricted to
+two cores (taskset -c 0,1, two sign-off jobs, nothing else on those cores)
+passed in 4872 s (81 minutes), inside CI's 120, with a census of
+147.7 CPU-minutes.
 The census by bench is in the design
 notes, section 2. Its census is whole in doc/census.txt.
 `make test` runs one sign-off job a core for each configuration
