@@ -2184,18 +2184,14 @@ Climb started at code 14 under d_cosim
   7.70 us (signoff sim of the system bench at every corner and coil).
 
 Detuned row read high at the 40 ps step
-  At slow_cold with the coil at 0.9 the CI system bench froze at code 19
-  and read 0.922 uA. At a 10 ps step, where halving the step moves a fixed
-  code by at most 0.45%, code 19 delivers 0.868 uA, code 20 0.912 uA and
-  code 21 0.883 uA (section 3, code map at the fine step). The trapezoidal
-  rule's warping at 40 ps moves the tuned node by about 0.8 LSB, so code 19
-  read 6% high there, and the replica's optimum sits 0.17 code under the
-  load's, so a climb upwards that meets a near-tie at its top stops one
-  code low. The climb now retries that code once with the trim two codes
-  lower. At 10 ps the nominal run froze at code 20 with 0.909 uA, with and
-  without the retry, and three mismatch samples froze at code 20 with
-  0.889 to 0.928 uA, two of them under the row, so the row stays open at
-  the fine step (section 3, detuned attempts, 5 to 7).
+  At slow_cold with the coil at 0.9 the CI bench froze at code 19 with
+  0.922 uA, but at 10 ps code 19 delivers 0.868 uA (section 3, code map at
+  the fine step). Cause: the trapezoidal rule's warping at 40 ps moves the
+  tuned node by about 0.8 LSB, and the replica's optimum sits 0.17 code
+  under the load's, so a climb upwards stops one code low on a near-tie.
+  Fix: the climb retries that code once with the trim two codes lower, and
+  the detuned rows come from 10 ps runs. The row stays missed under
+  mismatch (section 3, detuned attempts 5 to 7).
 
 System operating point lost with a new leakage equivalent
   With the logic's leakage equivalent generated again from the routed
@@ -2212,19 +2208,11 @@ System operating point lost with a new leakage equivalent
   and sense detector).
 
 CI time with the climb's retry
-  The retry adds a trial to every climb upwards that accepted a step. The
-  clean-clone CI run of commit
-  d8f81d1 on this host's 8 cores, with nothing else running, read 148.0
-  CPU-minutes in 1525 s against 150, with 102.9 in the 13 system runs
-  (94.7 for commit c073abe) and the longest, fast_hot with the coil at
-  0.9, 11.6 against 15 (doc/census.txt, generated from this run). The
-  compare bench read 5.6 CPU-minutes against 5.7 for commit c073abe, so
-  the host ran at that census's speed, where the run of commit 6bfc4e3
-  had read 2.0 to 2.5 times it. No cut elsewhere pays for the retry, and
-  the census stands 2.0 CPU-minutes under the budget. A clean-clone run
-  of commit bf9e5f5, with the same circuits and benches, restricted to
-  two cores (taskset -c 0,1, nothing else on them) passed in 4872 s,
-  81 minutes of CI's 120, with a census of 147.7 CPU-minutes.
+  The retry adds a trial to every climb upwards that took a step. The
+  quiet 8-core clean-clone run of commit d8f81d1 read 148.0 CPU-minutes
+  in 1525 s against 150 (system 102.9, against 94.7 for commit c073abe;
+  doc/census.txt), and a two-core run of commit bf9e5f5 passed in 4872 s.
+  No cut elsewhere pays for it; the margin is 2.0 CPU-minutes.
 
 3. Revision 2 records
 =====================
@@ -2679,37 +2667,21 @@ Detuned attempts
      below): the system run at slow_cold with the coil at 0.9 froze at
      code 19 with 1.013 uA (signoff sim, extracted rectifier and bank),
      over the 0.9 uA of the row.
-  5. On the 122 nH node, read at a 10 ps step (code map at the fine step,
-     below), the peak code 20 delivers 0.912 uA and codes 19 and 21 miss
-     the row. The climb's retry resolves a near-tie at the top of a climb
-     upwards to the upper code. At 10 ps the nominal system run and three
-     mismatch samples froze at code 20 after ten trials, the retry at
-     code 21 reading not better, which is where the climb without the
-     retry also froze (0.909 uA nominal, 0.897, 0.889 and 0.928 uA for the
-     samples; signoff sim with make step-error's settings, extracted
-     rectifier, bank and sense detector). Mismatch alone takes two of the
-     three samples under the row at the peak code.
-  6. The coil at 125 nH on the same node: the code map at 10 ps gives
-     0.987, 1.019 and 1.000 uA at codes 17, 18 and 19, 12% over the 122 nH
-     node's best, but the bank's margin above code 0 falls to 10.1 LSB at
-     slow_cold against the 12 LSB of R8 (bank bench, signoff sim), so the
-     coil cannot rise until about 6 fF of fixed capacitance leaves rf.
+  5. The climb's retry, on the 122 nH node at a 10 ps step: the nominal
+     run and three mismatch samples froze at the peak code 20 (0.909 uA;
+     0.897, 0.889 and 0.928 uA), as the climb without the retry did, so
+     mismatch alone takes two samples under the row (make step-error's
+     settings, signoff sim, extracted rectifier, bank and sense detector).
+  6. The coil at 125 nH: 1.019 uA at its peak code 18 (code map at the
+     fine step), but the bank's margin above code 0 falls to 10.1 LSB at
+     slow_cold against R8's 12 (bank bench, signoff sim).
   7. Less draw from vstore: at code 19 the UVLO draws 26.3 nA and the
-     bench's bias 20.1 nA (a copy of the code map deck with a probe on each
-     block's supply, 40 ps, not kept). Halving the UVLO divider's current
-     would add about 1.1% to the delivered figure, less than the peak
-     code's spread under mismatch (0.021 uA at one sigma over the three
-     samples, 2.3%), so it was not built. The same copy put 1.26 uW of the
-     4.59 uW on rf into the bank and 3.31 uW into the rectifier, while the
-     coil's 21 ohm took 9.96 uW of the 14.55 uW that entered the match,
-     because the node's resistance transforms to about 9 ohm in series,
-     under the coil's own.
+     bench's bias 20.1 nA (a probed copy of the code map deck, 40 ps, not
+     kept); halving the UVLO's divider would add about 1.1%, under the
+     2.3% mismatch spread at one sigma, so it was not built.
 
-  The detuned row at slow_cold with the coil at 0.9 is therefore out of
-  reach at the fine step on this node: the peak code delivers 1.4% over
-  the row, mismatch spreads it by 2.3% at one sigma, and the coil that
-  would give the margin breaks the bank's margin above code 0. It stands
-  in ``signoff/pending`` (detuned_fine_step).
+  The row is out of reach at the fine step on this node
+  (``signoff/pending``, detuned_fine_step).
 
 Compare at low vsense
   An earlier staircase version of the compare bench, since replaced by the
@@ -4302,15 +4274,11 @@ Step error of the system bench
   0.9 and -18 dBm at the CI bench's 40 ps step limit and at the code map's
   fine step of 10 ps (code map at the fine step, below), each read over
   four periods of the clock's 2.25 MHz beat with the carrier (1.779 us
-  from 0.8 us after the freeze). At 40 ps the climb froze at code 19 after
-  eight trials with 0.927 uA; at 10 ps it went one code further, to code 20
-  after nine trials, with 0.909 uA, 2.0% lower (signoff sim with the
-  target's settings, one run a step, commit dd7c566, extracted rectifier,
-  bank and sense detector, 122 nH; 89.8 CPU-minutes at 10 ps). With the
-  climb's retry (commit 6d60106) the 40 ps run froze at code 19 after nine
-  trials with 0.928 uA, the retry at code 20 reading not better, and the
-  10 ps run at code 20 after ten trials with 0.909 uA, again 2.0% lower
-  (make step-error, 13.0 and 47.8 CPU-minutes on a quieter host). At the
+  from 0.8 us after the freeze). With the climb's retry (commit 6d60106)
+  the 40 ps run froze at code 19 after nine trials with 0.928 uA and the
+  10 ps run at code 20 after ten trials with 0.909 uA, 2.0% lower (signoff
+  sim with the target's settings, extracted rectifier, bank and sense
+  detector, 122 nH; 13.0 and 47.8 CPU-minutes). At the
   fixed code 19 the code map at 10 ps gives 0.868 uA, 6.4% under the CI
   step's figure there, so the CI bench reads the detuned row's worst point
   high, and the code that the CI climb lands on misses the row at the fine
@@ -4318,52 +4286,12 @@ Step error of the system bench
   the system bench) did not come back at 10 ps.
 
 Detuned rows at the fine step
-  The system bench at a 10 ps step, read over four beat periods as make
-  step-error reads it, at every corner with the coil at 0.9 and 1.1
-  (signoff sim of commit 6d60106 with make step-error's settings, one run
-  a point, extracted rectifier, bank and sense detector, 122 nH, 42 to 60
-  CPU-minutes a run), against CI's 40 ps runs of the same commit, which are
-  read over two clock periods:
-
-  .. list-table::
-     :header-rows: 1
-
-     * - Corner, coil
-       - 40 ps: code, trials, delivered
-       - 10 ps: code, trials, delivered
-       - Change
-     * - slow_cold, 0.9
-       - 19, 9, 0.922 uA
-       - 20, 10, 0.909 uA
-       - -1.4%
-     * - slow_cold, 1.1
-       - 4, 10, 1.719 uA
-       - 4, 10, 1.692 uA
-       - -1.6%
-     * - tt, 0.9
-       - 22, 12, 1.685 uA
-       - 23, 12, 1.664 uA
-       - -1.3%
-     * - tt, 1.1
-       - 5, 9, 2.335 uA
-       - 6, 8, 2.320 uA
-       - -0.6%
-     * - fast_hot, 0.9
-       - 26, 15, 1.156 uA
-       - 27, 16, 1.143 uA
-       - -1.1%
-     * - fast_hot, 1.1
-       - 7, 7, 1.568 uA
-       - 7, 7, 1.560 uA
-       - -0.5%
-
-  Four of the six froze one code above CI's, the warping's 0.8 LSB, and
-  every one read lower, so CI's 40 ps figures stand 0.5% to 1.6% above
-  the fine step's on the detuned points. Only slow_cold with the coil at
-  0.9 lies near the row, 1.0% over it nominally and under it in one of
-  three mismatch samples (detuned attempts, section 3). Fast_hot with the
-  coil at 0.9 took 16 trials in 8.50 us at 10 ps, 0.40 us more than at
-  40 ps, inside the 12 us of the calibration time row.
+  The system bench with make step-error's settings at every corner with
+  the coil at 0.9 and 1.1 (signoff sim of commit 6d60106, 42 to 60
+  CPU-minutes a run) gives the detuned rows of the datasheet, section
+  3.1. Against CI's 40 ps runs of the same commit, read over two clock
+  periods, four of the six froze one code higher and all read lower, by
+  0.5% (fast_hot, coil 1.1) to 1.6% (slow_cold, coil 1.1).
 
 Off-drain level attempts
   Each off drain sits at its clamp level and swings up from there, so the
