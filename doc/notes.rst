@@ -2212,7 +2212,9 @@ CI time with the climb's retry
   quiet 8-core clean-clone run of commit d8f81d1 read 148.0 CPU-minutes
   in 1525 s against 150 (system 102.9, against 94.7 for commit c073abe;
   doc/census.txt), and a two-core run of commit bf9e5f5 passed in 4872 s.
-  No cut elsewhere pays for it; the margin is 2.0 CPU-minutes.
+  No cut elsewhere pays for it; the margin is 2.0 CPU-minutes. The
+  clean-clone run of commit 5a5c4c7, the same circuits, read 202.6 with
+  its compare bench at 8.4 against 5.6, the host 1.5 times slower then.
 
 3. Revision 2 records
 =====================
